@@ -22,12 +22,22 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/asap7/*.sym
 	@test -s $@ && grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # LOGIC
+# vlnggen names its output after the first *.v argument, hence the link to the
+# wrapper. The cosim vectors stay within 32 bits, the widest port that
+# ngspice's Verilator shim carries.
+LOGIC_RTL := rtl/ulutaps_control.sv rtl/ulutaps_cosim.sv
+
 logic: $(BUILD)/logic/ulutaps_control.so
 
-$(BUILD)/logic/ulutaps_control.so: rtl/ulutaps_control.sv rtl/ulutaps_cosim.sv
+$(BUILD)/logic/ulutaps_control.so: $(LOGIC_RTL)
 	@mkdir -p $(@D)
-	cd $(@D) && rm -rf cosim_obj_dir && ngspice -b $(CURDIR)/benches/logic/vlnggen.sp \
-	    > vlnggen.log 2>&1; test -s ulutaps_cosim.so || { cat vlnggen.log; exit 1; }
+	ln -sfn $(abspath rtl/ulutaps_cosim.sv) $(@D)/ulutaps_cosim.v
+	cd $(@D) && rm -rf ulutaps_cosim_obj_dir ulutaps_cosim.so && \
+	    ngspice vlnggen -- --top-module ulutaps_cosim -Wall \
+	    ulutaps_cosim.v $(abspath rtl/ulutaps_control.sv) > vlnggen.log 2>&1; \
+	    test -s ulutaps_cosim.so || { cat vlnggen.log; exit 1; }
+	grep -qx 'VL_DATA(,inputs,31,0)' $(@D)/ulutaps_cosim_obj_dir/inputs.h
+	grep -qx 'VL_DATA(,outputs,27,0)' $(@D)/ulutaps_cosim_obj_dir/outputs.h
 	mv $(@D)/ulutaps_cosim.so $@
 
 # CHECKS

@@ -1,0 +1,14 @@
+#!/usr/bin/env python3
+"""Line bench: range, coverage and code overlap of the delay line through the regulator."""
+
+import sys
+
+from ulutaps import line
+from ulutaps.bench import Corner, figure
+from ulutaps.waveform import MeasurementError
+
+try:
+    line.measure(Corner(), figure)
+except MeasurementError as error:
+    print(f"line bench failed: {error}", file=sys.stderr)
+    sys.exit(1)

@@ -1,0 +1,1 @@
+"""Measurements and bench drivers of the ulutaps delay-locked loop."""

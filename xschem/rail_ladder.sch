@@ -38,3 +38,10 @@ C {capa.sym} 500 -30 0 0 {name=C4 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 T {wire loads} 530 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -60 0 0 {name=l15 lab=mid}
 C {lab_pin.sym} 500 0 0 0 {name=l16 lab=vss}
+C {capa.sym} 600 -30 0 0 {name=C5 value="\{100f*cap_scale\}" m=1}
+T {100 fF on each rail tap: the comparators' kickback otherwise moves both thresholds 0.04 vdd inward} 630 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 -60 0 0 {name=l17 lab=low}
+C {lab_pin.sym} 600 0 0 0 {name=l18 lab=vss}
+C {capa.sym} 700 -30 0 0 {name=C6 value="\{100f*cap_scale\}" m=1}
+C {lab_pin.sym} 700 -60 0 0 {name=l19 lab=high}
+C {lab_pin.sym} 700 0 0 0 {name=l20 lab=vss}

@@ -97,6 +97,14 @@ def test_worst_of_nothing_or_nan_fails():
 
 # BAD INPUTS
 
+def test_a_repeated_time_point_keeps_the_later_copy(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a)\n0 0\n1e-12 0.5\n2e-12 0.9\n2e-12 1\n")
+    wave = read(path)
+    assert wave["time"] == pytest.approx([0, 1e-12, 2e-12])
+    assert wave["v(a)"] == pytest.approx([0, 0.5, 1])
+
+
 def test_read_a_written_waveform(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text("time v(a) v(b)\n0 0 1\n1e-12 0.5 0.5\n2e-12 1 0\n")

@@ -39,11 +39,14 @@ class Corner:
             path.write_text(text + "\n")
         return path
 
-    def deck(self, title, body, levels=LEVELS):
+    def deck(self, title, body, levels=LEVELS, behavioural=()):
         """A deck with the corner's models and the cells, the levels above them, and the body.
 
-        No bench that uses it draws mismatch, so the cells' unit arrays are merged to save time."""
-        includes = [f'.include "{self.header}"', f'.include "{self.merged_netlist()}"']
+        No bench that uses it draws mismatch, so the cells' unit arrays are merged to save time. A block named
+        in behavioural is taken from spice/behavioural: it comes first, because ngspice keeps a subcircuit's
+        first definition."""
+        includes = [f'.include "{ROOT / "spice" / "behavioural" / (name + ".spice")}"' for name in behavioural]
+        includes += [f'.include "{self.header}"', f'.include "{self.merged_netlist()}"']
         includes += [f'.include "{path}"' for path in levels]
         return "\n".join([f"{title} at {self.name}", *includes, f".param wire_scale={self.wire_scale:g}", body, ".end", ""])
 

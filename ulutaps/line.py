@@ -10,11 +10,16 @@ from .waveform import MeasurementError, crossings, delays, read
 
 BAND_GHZ = (2.5, 4.0)
 LOW_SHARE, HIGH_SHARE, PRESET_SHARE = 0.1, 0.9, 15.3 / 35  # rail ladder taps
-WINDOW = 2e-9  # one code a window, one reference edge 0.3 ns after its start
+# One code a window and one reference edge 0.3 ns after it opens. A window holds the code's delay at the
+# slow corner with room to spare; an edge that misses its window stops the bench.
+WINDOWS = [0.8e-9] * 11 + [1.0e-9, 1.2e-9, 1.5e-9, 2.0e-9, 3.0e-9]
 LAUNCH = 0.3e-9
 SLOWEST = 4e-9  # how long the bench waits for an edge at the low rail
 STEP = 2e-12
 RAMP = 0.2e-9  # supply ramp at power-up
+# Every bench source on a gate drives it through the output resistance of a small driver. An ideal
+# source on a gate made ngspice stop with 'timestep too small' at a later reference or code edge.
+DRIVER_OHMS = 200
 SETTLE = 3e-9  # power-up before the first window
 
 
@@ -61,37 +66,51 @@ def sensitivity(delay_low, delay_high, vreg_low, vreg_high):
 
 # DECKS
 
-def code_sources(codes, window, offset, edge=20e-12):
-    """PWL sources that hold codes[i] from offset + i * window, at vdd level."""
+def window_starts(windows):
+    return SETTLE + np.concatenate([[0.0], np.cumsum(windows)[:-1]])
+
+
+def code_sources(codes, windows, edge=20e-12):
+    """PWL sources that hold codes[i] through window i, at vdd level."""
     lines = []
     for bit in range(4):
         level = "{vdd}" if codes[0] >> bit & 1 else "0"
         points = ["0", level]
-        for index, code in enumerate(codes[1:], start=1):
+        for code, start in zip(codes[1:], window_starts(windows)[1:]):
             new = "{vdd}" if code >> bit & 1 else "0"
             if new != level:
-                start = offset + index * window
                 points += [f"{start:.6g}", level, f"{start + edge:.6g}", new]
                 level = new
-        lines.append(f"vcode{bit} code[{bit}] 0 pwl({' '.join(points)})")
+        lines.append(f"vcode{bit} code_source[{bit}] 0 pwl({' '.join(points)})")
+        lines.append(f"rcode{bit} code_source[{bit}] code[{bit}] {DRIVER_OHMS:g}")
     return lines
 
 
-def deck_body(vctrl, codes, window):
+def reference_source(windows, edge=15e-12):
+    """One rising edge LAUNCH after each window opens, and a falling edge half way to its end."""
+    points = ["0", "0"]
+    for start, window in zip(window_starts(windows), windows):
+        rise = start + LAUNCH
+        fall = rise + (window - LAUNCH) / 2
+        points += [f"{rise:.6g}", "0", f"{rise + edge:.6g}", "{vdd}", f"{fall:.6g}", "{vdd}", f"{fall + edge:.6g}", "0"]
+    return f"vsource source 0 pwl({' '.join(points)})"
+
+
+def deck_body(vctrl, codes, windows):
     """One transient at a held control voltage, stepping the code once a window after power-up."""
-    stop = SETTLE + window * len(codes)
+    stop = SETTLE + sum(windows)
     lines = ["* SUPPLIES AND CONTROL",
              "* Powered up from zero, because the operating point of the whole line does not converge",
-             f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", f"vctrl vctrl 0 pwl(0 0 {RAMP:.3g} {vctrl:.6g})",
+             f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", f"vctrl vctrl_source 0 pwl(0 0 {RAMP:.3g} {vctrl:.6g})",
+             f"rctrl vctrl_source vctrl {DRIVER_OHMS:g}",
              "xregulator vctrl vreg vdd 0 regulator",
              "", "* REFERENCE: 15 ps edges through a source resistance and a kit buffer",
-             f"vsource source 0 pulse(0 {{vdd}} {SETTLE + LAUNCH:.4g} 15p 15p {window / 2 - 15e-12:.4g} {window:.4g})",
-             "rsource source ref_in 50", "xbuffer 0 vdd ref_in ref BUFx4_ASAP7_75t_R",
-             "", "* CODE, one value a window"]
-    lines += code_sources(codes, window, SETTLE)
+             reference_source(windows), "rsource source ref_in 50", "xbuffer 0 vdd ref_in ref BUFx4_ASAP7_75t_R",
+             "", "* CODE, one value a window, through a gate's output resistance"]
+    lines += code_sources(codes, windows)
     phases = " ".join(f"phase[{k}]" for k in range(8))
     phases_b = " ".join(f"phase_b[{k}]" for k in range(8))
-    lines += [f"vselect_on select_on 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
+    lines += [f"vselect_on select_source 0 pwl(0 0 {RAMP:.3g} {{vdd}})", f"rselect select_source select_on {DRIVER_OHMS:g}",
               "", "* LINE WITH ITS TAP LOADS",
               f"xphases ref ref_vdd pd_ref pd_fb clock_ls {phases} {phases_b} monitor_early monitor_late mux_even mux_odd "
               "code[3] code[2] code[1] code[0] 0 0 0 select_on 0 0 0 select_on vreg vdd 0 phase_generator",
@@ -104,53 +123,73 @@ def deck_body(vctrl, codes, window):
         lines.append(f"cload_phase_b{k} phase_b[{k}] 0 {{2f*cap_scale}}")
     lines += ["", ".options method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {STEP:.3g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              'wrdata line.txt "xphases.tap_p[0]" "xphases.tap_p[8]" vreg vctrl', "quit", ".endc"]
+              'wrdata line.txt xphases.tap_p0 xphases.tap_p8 vreg vctrl', "quit", ".endc"]
     return "\n".join(lines)
 
 
 # ANALYSIS
 
-def window_delays(wave, count, window=WINDOW, launch=LAUNCH, offset=SETTLE):
+def window_delays(wave, windows, launch=LAUNCH):
     """Tap 0 to tap 8 delay of the reference edge launched in each window, at half the supply of the moment.
 
-    An edge that does not reach tap 8 within its window gives inf."""
+    A line keeps its edges in order, so the n-th rising edge of tap 8 after the first launch belongs to the
+    n-th launch, whichever window it falls in. An edge that reaches tap 8 only after its window has closed,
+    or never, gives inf: its code was held for window - launch only, which bounds its delay from below."""
     time, vreg = wave["time"], wave["vreg"]
     half = vreg / 2
-    start = crossings(time, wave["xphases.tap_p[0]"] - half, 0.0, "rise")
-    end = crossings(time, wave["xphases.tap_p[8]"] - half, 0.0, "rise")
-    found, supplies = [], []
-    for index in range(count):
-        opened, closed = offset + index * window, offset + (index + 1) * window
+    start = crossings(time, wave["xphases.tap_p0"] - half, 0.0, "rise")
+    end = crossings(time, wave["xphases.tap_p8"] - half, 0.0, "rise")
+    launches, supplies = [], []
+    for index, (opened, window) in enumerate(zip(window_starts(windows), windows)):
+        closed = opened + window
         launched = start[(start > opened + launch - 0.1e-9) & (start < closed)]
         if len(launched) == 0:
             raise MeasurementError(f"window {index}: tap 0 never rose, so the reference did not reach the line")
-        delay = delays(launched[:1], end, closed - launched[0])[0]
-        found.append(math.inf if math.isnan(delay) else float(delay))
+        launches.append((launched[0], closed))
         inside = (time >= opened + launch) & (time < closed)
         supplies.append(float(np.mean(vreg[inside])))
+    arrivals = end[end > launches[0][0]]
+    found = []
+    for index, (launched, closed) in enumerate(launches):
+        arrived = index < len(arrivals) and arrivals[index] <= closed
+        found.append(float(arrivals[index] - launched) if arrived else math.inf)
     return found, supplies
 
 
 # RUNS
 
+LOW_CODES = list(range(1, 16))  # measured at the low rail after code 0
+
+
 def runs(vdd):
-    """Name: (control voltage, codes, window). Each run starts from its own operating point."""
+    """Name: (control voltage, codes, windows). Each run powers up on its own."""
     return {
-        "high": (HIGH_SHARE * vdd, list(range(16)), WINDOW),
-        "preset": (PRESET_SHARE * vdd, list(range(16)), WINDOW),
-        "above": (PRESET_SHARE * vdd * 1.1, [0, 7, 15], WINDOW),
-        "low": (LOW_SHARE * vdd, [0], SLOWEST + LAUNCH + 0.2e-9),
+        "high": (HIGH_SHARE * vdd, list(range(16)), WINDOWS),
+        "preset": (PRESET_SHARE * vdd, list(range(16)), WINDOWS),
+        "above": (PRESET_SHARE * vdd * 1.1, [0, 7, 15], [WINDOWS[code] for code in (0, 7, 15)]),
+        "low": (LOW_SHARE * vdd, [0], [SLOWEST + LAUNCH]),
     }
 
 
-def simulate(corner, name, vctrl, codes, window):
+def low_bounds(codes, delays, windows, count=16):
+    """For each code, a lower bound on its delay at the low rail from the codes measured there.
+
+    A slower code is never faster than a faster one at the same control voltage, so each code takes the
+    delay of the slowest measured code at or below it; an edge that never came counts as its window."""
+    known = {code: delay if math.isfinite(delay) else window - LAUNCH for code, delay, window in zip(codes, delays, windows)}
+    if 0 not in known:
+        raise MeasurementError("the low rail needs code 0 measured")
+    return [known[max(code for code in known if code <= index)] for index in range(count)]
+
+
+def simulate(corner, name, vctrl, codes, windows):
     folder = corner.folder / f"line_{name}"
     folder.mkdir(parents=True, exist_ok=True)
-    body = deck_body(vctrl, codes, window)
+    body = deck_body(vctrl, codes, windows)
     deck = folder / "line.sp"
     deck.write_text(corner.deck(f"* line bench, {name}", body))
     ngspice.run(deck, folder / "line.log", minutes=90)
-    return window_delays(read(folder / "line.txt"), len(codes), window)
+    return window_delays(read(folder / "line.txt"), windows)
 
 
 def measure(corner, report):
@@ -159,23 +198,36 @@ def measure(corner, report):
     with ThreadPoolExecutor(max_workers=len(plan)) as pool:
         futures = {name: pool.submit(simulate, corner, name, *settings) for name, settings in plan.items()}
         results = {name: future.result() for name, future in futures.items()}
-    shortest = results["high"][0]
-    if any(math.isinf(delay) for delay in shortest):
-        raise MeasurementError(f"the line missed an edge at 0.9 vdd: {shortest}")
+    shortest, preset = results["high"][0], results["preset"][0]
+    for name in ("high", "preset"):
+        if any(math.isinf(delay) for delay in results[name][0]):
+            raise MeasurementError(f"the line missed an edge in the {name} run: {results[name][0]}")
 
-    # Every code is at least as slow as code 0, so code 0's delay at the low rail, or the time the bench
-    # waited for it, bounds every code's longest delay from below.
-    slowest = results["low"][0][0]
-    bound = slowest if math.isfinite(slowest) else plan["low"][2] - LAUNCH
-    figures = range_figures(shortest, [max(bound, delay) for delay in shortest], longest_is_bound=True)
+    # The rest of the low rail, with windows from code 0's delay there and the codes' ratios at the preset
+    vctrl, codes, windows = plan["low"]
+    first = results["low"][0][0]
+    if math.isfinite(first):
+        # A window that closes before the edge still bounds the delay from below, and 3 ns is far beyond
+        # any delay at 0.9 vdd, which is all the overlap bound needs.
+        scale = 1.5 * first / preset[0]
+        more = [min(3e-9, max(1e-9, scale * preset[code])) + LAUNCH for code in LOW_CODES]
+        found, _ = simulate(corner, "low_more", vctrl, LOW_CODES, more)
+        codes, delays, windows = [0, *LOW_CODES], [first, *found], [*windows, *more]
+    else:
+        delays = [first]
+    longest = [max(bound, delay) for bound, delay in zip(low_bounds(codes, delays, windows), shortest)]
+
+    figures = range_figures(shortest, longest, longest_is_bound=True)
     for name in ("lowest_locked_ghz", "highest_locked_ghz", "coverage_pct", "overlap_min_pct"):
         report(name, figures[name])
-    report("low_rail_code0_ps", bound * 1e12)
-    report("low_rail_reached", float(math.isfinite(slowest)))
+    for code, delay, window in zip(codes, delays, windows):
+        report(f"low_code{code}_ps", (delay if math.isfinite(delay) else window - LAUNCH) * 1e12)
+        report(f"low_code{code}_reached", float(math.isfinite(delay)))
     report("vreg_high", float(np.mean(results["high"][1])))
     report("vreg_preset", float(np.mean(results["preset"][1])))
+    report("vreg_low", float(np.mean(results["low"][1])))
 
-    preset, supplies = results["preset"]
+    supplies = results["preset"][1]
     for code, delay in enumerate(preset):
         report(f"preset_code{code}_ps", delay * 1e12)
     for code, delay in enumerate(shortest):

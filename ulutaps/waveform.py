@@ -38,10 +38,13 @@ def read(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: the waveform holds a value that is not finite")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    # ngspice can write a time point twice, at a breakpoint or at the end: keep the later copy
+    data = data[np.append(steps > 0, True)]
     columns = {name: data[:, index] for index, name in enumerate(names)}
     columns["time"] = columns.pop(names[0])
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise MeasurementError(f"{path}: time does not rise from point to point")
     return columns
 
 

@@ -150,4 +150,51 @@ A second reading of the plan found the cases below, again by hand.
      - B
      - An NMOS-input sampler cannot resolve with both inputs near 0.07 V, so rail_low never rises.
      - rail_low uses sampler_pmos, a PMOS-input sense amplifier; rail_high uses the NMOS sampler.
-     - sampler_pmos bench at three corners; a rail bench over the loop is open (rail-flags)
+       The rail_flags bench then showed both thresholds 0.04 vdd or more inside their targets,
+       because comparator kickback moved the ladder taps; each tap now carries 100 fF.
+     - project row rail_flags at three corners (rail_flags bench)
+
+Reading the first cells against the plan found the faults below. The plan carries their fixes, and
+the cells do not carry them yet. Each is listed as open under revision-2 in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 34 34 23
+
+   * - Id
+     - Sev
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R13
+     - B
+     - Loop gain per cycle about 0.07 at tt and 4 GHz, so the bandwidth sits near 0.011 of the
+       reference against 0.02 to 0.05.
+     - Pump current to be set from the measured loop for g of about 0.2. The filter has since been
+       made a series chain fitted to D(code), which lowers CL at the codes in use, but g has not
+       been measured from the loop yet.
+     - open (revision-2); rows bandwidth_low and bandwidth_high with the model
+   * - R14
+     - B
+     - Top code steps exceed what vreg can tune from the preset (D(15)/D(14) is 1.64 at tt in the
+       line bench). The review's tables put references from 2.53 to 3.07 GHz into cal_fail at ff.
+     - Preset at vreg 0.50 V and every step under 0.95 of its code's tuning to 0.60 V.
+     - open (revision-2); model row one_period
+   * - R15
+     - R
+     - Linear filter steps against a hyperbolic D(code) spread D/CL by 1.49 over the codes used.
+     - Weights fitted to the measured D(code) over the codes that lock in band at three corners.
+     - open (revision-2); loop_filter bench prints the fit error at tt
+   * - R16
+     - R
+     - Monitor replicas loaded by scaled capacitors alone, so the window runs 6.2 to 14.9 ps.
+     - Each replica carries tap 0's mix of loads. The monitor stage bench now measures 15.3 to
+       16.7 ps at tt, wider than planned.
+     - open (revision-2); monitor_stage bench, rows monitor_clear and monitor_flag
+   * - R17
+     - B
+     - A preset that follows vdd needs D(15)/D(0) of at least 4.3 for coverage, whose top step
+       breaks the step rule.
+     - Preset from a level that does not follow vdd; the ladder's mid tap still follows it.
+     - open (revision-2); project rows search_low and search_high hold the coverage half
+

@@ -1,0 +1,30 @@
+# Loop bench at ff: transient stops in a guard sampler
+
+## Symptom
+
+At ff (0.735 V, −40 °C) the loop bench stops at 1.667 ns, before reset is released, with `Timestep too small; time = 1.667e-09, timestep = 2.5e-24: cause unrecorded` at 4 GHz and at 2.5 GHz. The same deck runs at tt and ss.
+
+## What was tried
+
+Each variant below is the ff loop deck cut to 2.2 ns and run with `ngspice -b` on the header that signoff wrote.
+
+| Change | Result |
+|---|---|
+| none | stops at 1.667 ns |
+| method=gear, maxord=2 | stops at 1.667 ns |
+| trtol=1, itl4=50, reltol=5e-4, gmin=1e-11, abstol=1e-10 with vntol=1e-5 | each stops at 1.667 ns |
+| xmu=0.4 | stops at 2.195 ns |
+| adc_bridge thresholds 0.3 and 0.43 V, or 10 ps bridge delays | stops at 1.667 ns |
+| logic replaced by fixed levels | stops at 1.667 to 1.713 ns, "trouble with node ref_in" |
+| 1 fF on ref_in | stops at 1.667 ns |
+| behavioural samplers everywhere | runs to 2.2 ns |
+| behavioural samplers for the four guard samplers only | runs to 2.2 ns |
+| maximum step 1 ps in place of 2 ps | runs to 2.2 ns, at 1.85 times the CPU time |
+
+## Cause
+
+The failure sits in the guard samplers. At 1.66 ns clock_ls is high and phases 2 and 3 rise during evaluation, for the first time after power-up. The input pair of guard sampler 1 then pulls its drain node (input_p) from 0.66 V to below ground within one step while the latch has already decided, and ngspice cuts the step to 2.5e-24 s without converging. With steps of at most 1 ps on the way there it does converge. tt and ss pass the same moment. We have not found whether the cause is the device model near zero drain-source voltage or the latch itself.
+
+## Fix
+
+None yet. A 1 ps maximum step, which the plan asks for in timing benches, gets past the point but nearly doubles a loop run that already takes 48 minutes of CPU at tt, so it waits for the two-run loop form. Rows lock and static_error at ff stay open.

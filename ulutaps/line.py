@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import ngspice
-from .waveform import MeasurementError, crossings, delays, read
+from .waveform import MeasurementError, crossings, read
 
 BAND_GHZ = (2.5, 4.0)
 LOW_SHARE, HIGH_SHARE, PRESET_SHARE = 0.1, 0.9, 15.3 / 35  # rail ladder taps

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-At ff (0.735 V, −40 °C) the loop bench stops at 1.667 ns, before reset is released, with `Timestep too small; time = 1.667e-09, timestep = 2.5e-24: cause unrecorded` at 4 GHz and at 2.5 GHz. The same deck runs at tt and ss.
+At ff (0.735 V, −40 °C) the loop bench stops before reset is released, with `Timestep too small; time = 1.667e-09, timestep = 2.5e-24: cause unrecorded` at 4 GHz, and the same at 1.711 ns at 2.5 GHz. The same deck runs at tt and ss.
 
 ## What was tried
 

@@ -77,10 +77,17 @@ def test_a_flag_that_drops_and_rises_again_counts_from_its_last_rise():
     assert rose == pytest.approx(6.1e-9)
 
 
-def test_a_flag_high_from_the_start_is_held():
+def test_a_flag_high_from_the_start_has_not_risen():
     time = np.linspace(0, 10e-9, 101)
     held, _ = held_high(time, np.full(101, 0.7), 0.35, 1e-9)
-    assert held
+    assert not held
+
+
+def test_a_flag_that_rose_before_the_start_is_not_held():
+    time = np.linspace(0, 10e-9, 101)
+    held, rose = held_high(time, np.where(time > 0.5e-9, 0.7, 0.0), 0.35, 1e-9)
+    assert not held
+    assert rose == pytest.approx(0.6e-9)
 
 
 # SPACING

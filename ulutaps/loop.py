@@ -138,13 +138,15 @@ def settled_error(reference_edges, feedback_edges, period, cycles=SETTLE_WINDOW)
 
 
 def held_high(time, values, level, start):
-    """Whether values rose above level at some time and stayed there to the end; and when it last rose."""
+    """Whether values rose above level after start and stayed there to the end; and when it last rose.
+
+    A flag that was never low has not risen, so it does not count."""
     above = values > level
-    if not above[-1]:
-        return False, math.nan
     falls = np.nonzero(~above)[0]
-    rose = time[falls[-1] + 1] if len(falls) else time[0]
-    return bool(rose >= start or not len(falls)), float(rose)
+    if not above[-1] or not len(falls):
+        return False, math.nan
+    rose = time[falls[-1] + 1]
+    return bool(rose >= start), float(rose)
 
 
 def spacing_errors(phase_edges, period, cycles=SETTLE_WINDOW):

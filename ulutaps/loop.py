@@ -16,6 +16,7 @@ RELEASE = 3e-9  # reset held through power-up
 SETTLE_WINDOW = 20  # reference cycles over which the error must have settled
 SETTLED_PS = 0.5
 STEP = line.STEP
+START_MARGIN = 0.3e-9
 PRESET_NODES = ["vctrl", "xdut.ladder_mid", *[f"xdut.xfilter.chain{k}" for k in range(4)]]
 
 
@@ -24,8 +25,10 @@ PRESET_NODES = ["vctrl", "xdut.ladder_mid", *[f"xdut.xfilter.chain{k}" for k in 
 def start_code(corner, period):
     """One code below the code that the search stops on: the first whose line delay reaches a period.
 
-    Runs the line alone at the preset control voltage, one code a window just long enough to tell."""
-    window = period + line.LAUNCH + 0.1e-9
+    Runs the line alone at the preset control voltage, one code a window. The reference reaches tap 0 up to
+    0.15 ns after its launch (ss), so each window runs 0.3 ns past launch plus a period: with 0.1 ns a 232 ps
+    code at ss closed its window unseen and counted as late."""
+    window = period + line.LAUNCH + START_MARGIN
     delays, _ = line.simulate(corner, "start", line.PRESET_SHARE * corner.vdd, list(range(16)), [window] * 16)
     late = [code for code, delay in enumerate(delays) if delay >= period]
     if not late:

@@ -174,9 +174,8 @@ def analyse(wave, period, vdd):
     code = sum((1 << k) for k in range(4) if wave[f"code{k}"][-1] > half)
     phases = [crossings(time, wave[f"phase{k}"], half, "rise") for k in range(8)]
     spacing = spacing_errors(phases, period)
-    return {
+    figures = {
         "locked": float(locked and spread < SETTLED_PS * 1e-12),
-        "lock_rose_ns": rose * 1e9,
         "error_spread_ps": spread * 1e12,
         "static_error_ps": abs(mean) * 1e12,
         "static_error_signed_ps": mean * 1e12,
@@ -188,6 +187,9 @@ def analyse(wave, period, vdd):
         "spacing_worst_ps": max(abs(value) for value in spacing) * 1e12,
         **{f"spacing{k}_ps": value * 1e12 for k, value in enumerate(spacing)},
     }
+    if math.isfinite(rose):
+        figures["lock_rose_ns"] = rose * 1e9
+    return figures
 
 
 def measure(corner, report, behavioural=()):

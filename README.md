@@ -104,7 +104,7 @@ The loop bench's own figures, from the CI run (one ngspice thread a run, trap, 2
 The whole CI run took 84 minutes of wall time on 8 cores, of which `signoff run` took 5028 s, and the longest single job was the tt loop at 2.5 GHz. A line bench run took 7 to 22 minutes of wall time a corner in this session, depending on what ran beside it.
 
 One loop run takes over 30 minutes of CPU at every corner, so the two-run form that the specification allows is the way to bring CI near its 30-minute aim. It would be a settling run with the fitted behavioural line in place of the transistor line and dividers, and ten reference cycles of the transistor deck started in lock that show the right count and a correction of the right sign, each figure naming its run. It is not taken yet, because it needs the fitted model. Two smaller savings were measured or estimated:
-- The kit's INVx2, INVx3 and INVx4 cells carry their extracted networks, about 45 % of the loop's nodes. On the line bench's deck at tt, own two-device inverters of the same fins ran 5 ns in 43 s of CPU against 74 s (an ngspice run outside the benches).
+- The kit cells (INVx2, INVx3 and INVx4, the detector's flip-flops, the reference driver) carry their extracted networks, about 45 % of the loop's nodes. On the line bench's deck at tt, own two-device inverters of the same fins in place of the kit inverters ran 5 ns in 43 s of CPU against 74 s (an ngspice run outside the benches).
 - Ending the run 20 reference cycles after lock, instead of at a fixed stop, would save about a fifth.
 
 The plan asks for at most 1 ps steps in timing benches. The loop bench uses 2 ps, since 1 ps takes 1.85 times the CPU (measured on the ff deck to 2.2 ns), which would put the CI run past its 120 minutes.

@@ -41,8 +41,8 @@ Figures come from the CI run of `signoff run signoff/ulutaps.toml` in a fresh cl
 | spacing_4g | ≤ 4 ps | not measured (the loop shows 5.0 ps systematic with no mismatch) | tt | open, bench not built | loop bench, CI |
 | spacing_2g5 | ≤ 6 ps | not measured (4.8 ps systematic with no mismatch) | tt | open, bench not built | loop bench, CI |
 | lock_tt | locked | 1 (code 11, lock at 55.6 ns) | tt, 4 GHz | met | loop bench, CI |
-| lock | locked | tt: 1 at 4 GHz, 1 at 2.5 GHz (code 14). ss: 1 at 2.5 GHz (code 12); 0 at 4 GHz, where vctrl sags 25 mV under the preset at the start, the search reads the start code late and walks on to code 12. ff: no figure, the transient stops at 1.67 ns (4 GHz) and 1.71 ns (2.5 GHz) | all, both rates | open | loop bench, CI; ss 4 GHz also `signoff sim ... loop --corner ss --at fref=4e9` after the start-code change |
-| static_error | ≤ 4 ps | tt 0.14 ps; ss 112 ps (search unfinished), 0.15 ps in the CI run, which held code 9 but had not settled; ff no figure | 4 GHz | open at ss and ff | loop bench, CI; ss 4 GHz also `signoff sim ... loop --corner ss --at fref=4e9` after the start-code change |
+| lock | locked | tt: 1 at 4 GHz, 1 at 2.5 GHz (code 14). ss: 1 at 2.5 GHz (code 12); 0 at 4 GHz, where vctrl sags 25 mV under the preset at the start, the search reads the start code late and walks on to code 12. ff: no figure, the transient stops at 1.67 ns (4 GHz) and 1.71 ns (2.5 GHz); with a 1 ps maximum step in place of 2 ps, a run outside the bench locks at 4 GHz (code 14, vreg 0.672 V) | all, both rates | open | loop bench, CI; ss 4 GHz also `signoff sim ... loop --corner ss --at fref=4e9` after the start-code change |
+| static_error | ≤ 4 ps | tt 0.14 ps; ss 112 ps (search unfinished), 0.15 ps in the CI run, which held code 9 but had not settled; ff no figure (0.02 ps in the 1 ps run outside the bench) | 4 GHz | open at ss and ff | loop bench, CI; ss 4 GHz also `signoff sim ... loop --corner ss --at fref=4e9` after the start-code change |
 | power | ≤ 3 mW | 1.38 mW | tt, 4 GHz | met | loop bench, CI |
 | drift_error | ≤ 8 ps | not measured | all | open, model not built | |
 | drift_lock | 0 drops | not measured | all | open, model not built | |

@@ -27,4 +27,4 @@ The failure sits in the guard samplers. At 1.66 ns clock_ls is high and phases 2
 
 ## Fix
 
-None yet. A 1 ps maximum step, which the plan asks for in timing benches, gets past the point but nearly doubles a loop run that already takes 48 minutes of CPU at tt, so it waits for the two-run loop form. Rows lock and static_error at ff stay open.
+None yet. A 1 ps maximum step, which the plan asks for in timing benches, gets past the point: the whole ff loop at 4 GHz with it (the bench's deck with only the step changed, run with `ngspice -b`) locks at code 14 with vreg at 0.672 V, lock declared at 73.6 ns and a static error of 0.02 ps, in 5410 s of CPU. That nearly doubles a loop run that already takes 49 minutes of CPU at tt, so it waits for the two-run loop form. Rows lock and static_error at ff stay open.

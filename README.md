@@ -66,7 +66,7 @@ Figures come from the CI run of `signoff run signoff/ulutaps.toml` in a fresh cl
 | search_low (project) | ≤ 238 ps | 104 / 137 / 80 ps | tt / ss / ff | met | line bench, CI |
 | search_high (project) | ≥ 420 ps | 719 / 994 / 497 ps | tt / ss / ff | met | line bench, CI |
 
-The CI run was made on the commit that added .ci/run. The loop bench changed after it in three ways that the figures above do not yet reflect: a lock flag high from time zero no longer counts, the lock time is printed only when the flag rose, and the start-code windows are longer. The last one changes only the start code at ss and 4 GHz (from 6 to 8), so that run was repeated with `signoff sim` after the change. The tt decks at 4 GHz and the ss deck at 2.5 GHz that the final commit writes were compared with those of the CI run and are identical.
+The CI run was made on the commit that added .ci/run. The loop bench changed after it in three ways that the figures above do not yet reflect: a lock flag high from time zero no longer counts, the lock time is printed only when the flag rose, and the start-code windows are longer. The last one changes only the start code at ss and 4 GHz (from 6 to 8), so that run was repeated with `signoff sim` after the change. The tt deck at 4 GHz and the ss deck at 2.5 GHz that the final code writes were compared with those of the CI run and are identical, and the tt loop at 4 GHz run again with `signoff sim` in a fresh clone of the final code gave the same figures (locked, 0.135 ps, 1.385 mW).
 
 ![Lock transient at tt and 4 GHz](doc/lock_transient.png)
 

@@ -162,16 +162,25 @@ def spacing_errors(phase_edges, period, cycles=SETTLE_WINDOW):
     return errors
 
 
+def tap_edges(wave, vdd):
+    """Rising edges of tap 0 (the samplers' clock) and of tap 8 (phase 0), at half the supply."""
+    return (crossings(wave["time"], wave["xdut.clock_ls"], vdd / 2, "rise"),
+            crossings(wave["time"], wave["phase0"], vdd / 2, "rise"))
+
+
+def held_code(wave, vdd):
+    """The bank code at every time point, from the four code nets."""
+    return sum(np.where(wave[f"code{k}"] > vdd / 2, 1 << k, 0) for k in range(4))
+
+
 def analyse(wave, period, vdd):
     time = wave["time"]
     half = vdd / 2
-    reference = crossings(time, wave["xdut.clock_ls"], half, "rise")
-    feedback = crossings(time, wave["phase0"], half, "rise")
+    reference, feedback = tap_edges(wave, vdd)
     mean, spread = settled_error(reference, feedback, period)
     locked, rose = held_high(time, wave["lock_seen"], half, RELEASE)
     window = time >= time[-1] - SETTLE_WINDOW * period
     power = float(np.mean(-wave["vdd#branch"][window])) * vdd
-    code = sum((1 << k) for k in range(4) if wave[f"code{k}"][-1] > half)
     phases = [crossings(time, wave[f"phase{k}"], half, "rise") for k in range(8)]
     spacing = spacing_errors(phases, period)
     figures = {
@@ -180,7 +189,7 @@ def analyse(wave, period, vdd):
         "static_error_ps": abs(mean) * 1e12,
         "static_error_signed_ps": mean * 1e12,
         "power_mw": power * 1e3,
-        "held_code": float(code),
+        "held_code": float(held_code(wave, vdd)[-1]),
         "vctrl": float(wave["vctrl"][-1]),
         "vreg": float(wave["xdut.vreg"][-1]),
         "cal_fail": float(wave["cal_fail_seen"][-1] > half),

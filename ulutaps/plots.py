@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasurementError, crossings, phase_error, read
+from .loop import held_code, tap_edges
+from .waveform import MeasurementError, phase_error, read
 
 
 def find_one(folder, name):
@@ -19,14 +20,11 @@ def find_one(folder, name):
 
 def lock_series(wave, period, vdd):
     """Per reference cycle: edge time and phase error (tap 8 against tap 0), and the code and lock levels."""
-    time, half = wave["time"], vdd / 2
-    reference = crossings(time, wave["xdut.clock_ls"], half, "rise")
-    feedback = crossings(time, wave["phase0"], half, "rise")
+    reference, feedback = tap_edges(wave, vdd)
     # Only cycles where both taps toggle; the first reference edges reach tap 8 a period later.
     reference = reference[reference > feedback[0] - period / 2] if len(feedback) else reference
     error = phase_error(reference, feedback, period)
-    code = sum(np.where(wave[f"code{k}"] > half, 1 << k, 0) for k in range(4))
-    return {"edges": reference, "error": error, "code": code, "lock": wave["lock_seen"] > half}
+    return {"edges": reference, "error": error, "code": held_code(wave, vdd), "lock": wave["lock_seen"] > vdd / 2}
 
 
 def plot_lock(wave_path, period, vdd, output):

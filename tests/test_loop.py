@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ulutaps.loop import held_high, settled_error, spacing_errors, stop_time
+from ulutaps.loop import held_high, loop_gain, pull_in, settled_error, spacing_errors, stop_time
 from ulutaps.plots import lock_series
 from ulutaps.waveform import MeasurementError
 
@@ -132,3 +132,42 @@ def test_lock_series_error_and_code(error_ps):
 def test_stop_time_grows_with_the_period_and_the_lock_count():
     assert stop_time(400 * PS) > stop_time(250 * PS)
     assert stop_time(250 * PS, lock_cycles=16) - stop_time(250 * PS, lock_cycles=8) == pytest.approx(8 * 8 * 250 * PS)
+
+
+# LOOP GAIN
+
+def decay(gain, first, count=30):
+    return first * (1 - gain) ** np.arange(count)
+
+
+def test_loop_gain_of_a_known_decay():
+    assert loop_gain(decay(0.2, 40 * PS), 1 * PS) == pytest.approx(0.2, rel=1e-6)
+    assert loop_gain(decay(0.4, 40 * PS), 1 * PS) == pytest.approx(0.4, rel=1e-6)
+
+
+def test_loop_gain_takes_either_sign():
+    assert loop_gain(decay(0.1, -30 * PS), 1 * PS) == pytest.approx(0.1, rel=1e-6)
+
+
+def test_loop_gain_stops_at_overshoot_and_floor():
+    errors = np.concatenate([decay(0.25, 50 * PS, 8), [-3 * PS, 2 * PS, 0.1 * PS]])
+    assert loop_gain(errors, 1 * PS) == pytest.approx(0.25, rel=1e-6)
+    errors = np.concatenate([decay(0.25, 50 * PS, 8), np.full(20, 0.5 * PS)])
+    assert loop_gain(errors, 1 * PS) == pytest.approx(0.25, rel=1e-6)
+
+
+def test_loop_gain_fails_without_a_decay():
+    with pytest.raises(MeasurementError):
+        loop_gain(decay(0.2, 40 * PS, 3), 1 * PS)
+    with pytest.raises(MeasurementError):
+        loop_gain(np.full(20, 0.2 * PS), 1 * PS)
+    with pytest.raises(MeasurementError):
+        loop_gain([40 * PS, math.nan, 20 * PS, 10 * PS, 5 * PS], 1 * PS)
+
+
+def test_pull_in_counts_only_edges_after_the_pump_starts():
+    reference = edges(20)
+    feedback = reference + np.where(np.arange(20) < 10, 0.0, 8 * PS)
+    errors = pull_in(reference, feedback, PERIOD, reference[9] + 1 * PS, 2 * PS)
+    assert len(errors) == 10
+    assert errors == pytest.approx(np.full(10, 6 * PS))

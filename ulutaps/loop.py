@@ -15,6 +15,7 @@ LOCK_CYCLES = 8
 RELEASE = 3e-9  # reset held through power-up
 SETTLE_WINDOW = 20  # reference cycles over which the error must have settled
 SETTLED_PS = 0.5
+GAIN_FLOOR_PS = 1.0  # pull-in errors below this are left out of the gain fit
 STEP = line.STEP
 START_MARGIN = 0.3e-9
 PRESET_NODES = ["vctrl", "xdut.ladder_mid", *[f"xdut.xfilter.chain{k}" for k in range(4)]]
@@ -162,6 +163,31 @@ def spacing_errors(phase_edges, period, cycles=SETTLE_WINDOW):
     return errors
 
 
+def loop_gain(errors, floor, least=4):
+    """Gain per cycle g of the pull-in, from e[k+1] = (1 - g) e[k], errors taken about their settled value.
+
+    The fit runs from the first cycle while the error keeps its sign and stays above floor, so the noise
+    near lock and an overshoot do not enter it."""
+    errors = np.asarray(errors, float)
+    if not np.all(np.isfinite(errors)) or not floor > 0:
+        raise MeasurementError("a loop gain needs finite errors and a positive floor")
+    if len(errors) == 0 or abs(errors[0]) <= floor:
+        raise MeasurementError("the pull-in starts inside the floor, so it has no decay to fit")
+    sign = np.sign(errors[0])
+    outside = (np.sign(errors) == sign) & (np.abs(errors) > floor)
+    count = len(errors) if outside.all() else int(np.argmin(outside))
+    if count < least:
+        raise MeasurementError(f"only {count} cycles of pull-in above the floor, fewer than {least}")
+    slope = np.polyfit(np.arange(count), np.log(np.abs(errors[:count])), 1)[0]
+    return float(1 - math.exp(slope))
+
+
+def pull_in(reference_edges, feedback_edges, period, enabled, settled):
+    """Errors about the settled value at every reference edge after the pump was enabled."""
+    errors = phase_error(reference_edges, feedback_edges, period)
+    return errors[reference_edges > enabled] - settled
+
+
 def tap_edges(wave, vdd):
     """Rising edges of tap 0 (the samplers' clock) and of tap 8 (phase 0), at half the supply."""
     return (crossings(wave["time"], wave["xdut.clock_ls"], vdd / 2, "rise"),
@@ -198,6 +224,18 @@ def analyse(wave, period, vdd):
     }
     if math.isfinite(rose):
         figures["lock_rose_ns"] = rose * 1e9
+
+    # Loop gain from the pull-in; the bandwidth of a first-order sampled loop is g Fref / 2 pi
+    enabled = crossings(time, wave["pump_on"], half, "rise")
+    try:
+        if not len(enabled):
+            raise MeasurementError("the pump was never enabled")
+        errors = pull_in(reference, feedback, period, enabled[-1], mean)
+        gain = loop_gain(errors, max(GAIN_FLOOR_PS * 1e-12, 2 * spread))
+        figures["loop_gain"] = gain
+        figures["bw_ratio"] = gain / (2 * math.pi)
+    except MeasurementError as error:
+        print(f"loop gain not measured: {error}", flush=True)
     return figures
 
 

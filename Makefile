@@ -26,8 +26,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/asap7/*.sym
 # wrapper. The cosim vectors stay within 32 bits, the widest port that
 # ngspice's Verilator shim carries.
 LOGIC_RTL := rtl/ulutaps_control.sv rtl/ulutaps_cosim.sv
+LOGIC_TOP_RTL := rtl/ulutaps_control.sv rtl/ulutaps_sync.sv rtl/ulutaps_reset_sync.sv rtl/ulutaps_word_sync.sv \
+    rtl/ulutaps_registers.sv rtl/ulutaps_logic.sv
 
-logic: $(BUILD)/logic/ulutaps_control.so
+logic: $(BUILD)/logic/ulutaps_control.so $(BUILD)/logic/ulutaps_logic.so
 
 $(BUILD)/logic/ulutaps_control.so: $(LOGIC_RTL)
 	@mkdir -p $(@D)
@@ -39,6 +41,19 @@ $(BUILD)/logic/ulutaps_control.so: $(LOGIC_RTL)
 	grep -qx 'VL_DATA(,inputs,31,0)' $(@D)/ulutaps_cosim_obj_dir/inputs.h
 	grep -qx 'VL_DATA(,outputs,27,0)' $(@D)/ulutaps_cosim_obj_dir/outputs.h
 	mv $(@D)/ulutaps_cosim.so $@
+
+# The whole logic with its registers builds in a folder of its own, because
+# vlnggen writes into the current one.
+$(BUILD)/logic/ulutaps_logic.so: $(LOGIC_TOP_RTL) rtl/ulutaps_logic_cosim.sv
+	@mkdir -p $(@D)/ulutaps_logic
+	ln -sfn $(abspath rtl/ulutaps_logic_cosim.sv) $(@D)/ulutaps_logic/ulutaps_logic_cosim.v
+	cd $(@D)/ulutaps_logic && rm -rf ulutaps_logic_cosim_obj_dir ulutaps_logic_cosim.so && \
+	    ngspice vlnggen -- --top-module ulutaps_logic_cosim -Wall \
+	    ulutaps_logic_cosim.v $(abspath $(LOGIC_TOP_RTL)) > vlnggen.log 2>&1; \
+	    test -s ulutaps_logic_cosim.so || { cat vlnggen.log; exit 1; }
+	grep -qx 'VL_DATA(,inputs,26,0)' $(@D)/ulutaps_logic/ulutaps_logic_cosim_obj_dir/inputs.h
+	grep -qx 'VL_DATA(,outputs,31,0)' $(@D)/ulutaps_logic/ulutaps_logic_cosim_obj_dir/outputs.h
+	mv $(@D)/ulutaps_logic/ulutaps_logic_cosim.so $@
 
 # CHECKS
 pytest:

@@ -96,3 +96,111 @@ def test_cosim_smoke(cosim_library):
             float(values[name])
         except ValueError:
             pytest.fail(f"smoke measure {name} = {values[name]}")
+
+
+# WHOLE LOGIC: REGISTERS, CROSSINGS AND SEQUENCER
+
+import os
+import sys
+
+from ulutaps import logic
+from ulutaps.waveform import MeasurementError
+
+LOGIC_BENCH = ROOT / "benches" / "logic.py"
+TOP_BENCH = ROOT / "benches" / "logic" / "ulutaps_logic_tb.sv"
+LOGIC_COSIM = BUILD / "ulutaps_logic.so"
+REPORT = "checked 1200 pclk and 3900 lclk edges from reset\n"
+
+
+def test_logic_cosim_build(cosim_library):
+    assert LOGIC_COSIM.is_file() and LOGIC_COSIM.stat().st_size > 0
+
+
+def test_logic_testbench(tmp_path):
+    output = logic.icarus("ulutaps_logic_tb", [*(logic.RTL / name for name in logic.RTL_FILES), TOP_BENCH], tmp_path)
+    cases = re.findall(r"^case (\S+)\s+(PASS|FAIL):", output, re.M)
+    assert len(cases) == 13, output
+    assert all(verdict == "PASS" for _, verdict in cases), output
+    assert re.search(r"^failures = 0$", output, re.M), output
+
+
+def test_reset_test_clean(tmp_path):
+    assert logic.reset_test(tmp_path) == 0
+
+
+# A flip-flop that lost its reset must show, whether it holds a crossing word
+# or a host field
+@pytest.mark.parametrize("name, old, new", [
+    ("ulutaps_word_sync.sv", "target_word <= RESET_WORD;", "target_word <= target_word;"),
+    ("ulutaps_registers.sv", "lock_cycles    <= 8'd64;", "lock_cycles    <= lock_cycles;"),
+])
+def test_reset_test_finds_missing_reset(tmp_path, name, old, new):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    path = rtl / name
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    assert logic.reset_test(tmp_path / "run", rtl=rtl) > 0
+
+
+def test_reset_test_fails_to_compile(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    path = rtl / "ulutaps_registers.sv"
+    path.write_text(path.read_text().replace("endmodule", "endmodul"))
+    with pytest.raises(MeasurementError, match="iverilog"):
+        logic.reset_test(tmp_path / "run", rtl=rtl)
+
+
+def test_reset_count_read():
+    assert logic.reset_unknowns(REPORT + "reset_unknowns = 7\n") == 7
+    assert logic.reset_unknowns(REPORT + "reset_unknowns = 0\n") == 0
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "reset_unknowns = 0\n",
+    REPORT,
+    REPORT + "reset_unknowns = none\n",
+    REPORT + "reset_unknowns = -1\n",
+    REPORT + "reset_unknowns = 0\nreset_unknowns = 0\n",
+    "checked 0 pclk and 3900 lclk edges from reset\nreset_unknowns = 0\n",
+])
+def test_reset_count_garbled(output):
+    with pytest.raises(MeasurementError):
+        logic.reset_unknowns(output)
+
+
+def bench(tmp_path, path):
+    environment = {"PATH": path, "PYTHONPATH": str(ROOT), "SIGNOFF_DIR": str(tmp_path / "run")}
+    result = subprocess.run([sys.executable, LOGIC_BENCH], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=600)
+    return result.returncode, result.stdout
+
+
+def test_logic_bench_figure(tmp_path):
+    code, output = bench(tmp_path, os.environ["PATH"])
+    assert code == 0
+    assert output == "reset_unknowns = 0\n"
+
+
+def test_logic_bench_without_icarus(tmp_path):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    code, output = bench(tmp_path, str(empty))
+    assert code != 0
+    assert "reset_unknowns" not in output
+
+
+def test_logic_bench_garbled_simulation(tmp_path):
+    need("iverilog")
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "iverilog").symlink_to(shutil.which("iverilog"))
+    fake = tools / "vvp"
+    fake.write_text("#!/bin/sh\necho 'checked 1200 pclk and 3900 lclk edges from reset'\necho 'reset_unknowns = O'\n")
+    fake.chmod(0o755)
+    code, output = bench(tmp_path, str(tools))
+    assert code != 0
+    assert "reset_unknowns" not in output

@@ -1,6 +1,16 @@
-# Control logic, lclk domain
+# DLL logic
 
-`ulutaps_control` picks the line's bank code, hands the loop to the analog pump, supervises lock and decodes the interpolator code. It runs on lclk (the reference divided by 8, 312 to 500 MHz) and is plain zero-delay synthesisable SystemVerilog. The register block in the host's pclk domain is a separate module and is not described here.
+`ulutaps_control` picks the line's bank code, hands the loop to the analog pump, supervises lock and decodes the interpolator code. It runs on lclk (the reference divided by 8, 312 to 500 MHz). The host reaches it through `ulutaps_registers`, an 8-bit APB register block in the host's pclk domain, and `ulutaps_logic` joins the two through the crossings described under Registers and Crossings. All of it is plain zero-delay synthesisable SystemVerilog, one module a file.
+
+| Module | Clock | Contents |
+|---|---|---|
+| ulutaps_logic | both | top: resets, crossings, monitor flag counter |
+| ulutaps_control | lclk | sequencer, lock supervision, interpolator decode |
+| ulutaps_registers | pclk | APB registers, loss_of_lock, monitor_count |
+| ulutaps_word_sync | both | a word passed whole behind a toggle handshake |
+| ulutaps_sync | target | two-flop synchroniser of independent bits |
+| ulutaps_reset_sync | target | reset asserted at once, released two edges later |
+| ulutaps_cosim, ulutaps_logic_cosim | | d_cosim wrappers of ulutaps_control and ulutaps_logic |
 
 ## Sequencer
 
@@ -41,7 +51,7 @@ Rail flags and the monitor are ignored outside TRACK, because vctrl sits on the 
 
 `rst_n` low or `ref_lost` high resets the domain asynchronously, so the logic presets at once even though lclk stops with the reference. Release is retimed through two flops on lclk. Every register resets to zero (`preset` and `searching` are stored inverted), so the all-zero start that Verilator gives under d_cosim, before it has seen any reset edge, is already the preset state. `code` is multiplexed from `start_code` in IDLE, so the line gets the start code during reset too.
 
-Every sampler output (`late`, `guard`, `mon_early`, `mon_late`, `rail_low`, `rail_high`) and the single-bit controls (`enable`, `restart`, `monitor_enable`) pass a two-flop synchroniser. `restart` acts as a level and must stay high for at least one lclk cycle to be seen. `start_code` and `lock_cycles` are used directly and must only change while `enable` is low. `icode` is loaded as one 6-bit word on every lclk edge, so the register block must change all six bits together.
+Every sampler output (`late`, `guard`, `mon_early`, `mon_late`, `rail_low`, `rail_high`) and the single-bit controls (`enable`, `restart`, `monitor_enable`) pass a two-flop synchroniser. `restart` acts as a level and must stay high for at least one lclk cycle to be seen. `start_code`, `lock_cycles` and `icode` are used as they arrive (`icode` through one register stage), so all bits of each must change on the same lclk edge. `ulutaps_logic` passes them over as one word for this reason.
 
 ## Interpolator decode
 
@@ -103,19 +113,103 @@ At a sector boundary only one mux moves, and it carries no units in the new code
 
 Multi-bit fields are listed most significant bit first (node 5 is start_code[3]). `make logic` builds build/logic/ulutaps_control.so through ngspice's vlnggen script and checks the port widths that Verilator generated. Set the d_cosim `delay` explicitly (the default is 1 ns); benches/logic/smoke.sp shows a complete instance.
 
+## Registers
+
+The bus is APB with 8-bit data and byte addresses `paddr[2:0]`. `pready` is tied high and there is no `pslverr`. A write takes effect at the end of its access phase. Read data is registered at the end of the setup phase and held through the access phase. Writes to read-only registers and bits are ignored.
+
+| Address | Register | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | control | read/write | 0 enable, 1 restart (write 1, reads 0), 2 monitor_enable | 0x04 |
+| 1 | start_code | read/write | 3:0 first code of the search | 0x00 |
+| 2 | lock_cycles | read/write | 7:0 clear cycles before lock | 0x40 (64) |
+| 3 | icode | read/write | 5:0 interpolator code | 0x00 |
+| 4 | status | read, bit 1 write 1 to clear | 0 lock, 1 loss_of_lock, 2 cal_fail, 3 rail_low, 4 rail_high, 5 searching, 6 ref_lost, 7 updating | 0x20 with the reference present |
+| 5 | code | read | 3:0 held code | 0x00 |
+| 6 | monitor_count | read, cleared by the read | 7:0 monitor flags since the last read | 0x00 |
+| 7 | | read | reads 0 | |
+
+The status bits are the sequencer's outputs brought into pclk, with three additions:
+
+- `rail_low` and `rail_high` are the sequencer's `rail_low_seen` and `rail_high_seen`: a rail flag ended tracking. They clear when the sequencer returns to IDLE.
+- `loss_of_lock` is sticky. It is set while `ref_lost` reads high and on every fall of `lock`, a restart or `enable` low included, and is cleared by writing 1 to bit 1. A clear in a cycle that sets it is lost, so the bit cannot be cleared while the reference is missing. It is normally set after power-up, because the reference starts absent, and the host clears it once locked.
+- `updating` reads 1 while a write to start_code, lock_cycles or icode has not reached lclk.
+
+`ref_lost` is the reference detector's output synchronised to pclk, so it reads correctly while lclk is stopped. `code` is the code last passed over from lclk. While the reference is lost it keeps that value, although the line then gets `start_code`. `monitor_count` saturates at 255. A read returns the count at its setup edge and restarts the count from the flags that arrived in that same pclk cycle, so no flag is lost or counted twice.
+
+A write of `enable` that follows a write of `start_code` or `lock_cycles` reaches the sequencer after the new word whenever pclk is slower than lclk, as it is with pclk at 100 MHz. With a faster pclk the host must wait for `updating` to read 0 before it sets `enable`.
+
+## Crossings
+
+Into lclk:
+
+- `enable` and `monitor_enable` are pclk register bits, taken by the sequencer's own two-flop synchronisers.
+- A write of 1 to `restart` flips a toggle in pclk. Two flops on lclk and an edge detector turn each flip into one lclk cycle of `restart`, whatever the ratio of the clocks.
+- `start_code`, `lock_cycles` and `icode` cross together as one 18-bit word through `ulutaps_word_sync`. When the previous word has been acknowledged and the fields differ from the held copy, pclk loads the held copy and flips a request toggle. lclk synchronises the toggle, captures the whole held word on its edge and returns the toggle as the acknowledge, synchronised back into pclk. The held word does not move between request and acknowledge, so lclk never takes a mix of old and new bits (design review, row S1), and fields written meanwhile follow in the next word. While lclk is stopped the word waits, and it goes over when the reference returns.
+
+Into pclk:
+
+- `lock`, `cal_fail`, `searching`, `rail_low_seen`, `rail_high_seen` and `ref_lost` pass two flops each.
+- The held code passes whole through a second `ulutaps_word_sync`, because it can change by several bits at once.
+- Monitor flags are counted in lclk by an 8-bit counter whose Gray code is registered and synchronised bit by bit into pclk. Each flag changes one bit, so pclk always reads a value the count passed through, even with a flag on every lclk cycle. pclk converts the count to binary and adds the difference from its previous edge to `monitor_count`, which holds while fewer than 256 flags arrive in one pclk cycle (pclk above 2 MHz). The Gray bits need a maximum delay of one lclk period to their first flops, which the flow's constraints must set.
+
+`presetn` resets both domains at once, and each domain releases through two flops on its own clock (`ulutaps_reset_sync`). The sequencer retimes its own release with `ref_lost` added. The lclk copy of the word, the restart detector and the flag counter take the reset without `ref_lost`, so a lost reference keeps the host's fields and never clears the Gray count, which would move several bits at once. The sequencer's own `icode` register does reset with `ref_lost`, so the interpolator selects code 0 until two lclk cycles after the reference is back.
+
+## Ports of ulutaps_logic
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| pclk, presetn | in | 1 each | host bus clock and asynchronous reset, active low |
+| psel, penable, pwrite | in | 1 each | APB controls |
+| paddr | in | 3 | register address |
+| pwdata, prdata | in, out | 8 each | APB data |
+| pready | out | 1 | tied high |
+| lclk, ref_lost, late, guard, mon_early, mon_late, rail_low, rail_high | in | as ulutaps_control | lclk side, as in ulutaps_control |
+| code, preset, pump_on, lock, select_even, select_odd, weight | out | as ulutaps_control | lclk side, as in ulutaps_control |
+
+`ulutaps_logic_cosim` wraps it for d_cosim with a 27-bit input and a 32-bit output, first node on the most significant bit as above. `make logic` builds build/logic/ulutaps_logic.so beside build/logic/ulutaps_control.so and checks both widths. Verilator starts every register at zero, which is not the register block's reset state (`monitor_enable` 1, `lock_cycles` 64), so a deck must hold `presetn` low for a few pclk and lclk cycles at the start.
+
+| Node | Input bit | Signal | | Node | Output bit | Signal |
+|---|---|---|---|---|---|---|
+| 0 | 26 | pclk | | 0 to 7 | 31 to 24 | prdata[7:0] |
+| 1 | 25 | presetn | | 8 | 23 | pready |
+| 2 | 24 | psel | | 9 to 12 | 22 to 19 | code[3:0] |
+| 3 | 23 | penable | | 13 | 18 | preset |
+| 4 | 22 | pwrite | | 14 | 17 | pump_on |
+| 5 to 7 | 21 to 19 | paddr[2:0] | | 15 | 16 | lock |
+| 8 to 15 | 18 to 11 | pwdata[7:0] | | 16 to 19 | 15 to 12 | select_even[3:0] |
+| 16 | 10 | lclk | | 20 to 23 | 11 to 8 | select_odd[3:0] |
+| 17 | 9 | ref_lost | | 24 to 31 | 7 to 0 | weight[7:0] |
+| 18 | 8 | late | |  |  |  |
+| 19 to 22 | 7 to 4 | guard[3:0] | |  |  |  |
+| 23 | 3 | mon_early | |  |  |  |
+| 24 | 2 | mon_late | |  |  |  |
+| 25 | 1 | rail_low | |  |  |  |
+| 26 | 0 | rail_high | |  |  |  |
+
 ## Verification
 
 The Icarus testbench benches/logic/ulutaps_control_tb.sv closes the search around a behavioural line, D(c) = D0 · 45/(45 − 2c), with `late` and the guard taken from each tap's delay modulo T and the monitor from the tracked error against a ±10 ps window. After a code change the model reads the wrong way for 1.75 lclk cycles, so a search that samples too early fails. It prints one line for each case and `failures = N`, and exits non-zero on any failure. Its cases cover reset with no unknown output, a normal lock, an alias from below, start codes above the target, stops at 2T and 3T, references at 2.0 and 5.0 GHz, loss of the reference, 15 and 16 monitor flags, rail flags, guard glitches, cal_fail and its release, a tie of late samples, and all 64 interpolator codes.
 
 The smoke deck benches/logic/smoke.sp runs the shared library in ngspice with a line that always reads early. The code must leave start code 2 at 29 ns, step every 7 cycles (14 ns), restart at code 0 after 15 and end in cal_fail at 435 ns. Each event has a 1 ns window, so a wrong answer is a failed measure.
 
+The reset test benches/logic/ulutaps_logic_reset_tb.sv starts `ulutaps_logic` with no initial value anywhere, `presetn` unknown and both clocks running (pclk 100 MHz, lclk 337.6 MHz). It asserts `presetn` at 23.7 ns and releases it at 251.3 ns, then runs a host start-up, a lost reference with lclk stopped, a restart, icode steps and a second reset with both clocks running, while a fixed-seed LFSR drives the sampler outputs. One picosecond after every edge of either clock from the first assertion it checks all 32 output bits for X or Z, and it prints `reset_unknowns = N`, the number of edges with any unknown output. The logic bench (benches/logic.py) compiles and runs it in Icarus for the row logic_reset, and fails when Icarus is missing, the compile fails or the count is not printed. The run checks 1255 pclk and 3986 lclk edges and gives 0. A copy with the reset taken off one flip-flop of the crossing word or of lock_cycles gives a nonzero count (tests/test_logic.py).
+
+The testbench benches/logic/ulutaps_logic_tb.sv drives the whole logic through the bus with a line that reads early below code 5. Its 13 cases cover the reset values, masks of the writable fields, `updating`, a search and lock read through status and code, loss_of_lock set by monitor flags, by a rail flag and by a lost reference and cleared by writing 1, monitor_count with its clear on read and its saturation, restart, cal_fail, disable, and icode written back to back across a sector boundary (31 and 32) with pclk slower and faster than lclk, where every word that lclk receives must be one that was written.
+
 ```
 make logic
 iverilog -g2012 -Wall -Wno-timescale -o build/logic/ulutaps_control_tb.vvp -s ulutaps_control_tb \
     rtl/ulutaps_control.sv benches/logic/ulutaps_control_tb.sv
 vvp -n build/logic/ulutaps_control_tb.vvp
+iverilog -g2012 -Wall -Wno-timescale -o build/logic/ulutaps_logic_tb.vvp -s ulutaps_logic_tb \
+    rtl/ulutaps_control.sv rtl/ulutaps_sync.sv rtl/ulutaps_reset_sync.sv rtl/ulutaps_word_sync.sv \
+    rtl/ulutaps_registers.sv rtl/ulutaps_logic.sv benches/logic/ulutaps_logic_tb.sv
+vvp -n build/logic/ulutaps_logic_tb.vvp
 ngspice -b benches/logic/smoke.sp        # from the project root
+PYTHONPATH=. python3 benches/logic.py   # reset test of ulutaps_logic
 python3 -m pytest -q tests/test_logic.py
 ```
 
 Synthesised by yosys (read_slang, synth, then mapped to the ASAP7 RVT TT libraries), the module takes 330 cells, 71 of them DFFASRHQNx1 flip-flops, with 46 µm² of cell area as the liberty files count it.
+
+Mapped the same way, `ulutaps_logic` takes 885 cells, 225 of them flip-flops, with 136 µm² of cell area.

@@ -117,7 +117,8 @@ def test_logic_cosim_build(cosim_library):
 
 
 def test_logic_testbench(tmp_path):
-    output = logic.icarus("ulutaps_logic_tb", [*(logic.RTL / name for name in logic.RTL_FILES), TOP_BENCH], tmp_path)
+    output = logic.icarus("ulutaps_logic_tb", [*(logic.RTL / name for name in logic.RTL_FILES), TOP_BENCH], tmp_path,
+                          defines=[logic.METASTABILITY])
     cases = re.findall(r"^case (\S+)\s+(PASS|FAIL):", output, re.M)
     assert len(cases) == 13, output
     assert all(verdict == "PASS" for _, verdict in cases), output
@@ -204,3 +205,16 @@ def test_logic_bench_garbled_simulation(tmp_path):
     code, output = bench(tmp_path, str(tools))
     assert code != 0
     assert "reset_unknowns" not in output
+
+
+def test_logic_testbench_finds_bitwise_icode(tmp_path):
+    need("patch")
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    result = subprocess.run(["patch", "-p1", "-i", ROOT / "tests" / "faults" / "logic_icode_bitwise.patch"],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    output = logic.icarus("ulutaps_logic_tb", [*(tmp_path / "rtl" / name for name in logic.RTL_FILES), TOP_BENCH],
+                          tmp_path / "run", defines=[logic.METASTABILITY], may_fail=True)
+    failed = set(re.findall(r"^case (\S+)\s+FAIL", output, re.M))
+    assert {"r10", "r13"} <= failed, output
+    assert re.search(r"^failures = [1-9]", output, re.M), output

@@ -14,10 +14,13 @@ RTL_FILES = [
     "ulutaps_registers.sv", "ulutaps_logic.sv",
 ]
 RESET_BENCH = ROOT / "benches" / "logic" / "ulutaps_logic_reset_tb.sv"
+METASTABILITY = "ULUTAPS_METASTABILITY"    # synchronisers take a bit that moved just before the edge at random
 
 
-def icarus(top, sources, folder, timeout=600):
-    """Compile and run a testbench in Icarus, and return what it printed."""
+def icarus(top, sources, folder, defines=(), may_fail=False, timeout=600):
+    """Compile and run a testbench in Icarus with the macros in defines, and return what it printed.
+
+    A testbench that exits non-zero raises MeasurementError unless may_fail is set."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MeasurementError(f"{tool} is not on PATH")
@@ -30,7 +33,8 @@ def icarus(top, sources, folder, timeout=600):
     image = folder / f"{top}.vvp"
     image.unlink(missing_ok=True)
     steps = [
-        ("iverilog", ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), "-s", top, *map(str, sources)]),
+        ("iverilog", ["iverilog", "-g2012", "-Wall", "-Wno-timescale", *(f"-D{name}" for name in defines), "-o", str(image),
+                      "-s", top, *map(str, sources)]),
         ("vvp", ["vvp", "-n", str(image)]),
     ]
     for name, command in steps:
@@ -39,7 +43,7 @@ def icarus(top, sources, folder, timeout=600):
         except subprocess.TimeoutExpired:
             raise MeasurementError(f"{name} on {top} did not finish in {timeout} s") from None
         output = result.stdout + result.stderr
-        if result.returncode != 0:
+        if result.returncode != 0 and not (may_fail and name == "vvp"):
             raise MeasurementError(f"{name} on {top} exited with {result.returncode}:\n{output[-4000:]}")
     return output
 

@@ -194,16 +194,16 @@ The smoke deck benches/logic/smoke.sp runs the shared library in ngspice with a 
 
 The reset test benches/logic/ulutaps_logic_reset_tb.sv starts `ulutaps_logic` with no initial value anywhere, `presetn` unknown and both clocks running (pclk 100 MHz, lclk 337.6 MHz). It asserts `presetn` at 23.7 ns and releases it at 251.3 ns, then runs a host start-up, a lost reference with lclk stopped, a restart, icode steps and a second reset with both clocks running, while a fixed-seed LFSR drives the sampler outputs. One picosecond after every edge of either clock from the first assertion it checks all 32 output bits for X or Z, and it prints `reset_unknowns = N`, the number of edges with any unknown output. The logic bench (benches/logic.py) compiles and runs it in Icarus for the row logic_reset, and fails when Icarus is missing, the compile fails or the count is not printed. The run checks 1255 pclk and 3986 lclk edges and gives 0. A copy with the reset taken off one flip-flop of the crossing word or of lock_cycles gives a nonzero count (tests/test_logic.py).
 
-The testbench benches/logic/ulutaps_logic_tb.sv drives the whole logic through the bus with a line that reads early below code 5. Its 13 cases cover the reset values, masks of the writable fields, `updating`, a search and lock read through status and code, loss_of_lock set by monitor flags, by a rail flag and by a lost reference and cleared by writing 1, monitor_count with its clear on read and its saturation, restart, cal_fail, disable, and icode written back to back across a sector boundary (31 and 32) with pclk slower and faster than lclk, where every word that lclk receives must be one that was written.
+The testbench benches/logic/ulutaps_logic_tb.sv drives the whole logic through the bus with a line that reads early below code 5. Its 13 cases cover the reset values, masks of the writable fields, `updating`, a search and lock read through status and code, loss_of_lock set by monitor flags, by a rail flag and by a lost reference and cleared by writing 1, monitor_count with its clear on read and its saturation, restart, cal_fail, disable, and icode written back to back across a sector boundary (31 and 32) with pclk slower and faster than lclk, where every word that lclk receives must be one that was written. It is compiled with the macro ULUTAPS_METASTABILITY, under which `ulutaps_sync` takes a bit that moved in the last eighth of a clock period before an edge with its old or its new value, chosen by `$urandom`. A crossing that relies on several bits arriving on the same edge then fails in zero-delay simulation. With icode passed bit by bit through plain synchronisers, cases r10 and r13 receive words that were never written. The clock periods are chosen so that write edges drift across the lclk period, since a fixed phase would never meet the window.
 
 ```
 make logic
 iverilog -g2012 -Wall -Wno-timescale -o build/logic/ulutaps_control_tb.vvp -s ulutaps_control_tb \
     rtl/ulutaps_control.sv benches/logic/ulutaps_control_tb.sv
 vvp -n build/logic/ulutaps_control_tb.vvp
-iverilog -g2012 -Wall -Wno-timescale -o build/logic/ulutaps_logic_tb.vvp -s ulutaps_logic_tb \
-    rtl/ulutaps_control.sv rtl/ulutaps_sync.sv rtl/ulutaps_reset_sync.sv rtl/ulutaps_word_sync.sv \
-    rtl/ulutaps_registers.sv rtl/ulutaps_logic.sv benches/logic/ulutaps_logic_tb.sv
+iverilog -g2012 -Wall -Wno-timescale -DULUTAPS_METASTABILITY -o build/logic/ulutaps_logic_tb.vvp \
+    -s ulutaps_logic_tb rtl/ulutaps_control.sv rtl/ulutaps_sync.sv rtl/ulutaps_reset_sync.sv \
+    rtl/ulutaps_word_sync.sv rtl/ulutaps_registers.sv rtl/ulutaps_logic.sv benches/logic/ulutaps_logic_tb.sv
 vvp -n build/logic/ulutaps_logic_tb.vvp
 ngspice -b benches/logic/smoke.sp        # from the project root
 PYTHONPATH=. python3 benches/logic.py   # reset test of ulutaps_logic

@@ -64,7 +64,7 @@ Code c = 8s + w (s = c[5:3], w = c[2:0]) mixes phase s and phase s + 1 (mod 8) w
 
 At a sector boundary only one mux moves, and it carries no units in the new code. Within a sector only `weight` changes.
 
-## Ports
+## Ports of ulutaps_control
 
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
@@ -90,7 +90,7 @@ At a sector boundary only one mux moves, and it carries no units in the new code
 | select_even, select_odd | out | 4 each | one-hot mux selects |
 | weight | out | 8 | units on the odd mux, thermometer |
 
-## Cosimulation
+## Cosimulation of ulutaps_control
 
 `ulutaps_cosim` wraps the module with one 32-bit input vector and one 28-bit output vector for ngspice's d_cosim. d_cosim connects the first node of each list to the most significant bit, so the node lists read in the order below. The Verilator shim that ngspice builds in carries at most 32 bits a port, so `restart` is tied low in the wrapper; `enable` low restarts the search the same way.
 
@@ -128,7 +128,7 @@ The bus is APB with 8-bit data and byte addresses `paddr[2:0]`. `pready` is tied
 | 6 | monitor_count | read, cleared by the read | 7:0 monitor flags since the last read | 0x00 |
 | 7 | | read | reads 0 | |
 
-The status bits are the sequencer's outputs brought into pclk, with three additions:
+The status bits are the sequencer's outputs brought into pclk, except for the following:
 
 - `rail_low` and `rail_high` are the sequencer's `rail_low_seen` and `rail_high_seen`: a rail flag ended tracking. They clear when the sequencer returns to IDLE.
 - `loss_of_lock` is sticky. It is set while `ref_lost` reads high and on every fall of `lock`, a restart or `enable` low included, and is cleared by writing 1 to bit 1. A clear in a cycle that sets it is lost, so the bit cannot be cleared while the reference is missing. It is normally set after power-up, because the reference starts absent, and the host clears it once locked.
@@ -136,7 +136,7 @@ The status bits are the sequencer's outputs brought into pclk, with three additi
 
 `ref_lost` is the reference detector's output synchronised to pclk, so it reads correctly while lclk is stopped. `code` is the code last passed over from lclk. While the reference is lost it keeps that value, although the line then gets `start_code`. `monitor_count` saturates at 255. A read returns the count at its setup edge and restarts the count from the flags that arrived in that same pclk cycle, so no flag is lost or counted twice.
 
-A write of `enable` that follows a write of `start_code` or `lock_cycles` reaches the sequencer after the new word whenever pclk is slower than lclk, as it is with pclk at 100 MHz. With a faster pclk the host must wait for `updating` to read 0 before it sets `enable`.
+A write of `enable` that follows a write of `start_code` or `lock_cycles` reaches the sequencer after the new word whenever a pclk period is longer than two lclk periods (6.4 ns at most), as it is with pclk at 100 MHz. With a faster pclk the host must wait for `updating` to read 0 before it sets `enable`.
 
 ## Crossings
 

@@ -75,8 +75,8 @@ def stop_time(period, lock_cycles=LOCK_CYCLES):
     return RELEASE + (2 + 2 * 7 + 6 + lock_cycles + 4) * lclk + SETTLE_WINDOW * period
 
 
-def deck_body(corner, period, start, stop=None):
-    vdd, stop = corner.vdd, stop or stop_time(period)
+def circuit(vdd, period):
+    """Supplies, the reference, the DLL and its loads; its control nets are left to the caller."""
     phases = " ".join(f"phase{k}" for k in range(8))
     lines = ["* SUPPLIES: the DLL's own, the load samplers' and the reference driver's",
              f"vdd vdd 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})",
@@ -88,11 +88,6 @@ def deck_body(corner, period, start, stop=None):
              "", "* DLL",
              f"xdut ref {phases} iclk lclk {' '.join(net(name) for name in OUTPUTS[:6] + OUTPUTS[12:])} "
              "late guard3 guard2 guard1 guard0 mon_early mon_late rail_low rail_high ref_lost vctrl vdd 0 ulutaps",
-             "", "* PRESET START",
-             "* vctrl, the ladder's mid tap and every node of the filter's capacitor chain start at the preset,",
-             "* as a long preset leaves them. With the chain at zero, charge sharing pulled vctrl 70 mV low and",
-             "* the ladder took about 20 ns to bring it back, so the search read a slow line.",
-             ".ic " + " ".join(f"v({node})={line.PRESET_SHARE * vdd:.6g}" for node in PRESET_NODES),
              "", "* LOADS: each phase clocks a receiver sampler on its own supply, with 1 fF of wire",
              f"vdata data_source 0 pwl(0 0 {line.RAMP:.3g} {0.55 * vdd:.4g})",
              f"vdata_b data_b_source 0 pwl(0 0 {line.RAMP:.3g} {0.45 * vdd:.4g})",
@@ -101,6 +96,17 @@ def deck_body(corner, period, start, stop=None):
         lines.append(f"xload{k} phase{k} data data_b load_q{k} load_qb{k} vdd_load 0 sampler")
         lines.append(f"cload{k} phase{k} 0 {{1f*cap_scale}}")
     lines += ["xload_iclk iclk data data_b load_q_iclk load_qb_iclk vdd_load 0 sampler", "cload_iclk iclk 0 {1f*cap_scale}"]
+    return lines
+
+
+def deck_body(corner, period, start, stop=None):
+    vdd, stop = corner.vdd, stop or stop_time(period)
+    lines = circuit(vdd, period)
+    lines += ["", "* PRESET START",
+              "* vctrl, the ladder's mid tap and every node of the filter's capacitor chain start at the preset,",
+              "* as a long preset leaves them. With the chain at zero, charge sharing pulled vctrl 70 mV low and",
+              "* the ladder took about 20 ns to bring it back, so the search read a slow line.",
+              ".ic " + " ".join(f"v({node})={line.PRESET_SHARE * vdd:.6g}" for node in PRESET_NODES)]
 
     # logic through d_cosim
     levels = control_inputs(start)

@@ -74,3 +74,18 @@ lock: all
 
 clean:
 	rm -rf $(BUILD)
+
+# CROSSINGS
+# The block benches at the crossings of the specification's ranges, run outside CI. The record is
+# written whatever the verdict, and the target then fails as the run did.
+CROSSINGS_OUT := $(BUILD)/crossings
+CROSSINGS_CORES ?= 2
+
+.PHONY: crossings
+
+crossings: netlists
+	commit=$${CROSSINGS_COMMIT:-$$(git rev-parse --short HEAD)}; \
+	changed=$$(git status --porcelain -- xschem benches crossings 2>/dev/null | cut -c4- | tr '\n' ' '); \
+	signoff run crossings/ulutaps_crossings.toml -j $(CROSSINGS_CORES) --out $(CROSSINGS_OUT); status=$$?; \
+	$(PYTHON) crossings/report.py $(CROSSINGS_OUT) --commit "$$commit" --changed "$$changed" || exit 1; \
+	exit $$status

@@ -1,0 +1,261 @@
+import math
+
+import numpy as np
+import pytest
+
+from ulutaps import model
+from ulutaps.waveform import MeasurementError
+
+PS = 1e-12
+FF = 1e-15
+
+
+# NETLIST VALUES
+
+def test_value_reads_suffixes_and_parameters():
+    assert model.value("310.3f", {}) == pytest.approx(310.3 * FF)
+    assert model.value("{filter_bit3*cap_scale}", {"filter_bit3": 126.4 * FF, "cap_scale": 1.2}) == pytest.approx(151.68 * FF)
+    assert model.value("{0.15f*cap_scale*wire_scale}", {"cap_scale": 0.8, "wire_scale": 2}) == pytest.approx(0.24 * FF)
+    assert model.value("2.5meg", {}) == pytest.approx(2.5e6)
+    assert model.value("1e-12", {}) == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("text", ["{cap_scale*unknown}", "{__import__('os')}", "{1f*}", "abc"])
+def test_value_refuses_what_it_cannot_read(text):
+    with pytest.raises(MeasurementError):
+        model.value(text, {"cap_scale": 1.0})
+
+
+FILTER = """
+.subckt loop_filter vctrl code[3] code[2] code[1] code[0] preset mid vdd vss
+C3 vctrl chain3 {bit3*cap_scale} m=1
+Nsw3_n vctrl code[3] chain3 vss nmos_slvt l=20n nfin=36
+C2 chain3 chain2 {bit2*cap_scale} m=1
+Nsw2_n chain3 code[2] chain2 vss nmos_slvt l=20n nfin=66
+C1 chain2 chain1 {bit1*cap_scale} m=1
+Nsw1_n chain2 code[1] chain1 vss nmos_slvt l=20n nfin=124
+C0 chain1 chain0 {bit0*cap_scale} m=1
+Nsw0_n chain1 code[0] chain0 vss nmos_slvt l=20n nfin=165
+Cbase chain0 vss {base*cap_scale} m=1
+Cw1 vctrl vss {0.15f*cap_scale*wire_scale} m=1
+.param base=300f bit0=600f bit1=400f bit2=200f bit3=100f
+.ends
+"""
+
+
+def series(*values):
+    return 1 / sum(1 / value for value in values)
+
+
+def test_filter_capacitance_of_a_series_chain():
+    found = model.filter_capacitance(FILTER)
+    wire = 0.15 * FF
+    assert found[0] == pytest.approx(series(300, 600, 400, 200, 100) * FF + wire)
+    assert found[15] == pytest.approx(300 * FF + wire)
+    assert found[8] == pytest.approx(series(300, 600, 400, 200) * FF + wire)  # bit 3 shorts the 100 fF
+    assert found[1] == pytest.approx(series(300, 400, 200, 100) * FF + wire)
+
+
+def test_filter_capacitance_scales_with_cap_scale():
+    plain, doubled = model.filter_capacitance(FILTER), model.filter_capacitance(FILTER, cap_scale=2.0)
+    assert np.array(doubled) == pytest.approx(2 * np.array(plain))
+
+
+def test_filter_capacitance_needs_every_code_switch():
+    with pytest.raises(MeasurementError, match="switches"):
+        model.filter_capacitance(FILTER.replace("code[2]", "other"))
+    with pytest.raises(MeasurementError, match="no subcircuit"):
+        model.filter_capacitance("* nothing here\n")
+
+
+# CORNER
+
+def test_header_parameters_and_missing_ones(tmp_path):
+    class Place:
+        header = tmp_path / "header.spice"
+
+    Place.header.write_text("* tt\n.temp 125\n.param vdd=0.7\n.param res_scale=1.2\n.param cap_scale=0.8\n")
+    assert model.header_parameters(Place) == {"temp": 125.0, "res_scale": 1.2, "cap_scale": 0.8}
+    Place.header.write_text("* tt\n.param res_scale=1.2\n.param cap_scale=0.8\n")
+    with pytest.raises(MeasurementError, match="temp"):
+        model.header_parameters(Place)
+
+
+def test_check_temperature():
+    model.check_temperature("Doing analysis at TEMP = -40.000000 and TNOM = 27.0", -40, "run")
+    with pytest.raises(MeasurementError, match="not -40"):
+        model.check_temperature("Doing analysis at TEMP = 25.000000 and TNOM = 27.0", -40, "run")
+    with pytest.raises(MeasurementError, match="does not say"):
+        model.check_temperature("garbled", -40, "run")
+
+
+# BLOCK FITS
+
+def test_step_time_constant_of_one_pole():
+    time = np.linspace(0, 20e-9, 20001)
+    step_at, tau = 5e-9, 0.4e-9
+    values = 0.5 + np.where(time < step_at, 0.0, 0.01 * (1 - np.exp(-(time - step_at) / tau)))
+    assert model.step_time_constant(time, values, step_at, 10e-9) == pytest.approx(tau, rel=1e-3)
+    doubled = 0.5 + np.where(time < step_at, 0.0, 0.01 * (1 - np.exp(-(time - step_at) / (2 * tau))))
+    assert model.step_time_constant(time, doubled, step_at, 10e-9) == pytest.approx(2 * tau, rel=1e-3)
+    falling = 0.5 - (values - 0.5)
+    assert model.step_time_constant(time, falling, step_at, 10e-9) == pytest.approx(tau, rel=1e-3)
+
+
+def test_step_time_constant_of_a_flat_response_fails():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(MeasurementError, match="does not move"):
+        model.step_time_constant(time, np.full_like(time, 0.5), 5e-9, 10e-9)
+
+
+def test_regulator_gain_and_inverse():
+    grid = np.arange(29) * 0.025
+    curve = np.minimum(0.2 + 1.8 * grid, 0.68)
+    assert model.regulator_gain(grid, curve, 0.2) == pytest.approx(1.8)
+    assert model.regulator_gain(grid, curve, 0.5) == pytest.approx(0.0)
+    assert model.vctrl_for(grid, curve, 0.56) == pytest.approx(0.2)
+    with pytest.raises(MeasurementError, match="never gives"):
+        model.vctrl_for(grid, curve, 0.69)
+
+
+def test_pump_polynomial_known_answer():
+    vreg = np.array(model.PUMP_VREG)
+    current = 25e-6 + 90e-6 * (vreg - 0.55) - 40e-6 * (vreg - 0.55) ** 2
+    assert model.pump_polynomial(vreg, current) == pytest.approx((25e-6, 90e-6, -40e-6))
+    assert model.pump_polynomial(vreg, 2 * current)[0] == pytest.approx(50e-6)
+
+
+def test_pump_polynomial_refuses_bad_currents():
+    with pytest.raises(MeasurementError):
+        model.pump_polynomial([0.4, 0.5, 0.6], [1e-6, -1e-6, 2e-6])
+    with pytest.raises(MeasurementError, match="does not rise"):
+        model.pump_polynomial([0.4, 0.5, 0.6], [3e-6, 2e-6, 1e-6])
+
+
+def test_cycle_charge_of_a_pulse_train():
+    period, start = 250 * PS, 8e-9
+    time = np.linspace(0, 11e-9, 110001)
+    phase = (time - start) % period
+    current = np.where((time >= start) & (phase < 40 * PS), 1e-6, 0.0)  # 40 fC... of 1 uA for 40 ps a cycle
+    assert model.cycle_charge(time, current, start, 8, period) == pytest.approx(40e-18, rel=1e-2)
+    assert model.cycle_charge(time, -2 * current, start, 8, period) == pytest.approx(-80e-18, rel=1e-2)
+    with pytest.raises(MeasurementError):
+        model.cycle_charge(time[:50000], current[:50000], start, 8, period)
+
+
+# LINE FIT
+
+def synthetic_points(delays, a1, a2, scales, vref, ends):
+    points = []
+    for code, delay in enumerate(delays):
+        for vreg in (vref, 0.45, 0.65):
+            if vreg != vref and code % 3:
+                continue
+            x = math.log(vreg / vref)
+            points.append((code, vreg, 25.0, delay * math.exp(scales[code] * (a1 * x + a2 * x * x))))
+    for temperature, (offset, gain) in ends.items():
+        for code in (2, 7, 13):
+            for vreg in (vref, 0.65):
+                x = math.log(vreg / vref)
+                points.append((code, vreg, temperature, delays[code] * math.exp(offset + gain * scales[code] * (a1 * x + a2 * x * x))))
+    return points
+
+
+def test_fit_line_recovers_known_parameters():
+    delays = np.linspace(100, 700, 16) * PS
+    scales = np.ones(16)
+    points = synthetic_points(delays, -1.5, 0.8, scales, 0.55, {-40.0: (0.05, 1.2), 125.0: (-0.03, 0.9)})
+    found = model.fit_line(points, 25.0)
+    assert found["vref"] == pytest.approx(0.55)
+    assert found["delays"] == pytest.approx(delays, rel=1e-6)
+    assert found["a1"] == pytest.approx(-1.5, rel=1e-4)
+    assert found["a2"] == pytest.approx(0.8, rel=1e-3)
+    assert found["ends"][-40.0] == pytest.approx((0.05, 1.2), rel=1e-4)
+    assert found["ends"][125.0] == pytest.approx((-0.03, 0.9), rel=1e-4)
+    assert found["rms_pct"] < 1e-6
+    assert model.line_delay(found, 7, 0.65, -40.0) == pytest.approx(
+        delays[7] * math.exp(0.05 + 1.2 * (-1.5 * math.log(0.65 / 0.55) + 0.8 * math.log(0.65 / 0.55) ** 2)), rel=1e-5)
+
+
+def test_fit_line_halves_with_the_supply_sensitivity():
+    delays = np.full(16, 200 * PS)
+    steep = model.fit_line(synthetic_points(delays, -2.0, 0.0, np.ones(16), 0.55, {}), 25.0)
+    shallow = model.fit_line(synthetic_points(delays, -1.0, 0.0, np.ones(16), 0.55, {}), 25.0)
+    assert steep["a1"] == pytest.approx(2 * shallow["a1"], rel=1e-4)
+
+
+def test_fit_line_needs_every_code_and_finite_delays():
+    points = synthetic_points(np.linspace(100, 700, 16) * PS, -1.5, 0.0, np.ones(16), 0.55, {})
+    with pytest.raises(MeasurementError, match="codes \\[4\\]"):
+        model.fit_line([point for point in points if point[0] != 4], 25.0)
+    with pytest.raises(MeasurementError, match="finite"):
+        model.fit_line(points + [(3, 0.55, 25.0, math.inf)], 25.0)
+
+
+# MODEL RUNS
+
+def test_ends_at_one_period():
+    vdd, period = 0.7, 250 * PS
+    wave = {"err": np.array([-0.1, 0.0005]), "lock": np.array([0, 0.7]), "cal_fail": np.array([0, 0])}
+    assert model.ends_at_one_period(wave, period, vdd)
+    assert not model.ends_at_one_period(dict(wave, err=np.array([0, 0.25])), period, vdd)  # two periods
+    assert not model.ends_at_one_period(dict(wave, err=np.array([0, -0.125])), period, vdd)  # half a period
+    assert not model.ends_at_one_period(dict(wave, cal_fail=np.array([0, 0.7])), period, vdd)
+    assert not model.ends_at_one_period(dict(wave, lock=np.array([0.7, 0.0])), period, vdd)
+
+
+def test_lock_drops_counts_falls_after_a_time():
+    time = np.arange(10.0)
+    lock = np.array([0, 0.7, 0.7, 0, 0.7, 0.7, 0, 0, 0.7, 0.7])
+    assert model.lock_drops(time, lock, 0.7, 0.0) == 2
+    assert model.lock_drops(time, lock, 0.7, 4.0) == 1
+    assert model.lock_drops(time, np.full(10, 0.7), 0.7, 0.0) == 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_error_keeps_the_sign_in_either_order(order):
+    time = np.arange(6.0)
+    error = np.array([9.0, 1.0, -3.0, 2.0, 0.5, 0.0])[::order]
+    assert model.peak_error(time, error, 1.0, 4.0) == -3.0
+    assert model.peak_error(time, error, 0.0, 5.0) == 9.0
+
+
+def test_peak_error_picks_the_larger_magnitude():
+    time = np.arange(4.0)
+    assert model.peak_error(time, np.array([0, 2.0, -3.0, 0]), 0, 3) == -3.0
+    assert model.peak_error(time, np.array([0, -2.0, 3.0, 0]), 0, 3) == 3.0
+    with pytest.raises(MeasurementError):
+        model.peak_error(time, np.zeros(4), 10, 20)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_decay_rate_known_answer(sign):
+    time = np.linspace(0, 100e-9, 10001)
+    rate = 2e8
+    error = 0.3 + sign * 2.0 * np.exp(-rate * time)
+    assert model.decay_rate(time, error, 0.0, 0.3) == pytest.approx(rate, rel=1e-3)
+    assert model.decay_rate(time, 0.3 + sign * 2.0 * np.exp(-2 * rate * time), 0.0, 0.3) == pytest.approx(2 * rate, rel=1e-3)
+
+
+def test_decay_rate_of_a_growing_or_flat_error_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasurementError):
+        model.decay_rate(time, np.zeros_like(time), 0.0, 0.0)
+    with pytest.raises(MeasurementError):
+        model.decay_rate(time, np.exp(1e7 * time), 0.0, 0.0)
+
+
+def test_held_codes_and_boundaries():
+    delays = np.array([150, 200, 260, 330, 420, 520]) * PS
+    ranges = model.held_codes(delays, margin=0.0)
+    assert sorted(ranges) == [2, 3, 4]
+    assert ranges[2] == pytest.approx((1 / (260 * PS), 4.0e9))  # the band's top cuts 1/200 ps
+    assert ranges[3] == pytest.approx((1 / (330 * PS), 1 / (260 * PS)))
+    assert ranges[4] == pytest.approx((2.5e9, 1 / (330 * PS)))  # the band's bottom cuts 1/420 ps
+    edges = sorted([1 / (330 * PS)] * 2 + [1 / (260 * PS)] * 2)
+    assert model.boundaries(delays, margin=0.0) == pytest.approx(edges)
+    assert model.boundaries(delays[::-1], margin=0.0) == pytest.approx(edges)
+    above = model.boundaries(delays, margin=0.01)
+    assert above[0] == pytest.approx(0.99 / (330 * PS)) and above[1] == pytest.approx(1.01 / (330 * PS))
+    with pytest.raises(MeasurementError):
+        model.held_codes([150 * PS, math.nan])

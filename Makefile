@@ -6,9 +6,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 export HOME ?= $(CURDIR)/$(BUILD)/home
 
-.PHONY: all netlists logic test lock pytest signoff clean
+.PHONY: all netlists logic model test lock pytest signoff clean
 
-all: netlists logic
+all: netlists logic model
 
 # XSCHEM NETLISTS
 # Each netlist runs alone with undo kept in memory, because xschem runs started
@@ -54,6 +54,16 @@ $(BUILD)/logic/ulutaps_logic.so: $(LOGIC_TOP_RTL) rtl/ulutaps_logic_cosim.sv
 	grep -qx 'VL_DATA(,inputs,26,0)' $(@D)/ulutaps_logic/ulutaps_logic_cosim_obj_dir/inputs.h
 	grep -qx 'VL_DATA(,outputs,31,0)' $(@D)/ulutaps_logic/ulutaps_logic_cosim_obj_dir/outputs.h
 	mv $(@D)/ulutaps_logic/ulutaps_logic_cosim.so $@
+
+# BEHAVIOURAL MODEL
+# OpenVAF builds one OSDI library for each Verilog-A module of the model bench.
+MODEL_SOURCES := $(wildcard va/*.va)
+
+model: $(MODEL_SOURCES:va/%.va=$(BUILD)/model/%.osdi)
+
+$(BUILD)/model/%.osdi: va/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 
 # CHECKS
 pytest:

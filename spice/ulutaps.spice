@@ -10,9 +10,11 @@ cwire_lclk lclk vss {1f*cap_scale*wire_scale}
 * ANALOG LOOP
 xdetector pd_ref pd_fb up upb dn dnb vdd vss phase_detector
 xpump up upb dn dnb vctrl vreg pump_on vdd vss charge_pump
-xfilter vctrl code3 code2 code1 code0 preset ladder_mid vdd vss loop_filter
+* the filter's preset switch takes the preset cell's level, which does not follow vdd (R17)
+xfilter vctrl code3 code2 code1 code0 preset preset_level vdd vss loop_filter
 xregulator vctrl vreg vdd vss regulator
 xladder vdd vss ladder_low ladder_mid ladder_high rail_ladder
+xpreset vdd vss preset_level preset_reference
 cwire_vctrl vctrl vss {0.15f*cap_scale*wire_scale}
 cwire_vreg vreg vss {1f*cap_scale*wire_scale}
 

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from ulutaps.line import LAUNCH, low_bounds, range_figures, sensitivity, window_delays
+from ulutaps.line import (LAUNCH, code_steps, control_for, lock_table, lock_vreg, low_bounds, range_figures, search_code,
+                          sensitivity, tuned_delay, window_delays)
 from ulutaps.waveform import MeasurementError
 
 PS = 1e-12
@@ -135,3 +136,110 @@ def test_an_edge_that_spills_into_the_next_window_is_not_taken_for_that_window()
     found, _ = window_delays(wave, [1e-9, 1e-9, 1e-9])
     assert math.isinf(found[0])
     assert found[1:] == pytest.approx([0.65e-9, 0.2e-9], abs=1.5e-12)
+
+
+# CODE STEPS AGAINST TUNING
+
+def power_line(base_ps, vreg, slope=1.5, vreg_preset=0.5):
+    """Delays in seconds of codes whose delay at the preset is base_ps and that follow D ~ vreg^-slope."""
+    return [b * PS * (vreg / vreg_preset) ** -slope for b in base_ps]
+
+
+def test_code_steps_of_a_known_line():
+    assert code_steps([100 * PS, 120 * PS, 150 * PS]) == pytest.approx([1.2, 1.25])
+
+
+@pytest.mark.parametrize("delays", [[100 * PS], [100 * PS, math.inf], [100 * PS, 0.0], [[100 * PS, 120 * PS]]])
+def test_garbled_code_steps_fail(delays):
+    with pytest.raises(MeasurementError):
+        code_steps(delays)
+
+
+def test_lock_vreg_of_a_known_power_law():
+    preset, top = power_line([300], 0.5)[0], power_line([300], 0.6)[0]
+    assert tuned_delay(preset, top, 0.5, 0.6, 0.55) == pytest.approx(300 * PS * 1.1 ** -1.5)
+    assert lock_vreg(preset, top, 0.5, 0.6, 300 * PS / 1.1 ** 1.5) == pytest.approx(0.55)
+    assert lock_vreg(preset, top, 0.5, 0.6, 300 * PS) == pytest.approx(0.5)
+
+
+def test_lock_vreg_of_half_the_period_needs_two_to_the_one_over_s():
+    preset, top = power_line([300], 0.5)[0], power_line([300], 0.6)[0]
+    assert lock_vreg(preset, top, 0.5, 0.6, 150 * PS) == pytest.approx(0.5 * 2 ** (1 / 1.5))
+
+
+def test_lock_vreg_of_a_line_that_slows_with_its_supply_fails():
+    with pytest.raises(MeasurementError):
+        lock_vreg(300 * PS, 320 * PS, 0.5, 0.6, 280 * PS)
+
+
+def test_search_holds_the_first_code_that_reaches_the_period():
+    delays = [200 * PS, 250 * PS, 300 * PS, 400 * PS]
+    assert search_code(delays, 250 * PS) == 1
+    assert search_code(delays, 251 * PS) == 2
+    assert search_code(delays, 100 * PS) == 0
+    assert search_code(delays, 401 * PS) is None
+
+
+def test_search_over_a_missing_delay_fails():
+    with pytest.raises(MeasurementError):
+        search_code([200 * PS, math.inf, 300 * PS], 280 * PS)
+
+
+def line_table(base_ps, slope=1.5):
+    preset, top = power_line(base_ps, 0.5, slope), power_line(base_ps, 0.6, slope)
+    return lock_table(preset, top, [0.5] * len(base_ps), [0.6] * len(base_ps))
+
+
+def test_lock_table_of_a_known_line():
+    # 250 to 400 ps in steps of 1.1, every code tuning 1.2^1.5 = 1.315 from 0.5 to 0.6 V
+    base = [200 * 1.1 ** code for code in range(9)]
+    table = line_table(base)
+    assert table["steps"] == pytest.approx([1.1] * 8)
+    assert table["tunings"] == pytest.approx([1.2 ** 1.5] * 9)
+    assert table["step_to_tuning_max"] == pytest.approx(1.1 / 1.2 ** 1.5)
+    assert table["unheld"] == 0
+    assert len(table["rows"]) == 31
+    ghz, code, vreg = table["rows"][0]
+    assert (ghz, code) == (pytest.approx(2.5), 8)  # 200 * 1.1^8 = 428.7 ps, the first at least 400 ps
+    assert vreg == pytest.approx(0.5 * (200 * 1.1 ** 8 / 400) ** (1 / 1.5))
+    assert table["rows"][-1][1] == 3  # 266.2 ps, the first at least 250 ps
+    assert table["lock_vreg_max"] == pytest.approx(max(row[2] for row in table["rows"]))
+
+
+@pytest.mark.parametrize("big", [2, 7])
+def test_the_worst_step_is_found_wherever_it_is(big):
+    steps = [1.1] * 9
+    steps[big - 1] = 1.25
+    base = list(200 * np.cumprod([1.0, *steps]))
+    table = line_table(base)
+    assert table["step_to_tuning_max"] == pytest.approx(1.25 / 1.2 ** 1.5)
+    assert table["step_to_tuning"][big] == pytest.approx(1.25 / 1.2 ** 1.5)
+
+
+def test_a_step_twice_as_far_above_one_needs_a_higher_lock_supply():
+    small, large = line_table([180, 250, 275, 420]), line_table([180, 250, 300, 420])
+    highest = [max(vreg for _, code, vreg in table["rows"] if code == 2) for table in (small, large)]
+    assert highest[1] > highest[0]
+    assert (large["step_to_tuning"][2] * 1.2 ** 1.5 - 1) == pytest.approx(2 * (small["step_to_tuning"][2] * 1.2 ** 1.5 - 1))
+
+
+def test_references_that_no_code_reaches_are_counted_and_left_out():
+    table = line_table([200, 260, 300, 350])
+    assert table["unheld"] == sum(1 for ghz, code, _ in table["rows"] if code is None) > 0
+    assert all(vreg is not None for _, code, vreg in table["rows"] if code is not None)
+
+
+def test_a_lock_table_with_a_missing_supply_fails():
+    with pytest.raises(MeasurementError):
+        lock_table([200 * PS, 300 * PS], [150 * PS, 230 * PS], [0.5], [0.6, 0.6])
+
+
+def test_control_for_a_known_regulator():
+    assert control_for(0.60, (0.30, 0.36), (0.54, 0.648)) == pytest.approx(0.3333333)
+    assert control_for(0.60, (0.36, 0.30), (0.648, 0.54)) == pytest.approx(0.3333333)
+
+
+def test_control_for_a_flat_regulator_fails():
+    with pytest.raises(MeasurementError):
+        control_for(0.60, (0.30, 0.36), (0.54, 0.54))
+

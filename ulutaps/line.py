@@ -9,10 +9,17 @@ from . import ngspice
 from .waveform import MeasurementError, crossings, read
 
 BAND_GHZ = (2.5, 4.0)
-LOW_SHARE, HIGH_SHARE, PRESET_SHARE = 0.1, 0.9, 15.3 / 35  # rail ladder taps
+LOW_SHARE, HIGH_SHARE = 0.1, 0.9  # rail ladder taps
+# The ladder's mid tap, which set the preset until the preset cell took over (R17); kept only for scripts that
+# still model the old preset. The preset now comes from preset_levels(corner).
+PRESET_SHARE = 15.3 / 35
+TOP_VREG = 0.60  # the highest vreg at which a held code may lock (R14)
+STEP_LIMIT = 0.95  # a held code's step from the code below, as a share of its tuning up to TOP_VREG (R17)
+SCAN_MHZ = 50  # references scanned over the band for the code the search holds
 # One code a window and one reference edge 0.3 ns after it opens. A window holds the code's delay at the
-# slow corner with room to spare; an edge that misses its window stops the bench.
-WINDOWS = [0.8e-9] * 11 + [1.0e-9, 1.2e-9, 1.5e-9, 2.0e-9, 3.0e-9]
+# slow corner with room to spare (at ss and the preset, vreg 0.50 V, code 10 took 0.37 ns after a 0.15 ns
+# reference path); an edge that misses its window stops the bench.
+WINDOWS = [0.9e-9] * 8 + [1.0e-9, 1.1e-9, 1.2e-9, 1.4e-9, 1.6e-9, 1.9e-9, 2.3e-9, 3.0e-9]
 LAUNCH = 0.3e-9
 SLOWEST = 4e-9  # how long the bench waits for an edge at the low rail
 STEP = 2e-12
@@ -62,6 +69,73 @@ def sensitivity(delay_low, delay_high, vreg_low, vreg_high):
     if min(delay_low, delay_high, vreg_low, vreg_high) <= 0 or vreg_high == vreg_low:
         raise MeasurementError("a sensitivity needs positive delays and two different supplies")
     return -math.log(delay_high / delay_low) / math.log(vreg_high / vreg_low)
+
+
+# CODE STEPS AGAINST TUNING
+
+def code_steps(delays):
+    """D(c)/D(c-1) for c = 1 .. n-1: the step into each code from the code below it, at one control voltage."""
+    delays = np.asarray(delays, float)
+    if delays.ndim != 1 or len(delays) < 2 or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise MeasurementError("code steps need two or more finite positive delays")
+    return list(delays[1:] / delays[:-1])
+
+
+def tuned_delay(delay_preset, delay_high, vreg_preset, vreg_high, vreg):
+    """A code's delay at vreg, interpolated between its two measured points by the power law D ~ vreg^-S."""
+    slope = sensitivity(delay_preset, delay_high, vreg_preset, vreg_high)
+    return delay_preset * (vreg / vreg_preset) ** -slope
+
+
+def lock_vreg(delay_preset, delay_high, vreg_preset, vreg_high, period):
+    """The vreg at which a code whose delays were measured at two supplies reaches the period."""
+    if period <= 0:
+        raise MeasurementError("a lock supply needs a positive period")
+    slope = sensitivity(delay_preset, delay_high, vreg_preset, vreg_high)
+    if slope <= 0:
+        raise MeasurementError(f"the delay does not fall as vreg rises (S = {slope:.3g})")
+    return vreg_preset * (delay_preset / period) ** (1 / slope)
+
+
+def search_code(delays, period):
+    """The code the search holds at this period: the first whose delay at the preset reaches it, or None."""
+    for code, delay in enumerate(delays):
+        if not math.isfinite(delay) or delay <= 0:
+            raise MeasurementError(f"code {code} has no delay at the preset: {delay}")
+        if delay >= period:
+            return code
+    return None
+
+
+def lock_table(preset, high, supplies_preset, supplies_high, top_vreg=TOP_VREG, band=BAND_GHZ, step_mhz=SCAN_MHZ):
+    """Per code and per reference in band, what the search holds and how far the analog loop must go.
+
+    preset and high are every code's delay at the preset and at the higher supply, with the supplies that
+    each window measured. Returns a dict: steps (D(c)/D(c-1) at the preset, c >= 1), tunings (D(c) at the
+    preset over D(c) at top_vreg, from each code's own power law), rows [(GHz, held code or None, lock vreg
+    or None)], step_to_tuning {held code: step into it / its tuning}, and the worst of each."""
+    preset, high = list(preset), list(high)
+    if len(preset) != len(high) or len(preset) != len(supplies_preset) or len(high) != len(supplies_high):
+        raise MeasurementError("the lock table needs a delay and a supply for every code in both runs")
+    steps = code_steps(preset)
+    tunings = [delay / tuned_delay(delay, other, low, top, top_vreg)
+               for delay, other, low, top in zip(preset, high, supplies_preset, supplies_high)]
+    count = int(round((band[1] - band[0]) * 1000 / step_mhz)) + 1
+    rows, ratios = [], {}
+    for ghz in np.linspace(band[0], band[1], count):
+        code = search_code(preset, 1e-9 / ghz)
+        if code is None:
+            rows.append((float(ghz), None, None))
+            continue
+        vreg = lock_vreg(preset[code], high[code], supplies_preset[code], supplies_high[code], 1e-9 / ghz)
+        rows.append((float(ghz), code, vreg))
+        if code > 0:
+            ratios[code] = steps[code - 1] / tunings[code]
+    held = [row for row in rows if row[1] is not None]
+    return {"steps": steps, "tunings": tunings, "rows": rows, "step_to_tuning": ratios,
+            "step_to_tuning_max": max(ratios.values()) if ratios else math.nan,
+            "lock_vreg_max": max(row[2] for row in held) if held else math.nan,
+            "unheld": len(rows) - len(held)}
 
 
 # DECKS
@@ -161,14 +235,75 @@ def window_delays(wave, windows, launch=LAUNCH):
 LOW_CODES = list(range(1, 16))  # measured at the low rail after code 0
 
 
-def runs(vdd):
+def runs(vdd, preset_vctrl, top_vctrl):
     """Name: (control voltage, codes, windows). Each run powers up on its own."""
     return {
         "high": (HIGH_SHARE * vdd, list(range(16)), WINDOWS),
-        "preset": (PRESET_SHARE * vdd, list(range(16)), WINDOWS),
-        "above": (PRESET_SHARE * vdd * 1.1, [0, 7, 15], [WINDOWS[code] for code in (0, 7, 15)]),
+        "preset": (preset_vctrl, list(range(16)), WINDOWS),
+        "top": (top_vctrl, list(range(16)), WINDOWS),
+        "above": (preset_vctrl * 1.1, [0, 7, 15], [WINDOWS[code] for code in (0, 7, 15)]),
         "low": (LOW_SHARE * vdd, [0], [SLOWEST + LAUNCH]),
     }
+
+
+# PRESET LEVEL
+
+PRESET_CELL = "preset_reference"
+PRESET_SETTLE = 30e-9  # the preset cell's 1 pF settles within a few ns
+TOP_PROBES = (0.30, 0.36)  # vctrl levels that bracket vreg TOP_VREG through the regulator at every corner
+# Each regulator drives 1 kohm (0.5 mA at 0.5 V) for the line's draw: unloaded, the pass device's leakage
+# at 125 C holds vreg near 0.59 V whatever vctrl is.
+REGULATOR_LOAD = 1e3
+
+
+def preset_deck_body():
+    """The preset cell alone into a regulator, and a second regulator at two control levels, to find what
+    control voltage gives TOP_VREG. Powered up from zero like the line."""
+    first, second = TOP_PROBES
+    return "\n".join([
+        f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
+        f"xpreset vdd 0 preset_level {PRESET_CELL}", "xregulator preset_level vreg vdd 0 regulator",
+        f"vprobe probe_source 0 pwl(0 0 {RAMP:.3g} {first} {PRESET_SETTLE:.3g} {first} "
+        f"{PRESET_SETTLE + 20e-12:.6g} {second})",
+        f"rprobe probe_source probe {DRIVER_OHMS:g}", "xprobe_regulator probe vreg_probe vdd 0 regulator",
+        f"rload vreg 0 {REGULATOR_LOAD:g}", f"rload_probe vreg_probe 0 {REGULATOR_LOAD:g}",
+        ".options method=trap rshunt=1e9", f".tran 10p {2 * PRESET_SETTLE:.3g} uic",
+        f".meas tran preset_vctrl avg v(preset_level) from={0.8 * PRESET_SETTLE:.3g} to={PRESET_SETTLE:.3g}",
+        f".meas tran preset_vreg avg v(vreg) from={0.8 * PRESET_SETTLE:.3g} to={PRESET_SETTLE:.3g}",
+        f".meas tran probe_low avg v(vreg_probe) from={0.8 * PRESET_SETTLE:.3g} to={PRESET_SETTLE:.3g}",
+        f".meas tran probe_high avg v(vreg_probe) from={1.8 * PRESET_SETTLE:.3g} to={2 * PRESET_SETTLE:.3g}"])
+
+
+def control_for(vreg, probes, probe_vregs):
+    """The control voltage that gives vreg, by a straight line through two measured regulator points."""
+    (first, second), (low, high) = probes, probe_vregs
+    if second == first or not (high - low) / (second - first) > 0:
+        raise MeasurementError(f"the regulator gave {low:.4g} and {high:.4g} V at vctrl {first} and {second} V")
+    return first + (vreg - low) * (second - first) / (high - low)
+
+
+def preset_levels(corner):
+    """(preset vctrl, the vreg it gives, the vctrl for TOP_VREG) at this corner, from a short run of the
+    preset cell and the regulator. Measured once a corner."""
+    found = getattr(corner, "preset_levels", None)
+    if found is None:
+        folder = corner.folder / "line_preset_level"
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / "preset.sp"
+        deck.write_text(corner.deck("* line bench, preset level", preset_deck_body()))
+        values = ngspice.measures(ngspice.run(deck, folder / "preset.log", minutes=10))
+        missing = [name for name in ("preset_vctrl", "preset_vreg", "probe_low", "probe_high") if name not in values]
+        if missing:
+            raise MeasurementError(f"the preset run gave no {', '.join(missing)}")
+        top = control_for(TOP_VREG, TOP_PROBES, (values["probe_low"], values["probe_high"]))
+        found = (values["preset_vctrl"], values["preset_vreg"], top)
+        corner.preset_levels = found
+    return found
+
+
+def preset_vctrl(corner):
+    """The preset control voltage at this corner, as the preset cell gives it at the corner's supply."""
+    return preset_levels(corner)[0]
 
 
 def low_bounds(codes, delays, windows, count=16):
@@ -194,12 +329,16 @@ def simulate(corner, name, vctrl, codes, windows):
 
 def measure(corner, report):
     """Run the line bench at this corner and report its figures through report(name, value)."""
-    plan = runs(corner.vdd)
+    vctrl_preset, vreg_preset_cell, vctrl_top = preset_levels(corner)
+    report("preset_vctrl", vctrl_preset)
+    report("preset_cell_vreg", vreg_preset_cell)
+    report("top_vctrl", vctrl_top)
+    plan = runs(corner.vdd, vctrl_preset, vctrl_top)
     with ThreadPoolExecutor(max_workers=len(plan)) as pool:
         futures = {name: pool.submit(simulate, corner, name, *settings) for name, settings in plan.items()}
         results = {name: future.result() for name, future in futures.items()}
     shortest, preset = results["high"][0], results["preset"][0]
-    for name in ("high", "preset"):
+    for name in ("high", "preset", "top"):
         if any(math.isinf(delay) for delay in results[name][0]):
             raise MeasurementError(f"the line missed an edge in the {name} run: {results[name][0]}")
 
@@ -225,6 +364,7 @@ def measure(corner, report):
         report(f"low_code{code}_reached", float(math.isfinite(delay)))
     report("vreg_high", float(np.mean(results["high"][1])))
     report("vreg_preset", float(np.mean(results["preset"][1])))
+    report("vreg_top", float(np.mean(results["top"][1])))
     report("vreg_low", float(np.mean(results["low"][1])))
 
     supplies = results["preset"][1]
@@ -235,3 +375,20 @@ def measure(corner, report):
     above, above_supplies = results["above"]
     for index, code in enumerate(plan["above"][1]):
         report(f"s_code{code}", sensitivity(preset[code], above[index], supplies[code], above_supplies[index]))
+
+    # Code steps against each code's tuning up to TOP_VREG, and what the search holds over the band
+    table = lock_table(preset, results["top"][0], supplies, results["top"][1])
+    for code, step in enumerate(table["steps"], start=1):
+        report(f"step_code{code}", step)
+    for code, tuning in enumerate(table["tunings"]):
+        report(f"tuning_code{code}", tuning)
+    for ghz, code, vreg in table["rows"]:
+        tag = f"ref{round(ghz * 1000):d}"
+        report(f"{tag}_code", math.nan if code is None else code)
+        report(f"{tag}_vreg_v", math.nan if vreg is None else vreg)
+    for code, ratio in sorted(table["step_to_tuning"].items()):
+        report(f"step_to_tuning_code{code}", ratio)
+    report("step_to_tuning_max", table["step_to_tuning_max"])
+    report("lock_vreg_max_v", table["lock_vreg_max"])
+    report("refs_without_code", table["unheld"])
+    report("ratio_15_to_0", preset[15] / preset[0])

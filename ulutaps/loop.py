@@ -18,7 +18,7 @@ SETTLED_PS = 0.5
 GAIN_FLOOR_PS = 1.0  # pull-in errors below this are left out of the gain fit
 STEP = line.STEP
 START_MARGIN = 0.3e-9
-PRESET_NODES = ["vctrl", "xdut.ladder_mid", *[f"xdut.xfilter.chain{k}" for k in range(4)]]
+PRESET_NODES = ["vctrl", "xdut.preset_level", *[f"xdut.xfilter.chain{k}" for k in range(4)]]
 
 
 # START CODE
@@ -30,7 +30,7 @@ def start_code(corner, period):
     0.15 ns after its launch (ss), so each window runs 0.3 ns past launch plus a period: with 0.1 ns a 232 ps
     code at ss closed its window unseen and counted as late."""
     window = period + line.LAUNCH + START_MARGIN
-    delays, _ = line.simulate(corner, "start", line.PRESET_SHARE * corner.vdd, list(range(16)), [window] * 16)
+    delays, _ = line.simulate(corner, "start", line.preset_vctrl(corner), list(range(16)), [window] * 16)
     late = [code for code, delay in enumerate(delays) if delay >= period]
     if not late:
         raise MeasurementError(f"no code reaches {period * 1e12:.0f} ps at the preset: {delays}")
@@ -103,10 +103,10 @@ def deck_body(corner, period, start, stop=None):
     vdd, stop = corner.vdd, stop or stop_time(period)
     lines = circuit(vdd, period)
     lines += ["", "* PRESET START",
-              "* vctrl, the ladder's mid tap and every node of the filter's capacitor chain start at the preset,",
+              "* vctrl, the preset cell's level and every node of the filter's capacitor chain start at the preset,",
               "* as a long preset leaves them. With the chain at zero, charge sharing pulled vctrl 70 mV low and",
               "* the ladder took about 20 ns to bring it back, so the search read a slow line.",
-              ".ic " + " ".join(f"v({node})={line.PRESET_SHARE * vdd:.6g}" for node in PRESET_NODES)]
+              ".ic " + " ".join(f"v({node})={line.preset_vctrl(corner):.6g}" for node in PRESET_NODES)]
 
     # logic through d_cosim
     levels = control_inputs(start)

@@ -1,0 +1,32 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -200 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -200 -180 0 1 {name=p2 lab=vss}
+C {opin.sym} -200 -160 0 0 {name=p3 lab=level}
+T {PRESET LEVEL: vctrl for vreg 0.50 V through the regulator, from a diode at a fixed current density, not a share of vdd (R17)} -200 -300 0 0 0.3 0.3 {}
+C {res.sym} 0 -150 0 0 {name=R1 value="\{11k*res_scale\}" m=1}
+T {11 kohm: 39 uA at tt, 4.8 uA a fin; the 0.43 V across it makes the level move only 0.07 of vdd's change} 30 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -180 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 0 -120 0 0 {name=l2 lab=level}
+C {asap7/nfet.sym} 0 0 0 0 {name=N1 model=nmos_slvt l=20n nfin=8}
+T {8 fins slvt, diode: 0.274 V at tt. At 4.8 uA a fin it sits above its zero-temperature-coefficient
+density (3 uA), so ss (hot) reads higher at a fixed current, which cancels the lower current that
+ss's +20 % resistor and -5 % vdd give; the regulator's own offset then brings vreg to 0.50 V at
+every corner. An lvt diode at 0.27 V sits below its ZTC density and both effects push ss low.
+8 fins: about 1.7 kohm out, five times below the ladder's mid tap} 30 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=level}
+C {lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
+C {lab_pin.sym} -20 0 0 0 {name=l5 lab=level}
+C {lab_pin.sym} 20 0 0 0 {name=l6 lab=vss}
+C {capa.sym} 300 0 0 0 {name=C1 value="\{1p*cap_scale\}" m=1}
+T {1 pF holds the level when the loop filter is switched onto it and while the pump kicks it at the start} 330 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 -30 0 0 {name=l7 lab=level}
+C {lab_pin.sym} 300 30 0 0 {name=l8 lab=vss}
+C {capa.sym} 500 0 0 0 {name=C2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+T {wire load} 530 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 -30 0 0 {name=l9 lab=level}
+C {lab_pin.sym} 500 30 0 0 {name=l10 lab=vss}

@@ -173,17 +173,19 @@ def test_reset_count_garbled(output):
         logic.reset_unknowns(output)
 
 
-def bench(tmp_path, path):
+def bench(tmp_path, path, errors=False):
     environment = {"PATH": path, "PYTHONPATH": str(ROOT), "SIGNOFF_DIR": str(tmp_path / "run")}
     result = subprocess.run([sys.executable, LOGIC_BENCH], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=600)
-    return result.returncode, result.stdout
+    return (result.returncode, result.stdout, result.stderr) if errors else (result.returncode, result.stdout)
 
 
+# Outside signoff the reset test still runs, and the model part then fails for want of a corner.
 def test_logic_bench_figure(tmp_path):
-    code, output = bench(tmp_path, os.environ["PATH"])
-    assert code == 0
+    code, output, errors = bench(tmp_path, os.environ["PATH"], errors=True)
+    assert code != 0
     assert output == "reset_unknowns = 0\n"
+    assert "through signoff" in errors
 
 
 def test_logic_bench_without_icarus(tmp_path):

@@ -25,12 +25,10 @@ LOW_SHARE, HIGH_SHARE = line.LOW_SHARE, line.HIGH_SHARE  # ladder taps and rail 
 
 # PRESET
 
-PRESET_SHARE = 15.3 / 35  # the rail ladder's mid tap
-
-
 def preset_source(corner, scales):
-    """The ladder's mid tap as a Thevenin source: level, resistance and the tap's capacitor."""
-    return PRESET_SHARE * corner.vdd, 8.6e3 * scales["res_scale"], 1e-12 * scales["cap_scale"]
+    """The preset cell as a Thevenin source: its level at the corner, the resistor that feeds its diode
+    (an upper bound on its output resistance) and its capacitor."""
+    return line.preset_vctrl(corner), 11e3 * scales["res_scale"], 1e-12 * scales["cap_scale"]
 
 
 # NETLIST VALUES
@@ -655,7 +653,7 @@ def peak_error(time, error, opened, closed):
     return float(error[inside][index])
 
 
-def decay_rate(time, error, start, baseline, upper=0.7, lower=0.05):
+def decay_rate(time, error, start, baseline, upper=0.5, lower=0.05):
     """Exponential decay rate (1/s) of error towards baseline after start, fitted where the deviation has
     fallen from upper to lower of its largest value after start."""
     time, error = np.asarray(time, float), np.asarray(error, float)
@@ -899,7 +897,10 @@ def drift(corner, fits, pool, report):
     here = fits["here"]
     low, top = TEMPERATURES
     ranges = held_codes(preset_delays(fits, sum(RATES) / 2, here))
-    rates = sorted({*RATES, *[ends[1] for ends in ranges.values() if ends[1] < RATES[1]]})
+    rates = list(RATES)
+    for top in sorted(ends[1] for ends in ranges.values()):
+        if all(abs(top / rate - 1) > 0.02 for rate in rates):
+            rates.append(top)
     ramp = (top - low) / RAMP_RATE
     futures = []
     for fref in rates:
@@ -929,7 +930,11 @@ def drift(corner, fits, pool, report):
 
 def measure(corner, report):
     """Fit the model at this corner and report its figures."""
-    fits = fit(corner, report)
+    run_figures(corner, fit(corner, report), report)
+
+
+def run_figures(corner, fits, report):
+    """The model's runs at this corner and the figures they give."""
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         cost = pool.submit(transistor_cost, corner)
         one_period_cpu = one_period(corner, fits, pool, report)

@@ -66,6 +66,50 @@ xup_055 vdd_hold 0 0 vdd_hold vup_055 vreg vdd_hold vdd_hold 0 charge_pump
 vdn_055 vdn_055 0 0.55
 xdn_055 0 vdd_hold vdd_hold 0 vdn_055 vreg vdd_hold vdd_hold 0 charge_pump
 
+
+* OFF FROM POWER-UP
+* pump_on stays low from zero, so every internal node starts at 0 V as in the loop. vctrl starts at
+* 0.30 V on a weak preset, 8.6 kohm with 1 pF of ladder and 0.5 pF of filter. From 1.5 ns the
+* detector pulses at 4 GHz, with 40 ps reset pulses on both outputs or 140 ps on one of them.
+vsrc_reset src_reset 0 pulse(0 {vdd} 1.5n 15p 15p 25p 250p)
+vsrc_resetb src_resetb 0 pulse({vdd} 0 1.5n 15p 15p 25p 250p)
+vsrc_long src_long 0 pulse(0 {vdd} 1.4n 15p 15p 125p 250p)
+vsrc_longb src_longb 0 pulse({vdd} 0 1.4n 15p 15p 125p 250p)
+vpreset preset 0 0.30
+.subckt weak_preset vctrl preset
+rpreset vctrl preset 8.6k
+cpreset vctrl 0 1.5p
+.ends
+
+xoff_quiet 0 vdd 0 vdd pin_quiet vreg 0 vdd 0 charge_pump
+vsense_quiet pin_quiet off_quiet 0
+xpreset_quiet off_quiet preset weak_preset
+
+xdrive_reset_up src_reset reset_up vdd detector_drive
+xdrive_reset_upb src_resetb reset_upb vdd detector_drive
+xdrive_reset_dn src_reset reset_dn vdd detector_drive
+xdrive_reset_dnb src_resetb reset_dnb vdd detector_drive
+xoff_reset reset_up reset_upb reset_dn reset_dnb pin_reset vreg 0 vdd 0 charge_pump
+vsense_reset pin_reset off_reset 0
+xpreset_reset off_reset preset weak_preset
+
+xdrive_long_up src_long long_up vdd detector_drive
+xdrive_long_upb src_longb long_upb vdd detector_drive
+xdrive_short_dn src_reset short_dn vdd detector_drive
+xdrive_short_dnb src_resetb short_dnb vdd detector_drive
+xoff_up long_up long_upb short_dn short_dnb pin_up vreg 0 vdd 0 charge_pump
+vsense_up pin_up off_up 0
+xpreset_up off_up preset weak_preset
+
+xdrive_short_up src_reset short_up vdd detector_drive
+xdrive_short_upb src_resetb short_upb vdd detector_drive
+xdrive_long_dn src_long long_dn vdd detector_drive
+xdrive_long_dnb src_longb long_dnb vdd detector_drive
+xoff_dn short_up short_upb long_dn long_dnb pin_dn vreg 0 vdd 0 charge_pump
+vsense_dn pin_dn off_dn 0
+xpreset_dn off_dn preset weak_preset
+.ic v(off_quiet)=0.30 v(off_reset)=0.30 v(off_up)=0.30 v(off_dn)=0.30
+
 .control
 tran 0.5p 16n 0 1p uic
 
@@ -122,5 +166,33 @@ meas tran supply_off avg i(vdd_pump) from=13.5n to=13.9n
 let power_uw = -supply*v(vdd_pump)[length(v(vdd_pump))-1]*1e6
 let power_off_uw = -supply_off*v(vdd_pump)[length(v(vdd_pump))-1]*1e6
 print power_uw power_off_uw
+* OFF FROM POWER-UP, first 10 ns: charge into vctrl and the excursion of vctrl from 0.30 V
+meas tran q_quiet integ i(vsense_quiet) from=0 to=10n
+meas tran q_reset integ i(vsense_reset) from=0 to=10n
+meas tran q_long_up integ i(vsense_up) from=0 to=10n
+meas tran q_long_dn integ i(vsense_dn) from=0 to=10n
+meas tran low_quiet min v(off_quiet) from=0 to=10n
+meas tran low_reset min v(off_reset) from=0 to=10n
+meas tran low_long_up min v(off_up) from=0 to=10n
+meas tran low_long_dn min v(off_dn) from=0 to=10n
+meas tran high_quiet max v(off_quiet) from=0 to=10n
+meas tran high_reset max v(off_reset) from=0 to=10n
+meas tran high_long_up max v(off_up) from=0 to=10n
+meas tran high_long_dn max v(off_dn) from=0 to=10n
+let off_quiet_q_fc = q_quiet*1e15
+let off_reset_q_fc = q_reset*1e15
+let off_long_up_q_fc = q_long_up*1e15
+let off_long_dn_q_fc = q_long_dn*1e15
+let off_quiet_low_mv = (low_quiet - 0.30)*1e3
+let off_reset_low_mv = (low_reset - 0.30)*1e3
+let off_long_up_low_mv = (low_long_up - 0.30)*1e3
+let off_long_dn_low_mv = (low_long_dn - 0.30)*1e3
+let off_quiet_high_mv = (high_quiet - 0.30)*1e3
+let off_reset_high_mv = (high_reset - 0.30)*1e3
+let off_long_up_high_mv = (high_long_up - 0.30)*1e3
+let off_long_dn_high_mv = (high_long_dn - 0.30)*1e3
+print off_quiet_q_fc off_reset_q_fc off_long_up_q_fc off_long_dn_q_fc
+print off_quiet_low_mv off_reset_low_mv off_long_up_low_mv off_long_dn_low_mv
+print off_quiet_high_mv off_reset_high_mv off_long_up_high_mv off_long_dn_high_mv
 .endc
 .end

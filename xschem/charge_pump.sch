@@ -48,7 +48,8 @@ C {lab_pin.sym} -180 520 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -220 550 0 0 {name=l18 sig_type=std_logic lab=pump_on}
 C {lab_pin.sym} -180 580 0 1 {name=l19 sig_type=std_logic lab=pump_off}
 C {lab_pin.sym} -180 550 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {inverter for pump_off, minimum size} -90 540 0 0 0.2 0.2 {}
+T {inverter for pump_off, minimum size: it only has to settle
+while the pump changes state} -90 540 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} -200 700 0 0 {name=Ninv_n model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -180 670 0 1 {name=l21 sig_type=std_logic lab=pump_off}
 C {lab_pin.sym} -220 700 0 0 {name=l22 sig_type=std_logic lab=pump_on}
@@ -135,27 +136,27 @@ C {lab_pin.sym} 1820 750 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {STEERING} 2700 -180 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 2800 -50 0 0 {name=Nsw_up model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 2820 -80 0 1 {name=l77 sig_type=std_logic lab=usrc}
-C {lab_pin.sym} 2780 -50 0 0 {name=l78 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 2780 -50 0 0 {name=l78 sig_type=std_logic lab=gate_up}
 C {lab_pin.sym} 2820 -20 0 1 {name=l79 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2820 -50 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {slvt, 16 fins: only 0.3 V of gate drive at vctrl 0.3 V;
 drops 30 mV at 25 uA} 2910 -60 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2800 100 0 0 {name=Nsw_upd model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 2820 70 0 1 {name=l81 sig_type=std_logic lab=usrc}
-C {lab_pin.sym} 2780 100 0 0 {name=l82 sig_type=std_logic lab=up}
+C {lab_pin.sym} 2780 100 0 0 {name=l82 sig_type=std_logic lab=gate_upd}
 C {lab_pin.sym} 2820 130 0 1 {name=l83 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 2820 100 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {matches Nsw_up, so usrc stays put when the current changes
 path} 2910 90 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 2800 250 0 0 {name=Nsw_dn model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2820 220 0 1 {name=l85 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 2780 250 0 0 {name=l86 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 2780 250 0 0 {name=l86 sig_type=std_logic lab=gate_dn}
 C {lab_pin.sym} 2820 280 0 1 {name=l87 sig_type=std_logic lab=dsrc}
 C {lab_pin.sym} 2820 250 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {16 fins keep the sink saturated at vctrl 0.1 V} 2910 240 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 2800 400 0 0 {name=Nsw_dnd model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2820 370 0 1 {name=l89 sig_type=std_logic lab=dummy}
-C {lab_pin.sym} 2780 400 0 0 {name=l90 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 2780 400 0 0 {name=l90 sig_type=std_logic lab=gate_dnd}
 C {lab_pin.sym} 2820 430 0 1 {name=l91 sig_type=std_logic lab=dsrc}
 C {lab_pin.sym} 2820 400 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {matches Nsw_dn} 2910 390 0 0 0.2 0.2 {}
@@ -252,3 +253,93 @@ C {capa.sym} 1400 1400 0 0 {name=Cw18 value="\{0.15f*cap_scale*wire_scale\}" m=1
 C {lab_pin.sym} 1400 1370 0 1 {name=l149 sig_type=std_logic lab=amp_mirror}
 C {lab_pin.sym} 1400 1430 0 1 {name=l150 sig_type=std_logic lab=vss}
 T {0.15 fF on each driven net} -200 1560 0 0 0.2 0.2 {}
+T {SWITCH GATES, OPEN WHEN OFF} 3700 -180 0 0 0.3 0.3 {}
+C {asap7/nfet.sym} 3800 -50 0 0 {name=Npass_up_n model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 3820 -80 0 1 {name=l151 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 3780 -50 0 0 {name=l152 sig_type=std_logic lab=pump_on}
+C {lab_pin.sym} 3820 -20 0 1 {name=l153 sig_type=std_logic lab=gate_up}
+C {lab_pin.sym} 3820 -50 0 1 {name=l154 sig_type=std_logic lab=vss}
+T {3 fins with its partner: passes the detector output to the
+switch gate while pump_on is high; 3 + 3 fins kept the locked
+charge at or below the direct drive's at vctrl 0.25 to 0.35 V,
+6 + 6 raised it at 0.30 V} 3910 -60 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3800 100 0 0 {name=Npass_up_p model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 3820 70 0 1 {name=l155 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 3780 100 0 0 {name=l156 sig_type=std_logic lab=pump_off}
+C {lab_pin.sym} 3820 130 0 1 {name=l157 sig_type=std_logic lab=gate_up}
+C {lab_pin.sym} 3820 100 0 1 {name=l158 sig_type=std_logic lab=vdd}
+T {3 fins, the pair's high side} 3910 90 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3800 250 0 0 {name=Nclamp_up model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3820 220 0 1 {name=l159 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3780 250 0 0 {name=l160 sig_type=std_logic lab=pump_on}
+C {lab_pin.sym} 3820 280 0 1 {name=l161 sig_type=std_logic lab=gate_up}
+C {lab_pin.sym} 3820 250 0 1 {name=l162 sig_type=std_logic lab=vdd}
+T {2 fins hold the switch off at vdd against the open pass
+gate while pump_on is low} 3910 240 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3800 400 0 0 {name=Npass_upd_n model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 3820 370 0 1 {name=l163 sig_type=std_logic lab=up}
+C {lab_pin.sym} 3780 400 0 0 {name=l164 sig_type=std_logic lab=pump_on}
+C {lab_pin.sym} 3820 430 0 1 {name=l165 sig_type=std_logic lab=gate_upd}
+C {lab_pin.sym} 3820 400 0 1 {name=l166 sig_type=std_logic lab=vss}
+T {as Npass_up_n} 3910 390 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3800 550 0 0 {name=Npass_upd_p model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 3820 520 0 1 {name=l167 sig_type=std_logic lab=up}
+C {lab_pin.sym} 3780 550 0 0 {name=l168 sig_type=std_logic lab=pump_off}
+C {lab_pin.sym} 3820 580 0 1 {name=l169 sig_type=std_logic lab=gate_upd}
+C {lab_pin.sym} 3820 550 0 1 {name=l170 sig_type=std_logic lab=vdd}
+T {as Npass_up_p} 3910 540 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3800 700 0 0 {name=Nclamp_upd model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3820 670 0 1 {name=l171 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3780 700 0 0 {name=l172 sig_type=std_logic lab=pump_on}
+C {lab_pin.sym} 3820 730 0 1 {name=l173 sig_type=std_logic lab=gate_upd}
+C {lab_pin.sym} 3820 700 0 1 {name=l174 sig_type=std_logic lab=vdd}
+T {as Nclamp_up} 3910 690 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3800 850 0 0 {name=Npass_dn_n model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 3820 820 0 1 {name=l175 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 3780 850 0 0 {name=l176 sig_type=std_logic lab=pump_on}
+C {lab_pin.sym} 3820 880 0 1 {name=l177 sig_type=std_logic lab=gate_dn}
+C {lab_pin.sym} 3820 850 0 1 {name=l178 sig_type=std_logic lab=vss}
+T {as Npass_up_n} 3910 840 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3800 1000 0 0 {name=Npass_dn_p model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 3820 970 0 1 {name=l179 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 3780 1000 0 0 {name=l180 sig_type=std_logic lab=pump_off}
+C {lab_pin.sym} 3820 1030 0 1 {name=l181 sig_type=std_logic lab=gate_dn}
+C {lab_pin.sym} 3820 1000 0 1 {name=l182 sig_type=std_logic lab=vdd}
+T {as Npass_up_p} 3910 990 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3800 1150 0 0 {name=Nclamp_dn model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3820 1120 0 1 {name=l183 sig_type=std_logic lab=gate_dn}
+C {lab_pin.sym} 3780 1150 0 0 {name=l184 sig_type=std_logic lab=pump_off}
+C {lab_pin.sym} 3820 1180 0 1 {name=l185 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3820 1150 0 1 {name=l186 sig_type=std_logic lab=vss}
+T {2 fins hold the switch off at vss against the open pass
+gate while pump_on is low} 3910 1140 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3800 1300 0 0 {name=Npass_dnd_n model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 3820 1270 0 1 {name=l187 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 3780 1300 0 0 {name=l188 sig_type=std_logic lab=pump_on}
+C {lab_pin.sym} 3820 1330 0 1 {name=l189 sig_type=std_logic lab=gate_dnd}
+C {lab_pin.sym} 3820 1300 0 1 {name=l190 sig_type=std_logic lab=vss}
+T {as Npass_up_n} 3910 1290 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3800 1450 0 0 {name=Npass_dnd_p model=pmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 3820 1420 0 1 {name=l191 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 3780 1450 0 0 {name=l192 sig_type=std_logic lab=pump_off}
+C {lab_pin.sym} 3820 1480 0 1 {name=l193 sig_type=std_logic lab=gate_dnd}
+C {lab_pin.sym} 3820 1450 0 1 {name=l194 sig_type=std_logic lab=vdd}
+T {as Npass_up_p} 3910 1440 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3800 1600 0 0 {name=Nclamp_dnd model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3820 1570 0 1 {name=l195 sig_type=std_logic lab=gate_dnd}
+C {lab_pin.sym} 3780 1600 0 0 {name=l196 sig_type=std_logic lab=pump_off}
+C {lab_pin.sym} 3820 1630 0 1 {name=l197 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3820 1600 0 1 {name=l198 sig_type=std_logic lab=vss}
+T {as Nclamp_dn} 3910 1590 0 0 0.2 0.2 {}
+C {capa.sym} 1600 1250 0 0 {name=Cw19 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 1600 1220 0 1 {name=l199 sig_type=std_logic lab=gate_up}
+C {lab_pin.sym} 1600 1280 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {capa.sym} 1800 1250 0 0 {name=Cw20 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 1800 1220 0 1 {name=l201 sig_type=std_logic lab=gate_upd}
+C {lab_pin.sym} 1800 1280 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {capa.sym} 2000 1250 0 0 {name=Cw21 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 2000 1220 0 1 {name=l203 sig_type=std_logic lab=gate_dn}
+C {lab_pin.sym} 2000 1280 0 1 {name=l204 sig_type=std_logic lab=vss}
+C {capa.sym} 2200 1250 0 0 {name=Cw22 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 2200 1220 0 1 {name=l205 sig_type=std_logic lab=gate_dnd}
+C {lab_pin.sym} 2200 1280 0 1 {name=l206 sig_type=std_logic lab=vss}

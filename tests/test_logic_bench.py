@@ -214,3 +214,26 @@ def test_read_vcd_garbled(text):
 def test_listed_misses():
     text = "ulutaps:spec:lock  reason\nlogic-miss-cal_fail_5g   the line reaches 5 GHz\nlogic-miss-empty\n"
     assert bench.listed_misses(text) == {"cal_fail_5g"}
+
+
+# PLAN FROM THE FITS
+
+def flat_fits(delays):
+    """Fits whose line does not depend on vreg, so the preset delays are the fitted ones."""
+    grid = bench.model.REGULATOR_GRID
+    curve = np.linspace(0.2, 0.7, len(grid))
+    line_fit = {"vref": 0.5, "delays": np.array(delays), "scales": np.ones(16), "a1": 0.0, "a2": 0.0,
+                "xlow": -0.5, "xhigh": 0.3, "ends": {25.0: (0.0, 1.0)}}
+    return {"line": line_fit, "regulator": {25.0: {"curves": {"vreg_low": curve, "vreg_high": curve}}},
+            "preset": (0.3, 1e4, 1e-12), "here": 25.0}
+
+
+def test_plan_delays_and_unreachable_rates():
+    delays = line(first=150e-12, ratio=1.1)
+    plan = bench.Plan(flat_fits(delays), 0.7)
+    assert plan.delays(3e9) == pytest.approx(delays)
+    slow, fast = plan.unreachable()
+    assert slow == pytest.approx(0.9 / delays[15])
+    assert fast == pytest.approx(1.1 / delays[0])
+    assert plan.search(slow)[0] is None and plan.search(fast)[0] is None
+    assert plan.search(4e9)[0] == 6  # 150 ps x 1.1^5 = 242 ps reads early, and code 6 (266 ps) is the first late one

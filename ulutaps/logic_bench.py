@@ -493,7 +493,19 @@ class Plan:
         self.fits, self.vdd = fits, vdd
 
     def delays(self, fref):
-        return model.preset_delays(self.fits, fref, self.fits["here"])
+        """Tap 8 delays at the preset as the deck's regulator table gives them at this rate, which
+        model.tables takes on beyond the two rate ends where model.preset_delays holds them."""
+        fits, here = self.fits, self.fits["here"]
+        curves = fits["regulator"][here]["curves"]
+        share = (fref - model.RATES[0]) / (model.RATES[1] - model.RATES[0])
+        curve = (1 - share) * curves["vreg_low"] + share * curves["vreg_high"]
+        vreg = float(np.interp(fits["preset"][0], model.REGULATOR_GRID, curve))
+        return [model.line_delay(fits["line"], code, vreg, here) for code in range(model.CODE_LEVELS)]
+
+    def unreachable(self):
+        """A reference slower than the longest code reaches and one faster than the shortest, at the preset."""
+        low, high = (rate * 1e9 for rate in line.BAND_GHZ)
+        return 0.9 / max(self.delays(low)), 1.1 / min(self.delays(high))
 
     def search(self, fref, start_code=0):
         return search(self.delays(fref), 1 / fref, start_code)
@@ -557,7 +569,7 @@ def cold_start(plan, fref, above):
                 check)
 
 
-def out_of_range(plan, fref):
+def out_of_range(plan, fref, name=None):
     """A reference no code can hold: cal_fail is set after two passes and lock never rises."""
     expected, path = plan.search(fref)
     stop = ENABLE_AT + 2 * PCLK_PERIOD + (2 * 16 + 4) * STEP_CYCLES * 8 / fref + SETTLE
@@ -577,7 +589,8 @@ def out_of_range(plan, fref):
             path_problems(result, ENABLE_AT, compressed(path), problems)
         return problems
 
-    return Case(f"cal_fail_{fref / 1e9:g}g", [(0.0, fref)], stop, [(ENABLE_AT, CONTROL, ENABLE | MONITOR_ENABLE)], check)
+    return Case(name or f"cal_fail_{fref / 1e9:g}g", [(0.0, fref)], stop, [(ENABLE_AT, CONTROL, ENABLE | MONITOR_ENABLE)],
+                check)
 
 
 def reference_lost(plan, first, second, gap=150e-9):
@@ -774,8 +787,10 @@ def writes_while_searching(plan, fref, lock_cycles=120, start_code=9, icode=21):
 
 def cases(plan, rates=line.BAND_GHZ):
     low, high = (rate * 1e9 for rate in rates)
+    slow, fast = plan.unreachable()
     return [cold_start(plan, low, False), cold_start(plan, low, True), cold_start(plan, high, False),
             cold_start(plan, high, True), out_of_range(plan, 2.0e9), out_of_range(plan, 5.0e9),
+            out_of_range(plan, slow, "cal_fail_slow"), out_of_range(plan, fast, "cal_fail_fast"),
             reference_lost(plan, high, low), reference_lost(plan, low, high), icode_steps(plan, high),
             rail_flag(plan, high, "high"), rail_flag(plan, low, "low"), writes_while_searching(plan, low)]
 

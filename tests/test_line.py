@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from ulutaps.line import (LAUNCH, code_steps, control_for, lock_table, lock_vreg, low_bounds, range_figures, search_code,
-                          sensitivity, tuned_delay, window_delays)
+from ulutaps.line import (LAUNCH, WARMUP, code_steps, control_for, lock_table, lock_vreg, low_bounds, range_figures, search_code,
+                          sensitivity, tuned_delay, window_delays, without_warmup)
 from ulutaps.waveform import MeasurementError
 
 PS = 1e-12
@@ -243,3 +243,14 @@ def test_control_for_a_flat_regulator_fails():
     with pytest.raises(MeasurementError):
         control_for(0.60, (0.30, 0.36), (0.54, 0.54))
 
+
+
+def test_warm_up_windows_are_dropped():
+    delays, supplies = without_warmup(([1.0] * WARMUP + [2.0, 3.0], [0.6] * WARMUP + [0.5, 0.51]))
+    assert delays == [2.0, 3.0] and supplies == [0.5, 0.51]
+
+
+@pytest.mark.parametrize("found", [([1.0] * WARMUP, [0.5] * WARMUP), ([1.0] * (WARMUP + 1), [0.5])])
+def test_a_run_too_short_for_its_warm_up_fails(found):
+    with pytest.raises(MeasurementError):
+        without_warmup(found)

@@ -235,15 +235,32 @@ def window_delays(wave, windows, launch=LAUNCH):
 LOW_CODES = list(range(1, 16))  # measured at the low rail after code 0
 
 
+# Windows of code 0 run before the measured ones and are dropped. The regulator can only source current, so
+# after power-up vreg stays above its level (0.56 V against 0.50 V at tt and the preset) until line edges
+# draw it down: without them code 0, measured first, read 7 % fast and the step into code 1 1.16.
+WARMUP = 2
+
+
 def runs(vdd, preset_vctrl, top_vctrl):
-    """Name: (control voltage, codes, windows). Each run powers up on its own."""
+    """Name: (control voltage, codes, windows). Each run powers up on its own; all but the low rail's
+    begin with WARMUP windows of code 0 (see warmed)."""
+    def warmed(codes, windows):
+        return [0] * WARMUP + codes, [WINDOWS[0]] * WARMUP + windows
     return {
-        "high": (HIGH_SHARE * vdd, list(range(16)), WINDOWS),
-        "preset": (preset_vctrl, list(range(16)), WINDOWS),
-        "top": (top_vctrl, list(range(16)), WINDOWS),
-        "above": (preset_vctrl * 1.1, [0, 7, 15], [WINDOWS[code] for code in (0, 7, 15)]),
+        "high": (HIGH_SHARE * vdd, *warmed(list(range(16)), WINDOWS)),
+        "preset": (preset_vctrl, *warmed(list(range(16)), WINDOWS)),
+        "top": (top_vctrl, *warmed(list(range(16)), WINDOWS)),
+        "above": (preset_vctrl * 1.1, *warmed([0, 7, 15], [WINDOWS[code] for code in (0, 7, 15)])),
         "low": (LOW_SHARE * vdd, [0], [SLOWEST + LAUNCH]),
     }
+
+
+def without_warmup(found):
+    """A run's (delays, supplies) with its warm-up windows dropped."""
+    delays, supplies = found
+    if len(delays) <= WARMUP or len(supplies) != len(delays):
+        raise MeasurementError(f"a run with warm-up windows needs more than {WARMUP} windows")
+    return delays[WARMUP:], supplies[WARMUP:]
 
 
 # PRESET LEVEL
@@ -337,6 +354,8 @@ def measure(corner, report):
     with ThreadPoolExecutor(max_workers=len(plan)) as pool:
         futures = {name: pool.submit(simulate, corner, name, *settings) for name, settings in plan.items()}
         results = {name: future.result() for name, future in futures.items()}
+    for name in ("high", "preset", "top", "above"):
+        results[name] = without_warmup(results[name])
     shortest, preset = results["high"][0], results["preset"][0]
     for name in ("high", "preset", "top"):
         if any(math.isinf(delay) for delay in results[name][0]):
@@ -373,7 +392,7 @@ def measure(corner, report):
     for code, delay in enumerate(shortest):
         report(f"high_code{code}_ps", delay * 1e12)
     above, above_supplies = results["above"]
-    for index, code in enumerate(plan["above"][1]):
+    for index, code in enumerate(plan["above"][1][WARMUP:]):
         report(f"s_code{code}", sensitivity(preset[code], above[index], supplies[code], above_supplies[index]))
 
     # Code steps against each code's tuning up to TOP_VREG, and what the search holds over the band

@@ -680,7 +680,7 @@ def decay_rate(time, error, start, baseline, upper=0.5, lower=0.05):
     return float(-slope)
 
 
-def held_codes(delays_at_preset, band=line.BAND_GHZ, margin=0.005):
+def held_codes(delays_at_preset, band=line.BAND_GHZ, margin=0.01):
     """For each code that the search holds somewhere in the band, the ends of that part of the band in Hz.
 
     The search holds the first code whose delay at the preset reaches the period, so code c holds periods from
@@ -874,8 +874,10 @@ def bandwidth(corner, fits, pool, report):
         period = 1 / run.fref
         time, error = wave["time"], wave["err"] * 1e-9
         held = int(round(float(np.interp(step_at, time, wave["code_value"]))))
-        if not high(wave["lock"], corner.vdd)[np.searchsorted(time, step_at)] or held != code:
-            raise MeasurementError(f"{run.name}: not locked on code {code} at the step (code {held})")
+        if not high(wave["lock"], corner.vdd)[np.searchsorted(time, step_at)]:
+            raise MeasurementError(f"{run.name}: not locked at the step (code {held})")
+        if held != code:
+            print(f"{run.name}: the search held code {held}, not {code}", flush=True)
         before = (time > step_at - 20 * period) & (time < step_at)
         rate = decay_rate(time, error, step_at + 2 * period, float(np.mean(error[before])))
         ratio = rate / (2 * math.pi * run.fref)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ulutaps.in_lock import asymptote, control_levels, correction, edge_counts
+from ulutaps.in_lock import control_levels, correction, line_counts
 from ulutaps.waveform import MeasurementError
 
 PS = 1e-12
@@ -28,69 +28,69 @@ def test_control_levels_decode_the_interpolator_as_the_logic_does():
     assert sum(odd_sector[f"weight[{k}]"] for k in range(8)) == 5
 
 
-# EDGE COUNTS
+# LINE COUNTS
 
-def test_edge_counts_of_a_line_one_period_long():
+def test_line_counts_of_a_line_one_period_long():
     reference = np.arange(12) * PERIOD
-    counts = edge_counts(reference, reference + PERIOD + 3 * PS, PERIOD)
-    assert counts == pytest.approx(np.full(12, 1 + 3 / 250))
+    counts = line_counts(reference, reference + PERIOD / 8 + 0.5 * PS, PERIOD)
+    assert counts == pytest.approx(np.full(12, 1 + 4 / 250))
 
 
-def test_edge_counts_tell_two_periods_from_one():
+def test_line_counts_tell_two_periods_and_a_half_from_one():
     reference = np.arange(12) * PERIOD
-    counts = edge_counts(reference, reference + 2 * PERIOD, PERIOD)
-    assert np.round(counts) == pytest.approx(np.full(12, 2))
-    counts = edge_counts(reference, reference + 0.5 * PERIOD, PERIOD)
-    assert np.round(counts, 2) == pytest.approx(np.full(12, 0.5))
+    assert np.round(line_counts(reference, reference + PERIOD / 4, PERIOD)) == pytest.approx(np.full(12, 2))
+    assert line_counts(reference, reference + PERIOD / 16, PERIOD) == pytest.approx(np.full(12, 0.5))
 
 
-def test_edge_counts_skip_feedback_edges_before_the_first_launch():
+def test_line_counts_take_the_next_tap_1_edge():
     reference = np.arange(5) * PERIOD + 1e-9
-    feedback = np.concatenate([[0.2e-9], reference + PERIOD])
-    assert edge_counts(reference, feedback, PERIOD) == pytest.approx(np.ones(5))
+    tap1 = np.concatenate([[0.2e-9], reference + PERIOD / 8])
+    assert line_counts(reference, tap1, PERIOD) == pytest.approx(np.ones(5))
 
 
-def test_edge_counts_fail_without_edges():
+def test_line_counts_fail_without_edges():
     with pytest.raises(MeasurementError):
-        edge_counts([], [1e-9], PERIOD)
+        line_counts([], [1e-9], PERIOD)
     with pytest.raises(MeasurementError):
-        edge_counts([1e-9], [0.5e-9], PERIOD)
+        line_counts([1e-9], [0.5e-9], PERIOD)
 
 
 # CORRECTION
 
+def moves_towards(errors, gain=0.01):
+    """vctrl moves from each edge to the last, for a loop that raises vctrl while tap 8 is late."""
+    steps = gain * np.asarray(errors, float) / PS
+    return np.array([steps[k:].sum() for k in range(len(steps))])
+
+
 def test_correction_of_a_shrinking_error():
-    right, first, last = correction([10 * PS, 7 * PS, 5 * PS, 3 * PS, 2 * PS, 1 * PS])
-    assert right and first == pytest.approx(10 * PS) and last == pytest.approx(2 * PS)
+    errors = np.array([10, 7, 5, 3, 2, 1.5, 1]) * PS
+    right, peak, peak_error, last = correction(errors, moves_towards(errors))
+    assert right and peak == 0
+    assert peak_error == pytest.approx(10 * PS) and last == pytest.approx(1.5 * PS)
 
 
-def test_correction_of_a_growing_error_is_wrong_either_sign():
-    assert not correction([2 * PS, 3 * PS, 5 * PS, 7 * PS, 9 * PS])[0]
-    assert not correction([-2 * PS, -3 * PS, -5 * PS, -7 * PS, -9 * PS])[0]
+def test_correction_from_a_kick_after_the_start():
+    errors = np.array([0.5, 4, 9, 7, 5, 3.5, 2.5, 2, 1.5]) * PS
+    right, peak, _, _ = correction(errors, moves_towards(errors))
+    assert right and peak == 2
 
 
-def test_correction_through_zero_to_the_other_side_is_wrong():
-    assert not correction([10 * PS, 5 * PS, -6 * PS, -8 * PS, -9 * PS])[0]
+def test_correction_the_wrong_way_is_wrong_either_sign():
+    for sign in (1, -1):
+        errors = sign * np.array([10, 7, 5, 3, 2, 1.5, 1]) * PS
+        assert not correction(errors, -moves_towards(errors))[0]
+
+
+def test_correction_of_a_growing_error_is_wrong():
+    errors = np.array([2, 3, 5, 7, 9, 11, 13]) * PS
+    assert not correction(errors, moves_towards(errors))[0]
 
 
 def test_correction_fails_on_short_or_garbled_input():
     with pytest.raises(MeasurementError):
-        correction([1 * PS, 2 * PS])
+        correction([1 * PS, 2 * PS], [0, 0])
     with pytest.raises(MeasurementError):
-        correction([1 * PS, math.nan, 2 * PS, 3 * PS])
-
-
-# ASYMPTOTE
-
-def test_asymptote_of_a_geometric_decay():
-    steps = np.arange(10)
-    settled, ratio = asymptote(1.5 * PS + 12 * PS * 0.6 ** steps)
-    assert settled == pytest.approx(1.5 * PS, abs=0.05 * PS)
-    assert ratio == pytest.approx(0.6, abs=0.011)
-    settled, _ = asymptote(-3 * PS - 12 * PS * 0.8 ** steps)
-    assert settled == pytest.approx(-3 * PS, abs=0.1 * PS)
-
-
-def test_asymptote_fails_on_short_input():
+        correction([1 * PS, math.nan, 2 * PS, 3 * PS], [0, 0, 0, 0])
     with pytest.raises(MeasurementError):
-        asymptote([1 * PS, 2 * PS, 3 * PS])
+        correction([1 * PS, 2 * PS, 2 * PS, 3 * PS], [0, 0])

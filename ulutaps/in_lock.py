@@ -1,16 +1,20 @@
-"""The transistor loop started in lock: the code and control voltage of a settling run, then ten reference cycles."""
+"""The transistor loop started in lock: the code and control voltage of a settling run, then sixteen reference cycles."""
 
-import math
 import resource
 
 import numpy as np
 
 from . import line, ngspice
-from .loop import OUTPUTS, RELEASE, STEP, circuit, net, tap_edges
+from .loop import OUTPUTS, STEP, circuit, net, tap_edges
 from .waveform import MeasurementError, crossings, phase_error, read
 
-CYCLES = 10
-FILL = 4  # reference cycles with the pump off while the line fills and vreg settles
+CYCLES = 16  # ten at least; the rest lets the error settle for the static error
+LAST = 3  # cycles averaged for the static error
+SETTLED_PS = 0.5
+# The reference starts at once, because the regulator's output rises to 0.65 V while the line draws
+# nothing and then rings for about 3 ns once it does (tt). The pump waits until that has settled.
+REFERENCE_AT = 0.3e-9
+ENABLE_AT = 5e-9
 CHAIN_NODES = ["vctrl", *[f"xdut.xfilter.chain{k}" for k in range(4)]]
 
 
@@ -28,7 +32,9 @@ def control_levels(code, icode=0):
 
 
 def enable_time(period):
-    return RELEASE / 2 + FILL * period
+    """The first reference edge launched after ENABLE_AT, less a quarter period."""
+    cycles = max(0, int((ENABLE_AT - REFERENCE_AT) / period) + 1)
+    return REFERENCE_AT + cycles * period - period / 4
 
 
 def stop_time(period):
@@ -36,9 +42,9 @@ def stop_time(period):
 
 
 def deck_body(vdd, period, code, vctrl):
-    """The DLL held at code, vctrl and the filter chain starting at vctrl, the pump enabled after FILL cycles."""
+    """The DLL held at code, vctrl and the filter chain starting at vctrl, the pump enabled at enable_time."""
     enable, stop = enable_time(period), stop_time(period)
-    lines = circuit(vdd, period)
+    lines = circuit(vdd, period, reference_at=REFERENCE_AT)
     lines += ["", "* HELD CONTROLS, each through a gate's output resistance"]
     for name, level in control_levels(code).items():
         if name == "pump_on":
@@ -55,7 +61,7 @@ def deck_body(vdd, period, code, vctrl):
     missing = [name for name in OUTPUTS[:6] + OUTPUTS[12:] if name != "pump_on" and name not in control_levels(code)]
     if missing:
         raise MeasurementError(f"no level for the control nets {missing}")
-    probes = ["xdut.clock_ls", "phase0", "vctrl", "xdut.vreg", "vdd#branch"]
+    probes = ["xdut.clock_ls", "phase0", "phase1", "vctrl", "xdut.vreg", "vdd#branch"]
     lines += ["", ".options method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {STEP:.3g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata in_lock.txt {' '.join(probes)}",
               "quit", ".endc"]
@@ -64,77 +70,64 @@ def deck_body(vdd, period, code, vctrl):
 
 # ANALYSIS
 
-def edge_counts(reference_edges, feedback_edges, period):
-    """Periods between each reference edge and the feedback edge it launched, the n-th to the n-th.
+def line_counts(reference_edges, tap1_edges, period):
+    """The line's delay in periods at each reference edge, as eight times tap 1's delay behind tap 0.
 
-    A line keeps its edges in order, so the n-th tap 8 edge after the first tap 0 edge belongs to the
-    n-th tap 0 edge."""
-    reference_edges, feedback_edges = np.asarray(reference_edges, float), np.asarray(feedback_edges, float)
-    if len(reference_edges) == 0 or not period > 0:
-        raise MeasurementError("edge counts need reference edges and a positive period")
-    launched = feedback_edges[feedback_edges > reference_edges[0]]
-    count = min(len(launched), len(reference_edges))
-    if count == 0:
-        raise MeasurementError("no feedback edge followed the first reference edge")
-    return (launched[:count] - reference_edges[:count]) / period
-
-
-def correction(errors):
-    """Whether the error shrank without changing sign, and its first and last values.
-
-    The last value is the mean of the last three cycles, so one noisy edge does not decide it."""
-    errors = np.asarray(errors, float)
-    if len(errors) < 4 or not np.all(np.isfinite(errors)):
-        raise MeasurementError("a correction needs four or more finite errors")
-    first, last = float(errors[0]), float(np.mean(errors[-3:]))
-    right = abs(last) < abs(first) and (np.sign(last) == np.sign(first) or abs(last) < 0.25 * abs(first))
-    return bool(right), first, last
+    Tap 1 sits an eighth of the line behind tap 0, so its delay alone tells one period from zero or two,
+    and a stray tap 8 edge at power-up cannot shift a count the way pairing tap 8's edges would."""
+    reference_edges, tap1_edges = np.asarray(reference_edges, float), np.asarray(tap1_edges, float)
+    if len(reference_edges) == 0 or len(tap1_edges) == 0 or not period > 0:
+        raise MeasurementError("line counts need edges on tap 0 and tap 1 and a positive period")
+    index = np.searchsorted(tap1_edges, reference_edges)
+    if np.any(index >= len(tap1_edges)):
+        raise MeasurementError("a reference edge has no tap 1 edge after it")
+    delays = tap1_edges[index] - reference_edges
+    if np.any(delays > period):
+        raise MeasurementError("tap 1 came more than a period after tap 0")
+    return 8 * delays / period
 
 
-def asymptote(errors, ratios=np.linspace(0.02, 0.98, 97)):
-    """The value that a geometric decay e[k] = e_inf + a r^k tends to, fitted by least squares over r."""
-    errors = np.asarray(errors, float)
-    if len(errors) < 4 or not np.all(np.isfinite(errors)):
-        raise MeasurementError("an asymptote needs four or more finite errors")
-    steps = np.arange(len(errors))
-    best = None
-    for ratio in ratios:
-        basis = np.column_stack([np.ones_like(steps, dtype=float), ratio ** steps])
-        solution, residual, *_ = np.linalg.lstsq(basis, errors, rcond=None)
-        cost = float(np.sum((basis @ solution - errors) ** 2))
-        if best is None or cost < best[0]:
-            best = (cost, float(solution[0]), float(ratio))
-    return best[1], best[2]
+def correction(errors, vctrl_moves):
+    """Whether the loop corrects from its largest error on: the error shrinks, and vctrl moves the right way.
+
+    errors[k] is the error at reference edge k and vctrl_moves[k] the change of vctrl from edge k to the
+    last edge. A late tap 8 (positive error) needs a faster line, so vctrl must rise, and an early one fall.
+    Returns (right, peak index, peak error, last error); the last error is the mean of the last LAST."""
+    errors, vctrl_moves = np.asarray(errors, float), np.asarray(vctrl_moves, float)
+    if len(errors) < 4 or len(vctrl_moves) != len(errors) or not np.all(np.isfinite(errors)):
+        raise MeasurementError("a correction needs four or more finite errors, each with a vctrl move")
+    peak = int(np.argmax(np.abs(errors[:-LAST])))
+    last = float(np.mean(errors[-LAST:]))
+    shrinks = abs(last) < abs(errors[peak])
+    right_way = np.sign(vctrl_moves[peak]) == np.sign(errors[peak])
+    return bool(shrinks and right_way), peak, float(errors[peak]), last
 
 
 def analyse(wave, period, vdd):
     time = wave["time"]
     reference, feedback = tap_edges(wave, vdd)
+    tap1 = crossings(time, wave["phase1"], vdd / 2, "rise")
     enable = enable_time(period)
-    counts = edge_counts(reference, feedback, period)
-    after = reference > enable
-    errors = phase_error(reference[after], feedback, period)
-    if len(errors) < CYCLES:
-        raise MeasurementError(f"only {len(errors)} reference edges after the pump was enabled, not {CYCLES}")
-    errors = errors[:CYCLES]
-    right, first, last = correction(errors)
-    settled, ratio = asymptote(errors)
-    start = np.searchsorted(time, enable)
+    after = reference[reference > enable][:CYCLES]
+    if len(after) < CYCLES:
+        raise MeasurementError(f"only {len(after)} reference edges after the pump was enabled, not {CYCLES}")
+    counts = np.round(line_counts(after, tap1, period))
+    errors = phase_error(after, feedback, period)
+    vctrl_at = np.interp(after, time, wave["vctrl"])
+    right, peak, peak_error, last = correction(errors, wave["vctrl"][-1] - vctrl_at)
+    spread = float(np.max(errors[-LAST:]) - np.min(errors[-LAST:]))
     window = time >= time[-1] - 3 * period
-    vctrl_move = float(wave["vctrl"][-1] - wave["vctrl"][start])
-    # A late line needs a faster one: vctrl must rise while tap 8 is late, and fall while it is early
-    right_way = np.sign(vctrl_move) == np.sign(first) or abs(first) < 1e-12
-    counted = counts[-CYCLES:]
     return {
-        "count_min": float(np.min(np.round(counted))),
-        "count_max": float(np.max(np.round(counted))),
-        "right_count": float(np.all(np.round(counted) == 1)),
-        "right_correction": float(right and right_way),
-        "first_error_ps": first * 1e12,
+        "count_min": float(np.min(counts)),
+        "count_max": float(np.max(counts)),
+        "right_count": float(np.all(counts == 1)),
+        "right_correction": float(right),
+        "first_error_ps": float(errors[0]) * 1e12,
+        "peak_error_ps": peak_error * 1e12,
         "last_error_ps": last * 1e12,
-        "settled_error_ps": settled * 1e12,
-        "decay_ratio": ratio,
-        "vctrl_move_mv": vctrl_move * 1e3,
+        "last_spread_ps": spread * 1e12,
+        "settled": float(spread < SETTLED_PS * 1e-12),
+        "vctrl_move_mv": float(wave["vctrl"][-1] - vctrl_at[0]) * 1e3,
         "vreg": float(wave["xdut.vreg"][-1]),
         "power_mw": float(np.mean(-wave["vdd#branch"][window])) * vdd * 1e3,
     }
@@ -150,6 +143,4 @@ def run(corner, period, code, vctrl, name="in_lock"):
     ngspice.run(deck, folder / "in_lock.log", minutes=60)
     figures = analyse(read(folder / "in_lock.txt"), period, corner.vdd)
     figures["cpu_seconds"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    if not math.isfinite(figures["settled_error_ps"]):
-        raise MeasurementError("the held loop gave no settled error")
     return figures

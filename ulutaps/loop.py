@@ -75,15 +75,15 @@ def stop_time(period, lock_cycles=LOCK_CYCLES):
     return RELEASE + (2 + 2 * 7 + 6 + lock_cycles + 4) * lclk + SETTLE_WINDOW * period
 
 
-def circuit(vdd, period):
-    """Supplies, the reference, the DLL and its loads; its control nets are left to the caller."""
+def circuit(vdd, period, reference_at=RELEASE / 2):
+    """Supplies, the reference from reference_at, the DLL and its loads; its control nets are left to the caller."""
     phases = " ".join(f"phase{k}" for k in range(8))
     lines = ["* SUPPLIES: the DLL's own, the load samplers' and the reference driver's",
              f"vdd vdd 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})",
              f"vdd_load vdd_load 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})",
              f"vdd_bench vdd_bench 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})",
              "", "* REFERENCE: 15 ps edges through a source resistance and a kit buffer",
-             f"vsource source 0 pulse(0 {{vdd}} {RELEASE / 2:.4g} 15p 15p {period / 2 - 15e-12:.5g} {period:.5g})",
+             f"vsource source 0 pulse(0 {{vdd}} {reference_at:.4g} 15p 15p {period / 2 - 15e-12:.5g} {period:.5g})",
              "rsource source ref_in 50", "xbuffer 0 vdd_bench ref_in ref BUFx4_ASAP7_75t_R",
              "", "* DLL",
              f"xdut ref {phases} iclk lclk {' '.join(net(name) for name in OUTPUTS[:6] + OUTPUTS[12:])} "

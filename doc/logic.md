@@ -213,3 +213,32 @@ python3 -m pytest -q tests/test_logic.py
 Synthesised by yosys (read_slang, synth, then mapped to the ASAP7 RVT TT libraries), the module takes 330 cells, 71 of them DFFASRHQNx1 flip-flops, with 46 µm² of cell area as the liberty files count it.
 
 Mapped the same way, `ulutaps_logic` takes 885 cells, 225 of them flip-flops, with 136 µm² of cell area.
+
+## Logic bench around the model
+
+The logic bench (benches/logic.py, with its code in ulutaps/logic_bench.py) runs the whole logic, build/logic/ulutaps_logic.so, through d_cosim in a loop with the behavioural model, and reaches it only as the host does, through the bus. After the reset test it fits the model at the typical corner with the model's own fitting functions (the line at the preset and at three more supplies through the regulator, the regulator, the pump and the filter), at 25 °C only, since no case ramps the temperature. Each case is then one transient of the Verilog-A line, regulator and pump with the logic.
+
+One d_source file drives pclk (100 MHz), the APB signals, lclk (the reference over 8) and `ref_lost`, which rises 5 ns after the reference stops and falls 1 ns after it returns. Bus signals move on the falling edge of pclk. The host writes its settings and then reads status and code in turn on every free bus cycle, so each run leaves a register trace with a read every 20 ns. `eprvcd` writes the logic's outputs, and prdata is read in the middle of each access phase.
+
+The expected outcome of every search comes from the search rules applied to the fitted line's delays with vctrl at the preset, at the rate's own regulator load: tap 8 reads late when its delay modulo T is under T/2, and the guard reads taps 2, 3, 5 and 6. Each case therefore knows the code that must be held and the exact order of codes on the line.
+
+| Case | Reference | Checked |
+|---|---|---|
+| cold_2.5g_code0, cold_4g_code0 | 2.5, 4.0 GHz | codes in the order the rules give, lock rising once on the held code, status lock without cal_fail, the code register, tap 8 within T/8 of one period, loss_of_lock never set |
+| cold_2.5g_above, cold_4g_above | 2.5, 4.0 GHz | the same from start_code two above the held code: the codes run out and the search restarts from code 0 |
+| cal_fail_2g, cal_fail_5g | 2.0, 5.0 GHz | cal_fail set and searching clear at the end, lock never high and never read |
+| cal_fail_slow, cal_fail_fast | 0.9/D(15) and 1.1/D(0) at the preset | the same, where the fitted line holds no code, with the codes in the order the rules give |
+| ref_lost_4g_to_2.5g, ref_lost_2.5g_to_4g | stopped 150 ns while locked | lock low as `ref_lost` rises, status reading `ref_lost` and loss_of_lock meanwhile, loss_of_lock held until written 1, a new search from code 0 locking on the other rate's code |
+| icode_steps_4g | 4.0 GHz, locked | icode written 31, 32, 63, 0 at 60 ns spacing and then back to back: every state of the selects and weights decodes to a code written, in order, and lock holds |
+| rail_high_4g, rail_low_2.5g | locked | 1 ns of charge moves vctrl by 0.8 vdd: lock falls within 10 lclk cycles, status reads the rail bit and loss_of_lock, the search restarts from code 0 and locks again on the same code |
+| writes_searching_2.5g | 2.5 GHz, searching | start_code, lock_cycles (120), icode (21) and control written and read back during the search: the codes keep their order, lock comes at least 120 lclk cycles after tracking begins, the interpolator takes code 21 and `updating` clears |
+
+The bench prints `case NAME: pass` or `case NAME: FAIL (reasons)` for each case, then `failed_cases`, `unlisted_failures` (the failed cases that signoff/pending does not list as logic-miss-NAME) for the row logic_bench, and the CPU seconds of the cases and of the whole bench. A simulation that fails, a missing library, VCD or status read, or an unreadable output ends it with a non-zero exit.
+
+At tt the fitted line reaches from about 1.45 to 6.3 GHz with vctrl at the preset, so at 2.0 and 5.0 GHz the search holds a code and the loop locks, as the rules require, and cal_fail_2g and cal_fail_5g fail. They are listed misses, and cal_fail_slow and cal_fail_fast show cal_fail at references the line cannot hold. With the planted fault tests/faults/logic_search_first_late.patch, a search that stops on its first late reading, nine cases that pass on the design fail. The signoff run of the bench at tt took 995 s of CPU, of which the fourteen model transients took 1.4 s and the block fits nearly all the rest.
+
+```
+make logic model
+signoff sim signoff/ulutaps.toml logic --out build/logic_bench
+python3 -m pytest -q tests/test_logic_bench.py
+```

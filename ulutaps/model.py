@@ -900,9 +900,9 @@ def drift(corner, fits, pool, report):
     low, top = TEMPERATURES
     ranges = held_codes(preset_delays(fits, sum(RATES) / 2, here))
     rates = list(RATES)
-    for top in sorted(ends[1] for ends in ranges.values()):
-        if all(abs(top / rate - 1) > 0.02 for rate in rates):
-            rates.append(top)
+    for fastest in sorted(ends[1] for ends in ranges.values()):
+        if all(abs(fastest / rate - 1) > 0.02 for rate in rates):
+            rates.append(fastest)
     ramp = (top - low) / RAMP_RATE
     futures = []
     for fref in rates:

@@ -259,3 +259,26 @@ def test_held_codes_and_boundaries():
     assert above[0] == pytest.approx(0.99 / (330 * PS)) and above[1] == pytest.approx(1.01 / (330 * PS))
     with pytest.raises(MeasurementError):
         model.held_codes([150 * PS, math.nan])
+
+
+def plan_fits():
+    grid = model.REGULATOR_GRID
+    curve = np.clip(0.2 + 1.8 * (grid - 0.1), 0.2, 0.68)
+    delays = np.array([150, 170, 185, 200, 215, 230, 245, 260, 280, 300, 330, 360, 400, 450, 520, 650]) * PS
+    line_fit = {"vref": 0.5, "delays": delays, "scales": np.ones(16), "a1": -2.0, "a2": 0.0, "xlow": -0.5,
+                "xhigh": 0.3, "ends": {25.0: (0.0, 1.0)}}
+    return {"line": line_fit, "regulator": {25.0: {"curves": {"vreg_low": curve, "vreg_high": curve}}},
+            "preset": (float(np.interp(0.5, curve, grid)), 11e3, 1e-12), "here": 25.0}
+
+
+def test_drift_runs_ramp_over_the_temperature_range_both_ways():
+    runs = model.drift_runs(plan_fits())
+    rates = sorted({run.fref for run in runs})
+    assert rates[0] == pytest.approx(2.5e9) and rates[-1] == pytest.approx(4.0e9)
+    assert len(runs) == 2 * len(rates)
+    for run in runs:
+        levels = [level for _, level in run.temperature]
+        assert sorted(set(levels)) == [-40.0, 125.0]
+        assert levels[0] == levels[-1]
+        assert run.temperature[2][0] - run.temperature[1][0] == pytest.approx(165e-6)
+        assert run.stop == pytest.approx(model.SETTLE_BEFORE_RAMP + 330e-6)

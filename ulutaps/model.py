@@ -895,23 +895,28 @@ RAMP_RATE = 1e6  # C a second
 SETTLE_BEFORE_RAMP = 2e-6
 
 
-def drift(corner, fits, pool, report):
-    here = fits["here"]
+def drift_runs(fits):
+    """Lock at one temperature end, then ramp to the other and back, at both rate ends and at the fastest
+    reference of each held code."""
     low, top = TEMPERATURES
-    ranges = held_codes(preset_delays(fits, sum(RATES) / 2, here))
+    ranges = held_codes(preset_delays(fits, sum(RATES) / 2, fits["here"]))
     rates = list(RATES)
     for fastest in sorted(ends[1] for ends in ranges.values()):
         if all(abs(fastest / rate - 1) > 0.02 for rate in rates):
             rates.append(fastest)
     ramp = (top - low) / RAMP_RATE
-    futures = []
+    runs = []
     for fref in rates:
         for first, second in ((low, top), (top, low)):
             profile = [(0.0, first), (SETTLE_BEFORE_RAMP, first), (SETTLE_BEFORE_RAMP + ramp, second),
                        (SETTLE_BEFORE_RAMP + 2 * ramp, first)]
-            run = Run(f"drift_{fref / 1e9:.4f}g_from_{first:g}c", fref, temperature=profile,
-                      stop=SETTLE_BEFORE_RAMP + 2 * ramp, sample=2e-9)
-            futures.append((run, pool.submit(simulate, corner, fits, run)))
+            runs.append(Run(f"drift_{fref / 1e9:.4f}g_from_{first:g}c", fref, temperature=profile,
+                            stop=SETTLE_BEFORE_RAMP + 2 * ramp, sample=2e-9))
+    return runs
+
+
+def drift(corner, fits, pool, report):
+    futures = [(run, pool.submit(simulate, corner, fits, run)) for run in drift_runs(fits)]
     worst, drops, cpu, simulated = 0.0, 0, 0.0, 0.0
     for run, future in futures:
         wave, seconds = future.result()

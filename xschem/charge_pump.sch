@@ -254,21 +254,21 @@ C {lab_pin.sym} 1400 1370 0 1 {name=l149 sig_type=std_logic lab=amp_mirror}
 C {lab_pin.sym} 1400 1430 0 1 {name=l150 sig_type=std_logic lab=vss}
 T {0.15 fF on each driven net} -200 1560 0 0 0.2 0.2 {}
 T {SWITCH GATES, OPEN WHEN OFF} 3700 -180 0 0 0.3 0.3 {}
-C {asap7/nfet.sym} 3800 -50 0 0 {name=Npass_up_n model=nmos_lvt l=20n nfin=3}
+C {asap7/nfet.sym} 3800 -50 0 0 {name=Npass_up_n model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 3820 -80 0 1 {name=l151 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 3780 -50 0 0 {name=l152 sig_type=std_logic lab=pump_on}
 C {lab_pin.sym} 3820 -20 0 1 {name=l153 sig_type=std_logic lab=gate_up}
 C {lab_pin.sym} 3820 -50 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {3 fins with its partner: passes the detector output to the
-switch gate while pump_on is high; 3 + 3 fins kept the locked
-charge at or below the direct drive's at vctrl 0.25 to 0.35 V,
-6 + 6 raised it at 0.30 V} 3910 -60 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 3800 100 0 0 {name=Npass_up_p model=pmos_lvt l=20n nfin=3}
+T {4 fins with its partner: passes the detector output to the
+switch gate while pump_on is high. Small pass gates lowered the
+locked charge's change with vctrl (6 + 6 and 12 + 12 fins raised
+it at 0.30 V); up one fin larger than down centres it at 0.30 V} 3910 -60 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3800 100 0 0 {name=Npass_up_p model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 3820 70 0 1 {name=l155 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 3780 100 0 0 {name=l156 sig_type=std_logic lab=pump_off}
 C {lab_pin.sym} 3820 130 0 1 {name=l157 sig_type=std_logic lab=gate_up}
 C {lab_pin.sym} 3820 100 0 1 {name=l158 sig_type=std_logic lab=vdd}
-T {3 fins, the pair's high side} 3910 90 0 0 0.2 0.2 {}
+T {4 fins, the pair's high side} 3910 90 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 3800 250 0 0 {name=Nclamp_up model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 3820 220 0 1 {name=l159 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3780 250 0 0 {name=l160 sig_type=std_logic lab=pump_on}
@@ -276,13 +276,13 @@ C {lab_pin.sym} 3820 280 0 1 {name=l161 sig_type=std_logic lab=gate_up}
 C {lab_pin.sym} 3820 250 0 1 {name=l162 sig_type=std_logic lab=vdd}
 T {2 fins hold the switch off at vdd against the open pass
 gate while pump_on is low} 3910 240 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 3800 400 0 0 {name=Npass_upd_n model=nmos_lvt l=20n nfin=3}
+C {asap7/nfet.sym} 3800 400 0 0 {name=Npass_upd_n model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 3820 370 0 1 {name=l163 sig_type=std_logic lab=up}
 C {lab_pin.sym} 3780 400 0 0 {name=l164 sig_type=std_logic lab=pump_on}
 C {lab_pin.sym} 3820 430 0 1 {name=l165 sig_type=std_logic lab=gate_upd}
 C {lab_pin.sym} 3820 400 0 1 {name=l166 sig_type=std_logic lab=vss}
 T {as Npass_up_n} 3910 390 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 3800 550 0 0 {name=Npass_upd_p model=pmos_lvt l=20n nfin=3}
+C {asap7/pfet.sym} 3800 550 0 0 {name=Npass_upd_p model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 3820 520 0 1 {name=l167 sig_type=std_logic lab=up}
 C {lab_pin.sym} 3780 550 0 0 {name=l168 sig_type=std_logic lab=pump_off}
 C {lab_pin.sym} 3820 580 0 1 {name=l169 sig_type=std_logic lab=gate_upd}
@@ -299,13 +299,13 @@ C {lab_pin.sym} 3820 820 0 1 {name=l175 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 3780 850 0 0 {name=l176 sig_type=std_logic lab=pump_on}
 C {lab_pin.sym} 3820 880 0 1 {name=l177 sig_type=std_logic lab=gate_dn}
 C {lab_pin.sym} 3820 850 0 1 {name=l178 sig_type=std_logic lab=vss}
-T {as Npass_up_n} 3910 840 0 0 0.2 0.2 {}
+T {3 fins, one fewer than the up side's (see Npass_up_n)} 3910 840 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 3800 1000 0 0 {name=Npass_dn_p model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 3820 970 0 1 {name=l179 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 3780 1000 0 0 {name=l180 sig_type=std_logic lab=pump_off}
 C {lab_pin.sym} 3820 1030 0 1 {name=l181 sig_type=std_logic lab=gate_dn}
 C {lab_pin.sym} 3820 1000 0 1 {name=l182 sig_type=std_logic lab=vdd}
-T {as Npass_up_p} 3910 990 0 0 0.2 0.2 {}
+T {3 fins, the pair's high side} 3910 990 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 3800 1150 0 0 {name=Nclamp_dn model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 3820 1120 0 1 {name=l183 sig_type=std_logic lab=gate_dn}
 C {lab_pin.sym} 3780 1150 0 0 {name=l184 sig_type=std_logic lab=pump_off}
@@ -318,13 +318,13 @@ C {lab_pin.sym} 3820 1270 0 1 {name=l187 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 3780 1300 0 0 {name=l188 sig_type=std_logic lab=pump_on}
 C {lab_pin.sym} 3820 1330 0 1 {name=l189 sig_type=std_logic lab=gate_dnd}
 C {lab_pin.sym} 3820 1300 0 1 {name=l190 sig_type=std_logic lab=vss}
-T {as Npass_up_n} 3910 1290 0 0 0.2 0.2 {}
+T {as Npass_dn_n} 3910 1290 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 3800 1450 0 0 {name=Npass_dnd_p model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 3820 1420 0 1 {name=l191 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 3780 1450 0 0 {name=l192 sig_type=std_logic lab=pump_off}
 C {lab_pin.sym} 3820 1480 0 1 {name=l193 sig_type=std_logic lab=gate_dnd}
 C {lab_pin.sym} 3820 1450 0 1 {name=l194 sig_type=std_logic lab=vdd}
-T {as Npass_up_p} 3910 1440 0 0 0.2 0.2 {}
+T {as Npass_dn_p} 3910 1440 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 3800 1600 0 0 {name=Nclamp_dnd model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 3820 1570 0 1 {name=l195 sig_type=std_logic lab=gate_dnd}
 C {lab_pin.sym} 3780 1600 0 0 {name=l196 sig_type=std_logic lab=pump_off}

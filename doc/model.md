@@ -55,3 +55,24 @@ Every fit runs at the bench's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIS
 | drift_error_ps, drift_lock_drops | lock at one temperature end, then −40 to 125 °C and back (or the reverse) at 1 °C/µs, at both rate ends and at the top of each held code's range; monitor window 5 ps |
 | bw_ratio_min, bw_ratio_max | a 5 ps reference phase step once locked, at both ends of each held code's part of the band; the decay rate of e is fitted between 50 % and 5 % of its peak, where the slowest mode dominates, and divided by 2π·fref |
 | speed_ratio | the transistor loop's CPU seconds a simulated ns (a 5 ns run of the loop bench's deck) over the model's, from the drift runs |
+
+## Fitted parameters at tt
+
+From `signoff sim signoff/ulutaps.toml model --corner tt` on the resized line with the preset cell (preset vctrl 0.272 V, vreg 0.49 V). The line model fits every measured delay to 0.74 % rms.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| D at 0.503 V (ps) | 153 | 171 | 170 | 181 | 189 | 199 | 211 | 227 | 242 | 262 | 287 | 318 | 363 | 421 | 515 | 654 |
+| s | 1.07 | 1.02 | 0.98 | 0.98 | 0.99 | 1.00 | 1.01 | 1.02 | 1.01 | 1.00 | 0.99 | 0.97 | 0.98 | 0.98 | 0.98 | 0.98 |
+| CL (fF) | 51 | 56 | 58 | 65 | 66 | 74 | 77 | 90 | 85 | 101 | 107 | 132 | 135 | 180 | 199 | 311 |
+
+| Parameter | −40 °C | 25 °C | 125 °C |
+|---|---|---|---|
+| Line offset o, gain k (a1 = −2.07, a2 = 1.66) | −0.034, 1.11 | 0, 1 | 0.003, 0.85 |
+| Regulator gain at the preset | 1.79 | 1.78 | 1.63 |
+| Regulator pole (ps) | 135 | 164 | 221 |
+| Regulator top, 2.5 / 4 GHz load (V) | 0.691 / 0.685 | 0.689 / 0.683 | 0.687 / 0.680 |
+| Pump current at vreg 0.55 V (µA) and slope (µA/V) | 25.2, 95 | 25.2, 90 | 26.0, 85 |
+| Pump charge a locked cycle at vctrl 0.3 V (fC) | 0.013 | 0.009 | 0.000 |
+
+Note that CL(code) is not monotonic at code 8, where bit 3 alone shorts the smallest capacitor of the chain.

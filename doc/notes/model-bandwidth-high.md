@@ -19,13 +19,14 @@ The loop gain per cycle is g = Ich·G·(tau·S/vreg)/CL. At code 8 and 4 GHz the
 
 With g that high the regulator's pole (an equivalent 164 ps at tt) is no longer far from the loop. The product of the loop's rate g·fref and the pole is 0.28, above the 0.25 at which the two poles meet, so the step response rings and decays at about 1/(2·164 ps). This doubles the figure against g/2π alone and is why the top codes are furthest out.
 
-The filter weights were fitted to the line's D(code) before the stage banks were resized, so D/CL now spreads 2.2:1 between codes 8 and 13 instead of the 1.5 planned.
+D/CL itself spreads only 1.21 over the codes in band (2.83 ns/pF at code 8 to 2.34 at code 13), so the filter's weights still follow the resized line. The 2.2:1 spread of the figure comes from the pole: the higher the rate, the larger g·fref against the pole, and the more the ringing lifts the decay rate.
 
 ## Fix
 
-Not made in this change. The pump current should come down by about 2.7 times (or the filter's capacitors go up by as much, at the same weights) so that the highest code in band sits near 0.045. With the same spread the lowest would then be about 0.023. The filter weights should then be refitted to the resized line's D(code), which the model bench prints as fit_line_d0_ps to fit_line_d15_ps, to win back margin at both ends. The regulator's pole must stay below a quarter of a loop time constant at the highest code, or the loop rings again.
+Not made in this change. Halving the pump current (about 10 µA at the preset) brings the tt model inside the window: the same bandwidth runs with the fitted pump currents halved give 0.028 (code 13, 2.61 GHz) to 0.040 (code 10, 3.38 GHz). The spread closes from 2.2:1 to 1.46:1 because the pole's lift shrinks as g falls. Code 8, held only from 3.98 to 4.0 GHz, fell outside these runs (their ends sit 1 % inside each code's range), and it was the highest before, so it must be checked first on the new pump. The slow and fast corners still have to be run on the new pump. The regulator's pole must stay below a quarter of a loop time constant at the highest code and rate, or the loop rings again. The model bench prints every code's figure (bw_ratio_bandwidth_code*), so the new pump current can be checked against it directly.
 
 ## Runs
 
 - `signoff sim signoff/ulutaps.toml model --corner tt --out build/h4_model/tt` (the figures above).
+- The same fits replayed from that run's files with the pump's i0, i1 and i2 halved at every temperature, bandwidth runs only (figures above for the fix).
 - The same pipeline on the first line (stage banks of 2, 3, 6 and 12 fins, preset at vreg 0.56 V) gave 0.050 to 0.097.

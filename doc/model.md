@@ -52,8 +52,8 @@ Every fit runs at the bench's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIS
 | Figure | Runs |
 |---|---|
 | wrong_period_locks | cold starts from start codes 0, 5, 10 and 15 with vctrl at the ladder's low, mid and high taps, at 2.5 and 4.0 GHz and 0.5 % either side of every code boundary in band, at the corner's temperature and both ends; a start counts unless it ends with lock high, no cal_fail and |e| under T/8 |
-| drift_error_ps, drift_lock_drops | lock at one temperature end, then −40 to 125 °C and back (or the reverse) at 1 °C/µs, at both rate ends and at the top of each held code's range; monitor window 5 ps |
-| bw_ratio_min, bw_ratio_max | a 5 ps reference phase step once locked, at both ends of each held code's part of the band; the decay rate of e is fitted between 50 % and 5 % of its peak, where the slowest mode dominates, and divided by 2π·fref |
+| drift_error_ps, drift_lock_drops | lock at one temperature end, then −40 to 125 °C and back (or the reverse) at 1 °C/µs, at both rate ends and at the fastest reference of each held code (leaving out any within 2 % of a rate end); monitor window 5 ps. A run that is not locked when its ramp starts counts as a drop |
+| bw_ratio_min, bw_ratio_max | a 5 ps reference phase step once locked, at both ends of each held code's part of the band, 1 % inside it; the decay rate of e is fitted between 50 % and 5 % of its peak, where the slowest mode dominates, and divided by 2π·fref |
 | speed_ratio | the transistor loop's CPU seconds a simulated ns (a 5 ns run of the loop bench's deck) over the model's, from the drift runs |
 
 ## Fitted parameters at tt

@@ -79,23 +79,33 @@ test: pytest signoff
 
 # MAIN JOB
 lock: all
-	signoff sim signoff/ulutaps.toml loop --corner tt --at fref=4e9
-	$(PYTHON) -m ulutaps.plots lock build/signoff/ulutaps.sim.loop doc/lock_transient.png
+	signoff sim signoff/ulutaps.toml loop_whole --corner tt --at fref=4e9
+	$(PYTHON) -m ulutaps.plots lock build/signoff/ulutaps.sim.loop_whole doc/lock_transient.png
 
 clean:
 	rm -rf $(BUILD)
 
 # CROSSINGS
 # The block benches at the crossings of the specification's ranges, run outside CI. The record is
-# written whatever the verdict, and the target then fails as the run did.
+# written whatever the verdict, and the target then fails as the run did. CROSSINGS_BENCHES reruns
+# only those benches and joins them to the last whole run.
 CROSSINGS_OUT := $(BUILD)/crossings
 CROSSINGS_CORES ?= 2
+CROSSINGS_BENCHES ?=
 
 .PHONY: crossings
 
 crossings: netlists
 	commit=$${CROSSINGS_COMMIT:-$$(git rev-parse --short HEAD)}; \
 	changed=$$(git status --porcelain -- xschem benches crossings 2>/dev/null | cut -c4- | tr '\n' ' '); \
-	signoff run crossings/ulutaps_crossings.toml -j $(CROSSINGS_CORES) --out $(CROSSINGS_OUT); status=$$?; \
-	$(PYTHON) crossings/report.py $(CROSSINGS_OUT) --commit "$$commit" --changed "$$changed" || exit 1; \
+	if [ -z "$(CROSSINGS_BENCHES)" ]; then \
+	    signoff run crossings/ulutaps_crossings.toml -j $(CROSSINGS_CORES) --out $(CROSSINGS_OUT); status=$$?; \
+	    echo "$$commit" > $(CROSSINGS_OUT).commit; \
+	    $(PYTHON) crossings/report.py $(CROSSINGS_OUT) --commit "$$commit" --changed "$$changed" || exit 1; \
+	else \
+	    $(PYTHON) crossings/cut.py $(CROSSINGS_BENCHES) --output $(CROSSINGS_OUT)_cut.toml || exit 1; \
+	    signoff run $(CROSSINGS_OUT)_cut.toml -j $(CROSSINGS_CORES) --out $(CROSSINGS_OUT)_cut; status=$$?; \
+	    $(PYTHON) crossings/report.py $(CROSSINGS_OUT) $(CROSSINGS_OUT)_cut \
+	        --commit "$$(cat $(CROSSINGS_OUT).commit)" "$$commit" --changed "$$changed" || exit 1; \
+	fi; \
 	exit $$status

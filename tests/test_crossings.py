@@ -1,18 +1,20 @@
 import json
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from crossings.report import ReportError, limit_text, main, read_config, read_run, render
+from crossings.report import ReportError, join, limit_text, main, read_config, render
 
 CASE = Path(__file__).parent / "cases" / "crossings"
 
 
-def build(config=CASE / "config.toml", run=CASE / "run", notes=None):
+def build(config=CASE / "config.toml", run=CASE / "run", notes=None, later=None):
     corners, rows = read_config(config)
-    verdict, items, values = read_run(run, rows)
-    return render(corners, rows, verdict, items, values, "abc1234", [], notes or {})
+    runs = [(run, "abc1234")] + ([(later, "def5678")] if later else [])
+    verdicts, items, values, sources = join(runs, rows)
+    return render(corners, rows, verdicts, items, values, sources, [], notes or {})
 
 
 def result_line(text, row):
@@ -109,7 +111,7 @@ def test_row_missing_from_the_run_fails(tmp_path):
     report = json.loads((run / "report.json").read_text())
     report["checks"]["spec"]["items"].pop()
     (run / "report.json").write_text(json.dumps(report))
-    with pytest.raises(ReportError, match="dropout"):
+    with pytest.raises(ReportError, match="no run holds the rows dropout"):
         build(run=run)
 
 
@@ -134,3 +136,40 @@ def test_command_writes_the_record(tmp_path):
                    "--changed", "xschem/regulator.sch", "--notes", str(tmp_path), "--output", str(output)])
     assert status == 0
     assert "with uncommitted changes in xschem/regulator.sch" in output.read_text()
+
+
+def test_a_later_run_replaces_only_its_own_rows(tmp_path):
+    later = tmp_path / "later"
+    (later / "spec").mkdir(parents=True)
+    (later / "report.json").write_text(json.dumps({"verdict": "PASS", "checks": {"spec": {"items": [
+        {"name": "margin", "status": "pass", "text": "50 deg (at least 45) at fast; 2 values from 50 to 63"}]}}}))
+    (later / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nmargin,slow,63,deg,schematic\n"
+                                               "margin,fast,50,deg,schematic\n")
+    text = build(later=later)
+    assert "| abc1234 | divider, regulator | FAIL |" in text and "| def5678 | regulator | PASS |" in text
+    assert result_line(text, "margin") == "| regulator | margin | pm_deg | at least 45 deg | 63 | 50 | pass | def5678 |"
+    assert result_line(text, "dropout") == "| regulator | dropout | dropout_mv | at most 65 mV | 52 | 31 | pass | abc1234 |"
+    assert "- margin" not in text.split("## Rows not met")[1]
+
+
+def test_one_commit_for_each_run(tmp_path):
+    status = main([str(CASE / "run"), str(CASE / "run"), "--config", str(CASE / "config.toml"), "--commit", "abc1234",
+                   "--notes", str(tmp_path), "--output", str(tmp_path / "crossings.md")])
+    assert status == 1
+
+
+def test_cut_keeps_the_chosen_benches_and_their_rows():
+    from crossings.cut import cut
+    whole = tomllib.loads((CASE / "config.toml").read_text())
+    part = tomllib.loads(cut((CASE / "config.toml").read_text(), ["regulator"]))
+    assert [bench["name"] for bench in part["bench"]] == ["regulator"]
+    assert [row["name"] for row in part["spec"]] == ["margin", "dropout"]
+    assert part["corner"] == whole["corner"] and part["models"] == whole["models"] and part["kit"] == "asap7"
+
+
+def test_cut_to_an_unknown_bench_fails():
+    from crossings.cut import CutError, cut
+    with pytest.raises(CutError, match="interp"):
+        cut((CASE / "config.toml").read_text(), ["regulator", "interp"])
+    with pytest.raises(CutError):
+        cut((CASE / "config.toml").read_text(), [])

@@ -22,7 +22,7 @@ C {lab_pin.sym} -90 -260 0 0 {name=l404 lab=off[3:0]}
 C {lab_pin.sym} -90 -240 0 0 {name=l405 lab=on[3:0]}
 C {lab_pin.sym} 90 -260 0 0 {name=l406 lab=vreg}
 C {lab_pin.sym} 90 -240 0 0 {name=l407 lab=vss}
-T {stage 0 twice in parallel: the pair shares its own load, so early leads tap 0 by the gate loads that tap 0 carries and early does not} 160 -310 0 0 0.2 0.2 {}
+T {stage 0 three times in parallel: the three share their own load, so early leads tap 0 by the gate loads that tap 0 carries and early does not} 160 -310 0 0 0.2 0.2 {}
 C {delay_stage.sym} 0 -100 0 0 {name=xearly1}
 C {lab_pin.sym} -90 -100 0 0 {name=l408 lab=inp}
 C {lab_pin.sym} -90 -80 0 0 {name=l409 lab=inn}
@@ -33,6 +33,16 @@ C {lab_pin.sym} -90 -40 0 0 {name=l413 lab=on[3:0]}
 C {lab_pin.sym} 90 -60 0 0 {name=l414 lab=vreg}
 C {lab_pin.sym} 90 -40 0 0 {name=l415 lab=vss}
 T {parallel copy of the early replica} 160 -110 0 0 0.2 0.2 {}
+C {delay_stage.sym} 0 100 0 0 {name=xearly2}
+C {lab_pin.sym} -90 100 0 0 {name=l416 lab=inp}
+C {lab_pin.sym} -90 120 0 0 {name=l417 lab=inn}
+C {lab_pin.sym} 90 100 0 0 {name=l418 lab=early_p}
+C {lab_pin.sym} 90 120 0 0 {name=l419 lab=early_n}
+C {lab_pin.sym} -90 140 0 0 {name=l420 lab=off[3:0]}
+C {lab_pin.sym} -90 160 0 0 {name=l421 lab=on[3:0]}
+C {lab_pin.sym} 90 140 0 0 {name=l422 lab=vreg}
+C {lab_pin.sym} 90 160 0 0 {name=l423 lab=vss}
+T {parallel copy of the early replica} 160 90 0 0 0.2 0.2 {}
 C {level_shifter.sym} 3600 -100 0 0 {name=xearly_shift}
 C {lab_pin.sym} 3510 -100 0 0 {name=l169 lab=early_p}
 C {lab_pin.sym} 3510 -80 0 0 {name=l170 lab=early_n}
@@ -76,72 +86,63 @@ C {capa.sym} 5000 300 0 0 {name=C12 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 5000 270 0 0 {name=l195 lab=early}
 C {lab_pin.sym} 5000 330 0 0 {name=l196 lab=vss}
 C {sampler.sym} 5400 -300 0 0 {name=xearly_load0}
-C {lab_pin.sym} 5310 -300 0 0 {name=l416 lab=early}
-C {lab_pin.sym} 5310 -280 0 0 {name=l417 lab=vdd}
-C {lab_pin.sym} 5310 -260 0 0 {name=l418 lab=vss}
-C {lab_pin.sym} 5490 -300 0 0 {name=l419 lab=early_load_q0}
-C {lab_pin.sym} 5490 -280 0 0 {name=l420 lab=early_load_qb0}
-C {lab_pin.sym} 5490 -260 0 0 {name=l421 lab=vdd}
-C {lab_pin.sym} 5490 -240 0 0 {name=l422 lab=vss}
-T {two dummy sampler clocks: with the monitor sampler three of the five on tap 0, so the early buffers run ahead, most at ss where the gate-load lead is least} 5560 -310 0 0 0.2 0.2 {}
-C {sampler.sym} 5400 -100 0 0 {name=xearly_load1}
-C {lab_pin.sym} 5310 -100 0 0 {name=l423 lab=early}
-C {lab_pin.sym} 5310 -80 0 0 {name=l424 lab=vdd}
-C {lab_pin.sym} 5310 -60 0 0 {name=l425 lab=vss}
-C {lab_pin.sym} 5490 -100 0 0 {name=l426 lab=early_load_q1}
-C {lab_pin.sym} 5490 -80 0 0 {name=l427 lab=early_load_qb1}
-C {lab_pin.sym} 5490 -60 0 0 {name=l428 lab=vdd}
-C {lab_pin.sym} 5490 -40 0 0 {name=l429 lab=vss}
-T {dummy sampler clock} 5560 -110 0 0 0.2 0.2 {}
-C {capa.sym} 5300 500 0 0 {name=C16 value="\{0.85f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 5300 470 0 0 {name=l430 lab=early}
-C {lab_pin.sym} 5300 530 0 0 {name=l431 lab=vss}
-T {with C12, half of the 2 fF clock wire of tap 0} 5330 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5310 -300 0 0 {name=l424 lab=early}
+C {lab_pin.sym} 5310 -280 0 0 {name=l425 lab=vdd}
+C {lab_pin.sym} 5310 -260 0 0 {name=l426 lab=vss}
+C {lab_pin.sym} 5490 -300 0 0 {name=l427 lab=early_load_q0}
+C {lab_pin.sym} 5490 -280 0 0 {name=l428 lab=early_load_qb0}
+C {lab_pin.sym} 5490 -260 0 0 {name=l429 lab=vdd}
+C {lab_pin.sym} 5490 -240 0 0 {name=l430 lab=vss}
+T {one dummy sampler clock: with the monitor sampler two of the five on tap 0, so the early buffers run ahead, most at ss where the gate-load lead is least} 5560 -310 0 0 0.2 0.2 {}
+C {capa.sym} 5300 500 0 0 {name=C16 value="\{0.35f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 5300 470 0 0 {name=l431 lab=early}
+C {lab_pin.sym} 5300 530 0 0 {name=l432 lab=vss}
+T {with C12, a quarter of the 2 fF clock wire of tap 0} 5330 490 0 0 0.2 0.2 {}
 C {delay_stage.sym} 0 1100 0 0 {name=xlate}
-C {lab_pin.sym} -90 1100 0 0 {name=l432 lab=inp}
-C {lab_pin.sym} -90 1120 0 0 {name=l433 lab=inn}
-C {lab_pin.sym} 90 1100 0 0 {name=l434 lab=late_p}
-C {lab_pin.sym} 90 1120 0 0 {name=l435 lab=late_n}
-C {lab_pin.sym} -90 1140 0 0 {name=l436 lab=off[3:0]}
-C {lab_pin.sym} -90 1160 0 0 {name=l437 lab=on[3:0]}
-C {lab_pin.sym} 90 1140 0 0 {name=l438 lab=vreg}
-C {lab_pin.sym} 90 1160 0 0 {name=l439 lab=vss}
+C {lab_pin.sym} -90 1100 0 0 {name=l433 lab=inp}
+C {lab_pin.sym} -90 1120 0 0 {name=l434 lab=inn}
+C {lab_pin.sym} 90 1100 0 0 {name=l435 lab=late_p}
+C {lab_pin.sym} 90 1120 0 0 {name=l436 lab=late_n}
+C {lab_pin.sym} -90 1140 0 0 {name=l437 lab=off[3:0]}
+C {lab_pin.sym} -90 1160 0 0 {name=l438 lab=on[3:0]}
+C {lab_pin.sym} 90 1140 0 0 {name=l439 lab=vreg}
+C {lab_pin.sym} 90 1160 0 0 {name=l440 lab=vss}
 T {replica of stage 0 carrying the held code} 160 1090 0 0 0.2 0.2 {}
 C {delay_stage.sym} 700 1100 0 0 {name=xlate_next}
-C {lab_pin.sym} 610 1100 0 0 {name=l440 lab=late_p}
-C {lab_pin.sym} 610 1120 0 0 {name=l441 lab=late_n}
-C {lab_pin.sym} 790 1100 0 0 {name=l442 lab=late_next_p}
-C {lab_pin.sym} 790 1120 0 0 {name=l443 lab=late_next_n}
-C {lab_pin.sym} 610 1140 0 0 {name=l444 lab=off[3:0]}
-C {lab_pin.sym} 610 1160 0 0 {name=l445 lab=on[3:0]}
-C {lab_pin.sym} 790 1140 0 0 {name=l446 lab=vreg}
-C {lab_pin.sym} 790 1160 0 0 {name=l447 lab=vss}
+C {lab_pin.sym} 610 1100 0 0 {name=l441 lab=late_p}
+C {lab_pin.sym} 610 1120 0 0 {name=l442 lab=late_n}
+C {lab_pin.sym} 790 1100 0 0 {name=l443 lab=late_next_p}
+C {lab_pin.sym} 790 1120 0 0 {name=l444 lab=late_next_n}
+C {lab_pin.sym} 610 1140 0 0 {name=l445 lab=off[3:0]}
+C {lab_pin.sym} 610 1160 0 0 {name=l446 lab=on[3:0]}
+C {lab_pin.sym} 790 1140 0 0 {name=l447 lab=vreg}
+C {lab_pin.sym} 790 1160 0 0 {name=l448 lab=vss}
 T {dummy stage input: the next stage's gate load on tap 0} 860 1090 0 0 0.2 0.2 {}
 C {delay_stage.sym} 700 1300 0 0 {name=xlate_extra}
-C {lab_pin.sym} 610 1300 0 0 {name=l448 lab=late_p}
-C {lab_pin.sym} 610 1320 0 0 {name=l449 lab=late_n}
-C {lab_pin.sym} 790 1300 0 0 {name=l450 lab=late_extra_p}
-C {lab_pin.sym} 790 1320 0 0 {name=l451 lab=late_extra_n}
-C {lab_pin.sym} 610 1340 0 0 {name=l452 lab=off[3:0]}
-C {lab_pin.sym} 610 1360 0 0 {name=l453 lab=on[3:0]}
-C {lab_pin.sym} 790 1340 0 0 {name=l454 lab=vreg}
-C {lab_pin.sym} 790 1360 0 0 {name=l455 lab=vss}
+C {lab_pin.sym} 610 1300 0 0 {name=l449 lab=late_p}
+C {lab_pin.sym} 610 1320 0 0 {name=l450 lab=late_n}
+C {lab_pin.sym} 790 1300 0 0 {name=l451 lab=late_extra_p}
+C {lab_pin.sym} 790 1320 0 0 {name=l452 lab=late_extra_n}
+C {lab_pin.sym} 610 1340 0 0 {name=l453 lab=off[3:0]}
+C {lab_pin.sym} 610 1360 0 0 {name=l454 lab=on[3:0]}
+C {lab_pin.sym} 790 1340 0 0 {name=l455 lab=vreg}
+C {lab_pin.sym} 790 1360 0 0 {name=l456 lab=vss}
 T {one stage input more than tap 0, half of the lag} 860 1290 0 0 0.2 0.2 {}
 C {phase_mux.sym} 700 1500 0 0 {name=xlate_mux}
-C {lab_pin.sym} 600 1500 0 0 {name=l456 lab=late_n,late_p,vss,vss}
-C {lab_pin.sym} 600 1520 0 0 {name=l457 lab=vss,vss,vss,vss}
-C {lab_pin.sym} 800 1500 0 0 {name=l458 lab=late_mux}
-C {lab_pin.sym} 800 1520 0 0 {name=l459 lab=vreg}
-C {lab_pin.sym} 800 1540 0 0 {name=l460 lab=vdd}
-C {lab_pin.sym} 800 1560 0 0 {name=l461 lab=vss}
+C {lab_pin.sym} 600 1500 0 0 {name=l457 lab=late_n,late_p,vss,vss}
+C {lab_pin.sym} 600 1520 0 0 {name=l458 lab=vss,vss,vss,vss}
+C {lab_pin.sym} 800 1500 0 0 {name=l459 lab=late_mux}
+C {lab_pin.sym} 800 1520 0 0 {name=l460 lab=vreg}
+C {lab_pin.sym} 800 1540 0 0 {name=l461 lab=vdd}
+C {lab_pin.sym} 800 1560 0 0 {name=l462 lab=vss}
 T {never selected: tap 0's dummy multiplexer input} 870 1490 0 0 0.2 0.2 {}
-C {capa.sym} 1250 1700 0 0 {name=C5 value="\{1.2f*cap_scale\}" m=1}
-C {lab_pin.sym} 1250 1670 0 0 {name=l462 lab=late_p}
-C {lab_pin.sym} 1250 1730 0 0 {name=l463 lab=vss}
-T {1.2 fF, scaled like the stage's own load: the rest of the lag in the mix of tap 0} 1280 1690 0 0 0.2 0.2 {}
-C {capa.sym} 1350 1700 0 0 {name=C6 value="\{1.2f*cap_scale\}" m=1}
-C {lab_pin.sym} 1350 1670 0 0 {name=l464 lab=late_n}
-C {lab_pin.sym} 1350 1730 0 0 {name=l465 lab=vss}
+C {capa.sym} 1250 1700 0 0 {name=C5 value="\{2.0f*cap_scale\}" m=1}
+C {lab_pin.sym} 1250 1670 0 0 {name=l463 lab=late_p}
+C {lab_pin.sym} 1250 1730 0 0 {name=l464 lab=vss}
+T {2 fF, scaled like the stage's own load: the rest of the lag in the mix of tap 0} 1280 1690 0 0 0.2 0.2 {}
+C {capa.sym} 1350 1700 0 0 {name=C6 value="\{2.0f*cap_scale\}" m=1}
+C {lab_pin.sym} 1350 1670 0 0 {name=l465 lab=late_n}
+C {lab_pin.sym} 1350 1730 0 0 {name=l466 lab=vss}
 C {level_shifter.sym} 3600 1300 0 0 {name=xlate_shift}
 T {the level shifter of a tap, as on the early side} 3750 1290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3510 1300 0 0 {name=l365 lab=late_p}
@@ -185,42 +186,42 @@ C {capa.sym} 5000 1700 0 0 {name=C15 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 5000 1670 0 0 {name=l391 lab=late}
 C {lab_pin.sym} 5000 1730 0 0 {name=l392 lab=vss}
 C {sampler.sym} 5400 1100 0 0 {name=xlate_load0}
-C {lab_pin.sym} 5310 1100 0 0 {name=l466 lab=late}
-C {lab_pin.sym} 5310 1120 0 0 {name=l467 lab=vdd}
-C {lab_pin.sym} 5310 1140 0 0 {name=l468 lab=vss}
-C {lab_pin.sym} 5490 1100 0 0 {name=l469 lab=late_load_q0}
-C {lab_pin.sym} 5490 1120 0 0 {name=l470 lab=late_load_qb0}
-C {lab_pin.sym} 5490 1140 0 0 {name=l471 lab=vdd}
-C {lab_pin.sym} 5490 1160 0 0 {name=l472 lab=vss}
+C {lab_pin.sym} 5310 1100 0 0 {name=l467 lab=late}
+C {lab_pin.sym} 5310 1120 0 0 {name=l468 lab=vdd}
+C {lab_pin.sym} 5310 1140 0 0 {name=l469 lab=vss}
+C {lab_pin.sym} 5490 1100 0 0 {name=l470 lab=late_load_q0}
+C {lab_pin.sym} 5490 1120 0 0 {name=l471 lab=late_load_qb0}
+C {lab_pin.sym} 5490 1140 0 0 {name=l472 lab=vdd}
+C {lab_pin.sym} 5490 1160 0 0 {name=l473 lab=vss}
 T {four dummy sampler clocks: with the monitor sampler the five on tap 0} 5560 1090 0 0 0.2 0.2 {}
 C {sampler.sym} 5400 1300 0 0 {name=xlate_load1}
-C {lab_pin.sym} 5310 1300 0 0 {name=l473 lab=late}
-C {lab_pin.sym} 5310 1320 0 0 {name=l474 lab=vdd}
-C {lab_pin.sym} 5310 1340 0 0 {name=l475 lab=vss}
-C {lab_pin.sym} 5490 1300 0 0 {name=l476 lab=late_load_q1}
-C {lab_pin.sym} 5490 1320 0 0 {name=l477 lab=late_load_qb1}
-C {lab_pin.sym} 5490 1340 0 0 {name=l478 lab=vdd}
-C {lab_pin.sym} 5490 1360 0 0 {name=l479 lab=vss}
+C {lab_pin.sym} 5310 1300 0 0 {name=l474 lab=late}
+C {lab_pin.sym} 5310 1320 0 0 {name=l475 lab=vdd}
+C {lab_pin.sym} 5310 1340 0 0 {name=l476 lab=vss}
+C {lab_pin.sym} 5490 1300 0 0 {name=l477 lab=late_load_q1}
+C {lab_pin.sym} 5490 1320 0 0 {name=l478 lab=late_load_qb1}
+C {lab_pin.sym} 5490 1340 0 0 {name=l479 lab=vdd}
+C {lab_pin.sym} 5490 1360 0 0 {name=l480 lab=vss}
 T {dummy sampler clock} 5560 1290 0 0 0.2 0.2 {}
 C {sampler.sym} 5400 1500 0 0 {name=xlate_load2}
-C {lab_pin.sym} 5310 1500 0 0 {name=l480 lab=late}
-C {lab_pin.sym} 5310 1520 0 0 {name=l481 lab=vdd}
-C {lab_pin.sym} 5310 1540 0 0 {name=l482 lab=vss}
-C {lab_pin.sym} 5490 1500 0 0 {name=l483 lab=late_load_q2}
-C {lab_pin.sym} 5490 1520 0 0 {name=l484 lab=late_load_qb2}
-C {lab_pin.sym} 5490 1540 0 0 {name=l485 lab=vdd}
-C {lab_pin.sym} 5490 1560 0 0 {name=l486 lab=vss}
+C {lab_pin.sym} 5310 1500 0 0 {name=l481 lab=late}
+C {lab_pin.sym} 5310 1520 0 0 {name=l482 lab=vdd}
+C {lab_pin.sym} 5310 1540 0 0 {name=l483 lab=vss}
+C {lab_pin.sym} 5490 1500 0 0 {name=l484 lab=late_load_q2}
+C {lab_pin.sym} 5490 1520 0 0 {name=l485 lab=late_load_qb2}
+C {lab_pin.sym} 5490 1540 0 0 {name=l486 lab=vdd}
+C {lab_pin.sym} 5490 1560 0 0 {name=l487 lab=vss}
 T {dummy sampler clock} 5560 1490 0 0 0.2 0.2 {}
 C {sampler.sym} 5400 1700 0 0 {name=xlate_load3}
-C {lab_pin.sym} 5310 1700 0 0 {name=l487 lab=late}
-C {lab_pin.sym} 5310 1720 0 0 {name=l488 lab=vdd}
-C {lab_pin.sym} 5310 1740 0 0 {name=l489 lab=vss}
-C {lab_pin.sym} 5490 1700 0 0 {name=l490 lab=late_load_q3}
-C {lab_pin.sym} 5490 1720 0 0 {name=l491 lab=late_load_qb3}
-C {lab_pin.sym} 5490 1740 0 0 {name=l492 lab=vdd}
-C {lab_pin.sym} 5490 1760 0 0 {name=l493 lab=vss}
+C {lab_pin.sym} 5310 1700 0 0 {name=l488 lab=late}
+C {lab_pin.sym} 5310 1720 0 0 {name=l489 lab=vdd}
+C {lab_pin.sym} 5310 1740 0 0 {name=l490 lab=vss}
+C {lab_pin.sym} 5490 1700 0 0 {name=l491 lab=late_load_q3}
+C {lab_pin.sym} 5490 1720 0 0 {name=l492 lab=late_load_qb3}
+C {lab_pin.sym} 5490 1740 0 0 {name=l493 lab=vdd}
+C {lab_pin.sym} 5490 1760 0 0 {name=l494 lab=vss}
 T {dummy sampler clock} 5560 1690 0 0 0.2 0.2 {}
 C {capa.sym} 5300 1900 0 0 {name=C17 value="\{1.85f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 5300 1870 0 0 {name=l494 lab=late}
-C {lab_pin.sym} 5300 1930 0 0 {name=l495 lab=vss}
+C {lab_pin.sym} 5300 1870 0 0 {name=l495 lab=late}
+C {lab_pin.sym} 5300 1930 0 0 {name=l496 lab=vss}
 T {with C15, the 2 fF clock wire of tap 0} 5330 1890 0 0 0.2 0.2 {}

@@ -12,10 +12,11 @@ all: netlists logic model
 
 # XSCHEM NETLISTS
 # Each netlist runs alone with undo kept in memory, because xschem runs started
-# together can exit early or cut a hierarchical netlist short.
+# together can exit early or cut a hierarchical netlist short. A netlist holds
+# copies of the cells it instantiates, so it depends on every schematic.
 netlists: $(NETLISTS)
 
-$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/asap7/*.sym xschem/asap7/cells/*.sym) xschem/xschemrc
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym xschem/asap7/*.sym xschem/asap7/cells/*.sym) xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
 	    -o $(abspath $(@D)) -N $(notdir $@) $(notdir $<)

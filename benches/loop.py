@@ -1,20 +1,27 @@
 #!/usr/bin/env python3
-"""Loop bench: the transistor loop from a preset code and control voltage to lock."""
+"""Loop bench: the transistor loop from a preset start to lock, whole or in the two runs the specification allows."""
 
 import argparse
 import sys
 
-from ulutaps import loop
+from ulutaps import loop, two_run
 from ulutaps.bench import Corner, figure
 from ulutaps.waveform import MeasurementError
 
 parser = argparse.ArgumentParser(description=__doc__)
-parser.add_argument("--behavioural", default="", help="blocks taken from spice/behavioural, with commas between")
+parser.add_argument("--form", choices=["whole", "two-run"], default="whole",
+                    help="whole: one transistor run to lock; two-run: the model settles, then ten cycles on transistors")
+parser.add_argument("--behavioural", default="", help="blocks taken from spice/behavioural, with commas between (whole form)")
 arguments = parser.parse_args()
 blocks = [name for name in arguments.behavioural.split(",") if name]
 
 try:
-    loop.measure(Corner(), figure, behavioural=blocks)
+    if arguments.form == "two-run":
+        if blocks:
+            raise MeasurementError("the two-run form takes no behavioural blocks")
+        two_run.measure(Corner(), figure)
+    else:
+        loop.measure(Corner(), figure, behavioural=blocks)
 except MeasurementError as error:
     print(f"loop bench failed: {error}", file=sys.stderr)
     sys.exit(1)

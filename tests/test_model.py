@@ -282,3 +282,10 @@ def test_drift_runs_ramp_over_the_temperature_range_both_ways():
         assert levels[0] == levels[-1]
         assert run.temperature[2][0] - run.temperature[1][0] == pytest.approx(165e-6)
         assert run.stop == pytest.approx(model.SETTLE_BEFORE_RAMP + 330e-6)
+
+
+def test_preset_at_each_temperature_and_the_corners_own():
+    fits = {"preset": (0.25, 11e3, 1e-12), "preset_levels": {-40.0: 0.29, 125.0: 0.25}}
+    assert model.preset_at(fits, -40.0) == 0.29
+    assert model.preset_at(fits, 125.0) == 0.25
+    assert model.preset_at({"preset": (0.27, 11e3, 1e-12)}, 25.0) == 0.27

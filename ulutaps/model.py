@@ -31,6 +31,14 @@ def preset_source(corner, scales):
     return line.preset_vctrl(corner), 11e3 * scales["res_scale"], 1e-12 * scales["cap_scale"]
 
 
+def preset_level(corner, temperature):
+    """The preset cell's level at a temperature, which moves with its diode."""
+    place = AtTemperature(corner, temperature)
+    level = line.preset_vctrl(place)
+    check_temperature((place.folder / "line_preset_level" / "preset.log").read_text(), temperature, "preset level")
+    return level
+
+
 # NETLIST VALUES
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -578,10 +586,10 @@ class Run:
     is kept. Times in seconds, temperatures in C, phase shifts in seconds."""
 
     def __init__(self, name, fref, start_code=0, vctrl=None, temperature=((0.0, 25.0),), shift=((0.0, 0.0),),
-                 stop=2e-6, lock_cycles=64, window=5e-12, sample=1e-9):
+                 stop=2e-6, lock_cycles=64, window=5e-12, sample=1e-9, preset_level=None):
         self.name, self.fref, self.start_code, self.vctrl = name, fref, start_code, vctrl
         self.temperature, self.shift, self.stop = list(temperature), list(shift), stop
-        self.lock_cycles, self.window, self.sample = lock_cycles, window, sample
+        self.lock_cycles, self.window, self.sample, self.preset_level = lock_cycles, window, sample, preset_level
 
 
 RELEASE = 5e-9
@@ -590,6 +598,8 @@ PROBES = ["err", "tau", "vctrl", "vreg", "temp", "lock", "cal_fail", "code_value
 
 def model_deck(run, cards, vdd, preset, osdi=OSDI, library=LOGIC_LIBRARY):
     level, ohms, farads = preset
+    if run.preset_level is not None:
+        level = run.preset_level
     period = 1 / run.fref
     start_vctrl = level if run.vctrl is None else run.vctrl
     line_card = dict(cards["line"], window=run.window, vhigh=vdd, vth=vdd / 2)
@@ -741,6 +751,7 @@ def fit(corner, report):
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         preset_run = pool.submit(line_run, corner, "model_preset", None, preset[0], list(range(CODE_LEVELS)), line.WINDOWS)
+        levels = {temperature: pool.submit(preset_level, corner, temperature) for temperature in ends}
         regulators = {temperature: pool.submit(measure_regulator, corner, scales, temperature, preset[0]) for temperature in temperatures}
         pumps = {temperature: pool.submit(measure_pump, corner, temperature) for temperature in temperatures}
         regulator = {temperature: future.result() for temperature, future in regulators.items()}
@@ -754,6 +765,7 @@ def fit(corner, report):
         others = [pool.submit(line_run, corner, f"model_{name}", temperature, vctrl, codes, windows)
                   for name, temperature, vctrl, codes, windows in plan]
         pump = {temperature: future.result() for temperature, future in pumps.items()}
+        preset_levels = {here: preset[0], **{temperature: future.result() for temperature, future in levels.items()}}
         points = [(code, vreg, here, delay) for code, (delay, vreg) in enumerate(zip(preset_delays, preset_supplies))]
         for (name, temperature, _, codes, _), future in zip(plan, others):
             delays, supplies = future.result()
@@ -788,7 +800,10 @@ def fit(corner, report):
     for code in range(CODE_LEVELS):
         report(f"fit_filter_c{code}_ff", capacitances[code] * 1e15)
     report("fit_preset_vctrl", preset[0])
+    for temperature in ends:
+        report(f"fit_preset_vctrl_{temperature:g}c", preset_levels[temperature])
     return {"line": line_fit, "regulator": regulator, "pump": pump, "capacitances": capacitances, "preset": preset,
+            "preset_levels": preset_levels,
             "temperatures": temperatures, "here": here, "block_cpu": cpu}
 
 
@@ -819,11 +834,11 @@ def search_stop(fref, lock_cycles=64):
 
 def cold_starts(fits, vdd):
     """(name, fref, start code, vctrl, temperature) of every cold start."""
-    level = fits["preset"][0]
     here = fits["here"]
     rates = sorted({*RATES, *boundaries(preset_delays(fits, sum(RATES) / 2, here))})
     starts = []
     for temperature in fits["temperatures"]:
+        level = preset_at(fits, temperature)
         for fref in rates:
             for code in (0, 5, 10, 15):
                 for tap, vctrl in (("low", LOW_SHARE * vdd), ("preset", level), ("high", HIGH_SHARE * vdd)):
@@ -831,11 +846,16 @@ def cold_starts(fits, vdd):
     return starts
 
 
+def preset_at(fits, temperature):
+    """The preset level at a fitted temperature; the corner's own where no other was measured."""
+    return fits.get("preset_levels", {}).get(temperature, fits["preset"][0])
+
+
 def one_period(corner, fits, pool, report):
     futures = []
     for name, fref, code, vctrl, temperature in cold_starts(fits, corner.vdd):
         run = Run(name, fref, start_code=code, vctrl=vctrl, temperature=[(0.0, temperature)], stop=search_stop(fref),
-                  sample=2e-9)
+                  sample=2e-9, preset_level=preset_at(fits, temperature))
         futures.append((run, pool.submit(simulate, corner, fits, run)))
     wrong, cpu = 0, 0.0
     for run, future in futures:
@@ -911,7 +931,7 @@ def drift_runs(fits):
             profile = [(0.0, first), (SETTLE_BEFORE_RAMP, first), (SETTLE_BEFORE_RAMP + ramp, second),
                        (SETTLE_BEFORE_RAMP + 2 * ramp, first)]
             runs.append(Run(f"drift_{fref / 1e9:.4f}g_from_{first:g}c", fref, temperature=profile,
-                            stop=SETTLE_BEFORE_RAMP + 2 * ramp, sample=2e-9))
+                            stop=SETTLE_BEFORE_RAMP + 2 * ramp, sample=2e-9, preset_level=preset_at(fits, first)))
     return runs
 
 

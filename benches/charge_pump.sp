@@ -1,4 +1,4 @@
-charge_pump: up and down currents, their match over vctrl, charge per pulse, locked and off cases
+charge_pump: up and down currents, their match over vctrl, charge per pulse, locked, off and turn-on cases
 .param res_scale=1 cap_scale=1 wire_scale=1
 .param width=25p
 .options klu method=trap
@@ -110,6 +110,14 @@ vsense_dn pin_dn off_dn 0
 xpreset_dn off_dn preset weak_preset
 .ic v(off_quiet)=0.30 v(off_reset)=0.30 v(off_up)=0.30 v(off_dn)=0.30
 
+* TURN-ON
+* Off from power-up with the detector pulsing at lock, as in the off cases, then pump_on rises at
+* 8.125 ns, between two reset pulses. vctrl is held at 0.30 V, so the charge shows as current.
+vsrc_turn_on src_turn_on 0 pwl(0 0 8.125n 0 8.14n {vdd})
+xdrive_turn_on src_turn_on turn_on vdd detector_drive
+vturn_on pin_turn_on 0 0.30
+xturn_on reset_up reset_upb reset_dn reset_dnb pin_turn_on vreg turn_on vdd 0 charge_pump
+
 .control
 tran 0.5p 16n 0 1p uic
 
@@ -194,5 +202,13 @@ let off_long_dn_high_mv = (high_long_dn - 0.30)*1e3
 print off_quiet_q_fc off_reset_q_fc off_long_up_q_fc off_long_dn_q_fc
 print off_quiet_low_mv off_reset_low_mv off_long_up_low_mv off_long_dn_low_mv
 print off_quiet_high_mv off_reset_high_mv off_long_up_high_mv off_long_dn_high_mv
+
+* TURN-ON: charge into vctrl in the 3 ns after pump_on rises, and in the 3 ns before it
+meas tran q_turn_on integ i(vturn_on) from=8.125n to=11.125n
+meas tran q_before_on integ i(vturn_on) from=5.125n to=8.125n
+let turn_on_q_fc = q_turn_on*1e15
+let turn_on_before_q_fc = q_before_on*1e15
+let turn_on_error_ps = q_turn_on/nominal*1e12
+print turn_on_q_fc turn_on_before_q_fc turn_on_error_ps
 .endc
 .end

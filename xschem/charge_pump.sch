@@ -17,157 +17,138 @@ T {BIAS FROM VREG} -300 -180 0 0 0.3 0.3 {}
 C {asap7/nfet.sym} -200 -50 0 0 {name=Nbias model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -180 -80 0 1 {name=l1 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -220 -50 0 0 {name=l2 sig_type=std_logic lab=vreg}
-C {lab_pin.sym} -180 -20 0 1 {name=l3 sig_type=std_logic lab=bias_source}
+C {lab_pin.sym} -180 -20 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 -50 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {the line's device with its gate on vreg, so the pump current
-follows (vreg - VT)^2; 24 uA at vreg 0.55 V (tt)} -90 -60 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} -200 100 0 0 {name=Non model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} -180 70 0 1 {name=l5 sig_type=std_logic lab=bias_source}
-C {lab_pin.sym} -220 100 0 0 {name=l6 sig_type=std_logic lab=pump_on}
-C {lab_pin.sym} -180 130 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -180 100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {stops the bias when pump_on = 0; 8 fins drop under 10 mV, so
-Nbias keeps its square law} -90 90 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} -200 250 0 0 {name=Npd model=pmos_lvt l=20n nfin=14}
+follows (vreg - VT)^2. It runs while pump_on is low as well, so
+the idle path is settled when the pump starts} -90 -60 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} -200 250 0 0 {name=Npd model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} -180 220 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -220 250 0 0 {name=l10 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -180 280 0 1 {name=l11 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -180 250 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {MIRROR RATIO. Pump current = 350 uA / nfin at vreg 0.55 V
-(tt): 14 fins give 25 uA up and down, 12 give 29 uA, 18 give
-20 uA. Only this number changes.} -90 240 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} -200 400 0 0 {name=Npoff model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -180 370 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -220 400 0 0 {name=l14 sig_type=std_logic lab=pump_on}
-C {lab_pin.sym} -180 430 0 1 {name=l15 sig_type=std_logic lab=pb}
-C {lab_pin.sym} -180 400 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {pulls pb to vdd when off, so both mirrors and the amplifier
-stop} -90 390 0 0 0.2 0.2 {}
+T {MIRROR RATIO. 12 fins against the 24-fin stacks give 15.6 uA up
+and down at vreg 0.55 V (tt), set for a loop gain of 0.2 a cycle
+at tt and 4 GHz on the held transistor loop. The current goes as
+1/nfin (14 fins gave 13.5 uA)} -90 240 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} -200 550 0 0 {name=Ninv_p model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -180 520 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -220 550 0 0 {name=l18 sig_type=std_logic lab=pump_on}
 C {lab_pin.sym} -180 580 0 1 {name=l19 sig_type=std_logic lab=pump_off}
 C {lab_pin.sym} -180 550 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {inverter for pump_off, minimum size: it only has to settle
-while the pump changes state} -90 540 0 0 0.2 0.2 {}
+T {inverter for pump_off, minimum size: it only drives the pass
+gates and clamps, which settle while the pump changes state} -90 540 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} -200 700 0 0 {name=Ninv_n model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -180 670 0 1 {name=l21 sig_type=std_logic lab=pump_off}
 C {lab_pin.sym} -220 700 0 0 {name=l22 sig_type=std_logic lab=pump_on}
 C {lab_pin.sym} -180 730 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 700 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {asap7/nfet.sym} -200 850 0 0 {name=Nnoff model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} -180 820 0 1 {name=l25 sig_type=std_logic lab=nb}
-C {lab_pin.sym} -220 850 0 0 {name=l26 sig_type=std_logic lab=pump_off}
-C {lab_pin.sym} -180 880 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -180 850 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {discharges nb when off; the diode alone would leave the sink
-conducting for microseconds} -90 840 0 0 0.2 0.2 {}
 T {UP SOURCE AND DOWN REFERENCE} 700 -180 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 800 -50 0 0 {name=Nup0 model=pmos_lvt l=20n nfin=48}
+C {asap7/pfet.sym} 800 -50 0 0 {name=Nup0 model=pmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 820 -80 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 -50 0 0 {name=l30 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 -20 0 1 {name=l31 sig_type=std_logic lab=up1}
 C {lab_pin.sym} 820 -50 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {three in series cut the drain-voltage dependence of one
 device by 2.4, for up/down matching within 2.2 % over vctrl
-0.25 to 0.35 V; 48 fins keep it saturated up to vctrl 0.55 V} 910 -60 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 800 100 0 0 {name=Nup1 model=pmos_lvt l=20n nfin=48}
+0.25 to 0.35 V; 24 fins keep it saturated up to vctrl 0.55 V.
+The core is half the 25 uA pump's at the same current density} 910 -60 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 800 100 0 0 {name=Nup1 model=pmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 820 70 0 1 {name=l33 sig_type=std_logic lab=up1}
 C {lab_pin.sym} 780 100 0 0 {name=l34 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 130 0 1 {name=l35 sig_type=std_logic lab=up2}
 C {lab_pin.sym} 820 100 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {asap7/pfet.sym} 800 250 0 0 {name=Nup2 model=pmos_lvt l=20n nfin=48}
+C {asap7/pfet.sym} 800 250 0 0 {name=Nup2 model=pmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 820 220 0 1 {name=l37 sig_type=std_logic lab=up2}
 C {lab_pin.sym} 780 250 0 0 {name=l38 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 280 0 1 {name=l39 sig_type=std_logic lab=usrc}
 C {lab_pin.sym} 820 250 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {asap7/pfet.sym} 800 450 0 0 {name=Nref0 model=pmos_lvt l=20n nfin=48}
+C {asap7/pfet.sym} 800 450 0 0 {name=Nref0 model=pmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 820 420 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 450 0 0 {name=l42 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 480 0 1 {name=l43 sig_type=std_logic lab=ref1}
 C {lab_pin.sym} 820 450 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {copy of the up source feeding the down reference, so both
 mirrors see the same drain voltage at vctrl = nb} 910 440 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 800 600 0 0 {name=Nref1 model=pmos_lvt l=20n nfin=48}
+C {asap7/pfet.sym} 800 600 0 0 {name=Nref1 model=pmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 820 570 0 1 {name=l45 sig_type=std_logic lab=ref1}
 C {lab_pin.sym} 780 600 0 0 {name=l46 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 630 0 1 {name=l47 sig_type=std_logic lab=ref2}
 C {lab_pin.sym} 820 600 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {asap7/pfet.sym} 800 750 0 0 {name=Nref2 model=pmos_lvt l=20n nfin=48}
+C {asap7/pfet.sym} 800 750 0 0 {name=Nref2 model=pmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 820 720 0 1 {name=l49 sig_type=std_logic lab=ref2}
 C {lab_pin.sym} 780 750 0 0 {name=l50 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 780 0 1 {name=l51 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 820 750 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {DOWN SINK} 1700 -180 0 0 0.3 0.3 {}
-C {asap7/nfet.sym} 1800 -50 0 0 {name=Ndiode0 model=nmos_lvt l=20n nfin=28}
+C {asap7/nfet.sym} 1800 -50 0 0 {name=Ndiode0 model=nmos_lvt l=20n nfin=14}
 C {lab_pin.sym} 1820 -80 0 1 {name=l53 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1780 -50 0 0 {name=l54 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 -20 0 1 {name=l55 sig_type=std_logic lab=dio1}
 C {lab_pin.sym} 1820 -50 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {28 fins put nb near 0.30 V at 25 uA (0.28 to 0.32 V over
-corners), the centre of the lock band, where up and down
-match best} 1910 -60 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1800 100 0 0 {name=Ndiode1 model=nmos_lvt l=20n nfin=28}
+T {14 fins put nb near 0.30 V (0.28 to 0.32 V over corners),
+the centre of the lock band, where up and down match best} 1910 -60 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1800 100 0 0 {name=Ndiode1 model=nmos_lvt l=20n nfin=14}
 C {lab_pin.sym} 1820 70 0 1 {name=l57 sig_type=std_logic lab=dio1}
 C {lab_pin.sym} 1780 100 0 0 {name=l58 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 130 0 1 {name=l59 sig_type=std_logic lab=dio2}
 C {lab_pin.sym} 1820 100 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {asap7/nfet.sym} 1800 250 0 0 {name=Ndiode2 model=nmos_lvt l=20n nfin=28}
+C {asap7/nfet.sym} 1800 250 0 0 {name=Ndiode2 model=nmos_lvt l=20n nfin=14}
 C {lab_pin.sym} 1820 220 0 1 {name=l61 sig_type=std_logic lab=dio2}
 C {lab_pin.sym} 1780 250 0 0 {name=l62 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 280 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 250 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {asap7/nfet.sym} 1800 450 0 0 {name=Ndn0 model=nmos_lvt l=20n nfin=28}
+C {asap7/nfet.sym} 1800 450 0 0 {name=Ndn0 model=nmos_lvt l=20n nfin=14}
 C {lab_pin.sym} 1820 420 0 1 {name=l65 sig_type=std_logic lab=dsrc}
 C {lab_pin.sym} 1780 450 0 0 {name=l66 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 480 0 1 {name=l67 sig_type=std_logic lab=dn1}
 C {lab_pin.sym} 1820 450 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {matches the diode stack; saturated down to vctrl 0.1 V} 1910 440 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1800 600 0 0 {name=Ndn1 model=nmos_lvt l=20n nfin=28}
+C {asap7/nfet.sym} 1800 600 0 0 {name=Ndn1 model=nmos_lvt l=20n nfin=14}
 C {lab_pin.sym} 1820 570 0 1 {name=l69 sig_type=std_logic lab=dn1}
 C {lab_pin.sym} 1780 600 0 0 {name=l70 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 630 0 1 {name=l71 sig_type=std_logic lab=dn2}
 C {lab_pin.sym} 1820 600 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {asap7/nfet.sym} 1800 750 0 0 {name=Ndn2 model=nmos_lvt l=20n nfin=28}
+C {asap7/nfet.sym} 1800 750 0 0 {name=Ndn2 model=nmos_lvt l=20n nfin=14}
 C {lab_pin.sym} 1820 720 0 1 {name=l73 sig_type=std_logic lab=dn2}
 C {lab_pin.sym} 1780 750 0 0 {name=l74 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 780 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 750 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {STEERING} 2700 -180 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 2800 -50 0 0 {name=Nsw_up model=pmos_slvt l=20n nfin=16}
+C {asap7/pfet.sym} 2800 -50 0 0 {name=Nsw_up model=pmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 2820 -80 0 1 {name=l77 sig_type=std_logic lab=usrc}
 C {lab_pin.sym} 2780 -50 0 0 {name=l78 sig_type=std_logic lab=gate_up}
 C {lab_pin.sym} 2820 -20 0 1 {name=l79 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2820 -50 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {slvt, 16 fins: only 0.3 V of gate drive at vctrl 0.3 V;
-drops 30 mV at 25 uA} 2910 -60 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2800 100 0 0 {name=Nsw_upd model=pmos_slvt l=20n nfin=16}
+T {slvt, 8 fins: only 0.3 V of gate drive at vctrl 0.3 V;
+drops about 30 mV at the pump current} 2910 -60 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 2800 100 0 0 {name=Nsw_upd model=pmos_slvt l=20n nfin=8}
 C {lab_pin.sym} 2820 70 0 1 {name=l81 sig_type=std_logic lab=usrc}
 C {lab_pin.sym} 2780 100 0 0 {name=l82 sig_type=std_logic lab=gate_upd}
 C {lab_pin.sym} 2820 130 0 1 {name=l83 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 2820 100 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {matches Nsw_up, so usrc stays put when the current changes
 path} 2910 90 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2800 250 0 0 {name=Nsw_dn model=nmos_lvt l=20n nfin=16}
+C {asap7/nfet.sym} 2800 250 0 0 {name=Nsw_dn model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2820 220 0 1 {name=l85 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2780 250 0 0 {name=l86 sig_type=std_logic lab=gate_dn}
 C {lab_pin.sym} 2820 280 0 1 {name=l87 sig_type=std_logic lab=dsrc}
 C {lab_pin.sym} 2820 250 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {16 fins keep the sink saturated at vctrl 0.1 V} 2910 240 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2800 400 0 0 {name=Nsw_dnd model=nmos_lvt l=20n nfin=16}
+T {8 fins keep the sink saturated at vctrl 0.1 V} 2910 240 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2800 400 0 0 {name=Nsw_dnd model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2820 370 0 1 {name=l89 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 2780 400 0 0 {name=l90 sig_type=std_logic lab=gate_dnd}
 C {lab_pin.sym} 2820 430 0 1 {name=l91 sig_type=std_logic lab=dsrc}
 C {lab_pin.sym} 2820 400 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {matches Nsw_dn} 2910 390 0 0 0.2 0.2 {}
 T {DUMMY NODE BUFFER} 2700 530 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 2800 650 0 0 {name=Namp_tail model=pmos_lvt l=20n nfin=8}
+C {asap7/pfet.sym} 2800 650 0 0 {name=Namp_tail model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 2820 620 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2780 650 0 0 {name=l94 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2820 680 0 1 {name=l95 sig_type=std_logic lab=amp_tail}
 C {lab_pin.sym} 2820 650 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {12 uA, enough to absorb the idle up/down difference with a
-few mV of error} 2910 640 0 0 0.2 0.2 {}
+T {half the pump current, enough to absorb the idle up/down
+difference with a few mV of error} 2910 640 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2800 800 0 0 {name=Namp_in model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 2820 770 0 1 {name=l97 sig_type=std_logic lab=amp_tail}
 C {lab_pin.sym} 2780 800 0 0 {name=l98 sig_type=std_logic lab=vctrl}
@@ -195,7 +176,7 @@ C {lab_pin.sym} 2820 1250 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {capa.sym} 2820 1400 0 0 {name=Cdummy value="\{100f*cap_scale\}" m=1}
 C {lab_pin.sym} 2820 1370 0 1 {name=l113 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 2820 1430 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {holds dummy within 10 mV while one current is away for a 40
+T {holds dummy within 5 mV while one current is away for a 40
 ps pulse} 2990 1390 0 0 0.2 0.2 {}
 T {WIRE LOADS} -300 1150 0 0 0.3 0.3 {}
 C {capa.sym} -200 1250 0 0 {name=Cw1 value="\{0.15f*cap_scale*wire_scale\}" m=1}
@@ -204,9 +185,6 @@ C {lab_pin.sym} -200 1280 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {capa.sym} 0 1250 0 0 {name=Cw2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 0 1220 0 1 {name=l117 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 0 1280 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {capa.sym} 200 1250 0 0 {name=Cw3 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 200 1220 0 1 {name=l119 sig_type=std_logic lab=bias_source}
-C {lab_pin.sym} 200 1280 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {capa.sym} 400 1250 0 0 {name=Cw4 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 400 1220 0 1 {name=l121 sig_type=std_logic lab=pump_off}
 C {lab_pin.sym} 400 1280 0 1 {name=l122 sig_type=std_logic lab=vss}
@@ -253,7 +231,7 @@ C {capa.sym} 1400 1400 0 0 {name=Cw18 value="\{0.15f*cap_scale*wire_scale\}" m=1
 C {lab_pin.sym} 1400 1370 0 1 {name=l149 sig_type=std_logic lab=amp_mirror}
 C {lab_pin.sym} 1400 1430 0 1 {name=l150 sig_type=std_logic lab=vss}
 T {0.15 fF on each driven net} -200 1560 0 0 0.2 0.2 {}
-T {SWITCH GATES, OPEN WHEN OFF} 3700 -180 0 0 0.3 0.3 {}
+T {SWITCH GATES, IDLE WHEN OFF} 3700 -180 0 0 0.3 0.3 {}
 C {asap7/nfet.sym} 3800 -50 0 0 {name=Npass_up_n model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 3820 -80 0 1 {name=l151 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 3780 -50 0 0 {name=l152 sig_type=std_logic lab=pump_on}
@@ -288,12 +266,14 @@ C {lab_pin.sym} 3780 550 0 0 {name=l168 sig_type=std_logic lab=pump_off}
 C {lab_pin.sym} 3820 580 0 1 {name=l169 sig_type=std_logic lab=gate_upd}
 C {lab_pin.sym} 3820 550 0 1 {name=l170 sig_type=std_logic lab=vdd}
 T {as Npass_up_p} 3910 540 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 3800 700 0 0 {name=Nclamp_upd model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 3820 670 0 1 {name=l171 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3780 700 0 0 {name=l172 sig_type=std_logic lab=pump_on}
-C {lab_pin.sym} 3820 730 0 1 {name=l173 sig_type=std_logic lab=gate_upd}
-C {lab_pin.sym} 3820 700 0 1 {name=l174 sig_type=std_logic lab=vdd}
-T {as Nclamp_up} 3910 690 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 3800 700 0 0 {name=Nclamp_upd model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3820 670 0 1 {name=l171 sig_type=std_logic lab=gate_upd}
+C {lab_pin.sym} 3780 700 0 0 {name=l172 sig_type=std_logic lab=pump_off}
+C {lab_pin.sym} 3820 730 0 1 {name=l173 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3820 700 0 1 {name=l174 sig_type=std_logic lab=vss}
+T {2 fins hold the idle switch on while pump_on is low, so the
+up current keeps flowing into the dummy node as between pulses
+and pump_on can rise with nothing to settle} 3910 690 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 3800 850 0 0 {name=Npass_dn_n model=nmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 3820 820 0 1 {name=l175 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 3780 850 0 0 {name=l176 sig_type=std_logic lab=pump_on}
@@ -325,12 +305,12 @@ C {lab_pin.sym} 3780 1450 0 0 {name=l192 sig_type=std_logic lab=pump_off}
 C {lab_pin.sym} 3820 1480 0 1 {name=l193 sig_type=std_logic lab=gate_dnd}
 C {lab_pin.sym} 3820 1450 0 1 {name=l194 sig_type=std_logic lab=vdd}
 T {as Npass_dn_p} 3910 1440 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 3800 1600 0 0 {name=Nclamp_dnd model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 3820 1570 0 1 {name=l195 sig_type=std_logic lab=gate_dnd}
-C {lab_pin.sym} 3780 1600 0 0 {name=l196 sig_type=std_logic lab=pump_off}
-C {lab_pin.sym} 3820 1630 0 1 {name=l197 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3820 1600 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {as Nclamp_dn} 3910 1590 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3800 1600 0 0 {name=Nclamp_dnd model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3820 1570 0 1 {name=l195 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3780 1600 0 0 {name=l196 sig_type=std_logic lab=pump_on}
+C {lab_pin.sym} 3820 1630 0 1 {name=l197 sig_type=std_logic lab=gate_dnd}
+C {lab_pin.sym} 3820 1600 0 1 {name=l198 sig_type=std_logic lab=vdd}
+T {as Nclamp_upd, for the down current} 3910 1590 0 0 0.2 0.2 {}
 C {capa.sym} 1600 1250 0 0 {name=Cw19 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 1600 1220 0 1 {name=l199 sig_type=std_logic lab=gate_up}
 C {lab_pin.sym} 1600 1280 0 1 {name=l200 sig_type=std_logic lab=vss}

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from ulutaps.in_lock import control_levels, correction, line_counts
+from ulutaps.in_lock import (CYCLES, REFERENCE_AT, analyse, control_levels, correction, enable_time, line_counts, pull_in_gain,
+                              stop_time)
 from ulutaps.waveform import MeasurementError
 
 PS = 1e-12
@@ -94,3 +95,57 @@ def test_correction_fails_on_short_or_garbled_input():
         correction([1 * PS, math.nan, 2 * PS, 3 * PS], [0, 0, 0, 0])
     with pytest.raises(MeasurementError):
         correction([1 * PS, 2 * PS, 2 * PS, 3 * PS], [0, 0])
+
+
+# GAIN OF THE PULL-IN
+
+VDD = 0.7
+
+
+def clock(time, rises, high=PERIOD / 2, edge=2 * PS):
+    """A clock rising at each of rises, through VDD/2 exactly there."""
+    values = np.zeros_like(time)
+    for rise in rises:
+        values = np.maximum(values, np.clip((time - rise) / edge + 0.5, 0, 1) * np.clip((rise + high - time) / edge + 0.5, 0, 1))
+    return values * VDD
+
+
+def pull_in_wave(errors):
+    """The held run's probes with tap 8 behind each reference edge by errors after the pump starts."""
+    time = np.arange(0, stop_time(PERIOD) + PERIOD, 0.5 * PS)
+    reference = REFERENCE_AT + np.arange(int(time[-1] / PERIOD) + 1) * PERIOD
+    enable = enable_time(PERIOD)
+    late = np.zeros(len(reference))
+    after = np.flatnonzero(reference > enable)
+    late[after[:len(errors)]] = errors
+    late[after[len(errors):]] = errors[-1]
+    return {"time": time, "xdut.clock_ls": clock(time, reference), "phase0": clock(time, reference + late),
+            "phase1": clock(time, reference + PERIOD / 8), "vctrl": 0.3 - 1e-3 * (time > enable),
+            "xdut.vreg": np.full(len(time), 0.55), "vdd#branch": np.full(len(time), -1e-3)}
+
+
+@pytest.mark.parametrize("g", [0.12, 0.2, 0.4])
+def test_gain_of_a_geometric_pull_in(g):
+    errors = 20 * PS * (1 - g) ** np.arange(CYCLES) + 0.3 * PS
+    figures = analyse(pull_in_wave(errors), PERIOD, VDD, gain=True)
+    assert figures["gain_per_cycle"] == pytest.approx(g, abs=0.01)
+
+
+def test_gain_is_left_out_unless_asked():
+    errors = 20 * PS * 0.8 ** np.arange(CYCLES)
+    assert "gain_per_cycle" not in analyse(pull_in_wave(errors), PERIOD, VDD)
+
+
+def test_gain_fails_from_a_start_in_lock():
+    with pytest.raises(MeasurementError):
+        analyse(pull_in_wave(np.full(CYCLES, 0.2 * PS)), PERIOD, VDD, gain=True)
+
+
+def test_gain_of_a_pull_in_from_early_about_an_offset():
+    errors = -18 * PS * 0.75 ** np.arange(CYCLES) + 2 * PS
+    assert pull_in_gain(errors) == pytest.approx(0.25, abs=0.005)
+
+
+def test_gain_fails_on_garbled_errors():
+    with pytest.raises(MeasurementError):
+        pull_in_gain([20 * PS, np.nan, 10 * PS, 5 * PS, 2 * PS])

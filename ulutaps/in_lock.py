@@ -5,12 +5,13 @@ import resource
 import numpy as np
 
 from . import line, ngspice
-from .loop import OUTPUTS, STEP, circuit, net, tap_edges
+from .loop import OUTPUTS, STEP, circuit, loop_gain, net, tap_edges
 from .waveform import MeasurementError, crossings, phase_error, read
 
 CYCLES = 16  # ten at least; the rest lets the error settle for the static error
 LAST = 3  # cycles averaged for the static error
 SETTLED_PS = 0.5
+GAIN_FLOOR_PS = 1.0  # pull-in errors below this are left out of the gain fit
 # The reference starts at once, because the regulator's output rises to 0.65 V while the line draws
 # nothing and then rings for about 3 ns once it does (tt). The pump waits until that has settled.
 REFERENCE_AT = 0.3e-9
@@ -41,10 +42,17 @@ def stop_time(period):
     return enable_time(period) + (CYCLES + 0.5) * period
 
 
-def deck_body(vdd, period, code, vctrl):
-    """The DLL held at code, vctrl and the filter chain starting at vctrl, the pump enabled at enable_time."""
-    enable, stop = enable_time(period), stop_time(period)
+def deck_body(vdd, period, code, vctrl, stop=None, reference=None):
+    """The DLL held at code, vctrl and the filter chain starting at vctrl, the pump enabled at enable_time.
+
+    reference, when given, is a source line for the net source in place of the steady pulse."""
+    enable, stop = enable_time(period), stop or stop_time(period)
     lines = circuit(vdd, period, reference_at=REFERENCE_AT)
+    if reference is not None:
+        steady = [index for index, text in enumerate(lines) if text.startswith("vsource source 0 ")]
+        if len(steady) != 1:
+            raise MeasurementError("the circuit has no single reference source to replace")
+        lines[steady[0]] = reference
     lines += ["", "* HELD CONTROLS, each through a gate's output resistance"]
     for name, level in control_levels(code).items():
         if name == "pump_on":
@@ -103,7 +111,28 @@ def correction(errors, vctrl_moves):
     return bool(shrinks and right_way), peak, float(errors[peak]), last
 
 
-def analyse(wave, period, vdd):
+def pull_in_gain(errors):
+    """Gain per cycle of a pull-in, about a settled error fitted with the decay rather than read at the end.
+
+    Sixteen cycles at g = 0.12 still hold 14 % of the start error at the end, which read as the settled
+    error would raise g by a third. The settled error comes from a least-squares fit of a geometric decay
+    plus a constant, and loop_gain then fits the decay about it."""
+    errors = np.asarray(errors, float)
+    if len(errors) < 4 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("a pull-in gain needs four or more finite errors")
+    cycles = np.arange(len(errors))
+    best = None
+    for ratio in np.arange(0.30, 0.995, 0.001):
+        basis = np.column_stack([ratio ** cycles, np.ones(len(errors))])
+        coefficients, residual, *_ = np.linalg.lstsq(basis, errors, rcond=None)
+        cost = float(np.sum((basis @ coefficients - errors) ** 2))
+        if best is None or cost < best[0]:
+            best = cost, coefficients[1]
+    return loop_gain(errors - best[1], GAIN_FLOOR_PS * 1e-12)
+
+
+def analyse(wave, period, vdd, gain=False):
+    """Figures of the held run; with gain, also the gain per cycle of the pull-in from an offset start."""
     time = wave["time"]
     reference, feedback = tap_edges(wave, vdd)
     tap1 = crossings(time, wave["phase1"], vdd / 2, "rise")
@@ -117,7 +146,7 @@ def analyse(wave, period, vdd):
     right, peak, peak_error, last = correction(errors, wave["vctrl"][-1] - vctrl_at)
     spread = float(np.max(errors[-LAST:]) - np.min(errors[-LAST:]))
     window = time >= time[-1] - 3 * period
-    return {
+    figures = {
         "count_min": float(np.min(counts)),
         "count_max": float(np.max(counts)),
         "right_count": float(np.all(counts == 1)),
@@ -131,9 +160,12 @@ def analyse(wave, period, vdd):
         "vreg": float(wave["xdut.vreg"][-1]),
         "power_mw": float(np.mean(-wave["vdd#branch"][window])) * vdd * 1e3,
     }
+    if gain:
+        figures["gain_per_cycle"] = pull_in_gain(errors)
+    return figures
 
 
-def run(corner, period, code, vctrl, name="in_lock"):
+def run(corner, period, code, vctrl, name="in_lock", gain=False):
     """Run the held loop at this corner and return its figures with the CPU seconds it took."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -141,6 +173,6 @@ def run(corner, period, code, vctrl, name="in_lock"):
     deck.write_text(corner.deck("* loop started in lock", deck_body(corner.vdd, period, code, vctrl)))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     ngspice.run(deck, folder / "in_lock.log", minutes=60)
-    figures = analyse(read(folder / "in_lock.txt"), period, corner.vdd)
+    figures = analyse(read(folder / "in_lock.txt"), period, corner.vdd, gain=gain)
     figures["cpu_seconds"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return figures

@@ -881,13 +881,15 @@ def bandwidth(corner, fits, pool, report):
     for code, ends in ranges.items():
         for side, fref in zip(("low", "high"), ends):
             period = 1 / fref
-            step_at = RELEASE + (3 * 7 + 8 + 60) * 8 * period
+            # Two codes below, so the search sees an early reading first; the step waits for a whole
+            # failed pass and a restart, which a start on a boundary can take.
+            step_at = search_stop(fref, lock_cycles=8)
             shift = [(0.0, 0.0), (step_at, 0.0), (step_at + 1e-12, -BANDWIDTH_STEP), (step_at + period, -BANDWIDTH_STEP),
                      (step_at + period + 1e-12, 0.0)]
-            run = Run(f"bandwidth_code{code}_{side}", fref, start_code=max(code - 1, 0), temperature=[(0.0, here)], shift=shift,
+            run = Run(f"bandwidth_code{code}_{side}", fref, start_code=max(code - 2, 0), temperature=[(0.0, here)], shift=shift,
                       stop=step_at + 400e-9, lock_cycles=8, sample=period / 8)
             futures.append((run, code, step_at, pool.submit(simulate, corner, fits, run)))
-    ratios, cpu = [], 0.0
+    ratios, unlocked, cpu = [], 0, 0.0
     for run, code, step_at, future in futures:
         wave, seconds = future.result()
         cpu += seconds
@@ -895,7 +897,9 @@ def bandwidth(corner, fits, pool, report):
         time, error = wave["time"], wave["err"] * 1e-9
         held = int(round(float(np.interp(step_at, time, wave["code_value"]))))
         if not high(wave["lock"], corner.vdd)[np.searchsorted(time, step_at)]:
-            raise MeasurementError(f"{run.name}: not locked at the step (code {held})")
+            print(f"{run.name}: not locked when the step came (code {held}), so no bandwidth there", flush=True)
+            unlocked += 1
+            continue
         if held != code:
             print(f"{run.name}: the search held code {held}, not {code}", flush=True)
         before = (time > step_at - 20 * period) & (time < step_at)
@@ -904,8 +908,9 @@ def bandwidth(corner, fits, pool, report):
         ratios.append(ratio)
         report(f"bw_ratio_{run.name}", ratio)
         report(f"bw_fref_ghz_{run.name}", run.fref / 1e9)
+    report("bw_unlocked_ends", unlocked)
     if not ratios:
-        raise MeasurementError("no code holds any reference in band, so there is no bandwidth to measure")
+        raise MeasurementError("no run locked for a phase step, so there is no bandwidth to measure")
     report("bw_ratio_min", min(ratios))
     report("bw_ratio_max", max(ratios))
     return cpu

@@ -7,13 +7,13 @@ E {}
 C {iopin.sym} -200 -200 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -200 -180 0 1 {name=p2 lab=vss}
 C {opin.sym} -200 -160 0 0 {name=p3 lab=level}
-T {PRESET LEVEL: vctrl for vreg about 0.49 V through the regulator, from a diode at a fixed current density,
-not a share of vdd (R17). The regulator lifts vreg at ss (gain 1.94 against 1.85 at tt and 1.81 at ff, with
+T {PRESET LEVEL: vctrl for vreg about 0.50 V through the regulator, from a diode at a fixed current density,
+not a share of vdd (R17). The regulator lifts vreg at ss (gain 2.02 against 1.85 at tt and 1.82 at ff, with
 the line's light load), so the level is set to fall a little at ss and rise a little at ff} -200 -320 0 0 0.3 0.3 {}
 C {res.sym} 0 -150 0 0 {name=R1 value="\{13k*res_scale\}" m=1}
 T {13 kohm: 33 uA at tt, 4.1 uA a fin; the 0.44 V across it makes the level move only 0.13 of vdd's change
 (the ladder's mid tap: 0.44). The resistor's +20 % and vdd's -5 % cut the current at ss, which lowers the
-level there against the regulator's lift: vreg about 0.48 V at ss, 0.49 at tt, 0.50 at ff} 30 -160 0 0 0.2 0.2 {}
+level there against the regulator's lift: vreg 0.50 V at ss, 0.49 at tt, 0.50 at ff in the line bench} 30 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -180 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -120 0 0 {name=l2 lab=level}
 C {asap7/nfet.sym} 0 0 0 0 {name=N1 model=nmos_slvt l=20n nfin=8}

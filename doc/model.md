@@ -18,7 +18,7 @@ The pump and filter integrate
 
     CL(code) · dvctrl/dt = pump_on · (Ich(vreg, T) · e_w / T + q(vctrl, T) / T)
 
-where e_w is e wrapped into ±T/2, so that a line near two periods is pulled to two periods as the detector would pull it. Ich = i0 + i1·(vreg − 0.55) + i2·(vreg − 0.55)² is the average of the up and down currents with the pump held on, and q = q0 + q1·(vctrl − 0.3) is the charge that one locked cycle (equal up and down pulses from kit inverters) leaves on vctrl. While `preset` is high a switch of 1 kΩ ties vctrl to the preset cell, modelled as its level at the corner (measured by the line bench's preset run) behind the 11 kΩ·res_scale that feeds its diode, with its 1 pF·cap_scale. While `pump_on` is low the pump carries no current.
+where e_w is e wrapped into ±T/2, so that a line near two periods is pulled to two periods as the detector would pull it. Ich = i0 + i1·(vreg − 0.55) + i2·(vreg − 0.55)² is the average of the up and down currents with the pump held on, and q = q0 + q1·(vctrl − 0.3) is the charge that one locked cycle (equal up and down pulses from kit inverters) leaves on vctrl. While `preset` is high a switch of 1 kΩ ties vctrl to the preset cell, modelled as its level (the line bench's preset run, repeated at each temperature end, since the diode's level moves by about 30 mV over the range) behind the 11 kΩ·res_scale that feeds its diode, with its 1 pF·cap_scale. That resistance is an upper bound, so the model's preset settles more slowly than the circuit's. While `pump_on` is low the pump carries no current.
 
 CL(code) is computed from the loop filter's netlist: every node but vctrl floats, each switch gated by code[k] shorts its terminals when bit k is set, and the capacitance seen at vctrl follows from the capacitor network.
 
@@ -53,7 +53,7 @@ Every fit runs at the bench's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIS
 |---|---|
 | wrong_period_locks | cold starts from start codes 0, 5, 10 and 15 with vctrl at the ladder's low, mid and high taps, at 2.5 and 4.0 GHz and 0.5 % either side of every code boundary in band, at the corner's temperature and both ends; a start counts unless it ends with lock high, no cal_fail and |e| under T/8 |
 | drift_error_ps, drift_lock_drops | lock at one temperature end, then −40 to 125 °C and back (or the reverse) at 1 °C/µs, at both rate ends and at the fastest reference of each held code (leaving out any within 2 % of a rate end); monitor window 5 ps. A run that is not locked when its ramp starts counts as a drop |
-| bw_ratio_min, bw_ratio_max | a 5 ps reference phase step once locked, at both ends of each held code's part of the band, 1 % inside it; the decay rate of e is fitted between 50 % and 5 % of its peak, where the slowest mode dominates, and divided by 2π·fref |
+| bw_ratio_min, bw_ratio_max | a 5 ps reference phase step at both ends of each held code's part of the band, 1 % inside it, from a start two codes below and after the time of a whole failed search and restart (an end that is not locked by then is counted in bw_unlocked_ends); the decay rate of e is fitted between 50 % and 5 % of its peak, where the slowest mode dominates, and divided by 2π·fref |
 | speed_ratio | the transistor loop's CPU seconds a simulated ns (a 5 ns run of the loop bench's deck) over the model's, from the drift runs |
 
 ## Fitted parameters at tt

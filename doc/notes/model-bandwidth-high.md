@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The model bench at tt gives bw_ratio_max = 0.134 and bw_ratio_min = 0.061, against the specification's window of 0.02 to 0.05. Every held code in band is above 0.05. The ratio falls with the code, from 0.134 at code 8 (4.0 GHz) to 0.061 at code 13 (2.5 to 2.63 GHz).
+The model bench at tt gives bw_ratio_max = 0.134 and bw_ratio_min = 0.061, against the specification's window of 0.02 to 0.05. Every held code in band is above 0.05. The ratio falls with the code, from 0.134 at code 8 (4.0 GHz) to 0.061 at code 13 (2.5 to 2.63 GHz). At ss it is 0.073 to 0.132.
 
 | Code | fref (GHz) | BW / fref |
 |---|---|---|
@@ -29,4 +29,5 @@ Not made in this change. Halving the pump current (about 10 µA at the preset) b
 
 - `signoff sim signoff/ulutaps.toml model --corner tt --out build/h4_model/tt` (the figures above).
 - The same fits replayed from that run's files with the pump's i0, i1 and i2 halved at every temperature, bandwidth runs only (figures above for the fix).
+- ss: the fits of `signoff sim signoff/ulutaps.toml model --corner ss --out build/h4_model/ss` replayed from its files, bandwidth runs of the current bench (0.073 to 0.132).
 - The same pipeline on the first line (stage banks of 2, 3, 6 and 12 fins, preset at vreg 0.56 V) gave 0.050 to 0.097.

@@ -50,7 +50,7 @@ C {lab_pin.sym} 780 -50 0 0 {name=l30 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 -20 0 1 {name=l31 sig_type=std_logic lab=up1}
 C {lab_pin.sym} 820 -50 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {three in series cut the drain-voltage dependence of one
-device by 2.4, for up/down matching within 2.2 % over vctrl
+device by 2.4, for up/down matching within 2.5 % over vctrl
 0.25 to 0.35 V; 24 fins keep it saturated up to vctrl 0.55 V.
 The core is half the 25 uA pump's at the same current density} 910 -60 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 800 100 0 0 {name=Nup1 model=pmos_lvt l=20n nfin=24}

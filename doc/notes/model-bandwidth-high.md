@@ -23,7 +23,7 @@ D/CL itself spreads only 1.21 over the codes in band (2.83 ns/pF at code 8 to 2.
 
 ## Fix
 
-Not made in this change. Halving the pump current (about 10 µA at the preset) brings the tt model inside the window: the same bandwidth runs with the fitted pump currents halved give 0.028 (code 13, 2.61 GHz) to 0.040 (code 10, 3.38 GHz). The spread closes from 2.2:1 to 1.46:1 because the pole's lift shrinks as g falls. Code 8, held only from 3.98 to 4.0 GHz, fell outside these runs (their ends sit 1 % inside each code's range), and it was the highest before, so it must be checked first on the new pump. The slow and fast corners still have to be run on the new pump. The regulator's pole must stay below a quarter of a loop time constant at the highest code and rate, or the loop rings again. The model bench prints every code's figure (bw_ratio_bandwidth_code*), so the new pump current can be checked against it directly.
+The charge pump has since been resized for 15.6 µA at tt (a loop gain near 0.2 a cycle) and the filter's weights refitted over the codes in band at three corners, so the figures above are from the cells before that, and the model bench must be run again on the new ones. Halving the pump current (about 10 µA at the preset) brings the tt model inside the window: the same bandwidth runs with the fitted pump currents halved give 0.028 (code 13, 2.61 GHz) to 0.040 (code 10, 3.38 GHz). The spread closes from 2.2:1 to 1.46:1 because the pole's lift shrinks as g falls. Code 8, held only from 3.98 to 4.0 GHz, fell outside these runs (their ends sit 1 % inside each code's range), and it was the highest before, so it must be checked first on the new pump. The slow and fast corners still have to be run on the new pump. The regulator's pole must stay below a quarter of a loop time constant at the highest code and rate, or the loop rings again. The model bench prints every code's figure (bw_ratio_bandwidth_code*), so the new pump current can be checked against it directly.
 
 ## Runs
 

@@ -34,8 +34,8 @@ Together with the preset from a level that does not follow vdd (preset-level.md)
 | Corner | vctrl at the preset (V) | vreg at the preset (V) | D(0) (ps) | D(15) (ps) | D(15)/D(0) | step_to_tuning_max (code) | lock_vreg_max_v | overlap (%) | Source |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0.264 | 0.490 | 171 | 685 | 4.00 | 0.825 (13) | 0.535 | 94.4 | preset and 0.60 V runs by hand (build/h1_line/tt_warm); the rest from run 1 |
-| ss | 0.249 | 0.502 | 216 | 832 | 3.85 | 0.866 (11) | 0.540 | (running) | preset run by hand (build/h1_line/ss_warm); 0.60 V, high and low runs from run 2 |
-| ff | 0.274 | 0.499 | 131 | 490 | 3.74 | 0.940 (15) | 0.576 | (running) | run 3, all through signoff |
+| ss | 0.249 | 0.502 | 216 | 832 | 3.85 | 0.866 (11) | 0.540 | 73.0 | preset and low-rail runs by hand (build/h1_line/ss_warm); 0.60 V, high and low code 0 runs from run 2; range 0.83 to 7.06 GHz, coverage 100 % |
+| ff | 0.274 | 0.499 | 131 | 490 | 3.74 | 0.940 (15) | 0.576 | 97.9 | run 3, all through signoff: every row met (range 0.33 to 14.5 GHz, coverage 100 %) |
 
 Rows search_low (at most 238 ps) and search_high (at least 420 ps) hold with 9 % (ss) and 17 % (ff) to spare. The tightest figure is the step into code 15 at ff, 1.264 against a tuning of 1.344 from 0.499 V: code 15 is held only from 2.50 to 2.57 GHz at ff, where code 14 (388 ps) falls just short of the period. A load near 4.2 fF would put code 14 at ff past 400 ps and take code 15 out of band there, at the cost of about 4 % on code 0 at ss.
 

@@ -6,7 +6,7 @@ import resource
 import sys
 from pathlib import Path
 
-from ulutaps import logic_bench
+from ulutaps import logic_bench, model
 from ulutaps.bench import ROOT, Corner, figure
 from ulutaps.logic import reset_test
 from ulutaps.waveform import MeasurementError
@@ -22,7 +22,7 @@ try:
     if not pending.is_file():
         raise MeasurementError(f"{pending} is missing")
     listed = logic_bench.listed_misses(pending.read_text())
-    fits = logic_bench.fit(corner, figure)
+    fits = model.fit(corner, lambda name, value: figure(f"model_{name}", value), ends=False)
     plan = logic_bench.Plan(fits, corner.vdd)
     failed, unlisted, model_cpu = 0, 0, 0.0
     for case in logic_bench.cases(plan):

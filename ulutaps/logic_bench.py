@@ -13,38 +13,6 @@ from .waveform import MeasurementError, read
 # FIT
 # The model's own block fits at the corner's temperature alone, since no case here ramps the temperature.
 
-def fit(corner, report):
-    """Measure the blocks at the corner's temperature and fit the model as model.fit does."""
-    scales = model.header_parameters(corner)
-    here = scales["temp"]
-    preset = model.preset_source(corner, scales)
-    capacitances = model.filter_capacitance(corner.netlist.read_text(), scales["cap_scale"], corner.wire_scale)
-    regulator = {here: model.measure_regulator(corner, scales, here, preset[0])}
-    pump = {here: model.measure_pump(corner, here)}
-    curve = regulator[here]["curves"]["vreg_high"]
-
-    codes = list(range(model.CODE_LEVELS))
-    delays, supplies = model.line_run(corner, "model_preset", None, preset[0], codes, line.WINDOWS)
-    if any(math.isinf(delay) for delay in delays):
-        raise MeasurementError(f"the line missed an edge at the preset: {delays}")
-    plan = model.line_plan(delays, float(np.median(supplies)),
-                           lambda vreg: model.vctrl_for(model.REGULATOR_GRID, curve, vreg), preset[0], [], float(curve.max()))
-    points = [(code, vreg, here, delay) for code, (delay, vreg) in enumerate(zip(delays, supplies))]
-    for name, temperature, vctrl, run_codes, windows in plan:
-        found, found_supplies = model.line_run(corner, f"model_{name}", temperature, vctrl, run_codes, windows)
-        points += [(code, vreg, here, delay) for code, delay, vreg in zip(run_codes, found, found_supplies)
-                   if math.isfinite(delay)]
-    line_fit = model.fit_line(points, here)
-
-    report("fit_line_rms_pct", line_fit["rms_pct"])
-    for code in codes:
-        report(f"fit_line_d{code}_ps", line_fit["delays"][code] * 1e12)
-    report("fit_regulator_preset_vreg", float(np.interp(preset[0], model.REGULATOR_GRID, curve)))
-    report("fit_pump_ua", pump[here]["i0"] * 1e6)
-    return {"line": line_fit, "regulator": regulator, "pump": pump, "capacitances": capacitances, "preset": preset,
-            "temperatures": [here], "here": here}
-
-
 # SEARCH RULES
 # The outcome the sequencer must reach for a line of known delays, read as the samplers read it.
 

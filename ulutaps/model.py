@@ -740,11 +740,14 @@ def line_run(corner, name, temperature, vctrl, codes, windows):
     return delays, supplies
 
 
-def fit(corner, report):
-    """Measure the blocks at this corner and fit the model; returns the fits."""
+def fit(corner, report, ends=True):
+    """Measure the blocks at this corner and fit the model; returns the fits.
+
+    Without ends, the blocks are measured at the corner's own temperature only, which is all that a run
+    at a fixed temperature needs and takes about half the transistor runs."""
     scales = header_parameters(corner)
     here = scales["temp"]
-    temperatures = sorted({here, *TEMPERATURES})
+    temperatures = sorted({here, *TEMPERATURES}) if ends else [here]
     ends = [temperature for temperature in temperatures if temperature != here]
     preset = preset_source(corner, scales)
     capacitances = filter_capacitance(corner.netlist.read_text(), scales["cap_scale"], corner.wire_scale)

@@ -24,7 +24,7 @@ def measure(corner, report):
     period = 1 / corner.fref
     start, _ = start_code(corner, period)
     report("start_code", start)
-    fits = model.fit(corner, lambda name, value: report(f"model_{name}", value))
+    fits = model.fit(corner, lambda name, value: report(f"model_{name}", value), ends=False)
 
     locked, code, vctrl, model_cpu = settle(corner, fits, start)
     report("settling_locked", float(locked))

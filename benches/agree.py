@@ -1,0 +1,14 @@
+#!/usr/bin/env python3
+"""Agree bench: the fitted model against the transistor loop on a reference phase step at each rate end."""
+
+import sys
+
+from ulutaps import agree
+from ulutaps.bench import Corner, figure
+from ulutaps.waveform import MeasurementError
+
+try:
+    agree.measure(Corner(), figure)
+except MeasurementError as error:
+    print(f"agree bench failed: {error}", file=sys.stderr)
+    sys.exit(1)

@@ -94,7 +94,7 @@ the void run is named under Rows not met.
 
 - delay_stage: see the note Delay stage at the crossings: span just past 4.3 at ss_cold.
 - level_shifter: see the note Level shifter at the crossings: the floor copy stops the bench at ss_cold.
-- loop_filter: no crossing note yet.
+- loop_filter: see the note Loop filter at the crossings: fit error 21.7 % at ss_cold.
 - monitor_stage: see the note Monitor stage at the crossings: the window moves with passives and temperature.
-- preset_reference: no crossing note yet.
+- preset_reference: see the note Preset reference at the crossings: no run at ss_cold, vreg under 0.48 V at ff.
 - rail_flags: see the note Rail flags at the crossings: no operating point at ff_passives_high.

@@ -6,7 +6,7 @@ With the weights of commit 93da3f8 the row loop_filter_fit (largest spread of CL
 
 ## Cause
 
-The bench divides the measured CL by a fixed table of the line's delay at tt, so its spread shows the fit of the weights to that table, and CL scales with cap_scale as a whole. The new weights are fitted over the codes in band at three corners rather than to the tt table, which the bench's figure does not know. At ss_cold the switches (sram, 125 °C figures in the note Loop filter: switch size against leakage) are slowest, and the measured CL of code 15 moves most. We did not separate the two.
+The bench divides the measured CL by a fixed table of the line's delay at tt, so its spread shows the fit of the weights to that table, and CL scales with cap_scale as a whole. The new weights are fitted over the codes in band at three corners rather than to the tt table, which the bench's figure does not know. We did not find which code's CL moves at ss_cold, where the sram switches are slowest (−40 °C, resistances +20 %), nor how much of the miss is the bench's tt table.
 
 ## Fix
 

@@ -18,7 +18,7 @@ Not found in the time of these runs. The abort comes during the 200 ps supply ra
 
 ## Fix
 
-None; the cell is not ours to change. Whether 0.467 V at ff still meets search coverage and the step rule is for the line bench at those corners, which was not run.
+None in the cell. Whether 0.467 V at ff still meets search coverage and the step rule is for the line bench at those corners, which was not run.
 
 ## Runs
 

@@ -22,15 +22,16 @@ C {lab_pin.sym} -180 -50 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {the line's device with its gate on vreg, so the pump current
 follows (vreg - VT)^2. It runs while pump_on is low as well, so
 the idle path is settled when the pump starts} -90 -60 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} -200 250 0 0 {name=Npd model=pmos_lvt l=20n nfin=12}
+C {asap7/pfet.sym} -200 250 0 0 {name=Npd model=pmos_lvt l=20n nfin=14}
 C {lab_pin.sym} -180 220 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -220 250 0 0 {name=l10 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -180 280 0 1 {name=l11 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -180 250 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {MIRROR RATIO. 12 fins against the 24-fin stacks give 15.6 uA up
-and down at vreg 0.55 V (tt), set for a loop gain of 0.2 a cycle
-at tt and 4 GHz on the held transistor loop. The current goes as
-1/nfin (14 fins gave 13.5 uA)} -90 240 0 0 0.2 0.2 {}
+T {MIRROR RATIO. 14 fins against the 36-fin stacks give 19 uA up
+and down at vreg 0.55 V (tt), set for a loop gain near 0.2 a cycle
+at tt and 4 GHz on the held transistor loop. The current is set by
+scaling the core, so every device keeps the density of the first
+25 uA pump and the match with it} -90 240 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} -200 550 0 0 {name=Ninv_p model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -180 520 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -220 550 0 0 {name=l18 sig_type=std_logic lab=pump_on}
@@ -44,110 +45,109 @@ C {lab_pin.sym} -220 700 0 0 {name=l22 sig_type=std_logic lab=pump_on}
 C {lab_pin.sym} -180 730 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 700 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {UP SOURCE AND DOWN REFERENCE} 700 -180 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 800 -50 0 0 {name=Nup0 model=pmos_lvt l=20n nfin=24}
+C {asap7/pfet.sym} 800 -50 0 0 {name=Nup0 model=pmos_lvt l=20n nfin=36}
 C {lab_pin.sym} 820 -80 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 -50 0 0 {name=l30 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 -20 0 1 {name=l31 sig_type=std_logic lab=up1}
 C {lab_pin.sym} 820 -50 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {three in series cut the drain-voltage dependence of one
-device by 2.4, for up/down matching within 2.5 % over vctrl
-0.25 to 0.35 V; 24 fins keep it saturated up to vctrl 0.55 V.
-The core is half the 25 uA pump's at the same current density} 910 -60 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 800 100 0 0 {name=Nup1 model=pmos_lvt l=20n nfin=24}
+device by 2.4, for up/down matching within 2.2 % over vctrl
+0.25 to 0.35 V; 36 fins keep it saturated up to vctrl 0.55 V} 910 -60 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 800 100 0 0 {name=Nup1 model=pmos_lvt l=20n nfin=36}
 C {lab_pin.sym} 820 70 0 1 {name=l33 sig_type=std_logic lab=up1}
 C {lab_pin.sym} 780 100 0 0 {name=l34 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 130 0 1 {name=l35 sig_type=std_logic lab=up2}
 C {lab_pin.sym} 820 100 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {asap7/pfet.sym} 800 250 0 0 {name=Nup2 model=pmos_lvt l=20n nfin=24}
+C {asap7/pfet.sym} 800 250 0 0 {name=Nup2 model=pmos_lvt l=20n nfin=36}
 C {lab_pin.sym} 820 220 0 1 {name=l37 sig_type=std_logic lab=up2}
 C {lab_pin.sym} 780 250 0 0 {name=l38 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 280 0 1 {name=l39 sig_type=std_logic lab=usrc}
 C {lab_pin.sym} 820 250 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {asap7/pfet.sym} 800 450 0 0 {name=Nref0 model=pmos_lvt l=20n nfin=24}
+C {asap7/pfet.sym} 800 450 0 0 {name=Nref0 model=pmos_lvt l=20n nfin=36}
 C {lab_pin.sym} 820 420 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 450 0 0 {name=l42 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 480 0 1 {name=l43 sig_type=std_logic lab=ref1}
 C {lab_pin.sym} 820 450 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {copy of the up source feeding the down reference, so both
 mirrors see the same drain voltage at vctrl = nb} 910 440 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 800 600 0 0 {name=Nref1 model=pmos_lvt l=20n nfin=24}
+C {asap7/pfet.sym} 800 600 0 0 {name=Nref1 model=pmos_lvt l=20n nfin=36}
 C {lab_pin.sym} 820 570 0 1 {name=l45 sig_type=std_logic lab=ref1}
 C {lab_pin.sym} 780 600 0 0 {name=l46 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 630 0 1 {name=l47 sig_type=std_logic lab=ref2}
 C {lab_pin.sym} 820 600 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {asap7/pfet.sym} 800 750 0 0 {name=Nref2 model=pmos_lvt l=20n nfin=24}
+C {asap7/pfet.sym} 800 750 0 0 {name=Nref2 model=pmos_lvt l=20n nfin=36}
 C {lab_pin.sym} 820 720 0 1 {name=l49 sig_type=std_logic lab=ref2}
 C {lab_pin.sym} 780 750 0 0 {name=l50 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 780 0 1 {name=l51 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 820 750 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {DOWN SINK} 1700 -180 0 0 0.3 0.3 {}
-C {asap7/nfet.sym} 1800 -50 0 0 {name=Ndiode0 model=nmos_lvt l=20n nfin=14}
+C {asap7/nfet.sym} 1800 -50 0 0 {name=Ndiode0 model=nmos_lvt l=20n nfin=21}
 C {lab_pin.sym} 1820 -80 0 1 {name=l53 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1780 -50 0 0 {name=l54 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 -20 0 1 {name=l55 sig_type=std_logic lab=dio1}
 C {lab_pin.sym} 1820 -50 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {14 fins put nb near 0.30 V (0.28 to 0.32 V over corners),
+T {21 fins put nb near 0.30 V (0.28 to 0.32 V over corners),
 the centre of the lock band, where up and down match best} 1910 -60 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1800 100 0 0 {name=Ndiode1 model=nmos_lvt l=20n nfin=14}
+C {asap7/nfet.sym} 1800 100 0 0 {name=Ndiode1 model=nmos_lvt l=20n nfin=21}
 C {lab_pin.sym} 1820 70 0 1 {name=l57 sig_type=std_logic lab=dio1}
 C {lab_pin.sym} 1780 100 0 0 {name=l58 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 130 0 1 {name=l59 sig_type=std_logic lab=dio2}
 C {lab_pin.sym} 1820 100 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {asap7/nfet.sym} 1800 250 0 0 {name=Ndiode2 model=nmos_lvt l=20n nfin=14}
+C {asap7/nfet.sym} 1800 250 0 0 {name=Ndiode2 model=nmos_lvt l=20n nfin=21}
 C {lab_pin.sym} 1820 220 0 1 {name=l61 sig_type=std_logic lab=dio2}
 C {lab_pin.sym} 1780 250 0 0 {name=l62 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 280 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 250 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {asap7/nfet.sym} 1800 450 0 0 {name=Ndn0 model=nmos_lvt l=20n nfin=14}
+C {asap7/nfet.sym} 1800 450 0 0 {name=Ndn0 model=nmos_lvt l=20n nfin=21}
 C {lab_pin.sym} 1820 420 0 1 {name=l65 sig_type=std_logic lab=dsrc}
 C {lab_pin.sym} 1780 450 0 0 {name=l66 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 480 0 1 {name=l67 sig_type=std_logic lab=dn1}
 C {lab_pin.sym} 1820 450 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {matches the diode stack; saturated down to vctrl 0.1 V} 1910 440 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1800 600 0 0 {name=Ndn1 model=nmos_lvt l=20n nfin=14}
+C {asap7/nfet.sym} 1800 600 0 0 {name=Ndn1 model=nmos_lvt l=20n nfin=21}
 C {lab_pin.sym} 1820 570 0 1 {name=l69 sig_type=std_logic lab=dn1}
 C {lab_pin.sym} 1780 600 0 0 {name=l70 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 630 0 1 {name=l71 sig_type=std_logic lab=dn2}
 C {lab_pin.sym} 1820 600 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {asap7/nfet.sym} 1800 750 0 0 {name=Ndn2 model=nmos_lvt l=20n nfin=14}
+C {asap7/nfet.sym} 1800 750 0 0 {name=Ndn2 model=nmos_lvt l=20n nfin=21}
 C {lab_pin.sym} 1820 720 0 1 {name=l73 sig_type=std_logic lab=dn2}
 C {lab_pin.sym} 1780 750 0 0 {name=l74 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 780 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 750 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {STEERING} 2700 -180 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 2800 -50 0 0 {name=Nsw_up model=pmos_slvt l=20n nfin=8}
+C {asap7/pfet.sym} 2800 -50 0 0 {name=Nsw_up model=pmos_slvt l=20n nfin=12}
 C {lab_pin.sym} 2820 -80 0 1 {name=l77 sig_type=std_logic lab=usrc}
 C {lab_pin.sym} 2780 -50 0 0 {name=l78 sig_type=std_logic lab=gate_up}
 C {lab_pin.sym} 2820 -20 0 1 {name=l79 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2820 -50 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {slvt, 8 fins: only 0.3 V of gate drive at vctrl 0.3 V;
+T {slvt, 12 fins: only 0.3 V of gate drive at vctrl 0.3 V;
 drops about 30 mV at the pump current} 2910 -60 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2800 100 0 0 {name=Nsw_upd model=pmos_slvt l=20n nfin=8}
+C {asap7/pfet.sym} 2800 100 0 0 {name=Nsw_upd model=pmos_slvt l=20n nfin=12}
 C {lab_pin.sym} 2820 70 0 1 {name=l81 sig_type=std_logic lab=usrc}
 C {lab_pin.sym} 2780 100 0 0 {name=l82 sig_type=std_logic lab=gate_upd}
 C {lab_pin.sym} 2820 130 0 1 {name=l83 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 2820 100 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {matches Nsw_up, so usrc stays put when the current changes
 path} 2910 90 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2800 250 0 0 {name=Nsw_dn model=nmos_lvt l=20n nfin=8}
+C {asap7/nfet.sym} 2800 250 0 0 {name=Nsw_dn model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 2820 220 0 1 {name=l85 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 2780 250 0 0 {name=l86 sig_type=std_logic lab=gate_dn}
 C {lab_pin.sym} 2820 280 0 1 {name=l87 sig_type=std_logic lab=dsrc}
 C {lab_pin.sym} 2820 250 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {8 fins keep the sink saturated at vctrl 0.1 V} 2910 240 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 2800 400 0 0 {name=Nsw_dnd model=nmos_lvt l=20n nfin=8}
+T {12 fins keep the sink saturated at vctrl 0.1 V} 2910 240 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2800 400 0 0 {name=Nsw_dnd model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 2820 370 0 1 {name=l89 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 2780 400 0 0 {name=l90 sig_type=std_logic lab=gate_dnd}
 C {lab_pin.sym} 2820 430 0 1 {name=l91 sig_type=std_logic lab=dsrc}
 C {lab_pin.sym} 2820 400 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {matches Nsw_dn} 2910 390 0 0 0.2 0.2 {}
 T {DUMMY NODE BUFFER} 2700 530 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 2800 650 0 0 {name=Namp_tail model=pmos_lvt l=20n nfin=4}
+C {asap7/pfet.sym} 2800 650 0 0 {name=Namp_tail model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 2820 620 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2780 650 0 0 {name=l94 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2820 680 0 1 {name=l95 sig_type=std_logic lab=amp_tail}
 C {lab_pin.sym} 2820 650 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {half the pump current, enough to absorb the idle up/down
+T {about half the pump current, enough to absorb the idle up/down
 difference with a few mV of error} 2910 640 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2800 800 0 0 {name=Namp_in model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 2820 770 0 1 {name=l97 sig_type=std_logic lab=amp_tail}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 2820 1250 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {capa.sym} 2820 1400 0 0 {name=Cdummy value="\{100f*cap_scale\}" m=1}
 C {lab_pin.sym} 2820 1370 0 1 {name=l113 sig_type=std_logic lab=dummy}
 C {lab_pin.sym} 2820 1430 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {holds dummy within 5 mV while one current is away for a 40
+T {holds dummy within 8 mV while one current is away for a 40
 ps pulse} 2990 1390 0 0 0.2 0.2 {}
 T {WIRE LOADS} -300 1150 0 0 0.3 0.3 {}
 C {capa.sym} -200 1250 0 0 {name=Cw1 value="\{0.15f*cap_scale*wire_scale\}" m=1}

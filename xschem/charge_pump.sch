@@ -27,7 +27,7 @@ C {lab_pin.sym} -180 220 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -220 250 0 0 {name=l10 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -180 280 0 1 {name=l11 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -180 250 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {MIRROR RATIO. 14 fins against the 36-fin stacks give 19 uA up
+T {MIRROR RATIO. 14 fins against the 36-fin stacks give 20 uA up
 and down at vreg 0.55 V (tt), set for a loop gain near 0.2 a cycle
 at tt and 4 GHz on the held transistor loop. The current is set by
 scaling the core, so every device keeps the density of the first

@@ -8,7 +8,7 @@ from .waveform import MeasurementError, phase_error, read
 
 RATES = (2.5e9, 4.0e9)
 STEP_SHARE = 0.1  # phase step as a share of the period
-BEFORE = 12  # cycles on transistors between the pump's start and the step
+BEFORE = 24  # cycles on transistors between the pump's start and the step, for the pull-in from the model's vctrl to settle
 AFTER = 24  # cycles compared after the step
 BASELINE = 3  # cycles before the step that set each run's own baseline
 
@@ -70,9 +70,9 @@ def transistor_response(corner, period, code, vctrl, step):
     ngspice.run(deck, folder / "in_lock.log", minutes=60)
     wave = read(folder / "in_lock.txt")
     reference, feedback = tap_edges(wave, corner.vdd)
-    before = reference[(reference > at - (BASELINE + 0.5) * period) & (reference < at)]
+    before = reference[reference < at][-BASELINE:]
     after = reference[reference >= at][:AFTER + 1]
-    if len(before) != BASELINE or len(after) != AFTER + 1:
+    if len(before) != BASELINE or len(after) != AFTER + 1 or before[0] < at - (BASELINE + 1) * period:
         raise MeasurementError(f"{len(before)} edges before and {len(after)} after the step, not {BASELINE} and {AFTER + 1}")
     baseline = float(np.mean(phase_error(before, feedback, period)))
     errors = phase_error(after, feedback, period)

@@ -121,9 +121,11 @@ A second reading of the plan found the cases below, again by hand.
      - R
      - The interpolator code crosses into lclk bit by bit, so a one-code change (31 to 32) can
        show code 0 or 63 for a cycle, 121 ps away at 4 GHz.
-     - The lclk logic loads the six bits as one word; the pclk register block, when written,
-       must hold icode in a register and pass a single update toggle through the synchroniser.
-     - open with the registers (icode-crossing)
+     - icode, start_code and lock_cycles stay in a pclk register and cross into lclk as one
+       18-bit word behind a toggle handshake, so lclk never loads a mix of old and new bits.
+     - register testbench with the synchroniser's metastability model (icode written 31 to 32
+       and back, pclk slower and faster than lclk); logic bench case icode_steps_4g; the
+       planted patch that passes icode bit by bit fails the register testbench
    * - S2
      - R
      - A cold start that ends in cal_fail counts as no wrong lock, so one_period reads 0 although
@@ -131,21 +133,24 @@ A second reading of the plan found the cases below, again by hand.
      - one_period must count every start that does not end locked at one period, cal_fail
        included, at every corner, rate end and temperature end. The search coverage is held by
        the rows search_low and search_high on the line bench.
-     - open with the model (model)
+     - model bench row one_period: every start that does not end locked at one period counts,
+       cal_fail included, at the corner's temperature and at both temperature ends
    * - S3
      - R
      - A monitor onset of 6 ps and a drift error of 7 ps both pass their rows, yet 16 flags in a
        row would drop lock during the temperature ramp.
      - The drift rows must run with the monitor window at the lowest onset found over mismatch at
        that corner.
-     - open with the model (model)
+     - model bench rows drift_error and drift_lock, with a 5 ps window until the monitor bench
+       gives the lowest onset over mismatch (bench-monitor, open)
    * - S4
      - R
      - A model regulator without dropout keeps raising vreg, so drift rows pass where the line has
        run out of supply.
      - The line bench drives the line through the regulator cell, so its range rows include the
        dropout and the regulator's floor; the model must use the fitted vreg(vctrl) curve.
-     - line bench (built); model (open)
+     - line bench; the model's regulator is the measured vreg(vctrl) table, dropout and floor
+       included, at each temperature end
    * - S5
      - B
      - An NMOS-input sampler cannot resolve with both inputs near 0.07 V, so rail_low never rises.
@@ -155,7 +160,7 @@ A second reading of the plan found the cases below, again by hand.
      - project row rail_flags at three corners (rail_flags bench)
 
 Reading the first cells against the plan found the faults below. The plan carries their fixes, and
-the cells do not carry them yet. Each is listed as open under revision-2 in signoff/pending.
+so do the cells now, each shown by the run in the last column (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -168,33 +173,48 @@ the cells do not carry them yet. Each is listed as open under revision-2 in sign
      - Covered by
    * - R13
      - B
-     - Loop gain per cycle about 0.07 at tt and 4 GHz, so the bandwidth sits near 0.011 of the
-       reference against 0.02 to 0.05.
-     - Pump current to be set from the measured loop for g of about 0.2. The filter has since been
-       made a series chain fitted to D(code), which lowers CL at the codes in use, but g has not
-       been measured from the loop yet.
-     - open (revision-2); rows bandwidth_low and bandwidth_high with the model
+     - The review's estimate put the loop gain per cycle near 0.07 at tt and 4 GHz. Measured on the
+       whole transistor loop the gain was 0.43 (BW/Fref 0.069) at 4 GHz and 0.23 at 2.5 GHz, so
+       the pump was too strong, not too weak: the estimate left out the regulator's gain of 1.7.
+     - Pump current set from the measured loop to 20.2 uA at tt, its core scaled at equal current
+       density so its match is kept. The held loop at tt and 4 GHz now gives g = 0.23 (BW/Fref
+       0.037). The regulator's bandwidth is nine times the loop's at tt and five times at ss.
+     - held transistor loop (in_lock) at tt, 4 and 2.5 GHz; the loop bench prints its pull-in gain;
+       model rows bandwidth_low and bandwidth_high
    * - R14
      - B
      - Top code steps exceed what vreg can tune from the preset (D(15)/D(14) is 1.64 at tt in the
        line bench). The review's tables put references from 2.53 to 3.07 GHz into cal_fail at ff.
-     - Preset at vreg 0.50 V and every step under 0.95 of its code's tuning to 0.60 V.
-     - open (revision-2); model row one_period
+     - Binary banks of 1, 2, 4 and 8 fins (enables 2, 4, 8 and 16) on a 2-fin main inverter with an
+       always-on 1-fin stacked pair. D(15)/D(0) is 3.74 to 4.00, the worst step into a held code is
+       0.94 of that code's tuning (code 15 at ff), and the held code reaches every period in band
+       with vreg at most 0.576 V.
+     - project rows code_steps (at most 0.95) and lock_supply (at most 0.60 V) on the line bench at
+       three corners; model row one_period, which also starts just above each code boundary
    * - R15
      - R
      - Linear filter steps against a hyperbolic D(code) spread D/CL by 1.49 over the codes used.
-     - Weights fitted to the measured D(code) over the codes that lock in band at three corners.
-     - open (revision-2); loop_filter bench prints the fit error at tt
+     - Weights fitted to the line's delay at the preset over the codes that lock in band at tt, ss
+       and ff, by a generator (ulutaps/filter_fit.py). The worst D/CL spread within a corner is
+       1.04, and 1.15 to 1.31 across corners.
+     - loop_filter bench; the generator's test; model rows bandwidth_low and bandwidth_high
    * - R16
      - R
      - Monitor replicas loaded by scaled capacitors alone, so the window runs 6.2 to 14.9 ps.
-     - Each replica carries tap 0's mix of loads. The monitor stage bench now measures 15.3 to
-       16.7 ps at tt, wider than planned.
-     - open (revision-2); monitor_stage bench, rows monitor_clear and monitor_flag
+     - The replicas are delay_stage instances. The late replica carries tap 0's loads plus one more
+       stage input and 2 fF scaled; the early clock is three stages in parallel with a lighter
+       clock load. Locked at 4 GHz the offsets are 9.1 to 10.7 ps on both edges at tt, ss and ff.
+       At the crossings the old cell missed (late lag 6.7 to 25 ps); the new cell has not been run
+       there.
+     - monitor_stage bench at three corners; rows monitor_clear and monitor_flag wait for the
+       20-seed monitor bench (bench-monitor)
    * - R17
      - B
      - A preset that follows vdd needs D(15)/D(0) of at least 4.3 for coverage, whose top step
        breaks the step rule.
-     - Preset from a level that does not follow vdd; the ladder's mid tap still follows it.
-     - open (revision-2); project rows search_low and search_high hold the coverage half
-
+     - The preset comes from preset_reference, 13 kohm into an 8-fin slvt diode, which moves 0.13
+       of a change of vdd (the ladder's tap moved 0.44) and gives vreg 0.490, 0.502 and 0.499 V at
+       the preset at tt, ss and ff. Its output resistance is 1.2 to 2.4 kohm, against 8.6 kohm
+       for the ladder's tap.
+     - preset_reference bench at three corners; project rows search_low, search_high,
+       code_steps and lock_supply on the line bench

@@ -29,13 +29,15 @@ The pull-in is not quite first order. The first two errors are nearly equal, bec
 | tt4g_npd10 | 18.5 uA | fitted | 4 GHz, code 9 | -26.5 ps | 0.184 | 0.029 |
 | ss4g_npd10 | 18.5 uA (tt) | fitted | 4 GHz, code 4, ss | +9.3 ps | 0.126 | 0.020 |
 | tt4g_final36 | 20.2 uA, final | fitted | 4 GHz, code 9 | -25.7 ps | 0.23 | 0.037 |
+| tt25g_final36 | 20.2 uA, final | fitted | 2.5 GHz, code 13 | -28.4 ps | 0.18 | 0.029 |
+| ss4g_final36 | 20.2 uA (tt), final | fitted | 4 GHz, code 4, ss | -11.8 ps | 0.29 | 0.046 |
 
-All rows but ss4g_npd10 are tt. At tt, g at 2.5 GHz is 0.53 of g at 4 GHz with the previous filter and 0.90 with the fitted one.
+All rows but the two ss rows are tt. At tt, g at 2.5 GHz is 0.53 of g at 4 GHz with the previous filter and 0.90 with the fitted one.
 
-With the final pump (20.2 uA at tt) the held loop at tt and 4 GHz gives g = 0.23 (BW/Fref 0.037), 15 % above the aim and inside the window. The 9 % more current than tt4g_npd10 predicted 0.20, so the fit scatters by about 0.02 between runs (the pull-in of tt4g_final36 pauses near -3.7 ps for four cycles). Scaled by the current from the other runs, tt at 2.5 GHz would be about 0.18 and ss at 4 GHz about 0.14 (BW/Fref 0.022); these two are not runs. The ss run started only 9 ps from lock, because vctrl drifted 15 mV up before the pump was enabled, so its figure is rougher than the tt ones. A core scaled by 0.67 instead of 0.75 would bring tt to 0.20 but ss nearer the window's low end (0.02).
+With the final pump (20.2 uA at tt) the held loop at tt and 4 GHz gives g = 0.23 (BW/Fref 0.037), 15 % above the aim and inside the window. The 9 % more current than tt4g_npd10 predicted 0.20, so the fit scatters by about 0.02 between runs (the pull-in of tt4g_final36 pauses near -3.7 ps for four cycles). At tt and 2.5 GHz the final pump gives 0.18 (BW/Fref 0.029). The two ss runs disagree (0.13 from +9 ps, 0.29 from -12 ps): vctrl drifted 15 mV up before the pump was enabled, so neither started the 15 to 25 ps from lock that the fit needs, and the gain at ss is not settled by them. A core scaled by 0.67 instead of 0.75 would bring tt to 0.20 but ss nearer the window's low end (0.02).
 
-The regulator's closed-loop bandwidth (1293 MHz at tt, 427 MHz at ss, 2308 MHz at ff from its bench, regulator-loop-spread.md) is about nine times the loop's 146 MHz at tt and 4 GHz (g = 0.23) and about five times the 90 MHz expected at ss. At ff it stays three times faster for a loop gain up to 1.2. The regulator bench was not rerun, since the regulator did not change.
+The regulator's closed-loop bandwidth (1293 MHz at tt, 427 MHz at ss, 2308 MHz at ff from its bench, regulator-loop-spread.md) is about nine times the loop's 146 MHz at tt and 4 GHz (g = 0.23) and at least 2.3 times the 184 MHz of the higher ss figure, which would miss the factor of three if it holds. At ff it stays three times faster for a loop gain up to 1.2. The regulator bench was not rerun, since the regulator did not change.
 
 ## Runs
 
-The held loop runs of build/h8_gain/gain, one folder each as named in the table, made by build/h8_gain/gain/run.py with a header written as signoff writes it for the corner, and the cells of the loop bench run in build/me/two_run_tt with charge_pump and loop_filter taken from build/xschem at the time of each run. The pump's currents come from `signoff sim signoff/ulutaps.toml charge_pump --corner tt`. The held loop at ff (code 12) stopped at 0.53 ns with a time step too small at node ref_in, the failure of loop-ff-timestep.md, and was not rerun with a 1 ps step for lack of time. Not run with the final pump: tt at 2.5 GHz and ss, so the gain's spread over corners and codes is measured only in part.
+The held loop runs of build/h8_gain/gain, one folder each as named in the table, made by build/h8_gain/gain/run.py with a header written as signoff writes it for the corner, and the cells of the loop bench run in build/me/two_run_tt with charge_pump and loop_filter taken from build/xschem at the time of each run. The pump's currents come from `signoff sim signoff/ulutaps.toml charge_pump --corner tt`. The held loop at ff (code 12) stopped at 0.53 ns with a time step too small at node ref_in, the failure of loop-ff-timestep.md, and was not rerun with a 1 ps step for lack of time. The ss gain needs a run started further from lock before the regulator margin can be judged.

@@ -34,7 +34,7 @@ The pull-in is not quite first order. The first two errors are nearly equal, bec
 
 All rows but the two ss rows are tt. At tt, g at 2.5 GHz is 0.53 of g at 4 GHz with the previous filter and 0.90 with the fitted one.
 
-With the final pump (20.2 uA at tt) the held loop at tt and 4 GHz gives g = 0.23 (BW/Fref 0.037), 15 % above the aim and inside the window. The 9 % more current than tt4g_npd10 predicted 0.20, so the fit scatters by about 0.02 between runs (the pull-in of tt4g_final36 pauses near -3.7 ps for four cycles). At tt and 2.5 GHz the final pump gives 0.18 (BW/Fref 0.029). The two ss runs disagree (0.13 from +9 ps, 0.29 from -12 ps): vctrl drifted 15 mV up before the pump was enabled, so neither started the 15 to 25 ps from lock that the fit needs, and the gain at ss is not settled by them. A core scaled by 0.67 instead of 0.75 would bring tt to 0.20 but ss nearer the window's low end (0.02).
+With the final pump (20.2 uA at tt) the held loop at tt and 4 GHz gives g = 0.23 (BW/Fref 0.037), 15 % above the aim and inside the window. The 9 % more current than tt4g_npd10 predicted 0.20, so the fit scatters by about 0.02 between runs (the pull-in of tt4g_final36 pauses near -3.7 ps for four cycles). At tt and 2.5 GHz the final pump gives 0.18 (BW/Fref 0.029). The two ss runs disagree (0.13 from +9 ps, 0.29 from -12 ps): vctrl drifted 15 mV up before the pump was enabled, so neither started the 15 to 25 ps from lock that the fit needs, and the gain at ss is not settled by them. A core scaled by 0.67 instead of 0.75 would bring tt at 4 GHz to about 0.20.
 
 The regulator's closed-loop bandwidth (1293 MHz at tt, 427 MHz at ss, 2308 MHz at ff from its bench, regulator-loop-spread.md) is about nine times the loop's 146 MHz at tt and 4 GHz (g = 0.23) and at least 2.3 times the 184 MHz of the higher ss figure, which would miss the factor of three if it holds. At ff it stays three times faster for a loop gain up to 1.2. The regulator bench was not rerun, since the regulator did not change.
 

@@ -99,7 +99,7 @@ def circuit(vdd, period, reference_at=RELEASE / 2):
     return lines
 
 
-def deck_body(corner, period, start, stop=None):
+def deck_body(corner, period, start, stop=None, step=STEP):
     vdd, stop = corner.vdd, stop or stop_time(period)
     lines = circuit(vdd, period)
     lines += ["", "* PRESET START",
@@ -131,7 +131,7 @@ def deck_body(corner, period, start, stop=None):
               "lock_seen", "searching_seen", "cal_fail_seen", "monitor_flag_seen", "code3", "code2", "code1",
               "code0", "pump_on", "preset", "lclk", "late", "guard3", "guard2", "guard1", "guard0", "mon_early",
               "mon_late", "vdd#branch"]
-    lines += ["", ".options method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {STEP:.3g} uic",
+    lines += ["", ".options method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {step:.3g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata loop.txt {' '.join(probes)}", "quit", ".endc"]
     return "\n".join(lines)
 

@@ -721,12 +721,20 @@ def boundaries(delays_at_preset, band=line.BAND_GHZ, margin=0.005):
 
 # FITTING AT THE CORNER
 
+COST_STEP = 1e-12
+
+
 def transistor_cost(corner, fref=4e9, stop=5e-9):
-    """CPU seconds a simulated ns of the transistor loop deck, from a short run from power-up."""
+    """CPU seconds a simulated ns of the transistor loop deck, from a short run from power-up.
+
+    The run takes a 1 ps maximum step: at ff the deck stops near 1.6 ns with 'timestep too small' at
+    2 ps (loop-ff-timestep). That costs about 1.85 times the loop bench's 2 ps runs, which raises the
+    speed ratio by as much."""
     folder = corner.folder / "transistor_cost"
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "loop.sp"
-    deck.write_text(corner.deck("* model bench, transistor loop cost", loop.deck_body(corner, 1 / fref, 0, stop=stop)))
+    deck.write_text(corner.deck("* model bench, transistor loop cost",
+                                loop.deck_body(corner, 1 / fref, 0, stop=stop, step=COST_STEP)))
     _, cpu = timed_run(deck, folder / "loop.log", minutes=30)
     return cpu / (stop * 1e9)
 

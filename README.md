@@ -23,91 +23,91 @@ The loop is an analog-digital dual-loop adaptive-bandwidth DLL. A digital search
    samplers on lclk: rail_low (sampler_pmos), rail_high (sampler), vctrl against rail_ladder
    phase_mux x2 on vreg taps ─> interpolator on vreg ─> level_shifter ─> iclk
    reference_detector: reference edges recharge an RC; ref_lost after about 5 ns without edges
-   ulutaps_control (SystemVerilog, lclk) ─> code, preset, pump_on, selects, weights, lock
+   preset_reference: an slvt diode from 13 kohm, the preset level for the filter (vreg about 0.50 V)
+   ulutaps_logic (SystemVerilog): ulutaps_registers (pclk, APB) and ulutaps_control (lclk)
+     ─> code, preset, pump_on, selects, weights; status, code and monitor_count back to pclk
 ```
 
-Leaf cells are xschem schematics in xschem/, with the reason for each size beside the device. The levels above them (delay_line, phase_generator, ulutaps) are hand-written SPICE in spice/. The control logic is rtl/ulutaps_control.sv, described in doc/logic.md.
+Leaf cells are xschem schematics in xschem/, with the reason for each size beside the device. The levels above them (delay_line, phase_generator, ulutaps) are hand-written SPICE in spice/. The logic is in rtl/, one module a file, described with its register map in doc/logic.md. The behavioural model (Verilog-A in va/, fitted by ulutaps/model.py) is described in doc/model.md.
 
 ## Results
 
-Figures come from the CI run of `signoff run signoff/ulutaps.toml` in a fresh clone, on schematics (transistor netlists with estimated wire loads), unless the run column says otherwise. No figure comes from the model or from an extracted layout, since neither exists yet. Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %).
+Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). Figures marked CI come from the `signoff run` that .ci/run started in a fresh clone of commit d691be1; that run had not finished when this table was written, so rows it had not reached carry figures from `signoff sim` runs of the same benches on the same cells (named in the run column). Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says model. No figure comes from an extracted layout.
 
 | Row | Limit | Figure | Corner | Status | Run |
 |---|---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 0.33 / 0.67 / 0.33 GHz | tt / ss / ff | met | line bench, CI |
-| range_high | ≥ 4.0 GHz | 11.9 / 8.15 / 16.7 GHz | tt / ss / ff | met | line bench, CI |
-| range_coverage | 100 % | 100 / 100 / 100 % | tt / ss / ff | met | line bench, CI |
-| code_overlap | ≥ 20 % | 85.2 / 25.6 / 94.7 % | tt / ss / ff | met | line bench, CI |
-| spacing_4g | ≤ 4 ps | not measured (the loop shows 5.0 ps systematic with no mismatch) | tt | open, bench not built | loop bench, CI |
-| spacing_2g5 | ≤ 6 ps | not measured (4.8 ps systematic with no mismatch) | tt | open, bench not built | loop bench, CI |
-| lock_tt | locked | 1 (code 11, lock at 55.6 ns) | tt, 4 GHz | met | loop bench, CI |
-| lock | locked | tt: 1 at 4 GHz, 1 at 2.5 GHz (code 14). ss: 1 at 2.5 GHz (code 12); 0 at 4 GHz, where vctrl sags 25 mV under the preset at the start, the search reads the start code late and walks on to code 12. ff: no figure, the transient stops at 1.67 ns (4 GHz) and 1.71 ns (2.5 GHz); with a 1 ps maximum step in place of 2 ps, a run outside the bench locks at 4 GHz (code 14, vreg 0.672 V) | all, both rates | open | loop bench, CI; ss 4 GHz also `signoff sim ... loop --corner ss --at fref=4e9` after the start-code change |
-| static_error | ≤ 4 ps | tt 0.14 ps; ss 112 ps (search unfinished), 0.15 ps in the CI run, which held code 9 but had not settled; ff no figure (0.02 ps in the 1 ps run outside the bench) | 4 GHz | open at ss and ff | loop bench, CI; ss 4 GHz also `signoff sim ... loop --corner ss --at fref=4e9` after the start-code change |
-| power | ≤ 3 mW | 1.38 mW | tt, 4 GHz | met | loop bench, CI |
-| drift_error | ≤ 8 ps | not measured | all | open, model not built | |
-| drift_lock | 0 drops | not measured | all | open, model not built | |
-| bandwidth_low | ≥ 0.02 | not measured | all | open, model not built | |
-| bandwidth_high | ≤ 0.05 | not measured | all | open, model not built | |
-| one_period | 0 | not measured | all | open, model not built | |
-| model_agreement | ≤ 20 % | not measured | all | open, agree bench not built | |
-| random_jitter | ≤ 2 ps rms | not estimated | all | open, noise bench not built | |
-| monitor_clear | ≥ 5 ps | not measured over mismatch; the monitor clocks sit 15.3 to 16.7 ps from tap 0 with no mismatch | tt | open, monitor bench not built | monitor_stage block bench, `signoff sim` |
-| monitor_flag | ≤ 15 ps | as monitor_clear | tt | open, monitor bench not built | monitor_stage block bench, `signoff sim` |
-| interp_step | ≤ 2 LSB | not measured in the loop | all | open, interp bench not built | |
-| interp_forward | ≥ 0 LSB | not measured in the loop | all | open, interp bench not built | |
-| interp_inl (stretch) | ≤ 1 LSB | not measured | all | printed unmeasured | |
-| supply_ripple (stretch) | ≤ 5 ps | not measured | tt | printed unmeasured | |
-| logic_bench | 0 | not run; the Icarus search-rule bench passes in pytest | | open, logic bench not built | pytest, CI |
-| logic_reset | 0 | not run | | open, reset test not built | |
+| range_low | ≤ 2.5 GHz | 0.44 / 0.82 GHz | tt / ss | met | line bench, CI |
+| range_high | ≥ 4.0 GHz | 10.3 / 7.03 GHz | tt / ss | met | line bench, CI |
+| range_coverage | 100 % | 100 / 100 % | tt / ss | met | line bench, CI |
+| code_overlap | ≥ 20 % | 94.5 / 73.8 %; ff 97.9 % | tt / ss; ff | met | line bench, CI; ff `signoff sim ... line --corner ff` |
+| spacing_4g | ≤ 4 ps | not measured | | open, bench not built | |
+| spacing_2g5 | ≤ 6 ps | not measured | | open, bench not built | |
+| lock_tt | locked | 1 (model settles at code 7; transistors: one period on every cycle, error −37 ps to −1.3 ps in sixteen cycles) | tt, 4 GHz | met | loop bench, two-run form, CI |
+| lock | locked | tt 4 GHz 1; ss 4 GHz 1 (code 1, −27 ps to −1.1 ps); ff 2.5 GHz no figure: the transistor run stops at 1.03 ns with "timestep too small" at node ref_in | all, both rates | open | loop bench, two-run form, CI |
+| static_error | ≤ 4 ps | no figure: the transistor runs had not settled in sixteen cycles (last three errors spread 1.7 ps at tt and 0.8 ps at ss, ending at −1.3 and −1.1 ps) | 4 GHz | open | loop bench, two-run form, CI |
+| power | ≤ 3 mW | 1.45 mW | tt, 4 GHz | met | loop bench, transistor run in lock, CI |
+| drift_error | ≤ 8 ps | 2.06 ps at ff; at most 1.73 ps (tt) and 2.11 ps (ss) over the 9 and 11 ramps that ran before those two runs were stopped | ff; tt, ss | met (model) | model bench, `signoff sim ... model` on d691be1's cells |
+| drift_lock | 0 drops | 0 at ff; 0 in the 9 (tt) and 11 (ss) ramps that ran | ff; tt, ss | met (model) | as drift_error |
+| bandwidth_low | ≥ 0.02 | 0.058 / 0.049 / 0.066 | tt / ss / ff | met (model) | as drift_error |
+| bandwidth_high | ≤ 0.05 | 0.089 / 0.077 / 0.089 | tt / ss / ff | open (model) | as drift_error |
+| one_period | 0 | 0 of 432 / 1 of 432 / 0 of 192 | tt / ss / ff | open at ss (model) | as drift_error |
+| model_agreement | ≤ 20 % | 98 % at tt and 2.5 GHz, on the cells before the pump and filter changes and with 12 cycles before the step | tt | open | agree bench, `signoff sim ... agree --corner tt` |
+| random_jitter | ≤ 2 ps rms | not estimated | | open, bench not built | |
+| monitor_clear | ≥ 5 ps | not measured over mismatch; with no mismatch the monitor clocks sit 9.1 to 10.7 ps from tap 0 on both edges | tt, ss, ff | open, bench not built | monitor_stage block bench, `signoff sim` |
+| monitor_flag | ≤ 15 ps | as monitor_clear | | open, bench not built | as monitor_clear |
+| interp_step | ≤ 2 LSB | not measured in the loop | | open, bench not built | |
+| interp_forward | ≥ 0 LSB | not measured in the loop | | open, bench not built | |
+| interp_inl (stretch) | ≤ 1 LSB | not measured | | printed unmeasured | |
+| supply_ripple (stretch) | ≤ 5 ps | not measured | | printed unmeasured | |
+| logic_bench | 0 | 0 unlisted failures; 12 of 14 cases pass, the cal_fail cases at 2.0 and 5.0 GHz are listed misses | tt (model) | met | logic bench, `signoff sim ... logic` on the cells before the pump and filter changes |
+| logic_reset | 0 | 0 unknown outputs over 1255 pclk and 3986 lclk edges | | met | logic bench (Icarus) |
 | logic_route | 0 | not run | | open, flow not built | |
 | logic_slack_slow | ≥ 0 ns | not run | | open, flow not built | |
 | logic_slack_fast | ≥ 0 ns | not run | | open, flow not built | |
-| rail_flags (project) | 1 | 1 / 1 / 1 | tt / ss / ff | met | rail_flags bench, CI |
-| search_low (project) | ≤ 238 ps | 104 / 137 / 80 ps | tt / ss / ff | met | line bench, CI |
-| search_high (project) | ≥ 420 ps | 719 / 994 / 497 ps | tt / ss / ff | met | line bench, CI |
+| rail_flags (project) | 1 | 1 / 1 / 1 on the cells of the previous CI run | tt / ss / ff | met | rail_flags bench |
+| search_low (project) | ≤ 238 ps | 171 / 218 ps; ff 131 ps | tt / ss; ff | met | line bench, CI; ff `signoff sim` |
+| search_high (project) | ≥ 420 ps | 685 / 838 ps; ff 490 ps | tt / ss; ff | met | line bench, CI; ff `signoff sim` |
+| code_steps (project) | ≤ 0.95 | 0.825 / 0.861; ff 0.940 | tt / ss; ff | met | line bench, CI; ff `signoff sim` |
+| lock_supply (project) | ≤ 0.60 V | 0.535 / 0.534 V; ff 0.576 V | tt / ss; ff | met | line bench, CI; ff `signoff sim` |
 
-The CI run was made on the commit that added .ci/run. The loop bench changed after it in three ways that the figures above do not yet reflect: a lock flag high from time zero no longer counts, the lock time is printed only when the flag rose, and the start-code windows are longer. The last one changes only the start code at ss and 4 GHz (from 6 to 8), so that run was repeated with `signoff sim` after the change. The tt deck at 4 GHz and the ss deck at 2.5 GHz that the final code writes were compared with those of the CI run and are identical, and the tt loop at 4 GHz run again with `signoff sim` in a fresh clone of the final code gave the same figures (locked, 0.135 ps, 1.385 mW).
+The transistor loop's gain per cycle, from held loops started off lock (ulutaps/in_lock.py outside the benches), is 0.23 at tt and 4 GHz (BW/Fref 0.037) and 0.18 at 2.5 GHz. The model's bandwidth runs give about twice that, because its loop rings through the fitted regulator pole, and the agree bench shows that the model lacks the cycle of latency between a change of vctrl and tap 8; until the two agree, bandwidth_high stays open on the model's figure.
 
 ![Lock transient at tt and 4 GHz](doc/lock_transient.png)
 
-The plot is the loop bench at tt and 4 GHz on transistors (schematic), from the CI run, drawn by `python3 -m ulutaps.plots lock` as `make lock` does. The search starts at code 10, reads early, steps to code 11, reads late with the guard passing and holds code 11. The pump is enabled at 39.6 ns and pulls tap 8 onto tap 0 within about six reference cycles. Lock is declared at 55.6 ns after eight clear lclk cycles.
+The plot is the whole transistor loop at tt and 4 GHz (schematic) from the previous CI run, on the cells before the Revision 2 repairs (old banks, ladder preset, old pump and filter), drawn by `python3 -m ulutaps.plots lock` as `make lock` does. It has not been redrawn on the present cells. The search starts at code 10, reads early, steps to code 11, reads late with the guard passing and holds code 11. The pump is enabled at 39.6 ns and pulls tap 8 onto tap 0 within about six reference cycles. Lock is declared at 55.6 ns after eight clear lclk cycles.
 
 ## Running it
 
-The project needs ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog, Verilator, GNU make, Python 3.11 with NumPy, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only a run whose last line is SIGNOFF PASS is signed off. This project's run ends SIGNOFF OPEN, because the rows and parts in signoff/pending are not met or not built yet.
+The project needs ngspice 45 with OSDI and d_cosim, xschem, Icarus Verilog, Verilator, OpenVAF, GNU make, Python 3.11 with NumPy, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only a run whose last line is SIGNOFF PASS is signed off. This project's run ends SIGNOFF OPEN, because the rows and parts in signoff/pending are not met or not built yet.
 
-The main job, the typical lock at 4 GHz with its figures and the lock transient plot (about 50 minutes on one core):
-
-```
-python3 -m pip install pytest matplotlib && make lock
-```
-
-The tests, which are also what CI runs (.ci/run): netlists, the Verilated logic, pytest, then `signoff run` on every configuration in signoff/:
+The tests, which are also what CI runs (.ci/run): netlists, the Verilated logic, the Verilog-A model, pytest, then `signoff run` on every configuration in signoff/:
 
 ```
 python3 -m pip install pytest matplotlib && make test
 ```
 
+Longer runs are make targets outside CI:
+- `make lock` runs the whole transistor loop at tt and 4 GHz from the preset start (bench loop_whole, 50 to 90 minutes of CPU) and draws the lock transient plot.
+- `make crossings` runs every block bench at the crossings of the ranges (crossings/ulutaps_crossings.toml) and writes doc/crossings.md, 65 to 100 minutes on one core.
+
 Block benches run one at a time while designing, for example `signoff sim signoff/ulutaps.toml divider --corner tt`. signoff runs only the benches that a row uses, so the block benches are not part of CI.
 
 ## Simulation cost
 
-The loop bench's own figures, from the CI run (one ngspice thread a run, trap, 2 ps maximum step, 1830 devices evaluated after merging parallel unit devices, 2982 transistors counted by unit, plus the bench's reference buffer and ten load samplers):
+A whole transistor loop from the preset start to lock takes 38 to 47 s of CPU a simulated ns (one ngspice thread, trap, 2 ps maximum step, about 1830 devices evaluated after merging parallel unit devices), so 50 to 90 minutes a corner. That is past the 30 minutes a corner after which the specification lets two runs stand in, so the rows lock, lock_tt, static_error and power use the two-run form (ulutaps/two_run.py):
+- the settling run is the model fitted to the blocks at the corner, from the preset start one code below the lock code to lock with lock_cycles 8;
+- the transistor run is the whole deck with the settled code held and vctrl and the filter chain started at the settled vctrl, with the pump enabled after 5 ns and sixteen reference cycles after that (ulutaps/in_lock.py). It must show the line one period long on every cycle and a correction of the right sign (the error shrinks from its largest value and vctrl moves the way that error asks). The static error is the mean of its last three cycles, given only when they lie within 0.5 ps. Power is taken over its last three cycles.
 
-| Loop run | Simulated | CPU | CPU per simulated ns | CPU per device and simulated ns |
-|---|---|---|---|---|
-| tt, 4 GHz | 76 ns | 2955 s | 38.9 s | 21.2 ms |
-| tt, 2.5 GHz | 120 ns | 4532 s | 37.8 s | 20.7 ms |
-| ss, 4 GHz | 76 ns | 2758 s | 36.3 s | 19.8 ms |
-| ss, 2.5 GHz | 120 ns | 4354 s | 36.3 s | 19.9 ms |
+The model costs about 2e-4 s of CPU a simulated ns, over 170 000 times less than the transistor loop (model bench, speed_ratio). Its fit at a corner costs 10 to 20 minutes of CPU, mostly line runs, and the model bench's fit at three temperatures about twice that.
 
-The whole CI run took 84 minutes of wall time on 8 cores, of which `signoff run` took 5028 s, and the longest single job was the tt loop at 2.5 GHz. A line bench run took 7 to 22 minutes of wall time a corner in this session, depending on what ran beside it.
+| Bench | CPU a run | Measured on |
+|---|---|---|
+| loop, transistor run in lock (sixteen cycles at 4 GHz) | 463 s (ss), 504 s (tt) | CI |
+| loop, settling run on the model | 0.3 to 2.7 s | CI |
+| model (fits at three temperatures, 432 cold starts, drift ramps, bandwidth) | 45 to 50 minutes | `signoff sim` runs at tt and ss |
+| logic (fit at tt and 14 cases) | 995 s, of which the cases 1.4 s | `signoff sim`, before the fit was shared with the model |
 
-One loop run takes over 30 minutes of CPU at every corner, so the two-run form that the specification allows is the way to bring CI near its 30-minute aim. It would be a settling run with the fitted behavioural line in place of the transistor line and dividers, and ten reference cycles of the transistor deck started in lock that show the right count and a correction of the right sign, each figure naming its run. It is not taken yet, because it needs the fitted model. Two smaller savings were measured or estimated:
-- The kit cells (INVx2, INVx3 and INVx4, the detector's flip-flops, the reference driver) carry their extracted networks, about 45 % of the loop's nodes. On the line bench's deck at tt, own two-device inverters of the same fins in place of the kit inverters ran 5 ns in 43 s of CPU against 74 s (an ngspice run outside the benches).
-- Ending the run 20 reference cycles after lock, instead of at a fixed stop, would save about a fifth.
-
-The plan asks for at most 1 ps steps in timing benches. The loop bench uses 2 ps, since 1 ps takes 1.85 times the CPU (measured on the ff deck to 2.2 ns), which would put the CI run past its 120 minutes.
+The CI run started on commit d691be1 ran eight benches at once on 8 cores with up to 21 ngspice processes, and had not finished after 50 minutes, when the model and agree benches had just started; its wall time is not known yet. It is expected to exceed the 30-minute aim, mostly because of the model fits at every corner and rate end.
 
 ## Repository
 
@@ -115,9 +115,11 @@ The plan asks for at most 1 ps steps in timing benches. The loop bench uses 2 ps
 |---|---|
 | xschem/ | leaf schematics and symbols, ASAP7 device and kit cell symbols, xschemrc |
 | spice/ | delay_line, phase_generator and ulutaps levels; spice/behavioural holds the blocks used to close the loop before each was swapped for transistors |
-| rtl/ | ulutaps_control and its d_cosim wrapper |
-| benches/ | block benches (ngspice decks), the line and loop command benches, the logic testbench |
-| ulutaps/ | measurement package used by the command benches and the plots |
+| rtl/ | the logic top, register block, synchronisers, ulutaps_control and the d_cosim wrappers |
+| va/ | the model's Verilog-A line, regulator, and pump with filter |
+| benches/ | block benches (ngspice decks), the command benches (line, loop, model, agree, logic), the logic testbenches |
+| ulutaps/ | measurement, fitting and model code used by the command benches and the plots |
 | signoff/ | ulutaps.toml, the copy of the locked limits, pending |
-| tests/ | pytest tests of the measurements and the logic; tests/cases holds inputs written here |
-| doc/ | design review, logic description, design notes (doc/notes), lock transient plot |
+| crossings/ | the crossings configuration and the generator of doc/crossings.md |
+| tests/ | pytest tests of the measurements, the model, the logic and the crossings record; tests/cases holds inputs written here, tests/faults the planted-bug patches |
+| doc/ | design review, logic and model descriptions, crossings record, design notes (doc/notes), lock transient plot |

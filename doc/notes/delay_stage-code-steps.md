@@ -56,7 +56,7 @@ The line bench now checks the rule itself: it runs all 16 codes at the preset an
 The line bench also gained two warm-up windows of code 0. The regulator only sources current, so after power-up vreg stays at 0.53 to 0.56 V until line edges draw it down; code 0, measured first, read 7 % fast (151 ps at tt) and the step into code 1 read 1.16.
 
 Open points:
-- The loop bench was not rerun with the new banks. The loop filter's weights were fitted to the old D(code) and must be refitted (R15), and the monitor stage now instances this stage (another worker's change).
+- The whole transistor loop (bench loop_whole) was not rerun with the new banks. The loop filter's weights have since been refitted to the new D(code) (loop_filter-weights.md), and the monitor stage now instances this stage, so it follows these sizes.
 - The loop bench's start-code run (loop.start_code) measures code 0 in its first window, without warm-up, so it can still read code 0 fast.
 
 ## Runs

@@ -53,10 +53,12 @@ def deck_body(vdd, period, code, vctrl, stop=None, reference=None):
         if len(steady) != 1:
             raise MeasurementError("the circuit has no single reference source to replace")
         lines[steady[0]] = reference
+    levels = control_levels(code)
+    missing = [name for name in OUTPUTS[:6] + OUTPUTS[12:] if name != "pump_on" and name not in levels]
+    if missing:
+        raise MeasurementError(f"no level for the control nets {missing}")
     lines += ["", "* HELD CONTROLS, each through a gate's output resistance"]
-    for name, level in control_levels(code).items():
-        if name == "pump_on":
-            continue
+    for name, level in levels.items():
         value = "{vdd}" if level else "0"
         lines.append(f"v{net(name)} {net(name)}_source 0 pwl(0 0 {line.RAMP:.3g} {value})")
         lines.append(f"r{net(name)} {net(name)}_source {net(name)} {line.DRIVER_OHMS:g}")
@@ -66,9 +68,6 @@ def deck_body(vdd, period, code, vctrl, stop=None, reference=None):
               "* vctrl and every node of the filter chain start where a settled loop leaves them, so the",
               "* chain's capacitors hold no charge of their own.",
               ".ic " + " ".join(f"v({node})={vctrl:.6g}" for node in CHAIN_NODES)]
-    missing = [name for name in OUTPUTS[:6] + OUTPUTS[12:] if name != "pump_on" and name not in control_levels(code)]
-    if missing:
-        raise MeasurementError(f"no level for the control nets {missing}")
     probes = ["xdut.clock_ls", "phase0", "phase1", "vctrl", "xdut.vreg", "vdd#branch"]
     lines += ["", ".options method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {STEP:.3g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata in_lock.txt {' '.join(probes)}",

@@ -43,7 +43,7 @@ Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0
 | spacing_4g | ≤ 4 ps | not measured | | open, bench not built | |
 | spacing_2g5 | ≤ 6 ps | not measured | | open, bench not built | |
 | lock_tt | locked | 1 (model settles at code 7; transistors: one period on every cycle, error −37 ps to −1.3 ps in sixteen cycles) | tt, 4 GHz | met | loop bench, two-run form, CI |
-| lock | locked | tt: 1 at 4 GHz (code 7), 1 at 2.5 GHz (code 12). ss: 1 at 4 GHz (code 1, −27 ps to −1.1 ps), 1 at 2.5 GHz (code 9). ff 2.5 GHz: no figure, the transistor run stops at 1.03 ns with "timestep too small" at node ref_in; ff 4 GHz had not finished when this was written | all, both rates | open at ff | loop bench, two-run form, CI |
+| lock | locked | tt: 1 at 4 GHz (code 7), 1 at 2.5 GHz (code 12). ss: 1 at 4 GHz (code 1, −27 ps to −1.1 ps), 1 at 2.5 GHz (code 9). ff: no figure, the model settles (codes 14 and 11) but the transistor run stops with "timestep too small" at node ref_in, at 1.03 ns (2.5 GHz) and 0.52 ns (4 GHz) | all, both rates | open at ff | loop bench, two-run form, CI |
 | static_error | ≤ 4 ps | no figure: the transistor runs had not settled in sixteen cycles (last three errors spread 1.7 ps at tt and 0.8 ps at ss, ending at −1.3 and −1.1 ps) | 4 GHz | open | loop bench, two-run form, CI |
 | power | ≤ 3 mW | 1.45 mW | tt, 4 GHz | met | loop bench, transistor run in lock, CI |
 | drift_error | ≤ 8 ps | 2.06 ps at ff; at most 1.73 ps (tt) and 2.11 ps (ss) over the 9 and 11 ramps that ran before those two runs were stopped | ff; tt, ss | met (model) | model bench, `signoff sim ... model` on d691be1's cells |

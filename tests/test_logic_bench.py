@@ -237,3 +237,10 @@ def test_plan_delays_and_unreachable_rates():
     assert fast == pytest.approx(1.1 / delays[0])
     assert plan.search(slow)[0] is None and plan.search(fast)[0] is None
     assert plan.search(4e9)[0] == 6  # 150 ps x 1.1^5 = 242 ps reads early, and code 6 (266 ps) is the first late one
+
+
+def test_lclk_cycles_counts_across_the_trace_rounding():
+    # lock 120 lclk cycles after pump_on at 2.5 GHz, as a 1 ps trace writes the two edges
+    assert bench.lclk_cycles(478.547e-9, 862.546e-9, 2.5e9) == 120
+    assert bench.lclk_cycles(478.547e-9, 859.347e-9, 2.5e9) == 119
+    assert bench.lclk_cycles(0.0, 16e-9, 4e9) == 8

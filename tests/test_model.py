@@ -289,3 +289,17 @@ def test_preset_at_each_temperature_and_the_corners_own():
     assert model.preset_at(fits, -40.0) == 0.29
     assert model.preset_at(fits, 125.0) == 0.25
     assert model.preset_at({"preset": (0.27, 11e3, 1e-12)}, 25.0) == 0.27
+
+
+# START CODE
+
+@pytest.mark.parametrize("delays, expected", [([150, 200, 260, 300] + [400] * 12, 1), ([260, 300] + [400] * 14, 0)])
+def test_start_code_is_one_below_the_first_late_code(monkeypatch, delays, expected):
+    monkeypatch.setattr(model, "preset_delays", lambda fits, fref, temperature: [delay * PS for delay in delays])
+    assert model.start_code({"here": 25.0}, 4e9) == expected
+
+
+def test_start_code_needs_a_late_code(monkeypatch):
+    monkeypatch.setattr(model, "preset_delays", lambda fits, fref, temperature: [200 * PS] * 16)
+    with pytest.raises(MeasurementError, match="reaches 250 ps"):
+        model.start_code({"here": 25.0}, 4e9)

@@ -1,5 +1,7 @@
 """Agree bench: the model against the transistor loop on a reference phase step, at each rate end."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from . import in_lock, model, ngspice
@@ -9,7 +11,7 @@ from .waveform import MeasurementError, phase_error, read
 RATES = (2.5e9, 4.0e9)
 STEP_SHARE = 0.1  # phase step as a share of the period
 BEFORE = 24  # cycles on transistors between the pump's start and the step, for the pull-in from the model's vctrl to settle
-AFTER = 24  # cycles compared after the step
+AFTER = 16  # cycles compared after the step; at g = 0.2 the response is under 3 % of its peak by then
 BASELINE = 3  # cycles before the step that set each run's own baseline
 
 
@@ -100,18 +102,22 @@ def model_response(corner, fits, period, start, step):
 
 def measure(corner, report):
     fits = model.fit(corner, lambda name, value: report(f"model_{name}", value), ends=False)
-    worst = None
+    plans = []
     for fref in RATES:
         period = 1 / fref
         step = STEP_SHARE * period
-        # one code below the first that the fitted line reads late at the preset, as the loop bench starts
-        delays = model.preset_delays(fits, fref, fits["here"])
-        late = [code for code, delay in enumerate(delays) if delay >= period]
-        if not late:
-            raise MeasurementError(f"no code of the fitted line reaches {period * 1e12:.0f} ps at the preset")
-        start = max(late[0] - 1, 0)
+        start = model.start_code(fits, fref)
         behavioural, model_baseline, code, vctrl, _ = model_response(corner, fits, period, start, step)
-        errors, baseline = transistor_response(corner, period, code, vctrl, step)
+        plans.append((fref, period, step, behavioural, model_baseline, code, vctrl))
+
+    # both rate ends on transistors at once
+    with ThreadPoolExecutor(max_workers=len(plans)) as pool:
+        futures = [pool.submit(transistor_response, corner, period, code, vctrl, step)
+                   for _, period, step, _, _, code, vctrl in plans]
+        transistors = [future.result() for future in futures]
+
+    worst = None
+    for (fref, _, _, behavioural, model_baseline, code, _), (errors, baseline) in zip(plans, transistors):
         name = f"{fref / 1e9:g}g"
         transistor_part, model_part = responses(errors, baseline), responses(behavioural, model_baseline)
         figure = step_error_pct(transistor_part, model_part)

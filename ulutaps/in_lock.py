@@ -5,7 +5,7 @@ import resource
 import numpy as np
 
 from . import line, ngspice
-from .loop import OUTPUTS, STEP, circuit, loop_gain, net, tap_edges
+from .loop import OUTPUTS, circuit, loop_gain, net, tap_edges
 from .waveform import MeasurementError, crossings, phase_error, read
 
 CYCLES = 16  # ten at least; the rest lets the error settle for the static error
@@ -17,6 +17,9 @@ GAIN_FLOOR_PS = 1.0  # pull-in errors below this are left out of the gain fit
 REFERENCE_AT = 0.3e-9
 ENABLE_AT = 5e-9
 CHAIN_NODES = ["vctrl", *[f"xdut.xfilter.chain{k}" for k in range(4)]]
+# At ff a 2 ps maximum step stops near the first evaluation with "timestep too small" (loop-ff-timestep),
+# and timing runs take at most 1 ps anyway.
+STEP = 1e-12
 
 
 def control_levels(code, icode=0):

@@ -713,6 +713,11 @@ def rail_flag(plan, fref, side):
     return Case(f"rail_{side}_{fref / 1e9:g}g", [(0.0, fref)], stop, accesses, check, kick=(kicked, charge))
 
 
+def lclk_cycles(start, end, fref):
+    """Whole lclk cycles from one lclk edge to another; the trace's times are rounded to its 1 ps resolution."""
+    return int(round((end - start) * fref / 8))
+
+
 def writes_while_searching(plan, fref, lock_cycles=120, start_code=9, icode=21):
     """start_code, lock_cycles and icode written and read back during the search: the search goes on from
     where it was, the new lock count holds and the interpolator takes the new code."""
@@ -739,9 +744,10 @@ def writes_while_searching(plan, fref, lock_cycles=120, start_code=9, icode=21):
         path_problems(result, ENABLE_AT, compressed(path), problems)
         locked_problems(result, fref, held, ENABLE_AT, problems)
         rises = result.rises("lock")
-        if tracking and rises and rises[0] - tracking[0] < lock_cycles * 8 / fref:
-            problems.append(f"lock rose {(rises[0] - tracking[0]) * fref / 8:.0f} lclk cycles after tracking began, "
-                            f"under lock_cycles {lock_cycles}")
+        if tracking and rises:
+            cycles = lclk_cycles(tracking[0], rises[0], fref)
+            if cycles < lock_cycles:
+                problems.append(f"lock rose {cycles} lclk cycles after tracking began, under lock_cycles {lock_cycles}")
         codes = compressed([code for _, code in interpolator_codes(result)])
         if codes != [0, icode]:
             problems.append(f"the interpolator took codes {codes}")

@@ -724,7 +724,7 @@ def boundaries(delays_at_preset, band=line.BAND_GHZ, margin=0.005):
 COST_STEP = 1e-12
 
 
-def transistor_cost(corner, fref=4e9, stop=5e-9):
+def transistor_cost(corner, fref=4e9, stop=3e-9):
     """CPU seconds a simulated ns of the transistor loop deck, from a short run from power-up.
 
     The run takes a 1 ps maximum step: at ff the deck stops near 1.6 ns with 'timestep too small' at
@@ -826,6 +826,15 @@ def preset_delays(fits, fref, temperature):
     share = min(max((fref - RATES[0]) / (RATES[1] - RATES[0]), 0), 1)
     vreg = float(np.interp(fits["preset"][0], REGULATOR_GRID, (1 - share) * curves["vreg_low"] + share * curves["vreg_high"]))
     return [line_delay(fits["line"], code, vreg, temperature) for code in range(CODE_LEVELS)]
+
+
+def start_code(fits, fref):
+    """One code below the first that the fitted line reads late at the preset, next to where the search stops."""
+    period = 1 / fref
+    late = [code for code, delay in enumerate(preset_delays(fits, fref, fits["here"])) if delay >= period]
+    if not late:
+        raise MeasurementError(f"no code of the fitted line reaches {period * 1e12:.0f} ps at the preset")
+    return max(late[0] - 1, 0)
 
 
 def simulate(corner, fits, run):

@@ -1,7 +1,7 @@
 """The loop in two runs: the fitted model settles from the preset start, then the transistors run in lock."""
 
 from . import in_lock, model
-from .loop import LOCK_CYCLES, start_code
+from .loop import LOCK_CYCLES
 from .waveform import MeasurementError
 
 
@@ -22,9 +22,9 @@ def measure(corner, report):
     if not corner.fref:
         raise MeasurementError("the loop bench needs fref, given by the row's at")
     period = 1 / corner.fref
-    start, _ = start_code(corner, period)
-    report("start_code", start)
     fits = model.fit(corner, lambda name, value: report(f"model_{name}", value), ends=False)
+    start = model.start_code(fits, corner.fref)
+    report("start_code", start)
 
     locked, code, vctrl, model_cpu = settle(corner, fits, start)
     report("settling_locked", float(locked))

@@ -17,3 +17,13 @@ Symptom: the unknown-output check counted every lclk edge although all outputs w
 Cause: Icarus 13 returns 1 from `$isunknown` on a concatenation of three or more operands, whatever their values. A single vector or a two-operand concatenation is handled correctly.
 
 Fix: the outputs are gathered into one vector (`all_outputs`) and the check reads that.
+
+## Lock count read short by the trace's rounding
+
+Symptom: in CI on the final cells the case writes_searching_2.5g failed with "lock rose 120 lclk cycles after tracking began, under lock_cycles 120".
+
+Cause: the logic declared lock exactly 120 lclk cycles after pump_on, as it should. The case compared the time between the two edges with 120 lclk periods, but the VCD writes each edge rounded to 1 ps, and the two edges (478.547 and 862.546 ns) came out 383.999 ns apart against 384 ns, so the comparison failed by a picosecond.
+
+Fix: the case counts whole lclk cycles between the edges (`lclk_cycles`, with a test on these two edge times) and compares the count.
+
+Shown by: the edge times read from the case's VCD of that CI run; the case is rerun by the logic bench in CI.

@@ -68,9 +68,14 @@ Ndummy33 vss phase7 vss vss nmos_lvt l=20n nfin=16
 Ndummy34 vss phase_b7 vss vss nmos_lvt l=20n nfin=16
 
 * RAIL COMPARATORS
+* The comparators read vctrl through an RC of 10 ns. Wired straight to the filter, their kickback at
+* each lclk edge moved vctrl by about 1 mV for four reference cycles, which the loop followed as an
+* error ripple of 4 ps peak to peak with lclk's period (rail_flags-vctrl-kickback).
+rrail_sense vctrl vctrl_sense {100k*res_scale}
+crail_sense vctrl_sense vss {100f*cap_scale}
 * A PMOS-input sampler reads the low rail, where an NMOS pair cannot resolve
-xrail_low lclk ladder_low vctrl rail_low rail_low_b vdd vss sampler_pmos
-xrail_high lclk vctrl ladder_high rail_high rail_high_b vdd vss sampler
+xrail_low lclk ladder_low vctrl_sense rail_low rail_low_b vdd vss sampler_pmos
+xrail_high lclk vctrl_sense ladder_high rail_high rail_high_b vdd vss sampler
 
 * INTERPOLATOR
 xinterpolator mux_even mux_odd weight7 weight6 weight5 weight4 weight3 weight2 weight1 weight0 mixed mixed_b vreg vdd vss interpolator

@@ -1,5 +1,6 @@
 """Agree bench: the model against the transistor loop on a reference phase step, at each rate end."""
 
+import pickle
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -102,6 +103,8 @@ def model_response(corner, fits, period, start, step):
 
 def measure(corner, report):
     fits = model.fit(corner, lambda name, value: report(f"model_{name}", value), ends=False)
+    # kept beside the runs, to rerun the model against the same transistor responses while designing
+    (corner.folder / "fits.pickle").write_bytes(pickle.dumps(fits))
     plans = []
     for fref in RATES:
         period = 1 / fref

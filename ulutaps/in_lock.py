@@ -16,7 +16,7 @@ GAIN_FLOOR_PS = 1.0  # pull-in errors below this are left out of the gain fit
 # nothing and then rings for about 3 ns once it does (tt). The pump waits until that has settled.
 REFERENCE_AT = 0.3e-9
 ENABLE_AT = 5e-9
-CHAIN_NODES = ["vctrl", *[f"xdut.xfilter.chain{k}" for k in range(4)]]
+START_NODES = ["vctrl", *[f"xdut.xfilter.chain{k}" for k in range(4)], "xdut.vctrl_sense"]
 # At ff a 2 ps maximum step stops near the first evaluation with "timestep too small" (loop-ff-timestep),
 # and timing runs take at most 1 ps anyway.
 STEP = 1e-12
@@ -68,9 +68,9 @@ def deck_body(vdd, period, code, vctrl, stop=None, reference=None):
     lines += [f"vpump_on pump_on_source 0 pwl(0 0 {enable:.6g} 0 {enable + 20e-12:.6g} {{vdd}})",
               f"rpump_on pump_on_source pump_on {line.DRIVER_OHMS:g}",
               "", "* START IN LOCK",
-              "* vctrl and every node of the filter chain start where a settled loop leaves them, so the",
-              "* chain's capacitors hold no charge of their own.",
-              ".ic " + " ".join(f"v({node})={vctrl:.6g}" for node in CHAIN_NODES)]
+              "* vctrl, every node of the filter chain and the rail comparators' input start where a settled",
+              "* loop leaves them, so no capacitor among them holds a charge of its own.",
+              ".ic " + " ".join(f"v({node})={vctrl:.6g}" for node in START_NODES)]
     probes = ["xdut.clock_ls", "phase0", "phase1", "vctrl", "xdut.vreg", "vdd#branch"]
     lines += ["", ".options method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {STEP:.3g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata in_lock.txt {' '.join(probes)}",

@@ -27,4 +27,4 @@ The failure sits in the guard samplers. At 1.66 ns clock_ls is high and phases 2
 
 ## Fix
 
-None yet. A 1 ps maximum step, which the plan asks for in timing benches, gets past the point: the whole ff loop at 4 GHz with it (the bench's deck with only the step changed, run with `ngspice -b`) locks at code 14 with vreg at 0.672 V, lock declared at 73.6 ns and a static error of 0.02 ps, in 5410 s of CPU. That nearly doubles a loop run that already takes 49 minutes of CPU at tt, so it waits for the two-run loop form. Rows lock and static_error at ff stay open.
+The held transistor run of the loop bench (ulutaps/in_lock.py) and the agree bench now take a 1 ps maximum step at every corner, which the plan asks for in timing benches anyway. The two-run form at ff stopped the same way in CI with 2 ps, at 0.52 ns (4 GHz) and 1.03 ns (2.5 GHz), this time with "trouble with node ref_in". With 1 ps the same ff deck at 4 GHz (taken from that CI run, run with `ngspice -b`) ran to its end: one period on every cycle, a correction of the right sign from -56.7 ps to -1.9 ps in sixteen cycles, g = 0.21 per cycle, 1.64 mW, in 13.5 minutes on the loaded machine. The whole loop (bench loop_whole, outside CI) still takes 2 ps.

@@ -11,7 +11,7 @@ from .waveform import MeasurementError, phase_error, read
 
 RATES = (2.5e9, 4.0e9)
 STEP_SHARE = 0.1  # phase step as a share of the period
-BEFORE = 24  # cycles on transistors between the pump's start and the step, for the pull-in from the model's vctrl to settle
+BEFORE = 12  # cycles on transistors between the pump's start and the step, for the pull-in from the model's vctrl to settle
 AFTER = 16  # cycles compared after the step; at g = 0.2 the response is under 3 % of its peak by then
 BASELINE = 3  # cycles before the step that set each run's own baseline
 

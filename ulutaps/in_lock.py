@@ -13,9 +13,10 @@ LAST = 3  # cycles averaged for the static error
 SETTLED_PS = 0.5
 GAIN_FLOOR_PS = 1.0  # pull-in errors below this are left out of the gain fit
 # The reference starts at once, because the regulator's output rises to 0.65 V while the line draws
-# nothing and then rings for about 3 ns once it does (tt). The pump waits until that has settled.
+# nothing and then rings once it does. The pump waits until that has settled: at tt and 4 GHz the open-loop
+# error stayed within 3 ps of -28 ps from 1.3 ns after the first edge on.
 REFERENCE_AT = 0.3e-9
-ENABLE_AT = 5e-9
+ENABLE_AT = 3e-9
 START_NODES = ["vctrl", *[f"xdut.xfilter.chain{k}" for k in range(4)], "xdut.vctrl_sense"]
 # At ff a 2 ps maximum step stops near the first evaluation with "timestep too small" (loop-ff-timestep),
 # and timing runs take at most 1 ps anyway.

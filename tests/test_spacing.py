@@ -1,0 +1,317 @@
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from ulutaps import spacing
+from ulutaps.spacing import (Bench, control_for_vreg, corrected, cycle_anchors, cycle_spacings, deck_body, first_guess,
+                             initial_lines, line_periods, lock_errors, measure_wave, random_sigma, read_state,
+                             regulator_nodes, secant, seed_state, settled_mean, slopes_between, worst_error)
+from ulutaps.waveform import MeasurementError
+
+PS = 1e-12
+PERIOD = 250 * PS
+CASES = Path(__file__).parent / "cases"
+# A slow line (positive lock error) lengthens each tap's spacing by an eighth of the error and shortens
+# phase0 to phase1, which spans the lock point, by seven eighths.
+SLOPES = np.array([-7 / 8] + [1 / 8] * 7)
+
+
+def line_edges(cycles=6, error=0.0, shifts=None, start=1e-9, path=36 * PS):
+    """Reference and feedback edges at the detector and the phases' rising edges of an ideal line.
+
+    Tap k comes k (T + error) / 8 after tap 0; phase k (k = 1 .. 7) is tap k plus the path, phase0 is tap 8
+    plus the path. shifts moves single phases."""
+    shifts = shifts or {}
+    tap0 = start + np.arange(cycles) * PERIOD
+    reference, feedback = tap0 + path, tap0 + PERIOD + error + path
+    phases = []
+    for k in range(8):
+        taps = 8 if k == 0 else k
+        phases.append(tap0 + taps * (PERIOD + error) / 8 + path + shifts.get(k, 0.0))
+    return reference, feedback, phases
+
+
+# SPACINGS
+
+def test_an_even_line_has_no_spacing_error():
+    reference, _, phases = line_edges()
+    anchors = reference[1:4] + spacing.WINDOW_OFFSET * PERIOD
+    found = cycle_spacings(anchors, phases, PERIOD)
+    assert found.shape == (3, 8)
+    assert found == pytest.approx(np.full((3, 8), PERIOD / 8), abs=1e-16)
+
+
+def test_one_late_phase_lengthens_the_spacing_before_it_and_shortens_the_one_after():
+    reference, _, phases = line_edges(shifts={3: 2 * PS})
+    found = cycle_spacings(reference[1:3] + spacing.WINDOW_OFFSET * PERIOD, phases, PERIOD) - PERIOD / 8
+    assert found[0] / PS == pytest.approx([0, 0, 2, -2, 0, 0, 0, 0], abs=1e-6)
+
+
+def test_phase0_late_moves_the_wrapping_spacings():
+    reference, _, phases = line_edges(shifts={0: 1.5 * PS})
+    found = cycle_spacings(reference[1:3] + spacing.WINDOW_OFFSET * PERIOD, phases, PERIOD) - PERIOD / 8
+    assert found[0] / PS == pytest.approx([-1.5, 0, 0, 0, 0, 0, 0, 1.5], abs=1e-6)
+
+
+def test_spacings_fail_on_a_missing_or_extra_edge_or_a_wrong_order():
+    reference, _, phases = line_edges()
+    anchors = reference[1:3] + spacing.WINDOW_OFFSET * PERIOD
+    missing = [edges.copy() for edges in phases]
+    missing[5] = np.delete(missing[5], 2)
+    with pytest.raises(MeasurementError):
+        cycle_spacings(anchors, missing, PERIOD)
+    extra = [edges.copy() for edges in phases]
+    extra[2] = np.sort(np.append(extra[2], extra[2][1] + 3 * PS))
+    with pytest.raises(MeasurementError):
+        cycle_spacings(anchors, extra, PERIOD)
+    swapped = list(phases)
+    swapped[2], swapped[3] = phases[3], phases[2]
+    with pytest.raises(MeasurementError):
+        cycle_spacings(anchors, swapped, PERIOD)
+    with pytest.raises(MeasurementError):
+        cycle_spacings(anchors, phases[:7], PERIOD)
+
+
+def test_cycle_anchors_need_enough_complete_cycles():
+    edges = np.arange(6) * PERIOD
+    assert cycle_anchors(edges, 5 * PERIOD, PERIOD, count=2) == pytest.approx([2 * PERIOD, 3 * PERIOD])
+    with pytest.raises(MeasurementError):
+        cycle_anchors(edges, 2 * PERIOD, PERIOD, count=2)
+
+
+# LOCK CORRECTION
+
+def test_a_slow_line_shows_in_phase0_to_phase1_and_the_correction_takes_it_out():
+    error = 4 * PS
+    reference, feedback, phases = line_edges(error=error)
+    anchors = reference[1:4]
+    errors = lock_errors(anchors, feedback, PERIOD)
+    assert errors / PS == pytest.approx([4, 4, 4])
+    raw = cycle_spacings(anchors + spacing.WINDOW_OFFSET * PERIOD, phases, PERIOD)
+    assert (raw[0] - PERIOD / 8) / PS == pytest.approx([-3.5] + [0.5] * 7)
+    assert corrected(raw, errors, SLOPES, PERIOD) / PS == pytest.approx(np.zeros((3, 8)), abs=1e-6)
+
+
+def test_each_cycle_takes_the_lock_error_of_its_own_launch():
+    errors = np.array([1.0, 2.0, 3.0, 4.0, 5.0, 6.0]) * PS  # a line slowing down launch by launch
+    tap0 = 1e-9 + np.arange(6) * PERIOD
+    reference, feedback = tap0 + 36 * PS, tap0 + PERIOD + errors + 36 * PS
+    phases = [tap0 + (8 if k == 0 else k) * (PERIOD + errors) / 8 + 36 * PS for k in range(8)]
+    anchors = reference[1:4]
+    found = lock_errors(anchors, feedback, PERIOD)
+    assert found / PS == pytest.approx([2, 3, 4])
+    raw = cycle_spacings(anchors + spacing.WINDOW_OFFSET * PERIOD, phases, PERIOD)
+    left = corrected(raw, found, SLOPES, PERIOD) / PS
+    # phase0 to phase1 spans two launches, which the slope model leaves as the change over one launch
+    assert left[:, 0] == pytest.approx([1 / 8] * 3)
+    assert left[:, 1:] == pytest.approx(np.zeros((3, 7)), abs=1e-6)
+
+
+def test_line_periods_tell_one_period_from_a_third_and_two():
+    tap0 = np.arange(5) * PERIOD + 1e-9
+    assert line_periods(tap0, tap0 + PERIOD / 4, PERIOD) == pytest.approx(np.ones(5))
+    assert np.round(line_periods(tap0, tap0 + PERIOD / 12, PERIOD)) == pytest.approx(np.full(5, 0))
+    assert line_periods(tap0, tap0 + PERIOD / 2, PERIOD) == pytest.approx(np.full(5, 2))
+    with pytest.raises(MeasurementError):
+        line_periods(tap0, tap0[:2] + PERIOD / 4, PERIOD)
+
+
+def test_a_fast_line_has_a_negative_lock_error():
+    reference, feedback, _ = line_edges(error=-3 * PS)
+    assert lock_errors(reference[1:3], feedback, PERIOD) / PS == pytest.approx([-3, -3])
+
+
+def test_the_correction_needs_a_shape_it_can_use():
+    with pytest.raises(MeasurementError):
+        corrected(np.zeros((2, 8)), np.zeros(3), SLOPES, PERIOD)
+    with pytest.raises(MeasurementError):
+        corrected(np.zeros((2, 7)), np.zeros(2), SLOPES, PERIOD)
+
+
+def test_slopes_and_secant_from_two_runs():
+    spacings_a, spacings_b = np.full(8, PERIOD / 8), np.full(8, PERIOD / 8) + SLOPES * 8 * PS
+    assert slopes_between((spacings_a, 2 * PS), (spacings_b, 10 * PS)) == pytest.approx(SLOPES)
+    assert secant((0.27, 6 * PS), (0.275, -3 * PS)) == pytest.approx(0.27 + 0.005 * 6 / 9)
+    assert secant((0.275, -3 * PS), (0.27, 6 * PS)) == pytest.approx(0.27 + 0.005 * 6 / 9)
+    with pytest.raises(MeasurementError):
+        slopes_between((spacings_a, 2 * PS), (spacings_b, 2 * PS))
+    with pytest.raises(MeasurementError):
+        secant((0.27, 1 * PS), (0.27, 2 * PS))
+
+
+def test_settled_mean_fails_on_a_drifting_spacing():
+    steady = np.tile(np.linspace(-1, 1, 8) * PS, (3, 1))
+    assert settled_mean(steady) == pytest.approx(steady[0])
+    drifting = steady.copy()
+    drifting[:, 4] += np.array([0, 0.2, 0.4]) * PS
+    with pytest.raises(MeasurementError, match="spacing 4"):
+        settled_mean(drifting)
+
+
+# WHOLE WAVEFORM
+
+def square(time, rises, period, high=0.7, edge=10 * PS):
+    """A 50 % square wave with rising edges at rises, crossing high/2 exactly there."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - rise - period / 2) / edge + 0.5, 0, 1)
+    return high * wave
+
+
+def synthetic_wave(error, stop):
+    time = np.arange(0, stop, 0.25 * PS)
+    reference, feedback, phases = line_edges(cycles=10, error=error, start=0.1e-9)
+    tap0 = reference - 36 * PS
+    wave = {"time": time, "vreg": np.full_like(time, 0.5), "pd_ref": square(time, reference, PERIOD),
+            "pd_fb": square(time, feedback, PERIOD),
+            "xphases.tap_p0": square(time, tap0, PERIOD, high=0.5),
+            "xphases.tap_p2": square(time, tap0 + (PERIOD + error) / 4, PERIOD, high=0.5)}
+    wave |= {f"phase{k}": square(time, phases[k], PERIOD) for k in range(8)}
+    return wave
+
+
+def test_measure_wave_finds_the_lock_error_and_corrects_it():
+    stop = 2.2e-9
+    found = measure_wave(synthetic_wave(2 * PS, stop), PERIOD, 0.7, stop, SLOPES)
+    assert found["error"] / PS == pytest.approx(2, abs=0.01)
+    assert (found["spacings"] - PERIOD / 8) / PS == pytest.approx([-1.75] + [0.25] * 7, abs=0.01)
+    assert found["corrected"] / PS == pytest.approx(np.zeros(8), abs=0.01)
+
+
+def test_measure_wave_fails_without_a_phase():
+    stop = 2.2e-9
+    wave = synthetic_wave(0.0, stop)
+    wave["phase6"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasurementError):
+        measure_wave(wave, PERIOD, 0.7, stop, SLOPES)
+    del wave["phase6"]
+    with pytest.raises(MeasurementError, match="phase6"):
+        measure_wave(wave, PERIOD, 0.7, stop, SLOPES)
+
+
+# STATISTICS
+
+@pytest.mark.parametrize("rows", [[[3, -5], [1, 2]], [[-5, 3], [1, 2]], [[1, 2], [3, -5]]])
+def test_worst_error_takes_the_largest_magnitude_in_any_order(rows):
+    worst, seed, index = worst_error(np.array(rows) * PS)
+    assert worst / PS == pytest.approx(5)
+    assert np.array(rows)[seed][index] == -5
+
+
+def test_worst_error_fails_on_an_empty_or_unfinished_table():
+    with pytest.raises(MeasurementError):
+        worst_error(np.zeros((0, 8)))
+    with pytest.raises(MeasurementError):
+        worst_error(np.array([[1.0, math.nan]]))
+
+
+def test_random_sigma_about_the_mismatch_off_spacings():
+    systematic = np.array([2, -2, 1, -1, 0, 0, 3, -1]) * PS
+    signs = np.array([[1] * 8, [-1] * 8, [1, -1] * 4, [-1, 1] * 4])
+    errors = systematic + 1.5 * PS * signs
+    sigma, each = random_sigma(errors, systematic)
+    assert sigma / PS == pytest.approx(1.5)
+    assert each / PS == pytest.approx(np.full(8, 1.5 * np.sqrt(4 / 3)))
+    with pytest.raises(MeasurementError):
+        random_sigma(errors[:1], systematic)
+
+
+# REGULATOR AND FIRST GUESS
+
+def test_control_for_vreg_interpolates_the_sweep():
+    vctrl = np.linspace(0.2, 0.35, 151)
+    vreg = 1.8 * vctrl
+    assert control_for_vreg(vctrl, vreg, 0.495) == pytest.approx(0.275)
+    with pytest.raises(MeasurementError, match="misses"):
+        control_for_vreg(vctrl, vreg, 0.70)
+    with pytest.raises(MeasurementError):
+        control_for_vreg(vctrl, vreg[::-1], 0.495)
+
+
+def test_a_seed_state_moves_only_the_regulator_by_its_own_dc_shift():
+    state = {"vreg": 0.49, "xregulator.gate": 0.355, "xregulator.tail": 0.56, "xphases.tap_p0": 0.2}
+    vctrl = np.linspace(0.2, 0.34, 141)
+    nominal = (vctrl, {"vreg": 1.8 * vctrl, "xregulator.gate": 0.1 + vctrl, "xregulator.tail": np.full(141, 0.56)})
+    seed = (vctrl, {"vreg": 1.8 * vctrl + 0.02, "xregulator.gate": 0.11 + vctrl, "xregulator.tail": np.full(141, 0.55)})
+    assert regulator_nodes(state) == ["vreg", "xregulator.gate", "xregulator.tail"]
+    moved = seed_state(state, nominal, 0.27, seed, 0.26)
+    assert moved["vreg"] == pytest.approx(0.49 + 1.8 * 0.26 + 0.02 - 1.8 * 0.27)
+    assert moved["xregulator.gate"] == pytest.approx(0.355 + (0.11 + 0.26) - (0.1 + 0.27))
+    assert moved["xregulator.tail"] == pytest.approx(0.55)
+    assert moved["xphases.tap_p0"] == 0.2 and state["xregulator.tail"] == 0.56
+    del seed[1]["xregulator.tail"]
+    with pytest.raises(MeasurementError, match="tail"):
+        seed_state(state, nominal, 0.27, seed, 0.26)
+
+
+def test_the_regulator_sweep_writes_each_node_once():
+    body = spacing.regulator_dc_body(0.27, ["vreg", "xregulator.gate"])
+    written = next(line for line in body.splitlines() if line.startswith("wrdata")).split()[2:]
+    assert written == ["vreg", "xregulator.gate"]
+    assert ".dc vctrl 0.21 0.33 0.0005" in body
+
+
+def test_first_guess_asks_more_vreg_of_a_slower_code():
+    preset = (0.264, 0.484, 0.330)
+    at_period = first_guess(preset, PERIOD, PERIOD)
+    assert at_period == pytest.approx(0.264)
+    assert first_guess(preset, 1.2 * PERIOD, PERIOD) > at_period
+
+
+# SAVED STATE
+
+def test_read_state_takes_the_last_point_of_ngspice_binary_output():
+    state = read_state(CASES / "spacing_state.raw")
+    assert set(state) == {"a", "b"}
+    assert state["a"] == pytest.approx(1.0)
+    assert state["b"] == pytest.approx(math.exp(-1), abs=2e-3)  # 1 V/ns ramp into 1 ns RC, at 1 ns
+
+
+def test_read_state_leaves_out_internal_nodes(tmp_path):
+    data = (CASES / "spacing_state.raw").read_bytes().replace(b"\tv(b)\tvoltage", b"\tv(n.x1#di)\tvoltage")
+    (tmp_path / "internal.raw").write_bytes(data)
+    assert set(read_state(tmp_path / "internal.raw")) == {"a"}
+
+
+def test_read_state_fails_on_a_cut_or_missing_file(tmp_path):
+    data = (CASES / "spacing_state.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[:-5])
+    with pytest.raises(MeasurementError):
+        read_state(tmp_path / "cut.raw")
+    (tmp_path / "text.raw").write_bytes(data.replace(b"Binary:", b"Values:"))
+    with pytest.raises(MeasurementError):
+        read_state(tmp_path / "text.raw")
+    with pytest.raises(MeasurementError):
+        read_state(tmp_path / "none.raw")
+
+
+def test_initial_lines_hold_every_node_but_the_driven_ones():
+    state = {f"n{k}": k / 100 for k in range(120)} | {"vctrl": 0.27, "code0_source": 0.7}
+    lines = initial_lines(state, skip={"vctrl"})
+    assert len(lines) == 3 and all(line.startswith(".ic ") for line in lines)
+    text = " ".join(lines)
+    assert "v(n119)=1.19" in text and "vctrl" not in text and "code0_source" not in text
+
+
+# DECKS
+
+def test_a_deck_from_power_up_ramps_and_a_deck_from_a_state_clamps():
+    up = deck_body(0.7, PERIOD, 8, 0.27, 3e-9, 1e-9)
+    assert " uic" in up and "pwl(0 0" in up and ".ic" not in up and "trap" in up
+    held = deck_body(0.7, PERIOD, 8, 0.27, 1.4e-9, 1e-9, state={"vreg": 0.49, "vctrl": 0.26})
+    assert ".ic v(vreg)=0.49" in held and "v(vctrl)" not in held
+    assert ".tran 1p 1.4e-09 4e-10 1e-12\n" in held
+
+
+def test_a_bench_deck_gives_every_unit_its_own_draw_and_the_wire_scale(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt pair a b\nNunit[1] a b 0 0 nmos_slvt nfin=1\nNunit[0] a b 0 0 nmos_slvt nfin=1\n.ends\n")
+    corner = SimpleNamespace(fref=4e9, netlist=cells, name="tt", header=tmp_path / "header.spice", wire_scale=2.0)
+    bench = Bench(corner)
+    merged, drawn = bench.netlist("x1 a b pair\n", 0), bench.netlist("x1 a b pair\n", 7)
+    assert "m=2" in merged and "delvtrand" not in merged
+    assert drawn.count("delvtrand=") == 2
+    assert ".param wire_scale=2" in bench.deck("seed 7", drawn)

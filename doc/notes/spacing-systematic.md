@@ -1,0 +1,38 @@
+# Spacing: systematic error alternating from phase to phase
+
+## Symptom
+
+With mismatch off, the spacing bench at tt and 4 GHz locks the line at code 8, vctrl 0.2718 V and vreg 0.496 V (lock error −0.04 ps) and finds these spacing errors against T/8 on the phases' rising edges (schematic):
+
+| Spacing | 0→1 | 1→2 | 2→3 | 3→4 | 4→5 | 5→6 | 6→7 | 7→0 |
+|---|---|---|---|---|---|---|---|---|
+| Error (ps) | −3.05 | +5.18 | −4.21 | +2.94 | −2.35 | +2.81 | −2.10 | +0.76 |
+
+The sign alternates and the size falls along the line. The plan allots 1 ps to the systematic part, and the worst figure is 5.2 ps. The whole loop at tt and 4 GHz showed the same pattern, up to 5.0 ps. The whole ulutaps deck (with the chip's own samplers and dummy inputs on the phases) gave the same spacings within 0.3 ps at vctrl 0.267 V, so the loads outside the phase generator are not the cause.
+
+## Cause
+
+The phases follow the single-ended rising edge of tap_p, and in this line that edge alternates early and late against the tap_p/tap_n crossing. We re-ran the bench's mismatch-off deck at lock with every tap probed (levels at vreg/2):
+
+| Tap | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| tap_p rising less tap_n falling (ps) | 7.65 | −3.57 | 6.10 | −2.09 | 4.63 | −1.11 | 3.87 | −0.24 | 2.95 |
+
+A stage's rising output is slower than its falling one (20 to 80 % at tap 4: 30.2 ps rising, 21.0 ps falling), and the rising edge of tap_p comes alternately from the p and the n half of the previous stages. The skew therefore obeys skew(k) = 2.93 ps − 0.845 skew(k−1) within 0.2 ps. It settles at 1.6 ps, and the weak cross-coupled pair (1-fin rvt against a 2-fin main inverter and its banks) removes only 15 % of any deviation a stage. Stage 0 is driven by the reference buffer, whose edges are slower (43 to 47 ps) although its own skew is only −1.0 ps, and it leaves tap 0 with 7.65 ps instead of 1.6 ps. That deviation rings down the line.
+
+The level shifters then switch on the rising input of their NMOS pair, so each phase keeps its tap_p edge. The paths from tap k to its phase agree within 0.4 ps (36.0 to 36.4 ps, tap 8 35.6 ps), and each single-ended tap spacing plus its path difference gives the phase spacing above within 0.05 ps. Measured at the midpoint of the tap_p and tap_n edges, the same taps are spaced within ±0.7 ps of T/8, apart from tap 0 to tap 1 (+1.8 ps, where stage 1 sees stage 0's output edges).
+
+The random part takes the same path. Over the seeds the spacing errors alternate in the same way and reach ±14 ps (seed 6), since mismatch in stage 0, in the buffer's drivers and in each stage's rise and fall shifts the skew, and the line does not damp it.
+
+## Fix (not done)
+
+The cells and levels were left as they are. Any of these would act on the cause, and the first two would also act on the random part:
+- A stronger cross-coupled pair in the delay stage, scaled with the drive, so that a deviation decays in one or two stages (0.845 a stage now). The stage's delay range and code steps would have to be measured again with the line bench.
+- Level shifters that switch at the tap_p/tap_n crossing rather than on one input's rising edge.
+- Rising and falling outputs balanced at the lock vreg (PMOS against NMOS fins in the main inverter and banks), and the reference buffer's last pair giving stage 0 edges like a stage's own, so tap 0 starts near the settled skew. This removes the systematic alternation but leaves the damping as weak as it is.
+
+## Runs
+
+- `signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9` (mismatch-off part: nominal runs a, b and lock0).
+- The lock0 deck of that run with every tap_p, tap_n, shifter output and the line input written out, re-run with `ngspice -b`, for the skew table and the edge rates.
+- The same bench deck with the whole ulutaps level in place of the phase generator, at vctrl 0.267 V, for the comparison of loads.

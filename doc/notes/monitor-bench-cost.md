@@ -4,7 +4,7 @@ The monitor bench finds the held code and the lock point at its corner, then run
 
 ## Symptom
 
-One run of the bench (one corner, 4 GHz) needs about 22 000 s of CPU, about 6 hours, against the 15 CPU-minutes that one bench run may take in CI. With two ngspice runs at once it takes about 3 hours of wall time, past the 60 minutes the configuration gives the bench, so in CI it will be stopped before it prints its rows.
+One run of the bench (one corner, 4 GHz) needs about 23 000 s of CPU, about 6.5 hours, against the 15 CPU-minutes that one bench run may take in CI. With two ngspice runs at once it takes well over 3 hours of wall time, past the 60 minutes the configuration gives the bench, so in CI it will be stopped before it prints its rows.
 
 ## Cause
 
@@ -13,7 +13,7 @@ The seeds cost almost all of it. A seed deck holds the phase generator with ever
 | Part | Simulated | Cells | CPU at tt |
 |---|---|---|---|
 | search at the preset, 16 codes at 2 ps steps | 16.6 ns | merged, with the regulator | about 400 s |
-| lock ramp through the regulator | 8.8 ns | merged | about 460 s |
+| lock ramp through the regulator | 9.1 ns | merged | about 460 s |
 | error ramp without mismatch | 12.6 ns | merged | 688 s |
 | error ramp, each seed | 12.6 ns | unmerged, drawn | 1088 s |
 | whole bench, 20 seeds (estimate) | | | about 23 300 s |

@@ -403,10 +403,16 @@ def first_guess(preset, delay, period):
     return line.control_for(vreg, (vctrl_preset, vctrl_top), (vreg_preset, line.TOP_VREG))
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def measure(corner, report):
     """Run the spacing bench at this corner and rate and report its figures through report(name, value)."""
     bench = Bench(corner)
     period, vdd = bench.period, corner.vdd
+    started = cpu_seconds()
 
     # Held code and first guess
     preset = line.preset_levels(corner)
@@ -415,6 +421,8 @@ def measure(corner, report):
     report("code", code)
     report("preset_delay_ps", delays[code] * 1e12)
     guess = first_guess(preset, delays[code], period)
+    searched = cpu_seconds()
+    report("search_cpu_s", searched - started)
 
     # Nominal lock: two bracketing runs, then runs at the secant until the lock error is small
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -455,6 +463,8 @@ def measure(corner, report):
         raise MeasurementError(f"the lock correction is {linearity * 1e12:.2f} ps off over the bracketing runs")
 
     # Each seed: vctrl moved by its regulator's offset, as the loop would, then a run from the nominal state
+    locked = cpu_seconds()
+    report("nominal_cpu_s", locked - searched)
     nodes = regulator_nodes(state)
     nominal_sweep = bench.regulator_sweep(0, vctrl, nodes)
     target = float(np.interp(vctrl, nominal_sweep[0], nominal_sweep[1]["vreg"]))
@@ -493,5 +503,5 @@ def measure(corner, report):
         report(f"sigma{k}_ps", value * 1e12)
     report("lock_error_max_ps", max(abs(first_error) for _, _, first_error, _ in results) * 1e12)
     report("relocked_seeds", sum(abs(first_error) > RELOCK_PS * 1e-12 for _, _, first_error, _ in results))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report("bench_cpu_s", usage.ru_utime + usage.ru_stime)
+    report("seeds_cpu_s", cpu_seconds() - locked)
+    report("bench_cpu_s", cpu_seconds())

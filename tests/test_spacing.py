@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from ulutaps import spacing
+from ulutaps.mismatch import mismatched
 from ulutaps.spacing import (Bench, control_for_vreg, corrected, cycle_anchors, cycle_spacings, deck_body, first_guess,
                              initial_lines, line_periods, lock_errors, measure_wave, random_sigma, read_state,
                              regulator_nodes, secant, seed_state, settled_mean, slopes_between, worst_error)
@@ -315,3 +316,13 @@ def test_a_bench_deck_gives_every_unit_its_own_draw_and_the_wire_scale(tmp_path)
     assert "m=2" in merged and "delvtrand" not in merged
     assert drawn.count("delvtrand=") == 2
     assert ".param wire_scale=2" in bench.deck("seed 7", drawn)
+
+
+def test_a_seed_draws_the_same_regulator_in_its_sweep_and_in_its_line_run():
+    cells = "".join(f".subckt {name} {ports}\nNunit {ports.split()[0]} {ports.split()[0]} 0 0 nmos_slvt nfin=1\n.ends\n"
+                    for name, ports in [("regulator", "vctrl vreg vdd vss"), ("BUFx4_ASAP7_75t_R", "vss vdd a y"),
+                                        ("sampler", "clk inp inn q qb vdd vss"),
+                                        ("phase_generator", " ".join(f"p{k}" for k in range(39)))])
+    sweep = mismatched(cells + spacing.regulator_dc_body(0.27), 4).draws
+    run = mismatched(cells + deck_body(0.7, PERIOD, 8, 0.27, 3e-9, 1e-9), 4).draws
+    assert sweep["xregulator.nunit"] == run["xregulator.nunit"]

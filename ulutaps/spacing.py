@@ -348,7 +348,7 @@ def control_for_vreg(sweep_vctrl, sweep_vreg, target):
 # RUNS
 
 class Bench:
-    """One corner and rate: the cells, the decks, and the runs' CPU."""
+    """The cells and decks of one corner and rate."""
 
     def __init__(self, corner):
         if not corner.fref:
@@ -409,7 +409,12 @@ def cpu_seconds():
 
 
 def measure(corner, report):
-    """Run the spacing bench at this corner and rate and report its figures through report(name, value)."""
+    """Run the spacing bench at this corner and rate and report its figures through report(name, value).
+
+    The mismatch-off line is locked by runs at vctrl, and its state at lock starts every seed. A seed's vctrl
+    is moved by its own regulator's offset, as the loop would move it. The lock error left by the seed's
+    line is taken out with each spacing's sensitivity to it, measured on the two bracketing runs, up to
+    RELOCK_PS, and by a second run at a corrected vctrl beyond. Rising edges only."""
     bench = Bench(corner)
     period, vdd = bench.period, corner.vdd
     started = cpu_seconds()

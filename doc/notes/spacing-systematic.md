@@ -8,7 +8,7 @@ With mismatch off, the spacing bench at tt and 4 GHz locks the line at code 8, v
 |---|---|---|---|---|---|---|---|---|
 | Error (ps) | −3.05 | +5.18 | −4.21 | +2.94 | −2.35 | +2.81 | −2.10 | +0.76 |
 
-The sign alternates and the size falls along the line. The plan allots 1 ps to the systematic part, and the worst figure is 5.2 ps. The whole loop at tt and 4 GHz showed the same pattern, up to 5.0 ps. The whole ulutaps deck (with the chip's own samplers and dummy inputs on the phases) gave the same spacings within 0.3 ps at vctrl 0.267 V, so the loads outside the phase generator are not the cause.
+The sign alternates and the size falls along the line. The plan allots 1 ps to the systematic part, and the worst figure is 5.2 ps. The whole transistor loop at tt and 4 GHz gave the same pattern, up to 5.0 ps (signoff/pending). The whole ulutaps deck (with the chip's own samplers and dummy inputs on the phases) gave the same spacings within 0.3 ps at vctrl 0.267 V, so the loads outside the phase generator are not the cause.
 
 ## Cause
 
@@ -33,6 +33,6 @@ The cells and levels were left as they are. Any of these would act on the cause,
 
 ## Runs
 
-- `signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9` (mismatch-off part: nominal runs a, b and lock0).
+- `signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9` (its mismatch-off runs nominal_a, nominal_b and nominal_lock0).
 - The lock0 deck of that run with every tap_p, tap_n, shifter output and the line input written out, re-run with `ngspice -b`, for the skew table and the edge rates.
-- The same bench deck with the whole ulutaps level in place of the phase generator, at vctrl 0.267 V, for the comparison of loads.
+- A deck like the bench's with the whole ulutaps level in place of the phase generator and the pump held off, at vctrl 0.267 V, against the bench's deck at the same vctrl, for the comparison of loads.

@@ -31,8 +31,19 @@ The cells and levels were left as they are. Any of these would act on the cause,
 - Level shifters that switch at the tap_p/tap_n crossing rather than on one input's rising edge.
 - Rising and falling outputs balanced at the lock vreg (PMOS against NMOS fins in the main inverter and banks), and the reference buffer's last pair giving stage 0 edges like a stage's own, so tap 0 starts near the settled skew. This removes the systematic alternation but leaves the damping as weak as it is.
 
+To size the first fix we ran the deck at lock again with the cross-coupled devices (NX1 to NX4) widened in a scratch copy of the netlist, at the same code and vctrl. The wider pair slows the line, so these runs sit off lock, and their spacings are brought back with the sensitivities of the unchanged line, which is rough for the 6-fin case:
+
+| Cross-coupled pair | Skew decay a stage | Lock error at vctrl 0.2716 V | Worst spacing error |
+|---|---|---|---|
+| 1 fin (as drawn) | 0.845 | +0.1 ps | 5.16 ps |
+| 3 fins | 0.561 | +8.6 ps | 2.35 ps |
+| 6 fins | 0.266 | +24.2 ps | 1.46 ps |
+
+A pair of 6 fins brings the systematic part from 5.2 ps to about 1.5 ps, still above the 1 ps allotted, at the cost of about 10 % more delay at a given vreg, which the line bench's range and step rows would have to confirm. We did not run the seeds on it.
+
 ## Runs
 
 - `signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9` (its mismatch-off runs nominal_a, nominal_b and nominal_lock0).
 - The lock0 deck of that run with every tap_p, tap_n, shifter output and the line input written out, re-run with `ngspice -b`, for the skew table and the edge rates.
+- The same re-run deck with NX1 to NX4 at 3 and 6 fins in the delay stage's definition (scratch copies, run with `ngspice -b`).
 - A deck like the bench's with the whole ulutaps level in place of the phase generator and the pump held off, at vctrl 0.267 V, against the bench's deck at the same vctrl, for the comparison of loads.

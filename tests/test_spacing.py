@@ -9,7 +9,8 @@ from ulutaps import spacing
 from ulutaps.mismatch import mismatched
 from ulutaps.spacing import (Bench, control_for_vreg, corrected, cycle_anchors, cycle_spacings, deck_body, first_guess,
                              initial_lines, line_periods, lock_errors, measure_wave, random_sigma, read_state,
-                             regulator_nodes, secant, seed_state, settled_mean, slopes_between, worst_error)
+                             regulator_nodes, secant, seed_state, settled_mean, slopes_between, window_starts,
+                             worst_error)
 from ulutaps.waveform import MeasurementError
 
 PS = 1e-12
@@ -38,28 +39,28 @@ def line_edges(cycles=6, error=0.0, shifts=None, start=1e-9, path=36 * PS):
 # SPACINGS
 
 def test_an_even_line_has_no_spacing_error():
-    reference, _, phases = line_edges()
-    anchors = reference[1:4] + spacing.WINDOW_OFFSET * PERIOD
+    reference, feedback, phases = line_edges()
+    anchors = window_starts(reference[1:4], feedback, PERIOD)
     found = cycle_spacings(anchors, phases, PERIOD)
     assert found.shape == (3, 8)
     assert found == pytest.approx(np.full((3, 8), PERIOD / 8), abs=1e-16)
 
 
 def test_one_late_phase_lengthens_the_spacing_before_it_and_shortens_the_one_after():
-    reference, _, phases = line_edges(shifts={3: 2 * PS})
-    found = cycle_spacings(reference[1:3] + spacing.WINDOW_OFFSET * PERIOD, phases, PERIOD) - PERIOD / 8
+    reference, feedback, phases = line_edges(shifts={3: 2 * PS})
+    found = cycle_spacings(window_starts(reference[1:3], feedback, PERIOD), phases, PERIOD) - PERIOD / 8
     assert found[0] / PS == pytest.approx([0, 0, 2, -2, 0, 0, 0, 0], abs=1e-6)
 
 
 def test_phase0_late_moves_the_wrapping_spacings():
-    reference, _, phases = line_edges(shifts={0: 1.5 * PS})
-    found = cycle_spacings(reference[1:3] + spacing.WINDOW_OFFSET * PERIOD, phases, PERIOD) - PERIOD / 8
+    reference, feedback, phases = line_edges(shifts={0: 1.5 * PS})
+    found = cycle_spacings(window_starts(reference[1:3], feedback, PERIOD), phases, PERIOD) - PERIOD / 8
     assert found[0] / PS == pytest.approx([-1.5, 0, 0, 0, 0, 0, 0, 1.5], abs=1e-6)
 
 
 def test_spacings_fail_on_a_missing_or_extra_edge_or_a_wrong_order():
-    reference, _, phases = line_edges()
-    anchors = reference[1:3] + spacing.WINDOW_OFFSET * PERIOD
+    reference, feedback, phases = line_edges()
+    anchors = window_starts(reference[1:3], feedback, PERIOD)
     missing = [edges.copy() for edges in phases]
     missing[5] = np.delete(missing[5], 2)
     with pytest.raises(MeasurementError):
@@ -91,7 +92,7 @@ def test_a_slow_line_shows_in_phase0_to_phase1_and_the_correction_takes_it_out()
     anchors = reference[1:4]
     errors = lock_errors(anchors, feedback, PERIOD)
     assert errors / PS == pytest.approx([4, 4, 4])
-    raw = cycle_spacings(anchors + spacing.WINDOW_OFFSET * PERIOD, phases, PERIOD)
+    raw = cycle_spacings(window_starts(anchors, feedback, PERIOD), phases, PERIOD)
     assert (raw[0] - PERIOD / 8) / PS == pytest.approx([-3.5] + [0.5] * 7)
     assert corrected(raw, errors, SLOPES, PERIOD) / PS == pytest.approx(np.zeros((3, 8)), abs=1e-6)
 
@@ -104,7 +105,7 @@ def test_each_cycle_takes_the_lock_error_of_its_own_launch():
     anchors = reference[1:4]
     found = lock_errors(anchors, feedback, PERIOD)
     assert found / PS == pytest.approx([2, 3, 4])
-    raw = cycle_spacings(anchors + spacing.WINDOW_OFFSET * PERIOD, phases, PERIOD)
+    raw = cycle_spacings(window_starts(anchors, feedback, PERIOD), phases, PERIOD)
     left = corrected(raw, found, SLOPES, PERIOD) / PS
     # phase0 to phase1 spans two launches, which the slope model leaves as the change over one launch
     assert left[:, 0] == pytest.approx([1 / 8] * 3)
@@ -118,6 +119,14 @@ def test_line_periods_tell_one_period_from_a_third_and_two():
     assert line_periods(tap0, tap0 + PERIOD / 2, PERIOD) == pytest.approx(np.full(5, 2))
     with pytest.raises(MeasurementError):
         line_periods(tap0, tap0[:2] + PERIOD / 4, PERIOD)
+
+
+@pytest.mark.parametrize("error", [-25 * PS, 25 * PS])
+def test_a_line_a_tenth_of_a_period_off_lock_still_has_one_edge_of_each_phase_a_cycle(error):
+    reference, feedback, phases = line_edges(error=error)
+    anchors = reference[1:4]
+    raw = cycle_spacings(window_starts(anchors, feedback, PERIOD), phases, PERIOD)
+    assert (raw[0] - PERIOD / 8) / PS == pytest.approx([-7 / 8 * error / PS] + [error / 8 / PS] * 7)
 
 
 def test_a_fast_line_has_a_negative_lock_error():

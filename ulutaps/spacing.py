@@ -16,7 +16,9 @@ from .waveform import MeasurementError, crossings, phase_error, read
 
 STEP = 1e-12
 REFERENCE_AT = 0.3e-9  # first reference edge after power-up
-SETTLE = 2.2e-9  # power-up and regulator settling before the measured cycles
+# Power-up and regulator settling before the measured cycles. At ss and 4 GHz the line's delay still
+# drifted by 0.8 ps a cycle from 2.2 to 3.3 ns.
+SETTLE = 3.0e-9
 MEASURED = 2  # reference cycles measured in every run
 # Cycles a run from a saved state runs before its measured ones. With its regulator's nodes moved to its
 # own DC levels a seed settled within the first cycle at tt and 4 GHz; left at the nominal levels, it took
@@ -33,9 +35,10 @@ ATTEMPTS = 3  # runs at a corrected vctrl while finding the nominal lock
 RELOCK_PS = 5.0
 LINEARITY_PS = 0.3
 SETTLED_PS = 0.3  # spread of a corrected spacing over the measured cycles
-SUM_PS = 1.0  # the eight spacings of a cycle add up to a period within this
-WINDOW_OFFSET = 1 / 16  # a cycle's window starts this share of a period after its reference edge
-WINDOW_END = 1.5  # and the window, with the next edge of phase1, ends within this many
+# The eight spacings of a cycle add up to a period, less the drift of the line's delay from one launch to
+# the next. A missing or extra edge moves the sum by an eighth of a period.
+SUM_PS = 5.0
+WINDOW_END = 1.5  # a cycle's window, with the next edge of phase1, ends within this many periods of its anchor
 WORKERS = 3
 DC_SPAN, DC_STEP = 60e-3, 0.5e-3  # regulator sweep about the nominal vctrl
 PHASE_LOAD_F = 1.0
@@ -56,23 +59,28 @@ def cycle_anchors(reference_edges, stop, period, count=MEASURED):
     return complete[-count:]
 
 
-def cycle_spacings(anchors, phase_edges, period):
-    """Spacing k of each cycle: from phase k's edge in [anchor, anchor + T) to the next edge of phase k + 1.
+def window_starts(anchors, feedback_edges, period):
+    """Where each cycle's window opens: half way between the last launch's phase0, which comes from tap 8
+    and so sits on the anchor plus that launch's lock error, and this launch's phase1, an eighth of a
+    period on. A window that opened at the anchor would cut through phase0 whenever the line is off lock."""
+    previous = phase_error(np.asarray(anchors, float), feedback_edges, period)
+    return np.asarray(anchors, float) + (previous + period / 8) / 2
 
-    phase_edges holds the edges of phase0 .. phase7 in that order, and each anchor is a detector reference
-    edge moved on by WINDOW_OFFSET of a period: phase0 comes from tap 8, which sits on the next reference
-    edge when locked, so a window that began at the reference edge would cut through it. Returns an array
-    (cycles, 8) in seconds."""
+
+def cycle_spacings(starts, phase_edges, period):
+    """Spacing k of each cycle: from phase k's edge in [start, start + T) to the next edge of phase k + 1.
+
+    phase_edges holds the edges of phase0 .. phase7 in that order. Returns an array (cycles, 8) in seconds."""
     if len(phase_edges) != 8:
         raise MeasurementError(f"spacings need the edges of eight phases, not {len(phase_edges)}")
     edges = [np.asarray(found, float) for found in phase_edges]
     rows = []
-    for anchor in anchors:
+    for start in starts:
         row = []
         for k in range(8):
-            own = edges[k][(edges[k] >= anchor) & (edges[k] < anchor + period)]
+            own = edges[k][(edges[k] >= start) & (edges[k] < start + period)]
             if len(own) != 1:
-                raise MeasurementError(f"phase{k} has {len(own)} edges in the cycle from {anchor * 1e9:.4f} ns, not one")
+                raise MeasurementError(f"phase{k} has {len(own)} edges in the cycle from {start * 1e9:.4f} ns, not one")
             following = edges[(k + 1) % 8][edges[(k + 1) % 8] > own[0]]
             if len(following) == 0:
                 raise MeasurementError(f"phase{(k + 1) % 8} has no edge after phase{k} at {own[0] * 1e9:.4f} ns")
@@ -166,7 +174,7 @@ def measure_wave(wave, period, vdd, stop, slopes=None):
     if np.any(counts != 1):
         raise MeasurementError(f"the line is {counts.tolist()} periods long, not one")
     edges = [crossings(time, wave[f"phase{k}"], vdd / 2, "rise") for k in range(8)]
-    spacings = cycle_spacings(anchors + WINDOW_OFFSET * period, edges, period)
+    spacings = cycle_spacings(window_starts(anchors, feedback, period), edges, period)
     return {"error": float(np.mean(errors)), "errors": errors, "spacings": np.mean(spacings, axis=0),
             "corrected": None if slopes is None else settled_mean(corrected(spacings, errors, slopes, period))}
 

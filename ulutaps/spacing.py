@@ -31,7 +31,8 @@ LOCKED_PS = 1.0  # the nominal line counts as locked within this
 ATTEMPTS = 3  # runs at a corrected vctrl while finding the nominal lock
 # A seed's lock error is taken out by the correction up to this, and by a run at a corrected vctrl beyond
 # it. At tt and 4 GHz the correction of seed 5 from 10.4 ps off came within 0.44 ps of its relocked run.
-# The correction's error over the nominal bracketing runs is the linearity figure.
+# The sensitivities come from nominal runs this far either side of lock, and their correction's error at
+# lock is the linearity figure.
 RELOCK_PS = 5.0
 LINEARITY_PS = 0.3
 SETTLED_PS = 0.3  # spread of a corrected spacing over the measured cycles
@@ -421,8 +422,8 @@ def measure(corner, report):
 
     The mismatch-off line is locked by runs at vctrl, and its state at lock starts every seed. A seed's vctrl
     is moved by its own regulator's offset, as the loop would move it. The lock error left by the seed's
-    line is taken out with each spacing's sensitivity to it, measured on the two bracketing runs, up to
-    RELOCK_PS, and by a second run at a corrected vctrl beyond. Rising edges only."""
+    line is taken out with each spacing's sensitivity to it, measured on the nominal line RELOCK_PS either
+    side of lock, up to RELOCK_PS, and by a second run at a corrected vctrl beyond. Rising edges only."""
     bench = Bench(corner)
     period, vdd = bench.period, corner.vdd
     started = cpu_seconds()
@@ -437,49 +438,58 @@ def measure(corner, report):
     searched = cpu_seconds()
     report("search_cpu_s", searched - started)
 
-    # Nominal lock: two bracketing runs, then runs at the secant until the lock error is small
+    # Nominal lock: two runs from power-up, then runs at the secant until the lock error is small
+    trials = [("a", guess), ("b", guess + STEP_VCTRL)]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        brackets = list(pool.map(lambda item: bench.simulate(f"nominal_{item[0]}", 0, code, item[1]),
-                                 [("a", guess), ("b", guess + STEP_VCTRL)]))
-    points = []
-    for (wave, stop, _), vctrl in zip(brackets, (guess, guess + STEP_VCTRL)):
-        found = measure_wave(wave, period, vdd, stop)
-        points.append((vctrl, found))
-    slopes = slopes_between(*[(found["spacings"], found["error"]) for _, found in points])
-    lock_slope = (points[1][1]["error"] - points[0][1]["error"]) / (points[1][0] - points[0][0])
-    for k, value in enumerate(slopes):
-        report(f"slope{k}", value)
-
-    history = [(vctrl, found["error"]) for vctrl, found in points]
+        runs = list(pool.map(lambda item: bench.simulate(f"nominal_{item[0]}", 0, code, item[1]), trials))
+    history = [(vctrl, measure_wave(wave, period, vdd, stop)["error"])
+               for (_, vctrl), (wave, stop, _) in zip(trials, runs)]
+    lock_slope = (history[1][1] - history[0][1]) / (history[1][0] - history[0][0])
     for attempt in range(ATTEMPTS):
         vctrl = secant(*history[-2:])
         wave, stop, state = bench.simulate(f"nominal_lock{attempt}", 0, code, vctrl, save_state=True)
-        nominal = measure_wave(wave, period, vdd, stop, slopes)
-        history.append((vctrl, nominal["error"]))
-        if abs(nominal["error"]) <= LOCKED_PS * 1e-12:
+        history.append((vctrl, measure_wave(wave, period, vdd, stop)["error"]))
+        if abs(history[-1][1]) <= LOCKED_PS * 1e-12:
             break
     else:
         raise MeasurementError(f"the nominal line did not lock within {LOCKED_PS} ps in {ATTEMPTS} runs: {history}")
     report("vctrl", vctrl)
     report("vreg", float(np.mean(wave["vreg"])))
+
+    # Sensitivities: the nominal line RELOCK_PS either side of lock, from its state at lock. Taken from the
+    # runs far from lock, they missed the run at lock by 0.64 ps at ss.
+    nodes = regulator_nodes(state)
+    nominal_sweep = bench.regulator_sweep(0, vctrl, nodes)
+    step = RELOCK_PS * 1e-12 / abs(lock_slope)
+
+    def run_side(item):
+        name, control = item
+        start = seed_state(state, nominal_sweep, vctrl, nominal_sweep, control)
+        side, stop, _ = bench.simulate(f"nominal_{name}", 0, code, control, state=start)
+        return measure_wave(side, period, vdd, stop)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        sides = list(pool.map(run_side, [("below", vctrl - step), ("above", vctrl + step)]))
+    slopes = slopes_between(*[(side["spacings"], side["error"]) for side in sides])
+    for k, value in enumerate(slopes):
+        report(f"slope{k}", value)
+    nominal = measure_wave(wave, period, vdd, stop, slopes)
     report("nominal_lock_error_ps", nominal["error"] * 1e12)
     systematic = nominal["corrected"]
     for k, value in enumerate(systematic):
         report(f"systematic{k}_ps", value * 1e12)
     report("systematic_ps", float(np.max(np.abs(systematic))) * 1e12)
 
-    # The bracketing runs, corrected to lock, against the run at lock
-    linearity = max(float(np.max(np.abs(found["spacings"] - period / 8 - slopes * found["error"] - systematic)))
-                    for _, found in points)
+    # The runs either side, corrected to lock, against the run at lock
+    linearity = max(float(np.max(np.abs(side["spacings"] - period / 8 - slopes * side["error"] - systematic)))
+                    for side in sides)
     report("linearity_ps", linearity * 1e12)
     if linearity > LINEARITY_PS * 1e-12:
-        raise MeasurementError(f"the lock correction is {linearity * 1e12:.2f} ps off over the bracketing runs")
-
-    # Each seed: vctrl moved by its regulator's offset, as the loop would, then a run from the nominal state
+        raise MeasurementError(f"the lock correction misses the run at lock by {linearity * 1e12:.2f} ps")
     locked = cpu_seconds()
     report("nominal_cpu_s", locked - searched)
-    nodes = regulator_nodes(state)
-    nominal_sweep = bench.regulator_sweep(0, vctrl, nodes)
+
+    # Each seed: vctrl moved by its regulator's offset, as the loop would, then a run from the nominal state
     target = float(np.interp(vctrl, nominal_sweep[0], nominal_sweep[1]["vreg"]))
 
     def run_seed(seed):

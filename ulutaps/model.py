@@ -17,7 +17,7 @@ from .waveform import MeasurementError, read
 OSDI = ROOT / "build" / "model"
 LOGIC_LIBRARY = ROOT / "build" / "logic" / "ulutaps_control.so"
 TEMPERATURES = (-40.0, 125.0)  # the specification's range
-PARALLEL = 2  # ngspice runs at once
+PARALLEL = 4  # ngspice runs at once; the model bench at ss is the last to finish in CI
 CODE_LEVELS = 16
 REGULATOR_GRID = np.round(np.arange(29) * 0.025, 6)  # vctrl points of the regulator table
 LOW_SHARE, HIGH_SHARE = line.LOW_SHARE, line.HIGH_SHARE  # ladder taps and rail thresholds

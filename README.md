@@ -32,49 +32,51 @@ Leaf cells are xschem schematics in xschem/, with the reason for each size besid
 
 ## Results
 
-Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). Figures marked CI come from the `signoff run` that .ci/run started in a fresh clone of commit d691be1; that run had not finished when this table was written, so rows it had not reached carry figures from `signoff sim` runs of the same benches on the same cells (named in the run column). Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says model. No figure comes from an extracted layout.
+Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). Figures marked CI come from the `signoff run` that .ci/run started at 04:34 in a fresh clone of commit bf8479d, with the spacing, monitor and interpolator benches taken out of the configuration as in the present commit. Eight benches shared the machine with three design runs, so the line bench at tt and ff ran into its 60-minute time-out in that run (since raised to 120 minutes), and rows it gives at those corners carry the figures of earlier runs, named in the run column. Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says model. No figure comes from an extracted layout.
 
 | Row | Limit | Figure | Corner | Status | Run |
 |---|---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 0.44 / 0.82 GHz | tt / ss | met | line bench, CI |
-| range_high | ≥ 4.0 GHz | 10.3 / 7.03 GHz | tt / ss | met | line bench, CI |
-| range_coverage | 100 % | 100 / 100 % | tt / ss | met | line bench, CI |
-| code_overlap | ≥ 20 % | 94.5 / 73.8 %; ff 97.9 % | tt / ss; ff | met | line bench, CI; ff `signoff sim ... line --corner ff` |
-| spacing_4g | ≤ 4 ps | not measured | | open, bench not built | |
-| spacing_2g5 | ≤ 6 ps | not measured | | open, bench not built | |
-| lock_tt | locked | 1 (model settles at code 7; transistors: one period on every cycle, error −37 ps to −1.3 ps in sixteen cycles) | tt, 4 GHz | met | loop bench, two-run form, CI |
-| lock | locked | tt: 1 at 4 GHz (code 7), 1 at 2.5 GHz (code 12). ss: 1 at 4 GHz (code 1, −27 ps to −1.1 ps), 1 at 2.5 GHz (code 9). ff: no figure, the model settles (codes 14 and 11) but the transistor run stops with "timestep too small" at node ref_in, at 1.03 ns (2.5 GHz) and 0.52 ns (4 GHz) | all, both rates | open at ff | loop bench, two-run form, CI |
-| static_error | ≤ 4 ps | no figure: the transistor runs had not settled in sixteen cycles (last three errors spread 1.7 ps at tt and 0.8 ps at ss, ending at −1.3 and −1.1 ps) | 4 GHz | open | loop bench, two-run form, CI |
-| power | ≤ 3 mW | 1.45 mW | tt, 4 GHz | met | loop bench, transistor run in lock, CI |
-| drift_error | ≤ 8 ps | 2.06 ps at ff; at most 1.73 ps (tt) and 2.11 ps (ss) over the 9 and 11 ramps that ran before those two runs were stopped | ff; tt, ss | met (model) | model bench, `signoff sim ... model` on d691be1's cells |
-| drift_lock | 0 drops | 0 at ff; 0 in the 9 (tt) and 11 (ss) ramps that ran | ff; tt, ss | met (model) | as drift_error |
-| bandwidth_low | ≥ 0.02 | 0.058 / 0.049 / 0.066 | tt / ss / ff | met (model) | model bench, CI |
-| bandwidth_high | ≤ 0.05 | 0.089 / 0.077 / 0.089 | tt / ss / ff | open (model) | model bench, CI |
-| one_period | 0 | 0 of 432 / 1 of 432 / 0 of 192 | tt / ss / ff | open at ss (model) | model bench, CI |
-| model_agreement | ≤ 20 % | 98 % at tt and 2.5 GHz, on the cells before the pump and filter changes and with 12 cycles before the step | tt | open | agree bench, `signoff sim ... agree --corner tt` |
+| range_low | ≤ 2.5 GHz | 0.44 / 0.82 GHz | tt / ss | met | line bench; tt from the CI run of d691be1 (longer windows), ss CI |
+| range_high | ≥ 4.0 GHz | 10.3 / 7.03 GHz | tt / ss | met | as range_low |
+| range_coverage | 100 % | 100 / 100 % | tt / ss | met | as range_low |
+| code_overlap | ≥ 20 % | 94.5 / 73.6 %; ff 97.9 % | tt / ss; ff | met | as range_low; ff `signoff sim ... line --corner ff` on d691be1 |
+| spacing_4g | ≤ 4 ps | 15.0 ps over 20 seeds (systematic 5.2 ps, sigma 4.2 ps) | tt | open | spacing bench outside CI (`signoff sim ... spacing --corner tt`) |
+| spacing_2g5 | ≤ 6 ps | 14.0 ps over 20 seeds (sigma 4.8 ps) | tt | open | as spacing_4g |
+| lock_tt | locked | 1 (model settles at code 7, transistors one period on every cycle, error to −2.5 ps) | tt, 4 GHz | met | loop bench, two-run form, CI |
+| lock | locked | 1 at every corner and both rates: tt codes 7 and 13, ss codes 1 and 9, ff codes 12 and 15 (4 and 2.5 GHz) | all, both rates | met | loop bench, two-run form, CI |
+| static_error | ≤ 4 ps | tt 2.48 ps, ff 2.76 ps; ss no figure (last three errors spread 0.67 ps, ending at −1.9 ps) | 4 GHz | open at ss | loop bench, transistor run in lock, CI |
+| power | ≤ 3 mW | 1.44 mW | tt, 4 GHz | met | loop bench, transistor run in lock, CI |
+| drift_error | ≤ 8 ps | at most 2.11 ps | tt, ss, ff | met (model) | model bench on d691be1's cells, `signoff sim` |
+| drift_lock | 0 drops | 0 | tt, ss, ff | met (model) | as drift_error |
+| bandwidth_low | ≥ 0.02 | 0.058 / 0.049 / 0.066 | tt / ss / ff | met (model) | model bench, CI of d691be1 |
+| bandwidth_high | ≤ 0.05 | 0.089 / 0.077 / 0.089 | tt / ss / ff | open (model) | as bandwidth_low |
+| one_period | 0 | 0 of 432 / 1 of 432 / 0 of 192 | tt / ss / ff | open at ss (model) | as bandwidth_low |
+| model_agreement | ≤ 20 % | 101 % at 2.5 GHz, 113 % at 4 GHz | tt | open | agree bench's decks replayed from a script (doc/notes/model-agreement.md) |
 | random_jitter | ≤ 2 ps rms | not estimated | | open, bench not built | |
-| monitor_clear | ≥ 5 ps | not measured over mismatch; with no mismatch the monitor clocks sit 9.1 to 10.7 ps from tap 0 on both edges | tt, ss, ff | open, bench not built | monitor_stage block bench, `signoff sim` |
-| monitor_flag | ≤ 15 ps | as monitor_clear | | open, bench not built | as monitor_clear |
-| interp_step | ≤ 2 LSB | not measured in the loop | | open, bench not built | |
-| interp_forward | ≥ 0 LSB | not measured in the loop | | open, bench not built | |
-| interp_inl (stretch) | ≤ 1 LSB | not measured | | printed unmeasured | |
+| monitor_clear | ≥ 5 ps | 0 ps at tt and ss, 1.2 ps at ff (no mismatch) | tt, ss, ff | open | monitor bench outside CI |
+| monitor_flag | ≤ 15 ps | above 20 ps at every corner (no mismatch) | tt, ss, ff | open | as monitor_clear |
+| interp_step | ≤ 2 LSB | 1.26 / 1.28 LSB | tt, 4 / 2.5 GHz | met at tt, not in CI | interp bench outside CI |
+| interp_forward | ≥ 0 LSB | 0.82 / 0.73 LSB | tt, 4 / 2.5 GHz | met at tt, not in CI | as interp_step |
+| interp_inl (stretch) | ≤ 1 LSB | 0.97 / 0.87 LSB | tt, 4 / 2.5 GHz | printed | as interp_step |
 | supply_ripple (stretch) | ≤ 5 ps | not measured | | printed unmeasured | |
-| logic_bench | 0 | 1 unlisted failure in CI on the final cells: 11 of 14 cases pass; the cal_fail cases at 2.0 and 5.0 GHz are listed misses, and writes_searching_2.5g (lock rose 120 lclk cycles after tracking began, with lock_cycles 120) failed there and is now listed too. On the earlier cells 12 of 14 passed with 0 unlisted | tt (model) | missed in CI; case now listed | logic bench, CI; earlier `signoff sim ... logic` |
-| logic_reset | 0 | 0 unknown outputs over 1255 pclk and 3986 lclk edges | | met | logic bench (Icarus), CI |
+| logic_bench | 0 | see below | tt (model) | | logic bench, CI |
+| logic_reset | 0 | 0 unknown outputs | | met | logic bench (Icarus), CI |
 | logic_route | 0 | not run | | open, flow not built | |
 | logic_slack_slow | ≥ 0 ns | not run | | open, flow not built | |
 | logic_slack_fast | ≥ 0 ns | not run | | open, flow not built | |
-| rail_flags (project) | 1 | 1 / 1 / 1 on the cells of the previous CI run | tt / ss / ff | met | rail_flags bench |
-| search_low (project) | ≤ 238 ps | 171 / 218 ps; ff 131 ps | tt / ss; ff | met | line bench, CI; ff `signoff sim` |
-| search_high (project) | ≥ 420 ps | 685 / 838 ps; ff 490 ps | tt / ss; ff | met | line bench, CI; ff `signoff sim` |
-| code_steps (project) | ≤ 0.95 | 0.825 / 0.861; ff 0.940 | tt / ss; ff | met | line bench, CI; ff `signoff sim` |
-| lock_supply (project) | ≤ 0.60 V | 0.535 / 0.534 V; ff 0.576 V | tt / ss; ff | met | line bench, CI; ff `signoff sim` |
+| rail_flags (project) | 1 | 1 / 1 / 1 | tt / ss / ff | met | rail_flags bench |
+| search_low (project) | ≤ 238 ps | 171 / 218 ps; ff 131 ps | tt / ss; ff | met | as code_overlap |
+| search_high (project) | ≥ 420 ps | 685 / 874 ps; ff 490 ps | tt / ss; ff | met | as code_overlap |
+| code_steps (project) | ≤ 0.95 | 0.825 / 0.848; ff 0.940 | tt / ss; ff | met | as code_overlap |
+| lock_supply (project) | ≤ 0.60 V | 0.535 / 0.533 V; ff 0.576 V | tt / ss; ff | met | as code_overlap |
 
-The transistor loop's gain per cycle, from held loops started off lock (ulutaps/in_lock.py outside the benches), is 0.23 at tt and 4 GHz (BW/Fref 0.037) and 0.18 at 2.5 GHz. The model's bandwidth runs give about twice that, because its loop rings through the fitted regulator pole, and the agree bench shows that the model lacks the cycle of latency between a change of vctrl and tap 8; until the two agree, bandwidth_high stays open on the model's figure.
+The transistor runs of the loop bench start from the model's settled code and vctrl, which miss the transistors' lock point by 27 to 89 ps of tap 8, and pull in with a gain of about 0.21 a cycle (ff at both rates, from decks of the CI run of d691be1 rerun with 1 ps steps). The static errors at 2.5 GHz, which no row judges, were −2.9 ps (tt) and −4.6 ps (ss). The model's bandwidth runs give about twice the transistors' gain because its loop rings through the fitted regulator pole, and the model has none of the one to two cycles of latency that the transistor loop shows after a phase step (doc/notes/model-agreement.md).
+
+The spacing bench found the line's phases alternately early and late: a stage's rising output is slower than its falling one, each phase follows the single-ended tap_p edge, and the weak cross-coupled pair removes only 15 % of a skew a stage, so the skew from the reference buffer and from mismatch in each stage rings down the line (doc/notes/spacing-systematic.md, spacing-random.md). The monitor bench found the monitor's window late by the samplers' decision delay of 9 to 18 ps, so the monitor flags at lock at tt and ss (doc/notes/monitor-sampler-aperture.md). Both need cell changes that have not been made.
 
 ![Lock transient at tt and 4 GHz](doc/lock_transient.png)
 
-The plot is the whole transistor loop at tt and 4 GHz (schematic) from the previous CI run, on the cells before the Revision 2 repairs (old banks, ladder preset, old pump and filter), drawn by `python3 -m ulutaps.plots lock` as `make lock` does. It has not been redrawn on the present cells. The search starts at code 10, reads early, steps to code 11, reads late with the guard passing and holds code 11. The pump is enabled at 39.6 ns and pulls tap 8 onto tap 0 within about six reference cycles. Lock is declared at 55.6 ns after eight clear lclk cycles.
+The plot is the whole transistor loop at tt and 4 GHz (schematic) from an earlier CI run, on the cells before the Revision 2 repairs (old banks, ladder preset, old pump and filter), drawn by `python3 -m ulutaps.plots lock` as `make lock` does. It has not been redrawn on the present cells. The search starts at code 10, reads early, steps to code 11, reads late with the guard passing and holds code 11. The pump is enabled at 39.6 ns and pulls tap 8 onto tap 0 within about six reference cycles. Lock is declared at 55.6 ns after eight clear lclk cycles.
 
 ## Running it
 
@@ -95,19 +97,20 @@ Block benches run one at a time while designing, for example `signoff sim signof
 ## Simulation cost
 
 A whole transistor loop from the preset start to lock takes 38 to 47 s of CPU a simulated ns (one ngspice thread, trap, 2 ps maximum step, about 1830 devices evaluated after merging parallel unit devices), so 50 to 90 minutes a corner. That is past the 30 minutes a corner after which the specification lets two runs stand in, so the rows lock, lock_tt, static_error and power use the two-run form (ulutaps/two_run.py):
-- the settling run is the model fitted to the blocks at the corner, from the preset start one code below the lock code to lock with lock_cycles 8;
-- the transistor run is the whole deck with the settled code held and vctrl and the filter chain started at the settled vctrl, with the pump enabled after 5 ns and sixteen reference cycles after that (ulutaps/in_lock.py). It must show the line one period long on every cycle and a correction of the right sign (the error shrinks from its largest value and vctrl moves the way that error asks). The static error is the mean of its last three cycles, given only when they lie within 0.5 ps. Power is taken over its last three cycles.
+- the settling run is the model fitted to the blocks at the corner, from the preset start one code below the code that the fitted line reads late at the preset, to lock with lock_cycles 8;
+- the transistor run is the whole deck with the settled code held, and vctrl, the filter chain and the rail comparators' input started at the settled vctrl, with 1 ps maximum steps, the pump enabled after 3 ns and sixteen reference cycles after that (ulutaps/in_lock.py). It must show the line one period long on every cycle and a correction of the right sign (the error shrinks from its largest value and vctrl moves the way that error asks). The static error is the mean of its last three cycles, given only when they lie within 0.5 ps. Power is taken over its last three cycles.
 
-The model costs about 2e-4 s of CPU a simulated ns, over 170 000 times less than the transistor loop (model bench, speed_ratio). Its fit at a corner costs 10 to 20 minutes of CPU, mostly line runs, and the model bench's fit at three temperatures about twice that.
+The model costs about 2e-4 s of CPU a simulated ns, over 170 000 times less than the transistor loop (model bench, speed_ratio). Every bench that uses the model fits it to its own transistor runs at its corner, since benches share no results: the loop, agree and logic benches at the corner's temperature, about 25 minutes of CPU, and the model bench at three temperatures, about twice that.
 
 | Bench | CPU a run | Measured on |
 |---|---|---|
-| loop, transistor run in lock (sixteen cycles at 4 GHz) | 463 s (ss), 504 s (tt) | CI |
+| loop, transistor run in lock (sixteen cycles at 4 GHz, 2 ps steps) | 463 s (ss), 504 s (tt) | CI of d691be1 |
+| loop, transistor run in lock at ff, 4 GHz, 1 ps steps | 13.5 minutes of wall time on a loaded machine | deck of that CI run rerun with `ngspice -b` |
 | loop, settling run on the model | 0.3 to 2.7 s | CI |
 | model (fits at three temperatures, 432 cold starts, drift ramps, bandwidth) | 45 to 50 minutes | `signoff sim` runs at tt and ss |
-| logic (fit at tt and 14 cases) | 995 s, of which the cases 1.4 s | `signoff sim`, before the fit was shared with the model |
+| spacing, monitor and interp (outside CI) | interp 3100 s (tt, 4 GHz) and 4720 s (tt, 2.5 GHz); monitor about 23 000 s a corner for 20 seeds | `signoff sim` and scripts, doc/notes |
 
-The CI run started on commit d691be1 ran eight benches at once on 8 cores with up to 21 ngspice processes, and had not finished after 50 minutes, when the model and agree benches had just started; its wall time is not known yet. It is expected to exceed the 30-minute aim, mostly because of the model fits at every corner and rate end.
+The last CI run that finished, on the landing before this work, took 6902 s of wall time. The spacing, monitor and interpolator benches are kept out of the configuration until they fit CI, because the monitor's twenty seeds and the interpolator's 64 codes would add several CPU-hours a corner. The CI run of this work is described under Results.
 
 ## Repository
 
@@ -117,7 +120,7 @@ The CI run started on commit d691be1 ran eight benches at once on 8 cores with u
 | spice/ | delay_line, phase_generator and ulutaps levels; spice/behavioural holds the blocks used to close the loop before each was swapped for transistors |
 | rtl/ | the logic top, register block, synchronisers, ulutaps_control and the d_cosim wrappers |
 | va/ | the model's Verilog-A line, regulator, and pump with filter |
-| benches/ | block benches (ngspice decks), the command benches (line, loop, model, agree, logic), the logic testbenches |
+| benches/ | block benches (ngspice decks), the command benches (line, loop, model, agree, logic, and spacing, monitor and interp, which are not in the configuration yet), the logic testbenches |
 | ulutaps/ | measurement, fitting and model code used by the command benches and the plots |
 | signoff/ | ulutaps.toml, the copy of the locked limits, pending |
 | crossings/ | the crossings configuration and the generator of doc/crossings.md |

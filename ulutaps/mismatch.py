@@ -5,6 +5,7 @@ from collections import namedtuple
 
 import numpy as np
 
+from .netlist import logical_lines
 from .waveform import MeasurementError
 
 SIGMA_V = 0.015  # per instance, whatever its fin count
@@ -15,16 +16,6 @@ Mismatch = namedtuple("Mismatch", "text draws")
 # The values are drawn here rather than by agauss in the netlist. ngspice 45 does draw agauss again for
 # every expanded instance, but only the first .option seed counts and the corner's header already sets
 # seed=1, so every seed would silently give the same draws.
-
-
-def _logical_lines(text):
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def _is_transistor(words):
@@ -57,7 +48,7 @@ def _parse(text):
     text's order: a top-level line is a str, a subcircuit definition a list of its lines."""
     subcircuits, top, current, name = {}, [], None, None
     in_control = False
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         head = words[0].lower() if words else ""
         if in_control:

@@ -8,7 +8,7 @@ from .waveform import MeasurementError
 DEVICE = re.compile(r"^[Nn]\S*\s")
 
 
-def _logical_lines(text):
+def logical_lines(text):
     """Lines with continuations joined."""
     lines = []
     for line in text.split("\n"):
@@ -26,7 +26,7 @@ def merge_parallel(text):
     only their names differ. Without mismatch this is exact, since ngspice's m multiplies a device's
     currents and charges. Devices that already carry m are left alone. Returns (text, devices removed)."""
     out, groups, removed = [], None, 0
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         head = words[0].lower() if words else ""
         if head == ".subckt":
@@ -58,7 +58,7 @@ def device_count(text, top):
 
     As in ngspice, a subcircuit defined twice keeps its first definition."""
     subcircuits, current = {}, None
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         if not words:
             continue

@@ -17,10 +17,11 @@ TOP_VREG = 0.60  # the highest vreg at which a held code may lock (R14)
 STEP_LIMIT = 0.95  # a held code's step from the code below, as a share of its tuning up to TOP_VREG (R17)
 SCAN_MHZ = 50  # references scanned over the band for the code the search holds
 # One code a window and one reference edge 0.3 ns after it opens. A window holds the code's delay at the
-# slow corner and the preset, after a reference path of up to 0.15 ns, with at least 0.1 ns to spare (code
-# 15 took 0.84 ns at ss); an edge that misses its window stops the bench. Every ns of window costs a full
-# 2 ps-step transient, so the windows are no longer than that.
-WINDOWS = [0.9e-9] * 8 + [1.0e-9, 1.0e-9, 1.0e-9, 1.1e-9, 1.1e-9, 1.2e-9, 1.4e-9, 1.6e-9]
+# slow corner with room to spare (at ss and the preset, vreg 0.50 V, code 10 took 0.37 ns after a 0.15 ns
+# reference path); an edge that misses its window stops the bench. Shorter windows, which the slow corner
+# would allow, change the model's fit, and with them a cold start of the model at ss stalled for over
+# 25 minutes (model-cold-start-stall), so the model's fit keeps these.
+WINDOWS = [0.9e-9] * 8 + [1.0e-9, 1.1e-9, 1.2e-9, 1.4e-9, 1.6e-9, 1.9e-9, 2.3e-9, 3.0e-9]
 LAUNCH = 0.3e-9
 SLOWEST = 4e-9  # how long the bench waits for an edge at the low rail
 STEP = 2e-12

@@ -32,11 +32,11 @@ Leaf cells are xschem schematics in xschem/, with the reason for each size besid
 
 ## Results
 
-Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). Figures marked CI come from the `signoff run` that .ci/run started at 04:34 in a fresh clone of commit bf8479d, with the spacing, monitor and interpolator benches taken out of the configuration as in the present commit. Eight benches shared the machine with three design runs, so the line bench at tt and ff ran into its 60-minute time-out in that run (since raised to 120 minutes), and rows it gives at those corners carry the figures of earlier runs, named in the run column. Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says model. No figure comes from an extracted layout.
+Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). Figures marked CI come from .ci/run started at 04:34 in a fresh clone of commit bf8479d, with the spacing, monitor and interpolator benches taken out of the configuration as in the present commit. That run did not finish and gave no verdict: it shared the machine with three design runs, the line bench at tt and ff and the model bench at tt and ss ran into their 60-minute time-outs (since raised), and a cold start of the model at ss stalled (doc/notes/model-cold-start-stall.md). Its line windows were shorter than the present ones, which were set back because of that stall, so its loop and line figures come from a slightly different fit and line run than the present commit gives. Rows it did not reach carry the figures of earlier runs, named in the run column. Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says model. No figure comes from an extracted layout.
 
 | Row | Limit | Figure | Corner | Status | Run |
 |---|---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 0.44 / 0.82 GHz | tt / ss | met | line bench; tt from the CI run of d691be1 (longer windows), ss CI |
+| range_low | ≤ 2.5 GHz | 0.44 / 0.82 GHz | tt / ss | met | line bench; tt from the CI run of d691be1, ss CI (shorter windows) |
 | range_high | ≥ 4.0 GHz | 10.3 / 7.03 GHz | tt / ss | met | as range_low |
 | range_coverage | 100 % | 100 / 100 % | tt / ss | met | as range_low |
 | code_overlap | ≥ 20 % | 94.5 / 73.6 %; ff 97.9 % | tt / ss; ff | met | as range_low; ff `signoff sim ... line --corner ff` on d691be1 |
@@ -59,7 +59,7 @@ Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0
 | interp_forward | ≥ 0 LSB | 0.82 / 0.73 LSB | tt, 4 / 2.5 GHz | met at tt, not in CI | as interp_step |
 | interp_inl (stretch) | ≤ 1 LSB | 0.97 / 0.87 LSB | tt, 4 / 2.5 GHz | printed | as interp_step |
 | supply_ripple (stretch) | ≤ 5 ps | not measured | | printed unmeasured | |
-| logic_bench | 0 | see below | tt (model) | | logic bench, CI |
+| logic_bench | 0 | 2 unlisted failures in CI: the ref_lost cases, whose expected codes sit within 0.5 % of a boundary that the model deck's regulator load decides after a rate change (doc/notes/logic-bench-rate-change.md); they passed on the present fit in the CI run of d691be1, where the one failure (writes_searching_2.5g, a 1 ps rounding of the VCD) has since been mended; the cal_fail cases at 2.0 and 5.0 GHz are listed misses | tt (model) | met in no complete run yet | logic bench, CI and CI of d691be1 |
 | logic_reset | 0 | 0 unknown outputs | | met | logic bench (Icarus), CI |
 | logic_route | 0 | not run | | open, flow not built | |
 | logic_slack_slow | ≥ 0 ns | not run | | open, flow not built | |

@@ -8,7 +8,7 @@ Over seeds 1 to 20 at tt and 4 GHz the spacing bench finds a worst spacing error
 |---|---|---|---|---|---|---|---|---|
 | Sigma (ps) | 5.22 | 4.75 | 4.68 | 4.86 | 4.10 | 3.70 | 3.11 | 3.08 |
 
-At 2.5 GHz (code 13) the worst error is 14.0 ps (seed 1, phase2 to phase3) against 6 ps, and the sigma 4.80 ps against 1.5 ps, with the spacings' own sigmas from 3.68 to 5.92 ps. At ss and 4 GHz the worst error is 19.7 ps (seed 6, phase5 to phase6) and the sigma 5.47 ps.
+At 2.5 GHz (code 13) the worst error is 14.0 ps (seed 1, phase2 to phase3) against 6 ps, and the sigma 4.80 ps against 1.5 ps, with the spacings' own sigmas from 3.68 to 5.92 ps. At 4 GHz the worst error is 19.7 ps at ss (seed 6, phase5 to phase6) and 10.7 ps at ff (seed 1, phase2 to phase3), with sigmas of 5.47 and 3.14 ps.
 
 Within a seed the random part alternates in sign from spacing to spacing, as the systematic part does (note Spacing: systematic error alternating from phase to phase).
 
@@ -30,5 +30,5 @@ The fixes are those of the systematic note that act on the skew itself: a cross-
 
 ## Runs
 
-- `signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9`, the same at 2.5 GHz, and at ss and 4 GHz, for the figures.
+- `signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9`, the same at 2.5 GHz, and at ss and ff at 4 GHz, for the figures.
 - Seed 1's deck from a run of the same bench code at tt and 4 GHz, re-run with `ngspice -b` with delvtrand set to 0 in every subcircuit copy except the delay stages (or the level shifters) and the regulator, then measured with the bench's own correction and slopes.

@@ -8,7 +8,7 @@ With mismatch off, the spacing bench at tt and 4 GHz locks the line at code 8, v
 |---|---|---|---|---|---|---|---|---|
 | Error (ps) | −3.05 | +5.18 | −4.21 | +2.94 | −2.35 | +2.81 | −2.10 | +0.76 |
 
-At 2.5 GHz the line locks at code 13, vctrl 0.2823 V and vreg 0.518 V, and the errors are −4.57, +5.62, −3.68, +2.33, −0.97, +2.08, −1.07 and +0.08 ps in the same order. At ss and 4 GHz (code 4, vreg 0.499 V) they are +0.03, +3.24, −2.89, +1.69, −2.21, +1.83, −1.59 and −0.07 ps.
+At 2.5 GHz the line locks at code 13, vctrl 0.2823 V and vreg 0.518 V, and the errors are −4.57, +5.62, −3.68, +2.33, −0.97, +2.08, −1.07 and +0.08 ps in the same order. At ss and 4 GHz (code 4, vreg 0.499 V) they are +0.03, +3.24, −2.89, +1.69, −2.21, +1.83, −1.59 and −0.07 ps. At ff and 4 GHz (code 12, vreg 0.519 V) they are −3.72, +4.86, −3.56, +2.43, −1.31, +2.14, −1.41 and +0.57 ps.
 
 The sign alternates and the size falls along the line. The plan allots 1 ps to the systematic part, and the worst figure is 5.2 ps. The whole transistor loop at tt and 4 GHz gave the same pattern, up to 5.0 ps (signoff/pending). The whole ulutaps deck (with the chip's own samplers and dummy inputs on the phases) gave the same spacings within 0.3 ps at vctrl 0.267 V, so the loads outside the phase generator are not the cause.
 
@@ -45,7 +45,7 @@ A pair of 6 fins brings the systematic part from 5.2 ps to about 1.5 ps, still a
 
 ## Runs
 
-- `signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9`, the same at 2.5 GHz, and at ss and 4 GHz (their mismatch-off runs).
+- `signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9`, the same at 2.5 GHz, and at ss and ff at 4 GHz (their mismatch-off runs).
 - The lock0 deck of that run with every tap_p, tap_n, shifter output and the line input written out, re-run with `ngspice -b`, for the skew table and the edge rates.
 - The same re-run deck with NX1 to NX4 at 3 and 6 fins in the delay stage's definition (scratch copies, run with `ngspice -b`).
 - A deck like the bench's with the whole ulutaps level in place of the phase generator and the pump held off, at vctrl 0.267 V, against the bench's deck at the same vctrl, for the comparison of loads.

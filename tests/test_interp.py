@@ -125,31 +125,42 @@ def test_level_delays_average_the_last_launches_of_each_level():
     assert found == pytest.approx([260 * PS, 240 * PS])
 
 
-def test_lock_control_of_an_exponential_line():
-    def delay(volts):
-        return 300 * PS * math.exp(-(volts - 0.27) / 0.05)
-    answer = 0.27 + 0.05 * math.log(1.2)
-    points = [(0.27, delay(0.27)), (0.278, delay(0.278)), (0.33, delay(0.33))]
-    assert interp.lock_control(points, PERIOD) == pytest.approx(answer, abs=1e-6)
-    assert interp.lock_control(points[::-1], PERIOD) == pytest.approx(answer, abs=1e-6)
-    assert interp.lock_control([(0.26, delay(0.26)), (0.27, delay(0.27))], PERIOD) == pytest.approx(answer, abs=1e-6)
+def exponential_line(volts):
+    return 300 * PS * math.exp(-(volts - 0.27) / 0.05 - 20 * (volts - 0.27) ** 2)
+
+
+def test_lock_control_of_a_line_with_a_known_answer():
+    # log delay is quadratic in vctrl, so three points give it exactly
+    answer = 0.27 + (-20 + math.sqrt(20 ** 2 + 4 * 20 * math.log(1.2))) / (2 * 20)
+    assert exponential_line(answer) == pytest.approx(PERIOD)
+    points = [(volts, exponential_line(volts)) for volts in (0.27, 0.276, 0.282, 0.33)]
+    assert interp.lock_control(points, PERIOD) == pytest.approx(answer, abs=1e-7)
+    assert interp.lock_control(points[::-1], PERIOD) == pytest.approx(answer, abs=1e-7)
+
+
+def test_lock_control_extends_the_two_nearest_points_a_little():
+    found = interp.lock_control([(0.25, exponential_line(0.25)), (0.26, exponential_line(0.26)),
+                                 (0.27, exponential_line(0.27))], PERIOD)
+    assert 0.278 < found < 0.2805
 
 
 @pytest.mark.parametrize("points", [[(0.27, 300 * PS)], [(0.27, 300 * PS), (0.27, 280 * PS)],
-                                    [(0.27, 300 * PS), (0.28, math.inf)], [(0.27, 400 * PS), (0.28, 390 * PS)]])
+                                    [(0.27, 300 * PS), (0.28, math.inf)], [(0.27, 400 * PS), (0.28, 390 * PS)],
+                                    [(0.27, 300 * PS), (0.28, 300 * PS)]])
 def test_lock_control_without_two_good_points_near_the_period_fails(points):
     with pytest.raises(MeasurementError):
         interp.lock_control(points, PERIOD)
 
 
-def test_the_guess_rises_with_the_delay_at_the_preset():
-    near = interp.probe_control(0.27, 0.50, 0.33, 0.60, 1.05 * PERIOD, PERIOD)
-    far = interp.probe_control(0.27, 0.50, 0.33, 0.60, 1.25 * PERIOD, PERIOD)
-    vreg = 0.50 * 1.05 ** (1 / interp.SENSITIVITY)
+def test_the_guess_rises_with_the_delay_at_the_preset_and_falls_with_the_sensitivity():
+    near = interp.probe_control(0.27, 0.50, 0.33, 0.60, 1.05 * PERIOD, PERIOD, 1.9)
+    far = interp.probe_control(0.27, 0.50, 0.33, 0.60, 1.25 * PERIOD, PERIOD, 1.9)
+    steep = interp.probe_control(0.27, 0.50, 0.33, 0.60, 1.05 * PERIOD, PERIOD, 2.4)
+    vreg = 0.50 * 1.05 ** (1 / 1.9)
     assert near == pytest.approx(0.27 + (vreg - 0.50) * 0.6)
-    assert 0.27 < near < far
+    assert 0.27 < steep < near < far
     with pytest.raises(MeasurementError):
-        interp.probe_control(0.27, 0.50, 0.33, 0.60, 0.9 * PERIOD, PERIOD)
+        interp.probe_control(0.27, 0.50, 0.33, 0.60, 0.9 * PERIOD, PERIOD, 1.9)
 
 
 # CODE SCHEDULE AND EDGES
@@ -168,10 +179,21 @@ def test_the_first_expected_edge_comes_after_the_warm_up():
     assert offset == pytest.approx(0, abs=1e-16)
 
 
-def test_parts_share_their_end_codes():
-    runs = interp.parts([*range(64), 0], 2)
-    assert [run[0] for run in runs] == [0, 32] and [run[-1] for run in runs] == [32, 0]
+@pytest.mark.parametrize("count", [1, 2, 3, 4])
+def test_parts_share_their_end_codes(count):
+    runs = interp.parts([*range(64), 0], count)
+    assert len(runs) == count
+    assert runs[0][0] == 0 and runs[-1][-1] == 0
+    assert all(first[-1] == second[0] for first, second in zip(runs, runs[1:]))
     assert sum(len(run) - 1 for run in runs) == 64
+
+
+def test_runs_at_once_from_the_environment():
+    assert interp.runs_at_once({}) == interp.RUNS_AT_ONCE
+    assert interp.runs_at_once({interp.RUNS_VARIABLE: "2"}) == 2
+    for text in ("0", "5", "two", ""):
+        with pytest.raises(MeasurementError):
+            interp.runs_at_once({interp.RUNS_VARIABLE: text})
 
 
 def test_measured_edges_are_the_last_of_each_code():

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 
@@ -18,14 +19,20 @@ STEP = 1e-12
 CONTROL_EDGE = 20e-12
 VCTRL_EDGE = 50e-12
 
+# Transients run at once. The code search and the code steps are each split over this many runs, each
+# with its own warm-up, so that a 2.5 GHz run stays well inside the bench's hour. RUNS_VARIABLE lowers it on
+# a shared machine while designing.
+RUNS_AT_ONCE = 4
+RUNS_VARIABLE = "ULUTAPS_INTERP_RUNS"
+
 # Held code search: each code holds for SEARCH_HOLD periods and its first launch at least SEARCH_SETTLE
 # periods after the change is timed, so a period always remains for that launch to reach tap 8.
 SEARCH_HOLD = 2.25
 SEARCH_SETTLE = 0.25
 
-# Lock control voltage: the held code at a first guess, then at the top of the lock band (vreg 0.60 V). The
-# guess takes the line's sensitivity -dln(D)/dln(vreg) as the line bench measured it near the preset at tt.
-SENSITIVITY = 1.7
+# Lock control voltage: the held code at three guesses in turn, each from its delay at the preset and one of
+# these sensitivities -dln(D)/dln(vreg). The line gave 1.8 to 2.0 at tt, through the regulator's slope.
+SENSITIVITIES = (2.4, 1.9, 1.4)
 LEVEL_HOLD = 1.5e-9
 LEVEL_LAUNCHES = 3  # launches averaged at the end of each level
 
@@ -35,8 +42,7 @@ LEVEL_LAUNCHES = 3  # launches averaged at the end of each level
 # second is measured.
 CODE_CYCLES = 2
 CHANGE_AFTER = 0.125
-PARTS = 2
-LOCK_TOLERANCE = 1e-12  # the line's delay less a period, over the code step runs
+LOCK_TOLERANCE = 0.1  # LSB, the line's mean delay less a period over the code step runs
 
 
 # DECODE FROM THE LOGIC
@@ -262,7 +268,7 @@ def level_delays(tap0, tap1, tap8, ends, period, count=LEVEL_LAUNCHES):
     return found
 
 
-def probe_control(vctrl_preset, vreg_preset, vctrl_top, vreg_top, delay_preset, period, sensitivity=SENSITIVITY):
+def probe_control(vctrl_preset, vreg_preset, vctrl_top, vreg_top, delay_preset, period, sensitivity):
     """A first guess at the control voltage that locks a code whose delay at the preset is delay_preset.
 
     vreg comes from the power law D ~ vreg^-S, and vctrl from the straight line through the preset and the
@@ -276,33 +282,39 @@ def probe_control(vctrl_preset, vreg_preset, vctrl_top, vreg_top, delay_preset, 
 def lock_control(points, period):
     """The control voltage at which the delay is one period, from (vctrl, delay) points.
 
-    log(delay) is interpolated through every point by a polynomial and solved between the two neighbours
-    that bracket the period. Without a bracket the two nearest points are extended by a straight line, at
-    most their own spacing beyond them."""
+    log(delay) is interpolated by a quadratic through the two neighbours that bracket the period and the
+    nearest other point, and solved between the two. Without a bracket the two points nearest the period
+    are extended by a straight line, at most their own spacing beyond them."""
     points = sorted((float(volts), float(delay)) for volts, delay in points)
     volts = np.array([point[0] for point in points])
     delays = np.array([point[1] for point in points])
     if len(points) < 2 or np.any(np.diff(volts) <= 0) or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
         raise MeasurementError(f"a lock voltage needs two or more distinct control levels with finite delays: {points}")
     target = math.log(period)
-    logs = np.log(delays)
-    fit = np.polyfit(volts, logs, len(points) - 1)
+    logs = np.log(delays) - target
     for index in range(len(points) - 1):
-        low, high = volts[index], volts[index + 1]
-        if (logs[index] - target) * (logs[index + 1] - target) <= 0:
+        if logs[index] * logs[index + 1] <= 0:
+            chosen = [index, index + 1]
+            others = [other for other in (index - 1, index + 2) if 0 <= other < len(points)]
+            if others:
+                chosen.append(min(others, key=lambda other: min(abs(volts[other] - volts[index]),
+                                                               abs(volts[other] - volts[index + 1]))))
+            fit = np.polyfit(volts[chosen], logs[chosen], len(chosen) - 1)
+            low, high = volts[index], volts[index + 1]
             for _ in range(60):
                 middle = (low + high) / 2
-                if (np.polyval(fit, low) - target) * (np.polyval(fit, middle) - target) <= 0:
+                if np.polyval(fit, low) * np.polyval(fit, middle) <= 0:
                     high = middle
                 else:
                     low = middle
             return (low + high) / 2
-    nearest = [0, 1] if abs(logs[0] - target) < abs(logs[-1] - target) else [-2, -1]
+    nearest = np.argsort(np.abs(logs))[:2]
     (first, second), (log_first, log_second) = volts[nearest], logs[nearest]
     if log_second == log_first:
-        raise MeasurementError("the delay does not change between the two nearest control levels")
-    found = first + (target - log_first) * (second - first) / (log_second - log_first)
-    if not volts[0] - (volts[1] - volts[0]) <= found <= volts[-1] + (volts[-1] - volts[-2]):
+        raise MeasurementError("the delay does not change between the two control levels nearest the period")
+    found = first - log_first * (second - first) / (log_second - log_first)
+    spacing = abs(second - first)
+    if not min(first, second) - spacing <= found <= max(first, second) + spacing:
         raise MeasurementError(f"the levels {volts} V give delays {delays * 1e12} ps, too far from the period to extend")
     return found
 
@@ -386,10 +398,18 @@ def first_edge(period, tap0_phase, position, after):
     return base + max(0, math.ceil((after - base) / period)) * period
 
 
-def parts(sequence, count=PARTS):
+def parts(sequence, count):
     """count runs of successive codes, each beginning on the code the previous one ends on."""
     size = math.ceil((len(sequence) - 1) / count)
     return [sequence[start:start + size + 1] for start in range(0, len(sequence) - 1, size)]
+
+
+def runs_at_once(environment=None):
+    environment = os.environ if environment is None else environment
+    text = environment.get(RUNS_VARIABLE, str(RUNS_AT_ONCE))
+    if not text.isdigit() or not 1 <= int(text) <= RUNS_AT_ONCE:
+        raise MeasurementError(f"{RUNS_VARIABLE} must be a whole number from 1 to {RUNS_AT_ONCE}, not {text!r}")
+    return int(text)
 
 
 # RUNS
@@ -399,17 +419,18 @@ def settled_start(period):
     return REFERENCE_AT + math.ceil(WARMUP / period) * period
 
 
-def search_run(corner, branch, entries, period, vctrl):
-    """Every line code at the preset control voltage, in order, with the interpolator at code 0."""
+def search_run(corner, branch, entries, period, vctrl, codes, name):
+    """Line codes in turn at the preset control voltage, the first through the warm-up, with the interpolator
+    at code 0. Returns each code's delay and mean vreg."""
     first = settled_start(period)
-    starts = [first + (code - 1) * SEARCH_HOLD * period for code in range(1, 16)]
-    stop = starts[-1] + SEARCH_HOLD * period
-    codes = [(0.0, 0)] + [(start, code) for code, start in enumerate(starts, start=1)]
-    body = deck_body(branch, period, codes, [(0.0, entries[0])], [(0.0, vctrl)], stop)
-    wave = simulate(corner, "search", body)
-    windows = [(first - SEARCH_HOLD * period, first)] + [(start, start + SEARCH_HOLD * period) for start in starts]
-    delays = search_delays(*tap_edges(wave), windows, period)
-    return delays, float(np.mean(wave["vreg"][wave["time"] >= first]))
+    starts = [first + index * SEARCH_HOLD * period for index in range(len(codes) - 1)]
+    stop = (starts[-1] if starts else first) + SEARCH_HOLD * period
+    body = deck_body(branch, period, list(zip([0.0, *starts], codes)), [(0.0, entries[0])], [(0.0, vctrl)], stop)
+    wave = simulate(corner, name, body)
+    windows = list(zip([first - SEARCH_HOLD * period, *starts], [*starts, stop]))
+    time, vreg = column(wave, "time"), column(wave, "vreg")
+    supplies = [float(np.mean(vreg[(time >= start) & (time < end)])) for start, end in windows]
+    return search_delays(*tap_edges(wave), windows, period), supplies
 
 
 def level_run(corner, branch, entries, period, code, levels):
@@ -422,13 +443,18 @@ def level_run(corner, branch, entries, period, code, levels):
     tap0, tap1, tap8 = tap_edges(wave)
     delays = level_delays(tap0, tap1, tap8, [*times[1:], stop], period)
 
-    # where tap 0 and the code 0 output sit in the period at the end of the first level, the nearest to lock
+    # where tap 0 and the code 0 output sit in the period at the end of the first level, the longest settled
     end = times[1] if len(times) > 1 else stop
     last = tap0[(tap0 > end - LEVEL_LAUNCHES * period) & (tap0 < end)]
     clock = clock_edges(wave, corner.vdd)
     clock = clock[(clock > end - LEVEL_LAUNCHES * period) & (clock < end)]
-    if len(last) == 0 or len(clock) == 0:
-        raise MeasurementError("tap 0 or iclk has no edge at the end of the first level")
+    if len(last) == 0:
+        raise MeasurementError("tap 0 has no edge at the end of the first level")
+    if len(clock) == 0:
+        time, vreg = column(wave, "time"), column(wave, "vreg")
+        supply = float(np.mean(vreg[(time > end - period) & (time < end)]))
+        raise MeasurementError(f"iclk has no rising edge at the end of the first level (code {code}, vctrl "
+                               f"{levels[0]:.4f} V, vreg {supply:.3f} V, the line {delays[0] * 1e12:.1f} ps long)")
     return delays, phase_mean(last - REFERENCE_AT, period), phase_mean(positions(tap0, clock), period)
 
 
@@ -463,19 +489,27 @@ def measure(corner, report):
         raise MeasurementError("the interp bench needs the reference rate (SIGNOFF_FREF)")
     period = 1 / corner.fref
     lsb = period / CODES
+    count = runs_at_once()
     entries = logic_decode(corner.folder / "decode")
     branch = interpolator_branch(PRODUCT_LEVEL.read_text())
     corner.merged_netlist()
 
     # HELD CODE AT THE PRESET
     vctrl_preset, vreg_cell, vctrl_top = line.preset_levels(corner)
-    delays, vreg_preset = search_run(corner, branch, entries, period, vctrl_preset)
+    groups = [[int(code) for code in group] for group in np.array_split(range(16), count)]
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        futures = [pool.submit(search_run, corner, branch, entries, period, vctrl_preset, codes, f"search{index}")
+                   for index, codes in enumerate(groups, start=1)]
+        found = [future.result() for future in futures]
+    delays = [delay for group, _ in found for delay in group]
+    supplies = [supply for _, group in found for supply in group]
     for index, delay in enumerate(delays):
         if math.isfinite(delay):
             report(f"preset_code{index}_ps", delay * 1e12)
     code = held_code(delays, period)
     if not math.isfinite(delays[code]):
         raise MeasurementError(f"code {code} at the preset is more than {SEARCH_HOLD - SEARCH_SETTLE:g} periods long")
+    vreg_preset = supplies[code]
     report("code", code)
     report("preset_vctrl_v", vctrl_preset)
     report("preset_vreg_v", vreg_preset)
@@ -483,31 +517,30 @@ def measure(corner, report):
     # LOCK CONTROL VOLTAGE
     # the preset cell's run gives the regulator's slope, and the search run its level under the line
     vreg_top = vreg_preset + line.TOP_VREG - vreg_cell
-    levels = [probe_control(vctrl_preset, vreg_preset, vctrl_top, vreg_top, delays[code], period), vctrl_top]
+    levels = [probe_control(vctrl_preset, vreg_preset, vctrl_top, vreg_top, delays[code], period, sensitivity)
+              for sensitivity in SENSITIVITIES]
     level_found, tap0_phase, position_zero = level_run(corner, branch, entries, period, code, levels)
-    report("guess_vctrl_v", levels[0])
-    report("guess_delay_ps", level_found[0] * 1e12)
-    report("top_vctrl_v", vctrl_top)
-    report("top_delay_ps", level_found[1] * 1e12)
-    if level_found[1] >= period:
-        raise MeasurementError(f"code {code} is still {level_found[1] * 1e12:.1f} ps long at vreg {line.TOP_VREG} V")
+    for index, (volts, delay) in enumerate(zip(levels, level_found), start=1):
+        report(f"guess{index}_vctrl_v", volts)
+        report(f"guess{index}_delay_ps", delay * 1e12)
     vctrl = lock_control([(vctrl_preset, delays[code]), *zip(levels, level_found)], period)
     report("vctrl_v", vctrl)
 
     # EVERY CODE IN TURN
     sequence = [*range(CODES), 0]
-    runs = parts(sequence)
+    runs = parts(sequence, count)
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         futures = [pool.submit(step_run, corner, branch, entries, period, code, vctrl, run, tap0_phase, position_zero,
                                f"steps{index}") for index, run in enumerate(runs, start=1)]
         results = [future.result() for future in futures]
 
+    # each run after the first repeats the code the one before ended on, and the last ends on code 0 again
     steps, errors, supplies = [], [], []
-    for run, (places, error, supply) in zip(runs, results):
+    for number, (run, (places, error, supply)) in enumerate(zip(runs, results)):
         steps += list(steps_lsb(places, period))
         errors += list(error)
         supplies.append(supply)
-        for index, place in zip(run, places):
+        for index, place in list(zip(run, places))[1 if number else 0:len(run) - (number == len(runs) - 1)]:
             report(f"position_code{index}_ps", place * 1e12)
     overlap = [results[index][0][-1] - results[index + 1][0][0] for index in range(len(results) - 1)]
     worst_step = int(np.argmax(steps))
@@ -525,5 +558,5 @@ def measure(corner, report):
     report("inl_code", inl_code)
     report("turns", turns)
     report("split_mismatch_lsb", max(abs(value) for value in overlap) / lsb if overlap else 0.0)
-    if abs(np.mean(errors)) > LOCK_TOLERANCE:
+    if abs(np.mean(errors)) > LOCK_TOLERANCE * lsb:
         raise MeasurementError(f"the line ran {np.mean(errors) * 1e12:.2f} ps off lock in the code step runs")

@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 export HOME ?= $(CURDIR)/$(BUILD)/home
 
-.PHONY: all netlists logic model test lock pytest signoff clean
+.PHONY: all netlists logic model test lock pytest signoff sweeps clean
 
 all: netlists logic model
 
@@ -102,11 +102,24 @@ crossings: netlists
 	if [ -z "$(CROSSINGS_BENCHES)" ]; then \
 	    signoff run crossings/ulutaps_crossings.toml -j $(CROSSINGS_CORES) --out $(CROSSINGS_OUT); status=$$?; \
 	    echo "$$commit" > $(CROSSINGS_OUT).commit; \
-	    $(PYTHON) crossings/report.py $(CROSSINGS_OUT) --commit "$$commit" --changed "$$changed" || exit 1; \
+	    $(PYTHON) -m crossings.report $(CROSSINGS_OUT) --commit "$$commit" --changed "$$changed" || exit 1; \
 	else \
 	    $(PYTHON) crossings/cut.py $(CROSSINGS_BENCHES) --output $(CROSSINGS_OUT)_cut.toml || exit 1; \
 	    signoff run $(CROSSINGS_OUT)_cut.toml -j $(CROSSINGS_CORES) --out $(CROSSINGS_OUT)_cut; status=$$?; \
-	    $(PYTHON) crossings/report.py $(CROSSINGS_OUT) $(CROSSINGS_OUT)_cut \
+	    $(PYTHON) -m crossings.report $(CROSSINGS_OUT) $(CROSSINGS_OUT)_cut \
 	        --commit "$$(cat $(CROSSINGS_OUT).commit)" "$$commit" --changed "$$changed" || exit 1; \
 	fi; \
+	exit $$status
+
+# SWEEPS
+# The 20-seed mismatch runs and the whole transistor loop from its preset start, run outside CI. The
+# record is written whatever the verdict, and the target then fails as the run did.
+SWEEPS_OUT := $(BUILD)/sweeps
+SWEEPS_CORES ?= 8
+
+sweeps: all
+	commit=$$(git rev-parse --short HEAD); day=$$(date -u +%F); \
+	changed=$$(git status --porcelain -- xschem spice rtl va benches ulutaps sweeps 2>/dev/null | cut -c4- | tr '\n' ' '); \
+	signoff run sweeps/ulutaps_sweeps.toml -j $(SWEEPS_CORES) --out $(SWEEPS_OUT); status=$$?; \
+	$(PYTHON) -m sweeps.report $(SWEEPS_OUT) --commit "$$commit" --date "$$day" --changed "$$changed" || exit 1; \
 	exit $$status

@@ -24,13 +24,13 @@ rfb fb_src fb_in 200
 xbref 0 vdd ref_in ref BUFx4_ASAP7_75t_R
 xbfb 0 vdd fb_in fb BUFx4_ASAP7_75t_R
 
-* DETECTOR UNDER TEST
-* The pump inputs stand as 1.5 fF each until the charge pump is drawn.
+* DETECTOR UNDER TEST, loaded by the pump
+* The pump's pass gates load up and upb with 4 + 4 fins and dn and dnb with 3 + 3, so the pump is the
+* load rather than equal capacitors. Its vctrl is held near lock and its current goes to its own supply.
 xdut ref fb up upb dn dnb vdut 0 phase_detector
-cup up 0 1.5f
-cupb upb 0 1.5f
-cdn dn 0 1.5f
-cdnb dnb 0 1.5f
+vpump_vctrl pump_vctrl 0 0.30
+vpump_vreg pump_vreg 0 0.50
+xpump up upb dn dnb pump_vctrl pump_vreg vdd vdd 0 charge_pump
 cwup up 0 {0.15f*cap_scale*wire_scale}
 cwupb upb 0 {0.15f*cap_scale*wire_scale}
 cwdn dn 0 {0.15f*cap_scale*wire_scale}
@@ -72,6 +72,12 @@ cwdnb dnb 0 {0.15f*cap_scale*wire_scale}
 .meas tran fb_to_dn trig v(fb) val={vdd/2} rise=1 td={4*period} targ v(dn) val={vdd/2} rise=1 td={4*period}
 .meas tran ref_to_up_ps param='1e12*ref_to_up'
 .meas tran fb_to_dn_ps param='1e12*fb_to_dn'
+.meas tran ref_to_upb trig v(ref) val={vdd/2} rise=1 td={4*period} targ v(upb) val={vdd/2} fall=1 td={4*period}
+.meas tran fb_to_dnb trig v(fb) val={vdd/2} rise=1 td={4*period} targ v(dnb) val={vdd/2} fall=1 td={4*period}
+
+* PATH SKEW, the up side's delay less the down side's at zero skew
+.meas tran path_skew_ps param='1e12*(ref_to_up-fb_to_dn)'
+.meas tran path_skew_b_ps param='1e12*(ref_to_upb-fb_to_dnb)'
 .meas tran reset_to_up trig v(xdut.resetn) val={vdd/2} fall=1 td={4*period} targ v(up) val={vdd/2} fall=1 td={4.4*period}
 .meas tran reset_to_up_ps param='1e12*reset_to_up'
 .meas tran assert trig v(xdut.qn_fb) val={vdd/2} fall=1 td={4*period} targ v(xdut.resetn) val={vdd/2} fall=1 td={4*period}

@@ -45,71 +45,74 @@ C {lab_pin.sym} -220 700 0 0 {name=l22 sig_type=std_logic lab=pump_on}
 C {lab_pin.sym} -180 730 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 700 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {UP SOURCE AND DOWN REFERENCE} 700 -180 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 800 -50 0 0 {name=Nup0 model=pmos_lvt l=20n nfin=36}
+C {asap7/pfet.sym} 800 -50 0 0 {name=Nup0[35:0] model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 820 -80 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 -50 0 0 {name=l30 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 -20 0 1 {name=l31 sig_type=std_logic lab=up1}
 C {lab_pin.sym} 820 -50 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {three in series cut the drain-voltage dependence of one
 device by 2.4, for up/down matching within 2.2 % over vctrl
-0.25 to 0.35 V; 36 fins keep it saturated up to vctrl 0.55 V} 910 -60 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 800 100 0 0 {name=Nup1 model=pmos_lvt l=20n nfin=36}
+0.25 to 0.35 V; 36 fins keep it saturated up to vctrl 0.55 V.
+Every mirror device is 36 (PMOS) or 21 (NMOS) units of 1 fin,
+because each instance draws its own threshold offset and a
+single 36-fin device gave about 13 % up/down sigma} 910 -60 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 800 100 0 0 {name=Nup1[35:0] model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 820 70 0 1 {name=l33 sig_type=std_logic lab=up1}
 C {lab_pin.sym} 780 100 0 0 {name=l34 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 130 0 1 {name=l35 sig_type=std_logic lab=up2}
 C {lab_pin.sym} 820 100 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {asap7/pfet.sym} 800 250 0 0 {name=Nup2 model=pmos_lvt l=20n nfin=36}
+C {asap7/pfet.sym} 800 250 0 0 {name=Nup2[35:0] model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 820 220 0 1 {name=l37 sig_type=std_logic lab=up2}
 C {lab_pin.sym} 780 250 0 0 {name=l38 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 280 0 1 {name=l39 sig_type=std_logic lab=usrc}
 C {lab_pin.sym} 820 250 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {asap7/pfet.sym} 800 450 0 0 {name=Nref0 model=pmos_lvt l=20n nfin=36}
+C {asap7/pfet.sym} 800 450 0 0 {name=Nref0[35:0] model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 820 420 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 450 0 0 {name=l42 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 480 0 1 {name=l43 sig_type=std_logic lab=ref1}
 C {lab_pin.sym} 820 450 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {copy of the up source feeding the down reference, so both
 mirrors see the same drain voltage at vctrl = nb} 910 440 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 800 600 0 0 {name=Nref1 model=pmos_lvt l=20n nfin=36}
+C {asap7/pfet.sym} 800 600 0 0 {name=Nref1[35:0] model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 820 570 0 1 {name=l45 sig_type=std_logic lab=ref1}
 C {lab_pin.sym} 780 600 0 0 {name=l46 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 630 0 1 {name=l47 sig_type=std_logic lab=ref2}
 C {lab_pin.sym} 820 600 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {asap7/pfet.sym} 800 750 0 0 {name=Nref2 model=pmos_lvt l=20n nfin=36}
+C {asap7/pfet.sym} 800 750 0 0 {name=Nref2[35:0] model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 820 720 0 1 {name=l49 sig_type=std_logic lab=ref2}
 C {lab_pin.sym} 780 750 0 0 {name=l50 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 820 780 0 1 {name=l51 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 820 750 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {DOWN SINK} 1700 -180 0 0 0.3 0.3 {}
-C {asap7/nfet.sym} 1800 -50 0 0 {name=Ndiode0 model=nmos_lvt l=20n nfin=21}
+C {asap7/nfet.sym} 1800 -50 0 0 {name=Ndiode0[20:0] model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1820 -80 0 1 {name=l53 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1780 -50 0 0 {name=l54 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 -20 0 1 {name=l55 sig_type=std_logic lab=dio1}
 C {lab_pin.sym} 1820 -50 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {21 fins put nb near 0.30 V (0.28 to 0.32 V over corners),
 the centre of the lock band, where up and down match best} 1910 -60 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1800 100 0 0 {name=Ndiode1 model=nmos_lvt l=20n nfin=21}
+C {asap7/nfet.sym} 1800 100 0 0 {name=Ndiode1[20:0] model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1820 70 0 1 {name=l57 sig_type=std_logic lab=dio1}
 C {lab_pin.sym} 1780 100 0 0 {name=l58 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 130 0 1 {name=l59 sig_type=std_logic lab=dio2}
 C {lab_pin.sym} 1820 100 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {asap7/nfet.sym} 1800 250 0 0 {name=Ndiode2 model=nmos_lvt l=20n nfin=21}
+C {asap7/nfet.sym} 1800 250 0 0 {name=Ndiode2[20:0] model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1820 220 0 1 {name=l61 sig_type=std_logic lab=dio2}
 C {lab_pin.sym} 1780 250 0 0 {name=l62 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 280 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 250 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {asap7/nfet.sym} 1800 450 0 0 {name=Ndn0 model=nmos_lvt l=20n nfin=21}
+C {asap7/nfet.sym} 1800 450 0 0 {name=Ndn0[20:0] model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1820 420 0 1 {name=l65 sig_type=std_logic lab=dsrc}
 C {lab_pin.sym} 1780 450 0 0 {name=l66 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 480 0 1 {name=l67 sig_type=std_logic lab=dn1}
 C {lab_pin.sym} 1820 450 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {matches the diode stack; saturated down to vctrl 0.1 V} 1910 440 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1800 600 0 0 {name=Ndn1 model=nmos_lvt l=20n nfin=21}
+C {asap7/nfet.sym} 1800 600 0 0 {name=Ndn1[20:0] model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1820 570 0 1 {name=l69 sig_type=std_logic lab=dn1}
 C {lab_pin.sym} 1780 600 0 0 {name=l70 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 630 0 1 {name=l71 sig_type=std_logic lab=dn2}
 C {lab_pin.sym} 1820 600 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {asap7/nfet.sym} 1800 750 0 0 {name=Ndn2 model=nmos_lvt l=20n nfin=21}
+C {asap7/nfet.sym} 1800 750 0 0 {name=Ndn2[20:0] model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1820 720 0 1 {name=l73 sig_type=std_logic lab=dn2}
 C {lab_pin.sym} 1780 750 0 0 {name=l74 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1820 780 0 1 {name=l75 sig_type=std_logic lab=vss}

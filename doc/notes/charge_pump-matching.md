@@ -22,4 +22,4 @@ At these current densities the FinFET output conductance is set by DIBL: one dev
 
 Shown by `signoff sim signoff/ulutaps.toml charge_pump --corner ss`.
 
-These are systematic figures. Every mirror is a single instance, so a mismatch run with 15 mV per instance would add a random up/down error of tens of percent; arrays of unit instances would be needed before the pump enters such a run.
+These are systematic figures. The mirrors were single instances, so a mismatch run with 15 mV per instance gave a random up/down error near 13 % sigma. They are now unit arrays of 1-fin devices (charge_pump-unit-arrays.md).

@@ -10,24 +10,22 @@ C {opin.sym} -200 -160 0 0 {name=p3 lab=level}
 T {PRESET LEVEL: vctrl for vreg about 0.50 V through the regulator, from a diode at a fixed current density,
 not a share of vdd (R17). The regulator lifts vreg at ss (gain 2.02 against 1.85 at tt and 1.82 at ff, with
 the line's light load), so the level is set to fall a little at ss and rise a little at ff} -200 -320 0 0 0.3 0.3 {}
-C {res.sym} 0 -150 0 0 {name=R1 value="\{13k*res_scale\}" m=1}
-T {13 kohm: 33 uA at tt, 4.1 uA a fin; the 0.44 V across it makes the level move only 0.13 of vdd's change
+C {res.sym} 0 -150 0 0 {name=R1 value="\{6.5k*res_scale\}" m=1}
+T {6.5 kohm: 67 uA at tt, 4.1 uA a fin; the 0.44 V across it makes the level move only 0.13 of vdd's change
 (the ladder's mid tap: 0.44). The resistor's +20 % and vdd's -5 % cut the current at ss, which lowers the
 level there against the regulator's lift: vreg 0.50 V at ss, 0.49 at tt, 0.50 at ff in the line bench} 30 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -180 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -120 0 0 {name=l2 lab=level}
-C {asap7/nfet.sym} 0 0 0 0 {name=N1 model=nmos_slvt l=20n nfin=8}
-T {8 fins slvt, diode: 0.264 V at tt. At 4.1 uA a fin it sits just above its zero-temperature-coefficient
-density (3 uA), so process and temperature move it little at a fixed current. 8 fins for about 1.8 kohm out,
-about five times below the ladder's mid tap} 30 -10 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 0 0 0 0 {name=N1 model=nmos_slvt l=20n nfin=16}
+T {16 fins slvt, diode: 0.264 V at tt. At 4.1 uA a fin it sits just above its zero-temperature-coefficient
+density (3 uA), so process and temperature move it little at a fixed current. 16 fins for 1.2 kohm out
+at ss, which lets the filter settle on the level within two lclk cycles at 4 GHz} 30 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=level}
 C {lab_pin.sym} 20 30 0 0 {name=l4 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l5 lab=level}
 C {lab_pin.sym} 20 0 0 0 {name=l6 lab=vss}
-C {capa.sym} 300 0 0 0 {name=C1 value="\{1p*cap_scale\}" m=1}
-T {1 pF holds the level when the loop filter is switched onto it and while the pump kicks it at the start} 330 -10 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 -30 0 0 {name=l7 lab=level}
-C {lab_pin.sym} 300 30 0 0 {name=l8 lab=vss}
+T {No hold capacitor: with 1 pF here the filter took 14 ns to settle at ss (cell at half this
+current), because the charge it shares must come back through the cell's output} 300 -10 0 0 0.2 0.2 {}
 C {capa.sym} 500 0 0 0 {name=C2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 T {wire load} 530 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -30 0 0 {name=l9 lab=level}

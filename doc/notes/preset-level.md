@@ -16,6 +16,8 @@ A new leaf cell, preset_reference (ports vdd, vss, level), feeds the filter's mi
 - The resistor's +20 % and vdd's −5 % at ss cut the diode's current, so the level falls at ss (248.6 mV) and rises at ff (274.0 mV). That is wanted here: with the line's light load the regulator's gain at the preset is 2.02 at ss, about 1.85 at tt and 1.82 at ff (line bench: mean vreg over vctrl), so the two cancel and vreg at the preset sits within 0.490 to 0.502 V at all three corners.
 - C1, 1 pF on the level, holds it when the filter is switched onto it and against the pump's kick at the start. The output resistance is 1/gm of 8 fins in parallel with R1.
 
+The cell has since been doubled (6.5 kohm into 16 fins) and C1 removed, so that the filter settles on the level before the search's first reading (preset-settling.md). The level is the same; the output resistance and current in the table below are those of the first cell.
+
 | Corner | vctrl (mV) | vreg, cell bench (V) | vreg, line bench at the preset (V) | vctrl for vdd −5 % / +5 % (mV) | vreg for vdd −5 % / +5 % (mV) | Output (kohm) | Supply (µA) |
 |---|---|---|---|---|---|---|---|
 | tt | 264.3 | 0.484 | 0.490 | −4.5 / +4.4 | −7.9 / +7.7 | 1.66 | 33.5 |

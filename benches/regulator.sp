@@ -1,7 +1,8 @@
-regulator: gain, range, dropout, ripple under the 4 GHz load, settling and loop stability
+regulator: gain, range, dropout, ripple under the 4 GHz load, settling, loop stability and the step from each load the chip adds
 .param res_scale=1 cap_scale=1 wire_scale=1
 .param cbank=341f
 .param rbank={1/(2*cbank*cap_scale*4e9)}
+.param cline=197f cmonitor=99f cinterpolator=11f
 .options klu method=trap
 
 * SUPPLIES
@@ -41,10 +42,24 @@ rload_b vreg_b 0 {rbank}
 cload_b vreg_b 0 {cbank*cap_scale}
 iload_b vreg_b 0 dc 0 pwl(0 0 16n 0 16.02n 0.5m)
 
+* REGULATOR AT THE PRESET UNDER THE LINE AND EACH LOAD THAT JOINS IT
+* Each load is the average draw of a switched capacitance at 4 GHz, from the supply bench at ss: cline for the
+* line with its reference buffer and muxes, cmonitor for the monitor stage, cinterpolator for the interpolator.
+* The monitor stage joins at 10 ns and the interpolator at 18 ns.
+vdd_c vdd_c 0 dc {vdd} pwl(0 0 200p {vdd})
+vctrl_c vctrl_c 0 dc 0.25
+xreg_c vctrl_c vreg_c vdd_c 0 regulator
+vmonitor_on monitor_on 0 dc 0 pwl(0 0 10n 0 10.1n 1)
+vinterpolator_on interpolator_on 0 dc 0 pwl(0 0 18n 0 18.1n 1)
+bline vreg_c 0 i=v(vreg_c)*{cline*cap_scale*4e9}
+bmonitor vreg_c 0 i=v(vreg_c)*v(monitor_on)*{cmonitor*cap_scale*4e9}
+binterpolator vreg_c 0 i=v(vreg_c)*v(interpolator_on)*{cinterpolator*cap_scale*4e9}
+cload_c vreg_c 0 {(cline+cmonitor+cinterpolator)*cap_scale}
+
 * The kit buffers keep the operating point from converging on its own, and a failed one
 * silently falls back to the all-zero start of the supply ramp. These guesses fix that.
 .nodeset v(clk0_r)=0 v(clk1_r)=0 v(drive0)=0 v(drive1)=0 v(bank0)=0.54 v(bank1)=0.54
-.nodeset v(vreg_a)=0.54 v(vreg_b)=0.54 v(xreg_a.gate)=0.3 v(xreg_b.gate)=0.3
+.nodeset v(vreg_a)=0.54 v(vreg_b)=0.54 v(xreg_a.gate)=0.3 v(xreg_b.gate)=0.3 v(vreg_c)=0.45 v(xreg_c.gate)=0.3
 
 .control
 tran 0.5p 26n 0 1p uic
@@ -78,6 +93,16 @@ meas tran recovery_high max v(vreg_b) from=16.3n to=26n
 let load_step_droop_mv = (vreg_after - droop_low)*1e3
 let load_step_overshoot_mv = (recovery_high - vreg_loaded)*1e3
 print settle_ps load_step_droop_mv load_step_overshoot_mv
+
+* LINE AND THE LOADS THAT JOIN IT, AT THE PRESET
+meas tran vreg_line_only avg v(vreg_c) from=8n to=10n
+meas tran vreg_line_monitor avg v(vreg_c) from=16n to=18n
+meas tran vreg_chip_early avg v(vreg_c) from=22n to=24n
+meas tran vreg_chip avg v(vreg_c) from=24n to=26n
+let monitor_shift_mv = (vreg_line_only - vreg_line_monitor)*1e3
+let interpolator_shift_mv = (vreg_line_monitor - vreg_chip)*1e3
+let chip_drift_mv = (vreg_chip_early - vreg_chip)*1e3
+print vreg_line_only vreg_line_monitor vreg_chip monitor_shift_mv interpolator_shift_mv chip_drift_mv
 
 * LOOP GAIN FROM THE CLOSED LOOP
 * With the ideal divider the loop gain is T = H/(1.8 - H), H = vreg/vctrl.

@@ -57,17 +57,18 @@ xfilter15 vctrl15 vdd vdd vdd vdd preset_on mid15 vdd 0 loop_filter
 icl15 0 vctrl15 pwl(0 0 3n 0 3.01n 5u)
 
 * PRESET SETTLING
-* Code 15 (largest CL), vctrl starting at 0.1 V, preset at 1 ns; the reference ladder carries no load.
-xladder_ref vdd 0 low_ref mid_ref high_ref rail_ladder
-xladder_settle vdd 0 low_settle mid_settle high_settle rail_ladder
+* Code 15 (largest CL), vctrl starting at 0.1 V, preset at 1 ns, each filter on its own preset cell as in the
+* product; the reference cell carries no load.
+xpreset_ref vdd 0 mid_ref preset_reference
+xpreset_settle vdd 0 mid_settle preset_reference
 xfilter_settle vctrl_settle vdd vdd vdd vdd preset_late mid_settle vdd 0 loop_filter
 .ic v(vctrl_settle)=0.1
 
 * CODE STEP UNDER PRESET
 * The step is released 4 ns after the code change (two lclk cycles at 4 GHz) and compared with code 8 held throughout.
-xladder_step vdd 0 low_step mid_step high_step rail_ladder
+xpreset_step vdd 0 mid_step preset_reference
 xfilter_step vctrl_step step_high step_low step_low step_low preset_step mid_step vdd 0 loop_filter
-xladder_held vdd 0 low_held mid_held high_held rail_ladder
+xpreset_held vdd 0 mid_held preset_reference
 xfilter_held vctrl_held vdd 0 0 0 preset_step mid_held vdd 0 loop_filter
 
 * LEAKAGE HOLD
@@ -201,8 +202,8 @@ meas tran mid_level find v(mid_ref) at=1n
 let settle_error = abs(v(vctrl_settle) - mid_level)
 meas tran settled when settle_error=2m cross=last from=1n to=105n
 let preset_settle_ns = (settled - 1n)*1e9
-let mid_share = mid_level/v(vdd)[0]
-print preset_settle_ns mid_share
+let preset_level_mv = mid_level*1e3
+print preset_settle_ns preset_level_mv
 
 * CODE STEP UNDER PRESET
 let step_error = v(vctrl_step) - v(vctrl_held)

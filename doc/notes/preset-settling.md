@@ -37,21 +37,23 @@ With the chosen cells the preset bench gives:
 
 The level and its move with vdd are unchanged. The cell now draws 47 uW at tt instead of 23 uW, which takes the ladder, bias and detector line of the power budget from 37 uW to about 60 uW against its 50 uW. The power row still has room (1.44 mW against 3 mW at tt).
 
-The loop filter bench at ss moves as follows:
+The loop filter bench now takes each preset from its own preset cell, as the product does, instead of a rail ladder's mid tap. At ss it moves as follows (the first column on the old switch and the ladder, the second on the new switch and the ladder, the third on the new switch and the cell):
 
-| Figure | Before | After |
-|---|---|---|
-| release_step0_mv | 0.021 | 0.287 |
-| release_step15_mv | -0.003 | 0.044 |
-| code_step_peak_mv | 30.3 | 23.0 |
-| code_step_left_mv | 0.97 | 0.66 |
-| hold_drift_mv (100 ns) | 0.17 | 0.27 |
+| Figure | Before | New switch | New switch and cell |
+|---|---|---|---|
+| preset_settle_ns (code 15 from 0.1 V, to 2 mV) | 55.2 | 50.2 | 2.76 |
+| release_step0_mv | 0.021 | 0.287 | 0.287 |
+| release_step15_mv | -0.003 | 0.044 | 0.044 |
+| code_step_peak_mv | 30.3 | 23.0 | 30.1 |
+| code_step_left_mv (4 ns after the step) | 0.97 | 0.66 | 0.043 |
+| hold_drift_mv (100 ns) | 0.17 | 0.27 | 0.27 |
+| fit_error_pct | 21.9 | 21.9 | 21.9 |
 
-The release step at code 0 grows to 0.29 mV of vctrl, about 0.5 mV of vreg, because the slvt halves inject more charge than the sram ones and match less well. The filter bench's own preset_settle_ns (50 ns) still comes from the rail ladder's mid tap, which the product no longer uses for the preset.
+The release step at code 0 grows to 0.29 mV of vctrl, about 0.5 mV of vreg, because the slvt halves inject more charge than the sram ones and match less well. A code step under preset now leaves 0.04 mV after two lclk cycles instead of 0.97 mV. The bench prints the cell's level (preset_level_mv) in place of the ladder's share of vdd.
 
 ## Runs
 
 - `signoff sim signoff/ulutaps.toml preset_reference --corner ss` before the change (figures settle_from_low_ns, settle_from_high_ns, reading_error_from_low_mv, reading_error_from_high_mv), and at tt, ss and ff after it. Schematic, 16 s of CPU a corner.
 - The variants are that bench's ss deck with the cells edited by hand and run with `ngspice -b` (build/supply/scratch).
-- `signoff sim signoff/ulutaps.toml loop_filter --corner ss` on both versions, 205 s and 244 s of CPU.
+- `signoff sim signoff/ulutaps.toml loop_filter --corner ss` on the old cells, on the new switch with the ladder, and on the new switch with the cell, 205 s, 244 s and about 240 s of CPU.
 - The first reading's time comes from the search step in the control logic (two synchroniser cycles and two settling cycles before the first counted sample), not from a run.

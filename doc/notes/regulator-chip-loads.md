@@ -38,13 +38,19 @@ None is needed in the regulator for the other loads, and the cell is unchanged (
 | ss | 0.4751 | 7.21 | 0.61 |
 | ff | 0.4588 | 1.34 | 0.12 |
 
-The supply bench (benches/supply.py) runs the real blocks at ss and 4 GHz with vctrl at the preset. vreg is 0.4655 V under the line bench's loads (line, reference buffer, monitor stage and muxes, drawing 0.670 mA) and 0.4649 V with the interpolator added (0.024 mA more), a shift of 0.58 mV against the 3 mV allowed.
+The supply bench (benches/supply.py) runs the real blocks at 4 GHz with vctrl at the preset, first under the line bench's loads (line, reference buffer, monitor stage and muxes) and then with the interpolator added. The shift stays far inside the 3 mV allowed.
+
+| Corner | Preset vctrl (V) | vreg, line bench's loads (V) | vreg, chip's loads (V) | vreg_shift_mv | Line (mA) | Interpolator (mA) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.2643 | 0.4824 | 0.4821 | 0.33 | 0.664 | 0.041 | 689 |
+| ss | 0.2486 | 0.4655 | 0.4649 | 0.58 | 0.670 | 0.024 | 603 |
+| ff | 0.2741 | 0.4989 | 0.4986 | 0.34 | 0.681 | 0.066 | 749 |
 
 Not done, and needed to close R27:
 - The line bench should take its preset vreg with the line running at the rate. Its single edges leave the regulator near no load, where vreg sits 26 to 37 mV high at ss, so search_low, the start code and the model's fit are judged on a supply the chip never gives.
-- The preset level was set against that figure (gain 2.02 at ss, 1.85 at tt). With the line at the rate, vreg at the preset is 0.465 V at ss, not 0.50 V, so the preset cell's level must be re-set once the line bench runs at the rate.
+- The preset level was set against that figure (gain 2.02 at ss, 1.85 at tt). With the line at the rate, vreg at the preset is 0.482, 0.465 and 0.499 V at tt, ss and ff (the line bench gave 0.490, 0.502 and 0.499 V), so the lean that the cell builds in against the regulator's lift at ss now works the wrong way there. The preset cell's level must be re-set once the line bench runs at the rate.
 
 ## Runs
 
-- `signoff sim signoff/ulutaps.toml supply --corner ss --at fref=4e9` (benches/supply.py), schematic, 603 s of CPU with 2 ps steps and 28 cycles a run (figures vreg_line_alone_v, vreg_chip_v, vreg_shift_mv). The first table comes from an earlier version of it with 1 ps steps and 40 cycles (1471 s of CPU), which agreed within 0.15 mV. The row without the monitor stage comes from the same deck with a copy of phase_generator that omits xmonitor, run outside the configuration.
+- `signoff sim signoff/ulutaps.toml supply --corner CORNER --at fref=4e9` (benches/supply.py) at tt, ss and ff, schematic, 2 ps steps and 28 cycles a run (figures vreg_line_alone_v, vreg_chip_v, vreg_shift_mv). The first table comes from an earlier version of it with 1 ps steps and 40 cycles (1471 s of CPU), which agreed within 0.15 mV. The row without the monitor stage comes from the same deck with a copy of phase_generator that omits xmonitor, run outside the configuration.
 - `signoff sim signoff/ulutaps.toml regulator --corner CORNER` at tt, ss and ff, about 150 s of CPU each. The replica attempt was run the same way at ss on a scratch version of the cell.

@@ -6,10 +6,10 @@ After a restart the search takes its first reading two lclk cycles after the cod
 
 ## Cause
 
-Three resistances in series with the filter's charge:
-- The preset switch was an sram transmission gate of 6 + 6 fins. At vctrl 0.25 V its PMOS half hardly conducts and the NMOS half has about 41 kohm a fin at ss, so the gate had about 6 kohm.
-- At code 0 the base capacitor (292 fF at ss) hangs behind the four 2-fin clear switches in series, about 20 kohm.
-- The cell's 1 pF hold capacitor shared its charge with the filter at once, and that charge then came back through the cell's 2.4 kohm output, a time constant of 3.6 ns from a sharing error of about 37 mV.
+Three resistances in series with the filter's charge. The resistances come from single-device operating points at ss (10 mV across a device at 0.25 V), the rest are estimates from them, and the variants below confirm each step.
+- The preset switch was an sram transmission gate of 6 + 6 fins. At vctrl 0.25 V its PMOS half hardly conducts (188 kohm a fin) and the NMOS half has 41 kohm a fin, so the gate had about 6 kohm. An slvt NMOS fin has 9.9 kohm and an slvt PMOS fin 31 kohm there.
+- At code 0 the base capacitor (292 fF at ss) hangs behind the four 2-fin clear switches in series, an estimated 20 kohm.
+- The cell's 1 pF hold capacitor shared its charge with the filter at once, and that charge then came back through the cell's 2.4 kohm output, an estimated time constant of 3.6 ns from a sharing error of about 37 mV.
 
 ## Fix
 
@@ -54,6 +54,6 @@ The release step at code 0 grows to 0.29 mV of vctrl, about 0.5 mV of vreg, beca
 ## Runs
 
 - `signoff sim signoff/ulutaps.toml preset_reference --corner ss` before the change (figures settle_from_low_ns, settle_from_high_ns, reading_error_from_low_mv, reading_error_from_high_mv), and at tt, ss and ff after it. Schematic, 16 s of CPU a corner.
-- The variants are that bench's ss deck with the cells edited by hand and run with `ngspice -b` (build/supply/scratch).
+- The variants are that bench's ss deck with the cells edited by hand and run with `ngspice -b` (build/supply/scratch), schematic. The device figures come from a deck of single devices at the ss models run the same way (build/supply/devices).
 - `signoff sim signoff/ulutaps.toml loop_filter --corner ss` on the old cells, on the new switch with the ladder, and on the new switch with the cell, 205 s, 244 s and about 240 s of CPU.
 - The first reading's time comes from the search step in the control logic (two synchroniser cycles and two settling cycles before the first counted sample), not from a run.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Monitor bench: flag onset of the monitor samplers over the mismatch seeds, with the line held at lock."""
+"""Monitor bench: flag onsets of the two monitor samplers on the monitor stage and a driven tap 8 edge."""
 
 import sys
 
@@ -8,7 +8,8 @@ from ulutaps.bench import Corner, figure
 from ulutaps.waveform import MeasurementError
 
 try:
-    monitor.measure(Corner(), figure)
+    seeds, pool = monitor.settings()
+    monitor.measure(Corner(), figure, seeds, pool)
 except MeasurementError as error:
     print(f"monitor bench failed: {error}", file=sys.stderr)
     sys.exit(1)

@@ -1,122 +1,256 @@
-"""Monitor bench: the flag onset of the two monitor samplers with the line held at lock, over the mismatch seeds."""
+"""Monitor bench: the flag onset of the two monitor samplers, on the monitor stage and a driven tap edge."""
 
 import math
+import os
+import re
 import resource
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import line, mismatch, ngspice
-from .bench import LEVELS
+from . import mismatch, ngspice
+from .netlist import merge_parallel
 from .waveform import MeasurementError, crossings, read
 
-STEP = 1e-12
-REFERENCE_AT = 0.3e-9
-PARALLEL = 2  # ngspice runs at once
+STEP = 2e-12
+# At ff a 2 ps step stops near power-up with "timestep too small", and 1.25 ps gets past it.
+FAST_STEP = 1.25e-12
+RAMP = 0.1e-9  # supply ramp at power-up
+REFERENCE_AT = 0.25e-9
+DRIVER_OHMS = 200
+EDGE = 15e-12  # reference source edges
+TAP_EDGE = 20e-12  # driven tap edges, as a stage gives at lock
+READ_AFTER = 0.9  # periods from a sampler's clock edge to the reading of its output, which it holds until the next
 
-# Held code: one window a code at the preset, as long as a period plus the launch and a margin
-SEARCH_MARGIN = 0.3e-9
+# Held code and lock supply, on the head of the line at the corner
+PRESET_VREG = 0.50  # the preset level of vreg, at which the search reads each code
+HEAD_CYCLES = 5
+TRIM_WITHIN = 0.1e-12
+TRIM_RUNS = 6
 
-# Lock point: vctrl held while the regulator settles from power-up, then a slow ramp from just below the
-# preset to the control voltage that gives vreg 0.60 V, which brackets the lock point of the held code.
-LOCK_SETTLE = 2.5e-9
-LOCK_CYCLES = 24
-LOCK_BELOW = 0.015  # volts of vctrl below the preset, so the ramp starts with tap 8 late
-SLOPE_SPAN = 30e-12  # errors within this of zero set the error's slope against vreg
+# Error steps
+SETTLE_CYCLES = 3  # the first reference edges through the buffer come early while it powers up
+CALIBRATION_CYCLES = 5
+LATENCY_GUESS = 120e-12  # from a reference source edge to the tap 8 drive edge, before calibration
+NOMINAL_ERRORS = np.arange(5, 16) * 1e-12  # each sign, without mismatch
+SEED_REACH = 3  # steps each side of the nominal onset, with mismatch
+ERROR_STEP = 1e-12
 
-# Error ramp: held at +SPAN after power-up, then down through zero to -SPAN at one step a cycle.
-SPAN = 22e-12
-RAMP_CYCLES = 22  # each way, so 1 ps a cycle
-SETTLE_CYCLES = 4
-READ_AFTER = 0.4  # periods from a sampler's clock edge to the reading of its output
+# Pool and seeds from the environment
+POOL_VARIABLE = "MONITOR_POOL"
+SEEDS_VARIABLE = "MONITOR_SEEDS"
+DEFAULT_POOL = 2
+DEFAULT_SEEDS = 5
 
-PROBES = ["clock_ls", "phase0", "monitor_early", "monitor_late", "mon_early", "mon_late", "vreg"]
+PROBES = ["clock_ls", "phase0", "monitor_early", "monitor_late", "mon_early", "mon_late"]
+
+# Cells that only load the nets under test. They are merged and renamed, so that they carry no draw.
+LOAD_CELLS = ("reference_buffer", "delay_stage", "level_shifter", "phase_mux", "sampler")
 
 
-# DECK
+# SETTINGS
+
+def settings(environment=None):
+    """(seeds, pool) from the environment: MONITOR_SEEDS runs seeds 1 to N, MONITOR_POOL ngspice runs at once."""
+    environment = os.environ if environment is None else environment
+    found = {}
+    for name, default, top in ((SEEDS_VARIABLE, DEFAULT_SEEDS, len(mismatch.SEEDS)), (POOL_VARIABLE, DEFAULT_POOL, 64)):
+        text = environment.get(name, "").strip()
+        if not text:
+            found[name] = default
+            continue
+        if not re.fullmatch(r"\d+", text) or not 1 <= int(text) <= top:
+            raise MeasurementError(f"{name} must be a whole number from 1 to {top}, not {text!r}")
+        found[name] = int(text)
+    return list(mismatch.SEEDS)[:found[SEEDS_VARIABLE]], found[POOL_VARIABLE]
+
+
+# DECKS
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
+    return "pwl(" + " ".join(f"{time:.9g} {value}" for time, value in points) + ")"
 
 
-def code_sources(code):
+def code_lines(code):
     lines = []
     for bit in range(4):
         level = "{vdd}" if code >> bit & 1 else "0"
-        lines.append(f"vcode{bit} code_source{bit} 0 pwl(0 0 {line.RAMP:.3g} {level})")
-        lines.append(f"rcode{bit} code_source{bit} code{bit} {line.DRIVER_OHMS:g}")
+        lines.append(f"vcode{bit} code_source{bit} 0 pwl(0 0 {RAMP:.3g} {level})")
+        lines.append(f"rcode{bit} code_source{bit} code{bit} {DRIVER_OHMS:g}")
+    for bit in range(4):
+        lines += [f"xcode_on{bit} 0 vdd code{bit} on{bit} INVx2_ASAP7_75t_R",
+                  f"xcode_off{bit} 0 vdd on{bit} off{bit} INVx2_ASAP7_75t_R",
+                  f"cwire_on{bit} on{bit} 0 {{1f*cap_scale*wire_scale}}",
+                  f"cwire_off{bit} off{bit} 0 {{1f*cap_scale*wire_scale}}"]
     return lines
 
 
-def deck_body(period, code, supply, stop, probes=PROBES):
-    """The phase generator with every load that reaches tap 0, tap 8 and the monitor clocks, held at code.
+BANKS = "off3 off2 off1 off0 on3 on2 on1 on0"
 
-    supply is ("vctrl", points) for the regulator driven from a control voltage, or ("vreg", points) for
-    the line's supply driven by the bench; points are (time, volts) after the power-up from zero."""
-    kind, points = supply
-    if not points or points[0][0] < line.RAMP:
-        raise MeasurementError("a supply waveform starts at the end of the power-up ramp or later")
-    phases = " ".join(f"phase{k}" for k in range(8))
-    phases_b = " ".join(f"phase_b{k}" for k in range(8))
-    lines = ["* SUPPLIES",
-             "* Powered up from zero, because the operating point of the line does not converge",
-             f"vdd vdd 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})",
-             f"vdd_load vdd_load 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})",
-             f"vdd_bench vdd_bench 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})"]
-    if kind == "vctrl":
-        lines += [f"vctrl vctrl_source 0 {pwl([(0, 0), *points])}", f"rctrl vctrl_source vctrl {line.DRIVER_OHMS:g}",
-                  "xregulator vctrl vreg vdd 0 regulator"]
-    elif kind == "vreg":
-        lines += [f"vreg vreg 0 {pwl([(0, 0), *points])}"]
-    else:
-        raise ValueError(f"supply is vctrl or vreg, not {kind!r}")
 
-    lines += ["", "* REFERENCE: 15 ps edges through a source resistance and a kit buffer",
-              f"vsource source 0 pulse(0 {{vdd}} {REFERENCE_AT:.4g} 15p 15p {period / 2 - 15e-12:.6g} {period:.6g})",
-              "rsource source ref_in 50", "xbuffer 0 vdd_bench ref_in ref BUFx4_ASAP7_75t_R",
-              "", "* HELD CODE, and the selects of interpolator code 0"]
-    lines += code_sources(code)
-    lines += [f"vselect select_source 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})",
-              f"rselect select_source select_on {line.DRIVER_OHMS:g}",
-              "", "* LINE, MONITOR STAGE AND TAP LOADS",
-              f"xphases ref ref_vdd pd_ref pd_fb clock_ls {phases} {phases_b} monitor_early monitor_late mux_even mux_odd "
-              "code3 code2 code1 code0 0 0 0 select_on 0 0 0 select_on vreg vdd 0 phase_generator",
-              "", "* SAMPLERS, wired as at the top level",
-              "xlate clock_ls phase_b0 phase0 late late_b vdd 0 sampler",
-              "xguard0 clock_ls phase2 phase_b2 guard0 guard_b0 vdd 0 sampler",
-              "xguard1 clock_ls phase3 phase_b3 guard1 guard_b1 vdd 0 sampler",
-              "xguard2 clock_ls phase5 phase_b5 guard2 guard_b2 vdd 0 sampler",
-              "xguard3 clock_ls phase6 phase_b6 guard3 guard_b3 vdd 0 sampler",
-              "xmonitor_early monitor_early phase0 phase_b0 mon_early mon_early_b vdd 0 sampler",
-              "xmonitor_late monitor_late phase0 phase_b0 mon_late mon_late_b vdd 0 sampler",
-              "cwire_clock_ls clock_ls 0 {1f*cap_scale*wire_scale}",
-              "", "* BRANCH LOADS",
-              "* The detector, divider and interpolator inputs and phases 1 to 7 hang on vdd buffers behind the",
-              "* shifters, so they cannot move tap 0, tap 8 or the monitor clocks. They are left out to save time.",
-              "cload_pd_ref pd_ref 0 {1f*cap_scale}", "cload_pd_fb pd_fb 0 {1f*cap_scale}",
+def source_lines(period, code, vline):
+    return ["* SUPPLIES",
+            "* Powered up from zero, because stages on vreg find no operating point",
+            f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
+            f"vdd_load vdd_load 0 pwl(0 0 {RAMP:.3g} {{vdd}})",
+            f"vreg vreg 0 pwl(0 0 {RAMP:.3g} {vline:.6g})",
+            "", "* REFERENCE: 15 ps edges through a source resistance and a kit buffer",
+            f"vsource source 0 pulse(0 {{vdd}} {REFERENCE_AT:.4g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})",
+            "rsource source ref_in 50", "xbuffer 0 vdd ref_in ref BUFx4_ASAP7_75t_R",
+            "", "* HELD CODE", *code_lines(code)]
+
+
+def head_body(period, code, vline, step=STEP):
+    """Stage 0 and the two stages after it, each tap with the loads it has in the line."""
+    stop = REFERENCE_AT + HEAD_CYCLES * period
+    lines = source_lines(period, code, vline)
+    lines += ["", "* LINE HEAD",
+              "xreference ref ref_vdd inp inn vdd vreg 0 reference_buffer",
               "cload_ref_vdd ref_vdd 0 {3f*cap_scale}",
-              "cload_mux_even mux_even 0 {1f*cap_scale}", "cload_mux_odd mux_odd 0 {1f*cap_scale}",
-              "", "* PHASE 0 LOAD: a receiver sampler on its own supply and 1 fF",
-              f"vdata data_source 0 pwl(0 0 {line.RAMP:.3g} {{0.55*vdd}})",
-              f"vdata_b data_b_source 0 pwl(0 0 {line.RAMP:.3g} {{0.45*vdd}})",
-              f"rdata data_source data {line.DRIVER_OHMS:g}", f"rdata_b data_b_source data_b {line.DRIVER_OHMS:g}",
-              "xload0 phase0 data data_b load_q0 load_qb0 vdd_load 0 sampler",
-              "cload0 phase0 0 {1f*cap_scale}",
-              "", ".options method=trap rshunt=1e9", f".tran 1p {stop:.9g} 0 {STEP:.3g} uic",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata monitor.txt {' '.join(probes)}", "quit", ".endc"]
+              f"xstage0 inp inn tap_p0 tap_n0 {BANKS} vreg 0 delay_stage",
+              f"xstage1 tap_p0 tap_n0 tap_p1 tap_n1 {BANKS} vreg 0 delay_stage",
+              f"xstage2 tap_p1 tap_n1 tap_p2 tap_n2 {BANKS} vreg 0 delay_stage",
+              "cdummy_p tap_p2 0 {6f*cap_scale}", "cdummy_n tap_n2 0 {6f*cap_scale}",
+              "xmux_tap0 tap_n0 tap_p0 0 0 0 0 0 0 dummy_tap0 vreg vdd 0 phase_mux",
+              "xmux_tap1 tap_p1 0 0 0 0 0 0 0 dummy_tap1 vreg vdd 0 phase_mux",
+              "xmux_tap1_dummy tap_n1 0 0 0 0 0 0 0 dummy_tap1_b vreg vdd 0 phase_mux",
+              "xshift0 tap_p0 tap_n0 shifted0 shifted_b0 vdd 0 level_shifter",
+              "xshift1 tap_p1 tap_n1 shifted1 shifted_b1 vdd 0 level_shifter",
+              "", ".options method=trap rshunt=1e9", f".tran 1p {stop:.9g} 0 {step:.3g} uic",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata head.txt tap_p0 tap_p1", "quit", ".endc"]
     return "\n".join(lines)
 
 
-def deck(corner, title, body, seed=None):
-    """The deck of body at this corner: on the merged cells without mismatch, or on the unmerged cells with
-    every transistor instance given its own draw for seed."""
+def drive_times(period, offsets):
+    """Rising times of the driven tap edge: cycle k's reference edge plus offsets[k]."""
+    return [REFERENCE_AT + k * period + offset for k, offset in enumerate(offsets)]
+
+
+def drive_lines(period, vline, rises):
+    """Tap 8 driven at vreg level, one rise a cycle at the given times and a fall half a period later."""
+    high, low = f"{vline:.6g}", "0"
+    positive, negative = [(0, low)], [(0, high)]
+    for rise in rises:
+        fall = rise + period / 2
+        positive += [(rise - TAP_EDGE / 2, low), (rise + TAP_EDGE / 2, high), (fall - TAP_EDGE / 2, high),
+                     (fall + TAP_EDGE / 2, low)]
+        negative += [(rise - TAP_EDGE / 2, high), (rise + TAP_EDGE / 2, low), (fall - TAP_EDGE / 2, low),
+                     (fall + TAP_EDGE / 2, high)]
+    return [f"vdrive_p drive_source_p 0 {pwl(positive)}", f"vdrive_n drive_source_n 0 {pwl(negative)}",
+            f"rdrive_p drive_source_p tap_p8 {DRIVER_OHMS:g}", f"rdrive_n drive_source_n tap_n8 {DRIVER_OHMS:g}"]
+
+
+def core_body():
+    """What sets the onset: tap 0 and its clock branch, the monitor stage and its two samplers. Mismatch
+    is drawn on these."""
+    return "\n".join([
+        "* TAP 0 AND CLOCK_LS",
+        f"xstage0 inp inn tap_p0 tap_n0 {BANKS} vreg 0 delay_stage",
+        "xshift0 tap_p0 tap_n0 shifted0 shifted_b0 vdd 0 level_shifter",
+        "xfirst0 0 vdd shifted0 first0 INVx3_ASAP7_75t_R",
+        "xfirst_b0 0 vdd shifted_b0 first_b0 INVx3_ASAP7_75t_R",
+        "xclock 0 vdd first0 clock_ls INVx4_ASAP7_75t_R",
+        "xclock_b 0 vdd first_b0 clock_ls_b INVx4_ASAP7_75t_R",
+        "", "* MONITOR",
+        f"xmonitor inp inn monitor_early monitor_late {BANKS} vreg vdd 0 monitor_stage",
+        "xmonitor_early monitor_early phase0 phase_b0 mon_early mon_early_b vdd 0 sampler",
+        "xmonitor_late monitor_late phase0 phase_b0 mon_late mon_late_b vdd 0 sampler"])
+
+
+def load_body(suffix):
+    """Everything else that the nets under test see, on cells named with suffix."""
+    stage, shifter, mux, sampler = (f"{name}{suffix}" for name in ("delay_stage", "level_shifter", "phase_mux", "sampler"))
+    return "\n".join([
+        "* REFERENCE BUFFER",
+        f"xreference ref ref_vdd inp inn vdd vreg 0 reference_buffer{suffix}",
+        "cload_ref_vdd ref_vdd 0 {3f*cap_scale}",
+        "cwire_inp inp 0 {0.15f*cap_scale*wire_scale}", "cwire_inn inn 0 {0.15f*cap_scale*wire_scale}",
+        "", "* TAP 0 LOADS",
+        f"xstage1 tap_p0 tap_n0 tap_p1 tap_n1 {BANKS} vreg 0 {stage}",
+        "cnext_p tap_p1 0 {6f*cap_scale}", "cnext_n tap_n1 0 {6f*cap_scale}",
+        f"xmux_tap0_dummy tap_n0 tap_p0 0 0 0 0 0 0 dummy_tap0 vreg vdd 0 {mux}",
+        "xdetector_ref 0 vdd first0 pd_ref INVx3_ASAP7_75t_R",
+        "xdetector_dummy_b0 0 vdd first_b0 detector_dummy_b0 INVx3_ASAP7_75t_R",
+        "cwire_first0 first0 0 {0.15f*cap_scale*wire_scale}", "cwire_first_b0 first_b0 0 {0.15f*cap_scale*wire_scale}",
+        "cwire_pd_ref pd_ref 0 {1f*cap_scale*wire_scale}", "cload_pd_ref pd_ref 0 {1f*cap_scale}",
+        "", "* CLOCK_LS LOADS: the late and guard samplers, and its wire in the phase generator and at the top",
+        f"xlate clock_ls phase_b0 phase0 late late_b vdd 0 {sampler}",
+        f"xguard0 clock_ls vdd 0 guard0 guard_b0 vdd 0 {sampler}",
+        f"xguard1 clock_ls vdd 0 guard1 guard_b1 vdd 0 {sampler}",
+        f"xguard2 clock_ls 0 vdd guard2 guard_b2 vdd 0 {sampler}",
+        f"xguard3 clock_ls 0 vdd guard3 guard_b3 vdd 0 {sampler}",
+        "cwire_clock_ls clock_ls 0 {2f*cap_scale*wire_scale}", "cwire_clock_ls_b clock_ls_b 0 {1f*cap_scale*wire_scale}",
+        "", "* DRIVEN TAP 8, with the input of stage 9 and a multiplexer as in the line's dummy load",
+        "cstage9_p tap_p8 0 {6f*cap_scale}", "cstage9_n tap_n8 0 {6f*cap_scale}",
+        "cwire_tap_p8 tap_p8 0 {0.15f*cap_scale*wire_scale}", "cwire_tap_n8 tap_n8 0 {0.15f*cap_scale*wire_scale}",
+        f"xshift8 tap_p8 tap_n8 shifted8 shifted_b8 vdd 0 {shifter}",
+        "xfirst8 0 vdd shifted8 first8 INVx3_ASAP7_75t_R",
+        "xfirst_b8 0 vdd shifted_b8 first_b8 INVx3_ASAP7_75t_R",
+        "xdetector_fb 0 vdd first8 pd_fb INVx3_ASAP7_75t_R",
+        "xdetector_dummy_b8 0 vdd first_b8 detector_dummy_b8 INVx3_ASAP7_75t_R",
+        "xphase0 0 vdd first8 phase0 INVx4_ASAP7_75t_R",
+        "xphase_b0 0 vdd first_b8 phase_b0 INVx4_ASAP7_75t_R",
+        "cwire_first8 first8 0 {0.15f*cap_scale*wire_scale}", "cwire_first_b8 first_b8 0 {0.15f*cap_scale*wire_scale}",
+        "cwire_pd_fb pd_fb 0 {1f*cap_scale*wire_scale}", "cload_pd_fb pd_fb 0 {1f*cap_scale}",
+        "cwire_phase0 phase0 0 {1f*cap_scale*wire_scale}", "cwire_phase_b0 phase_b0 0 {1f*cap_scale*wire_scale}",
+        "", "* PHASE 0 LOAD: a receiver sampler on its own supply and 1 fF",
+        f"vdata data_source 0 pwl(0 0 {RAMP:.3g} {{0.55*vdd}})",
+        f"vdata_b data_b_source 0 pwl(0 0 {RAMP:.3g} {{0.45*vdd}})",
+        f"rdata data_source data {DRIVER_OHMS:g}", f"rdata_b data_b_source data_b {DRIVER_OHMS:g}",
+        f"xload0 phase0 data data_b load_q0 load_qb0 vdd_load 0 {sampler}",
+        "cload0 phase0 0 {1f*cap_scale}"])
+
+
+def load_cells(netlist_text, suffix):
+    """The load cells merged and renamed with suffix."""
+    merged, _ = merge_parallel(netlist_text)
+    names = "|".join(LOAD_CELLS)
+    pattern = re.compile(rf"^(\.subckt\s+)({names})(\s)", re.IGNORECASE | re.MULTILINE)
+    kept, inside = [], False
+    for line in merged.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].lower() in LOAD_CELLS
+            if inside:
+                kept.append(pattern.sub(rf"\g<1>\g<2>{suffix}\g<3>", line))
+            continue
+        if inside:
+            kept.append(line)
+            if words and words[0].lower().startswith(".ends"):
+                kept[-1] = ".ends"
+                inside = False
+    found = {line.split()[1].lower() for line in kept if line.lower().startswith(".subckt")}
+    missing = [name for name in LOAD_CELLS if f"{name}{suffix}" not in found]
+    if missing:
+        raise MeasurementError(f"the netlist defines no {', '.join(missing)}")
+    return "\n".join(kept)
+
+
+def control_lines(period, vline, rises, stop, output, step):
+    return ["", "* DRIVEN TAP EDGE", *drive_lines(period, vline, rises),
+            "", ".options method=trap rshunt=1e9", f".tran 1p {stop:.9g} 0 {step:.3g} uic",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+            f"wrdata {output} {' '.join(PROBES)}", "quit", ".endc"]
+
+
+def monitor_deck(header, netlist_text, period, code, vline, offsets, seed=None, wire_scale=1.0, title="monitor bench",
+                 step=STEP):
+    """The whole deck for one run: without mismatch on merged cells, or with seed's draws on every transistor
+    of the core."""
+    rises = drive_times(period, offsets)
+    stop = REFERENCE_AT + (len(offsets) + 1.5) * period + max(offsets)
+    suffix = "_load"
+    body = "\n".join([*source_lines(period, code, vline), "", core_body()])
+    tail = "\n".join([load_cells(netlist_text, suffix), "", load_body(suffix),
+                      *control_lines(period, vline, rises, stop, "monitor.txt", step)])
+    scale = f".param wire_scale={wire_scale:g}"
     if seed is None:
-        return corner.deck(title, body)
-    text = "\n".join([corner.netlist.read_text(), *(path.read_text() for path in LEVELS),
-                      f".param wire_scale={corner.wire_scale:g}", body])
-    drawn = mismatch.mismatched(text, seed)
-    return "\n".join([f"{title} at {corner.name}, seed {seed}", f'.include "{corner.header}"', drawn.text, ".end", ""])
+        merged, _ = merge_parallel(netlist_text)
+        text = "\n".join([merged, scale, body])
+    else:
+        text = mismatch.mismatched("\n".join([netlist_text, scale, body]), seed).text
+    return "\n".join([f"* {title}", f'.include "{header}"', text, tail, ".end", ""])
 
 
 # CYCLES
@@ -147,36 +281,25 @@ def decisions(time, clock_edges, output, delay, vdd, what):
     return level > vdd / 2
 
 
-def cycles(wave, period, vdd, start, within=None):
-    """Every reference cycle from start on: the tap 0 edge (clock_ls), the loop's phase error there (phase 0
-    against it, positive when tap 8 is late) and what each monitor sampler read at its own clock edge of
-    that cycle. The outputs are read READ_AFTER periods after the clock edge, while the latch holds them.
-    A phase 0 edge must lie within the given time of its tap 0 edge (a quarter period by default)."""
-    missing = [name for name in PROBES[:6] if name not in wave]
+def cycles(wave, period, vdd, start, count):
+    """The count reference cycles from start on: the tap 0 edge (clock_ls), the loop's phase error there
+    (phase 0 against it, positive when tap 8 is late) and what each monitor sampler read at its own clock
+    edge of that cycle, READ_AFTER periods after the edge."""
+    missing = [name for name in PROBES if name not in wave]
     if missing:
         raise MeasurementError(f"the waveform holds no {', '.join(missing)}")
     time, half = wave["time"], vdd / 2
     reference = crossings(time, wave["clock_ls"], half, "rise")
-    reference = reference[(reference >= start) & (reference + period / 2 < time[-1])]
-    if len(reference) < 2:
-        raise MeasurementError(f"only {len(reference)} tap 0 edges after {start * 1e9:.3g} ns")
-    feedback = nearest(crossings(time, wave["phase0"], half, "rise"), reference, within or period / 4, "phase 0")
+    reference = reference[reference >= start][:count]
+    if len(reference) < count or reference[-1] + READ_AFTER * period + period / 4 > time[-1]:
+        raise MeasurementError(f"{count} tap 0 edges after {start * 1e9:.3g} ns are not all in the waveform")
+    feedback = nearest(crossings(time, wave["phase0"], half, "rise"), reference, period / 4, "phase 0")
     early = nearest(crossings(time, wave["monitor_early"], half, "rise"), reference, period / 4, "early clock")
     late = nearest(crossings(time, wave["monitor_late"], half, "rise"), reference, period / 4, "late clock")
-    return {"time": reference, "error": feedback - reference,
+    return {"time": reference, "error": feedback - reference, "early_clock": early - reference,
+            "late_clock": late - reference,
             "early": decisions(time, early, wave["mon_early"], READ_AFTER * period, vdd, "early"),
             "late": decisions(time, late, wave["mon_late"], READ_AFTER * period, vdd, "late")}
-
-
-def means_before(time, values, edges, period):
-    """The mean of values over the period before each edge, when that edge's tap 8 edge crossed the line."""
-    found = []
-    for edge in edges:
-        inside = (time > edge - period) & (time <= edge)
-        if not np.any(inside):
-            raise MeasurementError(f"no points in the period before {edge * 1e9:.4g} ns")
-        found.append(float(np.mean(values[inside])))
-    return np.array(found)
 
 
 # ONSETS
@@ -227,15 +350,6 @@ def onsets(table):
     return {"late": onset(table["error"], flagged["late"], 1), "early": onset(table["error"], flagged["early"], -1)}
 
 
-def largest_step(errors, limit):
-    """The largest change of error from one cycle to the next among errors within limit of zero."""
-    errors = np.asarray(errors, float)
-    steps = [abs(b - a) for a, b in zip(errors[:-1], errors[1:]) if max(abs(a), abs(b)) <= limit]
-    if not steps:
-        raise MeasurementError("no two cycles in a row within the error span")
-    return float(max(steps))
-
-
 def summary(results):
     """Row figures over runs, from {run: onsets(...)}: the onset's lower ends set the smallest onset and its
     upper ends the largest, so the ramp's step counts against both rows. Sigma is over the midpoints. A
@@ -258,135 +372,175 @@ def summary(results):
     return figures
 
 
+
+
 # LOCK POINT
 
-def zero_crossing(errors, *series):
-    """Where errors first fall from zero or above to below zero, by linear interpolation between the two
-    cycles: (fraction, value of each series there)."""
-    errors = np.asarray(errors, float)
-    for index in range(len(errors) - 1):
-        if errors[index] >= 0 > errors[index + 1]:
-            share = errors[index] / (errors[index] - errors[index + 1])
-            return share, [float(values[index] + share * (values[index + 1] - values[index])) for values in series]
-    raise MeasurementError(f"the error never falls through zero: it runs from {np.max(errors) * 1e12:.1f} "
-                           f"to {np.min(errors) * 1e12:.1f} ps")
+def stage_delay(wave, period, vline, start):
+    """Tap 0 to tap 1 at half the line's supply, rise and fall averaged over the cycles after start."""
+    time, half = wave["time"], vline / 2
+    delays = []
+    for direction in ("rise", "fall"):
+        first = crossings(time, wave["tap_p0"], half, direction)
+        second = crossings(time, wave["tap_p1"], half, direction)
+        first = first[(first >= start) & (first < time[-1] - period / 4)]
+        if len(first) < 1:
+            raise MeasurementError(f"no tap 0 {direction} after {start * 1e9:.3g} ns")
+        for edge in first:
+            later = second[second > edge]
+            if len(later) == 0 or later[0] - edge > period / 2:
+                raise MeasurementError(f"no tap 1 {direction} within half a period of tap 0 at {edge * 1e9:.4g} ns")
+            delays.append(later[0] - edge)
+    return float(np.mean(delays))
 
 
-def error_slope(errors, vreg, span=SLOPE_SPAN):
-    """d(error)/d(vreg) in s/V from a straight line through the cycles whose error lies within span of zero."""
-    errors, vreg = np.asarray(errors, float), np.asarray(vreg, float)
-    near = np.abs(errors) <= span
-    if np.sum(near) < 3 or np.ptp(vreg[near]) <= 0:
-        raise MeasurementError(f"only {int(np.sum(near))} cycles within {span * 1e12:.0f} ps of lock to set the slope")
-    slope = float(np.polyfit(vreg[near], errors[near], 1)[0])
-    if not slope < 0:
-        raise MeasurementError(f"the error does not fall as vreg rises (slope {slope * 1e12 / 1e3:.3g} ps/mV)")
-    return slope
+def corner_step(corner):
+    return FAST_STEP if corner.name.startswith("ff") else STEP
 
 
-def ramp_plan(period, vreg_lock, slope, span=SPAN, ramp_cycles=RAMP_CYCLES, settle_cycles=SETTLE_CYCLES):
-    """vreg points, stop time and the start of the analysed cycles for a run held at +span after power-up
-    and taken to -span over twice ramp_cycles cycles."""
-    low, high = vreg_lock + span / slope, vreg_lock - span / slope
-    start = REFERENCE_AT + settle_cycles * period
-    end = start + 2 * ramp_cycles * period
-    return [(line.RAMP, low), (start, low), (end, high)], end + period, start - period / 2
-
-
-# RUNS
-
-def simulate(corner, name, body, seed=None):
+def head_delay(corner, period, code, vline, name):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "monitor.sp"
-    path.write_text(deck(corner, f"* monitor bench, {name}", body, seed))
-    ngspice.run(path, folder / "monitor.log", minutes=90)
+    deck = folder / "head.sp"
+    deck.write_text("\n".join([f"* monitor bench, line head at {corner.name}", f'.include "{corner.header}"',
+                                f'.include "{corner.merged_netlist()}"', f".param wire_scale={corner.wire_scale:g}",
+                                head_body(period, code, vline, corner_step(corner)), ".end", ""]))
+    ngspice.run(deck, folder / "head.log", minutes=20)
+    start = REFERENCE_AT + (HEAD_CYCLES - 2) * period
+    return stage_delay(read(folder / "head.txt"), period, vline, start)
+
+
+def search(delay_at, target):
+    """The first code whose delay reaches target, by bisection over codes 0 to 15, whose delays rise with
+    the code. Returns (code, its delay)."""
+    low, high, high_delay = -1, 15, None
+    while high - low > 1:
+        middle = (low + high) // 2
+        delay = delay_at(middle)
+        if delay >= target:
+            high, high_delay = middle, delay
+        else:
+            low = middle
+    if high_delay is None:
+        high_delay = delay_at(15)
+        if high_delay < target:
+            raise MeasurementError(f"code 15 gives {high_delay * 1e12:.2f} ps at the preset, short of {target * 1e12:.2f} ps")
+    return high, high_delay
+
+
+def trim(delay_at, target, start, start_delay, within=TRIM_WITHIN, runs=TRIM_RUNS):
+    """The supply at which delay_at(supply) is target, by secant steps from start. The first step takes the
+    delay to fall 3.3 % for 10 mV, as a stage does near the preset at every corner."""
+    old, old_delay = start, start_delay
+    new = start + (1 - target / start_delay) / 3.3
+    for _ in range(runs):
+        delay = delay_at(new)
+        if abs(delay - target) < within:
+            return new, delay
+        if delay == old_delay:
+            raise MeasurementError(f"the delay does not move between {old:.4f} and {new:.4f} V")
+        old, old_delay, new = new, delay, new + (target - delay) * (new - old) / (delay - old_delay)
+        new = min(max(new, 0.35), 0.8)
+    raise MeasurementError(f"the stage delay is {delay * 1e12:.2f} ps after {runs} trims, not {target * 1e12:.2f} ps")
+
+
+# ERROR STEPS
+
+def interleaved(magnitudes):
+    """Each magnitude late, then early, smallest first."""
+    return [value * sign for value in magnitudes for sign in (1, -1)]
+
+
+def seed_magnitudes(clear, flag, step=ERROR_STEP, reach=SEED_REACH):
+    """Errors of one sign about a nominal onset that lies between clear and flag."""
+    if not (math.isfinite(flag) and 0 <= clear < flag):
+        raise MeasurementError(f"no nominal onset to step about (clear {clear * 1e12:.2f} ps, flag {flag * 1e12:.2f} ps)")
+    middle = round((clear + flag) / 2 / step)
+    return [k * step for k in range(middle - reach, middle + reach + 1) if k > 0]
+
+
+def offsets_for(latency, targets, settle=SETTLE_CYCLES):
+    return [latency] * settle + [latency + target for target in targets]
+
+
+def simulate(corner, netlist_text, name, period, code, vline, offsets, seed=None):
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "monitor.sp"
+    deck.write_text(monitor_deck(corner.header, netlist_text, period, code, vline, offsets, seed, corner.wire_scale,
+                                 f"monitor bench at {corner.name}, {name}", corner_step(corner)))
+    ngspice.run(deck, folder / "monitor.log", minutes=60)
     return read(folder / "monitor.txt")
 
 
-def held_code(corner, period):
-    """The code the search holds: the first whose tap 8 delay at the preset reaches the period."""
-    window = period + line.LAUNCH + SEARCH_MARGIN
-    delays, _ = line.simulate(corner, "monitor_search", line.preset_vctrl(corner), list(range(16)), [window] * 16)
-    code = line.search_code(delays, period)
-    if code is None:
-        raise MeasurementError(f"no code reaches {period * 1e12:.0f} ps at the preset: {delays}")
-    return code, delays
+def run(corner, netlist_text, name, period, code, vline, latency, targets, seed=None, settle=SETTLE_CYCLES):
+    wave = simulate(corner, netlist_text, name, period, code, vline, offsets_for(latency, targets, settle), seed)
+    return cycles(wave, period, corner.vdd, REFERENCE_AT + settle * period, len(targets))
 
 
-def lock_point(corner, period, code):
-    """(vctrl, vreg, slope) where the held code puts tap 8 one period behind tap 0, from a slow vctrl ramp
-    through the regulator without mismatch."""
-    vctrl_preset, _, vctrl_top = line.preset_levels(corner)
-    first, last = vctrl_preset - LOCK_BELOW, vctrl_top
-    start = REFERENCE_AT + LOCK_SETTLE
-    end = start + LOCK_CYCLES * period
-    body = deck_body(period, code, ("vctrl", [(line.RAMP, first), (start, first), (end, last)]), end + period,
-                     PROBES + ["vctrl"])
-    wave = simulate(corner, "monitor_lock", body)
-    table = cycles(wave, period, corner.vdd, start, within=period / 2)
-    vctrl = means_before(wave["time"], wave["vctrl"], table["time"], period)
-    vreg = means_before(wave["time"], wave["vreg"], table["time"], period)
-    _, (vctrl_lock, vreg_lock) = zero_crossing(table["error"], vctrl, vreg)
-    return vctrl_lock, vreg_lock, error_slope(table["error"], vreg)
+# BENCH
 
-
-def ramp_run(corner, name, period, code, plan, seed=None):
-    points, stop, start = plan
-    wave = simulate(corner, name, deck_body(period, code, ("vreg", points), stop), seed)
-    return cycles(wave, period, corner.vdd, start)
-
-
-def measure(corner, report, seeds=mismatch.SEEDS):
+def measure(corner, report, seeds, pool):
     """Run the monitor bench at this corner and report its figures through report(name, value)."""
     if not corner.fref:
         raise MeasurementError("the monitor bench needs SIGNOFF_FREF")
     period = 1 / corner.fref
-    code, _ = held_code(corner, period)
+    target = period / 8
+    netlist_text = corner.netlist.read_text()
+
+    # Held code and lock supply
+    code, delay = search(lambda c: head_delay(corner, period, c, PRESET_VREG, f"monitor_search{c}"), target)
     report("held_code", code)
-    vctrl_lock, vreg_lock, slope = lock_point(corner, period, code)
-    report("vctrl_lock_v", vctrl_lock)
-    report("vreg_lock_v", vreg_lock)
-    report("error_slope_ps_per_mv", slope * 1e12 / 1e3)
+    vline, delay = trim(lambda v: head_delay(corner, period, code, v, f"monitor_trim{v:.4f}"), target, PRESET_VREG,
+                        delay)
+    report("vreg_lock_v", vline)
+    report("stage_delay_ps", delay * 1e12)
 
-    # Ramps on vreg from the bench rather than vctrl through the regulator: the monitor clocks and tap 0
-    # come from the same reference edge, so only the line's delay against the period makes an error the
-    # monitor can see, and a supply offset moves the line, stage 0 and the replicas together as a loop
-    # offset does. The regulator is left out because its own offset under mismatch would move every
-    # seed's lock point by tens of ps, which the loop removes in operation.
-    plan = ramp_plan(period, vreg_lock, slope)
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        nominal = pool.submit(ramp_run, corner, "monitor_nominal", period, code, plan)
-        runs = {seed: pool.submit(ramp_run, corner, f"monitor_seed{seed}", period, code, plan, seed) for seed in seeds}
-        tables = {"nominal": nominal.result(), **{seed: future.result() for seed, future in runs.items()}}
+    # Tap 8 drive against tap 0
+    table = run(corner, netlist_text, "monitor_calibration", period, code, vline, LATENCY_GUESS,
+                [0.0] * (CALIBRATION_CYCLES - SETTLE_CYCLES))
+    latency = LATENCY_GUESS - float(np.mean(table["error"]))
+    report("early_clock_ps", float(np.mean(table["early_clock"])) * 1e12)
+    report("late_clock_ps", float(np.mean(table["late_clock"])) * 1e12)
 
-    found = {run: onsets(table) for run, table in tables.items()}
-    report("step_ps", max(largest_step(table["error"], SPAN) for table in tables.values()) * 1e12)
-    middle = REFERENCE_AT + (SETTLE_CYCLES + RAMP_CYCLES) * period
-    offsets = [float(np.interp(middle, table["time"], table["error"])) for table in tables.values()]
-    report("lock_offset_max_ps", max(abs(offset) for offset in offsets) * 1e12)
-    report("nominal_wrong_side_flags", wrong_side(tables["nominal"]))
-    report("wrong_side_flags", sum(wrong_side(table) for run, table in tables.items() if run != "nominal"))
+    # Without mismatch
+    nominal = onsets(run(corner, netlist_text, "monitor_nominal", period, code, vline, latency,
+                         interleaved(NOMINAL_ERRORS)))
+    middles = {}
+    for name in ("late", "early"):
+        clear, flag, reversals = nominal[name]
+        report(f"nominal_{name}_clear_ps", clear * 1e12)
+        if math.isfinite(flag):
+            report(f"nominal_{name}_flag_ps", flag * 1e12)
+            middles[name] = (clear + flag) / 2
+        report(f"nominal_{name}_reversals", reversals)
+    unread = [name for name in ("late", "early") if name not in middles]
+    if unread:
+        raise MeasurementError(f"without mismatch the {' and '.join(unread)} flag never rose up to "
+                               f"{NOMINAL_ERRORS[-1] * 1e12:.0f} ps")
+    report("nominal_centre_ps", (middles["late"] - middles["early"]) / 2 * 1e12)
+    report("nominal_width_ps", (middles["late"] + middles["early"]) * 1e12)
 
-    # A flag that never rose leaves its figures unprinted and fails the bench at the end
-    figures = {}
-    for run, result in found.items():
-        tag = "nominal" if run == "nominal" else f"seed{run}"
-        for name in ("late", "early"):
-            clear, flag, _ = result[name]
-            figures[f"{tag}_{name}_clear_ps"] = clear * 1e12
-            figures[f"{tag}_{name}_flag_ps"] = flag * 1e12
-    seeded = {run: result for run, result in found.items() if run != "nominal"}
-    if seeded:
-        figures |= summary(seeded)
+    # Over the seeds
+    late, early = seed_magnitudes(*nominal["late"][:2]), seed_magnitudes(*nominal["early"][:2])
+    targets = [value for pair in zip(late, [-value for value in early]) for value in pair]
+    with ThreadPoolExecutor(max_workers=pool) as executor:
+        futures = {seed: executor.submit(run, corner, netlist_text, f"monitor_seed{seed}", period, code, vline, latency,
+                                         targets, seed) for seed in seeds}
+        tables = {seed: future.result() for seed, future in futures.items()}
+    found = {seed: onsets(table) for seed, table in tables.items()}
+    figures = summary(found)
+    figures["wrong_side_flags"] = sum(wrong_side(table) for table in tables.values())
+    figures["seeds"] = len(seeds)
+
+    # A flag that never rose, or one raised at the smallest error stepped, leaves the row figures unprinted
+    lowest = {"late": min(late), "early": min(early)}
+    outside = [f"seed {seed} {name}" for seed, result in found.items() for name in ("late", "early")
+               if math.isinf(result[name][1]) or result[name][1] <= lowest[name]]
     for name, value in figures.items():
-        if math.isfinite(value):
+        if math.isfinite(value) and not (outside and name in ("onset_min_ps", "onset_max_ps")):
             report(name, value)
-    unread = [f"{run} {name} (none up to {result[name][0] * 1e12:.2f} ps)" for run, result in found.items()
-              for name in ("late", "early") if math.isinf(result[name][1])]
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     report("bench_cpu_s", sum(use.ru_utime + use.ru_stime for use in usage))
-    if unread:
-        raise MeasurementError("the flag never rose for " + ", ".join(unread))
-    if not seeded:
-        raise MeasurementError("no mismatch seeds were run")
+    if outside:
+        raise MeasurementError("the onset lies outside the stepped errors for " + ", ".join(outside))

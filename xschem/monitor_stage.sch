@@ -50,54 +50,30 @@ C {lab_pin.sym} 3690 -100 0 0 {name=l171 lab=early_shifted}
 C {lab_pin.sym} 3690 -80 0 0 {name=l172 lab=early_shifted_b}
 C {lab_pin.sym} 3690 -60 0 0 {name=l173 lab=vdd}
 C {lab_pin.sym} 3690 -40 0 0 {name=l174 lab=vss}
-T {the level shifter of a tap, so the clock path matches tap 0} 3750 -110 0 0 0.2 0.2 {}
-C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4000 -200 0 0 {name=xearly_first}
-C {lab_pin.sym} 4080 -220 0 0 {name=l175 lab=vss}
-C {lab_pin.sym} 4080 -200 0 0 {name=l176 lab=vdd}
-C {lab_pin.sym} 3920 -220 0 0 {name=l177 lab=early_shifted}
-C {lab_pin.sym} 4080 -180 0 0 {name=l178 lab=early_first}
-T {first buffer of a tap} 4150 -210 0 0 0.2 0.2 {}
-C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4000 0 0 0 {name=xearly_first_b}
-C {lab_pin.sym} 4080 -20 0 0 {name=l179 lab=vss}
-C {lab_pin.sym} 4080 0 0 0 {name=l180 lab=vdd}
-C {lab_pin.sym} 3920 -20 0 0 {name=l181 lab=early_shifted_b}
-C {lab_pin.sym} 4080 20 0 0 {name=l182 lab=early_first_b}
+T {the level shifter of a tap} 3750 -110 0 0 0.2 0.2 {}
+C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4000 -200 0 0 {name=xearly_clock}
+C {lab_pin.sym} 4080 -220 0 0 {name=l501 lab=vss}
+C {lab_pin.sym} 4080 -200 0 0 {name=l502 lab=vdd}
+C {lab_pin.sym} 3920 -220 0 0 {name=l503 lab=early_shifted_b}
+C {lab_pin.sym} 4080 -180 0 0 {name=l504 lab=early}
+T {one gate after the shifter where tap 0 has two, so the clock leads by about the sampler's decision delay, on vdd like it} 4150 -210 0 0 0.2 0.2 {}
+C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4000 0 0 0 {name=xearly_dummy}
+C {lab_pin.sym} 4080 -20 0 0 {name=l505 lab=vss}
+C {lab_pin.sym} 4080 0 0 0 {name=l506 lab=vdd}
+C {lab_pin.sym} 3920 -20 0 0 {name=l507 lab=early_shifted}
+C {lab_pin.sym} 4080 20 0 0 {name=l508 lab=early_dummy}
 T {equal load on the shifter's other output} 4150 -10 0 0 0.2 0.2 {}
-C {asap7/cells/INVx4_ASAP7_75t_R.sym} 4400 -200 0 0 {name=xearly_clock}
-C {lab_pin.sym} 4480 -220 0 0 {name=l183 lab=vss}
-C {lab_pin.sym} 4480 -200 0 0 {name=l184 lab=vdd}
-C {lab_pin.sym} 4320 -220 0 0 {name=l185 lab=early_first}
-C {lab_pin.sym} 4480 -180 0 0 {name=l186 lab=early}
-T {the clock driver of a tap} 4550 -210 0 0 0.2 0.2 {}
-C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4400 0 0 0 {name=xearly_dummy}
-C {lab_pin.sym} 4480 -20 0 0 {name=l187 lab=vss}
-C {lab_pin.sym} 4480 0 0 0 {name=l188 lab=vdd}
-C {lab_pin.sym} 4320 -20 0 0 {name=l189 lab=early_first}
-C {lab_pin.sym} 4480 20 0 0 {name=l190 lab=early_dummy}
-T {the detector branch's load on tap 0, here a dummy} 4550 -10 0 0 0.2 0.2 {}
 C {capa.sym} 4800 300 0 0 {name=C10 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 4800 270 0 0 {name=l191 lab=early_first}
-C {lab_pin.sym} 4800 330 0 0 {name=l192 lab=vss}
+C {lab_pin.sym} 4800 270 0 0 {name=l509 lab=early_shifted}
+C {lab_pin.sym} 4800 330 0 0 {name=l510 lab=vss}
 T {wire loads} 4830 290 0 0 0.2 0.2 {}
 C {capa.sym} 4900 300 0 0 {name=C11 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 4900 270 0 0 {name=l193 lab=early_first_b}
-C {lab_pin.sym} 4900 330 0 0 {name=l194 lab=vss}
-C {capa.sym} 5000 300 0 0 {name=C12 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 5000 270 0 0 {name=l195 lab=early}
-C {lab_pin.sym} 5000 330 0 0 {name=l196 lab=vss}
-C {sampler.sym} 5400 -300 0 0 {name=xearly_load0}
-C {lab_pin.sym} 5310 -300 0 0 {name=l424 lab=early}
-C {lab_pin.sym} 5310 -280 0 0 {name=l425 lab=vdd}
-C {lab_pin.sym} 5310 -260 0 0 {name=l426 lab=vss}
-C {lab_pin.sym} 5490 -300 0 0 {name=l427 lab=early_load_q0}
-C {lab_pin.sym} 5490 -280 0 0 {name=l428 lab=early_load_qb0}
-C {lab_pin.sym} 5490 -260 0 0 {name=l429 lab=vdd}
-C {lab_pin.sym} 5490 -240 0 0 {name=l430 lab=vss}
-T {one dummy sampler clock: with the monitor sampler two of the five on tap 0, so the early buffers run ahead, most at ss where the gate-load lead is least} 5560 -310 0 0 0.2 0.2 {}
-C {capa.sym} 5300 500 0 0 {name=C16 value="\{0.35f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 5300 470 0 0 {name=l431 lab=early}
-C {lab_pin.sym} 5300 530 0 0 {name=l432 lab=vss}
-T {with C12, a quarter of the 2 fF clock wire of tap 0} 5330 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4900 270 0 0 {name=l511 lab=early_shifted_b}
+C {lab_pin.sym} 4900 330 0 0 {name=l512 lab=vss}
+C {capa.sym} 5000 300 0 0 {name=C12 value="\{1.0f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 5000 270 0 0 {name=l513 lab=early}
+C {lab_pin.sym} 5000 330 0 0 {name=l514 lab=vss}
+T {the clock wire to the monitor sampler, as on the late side} 5030 290 0 0 0.2 0.2 {}
 C {delay_stage.sym} 0 1100 0 0 {name=xlate}
 C {lab_pin.sym} -90 1100 0 0 {name=l433 lab=inp}
 C {lab_pin.sym} -90 1120 0 0 {name=l434 lab=inn}
@@ -127,7 +103,7 @@ C {lab_pin.sym} 610 1340 0 0 {name=l453 lab=off[3:0]}
 C {lab_pin.sym} 610 1360 0 0 {name=l454 lab=on[3:0]}
 C {lab_pin.sym} 790 1340 0 0 {name=l455 lab=vreg}
 C {lab_pin.sym} 790 1360 0 0 {name=l456 lab=vss}
-T {one stage input more than tap 0, half of the lag} 860 1290 0 0 0.2 0.2 {}
+T {one stage input more than tap 0, about half of the line-side lag} 860 1290 0 0 0.2 0.2 {}
 C {phase_mux.sym} 700 1500 0 0 {name=xlate_mux}
 C {lab_pin.sym} 600 1500 0 0 {name=l457 lab=late_n,late_p,vss,vss}
 C {lab_pin.sym} 600 1520 0 0 {name=l458 lab=vss,vss,vss,vss}
@@ -136,11 +112,11 @@ C {lab_pin.sym} 800 1520 0 0 {name=l460 lab=vreg}
 C {lab_pin.sym} 800 1540 0 0 {name=l461 lab=vdd}
 C {lab_pin.sym} 800 1560 0 0 {name=l462 lab=vss}
 T {never selected: tap 0's dummy multiplexer input} 870 1490 0 0 0.2 0.2 {}
-C {capa.sym} 1250 1700 0 0 {name=C5 value="\{2.0f*cap_scale\}" m=1}
+C {capa.sym} 1250 1700 0 0 {name=C5 value="\{1.0f*cap_scale\}" m=1}
 C {lab_pin.sym} 1250 1670 0 0 {name=l463 lab=late_p}
 C {lab_pin.sym} 1250 1730 0 0 {name=l464 lab=vss}
-T {2 fF, scaled like the stage's own load: the rest of the lag in the mix of tap 0} 1280 1690 0 0 0.2 0.2 {}
-C {capa.sym} 1350 1700 0 0 {name=C6 value="\{2.0f*cap_scale\}" m=1}
+T {1 fF scaled like the stage's own load, the rest of the line-side lag in the mix of tap 0} 1280 1690 0 0 0.2 0.2 {}
+C {capa.sym} 1350 1700 0 0 {name=C6 value="\{1.0f*cap_scale\}" m=1}
 C {lab_pin.sym} 1350 1670 0 0 {name=l465 lab=late_n}
 C {lab_pin.sym} 1350 1730 0 0 {name=l466 lab=vss}
 C {level_shifter.sym} 3600 1300 0 0 {name=xlate_shift}
@@ -151,77 +127,46 @@ C {lab_pin.sym} 3690 1300 0 0 {name=l367 lab=late_shifted}
 C {lab_pin.sym} 3690 1320 0 0 {name=l368 lab=late_shifted_b}
 C {lab_pin.sym} 3690 1340 0 0 {name=l369 lab=vdd}
 C {lab_pin.sym} 3690 1360 0 0 {name=l370 lab=vss}
-C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4000 1200 0 0 {name=xlate_first}
-T {first buffer of a tap} 4150 1190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4080 1180 0 0 {name=l371 lab=vss}
-C {lab_pin.sym} 4080 1200 0 0 {name=l372 lab=vdd}
-C {lab_pin.sym} 3920 1180 0 0 {name=l373 lab=late_shifted}
-C {lab_pin.sym} 4080 1220 0 0 {name=l374 lab=late_first}
-C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4000 1400 0 0 {name=xlate_first_b}
+C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4000 1200 0 0 {name=xlate_clock}
+C {lab_pin.sym} 4080 1180 0 0 {name=l515 lab=vss}
+C {lab_pin.sym} 4080 1200 0 0 {name=l516 lab=vdd}
+C {lab_pin.sym} 3920 1180 0 0 {name=l517 lab=late_shifted_b}
+C {lab_pin.sym} 4080 1220 0 0 {name=l518 lab=late}
+T {as the early clock, with the same load, so both samplers decide alike} 4150 1190 0 0 0.2 0.2 {}
+C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4000 1400 0 0 {name=xlate_dummy}
+C {lab_pin.sym} 4080 1380 0 0 {name=l519 lab=vss}
+C {lab_pin.sym} 4080 1400 0 0 {name=l520 lab=vdd}
+C {lab_pin.sym} 3920 1380 0 0 {name=l521 lab=late_shifted}
+C {lab_pin.sym} 4080 1420 0 0 {name=l522 lab=late_dummy}
 T {equal load on the shifter's other output} 4150 1390 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4080 1380 0 0 {name=l375 lab=vss}
-C {lab_pin.sym} 4080 1400 0 0 {name=l376 lab=vdd}
-C {lab_pin.sym} 3920 1380 0 0 {name=l377 lab=late_shifted_b}
-C {lab_pin.sym} 4080 1420 0 0 {name=l378 lab=late_first_b}
-C {asap7/cells/INVx4_ASAP7_75t_R.sym} 4400 1200 0 0 {name=xlate_clock}
-T {the clock driver of a tap} 4550 1190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4480 1180 0 0 {name=l379 lab=vss}
-C {lab_pin.sym} 4480 1200 0 0 {name=l380 lab=vdd}
-C {lab_pin.sym} 4320 1180 0 0 {name=l381 lab=late_first}
-C {lab_pin.sym} 4480 1220 0 0 {name=l382 lab=late}
-C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4400 1400 0 0 {name=xlate_dummy}
-T {the detector branch's load on tap 0, here a dummy} 4550 1390 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4480 1380 0 0 {name=l383 lab=vss}
-C {lab_pin.sym} 4480 1400 0 0 {name=l384 lab=vdd}
-C {lab_pin.sym} 4320 1380 0 0 {name=l385 lab=late_first}
-C {lab_pin.sym} 4480 1420 0 0 {name=l386 lab=late_dummy}
-C {capa.sym} 4800 1700 0 0 {name=C13 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-T {wire loads} 4830 1690 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4800 1670 0 0 {name=l387 lab=late_first}
-C {lab_pin.sym} 4800 1730 0 0 {name=l388 lab=vss}
-C {capa.sym} 4900 1700 0 0 {name=C14 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 4900 1670 0 0 {name=l389 lab=late_first_b}
-C {lab_pin.sym} 4900 1730 0 0 {name=l390 lab=vss}
-C {capa.sym} 5000 1700 0 0 {name=C15 value="\{0.15f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 5000 1670 0 0 {name=l391 lab=late}
-C {lab_pin.sym} 5000 1730 0 0 {name=l392 lab=vss}
-C {sampler.sym} 5400 1100 0 0 {name=xlate_load0}
-C {lab_pin.sym} 5310 1100 0 0 {name=l467 lab=late}
-C {lab_pin.sym} 5310 1120 0 0 {name=l468 lab=vdd}
-C {lab_pin.sym} 5310 1140 0 0 {name=l469 lab=vss}
-C {lab_pin.sym} 5490 1100 0 0 {name=l470 lab=late_load_q0}
-C {lab_pin.sym} 5490 1120 0 0 {name=l471 lab=late_load_qb0}
-C {lab_pin.sym} 5490 1140 0 0 {name=l472 lab=vdd}
-C {lab_pin.sym} 5490 1160 0 0 {name=l473 lab=vss}
-T {four dummy sampler clocks: with the monitor sampler the five on tap 0} 5560 1090 0 0 0.2 0.2 {}
-C {sampler.sym} 5400 1300 0 0 {name=xlate_load1}
-C {lab_pin.sym} 5310 1300 0 0 {name=l474 lab=late}
-C {lab_pin.sym} 5310 1320 0 0 {name=l475 lab=vdd}
-C {lab_pin.sym} 5310 1340 0 0 {name=l476 lab=vss}
-C {lab_pin.sym} 5490 1300 0 0 {name=l477 lab=late_load_q1}
-C {lab_pin.sym} 5490 1320 0 0 {name=l478 lab=late_load_qb1}
-C {lab_pin.sym} 5490 1340 0 0 {name=l479 lab=vdd}
-C {lab_pin.sym} 5490 1360 0 0 {name=l480 lab=vss}
-T {dummy sampler clock} 5560 1290 0 0 0.2 0.2 {}
-C {sampler.sym} 5400 1500 0 0 {name=xlate_load2}
-C {lab_pin.sym} 5310 1500 0 0 {name=l481 lab=late}
-C {lab_pin.sym} 5310 1520 0 0 {name=l482 lab=vdd}
-C {lab_pin.sym} 5310 1540 0 0 {name=l483 lab=vss}
-C {lab_pin.sym} 5490 1500 0 0 {name=l484 lab=late_load_q2}
-C {lab_pin.sym} 5490 1520 0 0 {name=l485 lab=late_load_qb2}
-C {lab_pin.sym} 5490 1540 0 0 {name=l486 lab=vdd}
-C {lab_pin.sym} 5490 1560 0 0 {name=l487 lab=vss}
-T {dummy sampler clock} 5560 1490 0 0 0.2 0.2 {}
-C {sampler.sym} 5400 1700 0 0 {name=xlate_load3}
-C {lab_pin.sym} 5310 1700 0 0 {name=l488 lab=late}
-C {lab_pin.sym} 5310 1720 0 0 {name=l489 lab=vdd}
-C {lab_pin.sym} 5310 1740 0 0 {name=l490 lab=vss}
-C {lab_pin.sym} 5490 1700 0 0 {name=l491 lab=late_load_q3}
-C {lab_pin.sym} 5490 1720 0 0 {name=l492 lab=late_load_qb3}
-C {lab_pin.sym} 5490 1740 0 0 {name=l493 lab=vdd}
-C {lab_pin.sym} 5490 1760 0 0 {name=l494 lab=vss}
-T {dummy sampler clock} 5560 1690 0 0 0.2 0.2 {}
-C {capa.sym} 5300 1900 0 0 {name=C17 value="\{1.85f*cap_scale*wire_scale\}" m=1}
-C {lab_pin.sym} 5300 1870 0 0 {name=l495 lab=late}
-C {lab_pin.sym} 5300 1930 0 0 {name=l496 lab=vss}
-T {with C15, the 2 fF clock wire of tap 0} 5330 1890 0 0 0.2 0.2 {}
+C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4400 1200 0 0 {name=xlate_slow0}
+C {lab_pin.sym} 4480 1180 0 0 {name=l523 lab=vss}
+C {lab_pin.sym} 4480 1200 0 0 {name=l524 lab=vdd}
+C {lab_pin.sym} 4320 1180 0 0 {name=l525 lab=late_shifted_b}
+C {lab_pin.sym} 4480 1220 0 0 {name=l526 lab=late_slow0}
+T {two gate loads on each shifter output delay the late clock on vdd, which widens the window at ss and narrows it at ff against the line-side share} 4550 1190 0 0 0.2 0.2 {}
+C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4400 1400 0 0 {name=xlate_slow_b0}
+C {lab_pin.sym} 4480 1380 0 0 {name=l527 lab=vss}
+C {lab_pin.sym} 4480 1400 0 0 {name=l528 lab=vdd}
+C {lab_pin.sym} 4320 1380 0 0 {name=l529 lab=late_shifted}
+C {lab_pin.sym} 4480 1420 0 0 {name=l530 lab=late_slow_b0}
+C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4400 1600 0 0 {name=xlate_slow1}
+C {lab_pin.sym} 4480 1580 0 0 {name=l531 lab=vss}
+C {lab_pin.sym} 4480 1600 0 0 {name=l532 lab=vdd}
+C {lab_pin.sym} 4320 1580 0 0 {name=l533 lab=late_shifted_b}
+C {lab_pin.sym} 4480 1620 0 0 {name=l534 lab=late_slow1}
+C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4400 1800 0 0 {name=xlate_slow_b1}
+C {lab_pin.sym} 4480 1780 0 0 {name=l535 lab=vss}
+C {lab_pin.sym} 4480 1800 0 0 {name=l536 lab=vdd}
+C {lab_pin.sym} 4320 1780 0 0 {name=l537 lab=late_shifted}
+C {lab_pin.sym} 4480 1820 0 0 {name=l538 lab=late_slow_b1}
+C {capa.sym} 4800 2100 0 0 {name=C13 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 4800 2070 0 0 {name=l539 lab=late_shifted}
+C {lab_pin.sym} 4800 2130 0 0 {name=l540 lab=vss}
+T {wire loads} 4830 2090 0 0 0.2 0.2 {}
+C {capa.sym} 4900 2100 0 0 {name=C14 value="\{0.15f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 4900 2070 0 0 {name=l541 lab=late_shifted_b}
+C {lab_pin.sym} 4900 2130 0 0 {name=l542 lab=vss}
+C {capa.sym} 5000 2100 0 0 {name=C15 value="\{1.0f*cap_scale*wire_scale\}" m=1}
+C {lab_pin.sym} 5000 2070 0 0 {name=l543 lab=late}
+C {lab_pin.sym} 5000 2130 0 0 {name=l544 lab=vss}

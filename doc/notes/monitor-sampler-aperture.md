@@ -27,7 +27,7 @@ The monitor stage bench and the crossing rows measure only the clock edges, so t
 
 ## Fix
 
-The monitor clocks must be set by the onsets the samplers read, not by their edges. Both clocks move earlier by the samplers' delay, so at tt the early clock leads clock_ls by about 23 ps and the late clock leads it by about 3 ps. The delay changes with the corner, from about 9 ps at ff to about 18 ps at ss, which alone uses most of the 10 ps between the two rows. A fixed shift of the clocks set at tt would leave ss and ff about 5 ps off centre before mismatch, so the placement must also make the delay track the corner. How to do that was not tried here, and the cells are unchanged. Any new placement must be checked with the monitor bench at all three corners.
+The monitor clocks are now placed by the onsets the samplers read. Each clock is taken one vdd gate after its shifter, where tap 0 has two, so both lead by about the samplers' decision delay and follow it over the corners. The design and its figures are in monitor_stage-decision-instants. The monitor bench itself was rebuilt on the monitor stage, its samplers and a driven tap 8 edge (monitor-bench-cost), so the figures above, which come from the whole phase generator, are not directly comparable with the new ones.
 
 ## Runs
 

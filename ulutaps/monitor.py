@@ -33,7 +33,7 @@ SETTLE_CYCLES = 3  # the first reference edges through the buffer come early whi
 CALIBRATION_CYCLES = 5
 LATENCY_GUESS = 120e-12  # from a reference source edge to the tap 8 drive edge, before calibration
 NOMINAL_ERRORS = np.arange(5, 16) * 1e-12  # each sign, without mismatch
-SEED_REACH = 3  # steps each side of the nominal onset, with mismatch
+SEED_REACH = 5  # steps each side of the nominal onset, with mismatch
 ERROR_STEP = 1e-12
 
 # Pool and seeds from the environment

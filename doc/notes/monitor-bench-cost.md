@@ -1,31 +1,36 @@
-# Monitor bench: CPU time far past its share of CI
+# Monitor bench: CPU time past its share of CI
 
-The monitor bench finds the held code and the lock point at its corner, then runs the error ramp once without mismatch and once for each of the 20 seeds. Each ramp holds the line at +22 ps of error for four cycles after power-up and takes it to −22 ps over 44 reference cycles at 1 ps a cycle, so every sign gets more than 20 cycles of slow ramp.
+The monitor bench simulates the monitor stage, its two samplers and tap 0 with its clock branch, and drives tap 8 at vreg level from the bench, one edge a reference cycle. Tap 8 reaches phase 0 through its own shifter and buffers with phase 0's loads, so each cycle can hold its own phase error. The bench runs these steps at its corner:
+
+| Step | Deck | Cycles | Cells |
+|---|---|---|---|
+| held code and lock vreg | head of the line (stages 0 to 2 with their tap loads), bisection over codes at vreg 0.50 V, then secant steps on vreg to T/8 within 0.1 ps | 5 a run, 5 to 7 runs | merged |
+| latency of the tap 8 drive | monitor deck at zero error | 5 | merged |
+| onsets without mismatch | monitor deck, 5 to 15 ps of either sign, 1 ps steps | 25 | merged |
+| onsets over the seeds | monitor deck, 5 steps of 1 ps either side of the nominal onset, each sign | 25 a seed | tap 0 path, monitor stage and samplers drawn, loads merged |
+
+The first three cycles of every run are held at zero error, because the first reference edges through the buffer come early while the supplies settle. The signs alternate from one cycle to the next. A sampler's decision is read 0.9 of a period after its clock edge, where its output latch still holds it.
 
 ## Symptom
 
-One run of the bench (one corner, 4 GHz) needs about 23 000 s of CPU, about 6.5 hours, against the 15 CPU-minutes that one bench run may take in CI. With two ngspice runs at once it takes well over 3 hours of wall time, past the 60 minutes the configuration gives the bench, so in CI it will be stopped before it prints its rows.
+The bench does not fit the 150 CPU-s a corner of the verification plan. At tt one seed of the first version (three steps either side of the nominal onset, 17 cycles) took about 170 s of CPU, and the lock, calibration and nominal runs about 240 s together, so five seeds came to about 1100 s. That version also missed seed 1's late onset, which lay below its first step, so the steps were widened to five either side, 25 cycles a seed.
 
 ## Cause
 
-The seeds cost almost all of it. A seed deck holds the phase generator with every load that reaches tap 0, tap 8 and the monitor clocks, with 3079 transistor instances unmerged, each with its own draw. At 1 ps steps it costs about 84 s of CPU a simulated ns, nearly all of it in device evaluation (KLU in place of the default solver saved 4 %).
-
-| Part | Simulated | Cells | CPU at tt |
-|---|---|---|---|
-| search at the preset, 16 codes at 2 ps steps | 16.6 ns | merged, with the regulator | about 400 s |
-| lock ramp through the regulator | 9.1 ns | merged | about 460 s |
-| error ramp without mismatch | 12.6 ns | merged | 688 s |
-| error ramp, each seed | 12.6 ns | unmerged, drawn | 1088 s |
-| whole bench, 20 seeds (estimate) | | | about 23 300 s |
-
-The search, lock and unmismatched ramp together took 1576 s of CPU at ss and 1892 s at ff.
-
-The ramp cannot be much shorter. Forty cycles are the least that gives both signs 20 cycles of slow ramp, and the power-up needs four. The deck cannot be much smaller either, since everything in it loads tap 0, tap 8 or the monitor clocks, and the parts that do not (the detector, divider, interpolator and phases 1 to 7) are already left out.
+- A seed deck holds 848 drawn transistors, 288 of them in the six delay stages of the monitor stage and 168 in its two level shifters. With ASAP7's BSIM-CMG models a time point costs about 40 ms of CPU at that size, and a cycle at 2 ps steps is about 170 points.
+- Each sign needs its own cycle, since phase 0 has one rising edge a cycle and both samplers read it.
+- At ff the step must be 1.25 ps, since 2 ps stops near power-up with "timestep too small", which costs about 60 % more there.
 
 ## Fix
 
-None in the bench, which measures what its rows ask for. A run that fits CI needs fewer seeds, or a faster ramp, and either one changes what the rows mean, so it is a choice for the verification plan.
+Not done within the plan's figure. Shorter runs would need either fewer drawn devices in the monitor stage, or a copy of phase 0 for each sampler so that both signs share a cycle, each copy with the loads of phase 0. Five seeds at ±5 steps are what the bench runs now, and `MONITOR_SEEDS=20` runs seeds 1 to 20.
 
 ## Runs
 
-At tt the search and lock ramp ran as parts of the bench from a script in the run folder, timed by the wall clock on a machine running about six other processes. The ramp without mismatch was also timed by the wall clock, and seeds 2 and 3 ran two at once with 2176 s of CPU between them, from the script's own resource count. The figures at ss and ff are the bench's bench_cpu_s of a run without seeds.
+```
+MONITOR_POOL=1 signoff sim signoff/ulutaps.toml monitor --corner tt --at fref=4e9
+MONITOR_SEEDS=1 MONITOR_POOL=1 signoff sim signoff/ulutaps.toml monitor --corner ss --at fref=4e9
+MONITOR_SEEDS=1 MONITOR_POOL=1 signoff sim signoff/ulutaps.toml monitor --corner ff --at fref=4e9
+```
+
+The per-run CPU times come from ngspice's process times on the same runs. The first version's tt run was stopped after its first seed.

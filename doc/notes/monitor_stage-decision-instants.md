@@ -25,8 +25,10 @@ The monitor bench without mismatch, 4 GHz, held code and vreg found by the bench
 | Corner | Held code | vreg | Early clock | Late clock | Early onset | Late onset | Centre | Width |
 |---|---|---|---|---|---|---|---|---|
 | tt | 10 | 0.521 V | −22.1 ps | −2.6 ps | 9.2 to 10.2 ps | 10.5 to 11.5 ps | +0.7 ps | 20.7 ps |
+| ss | 6 | 0.506 V | −27.2 ps | −8.5 ps | 8.0 to 9.0 ps | 10.9 to 11.9 ps | +1.4 ps | 19.9 ps |
+| ff | 12 | 0.518 V | −19.1 ps | +0.2 ps | 10.6 to 11.6 ps | 8.9 to 9.9 ps | −0.8 ps | 20.5 ps |
 
-The clock columns give each monitor clock against clock_ls at half supply, and the centre is half the late onset less the early one, positive when the window sits late.
+The clock columns give each monitor clock against clock_ls at half supply, and the centre is half the late onset less the early one, positive when the window sits late. The clocks lead by 19 to 27 ps, and the samplers' decision delays (8 to 9 ps at ff, 12 to 14 ps at tt, 19 to 20 ps at ss, the late one the longer) bring the window back to within 1.5 ps of lock at every corner, with its width within 0.8 ps of 20 ps.
 
 ## Failures on the way
 
@@ -60,4 +62,6 @@ The trial cells were run as prototype subcircuits ahead of the cells in the benc
 
 ```
 MONITOR_POOL=1 signoff sim signoff/ulutaps.toml monitor --corner tt --at fref=4e9
+MONITOR_SEEDS=1 MONITOR_POOL=1 signoff sim signoff/ulutaps.toml monitor --corner ss --at fref=4e9
+MONITOR_SEEDS=1 MONITOR_POOL=1 signoff sim signoff/ulutaps.toml monitor --corner ff --at fref=4e9
 ```

@@ -533,10 +533,9 @@ def measure(corner, report, seeds, pool):
     figures["wrong_side_flags"] = sum(wrong_side(table) for table in tables.values())
     figures["seeds"] = len(seeds)
 
-    # A flag that never rose, or one raised at the smallest error stepped, leaves the row figures unprinted
-    lowest = {"late": min(late), "early": min(early)}
+    # A flag that never rose, or one with no clear reading below it, leaves the row figures unprinted
     outside = [f"seed {seed} {name}" for seed, result in found.items() for name in ("late", "early")
-               if math.isinf(result[name][1]) or result[name][1] <= lowest[name]]
+               if math.isinf(result[name][1]) or result[name][0] == 0.0]
     for name, value in figures.items():
         if math.isfinite(value) and not (outside and name in ("onset_min_ps", "onset_max_ps")):
             report(name, value)

@@ -30,6 +30,22 @@ The monitor bench without mismatch, 4 GHz, held code and vreg found by the bench
 
 The clock columns give each monitor clock against clock_ls at half supply, and the centre is half the late onset less the early one, positive when the window sits late. The clocks lead by 19 to 27 ps, and the samplers' decision delays (8 to 9 ps at ff, 12 to 14 ps at tt, 19 to 20 ps at ss, the late one the longer) bring the window back to within 1.5 ps of lock at every corner, with its width within 0.8 ps of 20 ps.
 
+## Mismatch
+
+Over seeds 1 to 5 at tt the window moves far more than the plan's 1.2 ps sigma allows, almost all of it on the late side.
+
+| Seed | Early clock | Late clock | Early onset | Late onset |
+|---|---|---|---|---|
+| 1 | −22.3 ps | −4.7 ps | 10.0 to 11.1 ps | 7.5 to 8.6 ps |
+| 2 | −21.3 ps | −2.1 ps | 8.8 to 9.8 ps | 10.9 to 11.9 ps |
+| 3 | −23.5 ps | −7.8 ps | 11.1 to 12.1 ps | 4.4 to 5.4 ps |
+| 4 | −19.6 ps | +1.1 ps | 7.2 to 8.2 ps | 14.4 to 15.5 ps |
+| 5 | −21.9 ps | −3.9 ps | 9.3 to 10.3 ps | 9.4 to 10.4 ps |
+
+The onset sigma is 1.5 ps early and 3.7 ps late, so monitor_clear (4.4 ps against at least 5) and monitor_flag (15.5 ps against at most 15) both fail at tt. Both clocks move the same way in every seed, which points at the tap 0 path that they are measured against, but the late clock moves two to three times as far. The late replica's heavy load gives it the slowest edges of the three paths, so the threshold offsets of its stage and of its shifter's input pair turn into the largest time shifts.
+
+Not done: the late side needs its lag with faster edges and less mismatch, for example several late replicas in parallel, each with its share of the load, so that their offsets average and their edges stay as fast as tap 0's. The early side, at 1.5 ps, also needs about a third less. The seed at ss moved the window 3.2 ps early and the seed at ff 1.7 ps late, each a single seed.
+
 ## Failures on the way
 
 ### Clocks taken two gates earlier lead by too much

@@ -13,7 +13,15 @@ The first three cycles of every run are held at zero error, because the first re
 
 ## Symptom
 
-The bench does not fit the 150 CPU-s a corner of the verification plan. At tt one seed of the first version (three steps either side of the nominal onset, 17 cycles) took about 170 s of CPU, and the lock, calibration and nominal runs about 240 s together, so five seeds came to about 1100 s. That version also missed seed 1's late onset, which lay below its first step, so the steps were widened to five either side, 25 cycles a seed.
+The bench does not fit the 150 CPU-s a corner of the verification plan.
+
+| Corner | Seeds | bench_cpu_s |
+|---|---|---|
+| tt | 1 to 5 | 1201 s |
+| ss | 1 | 444 s |
+| ff | 1 | 805 s |
+
+From the run times of each deck, a seed takes about 190 s at tt and ss and about 350 s at ff, and the lock, calibration and nominal runs take the rest. Five seeds would therefore take about 1200 s at ss and 2200 s at ff, about 4600 s for the three corners, and twenty seeds about 3.5 times as much. A first version, with three steps either side of the nominal onset (17 cycles a seed), missed seed 1's late onset at tt, which lay below its first step, so the steps were widened to five either side.
 
 ## Cause
 
@@ -33,4 +41,4 @@ MONITOR_SEEDS=1 MONITOR_POOL=1 signoff sim signoff/ulutaps.toml monitor --corner
 MONITOR_SEEDS=1 MONITOR_POOL=1 signoff sim signoff/ulutaps.toml monitor --corner ff --at fref=4e9
 ```
 
-The per-run CPU times come from ngspice's process times on the same runs. The first version's tt run was stopped after its first seed.
+The bench's own bench_cpu_s gives the totals, and the seed times come from the run times of the decks, each ngspice run at close to 100 % of one core. The first version's tt run was stopped in its second seed.

@@ -5,6 +5,7 @@ import sys
 
 from ulutaps import agree
 from ulutaps.bench import Corner, figure
+from ulutaps.two_run import bench_cpu_seconds
 from ulutaps.waveform import MeasurementError
 
 try:
@@ -12,3 +13,4 @@ try:
 except MeasurementError as error:
     print(f"agree bench failed: {error}", file=sys.stderr)
     sys.exit(1)
+figure("bench_cpu_s", bench_cpu_seconds())

@@ -10,8 +10,10 @@ from ulutaps.waveform import MeasurementError
 
 parser = argparse.ArgumentParser(description=__doc__)
 parser.add_argument("--form", choices=["whole", "two-run"], default="whole",
-                    help="whole: one transistor run to lock; two-run: the model settles, then ten cycles on transistors")
+                    help="whole: one transistor run to lock; two-run: the model settles, then the transistors run in lock")
 parser.add_argument("--behavioural", default="", help="blocks taken from spice/behavioural, with commas between (whole form)")
+parser.add_argument("--seed", type=int, help="two-run form: also run the transistors at this mismatch seed and report "
+                                             "the larger static error")
 arguments = parser.parse_args()
 blocks = [name for name in arguments.behavioural.split(",") if name]
 
@@ -19,9 +21,12 @@ try:
     if arguments.form == "two-run":
         if blocks:
             raise MeasurementError("the two-run form takes no behavioural blocks")
-        two_run.measure(Corner(), figure)
+        two_run.measure(Corner(), figure, seed=arguments.seed)
     else:
+        if arguments.seed is not None:
+            raise MeasurementError("the whole form takes no mismatch seed")
         loop.measure(Corner(), figure, behavioural=blocks)
 except MeasurementError as error:
     print(f"loop bench failed: {error}", file=sys.stderr)
     sys.exit(1)
+figure("bench_cpu_s", two_run.bench_cpu_seconds())

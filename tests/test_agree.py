@@ -1,35 +1,10 @@
-import re
-
 import numpy as np
 import pytest
 
-from ulutaps.agree import reference_pwl, responses, step_error_pct
+from ulutaps.agree import responses, step_error_pct
 from ulutaps.waveform import MeasurementError
 
 PS = 1e-12
-PERIOD = 250 * PS
-
-
-def rises(source):
-    values = [float(number) if "{" not in number else None for number in re.findall(r"[\d.e+-]+|\{vdd\}", source.split("pwl(")[1])]
-    times, levels = values[0::2], values[1::2]
-    return [times[k] for k in range(1, len(times)) if levels[k] is None and levels[k - 1] == 0]
-
-
-# STIMULUS
-
-def test_reference_moves_only_the_edges_from_the_step_on():
-    source = reference_pwl(PERIOD, 0.3e-9, 0.3e-9 + 6 * PERIOD, 0.3e-9 + 3 * PERIOD, 25 * PS)
-    edges = np.array(rises(source))
-    expected = 0.3e-9 + np.arange(6) * PERIOD + 15 * PS + np.where(np.arange(6) >= 3, 25 * PS, 0.0)
-    assert edges == pytest.approx(expected, abs=1e-15)
-
-
-def test_reference_fails_on_a_bad_period_or_stop():
-    with pytest.raises(MeasurementError):
-        reference_pwl(0.0, 0.0, 1e-9, 0.5e-9, PS)
-    with pytest.raises(MeasurementError):
-        reference_pwl(PERIOD, 1e-9, 0.5e-9, 0.5e-9, PS)
 
 
 # COMPARISON

@@ -1,14 +1,19 @@
 import math
+import re
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from ulutaps.in_lock import (CYCLES, REFERENCE_AT, analyse, control_levels, correction, enable_time, line_counts, pull_in_gain,
-                              stop_time)
+from ulutaps.in_lock import (FAST_STEP, REFERENCE_AT, RESPONSE_CYCLES, STEP, STEP_SHARE, analyse, closed_loop_bandwidth,
+                              control_levels, correction_kernel, crossings_past, cycles_before, deck, deck_body, enable_time,
+                              fit_response, line_counts, loop_response, max_step, overshoot, reference_pwl,
+                              response_figures, step_correction, step_time, stop_time)
 from ulutaps.waveform import MeasurementError
 
 PS = 1e-12
 PERIOD = 250 * PS
+VDD = 0.7
 
 
 # CONTROL LEVELS
@@ -29,6 +34,88 @@ def test_control_levels_decode_the_interpolator_as_the_logic_does():
     assert sum(odd_sector[f"weight[{k}]"] for k in range(8)) == 5
 
 
+# TIMING AND STIMULUS
+
+def test_cycles_in_lock_at_each_rate_end():
+    assert cycles_before(1 / 4e9) == 8
+    assert cycles_before(1 / 2.5e9) == 5
+
+
+def test_step_falls_on_a_launch_after_the_cycles_in_lock():
+    period = 1 / 4e9
+    launches = (step_time(period) - REFERENCE_AT) / period
+    assert launches == pytest.approx(round(launches), abs=1e-6)
+    assert step_time(period) - enable_time(period) == pytest.approx((cycles_before(period) + 0.25) * period)
+    assert stop_time(period) - step_time(period) == pytest.approx((RESPONSE_CYCLES + 1) * period)
+
+
+def test_largest_time_step_only_eased_at_ff():
+    assert max_step("ff") == FAST_STEP
+    assert max_step("tt") == STEP and max_step("ss") == STEP
+
+
+def rises(source):
+    values = [float(number) if "{" not in number else None for number in re.findall(r"[\d.e+-]+|\{vdd\}", source.split("pwl(")[1])]
+    times, levels = values[0::2], values[1::2]
+    return [times[k] for k in range(1, len(times)) if levels[k] is None and levels[k - 1] == 0]
+
+
+def test_reference_moves_only_the_edges_from_the_step_on():
+    source = reference_pwl(PERIOD, 0.3e-9, 0.3e-9 + 6 * PERIOD, 0.3e-9 + 3 * PERIOD, 25 * PS)
+    edges = np.array(rises(source))
+    expected = 0.3e-9 + np.arange(6) * PERIOD + 15 * PS + np.where(np.arange(6) >= 3, 25 * PS, 0.0)
+    assert edges == pytest.approx(expected, abs=1e-15)
+
+
+def test_reference_fails_on_a_bad_period_or_stop():
+    with pytest.raises(MeasurementError):
+        reference_pwl(0.0, 0.0, 1e-9, 0.5e-9, PS)
+    with pytest.raises(MeasurementError):
+        reference_pwl(PERIOD, 1e-9, 0.5e-9, 0.5e-9, PS)
+
+
+# MISMATCH
+
+CELLS = """.subckt pair a b vdd vss
+Mtop b a vdd vdd pmos_lvt l=20n nfin=2
+Mbottom b a vss vss nmos_lvt l=20n nfin=2
+.ends pair
+"""
+
+
+def fake_corner(tmp_path):
+    netlist, header = tmp_path / "cells.spice", tmp_path / "header.spice"
+    netlist.write_text(CELLS)
+    header.write_text("* header\n")
+    return SimpleNamespace(netlist=netlist, header=header, name="tt", wire_scale=1.0,
+                           deck=lambda title, body: f"{title} merged\n{body}\n.end\n")
+
+
+def test_deck_at_a_seed_draws_every_transistor(tmp_path, monkeypatch):
+    monkeypatch.setattr("ulutaps.in_lock.LEVELS", [])
+    corner = fake_corner(tmp_path)
+    text = deck(corner, "* held loop", "xone in out vdd 0 pair\nxtwo out in vdd 0 pair\n.tran 1p 1n", seed=3)
+    devices = [line for line in text.splitlines() if "delvtrand=" in line]
+    assert len(devices) == 4  # a copy of the pair for each instance
+    assert all(line.startswith(("xone", "xtwo")) or line[0] in "Mm" for line in devices)
+    draws = {float(line.split("delvtrand=")[1]) for line in devices}
+    assert len(draws) == 4
+    again = deck(corner, "* held loop", "xone in out vdd 0 pair\nxtwo out in vdd 0 pair\n.tran 1p 1n", seed=3)
+    assert again == text
+    assert deck(corner, "* held loop", "xone in out vdd 0 pair", seed=4) != deck(corner, "* held loop", "xone in out vdd 0 pair", seed=3)
+
+
+def test_deck_without_a_seed_takes_the_merged_cells(tmp_path):
+    text = deck(fake_corner(tmp_path), "* held loop", "xone in out vdd 0 pair")
+    assert "merged" in text and "delvtrand" not in text
+
+
+def test_deck_fails_on_a_seed_outside_the_set(tmp_path, monkeypatch):
+    monkeypatch.setattr("ulutaps.in_lock.LEVELS", [])
+    with pytest.raises(MeasurementError):
+        deck(fake_corner(tmp_path), "* held loop", "xone in out vdd 0 pair", seed=0)
+
+
 # LINE COUNTS
 
 def test_line_counts_of_a_line_one_period_long():
@@ -43,12 +130,6 @@ def test_line_counts_tell_two_periods_and_a_half_from_one():
     assert line_counts(reference, reference + PERIOD / 16, PERIOD) == pytest.approx(np.full(12, 0.5))
 
 
-def test_line_counts_take_the_next_tap_1_edge():
-    reference = np.arange(5) * PERIOD + 1e-9
-    tap1 = np.concatenate([[0.2e-9], reference + PERIOD / 8])
-    assert line_counts(reference, tap1, PERIOD) == pytest.approx(np.ones(5))
-
-
 def test_line_counts_fail_without_edges():
     with pytest.raises(MeasurementError):
         line_counts([], [1e-9], PERIOD)
@@ -56,51 +137,96 @@ def test_line_counts_fail_without_edges():
         line_counts([1e-9], [0.5e-9], PERIOD)
 
 
-# CORRECTION
+# STEP RESPONSE
 
-def moves_towards(errors, gain=0.01):
-    """vctrl moves from each edge to the last, for a loop that raises vctrl while tap 8 is late."""
-    steps = gain * np.asarray(errors, float) / PS
-    return np.array([steps[k:].sum() for k in range(len(steps))])
-
-
-def test_correction_of_a_shrinking_error():
-    errors = np.array([10, 7, 5, 3, 2, 1.5, 1]) * PS
-    right, peak, peak_error, last = correction(errors, moves_towards(errors))
-    assert right and peak == 0
-    assert peak_error == pytest.approx(10 * PS) and last == pytest.approx(1.5 * PS)
+def synthetic(taps, slow=0.0, ratio=0.0, step=25 * PS, cycles=RESPONSE_CYCLES + 2, first=0.0):
+    """Errors of the fitted loop's own form: the edge before the step, the step's edge, then the response."""
+    return loop_response(correction_kernel(taps, slow, ratio, cycles), first, 0.0, step, cycles)
 
 
-def test_correction_from_a_kick_after_the_start():
-    errors = np.array([0.5, 4, 9, 7, 5, 3.5, 2.5, 2, 1.5]) * PS
-    right, peak, _, _ = correction(errors, moves_towards(errors))
-    assert right and peak == 2
+def test_first_order_loop_response():
+    x = synthetic([0.3, 0.0, 0.0], cycles=6)
+    assert x / PS == pytest.approx([0, -25, 7.5, 5.25, 3.675, 2.5725])
 
 
-def test_correction_the_wrong_way_is_wrong_either_sign():
+@pytest.mark.parametrize("taps, slow, ratio", [([0.3, 0, 0], 0.0, 0.0), ([0.0, 0.3, 0.0], 0.0, 0.0),
+                                               ([0.05, 0.2, 0.15], -0.05, 0.7)])
+def test_fit_recovers_the_correction(taps, slow, ratio):
+    x = synthetic(taps, slow, ratio)
+    fit, model = fit_response(x, 25 * PS)
+    assert fit["taps"] == pytest.approx(taps, abs=1e-6)
+    assert fit["slow"] == pytest.approx(slow, abs=1e-6)
+    assert model == pytest.approx(x, abs=1e-18)
+
+
+def test_fit_fails_on_short_or_garbled_input():
+    with pytest.raises(MeasurementError):
+        fit_response([0, -25 * PS, 5 * PS, 4 * PS, 3 * PS], 25 * PS)
+    garbled = synthetic([0.3, 0, 0])
+    garbled[4] = math.nan
+    with pytest.raises(MeasurementError):
+        fit_response(garbled, 25 * PS)
+    with pytest.raises(MeasurementError):
+        fit_response(synthetic([0.3, 0, 0]), 0.0)
+
+
+def first_order(a):
+    return {"taps": [a, 0.0, 0.0], "slow": 0.0, "ratio": 0.0, "gain": a}
+
+
+@pytest.mark.parametrize("a", [0.05, 0.1, 0.3])
+def test_bandwidth_of_a_first_order_loop(a):
+    fref = 4e9
+    bandwidth, peaking = closed_loop_bandwidth(first_order(a), fref)
+    exact = math.acos((1 + (1 - a) ** 2 - 2 * a * a) / (2 * (1 - a))) * fref / (2 * math.pi)
+    assert bandwidth == pytest.approx(exact, rel=0.002)
+    assert peaking == pytest.approx(0.0, abs=0.05)
+
+
+def test_bandwidth_near_the_first_order_estimate_for_a_small_gain():
+    assert closed_loop_bandwidth(first_order(0.05), 4e9)[0] == pytest.approx(0.05 * 4e9 / (2 * math.pi), rel=0.05)
+
+
+def test_latency_peaks_the_tracking():
+    late = {"taps": [0.0, 0.5, 0.0], "slow": 0.0, "ratio": 0.0, "gain": 0.5}
+    assert closed_loop_bandwidth(late, 4e9)[1] == pytest.approx(3.0, abs=0.1)
+
+
+def test_bandwidth_fails_for_an_unstable_or_wrong_signed_loop():
+    with pytest.raises(MeasurementError):
+        closed_loop_bandwidth({"taps": [0.0, 0.0, 1.2], "slow": 0.0, "ratio": 0.0, "gain": 1.2}, 4e9)
+    with pytest.raises(MeasurementError):
+        closed_loop_bandwidth(first_order(-0.2), 4e9)
+
+
+def test_overshoot_and_crossings_either_sign():
+    response = np.array([2, 10, 6, 1, -2, -1, 0.2]) * PS
     for sign in (1, -1):
-        errors = sign * np.array([10, 7, 5, 3, 2, 1.5, 1]) * PS
-        assert not correction(errors, -moves_towards(errors))[0]
+        assert overshoot(sign * response) == pytest.approx(0.2)
+        assert crossings_past(sign * response, 0.5 * PS) == 1
+    assert overshoot(np.array([1, 10, 5, 2]) * PS) == 0.0
 
 
-def test_correction_of_a_growing_error_is_wrong():
-    errors = np.array([2, 3, 5, 7, 9, 11, 13]) * PS
-    assert not correction(errors, moves_towards(errors))[0]
+def test_bandwidth_quoted_for_a_response_of_the_fitted_shape():
+    figures, reason = response_figures(synthetic([0.1, 0.25, 0.0]), 25 * PS, 4e9, 0.1 * PS)
+    assert reason == ""
+    assert figures["gain_per_cycle"] == pytest.approx(0.35, abs=1e-6)
+    assert figures["bandwidth_mhz"] > 0 and figures["bw_ratio"] == pytest.approx(figures["bandwidth_mhz"] * 1e6 / 4e9)
 
 
-def test_correction_fails_on_short_or_garbled_input():
-    with pytest.raises(MeasurementError):
-        correction([1 * PS, 2 * PS], [0, 0])
-    with pytest.raises(MeasurementError):
-        correction([1 * PS, math.nan, 2 * PS, 3 * PS], [0, 0, 0, 0])
-    with pytest.raises(MeasurementError):
-        correction([1 * PS, 2 * PS, 2 * PS, 3 * PS], [0, 0])
+def test_bandwidth_withheld_for_ringing_the_fit_cannot_follow():
+    x = synthetic([0.3, 0.0, 0.0])
+    x[2:] += 4 * PS * np.cos(np.pi * np.arange(len(x) - 2))
+    figures, reason = response_figures(x, 25 * PS, 4e9, 0.1 * PS)
+    assert reason and "bandwidth_mhz" not in figures
 
 
-# GAIN OF THE PULL-IN
+def test_bandwidth_withheld_for_a_response_lost_in_noise():
+    figures, reason = response_figures(synthetic([0.01, 0.0, 0.0]), 25 * PS, 4e9, 0.5 * PS)
+    assert "noise" in reason and "bandwidth_mhz" not in figures
 
-VDD = 0.7
 
+# HELD RUN
 
 def clock(time, rises, high=PERIOD / 2, edge=2 * PS):
     """A clock rising at each of rises, through VDD/2 exactly there."""
@@ -110,42 +236,77 @@ def clock(time, rises, high=PERIOD / 2, edge=2 * PS):
     return values * VDD
 
 
-def pull_in_wave(errors):
-    """The held run's probes with tap 8 behind each reference edge by errors after the pump starts."""
-    time = np.arange(0, stop_time(PERIOD) + PERIOD, 0.5 * PS)
-    reference = REFERENCE_AT + np.arange(int(time[-1] / PERIOD) + 1) * PERIOD
+def held_wave(errors, vctrl_sign=1.0, offset=0.0):
+    """The held run's probes: tap 8 behind each reference edge after the pump starts by errors, and vctrl
+    moving as a loop moves it, up while tap 8 is late."""
+    time = np.arange(0, stop_time(PERIOD) + 2 * PERIOD, 0.5 * PS)
+    reference = REFERENCE_AT + np.arange(int(time[-1] / PERIOD) + 1) * PERIOD + offset
     enable = enable_time(PERIOD)
     late = np.zeros(len(reference))
     after = np.flatnonzero(reference > enable)
     late[after[:len(errors)]] = errors
     late[after[len(errors):]] = errors[-1]
+    # the pump moves vctrl just after each edge, by the error about the error in lock
+    moves = np.concatenate([[0.0], vctrl_sign * 1e-3 * np.cumsum(late - late[after[0]]) / PS])
+    vctrl = 0.3 + moves[np.searchsorted(reference + 20 * PS, time)]
     return {"time": time, "xdut.clock_ls": clock(time, reference), "phase0": clock(time, reference + late),
-            "phase1": clock(time, reference + PERIOD / 8), "vctrl": 0.3 - 1e-3 * (time > enable),
-            "xdut.vreg": np.full(len(time), 0.55), "vdd#branch": np.full(len(time), -1e-3)}
+            "phase1": clock(time, reference + PERIOD / 8), "vctrl": vctrl,
+            "xdut.vreg": np.full(len(time), 0.55), "vdd#branch": np.full(len(time), -2e-3)}
 
 
-@pytest.mark.parametrize("g", [0.12, 0.2, 0.4])
-def test_gain_of_a_geometric_pull_in(g):
-    errors = 20 * PS * (1 - g) ** np.arange(CYCLES) + 0.3 * PS
-    figures = analyse(pull_in_wave(errors), PERIOD, VDD, gain=True)
-    assert figures["gain_per_cycle"] == pytest.approx(g, abs=0.01)
+def held_errors(in_lock_error):
+    before = cycles_before(PERIOD)
+    response = synthetic([0.1, 0.25, 0.0], step=STEP_SHARE * PERIOD)
+    return np.concatenate([np.full(before - 1, in_lock_error), in_lock_error + response])
 
 
-def test_gain_is_left_out_unless_asked():
-    errors = 20 * PS * 0.8 ** np.arange(CYCLES)
-    assert "gain_per_cycle" not in analyse(pull_in_wave(errors), PERIOD, VDD)
+@pytest.mark.parametrize("in_lock_error", [-1.8 * PS, 2.4 * PS])
+def test_held_run_figures(in_lock_error):
+    figures, reason = analyse(held_wave(held_errors(in_lock_error)), PERIOD, VDD)
+    assert figures["last_error_ps"] == pytest.approx(in_lock_error / PS, abs=0.01)
+    assert figures["settled"] == 1.0 and figures["right_count"] == 1.0
+    assert figures["right_correction"] == 1.0 and figures["locked"] == 1.0
+    assert figures["power_mw"] == pytest.approx(1.4, abs=1e-6)
+    assert reason == "" and figures["step_gain_per_cycle"] == pytest.approx(0.35, abs=0.02)
 
 
-def test_gain_fails_from_a_start_in_lock():
+def test_held_run_with_vctrl_moving_the_wrong_way_is_not_locked():
+    figures, _ = analyse(held_wave(held_errors(0.5 * PS), vctrl_sign=-1.0), PERIOD, VDD)
+    assert figures["right_correction"] == 0.0 and figures["locked"] == 0.0
+
+
+def test_held_run_fails_where_the_step_is_missing():
+    errors = held_errors(0.5 * PS)
+    errors[cycles_before(PERIOD)] = 0.5 * PS
     with pytest.raises(MeasurementError):
-        analyse(pull_in_wave(np.full(CYCLES, 0.2 * PS)), PERIOD, VDD, gain=True)
+        analyse(held_wave(errors), PERIOD, VDD)
 
 
-def test_gain_of_a_pull_in_from_early_about_an_offset():
-    errors = -18 * PS * 0.75 ** np.arange(CYCLES) + 2 * PS
-    assert pull_in_gain(errors) == pytest.approx(0.25, abs=0.005)
-
-
-def test_gain_fails_on_garbled_errors():
+def test_held_run_fails_when_cut_short():
+    wave = held_wave(held_errors(0.5 * PS))
+    keep = wave["time"] < step_time(PERIOD) + 2 * PERIOD
     with pytest.raises(MeasurementError):
-        pull_in_gain([20 * PS, np.nan, 10 * PS, 5 * PS, 2 * PS])
+        analyse({name: values[keep] for name, values in wave.items()}, PERIOD, VDD)
+
+
+def test_step_correction_either_way():
+    errors = np.array([0.2, 0.1, -25, 0.5, 7, 6, 3, 1, 0.4, 0.2]) * PS
+    down = np.array([0.3, 0.3, 0.3, 0.29, 0.29, 0.295, 0.298, 0.3, 0.3, 0.3])
+    assert step_correction(errors, down, 0.15 * PS, 2)
+    assert not step_correction(errors, 0.6 - down, 0.15 * PS, 2)
+    stuck = errors.copy()
+    stuck[-3:] = 6 * PS
+    assert not step_correction(stuck, down, 0.15 * PS, 2)
+    with pytest.raises(MeasurementError):
+        step_correction(errors[:5], down[:5], 0.0, 2)
+
+
+def test_deck_holds_vctrl_until_just_before_the_pump_starts():
+    body = deck_body(VDD, PERIOD, 9, 0.2735)
+    hold = next(line for line in body.splitlines() if line.startswith("vhold_control"))
+    times = [float(value) for value in hold.split("pwl(")[1].rstrip(")").split()[0::2]]
+    pump = next(line for line in body.splitlines() if line.startswith("vpump_on"))
+    enable = float(pump.split("pwl(")[1].split()[2])
+    assert enable - 30 * PS < times[-1] <= enable
+    assert "vhold hold_source 0 0.2735" in body
+    assert ".ic v(vctrl)=0.2735" in body

@@ -1,39 +1,17 @@
 """Agree bench: the model against the transistor loop on a reference phase step, at each rate end."""
 
 import pickle
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import in_lock, model, ngspice
-from .loop import LOCK_CYCLES, tap_edges
-from .waveform import MeasurementError, phase_error, read
+from . import in_lock, lock_point, model
+from .loop import LOCK_CYCLES
+from .two_run import limit_model_runs
+from .waveform import MeasurementError
 
 RATES = (2.5e9, 4.0e9)
-STEP_SHARE = 0.1  # phase step as a share of the period
-BEFORE = 12  # cycles on transistors between the pump's start and the step, for the pull-in from the model's vctrl to settle
-AFTER = 16  # cycles compared after the step; at g = 0.2 the response is under 3 % of its peak by then
-BASELINE = 3  # cycles before the step that set each run's own baseline
-
-
-# STIMULUS
-
-def reference_pwl(period, start, stop, step_at, step, edge=15e-12):
-    """A source line for the reference: rising edges at start + kT, each one at or after step_at delayed by step."""
-    if not period > 0 or not stop > start:
-        raise MeasurementError("a reference needs a positive period and a stop after its start")
-    points = ["0 0"]
-    for index in range(int(np.ceil((stop - start) / period - 1e-6))):
-        rise = start + index * period
-        moved = rise + (step if rise >= step_at - period * 1e-6 else 0.0)
-        points += [f"{moved:.9g} 0", f"{moved + edge:.9g} {{vdd}}", f"{moved + period / 2:.9g} {{vdd}}",
-                   f"{moved + period / 2 + edge:.9g} 0"]
-    return f"vsource source 0 pwl({' '.join(points)})"
-
-
-def step_time(period):
-    """The first reference launch BEFORE cycles after the pump starts, less a quarter period."""
-    return in_lock.enable_time(period) + BEFORE * period
+AFTER = in_lock.RESPONSE_CYCLES  # cycles compared after the step
+BASELINE = in_lock.LAST  # cycles before the step that set each run's own baseline
 
 
 # COMPARISON
@@ -61,25 +39,21 @@ def step_error_pct(transistor, behavioural):
 
 # RUNS
 
-def transistor_response(corner, period, code, vctrl, step):
-    folder = corner.folder / f"agree_{1e-9 / period:.2f}g"
-    folder.mkdir(parents=True, exist_ok=True)
-    at = step_time(period)
-    stop = at + (AFTER + 1.5) * period
-    source = reference_pwl(period, in_lock.REFERENCE_AT, stop, at, step)
-    deck = folder / "in_lock.sp"
-    deck.write_text(corner.deck("* agree bench, transistor loop in lock with a phase step",
-                                in_lock.deck_body(corner.vdd, period, code, vctrl, stop=stop, reference=source)))
-    ngspice.run(deck, folder / "in_lock.log", minutes=60)
-    wave = read(folder / "in_lock.txt")
-    reference, feedback = tap_edges(wave, corner.vdd)
-    before = reference[reference < at][-BASELINE:]
-    after = reference[reference >= at][:AFTER + 1]
-    if len(before) != BASELINE or len(after) != AFTER + 1 or before[0] < at - (BASELINE + 1) * period:
-        raise MeasurementError(f"{len(before)} edges before and {len(after)} after the step, not {BASELINE} and {AFTER + 1}")
-    baseline = float(np.mean(phase_error(before, feedback, period)))
-    errors = phase_error(after, feedback, period)
-    return errors, baseline
+def transistor_response(corner, period, code, vctrl, report, name):
+    """The held loop at its own lock point with the step: its error at the step's edge and after, and its
+    baseline. Reports the lock point and the held run's own figures."""
+    lock, _, _, lock_cpu = lock_point.find(corner, period, code, vctrl, name=f"lock_point_{name}")
+    wave, cpu = in_lock.simulate(corner, period, code, lock, name=f"agree_{name}")
+    figures, reason = in_lock.analyse(wave, period, corner.vdd)
+    report(f"lock_vctrl_{name}", lock)
+    report(f"transistor_locked_{name}", figures["locked"])
+    report(f"transistor_cpu_seconds_{name}", lock_cpu + cpu)
+    if reason:
+        print(f"no transistor bandwidth at {name}: {reason}", flush=True)
+    else:
+        report(f"transistor_bandwidth_{name}_mhz", figures["step_bandwidth_mhz"])
+    _, errors, before = in_lock.step_errors(wave, period, corner.vdd)
+    return errors[before:], float(np.mean(errors[before - BASELINE:before]))
 
 
 def model_response(corner, fits, period, start, step):
@@ -102,26 +76,18 @@ def model_response(corner, fits, period, start, step):
 
 
 def measure(corner, report):
+    limit_model_runs()
     fits = model.fit(corner, lambda name, value: report(f"model_{name}", value), ends=False)
     # kept beside the runs, to rerun the model against the same transistor responses while designing
     (corner.folder / "fits.pickle").write_bytes(pickle.dumps(fits))
-    plans = []
+    worst = None
     for fref in RATES:
         period = 1 / fref
-        step = STEP_SHARE * period
+        name = f"{fref / 1e9:g}g"
+        step = in_lock.STEP_SHARE * period
         start = model.start_code(fits, fref)
         behavioural, model_baseline, code, vctrl, _ = model_response(corner, fits, period, start, step)
-        plans.append((fref, period, step, behavioural, model_baseline, code, vctrl))
-
-    # both rate ends on transistors at once
-    with ThreadPoolExecutor(max_workers=len(plans)) as pool:
-        futures = [pool.submit(transistor_response, corner, period, code, vctrl, step)
-                   for _, period, step, _, _, code, vctrl in plans]
-        transistors = [future.result() for future in futures]
-
-    worst = None
-    for (fref, _, _, behavioural, model_baseline, code, _), (errors, baseline) in zip(plans, transistors):
-        name = f"{fref / 1e9:g}g"
+        errors, baseline = transistor_response(corner, period, code, vctrl, report, name)
         transistor_part, model_part = responses(errors, baseline), responses(behavioural, model_baseline)
         figure = step_error_pct(transistor_part, model_part)
         report(f"held_code_{name}", code)

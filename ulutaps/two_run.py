@@ -1,8 +1,31 @@
 """The loop in two runs: the fitted model settles from the preset start, then the transistors run in lock."""
 
-from . import in_lock, model
+import os
+import resource
+
+from . import in_lock, lock_point, model
 from .loop import LOCK_CYCLES
 from .waveform import MeasurementError
+
+MODEL_RUNS_VARIABLE = "ULUTAPS_MODEL_RUNS"
+
+
+def limit_model_runs(environment=None):
+    """Lower the model fit's ngspice runs at once from MODEL_RUNS_VARIABLE, for a shared machine."""
+    environment = os.environ if environment is None else environment
+    text = environment.get(MODEL_RUNS_VARIABLE)
+    if text is None:
+        return model.PARALLEL
+    if not text.isdigit() or not 1 <= int(text) <= model.PARALLEL:
+        raise MeasurementError(f"{MODEL_RUNS_VARIABLE} must be a whole number from 1 to {model.PARALLEL}, not {text!r}")
+    model.PARALLEL = int(text)
+    return model.PARALLEL
+
+
+def bench_cpu_seconds():
+    """CPU of the bench itself and of every simulation it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in
+               (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def settle(corner, fits, start):
@@ -17,10 +40,38 @@ def settle(corner, fits, start):
     return locked, code, float(wave["vctrl"][-1]), cpu
 
 
-def measure(corner, report):
-    """Report the two runs' figures. locked needs both; the static error and power are the transistors'."""
+def transistor_runs(corner, period, code, vctrl, report, seed=None):
+    """The lock point of the held code from vctrl, then the held loop started there with its step.
+
+    Reports the runs' figures, prefixed with mismatch_ for a seed, and returns the held loop's figures."""
+    prefix = "" if seed is None else "mismatch_"
+    suffix = "" if seed is None else f"_seed{seed}"
+    lock, volts, delays, cpu = lock_point.find(corner, period, code, vctrl, seed, name=f"lock_point{suffix}")
+    for index, (level, delay) in enumerate(zip(volts, delays), start=1):
+        report(f"{prefix}lock_level{index}_vctrl", level)
+        report(f"{prefix}lock_level{index}_delay_ps", delay * 1e12)
+    report(f"{prefix}lock_vctrl", lock)
+    report(f"{prefix}lock_point_cpu_seconds", cpu)
+
+    figures, reason = in_lock.run(corner, period, code, lock, name=f"in_lock{suffix}", seed=seed)
+    for name, value in figures.items():
+        report(f"{prefix}transistor_{name}", value)
+    if reason:
+        print(f"no transistor bandwidth{' at seed ' + str(seed) if seed else ''}: {reason}", flush=True)
+    if not figures["settled"]:
+        print(f"no static error{' at seed ' + str(seed) if seed else ''}: the last {in_lock.LAST} errors in lock "
+              f"spread {figures['last_spread_ps']:.2f} ps", flush=True)
+    return figures
+
+
+def measure(corner, report, seed=None):
+    """Report the two runs' figures, and with seed the larger static error of the nominal loop and that seed's.
+
+    locked needs the model's settling run and the transistors' run; the static error, the power and the
+    bandwidth are the transistors'."""
     if not corner.fref:
         raise MeasurementError("the loop bench needs fref, given by the row's at")
+    limit_model_runs()
     period = 1 / corner.fref
     fits = model.fit(corner, lambda name, value: report(f"model_{name}", value), ends=False)
     start = model.start_code(fits, corner.fref)
@@ -36,18 +87,24 @@ def measure(corner, report):
         print("settling run (model) ended unlocked, so no transistor run was started", flush=True)
         return
 
-    figures = in_lock.run(corner, period, code, vctrl)
-    for name, value in figures.items():
-        report(f"transistor_{name}", value)
-    report("locked", float(figures["right_count"] and figures["right_correction"]))
-    report("power_mw", figures["power_mw"])
-    if figures["settled"]:
-        report("static_error_ps", abs(figures["last_error_ps"]))
-        report("static_error_signed_ps", figures["last_error_ps"])
-    else:
-        print(f"no static error: the transistor run had not settled, its last {in_lock.LAST} errors spread "
-              f"{figures['last_spread_ps']:.2f} ps", flush=True)
+    nominal = transistor_runs(corner, period, code, vctrl, report)
+    runs = [nominal]
+    if seed is not None:
+        report("mismatch_seed", seed)
+        runs.append(transistor_runs(corner, period, code, vctrl, report, seed))
+
+    report("locked", float(all(figures["locked"] for figures in runs)))
+    report("power_mw", nominal["power_mw"])
+    if all(figures["settled"] for figures in runs):
+        worst = max(runs, key=lambda figures: abs(figures["last_error_ps"]))
+        report("static_error_ps", abs(worst["last_error_ps"]))
+        report("static_error_signed_ps", worst["last_error_ps"])
+    if "step_bandwidth_mhz" in nominal:
+        report("bandwidth_mhz", nominal["step_bandwidth_mhz"])
+        report("bw_ratio", nominal["step_bw_ratio"])
     report("held_code", code)
-    report("vreg", figures["vreg"])
-    print(f"runs: locked from the settling run (model) and {in_lock.CYCLES} reference cycles on transistors started in lock; "
-          "static_error_ps, power_mw and vreg from the transistor run", flush=True)
+    report("vreg", nominal["vreg"])
+    print(f"runs: locked from the settling run (model) and the transistor run started at its own lock point "
+          f"({in_lock.cycles_before(period)} cycles in lock, then a step of {in_lock.STEP_SHARE:g} of a period and "
+          f"{in_lock.RESPONSE_CYCLES} cycles); static_error_ps, power_mw, vreg and bandwidth_mhz from the transistor run",
+          flush=True)

@@ -1,0 +1,100 @@
+import math
+
+import numpy as np
+import pytest
+
+from ulutaps import interp
+from ulutaps.in_lock import control_levels
+from ulutaps.lock_point import LAUNCHES, SETTLE, SPREAD, analyse, deck_body, entry, levels, schedule
+from ulutaps.two_run import MODEL_RUNS_VARIABLE, limit_model_runs
+from ulutaps.waveform import MeasurementError
+
+PS = 1e-12
+PERIOD = 250 * PS
+
+
+def test_levels_step_evenly_about_the_start():
+    assert levels(0.3) == pytest.approx([0.3 + SPREAD, 0.3, 0.3 - SPREAD])
+
+
+def test_schedule_ends_the_first_level_after_the_power_up():
+    windows = schedule(PERIOD, 3)
+    assert windows[0] == (0.0, pytest.approx(interp.settled_start(PERIOD)))
+    for (_, end), (start, later) in zip(windows, windows[1:]):
+        assert start == end and later - start == pytest.approx(SETTLE + (LAUNCHES + 1) * PERIOD)
+
+
+def test_schedule_fails_with_one_level():
+    with pytest.raises(MeasurementError):
+        schedule(PERIOD, 1)
+
+
+def test_entry_matches_the_held_loop():
+    held = control_levels(9)
+    even, odd, weight = entry(9)
+    assert interp.control_levels((even, odd, weight)) == {
+        name.replace("[", "").replace("]", ""): value for name, value in held.items()
+        if name.startswith(("select", "weight"))}
+
+
+def level_wave(volts, ends, lock, slope=-3.0, vreg=0.5):
+    """Taps of a line whose delay is PERIOD exp(slope (v - lock)), each level held until its end."""
+    time = np.arange(0, ends[-1], 0.5 * PS)
+    launches = interp.REFERENCE_AT + np.arange(int(ends[-1] / PERIOD) + 1) * PERIOD
+    level = np.array([volts[int(np.searchsorted(ends, launch, side="right"))] if launch < ends[-1] else volts[-1]
+                      for launch in launches])
+    delay = PERIOD * np.exp(slope * (level - lock))
+
+    def taps(offsets):
+        values = np.zeros_like(time)
+        for rise in offsets:
+            values = np.maximum(values, np.clip((time - rise) / (2 * PS) + 0.5, 0, 1)
+                                * np.clip((rise + PERIOD / 2 - time) / (2 * PS) + 0.5, 0, 1))
+        return values * vreg
+
+    return {"time": time, "xphases.tap_p0": taps(launches), "xphases.tap_p1": taps(launches + delay / 8),
+            "xphases.tap_p8": taps(launches + delay), "vreg": np.full(len(time), vreg)}
+
+
+@pytest.mark.parametrize("lock", [0.27, 0.31, 0.345])
+def test_lock_point_found_on_either_side(lock):
+    volts = levels(0.3)
+    ends = [end for _, end in schedule(PERIOD, 3)]
+    found, delays = analyse(level_wave(volts, ends, lock), PERIOD, volts, ends)
+    assert found == pytest.approx(lock, abs=0.5e-3)
+    assert delays[0] < delays[1] < delays[2]
+
+
+def test_lock_point_too_far_out_fails():
+    volts = levels(0.3)
+    ends = [end for _, end in schedule(PERIOD, 3)]
+    with pytest.raises(MeasurementError):
+        analyse(level_wave(volts, ends, 0.5), PERIOD, volts, ends)
+
+
+def test_lock_point_fails_without_tap_8():
+    volts = levels(0.3)
+    ends = [end for _, end in schedule(PERIOD, 3)]
+    wave = level_wave(volts, ends, 0.3)
+    wave["xphases.tap_p8"] = np.zeros(len(wave["time"]))
+    with pytest.raises(MeasurementError):
+        analyse(wave, PERIOD, volts, ends)
+
+
+def test_model_runs_from_the_environment(monkeypatch):
+    monkeypatch.setattr("ulutaps.model.PARALLEL", 4)
+    assert limit_model_runs({}) == 4
+    assert limit_model_runs({MODEL_RUNS_VARIABLE: "1"}) == 1
+    for text in ("0", "5", "one", ""):
+        monkeypatch.setattr("ulutaps.model.PARALLEL", 4)
+        with pytest.raises(MeasurementError):
+            limit_model_runs({MODEL_RUNS_VARIABLE: text})
+
+
+def test_deck_holds_the_code_at_each_level_with_a_2_ps_step():
+    body, ends = deck_body(PERIOD, 9, [0.33, 0.29, 0.25])
+    assert [line for line in body.splitlines() if line.startswith(".tran")] == [f".tran 1p {ends[-1]:.6g} 0 2e-12 uic"]
+    source = next(line for line in body.splitlines() if line.startswith("vvctrl "))
+    assert all(f" {level:g}" in source for level in (0.33, 0.29, 0.25))
+    codes = {line.split()[0]: line for line in body.splitlines() if line.startswith("vcode")}
+    assert "{vdd}" in codes["vcode0"] and "{vdd}" in codes["vcode3"] and "{vdd}" not in codes["vcode1"]

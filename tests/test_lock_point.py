@@ -5,7 +5,7 @@ import pytest
 
 from ulutaps import interp
 from ulutaps.in_lock import control_levels
-from ulutaps.lock_point import LAUNCHES, SETTLE, SPREAD, analyse, deck_body, entry, levels, schedule
+from ulutaps.lock_point import ABOVE, BELOW, LAUNCHES, SETTLE, analyse, deck_body, entry, levels, schedule
 from ulutaps.two_run import MODEL_RUNS_VARIABLE, limit_model_runs
 from ulutaps.waveform import MeasurementError
 
@@ -14,7 +14,7 @@ PERIOD = 250 * PS
 
 
 def test_levels_step_evenly_about_the_start():
-    assert levels(0.3) == pytest.approx([0.3 + SPREAD, 0.3, 0.3 - SPREAD])
+    assert levels(0.3) == pytest.approx([0.3 + ABOVE, 0.3, 0.3 - BELOW])
 
 
 def test_schedule_ends_the_first_level_after_the_power_up():
@@ -37,13 +37,16 @@ def test_entry_matches_the_held_loop():
         if name.startswith(("select", "weight"))}
 
 
-def level_wave(volts, ends, lock, slope=-3.0, vreg=0.5):
-    """Taps of a line whose delay is PERIOD exp(slope (v - lock)), each level held until its end."""
+def level_wave(volts, ends, lock, slope=-4.0, vreg=0.5, disturb=None):
+    """Taps of a line whose delay is PERIOD exp(slope (v - lock)), each level held until its end.
+
+    disturb, when given, is (level index, seconds) added to every other launch of that level."""
     time = np.arange(0, ends[-1], 0.5 * PS)
     launches = interp.REFERENCE_AT + np.arange(int(ends[-1] / PERIOD) + 1) * PERIOD
-    level = np.array([volts[int(np.searchsorted(ends, launch, side="right"))] if launch < ends[-1] else volts[-1]
-                      for launch in launches])
-    delay = PERIOD * np.exp(slope * (level - lock))
+    index = np.minimum(np.searchsorted(ends, launches, side="right"), len(volts) - 1)
+    delay = PERIOD * np.exp(slope * (np.asarray(volts)[index] - lock))
+    if disturb is not None:
+        delay = delay + np.where((index == disturb[0]) & (np.arange(len(launches)) % 2 == 0), disturb[1], 0.0)
 
     def taps(offsets):
         values = np.zeros_like(time)
@@ -56,29 +59,52 @@ def level_wave(volts, ends, lock, slope=-3.0, vreg=0.5):
             "xphases.tap_p8": taps(launches + delay), "vreg": np.full(len(time), vreg)}
 
 
-@pytest.mark.parametrize("lock", [0.27, 0.31, 0.345])
+def ends_of(count=3):
+    return [end for _, end in schedule(PERIOD, count)]
+
+
+@pytest.mark.parametrize("lock", [0.285, 0.31, 0.325])
 def test_lock_point_found_on_either_side(lock):
     volts = levels(0.3)
-    ends = [end for _, end in schedule(PERIOD, 3)]
-    found, delays = analyse(level_wave(volts, ends, lock), PERIOD, volts, ends)
+    found, delays = analyse(level_wave(volts, ends_of(), lock), PERIOD, volts, ends_of())
     assert found == pytest.approx(lock, abs=0.5e-3)
     assert delays[0] < delays[1] < delays[2]
 
 
 def test_lock_point_too_far_out_fails():
     volts = levels(0.3)
-    ends = [end for _, end in schedule(PERIOD, 3)]
     with pytest.raises(MeasurementError):
-        analyse(level_wave(volts, ends, 0.5), PERIOD, volts, ends)
+        analyse(level_wave(volts, ends_of(), 0.45), PERIOD, volts, ends_of())
+
+
+def test_lock_point_leaves_out_a_level_too_long_to_time():
+    volts = levels(0.3)
+    found, delays = analyse(level_wave(volts, ends_of(), 0.31, slope=-12.0), PERIOD, volts, ends_of())
+    assert math.isnan(delays[2]) and math.isfinite(delays[1])
+    assert found == pytest.approx(0.31, abs=0.5e-3)
+
+
+@pytest.mark.parametrize("index", [0, 2])
+def test_lock_point_leaves_out_an_unsettled_level(index):
+    volts = levels(0.3)
+    found, delays = analyse(level_wave(volts, ends_of(), 0.305, disturb=(index, 5 * PS)), PERIOD, volts, ends_of())
+    assert math.isnan(delays[index]) and sum(math.isfinite(delay) for delay in delays) == 2
+    assert found == pytest.approx(0.305, abs=1e-3)
+
+
+def test_lock_point_fails_with_one_usable_level():
+    volts = levels(0.3)
+    wave = level_wave(volts, ends_of(), 0.3, slope=-30.0, disturb=(0, 5 * PS))
+    with pytest.raises(MeasurementError):
+        analyse(wave, PERIOD, volts, ends_of())
 
 
 def test_lock_point_fails_without_tap_8():
     volts = levels(0.3)
-    ends = [end for _, end in schedule(PERIOD, 3)]
-    wave = level_wave(volts, ends, 0.3)
+    wave = level_wave(volts, ends_of(), 0.3)
     wave["xphases.tap_p8"] = np.zeros(len(wave["time"]))
     with pytest.raises(MeasurementError):
-        analyse(wave, PERIOD, volts, ends)
+        analyse(wave, PERIOD, volts, ends_of())
 
 
 def test_model_runs_from_the_environment(monkeypatch):

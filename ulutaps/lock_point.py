@@ -9,7 +9,13 @@ from . import interp, ngspice
 from .in_lock import control_levels, deck
 from .waveform import MeasurementError, read
 
-SPREAD = 0.04  # V either side of the model's lock vctrl
+# Levels above and below the model's lock vctrl. The lower step is the smaller one, because the delay
+# grows fastest at low vreg: at tt and 4 GHz 40 mV below the model's vctrl made the line 1.4 periods long,
+# where the launches could no longer be told apart.
+ABOVE = 0.03
+BELOW = 0.02
+LONGEST = 1.25  # periods, beyond which a level is not used
+LEVEL_SPREAD_PS = 3.0  # the timed launches of a settled level agree within this
 # Each later level holds while the regulator settles and then for the launches that are averaged. At tt and
 # 4 GHz the line's delay rang for about 1 ns after a 40 mV step of vctrl.
 SETTLE = 1.0e-9
@@ -18,8 +24,8 @@ STEP = 2e-12  # as in the line bench, since the levels need delays to a few ps o
 
 
 def levels(vctrl):
-    """One level either side of the model's lock vctrl and that vctrl between them, a step of SPREAD each."""
-    return [vctrl + SPREAD, vctrl, vctrl - SPREAD]
+    """One level either side of the model's lock vctrl and that vctrl between them."""
+    return [vctrl + ABOVE, vctrl, vctrl - BELOW]
 
 
 def schedule(period, count):
@@ -51,11 +57,29 @@ def deck_body(period, code, volts):
     return body.replace(steps, f" 0 {STEP:.3g} uic"), [end for _, end in windows]
 
 
+def level_delays(tap0, tap1, tap8, ends, period):
+    """Each level's mean delay over its last LAUNCHES launches, or nan for a level whose launches spread
+    more than LEVEL_SPREAD_PS, are missing, or run longer than LONGEST periods."""
+    tap0 = np.asarray(tap0, float)
+    delays = interp.launch_delays(tap0, tap1, tap8, period)
+    found = []
+    for end in ends:
+        arrived = np.isfinite(delays) & (tap0 + np.nan_to_num(delays, nan=np.inf) <= end)
+        chosen = delays[arrived][-LAUNCHES:]
+        usable = (len(chosen) == LAUNCHES and np.ptp(chosen) <= LEVEL_SPREAD_PS * 1e-12
+                  and np.max(chosen) <= LONGEST * period)
+        found.append(float(np.mean(chosen)) if usable else math.nan)
+    return found
+
+
 def analyse(wave, period, volts, ends):
-    """The lock vctrl from the delay of the last launches of each level, and those delays."""
-    tap0, tap1, tap8 = interp.tap_edges(wave)
-    delays = interp.level_delays(tap0, tap1, tap8, ends, period)
-    return interp.lock_control(list(zip(volts, delays)), period), delays
+    """The lock vctrl from the usable levels, and every level's delay (nan where it is not usable)."""
+    delays = level_delays(*interp.tap_edges(wave), ends, period)
+    points = [(level, delay) for level, delay in zip(volts, delays) if math.isfinite(delay)]
+    if len(points) < 2:
+        raise MeasurementError(f"only {len(points)} of the levels {volts} settled within {LEVEL_SPREAD_PS} ps and "
+                               f"{LONGEST} periods: {np.asarray(delays) * 1e12} ps")
+    return interp.lock_control(points, period), delays
 
 
 def find(corner, period, code, vctrl, seed=None, name="lock_point"):

@@ -1,5 +1,6 @@
 """The loop in two runs: the fitted model settles from the preset start, then the transistors run in lock."""
 
+import math
 import os
 import resource
 
@@ -49,7 +50,10 @@ def transistor_runs(corner, period, code, vctrl, report, seed=None):
     lock, volts, delays, cpu = lock_point.find(corner, period, code, vctrl, seed, name=f"lock_point{suffix}")
     for index, (level, delay) in enumerate(zip(volts, delays), start=1):
         report(f"{prefix}lock_level{index}_vctrl", level)
-        report(f"{prefix}lock_level{index}_delay_ps", delay * 1e12)
+        if math.isfinite(delay):
+            report(f"{prefix}lock_level{index}_delay_ps", delay * 1e12)
+        else:
+            print(f"lock point level {index} ({level:.4f} V) was not used: unsettled or too long", flush=True)
     report(f"{prefix}lock_vctrl", lock)
     report(f"{prefix}lock_point_cpu_seconds", cpu)
 

@@ -27,4 +27,4 @@ The failure sits in the guard samplers. At 1.66 ns clock_ls is high and phases 2
 
 ## Fix
 
-The held transistor run of the loop bench (ulutaps/in_lock.py) and the agree bench now take a 1 ps maximum step at every corner, which the plan asks for in timing benches anyway. The two-run form at ff stopped the same way in CI with 2 ps, at 0.52 ns (4 GHz) and 1.03 ns (2.5 GHz), this time with "trouble with node ref_in". With 1 ps the same ff deck at 4 GHz (taken from that CI run, run with `ngspice -b`) ran to its end: one period on every cycle, a correction of the right sign from -56.7 ps to -1.9 ps in sixteen cycles, g = 0.21 per cycle, 1.64 mW, in 13.5 minutes on the loaded machine. The whole loop (bench loop_whole, outside CI) still takes 2 ps.
+The held transistor run of the loop bench (ulutaps/in_lock.py) and the agree bench now take a 1 ps maximum step at every corner, which the plan asks for in timing benches anyway. The two-run form at ff stopped the same way in CI with 2 ps, at 0.52 ns (4 GHz) and 1.03 ns (2.5 GHz), this time with "trouble with node ref_in". With 1 ps the same ff deck at 4 GHz (taken from that CI run, run with `ngspice -b`) ran to its end: one period on every cycle, a correction of the right sign from -56.7 ps to -1.9 ps in sixteen cycles, g = 0.21 per cycle, 1.64 mW, in 13.5 minutes on the loaded machine. The whole loop (bench loop_whole, outside CI) still takes 2 ps. The held run now takes 1.25 ps at ff and 1 ps at tt and ss. The kit notes (Known here, Cost of simulation) give 1.25 ps as getting past the same point on the held loop at ff and 4 GHz for 16 % less CPU than 1 ps, with edges within 0.06 ps. We have not run the held loop at ff in its present form.

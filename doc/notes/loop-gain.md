@@ -15,7 +15,7 @@ The estimate took KDL from the line alone. In the loop, vctrl drives the line th
 
 ## Measurement
 
-ulutaps/in_lock.py runs the whole transistor loop with the code held and every node of the filter chain started at one vctrl, for sixteen reference cycles after the pump is enabled. The start vctrl is set away from the lock point by enough to give 20 to 35 ps of error at the first edge at tt. With `gain=True`, `in_lock.analyse` reports `gain_per_cycle`: `ulutaps.loop.loop_gain` fitted to the errors about a settled error, which comes from a least-squares fit of a geometric decay plus a constant, since sixteen cycles at g = 0.15 still hold 7 % of the start error.
+The held loop of ulutaps/in_lock.py, in the form it had for these runs, ran the whole transistor loop with the code held and every node of the filter chain started at one vctrl, for sixteen reference cycles after the pump is enabled. The start vctrl is set away from the lock point by enough to give 20 to 35 ps of error at the first edge at tt. Its `gain_per_cycle` was `ulutaps.loop.loop_gain` fitted to the errors about a settled error, which comes from a least-squares fit of a geometric decay plus a constant, since sixteen cycles at g = 0.15 still hold 7 % of the start error. The held loop now starts at its own lock point and takes its gain from a reference phase step (loop-bandwidth.md).
 
 The pull-in is not quite first order. The first two errors are nearly equal, because a change of vctrl reaches tap 8 only a cycle later, and the decay in the middle of the pull-in is faster (about 0.72 a cycle at 4 GHz) than the fitted g. The fit over all cycles counts that delay in, as the loop bench's own pull-in fit does.
 

@@ -1,0 +1,35 @@
+# Loop bench: the transistor run starts at its own lock point
+
+## Symptom
+
+The two-run form of the loop bench held the model's settled code and vctrl on the whole transistor deck for sixteen reference cycles. The model's lock vctrl missed the transistors' lock point by 27 to 89 ps of tap 8, and with a gain of about 0.21 a cycle the pull-in had not ended after sixteen cycles. At ss and 4 GHz the last three errors still spread 0.67 ps, so static_error had no figure there.
+
+## Cause
+
+There were two causes.
+
+- The model's line and regulator fits leave its lock vctrl a few tens of mV from the transistors' own.
+- A free vctrl does not keep the level that `.ic` gives it. In the held deck at tt and 4 GHz, started at 0.2727 V, vctrl stood at 0.2881 V 0.45 ns later while the supplies ramped, and drifted down to 0.2859 V by the time the pump started. Tap 8 was then 24 ps early, although the loop later settled at 0.2722 to 0.2727 V, 1 ps from lock. The same rise, about 15 mV, was seen at ss in the runs of loop-gain.md.
+
+## Fix
+
+The bench now finds the lock point of the held code on transistors before the held run, in the same bench run (ulutaps/lock_point.py):
+
+- The deck is the interp bench's own: the phase generator on its regulator with the interpolator branch, the chip's loads on vreg, the reference and the receiver samplers as the loop sees them, with vctrl driven through 200 ohm.
+- vctrl takes three levels in one transient: the model's lock vctrl plus 40 mV through the power-up (to 3.3 ns at 4 GHz), then the model's vctrl and the model's vctrl less 40 mV. Each later level holds for 1 ns and then four launches. The delay of each level is the mean of its last three launches, and the lock vctrl comes from a quadratic in the log of the delay (the interp bench's `lock_control`).
+- The maximum time step is 2 ps, as in the line bench, because the lock point is needed to a few ps only.
+
+The held run then starts with vctrl and the filter chain at that level, and a bench source holds vctrl there through 200 ohm until 20 ps before the pump starts. It then releases vctrl through a switch that opens fully, with no charge of its own, so the pump starts from the lock point.
+
+| Level | vctrl | Delay of code 8 |
+|---|---|---|
+| 1 | 0.330 V | 178.6 ps |
+| 2 | 0.290 V | 221.9 ps |
+| 3 | 0.250 V | 299.5 ps |
+| lock | 0.2727 V | 250 ps |
+
+The table is the first form of the lock point run (1 ps steps, 0.8 ns of settling) at tt and 4 GHz. The interp bench found 0.2718 V for the same code (interp-bench.md). A secant through levels 2 and 3 alone gives 0.2741 V, 2.7 ps of tap 8 away, so we kept three levels. After each 40 mV step the delay rang for about 1 ns (231 ps at the second launch, 220.5 ps settled), which set the settling time.
+
+## Runs
+
+- The table and the vctrl rise come from the lock point and held run at code 8 from 0.29 V, run through a scratch configuration that called `lock_point.find` and `in_lock.run` at tt and 4 GHz (schematic), before the hold was added.

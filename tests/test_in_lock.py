@@ -310,3 +310,8 @@ def test_deck_holds_vctrl_until_just_before_the_pump_starts():
     assert enable - 30 * PS < times[-1] <= enable
     assert "vhold hold_source 0 0.2735" in body
     assert ".ic v(vctrl)=0.2735" in body
+
+
+def test_fit_fails_for_a_loop_that_corrects_the_wrong_way():
+    with pytest.raises(MeasurementError):
+        fit_response(synthetic([-0.2, 0.0, 0.0]), 25 * PS)

@@ -35,6 +35,7 @@ SHAPE_RMS = 0.15
 OVERSHOOT_MARGIN = 0.10
 NOISE_FLOOR_PS = 0.5
 TAPS = 3  # cycles over which a correction reaches the line, the regulator ringing included
+SLOWEST = 0.9
 
 
 def max_step(corner_name):
@@ -219,16 +220,21 @@ def fit_response(deviations, step):
     d[1] += step
     change = d[1:-1] - d[2:]
     history = np.array([[x[k - m] if k - m >= 0 else 0.0 for m in range(len(x))] for k in range(1, len(x) - 1)])
+    # A return slower than SLOWEST a cycle cannot be told from a baseline still drifting within the
+    # cycles after the step, so the fit does not look for one.
     best = None
-    for ratio in [None, *np.arange(0.5, 0.985, 0.01)]:
+    for ratio in [None, *np.arange(0.5, SLOWEST + 0.005, 0.01)]:
         columns = [history[:, m] for m in range(TAPS)]
         if ratio is not None:
             columns.append(history[:, TAPS:] @ ratio ** np.arange(len(x) - TAPS))
         basis = np.column_stack(columns)
         coefficients, *_ = np.linalg.lstsq(basis, change, rcond=None)
         cost = float(np.sum((basis @ coefficients - change) ** 2))
-        if best is None or cost < best[0] - 1e-30:
+        gain = np.sum(coefficients[:TAPS]) + (coefficients[TAPS] / (1 - ratio) if ratio is not None else 0.0)
+        if gain > 0 and (best is None or cost < best[0] - 1e-30):
             best = cost, ratio, coefficients
+    if best is None:
+        raise MeasurementError("no loop with a positive gain fits the step response")
     _, ratio, coefficients = best
     taps = [float(value) for value in coefficients[:TAPS]]
     slow = float(coefficients[TAPS]) if ratio is not None else 0.0

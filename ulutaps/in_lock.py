@@ -1,6 +1,5 @@
 """The transistor loop started at its own lock point: a held code and vctrl, then a reference phase step."""
 
-import cmath
 import math
 import resource
 

@@ -15,8 +15,9 @@ There were two causes.
 
 The bench now finds the lock point of the held code on transistors before the held run, in the same bench run (ulutaps/lock_point.py):
 
-- The deck is the interp bench's own: the phase generator on its regulator with the interpolator branch, the chip's loads on vreg, the reference and the receiver samplers as the loop sees them, with vctrl driven through 200 ohm.
-- vctrl takes three levels in one transient: the model's lock vctrl plus 40 mV through the power-up (to 3.3 ns at 4 GHz), then the model's vctrl and the model's vctrl less 40 mV. Each later level holds for 1 ns and then four launches. The delay of each level is the mean of its last three launches, and the lock vctrl comes from a quadratic in the log of the delay (the interp bench's `lock_control`).
+- The deck is the interp bench's own: the phase generator on its regulator with the interpolator branch, which carry every load on vreg but the pump's bias, the reference and the receiver samplers as the loop sees them, with vctrl driven through 200 ohm.
+- vctrl takes three levels in one transient: the model's lock vctrl plus 30 mV through the power-up (to 3.3 ns at 4 GHz), then the model's vctrl and the model's vctrl less 20 mV. Each later level holds for 1 ns and then four launches. The delay of each level is the mean of its last three launches, and the lock vctrl comes from a quadratic in the log of the delay through the usable levels (the interp bench's `lock_control`).
+- A level is used only if its three launches agree within 3 ps and the line is shorter than 1.25 periods. At tt and 4 GHz the level 40 mV below the model's vctrl made the line 1.4 periods long (vreg 0.41 V), the launches were paired with the wrong tap 8 edges, and the level gave 266.6 ps where its launches ran 327 to 370 ps. The lock point from it was 0.2580 V, and the held run started 9.2 ps late. The step below is now the smaller one, because the delay grows fastest at low vreg.
 - The maximum time step is 2 ps, as in the line bench, because the lock point is needed to a few ps only.
 
 The held run then starts with vctrl and the filter chain at that level, and a bench source holds vctrl there through 200 ohm until 20 ps before the pump starts. It then releases vctrl through a switch that opens fully, with no charge of its own, so the pump starts from the lock point.
@@ -30,6 +31,16 @@ The held run then starts with vctrl and the filter chain at that level, and a be
 
 The table is the first form of the lock point run (1 ps steps, 0.8 ns of settling) at tt and 4 GHz. The interp bench found 0.2718 V for the same code (interp-bench.md). A secant through levels 2 and 3 alone gives 0.2741 V, 2.7 ps of tap 8 away, so we kept three levels. After each 40 mV step the delay rang for about 1 ns (231 ps at the second launch, 220.5 ps settled), which set the settling time.
 
+## Results
+
+| Corner, rate | Code | Model vctrl | Lock point | First error | Static error (spread) | Power | CPU: lock point, held run, bench |
+|---|---|---|---|---|---|---|---|
+| tt, 4 GHz | 7 | 0.2665 V | 0.2580 V | +9.2 ps | +0.52 ps (0.42 ps) | 1.418 mW | 385 s, 1314 s, 3386 s |
+
+The tt run used levels 40 mV either side and no usability check, so its lock point was 4 to 5 mV low (above). The loop still settled within its 8 cycles in lock, from +9.2 ps to +0.35 ps, where the old start of 27 to 89 ps needed more than 16. The held run's vctrl settled at 0.2620 V.
+
 ## Runs
+
+- tt, 4 GHz: `ULUTAPS_MODEL_RUNS=1 signoff sim signoff/ulutaps.toml loop --corner tt --at fref=4e9 --out build/runs/loop_tt4` (schematic; the fit and settling run are the model's).
 
 - The table and the vctrl rise come from the lock point and held run at code 8 from 0.29 V, run through a scratch configuration that called `lock_point.find` and `in_lock.run` at tt and 4 GHz (schematic), before the hold was added.

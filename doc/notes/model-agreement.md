@@ -25,6 +25,10 @@ The transistor loop answers one to two cycles later than the model and its peak 
 
 The row stays open. The next attempt is a second-order regulator, fitted from a step under the line's own switching load at the held code, with the latency, and the agree bench run at three corners.
 
+## Bench since
+
+The agree bench now runs each rate end as the loop bench's held run does (loop-lock-point.md, loop-bandwidth.md). The transistors start at their own lock point for the model's code, with vctrl held there until the pump starts, so the twelve cycles that the pull-in from the model's vctrl needed before the step are down to the 5 or 8 cycles in lock. The two rate ends run one after the other, and 12 cycles after the step are compared where 16 were. The bench has not been run in this form, and the figures above come from the earlier one.
+
 ## Runs
 
 - `signoff sim signoff/ulutaps.toml agree --corner tt --out build/me/agree_tt2` gave the fits (it then failed on a model library rebuilt during the run); the model and transistor responses above come from that run's fits replayed by a script under build/me, with the transistor decks of the agree bench (1 ps steps), on the cells of commit d910f87, the 4 GHz figures with the rail comparators behind their RC.

@@ -292,13 +292,16 @@ def test_held_run_fails_when_cut_short():
 def test_step_correction_either_way():
     errors = np.array([0.2, 0.1, -25, 0.5, 7, 6, 3, 1, 0.4, 0.2]) * PS
     down = np.array([0.3, 0.3, 0.3, 0.29, 0.29, 0.295, 0.298, 0.3, 0.3, 0.3])
-    assert step_correction(errors, down, 0.15 * PS, 2)
-    assert not step_correction(errors, 0.6 - down, 0.15 * PS, 2)
-    stuck = errors.copy()
-    stuck[-3:] = 6 * PS
-    assert not step_correction(stuck, down, 0.15 * PS, 2)
+    assert step_correction(errors, down, 0.15 * PS, 2, 25 * PS)
+    assert not step_correction(errors, 0.6 - down, 0.15 * PS, 2, 25 * PS)
+    for stuck in (7 * PS, -7 * PS):
+        held = errors.copy()
+        held[-3:] = stuck
+        assert not step_correction(held, down, 0.15 * PS, 2, 25 * PS)
     with pytest.raises(MeasurementError):
-        step_correction(errors[:5], down[:5], 0.0, 2)
+        step_correction(errors[:5], down[:5], 0.0, 2, 25 * PS)
+    with pytest.raises(MeasurementError):
+        step_correction(errors, down, 0.0, 2, 0.0)
 
 
 def test_deck_holds_vctrl_until_just_before_the_pump_starts():

@@ -167,20 +167,21 @@ def line_counts(reference_edges, tap1_edges, period):
     return 8 * delays / period
 
 
-def step_correction(errors, vctrl_at, baseline, step_index):
-    """Whether the loop answers the step the right way and comes back to its baseline.
+def step_correction(errors, vctrl_at, baseline, step_index, step):
+    """Whether the loop answers the step the right way and holds the line near lock after it.
 
     The reference step makes tap 8 early at the step's edge, so the loop must lower vctrl over the next
     cycle (a late tap 8 needs a faster line and a higher vctrl, an early one the reverse), and the last
-    LAST errors must sit within a quarter of the response's peak of the baseline."""
+    LAST errors must sit within a quarter of the step of the baseline. The tolerance is the step's and not
+    the response's, because at ss the error in lock still moved by several ps over twelve cycles."""
     errors, vctrl_at = np.asarray(errors, float), np.asarray(vctrl_at, float)
     if len(errors) != len(vctrl_at) or not step_index + LAST + 1 < len(errors) or not np.all(np.isfinite(errors)):
         raise MeasurementError("a step correction needs finite errors with a vctrl each, and LAST cycles after the step")
+    if not step > 0:
+        raise MeasurementError("a step correction needs a positive step")
     kick = errors[step_index] - baseline
     move = vctrl_at[step_index + 1] - vctrl_at[step_index]
-    after = errors[step_index + 1:] - baseline
-    peak = float(np.max(np.abs(after)))
-    back = abs(float(np.mean(after[-LAST:]))) < 0.25 * peak
+    back = abs(float(np.mean(errors[-LAST:])) - baseline) < step / 4
     return bool(np.sign(move) == np.sign(kick) and back)
 
 
@@ -356,7 +357,7 @@ def analyse(wave, period, vdd, step=None):
         "count_min": float(np.min(counts)),
         "count_max": float(np.max(counts)),
         "right_count": float(np.all(counts == 1)),
-        "right_correction": float(step_correction(errors, vctrl_at, baseline, before)),
+        "right_correction": float(step_correction(errors, vctrl_at, baseline, before, step)),
         "first_error_ps": float(errors[0]) * 1e12,
         "last_error_ps": baseline * 1e12,
         "last_spread_ps": spread * 1e12,

@@ -36,11 +36,15 @@ The table is the first form of the lock point run (1 ps steps, 0.8 ns of settlin
 | Corner, rate | Code | Model vctrl | Lock point | First error | Static error (spread) | Power | CPU: lock point, held run, bench |
 |---|---|---|---|---|---|---|---|
 | tt, 4 GHz | 7 | 0.2665 V | 0.2580 V | +9.2 ps | +0.52 ps (0.42 ps) | 1.418 mW | 385 s, 1314 s, 3386 s |
+| ss, 4 GHz | 2 (by hand) | 0.262 V (by hand) | 0.2548 V | −2.6 ps | none (+4.1 ps, spread 0.65 ps) | 1.291 mW | 309 s, 844 s, no fit |
 
 The tt run used levels 40 mV either side and no usability check, so its lock point was 4 to 5 mV low (above). The loop still settled within its 8 cycles in lock, from +9.2 ps to +0.35 ps, where the old start of 27 to 89 ps needed more than 16. The held run's vctrl settled at 0.2620 V.
+
+At ss the levels gave 204.2, 240.1 and 268.7 ps at 0.292, 0.262 and 0.242 V, and the lock point 0.2548 V (the interp bench found about 0.252 V for code 2, interp-ss-mixing-swing.md). The held run started 2.6 ps early, so the start now sits within a few ps of lock at ss too. The error in lock did not settle, though. Over the eight cycles it went from −2.6 ps to +4.3 ps while vctrl fell by 3 mV and rose again, and the last three errors spread 0.65 ps, so static_error at ss still has no figure. After the step the error fell to −1.3 ps and stayed there for the last three cycles. The cause has not been found. The swing lasts about eight cycles each way, lclk's period at 4 GHz, so the lclk ripple of rail_flags-vctrl-kickback.md is one candidate and a slow, underdamped loop at ss the other. The step response at ss does not have the fitted loop's shape (fit rms 61 % of the 5.4 ps peak), so no bandwidth is quoted there.
 
 ## Runs
 
 - tt, 4 GHz: `ULUTAPS_MODEL_RUNS=1 signoff sim signoff/ulutaps.toml loop --corner tt --at fref=4e9 --out build/runs/loop_tt4` (schematic; the fit and settling run are the model's).
+- ss, 4 GHz: `lock_point.find` and `in_lock.run` through a scratch configuration, with code 2 and 0.262 V given by hand in place of the model's fit and settling run (schematic, levels 30 mV above and 20 mV below, hold as committed). The whole loop bench has not been run at ss.
 
 - The table and the vctrl rise come from the lock point and held run at code 8 from 0.29 V, run through a scratch configuration that called `lock_point.find` and `in_lock.run` at tt and 4 GHz (schematic), before the hold was added.

@@ -7,10 +7,10 @@ import pytest
 
 from ulutaps import spacing
 from ulutaps.mismatch import mismatched
-from ulutaps.spacing import (Bench, control_for_vreg, corrected, cycle_anchors, cycle_spacings, deck_body, first_guess,
-                             initial_lines, line_periods, lock_errors, measure_wave, random_sigma, read_state,
-                             regulator_nodes, secant, seed_state, settled_mean, slopes_between, window_starts,
-                             worst_error)
+from ulutaps.spacing import (Bench, code_delay, control_for_vreg, corrected, cycle_anchors, cycle_spacings, deck_body,
+                             first_guess, initial_lines, launch_delays, measure_wave, merged_loads, next_code,
+                             random_sigma, read_state, reference_delay, regulator_nodes, search_code, secant,
+                             seed_state, settings, settled_mean, slopes_between, state_stop, window_starts, worst_error)
 from ulutaps.waveform import MeasurementError
 
 PS = 1e-12
@@ -80,8 +80,11 @@ def test_spacings_fail_on_a_missing_or_extra_edge_or_a_wrong_order():
 def test_cycle_anchors_need_enough_complete_cycles():
     edges = np.arange(6) * PERIOD
     assert cycle_anchors(edges, 5 * PERIOD, PERIOD, count=2) == pytest.approx([2 * PERIOD, 3 * PERIOD])
+    assert cycle_anchors(edges, 5 * PERIOD, PERIOD, count=2, after=0.5 * PERIOD) == pytest.approx([PERIOD, 2 * PERIOD])
     with pytest.raises(MeasurementError):
         cycle_anchors(edges, 2 * PERIOD, PERIOD, count=2)
+    with pytest.raises(MeasurementError):
+        cycle_anchors(edges, 4 * PERIOD, PERIOD, count=2, after=1.5 * PERIOD)
 
 
 # LOCK CORRECTION
@@ -90,7 +93,7 @@ def test_a_slow_line_shows_in_phase0_to_phase1_and_the_correction_takes_it_out()
     error = 4 * PS
     reference, feedback, phases = line_edges(error=error)
     anchors = reference[1:4]
-    errors = lock_errors(anchors, feedback, PERIOD)
+    errors = launch_delays(anchors, feedback, phases[4], PERIOD) - PERIOD
     assert errors / PS == pytest.approx([4, 4, 4])
     raw = cycle_spacings(window_starts(anchors, feedback, PERIOD), phases, PERIOD)
     assert (raw[0] - PERIOD / 8) / PS == pytest.approx([-3.5] + [0.5] * 7)
@@ -103,7 +106,7 @@ def test_each_cycle_takes_the_lock_error_of_its_own_launch():
     reference, feedback = tap0 + 36 * PS, tap0 + PERIOD + errors + 36 * PS
     phases = [tap0 + (8 if k == 0 else k) * (PERIOD + errors) / 8 + 36 * PS for k in range(8)]
     anchors = reference[1:4]
-    found = lock_errors(anchors, feedback, PERIOD)
+    found = launch_delays(anchors, feedback, phases[4], PERIOD) - PERIOD
     assert found / PS == pytest.approx([2, 3, 4])
     raw = cycle_spacings(window_starts(anchors, feedback, PERIOD), phases, PERIOD)
     left = corrected(raw, found, SLOPES, PERIOD) / PS
@@ -112,13 +115,20 @@ def test_each_cycle_takes_the_lock_error_of_its_own_launch():
     assert left[:, 1:] == pytest.approx(np.zeros((3, 7)), abs=1e-6)
 
 
-def test_line_periods_tell_one_period_from_a_third_and_two():
-    tap0 = np.arange(5) * PERIOD + 1e-9
-    assert line_periods(tap0, tap0 + PERIOD / 4, PERIOD) == pytest.approx(np.ones(5))
-    assert np.round(line_periods(tap0, tap0 + PERIOD / 12, PERIOD)) == pytest.approx(np.full(5, 0))
-    assert line_periods(tap0, tap0 + PERIOD / 2, PERIOD) == pytest.approx(np.full(5, 2))
+@pytest.mark.parametrize("length", [0.6, 1.0, 1.4, 1.8])
+def test_launch_delays_find_each_launch_own_feedback_edge_at_any_length_below_two_periods(length):
+    tap0 = np.arange(8) * PERIOD + 1e-9
+    delay = length * PERIOD
+    found = launch_delays(tap0[2:4], tap0 + delay, tap0 + delay / 2, PERIOD)
+    assert found / PERIOD == pytest.approx([length, length])
+
+
+def test_launch_delays_fail_without_the_launch_own_edges():
+    tap0 = np.arange(8) * PERIOD + 1e-9
     with pytest.raises(MeasurementError):
-        line_periods(tap0, tap0[:2] + PERIOD / 4, PERIOD)
+        launch_delays(tap0[2:4], tap0[:3] + PERIOD, tap0 + PERIOD / 2, PERIOD)
+    with pytest.raises(MeasurementError):
+        launch_delays(tap0[-2:], tap0 + PERIOD, tap0[:4] + PERIOD / 2, PERIOD)
 
 
 @pytest.mark.parametrize("error", [-25 * PS, 25 * PS])
@@ -130,8 +140,8 @@ def test_a_line_a_tenth_of_a_period_off_lock_still_has_one_edge_of_each_phase_a_
 
 
 def test_a_fast_line_has_a_negative_lock_error():
-    reference, feedback, _ = line_edges(error=-3 * PS)
-    assert lock_errors(reference[1:3], feedback, PERIOD) / PS == pytest.approx([-3, -3])
+    reference, feedback, phases = line_edges(error=-3 * PS)
+    assert (launch_delays(reference[1:3], feedback, phases[4], PERIOD) - PERIOD) / PS == pytest.approx([-3, -3])
 
 
 def test_the_correction_needs_a_shape_it_can_use():
@@ -174,21 +184,55 @@ def square(time, rises, period, high=0.7, edge=10 * PS):
 def synthetic_wave(error, stop):
     time = np.arange(0, stop, 0.25 * PS)
     reference, feedback, phases = line_edges(cycles=10, error=error, start=0.1e-9)
-    tap0 = reference - 36 * PS
     wave = {"time": time, "vreg": np.full_like(time, 0.5), "pd_ref": square(time, reference, PERIOD),
-            "pd_fb": square(time, feedback, PERIOD),
-            "xphases.tap_p0": square(time, tap0, PERIOD, high=0.5),
-            "xphases.tap_p2": square(time, tap0 + (PERIOD + error) / 4, PERIOD, high=0.5)}
+            "pd_fb": square(time, feedback, PERIOD)}
     wave |= {f"phase{k}": square(time, phases[k], PERIOD) for k in range(8)}
     return wave
 
 
-def test_measure_wave_finds_the_lock_error_and_corrects_it():
+@pytest.mark.parametrize("count, after", [(1, 0.3e-9), (2, None)])
+def test_measure_wave_finds_the_lock_error_and_corrects_it(count, after):
     stop = 2.2e-9
-    found = measure_wave(synthetic_wave(2 * PS, stop), PERIOD, 0.7, stop, SLOPES)
+    found = measure_wave(synthetic_wave(2 * PS, stop), PERIOD, 0.7, stop, SLOPES, count=count, after=after)
+    assert len(found["errors"]) == count
     assert found["error"] / PS == pytest.approx(2, abs=0.01)
     assert (found["spacings"] - PERIOD / 8) / PS == pytest.approx([-1.75] + [0.25] * 7, abs=0.01)
     assert found["corrected"] / PS == pytest.approx(np.zeros(8), abs=0.01)
+    assert found["vreg"] == pytest.approx(0.5)
+
+
+def test_measure_wave_fails_on_a_line_two_periods_long():
+    stop = 2.2e-9
+    time = np.arange(0, stop, 0.25 * PS)
+    tap0 = 0.1e-9 + np.arange(10) * PERIOD
+    wave = {"time": time, "vreg": np.full_like(time, 0.5), "pd_ref": square(time, tap0, PERIOD),
+            "pd_fb": square(time, tap0 + 2 * PERIOD, PERIOD)}
+    wave |= {f"phase{k}": square(time, tap0 + (8 if k == 0 else k) * PERIOD / 4, PERIOD) for k in range(8)}
+    with pytest.raises(MeasurementError):
+        measure_wave(wave, PERIOD, 0.7, stop, SLOPES)
+
+
+@pytest.mark.parametrize("length", [0.8, 1.1])
+def test_code_delay_reads_a_launch_that_ends_inside_the_run(length):
+    stop = 1.2e-9
+    time = np.arange(0, stop, 0.25 * PS)
+    tap0 = 0.15e-9 + np.arange(5) * PERIOD
+    wave = {"time": time, "pd_ref": square(time, tap0, PERIOD), "pd_fb": square(time, tap0 + length * PERIOD, PERIOD),
+            "phase4": square(time, tap0 + length * PERIOD / 2, PERIOD)}
+    assert code_delay(wave, PERIOD, 0.7, stop, after=0.1e-9) / PERIOD == pytest.approx(length, abs=1e-3)
+    assert code_delay(wave, PERIOD, 0.7, stop, after=None) / PERIOD == pytest.approx(length, abs=1e-3)
+
+
+def test_code_delay_takes_a_far_too_slow_code_as_late_from_the_middle_tap():
+    stop = 0.6e-9
+    time = np.arange(0, stop, 0.25 * PS)
+    tap0 = 0.15e-9 + np.arange(3) * PERIOD
+    wave = {"time": time, "pd_ref": square(time, tap0, PERIOD), "pd_fb": np.zeros_like(time),
+            "phase4": square(time, tap0 + 0.8 * PERIOD, PERIOD)}
+    assert code_delay(wave, PERIOD, 0.7, stop, after=0.1e-9) / PERIOD == pytest.approx(1.6, abs=1e-3)
+    del wave["phase4"]
+    with pytest.raises(MeasurementError, match="phase4"):
+        code_delay(wave, PERIOD, 0.7, stop, after=0.1e-9)
 
 
 def test_measure_wave_fails_without_a_phase():
@@ -313,7 +357,7 @@ def test_a_deck_from_power_up_ramps_and_a_deck_from_a_state_clamps():
     assert " uic" in up and "pwl(0 0" in up and ".ic" not in up and "trap" in up
     held = deck_body(0.7, PERIOD, 8, 0.27, 1.4e-9, 1e-9, state={"vreg": 0.49, "vctrl": 0.26})
     assert ".ic v(vreg)=0.49" in held and "v(vctrl)" not in held
-    assert ".tran 1p 1.4e-09 4e-10 1e-12\n" in held
+    assert ".tran 1p 1.4e-09 4e-10 2e-12\n" in held and "set num_threads=1" in held
 
 
 def test_a_bench_deck_gives_every_unit_its_own_draw_and_the_wire_scale(tmp_path):
@@ -335,3 +379,112 @@ def test_a_seed_draws_the_same_regulator_in_its_sweep_and_in_its_line_run():
     sweep = mismatched(cells + spacing.regulator_dc_body(0.27), 4).draws
     run = mismatched(cells + deck_body(0.7, PERIOD, 8, 0.27, 3e-9, 1e-9), 4).draws
     assert sweep["xregulator.nunit"] == run["xregulator.nunit"]
+
+
+# SETTINGS
+
+def test_settings_default_to_five_seeds_and_two_runs_at_once():
+    assert settings({}) == ([1, 2, 3, 4, 5], 2)
+    assert settings({"SPACING_SEEDS": "20", "SPACING_WORKERS": "1"}) == (list(range(1, 21)), 1)
+
+
+@pytest.mark.parametrize("environment", [{"SPACING_SEEDS": "21"}, {"SPACING_SEEDS": "1"}, {"SPACING_SEEDS": "five"},
+                                         {"SPACING_WORKERS": "0"}, {"SPACING_WORKERS": "2.5"}])
+def test_settings_refuse_a_count_they_cannot_run(environment):
+    with pytest.raises(MeasurementError):
+        settings(environment)
+
+
+# CODE SEARCH
+
+def run_search(delay_of, first=7):
+    """The codes a search runs on a line whose delay at the preset is delay_of(code), and the code it holds."""
+    delays = {first: delay_of(first)}
+    while (code := next_code(delays, PERIOD)) is not None:
+        assert code not in delays
+        delays[code] = delay_of(code)
+    return search_code(delays, PERIOD), delays
+
+
+@pytest.mark.parametrize("target", [1, 4, 7, 8, 12, 15])
+def test_the_search_holds_the_first_code_that_reaches_a_period(target):
+    # a proportional line whose code target is the first to reach the period, 2 ps past it
+    delay_of = lambda code: (PERIOD + 2 * PS) * (code + 3) / (target + 3)
+    held, delays = run_search(delay_of)
+    assert held == target
+    assert len(delays) <= 5
+
+
+@pytest.mark.parametrize("first", [0, 15])
+def test_the_search_starts_from_either_end(first):
+    delay_of = lambda code: 180 * PS + 40 * PS * code
+    held, _ = run_search(delay_of, first)
+    assert held == 2  # 260 ps is the first of 180, 220, 260 ps to reach 250 ps
+
+
+def test_the_search_fails_when_no_code_can_stop_it():
+    with pytest.raises(MeasurementError, match="code 0"):
+        run_search(lambda code: PERIOD + code * PS)
+    with pytest.raises(MeasurementError, match="no code"):
+        run_search(lambda code: PERIOD / 2 + code * PS)
+    with pytest.raises(MeasurementError, match="does not rise"):
+        next_code({3: 1.1 * PERIOD, 9: 0.9 * PERIOD}, PERIOD)
+    with pytest.raises(MeasurementError, match="not finished"):
+        search_code({3: 0.9 * PERIOD, 9: 1.1 * PERIOD}, PERIOD)
+
+
+# RUN TIMES
+
+def test_reference_delay_is_taken_modulo_the_period_and_must_leave_room_for_the_lead():
+    edges = 0.3e-9 + np.arange(12) * PERIOD + 154 * PS
+    assert reference_delay(edges, PERIOD) / PS == pytest.approx(154)
+    drifting = edges.copy()
+    drifting[-1] += 3 * PS
+    with pytest.raises(MeasurementError):
+        reference_delay(drifting, PERIOD)
+    with pytest.raises(MeasurementError):
+        reference_delay(0.3e-9 + np.arange(12) * PERIOD + 240 * PS, PERIOD)
+    with pytest.raises(MeasurementError):
+        reference_delay(edges[:1], PERIOD)
+
+
+def test_a_short_run_closes_its_window_and_a_saved_one_ends_on_a_whole_period():
+    short = state_stop(PERIOD, 154 * PS)
+    assert short / PS == pytest.approx(20 + 154 + 1.5 * 250 + 20)
+    assert state_stop(PERIOD, 154 * PS, launches=2) - short == pytest.approx(PERIOD)
+    assert state_stop(PERIOD, 154 * PS, saved=True) == pytest.approx(3 * PERIOD)
+
+
+# LOAD CELLS
+
+LOADED = """.subckt inner a b
+Nunit[1] a b 0 0 nmos_slvt nfin=1
+Nunit[0] a b 0 0 nmos_slvt nfin=1
+.ends inner
+.subckt sampler clk inp inn q qb vdd vss
+xinner clk q inner
+Ntail q inp vss vss nmos_rvt nfin=2
+.ends sampler
+.subckt stage a b
+xinner a b inner
+.ends stage
+"""
+
+
+def test_loads_are_merged_and_draw_nothing_while_the_path_draws_every_unit(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(LOADED)
+    corner = SimpleNamespace(fref=4e9, netlist=cells, name="tt", header=tmp_path / "header.spice", wire_scale=1.0)
+    text = Bench(corner).netlist("x1 a b stage\nxload a d e f g h 0 sampler\n", 3)
+    definitions = spacing.definitions(text)
+    assert "sampler_load" in definitions and "inner_load" in definitions
+    assert " ".join(definitions["sampler"]).count("xmerged") == 1
+    loads = "\n".join(definitions["sampler_load"] + definitions["inner_load"])
+    assert "delvtrand" not in loads and "m=2" in loads and "inner_load" in loads
+    assert text.count("delvtrand=") == 2  # the stage's two units
+    assert "xload a d e f g h 0 sampler" in text
+
+
+def test_a_load_cell_missing_from_the_cells_leaves_the_netlist_alone():
+    stubbed, replacements = merged_loads(LOADED.replace("sampler", "other"), LOADED.replace("sampler", "other"))
+    assert replacements == {} and "other" in stubbed

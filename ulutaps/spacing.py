@@ -1,6 +1,7 @@
 """Spacing bench: the eight phases of the locked line against T/8, with and without threshold mismatch."""
 
 import math
+import os
 import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,51 +11,83 @@ import numpy as np
 from . import line, loop, ngspice
 from .bench import LEVELS
 from .in_lock import control_levels
-from .mismatch import SEEDS, mismatched
-from .netlist import merge_parallel
+from .mismatch import SEEDS, _cell_index, mismatched
+from .netlist import logical_lines, merge_parallel
 from .waveform import MeasurementError, crossings, phase_error, read
 
-STEP = 1e-12
+# At tt and 4 GHz a 2 ps step moved the spacings by at most 0.09 ps against 1 ps, for 41 % less CPU.
+STEP = 2e-12
 REFERENCE_AT = 0.3e-9  # first reference edge after power-up
-# Power-up and regulator settling before the measured cycles. At ss and 4 GHz the line's delay still
-# drifted by 0.8 ps a cycle from 2.2 to 3.3 ns.
-SETTLE = 3.0e-9
-MEASURED = 2  # reference cycles measured in every run
-# Cycles a run from a saved state runs before its measured ones. With its regulator's nodes moved to its
-# own DC levels a seed settled within the first cycle at tt and 4 GHz; left at the nominal levels, it took
-# two cycles.
-LEAD = 1
+# Power-up and regulator settling before the code search reads the line. At tt and 4 GHz the lock error
+# was within 2.5 ps of its final value at 1.5 ns and within 0.1 ps at 2.2 ns. The lock runs continue from
+# one another, so the line settles further before the run at lock, whose two launches must agree.
+SETTLE = 2.0e-9
 STATE_LEAD = 20e-12  # a state is saved this long before a reference edge
-STEP_VCTRL = 5e-3  # second bracketing run, above the first guess
-S_GUESS = 2.0  # the line's delay sensitivity to vreg, for the first guess only
+# A run from a saved state measures the launch of its first reference edge, whose edges all travel the line
+# after the start. Its window closes this many periods after that launch reaches the detector.
+WINDOW_END = 1.5
+ANCHOR_MARGIN = 20e-12  # past the closing window, for the reference path's own mismatch
+SEED_COUNT, WORKERS = 5, 2  # defaults of SPACING_SEEDS and SPACING_WORKERS
+# The search's code is the first that reaches a period at the preset. Between measured codes the delay is
+# taken as linear in the code, and beyond them as proportional to code + CODE_OFFSET, which gives the
+# line's range of about 4 to 1 over the codes; both only choose the next code to run.
+CODE_OFFSET = 5
+S_GUESS = 2.0  # the line's delay sensitivity to vreg, for the first vctrl only
 LOCKED_PS = 1.0  # the nominal line counts as locked within this
-ATTEMPTS = 3  # runs at a corrected vctrl while finding the nominal lock
+DRIFT_PS = 0.3  # and as settled once its lock error moves less than this from one launch to the next
+ATTEMPTS = 5  # runs while finding the nominal lock
 # A seed's lock error is taken out by the correction up to this, and by a run at a corrected vctrl beyond
 # it. At tt and 4 GHz the correction of seed 5 from 10.4 ps off came within 0.44 ps of its relocked run.
 # The sensitivities come from nominal runs this far either side of lock, and their correction's error at
 # lock is the linearity figure.
 RELOCK_PS = 5.0
 LINEARITY_PS = 0.3
-SETTLED_PS = 0.3  # spread of a corrected spacing over the measured cycles
+SETTLED_PS = 0.3  # spread of a corrected spacing over the launches of one run
 # The eight spacings of a cycle add up to a period, less the drift of the line's delay from one launch to
 # the next. A missing or extra edge moves the sum by an eighth of a period.
 SUM_PS = 5.0
-WINDOW_END = 1.5  # a cycle's window, with the next edge of phase1, ends within this many periods of its anchor
-WORKERS = 3
-DC_SPAN, DC_STEP = 60e-3, 0.5e-3  # regulator sweep about the nominal vctrl
+DC_SPAN, DC_STEP = 60e-3, 0.5e-3  # regulator sweep about the preset vctrl or the nominal lock
 PHASE_LOAD_F = 1.0
 # Branch outputs of the phase generator carry the loads the line bench gives them
 BRANCH_LOADS = [("pd_ref", 1.0), ("pd_fb", 1.0), ("clock_ls", 5.0), ("ref_vdd", 3.0), ("monitor_early", 1.0),
                 ("monitor_late", 1.0), ("mux_even", 1.0), ("mux_odd", 1.0)]
-PROBES = ["pd_ref", "pd_fb", *[f"phase{k}" for k in range(8)], "vreg", "xphases.tap_p0", "xphases.tap_p2"]
+PROBES = ["pd_ref", "pd_fb", *[f"phase{k}" for k in range(8)], "vreg"]
+MIDDLE = 4  # phase4 comes from the middle tap
+# Loads whose offsets act only on their own outputs draw no mismatch and are merged, which takes a fifth of
+# the devices out of a seed's run.
+LOAD_CELLS = ("monitor_stage", "sampler")
+
+
+# SETTINGS
+
+def settings(environment=None):
+    """(seeds, workers) from SPACING_SEEDS, the number of seeds counted from seed 1, and SPACING_WORKERS,
+    the ngspice runs at once."""
+    environment = os.environ if environment is None else environment
+
+    def whole(name, default, low, high):
+        text = environment.get(name, "").strip() or str(default)
+        try:
+            value = int(text)
+        except ValueError:
+            raise MeasurementError(f"{name} must be a whole number, not {text!r}") from None
+        if not low <= value <= high:
+            raise MeasurementError(f"{name} must lie from {low} to {high}, not {value}")
+        return value
+
+    count = whole("SPACING_SEEDS", SEED_COUNT, 2, len(SEEDS))
+    return list(SEEDS)[:count], whole("SPACING_WORKERS", WORKERS, 1, 64)
 
 
 # EDGES AND SPACINGS
 
-def cycle_anchors(reference_edges, stop, period, count=MEASURED):
-    """The last count detector reference edges whose cycles end before stop."""
+def cycle_anchors(reference_edges, stop, period, count, after=None):
+    """Detector reference edges whose cycles end before stop: the first count after after, or without it
+    the last count."""
     reference_edges = np.asarray(reference_edges, float)
     complete = reference_edges[reference_edges + WINDOW_END * period < stop]
+    if after is not None:
+        complete = complete[complete > after][:count]
     if len(complete) < count:
         raise MeasurementError(f"only {len(complete)} complete cycles before the end of the run, not {count}")
     return complete[-count:]
@@ -71,7 +104,8 @@ def window_starts(anchors, feedback_edges, period):
 def cycle_spacings(starts, phase_edges, period):
     """Spacing k of each cycle: from phase k's edge in [start, start + T) to the next edge of phase k + 1.
 
-    phase_edges holds the edges of phase0 .. phase7 in that order. Returns an array (cycles, 8) in seconds."""
+    phase_edges holds the edges of phase0 .. phase7 in that order. Returns an array (cycles, 8) in seconds.
+    The spacings of a cycle add up to a whole number of periods, one only if the line is a period long."""
     if len(phase_edges) != 8:
         raise MeasurementError(f"spacings need the edges of eight phases, not {len(phase_edges)}")
     edges = [np.asarray(found, float) for found in phase_edges]
@@ -95,27 +129,25 @@ def cycle_spacings(starts, phase_edges, period):
     return np.array(rows)
 
 
-def line_periods(tap0_edges, tap2_edges, period):
-    """The line's length in periods at each tap 0 edge, as four times tap 2's delay behind it.
+def launch_delays(anchors, feedback_edges, middle_edges, period):
+    """The line's delay for the edge launched at each anchor: the anchor to that launch's own feedback edge.
 
-    Tap 2 has the same sense of tap_p/tap_n skew as tap 0, which can shorten tap 1's single-ended delay to
-    half a stage (seed 6 at tt, 4 GHz: 15.4 ps), so tap 2 is taken."""
-    tap0_edges, tap2_edges = np.asarray(tap0_edges, float), np.asarray(tap2_edges, float)
-    if len(tap0_edges) == 0 or len(tap2_edges) == 0:
-        raise MeasurementError("the line's length needs edges on tap 0 and tap 2")
-    index = np.searchsorted(tap2_edges, tap0_edges)
-    if np.any(index >= len(tap2_edges)):
-        raise MeasurementError("a tap 0 edge has no tap 2 edge after it")
-    return 4 * (tap2_edges[index] - tap0_edges) / period
-
-
-def lock_errors(anchors, feedback_edges, period):
-    """Lock error of the edge launched at each anchor: its feedback edge less the next reference edge,
-    wrapped into half a period. Positive: line slow.
-
-    The cycle that starts at an anchor holds phase0 from that launch's tap 8, which the detector compares
-    with the next reference edge, so the error is read a period after the anchor."""
-    return phase_error(np.asarray(anchors, float) + period, feedback_edges, period)
+    The middle tap's phase comes about half the delay after its anchor, so twice that picks out the launch's
+    own feedback edge even where it lies more than half a period from the next anchor. This holds for any
+    line shorter than two periods."""
+    feedback_edges, middle_edges = np.asarray(feedback_edges, float), np.asarray(middle_edges, float)
+    delays = []
+    for anchor in np.asarray(anchors, float):
+        middle = middle_edges[middle_edges > anchor]
+        if len(middle) == 0:
+            raise MeasurementError(f"phase{MIDDLE} has no edge after the launch at {anchor * 1e9:.4f} ns")
+        estimate = 2 * (middle[0] - anchor)
+        own = feedback_edges[np.abs(feedback_edges - anchor - estimate) < period / 4]
+        if len(own) != 1:
+            raise MeasurementError(f"{len(own)} feedback edges near {estimate * 1e12:.0f} ps after the launch at "
+                                   f"{anchor * 1e9:.4f} ns, not one")
+        delays.append(own[0] - anchor)
+    return np.array(delays)
 
 
 def corrected(spacings, errors, slopes, period):
@@ -156,28 +188,90 @@ def secant(first, second):
     return vctrl_a - error_a * (vctrl_b - vctrl_a) / (error_b - error_a)
 
 
-def measure_wave(wave, period, vdd, stop, slopes=None):
-    """Figures of one run on the phases' rising edges: its lock error and spacings (means over the measured
-    cycles), and with slopes the corrected spacing errors.
+def measure_wave(wave, period, vdd, stop, slopes=None, count=1, after=STATE_LEAD):
+    """Figures of one run on the phases' rising edges, over count launches: the first after after, or
+    without it the last. Only the chip's own outputs are read (the detector's inputs, the phases and vreg).
 
-    Returns a dict with error (s), errors (each cycle's), spacings (8, s) and corrected (8, s, or None)."""
+    Returns a dict with delays and errors (each launch's, s), error and spacings (means, s), corrected
+    (8, s, or None without slopes) and vreg (the mean over the run, V)."""
     missing = [name for name in PROBES if name not in wave]
     if missing:
         raise MeasurementError(f"the waveform has no {', '.join(missing)}")
-    time, vreg = wave["time"], wave["vreg"]
+    time = wave["time"]
     reference = crossings(time, wave["pd_ref"], vdd / 2, "rise")
     feedback = crossings(time, wave["pd_fb"], vdd / 2, "rise")
-    anchors = cycle_anchors(reference, stop, period)
-    errors = lock_errors(anchors, feedback, period)
-    taps = [crossings(time, wave[f"xphases.tap_p{k}"] - vreg / 2, 0.0, "rise") for k in (0, 2)]
-    starts = taps[0][(taps[0] > anchors[0] - period / 2) & (taps[0] < anchors[-1] + period / 2)]
-    counts = np.round(line_periods(starts, taps[1], period))
-    if np.any(counts != 1):
-        raise MeasurementError(f"the line is {counts.tolist()} periods long, not one")
     edges = [crossings(time, wave[f"phase{k}"], vdd / 2, "rise") for k in range(8)]
+    anchors = cycle_anchors(reference, stop, period, count, after)
+    delays = launch_delays(anchors, feedback, edges[MIDDLE], period)
+    lengths = delays / period
+    if np.any(np.abs(lengths - 1) >= 0.5):
+        raise MeasurementError(f"the line is {np.round(lengths, 2).tolist()} periods long, not one")
+    errors = delays - period
     spacings = cycle_spacings(window_starts(anchors, feedback, period), edges, period)
-    return {"error": float(np.mean(errors)), "errors": errors, "spacings": np.mean(spacings, axis=0),
-            "corrected": None if slopes is None else settled_mean(corrected(spacings, errors, slopes, period))}
+    return {"delays": delays, "errors": errors, "error": float(np.mean(errors)), "spacings": np.mean(spacings, axis=0),
+            "corrected": None if slopes is None else settled_mean(corrected(spacings, errors, slopes, period)),
+            "vreg": float(np.mean(wave["vreg"]))}
+
+
+def code_delay(wave, period, vdd, stop, after=STATE_LEAD):
+    """The line's delay for the first launch after after, in a run held at one code, or without after for
+    the last launch whose feedback edge can fall inside the run.
+
+    A code far too slow for the period may send its feedback edge past the end of the run. It then reads
+    as late, with the middle tap's estimate as its delay, which only steers the search."""
+    missing = [name for name in ("pd_ref", "pd_fb", f"phase{MIDDLE}") if name not in wave]
+    if missing:
+        raise MeasurementError(f"the waveform has no {', '.join(missing)}")
+    time = wave["time"]
+    reference = crossings(time, wave["pd_ref"], vdd / 2, "rise")
+    middle = crossings(time, wave[f"phase{MIDDLE}"], vdd / 2, "rise")
+    anchors = reference[reference > after] if after is not None else reference[reference + 1.75 * period < stop][-1:]
+    if len(anchors) == 0:
+        raise MeasurementError("no reference edge reached the detector")
+    following = middle[middle > anchors[0]]
+    if len(following) == 0:
+        raise MeasurementError(f"phase{MIDDLE} has no edge after the first launch")
+    estimate = 2 * (following[0] - anchors[0])
+    if anchors[0] + estimate + period / 4 > stop and estimate > 1.25 * period:
+        return float(estimate)
+    feedback = crossings(time, wave["pd_fb"], vdd / 2, "rise")
+    return float(launch_delays(anchors[:1], feedback, middle, period)[0])
+
+
+# CODE SEARCH
+
+def next_code(delays, period, offset=CODE_OFFSET, codes=16):
+    """The next code to run in the search for the first code whose delay at the preset reaches period,
+    or None once that code and the one below it are known. delays is {code: delay} of the codes run."""
+    if not delays:
+        raise MeasurementError("the code search needs one measured code to start from")
+    early = [code for code, delay in delays.items() if delay < period]
+    late = [code for code, delay in delays.items() if delay >= period]
+    low, high = (max(early) if early else None), (min(late) if late else None)
+    if low is not None and high is not None and low > high:
+        raise MeasurementError(f"the line's delay does not rise with the code: {delays}")
+    if high == 0:
+        raise MeasurementError(f"code 0 already reaches {period * 1e12:.0f} ps at the preset, so no search can stop")
+    if low == codes - 1:
+        raise MeasurementError(f"no code reaches {period * 1e12:.0f} ps at the preset: {delays}")
+    if low is not None and high is not None:
+        if high - low == 1:
+            return None
+        share = (period - delays[low]) / (delays[high] - delays[low])
+        return int(min(max(low + math.ceil(share * (high - low)), low + 1), high - 1))
+    known = low if high is None else high
+    guess = math.ceil(period / delays[known] * (known + offset) - offset)
+    if high is None:
+        return int(min(max(guess, low + 1), codes - 1))
+    return int(min(max(guess, 0), high - 1))
+
+
+def search_code(delays, period):
+    """The code the search holds: the first late code, with the code below it measured early."""
+    late = [code for code, delay in delays.items() if delay >= period]
+    if not late or min(late) - 1 not in delays:
+        raise MeasurementError(f"the code search is not finished: {delays}")
+    return min(late)
 
 
 # STATISTICS
@@ -249,7 +343,7 @@ def initial_lines(state, skip=()):
 
 # DECKS
 
-def deck_body(vdd, period, code, vctrl, stop, keep, state=None, save_state=False):
+def deck_body(vdd, period, code, vctrl, stop, keep, state=None, save_state=False, step=STEP):
     """The phase generator on the regulator at a held code and vctrl, each phase loaded by a sampler and
     1 fF. From power-up, or from a saved state with the reference edge STATE_LEAD after the start."""
     def supply(level):
@@ -291,28 +385,44 @@ def deck_body(vdd, period, code, vctrl, stop, keep, state=None, save_state=False
                   "* Every node is clamped for the operating point and released at the start. With uic instead,",
                   "* the regulator ran 30 mV off over the first 100 ps from the same node voltages."]
         lines += initial_lines(state, skip={"vctrl"})
-    control = ["set wr_singlescale", "set wr_vecnames", "run", f"wrdata spacing.txt {' '.join(PROBES)}"]
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+               f"wrdata spacing.txt {' '.join(PROBES)}"]
     if save_state:
         control += ["set filetype=binary", "write state.raw"]
     start = max(0.0, stop - keep)
     lines += ["", ".options method=trap rshunt=1e9",
-              f".tran 1p {stop:.6g} {start:.6g} {STEP:.3g}{'' if state else ' uic'}",
+              f".tran 1p {stop:.6g} {start:.6g} {step:.3g}{'' if state else ' uic'}",
               ".control", *control, "quit", ".endc"]
     return "\n".join(lines)
 
 
 def power_up_stop(period):
-    """End of a run from power-up: STATE_LEAD before a reference edge, SETTLE plus the measured cycles on."""
-    cycles = math.ceil((SETTLE + (MEASURED + WINDOW_END) * period - REFERENCE_AT) / period)
+    """End of a run from power-up: STATE_LEAD before a reference edge, with two launches after SETTLE whose
+    feedback edges fall inside the run."""
+    cycles = math.ceil((SETTLE - REFERENCE_AT) / period) + 3
     return REFERENCE_AT + cycles * period - STATE_LEAD
 
 
-def state_stop(period):
-    return STATE_LEAD + (LEAD + MEASURED + WINDOW_END) * period
+def state_stop(period, reference_delay, launches=1, saved=False):
+    """End of a run from a saved state that measures its first launches. A run whose state is saved ends
+    STATE_LEAD before a reference edge, so the next run starts where this one left off."""
+    stop = STATE_LEAD + reference_delay + (launches - 1 + WINDOW_END) * period + ANCHOR_MARGIN
+    return math.ceil(stop / period - 1e-9) * period if saved else stop
 
 
-def keep_time(period):
-    return (MEASURED + WINDOW_END + 1) * period
+def reference_delay(reference_edges, period, first=REFERENCE_AT):
+    """From a reference edge at the source to its edge at the detector, from the launches of a run whose
+    source edges start at first. The path is taken as shorter than a period, which the launches of a run
+    from a state also need (154 ps at tt and 4 GHz)."""
+    reference_edges = np.asarray(reference_edges, float)
+    if len(reference_edges) < 2:
+        raise MeasurementError("the reference path needs two reference edges at the detector")
+    delays = np.mod(reference_edges[-2:] - first, period)
+    delay = float(np.mean(delays))
+    if np.ptp(delays) > 2e-12 or not 0 < delay < period - STATE_LEAD - ANCHOR_MARGIN:
+        raise MeasurementError(f"the reference path takes {np.round(delays * 1e12, 1).tolist()} ps, which a "
+                               f"{period * 1e12:.0f} ps period cannot tell apart from the launch before")
+    return delay
 
 
 def regulator_dc_body(vctrl, nodes=()):
@@ -320,7 +430,7 @@ def regulator_dc_body(vctrl, nodes=()):
     low, high = vctrl - DC_SPAN, vctrl + DC_SPAN
     return "\n".join(["vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.7g}", "xregulator vctrl vreg vdd 0 regulator",
                       f"rload vreg 0 {line.REGULATOR_LOAD:g}", f".dc vctrl {low:.7g} {high:.7g} {DC_STEP:.4g}",
-                      ".control", "set wr_singlescale", "set wr_vecnames", "run",
+                      ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
                       f"wrdata regulator.txt {' '.join(['vreg', *(node for node in nodes if node != 'vreg')])}", "quit",
                       ".endc"])
 
@@ -330,6 +440,17 @@ def regulator_nodes(state):
     return sorted(node for node in state if node.startswith("xregulator.") or node == "vreg")
 
 
+def swept(sweep, node, vctrl):
+    """A node's DC level at vctrl, from a sweep that must reach it."""
+    controls, levels = sweep
+    if node not in levels:
+        raise MeasurementError(f"the regulator sweep has no {node}")
+    if not controls[0] <= vctrl <= controls[-1]:
+        raise MeasurementError(f"vctrl {vctrl:.4f} V lies outside the regulator sweep ({controls[0]:.4f} to "
+                               f"{controls[-1]:.4f} V)")
+    return float(np.interp(vctrl, controls, levels[node]))
+
+
 def seed_state(state, nominal_sweep, nominal_vctrl, seed_sweep, seed_vctrl):
     """The nominal state with each regulator node moved by its DC shift from the nominal regulator at
     nominal_vctrl to the seed's at seed_vctrl, so a seed's run starts with its own regulator settled.
@@ -337,10 +458,7 @@ def seed_state(state, nominal_sweep, nominal_vctrl, seed_sweep, seed_vctrl):
     A sweep is (vctrl, {node: values}) with every regulator node of the state."""
     moved = dict(state)
     for node in regulator_nodes(state):
-        if node not in nominal_sweep[1] or node not in seed_sweep[1]:
-            raise MeasurementError(f"the regulator sweep has no {node}")
-        moved[node] += (float(np.interp(seed_vctrl, seed_sweep[0], seed_sweep[1][node]))
-                        - float(np.interp(nominal_vctrl, nominal_sweep[0], nominal_sweep[1][node])))
+        moved[node] += swept(seed_sweep, node, seed_vctrl) - swept(nominal_sweep, node, nominal_vctrl)
     return moved
 
 
@@ -352,6 +470,67 @@ def control_for_vreg(sweep_vctrl, sweep_vreg, target):
     if not sweep_vreg[0] <= target <= sweep_vreg[-1]:
         raise MeasurementError(f"the regulator sweep ({sweep_vreg[0]:.4f} to {sweep_vreg[-1]:.4f} V) misses {target:.4f} V")
     return float(np.interp(target, sweep_vreg, sweep_vctrl))
+
+
+# LOAD CELLS
+
+def definitions(text):
+    """{name: lines} of every subcircuit in a netlist, continuations joined, names in lower case."""
+    found, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            current = [line]
+            found.setdefault(words[1].lower(), current)
+        elif current is not None:
+            current.append(line)
+            if head.startswith(".ends"):
+                current = None
+    return found
+
+
+def merged_loads(cells, merged, loads=LOAD_CELLS):
+    """The unmerged cells with each load cell's definition swapped for a stub that holds no transistor,
+    so mismatch leaves it alone, and {stub: replacement}: the load cell calling its merged copy, whose own
+    subcircuits carry the suffix _load. Apply the replacements to the mismatched text."""
+    unmerged, copies = definitions(cells), definitions(merged)
+    wanted, stack = set(), [name for name in loads if name in unmerged]
+    while stack:
+        name = stack.pop()
+        if name in wanted:
+            continue
+        if name not in copies:
+            raise MeasurementError(f"the merged cells have no {name}")
+        wanted.add(name)
+        for line in copies[name][1:-1]:
+            words = line.split()
+            if words and words[0][0] in "Xx":
+                stack.append(words[_cell_index(words)].lower())
+    lines = []
+    for name in sorted(wanted):
+        for line in copies[name]:
+            words = line.split()
+            head = words[0].lower() if words else ""
+            if head == ".subckt" or head.startswith(".ends"):
+                words[1:2] = [f"{name}_load"] if len(words) > 1 else []
+            elif words and words[0][0] in "Xx" and words[_cell_index(words)].lower() in wanted:
+                index = _cell_index(words)
+                words[index] = f"{words[index].lower()}_load"
+            lines.append(" ".join(words))
+    replacements, text = {}, cells
+    for name in loads:
+        if name not in unmerged:
+            continue
+        original = "\n".join(unmerged[name])
+        header = unmerged[name][0].split()
+        stub = "\n".join([unmerged[name][0], f".ends {header[1]}"])
+        call = " ".join(["xmerged", *[port for port in header[2:] if "=" not in port], f"{name}_load"])
+        replacements[stub] = "\n".join([unmerged[name][0], call, f".ends {header[1]}"])
+        if original not in text:
+            raise MeasurementError(f"the definition of {name} is not on lines of its own")
+        text = text.replace(original, stub)
+    return text + "\n" + "\n".join(lines) + "\n", replacements
 
 
 # RUNS
@@ -366,6 +545,7 @@ class Bench:
         self.cells = corner.netlist.read_text()
         self.levels = "\n".join(path.read_text() for path in LEVELS)
         self.merged = merge_parallel(self.cells)[0]
+        self.stubbed, self.replacements = merged_loads(self.cells, self.merged)
 
     def deck(self, title, text):
         corner = self.corner
@@ -373,16 +553,22 @@ class Bench:
                           f".param wire_scale={corner.wire_scale:g}", text, ".end", ""])
 
     def netlist(self, body, seed):
-        """Cells, levels and body: merged with no mismatch (seed 0), or unit by unit with the seed's draws."""
+        """Cells, levels and body: merged with no mismatch (seed 0), or unit by unit with the seed's draws
+        in every cell but the loads, which are merged."""
         if seed == 0:
             return "\n".join([self.merged, self.levels, body])
-        return mismatched("\n".join([self.cells, self.levels, body]), seed).text
+        text = mismatched("\n".join([self.stubbed, self.levels, body]), seed).text
+        for stub, replacement in self.replacements.items():
+            if stub not in text:
+                raise MeasurementError("a load cell's stub is missing from the mismatched netlist")
+            text = text.replace(stub, replacement)
+        return text
 
-    def simulate(self, name, seed, code, vctrl, state=None, save_state=False):
+    def simulate(self, name, seed, code, vctrl, stop, state=None, save_state=False, keep=None):
+        """One transient; returns its waveform and, with save_state, its state at the end."""
         folder = self.corner.folder / f"spacing_{name}"
         folder.mkdir(parents=True, exist_ok=True)
-        stop = state_stop(self.period) if state else power_up_stop(self.period)
-        body = deck_body(self.corner.vdd, self.period, code, vctrl, stop, keep_time(self.period), state, save_state)
+        body = deck_body(self.corner.vdd, self.period, code, vctrl, stop, keep or stop, state, save_state)
         deck = folder / "spacing.sp"
         deck.write_text(self.deck(name, self.netlist(body, seed)))
         ngspice.run(deck, folder / "spacing.log", minutes=60)
@@ -391,7 +577,7 @@ class Bench:
         if save_state:
             saved = read_state(folder / "state.raw")
             (folder / "state.raw").unlink()
-        return wave, stop, saved
+        return wave, saved
 
     def regulator_sweep(self, seed, vctrl, nodes=()):
         """(vctrl, {vreg and each node: values}) of the seed's regulator alone, swept about vctrl."""
@@ -413,67 +599,100 @@ def first_guess(preset, delay, period):
 
 
 def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    """CPU of this process and of every simulation it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
-def measure(corner, report):
+FIRST_CODE = 7  # the power-up run's code, mid-range
+
+
+def measure(corner, report, environment=None):
     """Run the spacing bench at this corner and rate and report its figures through report(name, value).
 
-    The mismatch-off line is locked by runs at vctrl, and its state at lock starts every seed. A seed's vctrl
-    is moved by its own regulator's offset, as the loop would move it. The lock error left by the seed's
-    line is taken out with each spacing's sensitivity to it, measured on the nominal line RELOCK_PS either
-    side of lock, up to RELOCK_PS, and by a second run at a corrected vctrl beyond. Rising edges only."""
+    The nominal line powers up once, at the preset and a middle code, and every later run starts from a
+    saved state. The search's code is found at the preset, one code a run, and the nominal line is locked
+    at it by runs at vctrl; its state at lock starts every seed. A seed's vctrl is moved by its own
+    regulator's offset, as the loop would move it. The lock error left by the seed's line is taken out
+    with each spacing's sensitivity to it, measured on the nominal line RELOCK_PS either side of lock, up
+    to RELOCK_PS, and by a second run at a corrected vctrl beyond. Rising edges only."""
+    seeds, workers = settings(environment)
     bench = Bench(corner)
     period, vdd = bench.period, corner.vdd
-    started = cpu_seconds()
+    report("seeds", len(seeds))
 
-    # Held code and first guess
+    # Power-up at the preset
     preset = line.preset_levels(corner)
-    start, delays = loop.start_code(corner, period)
-    code = start + 1
+    preset_vctrl = preset[0]
+    stop = power_up_stop(period)
+    wave, powered = bench.simulate("power_up", 0, FIRST_CODE, preset_vctrl, stop, save_state=True,
+                                   keep=4 * period)
+    reference = reference_delay(crossings(wave["time"], wave["pd_ref"], vdd / 2, "rise"), period)
+    report("reference_delay_ps", reference * 1e12)
+    delays = {FIRST_CODE: code_delay(wave, period, vdd, stop, after=None)}
+
+    # Code search at the preset, from the powered-up state
+    short = state_stop(period, reference)
+    while (code := next_code(delays, period)) is not None:
+        wave, _ = bench.simulate(f"code{code}", 0, code, preset_vctrl, short, state=powered)
+        delays[code] = code_delay(wave, period, vdd, short)
+    for searched_code, delay in sorted(delays.items()):
+        report(f"code{searched_code}_delay_ps", delay * 1e12)
+    code = search_code(delays, period)
     report("code", code)
+    report("codes_run", len(delays))
     report("preset_delay_ps", delays[code] * 1e12)
-    guess = first_guess(preset, delays[code], period)
     searched = cpu_seconds()
-    report("search_cpu_s", searched - started)
+    report("search_cpu_s", searched)
 
-    # Nominal lock: two runs from power-up, then runs at the secant until the lock error is small
-    trials = [("a", guess), ("b", guess + STEP_VCTRL)]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = list(pool.map(lambda item: bench.simulate(f"nominal_{item[0]}", 0, code, item[1]), trials))
-    history = [(vctrl, measure_wave(wave, period, vdd, stop)["error"])
-               for (_, vctrl), (wave, stop, _) in zip(trials, runs)]
-    lock_slope = (history[1][1] - history[0][1]) / (history[1][0] - history[0][0])
+    # Nominal lock: runs at the secant, each from the state the last one left, the regulator moved to its
+    # vctrl. The first carries the change from the power-up code, after which the line drifted by 1 ps a
+    # launch at tt and 4 GHz, so the lock holds only once the error stops moving between two launches.
+    nodes = regulator_nodes(powered)
+    sweep = bench.regulator_sweep(0, preset_vctrl, nodes)
+    points = [(preset_vctrl, delays[code] - period)]
+    vctrl, last, locked = first_guess(preset, delays[code], period), preset_vctrl, powered
+    saved = state_stop(period, reference, launches=2, saved=True)
     for attempt in range(ATTEMPTS):
-        vctrl = secant(*history[-2:])
-        wave, stop, state = bench.simulate(f"nominal_lock{attempt}", 0, code, vctrl, save_state=True)
-        history.append((vctrl, measure_wave(wave, period, vdd, stop)["error"]))
-        if abs(history[-1][1]) <= LOCKED_PS * 1e-12:
+        start = seed_state(locked, sweep, last, sweep, vctrl)
+        wave, locked = bench.simulate(f"lock{attempt}", 0, code, vctrl, saved, state=start, save_state=True)
+        first, second = measure_wave(wave, period, vdd, saved, count=2)["errors"]
+        if points[-1][0] == vctrl:
+            points.pop()
+        points.append((vctrl, second))
+        if abs(second) <= LOCKED_PS * 1e-12 and abs(second - first) <= DRIFT_PS * 1e-12:
             break
+        last = vctrl
+        if abs(second) > LOCKED_PS * 1e-12:
+            vctrl = secant(*points[-2:])
     else:
-        raise MeasurementError(f"the nominal line did not lock within {LOCKED_PS} ps in {ATTEMPTS} runs: {history}")
+        raise MeasurementError(f"the nominal line did not hold lock within {LOCKED_PS} ps in {ATTEMPTS} runs: {points}")
+    lock_slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
     report("vctrl", vctrl)
-    report("vreg", float(np.mean(wave["vreg"])))
+    report("lock_runs", attempt + 1)
 
-    # Sensitivities: the nominal line RELOCK_PS either side of lock, from its state at lock. Taken from the
-    # runs far from lock, they missed the run at lock by 0.64 ps at ss.
-    nodes = regulator_nodes(state)
-    nominal_sweep = bench.regulator_sweep(0, vctrl, nodes)
+    # RELOCK_PS either side of lock for the sensitivities. Taken from runs far from lock, they missed the
+    # run at lock by 0.64 ps at ss.
     step = RELOCK_PS * 1e-12 / abs(lock_slope)
 
-    def run_side(item):
-        name, control = item
-        start = seed_state(state, nominal_sweep, vctrl, nominal_sweep, control)
-        side, stop, _ = bench.simulate(f"nominal_{name}", 0, code, control, state=start)
-        return measure_wave(side, period, vdd, stop)
+    def run_side(control):
+        start = seed_state(locked, sweep, vctrl, sweep, control)
+        side, _ = bench.simulate(f"nominal_{'below' if control < vctrl else 'above'}", 0, code, control, short,
+                                 state=start)
+        return measure_wave(side, period, vdd, short)
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        sides = list(pool.map(run_side, [("below", vctrl - step), ("above", vctrl + step)]))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        sides = list(pool.map(run_side, [vctrl - step, vctrl + step]))
     slopes = slopes_between(*[(side["spacings"], side["error"]) for side in sides])
     for k, value in enumerate(slopes):
         report(f"slope{k}", value)
-    nominal = measure_wave(wave, period, vdd, stop, slopes)
+
+    # The run at lock, over its two launches
+    nominal = measure_wave(wave, period, vdd, saved, slopes, count=2)
+    report("vreg", nominal["vreg"])
     report("nominal_lock_error_ps", nominal["error"] * 1e12)
     systematic = nominal["corrected"]
     for k, value in enumerate(systematic):
@@ -486,30 +705,35 @@ def measure(corner, report):
     report("linearity_ps", linearity * 1e12)
     if linearity > LINEARITY_PS * 1e-12:
         raise MeasurementError(f"the lock correction misses the run at lock by {linearity * 1e12:.2f} ps")
-    locked = cpu_seconds()
-    report("nominal_cpu_s", locked - searched)
+    nominal_done = cpu_seconds()
+    report("nominal_cpu_s", nominal_done - searched)
 
     # Each seed: vctrl moved by its regulator's offset, as the loop would, then a run from the nominal state
-    target = float(np.interp(vctrl, nominal_sweep[0], nominal_sweep[1]["vreg"]))
+    target = swept(sweep, "vreg", vctrl)
+
+    # The first seed runs a second launch, which must agree with its first: every other seed is measured
+    # on its first launch alone.
+    two = state_stop(period, reference, launches=2)
 
     def run_seed(seed):
-        sweep = bench.regulator_sweep(seed, vctrl, nodes)
-        control = control_for_vreg(sweep[0], sweep[1]["vreg"], target)
-        start = seed_state(state, nominal_sweep, vctrl, sweep, control)
-        wave, stop, _ = bench.simulate(f"seed{seed}", seed, code, control, state=start)
-        found = measure_wave(wave, period, vdd, stop, slopes)
+        seed_sweep = bench.regulator_sweep(seed, vctrl, nodes)
+        control = control_for_vreg(seed_sweep[0], seed_sweep[1]["vreg"], target)
+        start = seed_state(locked, sweep, vctrl, seed_sweep, control)
+        launches, stop = (2, two) if seed == seeds[0] else (1, short)
+        wave, _ = bench.simulate(f"seed{seed}", seed, code, control, stop, state=start)
+        found = measure_wave(wave, period, vdd, stop, slopes, count=launches)
         first_error = found["error"]
         if abs(first_error) > RELOCK_PS * 1e-12:
             control -= first_error / lock_slope
-            wave, stop, _ = bench.simulate(f"seed{seed}_relocked", seed, code, control,
-                                           state=seed_state(state, nominal_sweep, vctrl, sweep, control))
-            found = measure_wave(wave, period, vdd, stop, slopes)
+            wave, _ = bench.simulate(f"seed{seed}_relocked", seed, code, control, short,
+                                     state=seed_state(locked, sweep, vctrl, seed_sweep, control))
+            found = measure_wave(wave, period, vdd, short, slopes)
             if abs(found["error"]) > RELOCK_PS * 1e-12:
                 raise MeasurementError(f"seed {seed} stays {found['error'] * 1e12:.2f} ps off lock after a relock")
         return seed, control, first_error, found
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(run_seed, SEEDS))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(run_seed, seeds))
     rising = np.array([found["corrected"] for _, _, _, found in results])
     for seed, control, first_error, found in results:
         report(f"seed{seed}_vctrl", control)
@@ -519,12 +743,12 @@ def measure(corner, report):
     error, seed_index, spacing = worst_error(rising)
     sigma, sigmas = random_sigma(rising, systematic)
     report("error_ps", error * 1e12)
-    report("worst_seed", SEEDS[seed_index])
+    report("worst_seed", seeds[seed_index])
     report("worst_spacing", spacing)
     report("sigma_ps", sigma * 1e12)
     for k, value in enumerate(sigmas):
         report(f"sigma{k}_ps", value * 1e12)
     report("lock_error_max_ps", max(abs(first_error) for _, _, first_error, _ in results) * 1e12)
     report("relocked_seeds", sum(abs(first_error) > RELOCK_PS * 1e-12 for _, _, first_error, _ in results))
-    report("seeds_cpu_s", cpu_seconds() - locked)
+    report("seeds_cpu_s", cpu_seconds() - nominal_done)
     report("bench_cpu_s", cpu_seconds())

@@ -477,10 +477,10 @@ def test_loads_are_merged_and_draw_nothing_while_the_path_draws_every_unit(tmp_p
     corner = SimpleNamespace(fref=4e9, netlist=cells, name="tt", header=tmp_path / "header.spice", wire_scale=1.0)
     text = Bench(corner).netlist("x1 a b stage\nxload a d e f g h 0 sampler\n", 3)
     definitions = spacing.definitions(text)
-    assert "sampler_load" in definitions and "inner_load" in definitions
-    assert " ".join(definitions["sampler"]).count("xmerged") == 1
-    loads = "\n".join(definitions["sampler_load"] + definitions["inner_load"])
-    assert "delvtrand" not in loads and "m=2" in loads and "inner_load" in loads
+    assert "inner_load" in definitions
+    loads = "\n".join(definitions["sampler"] + definitions["inner_load"])
+    assert "delvtrand" not in loads and "m=2" in loads
+    assert "xinner clk q inner_load" in definitions["sampler"]  # node and instance names kept
     assert text.count("delvtrand=") == 2  # the stage's two units
     assert "xload a d e f g h 0 sampler" in text
 

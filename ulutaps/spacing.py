@@ -492,8 +492,9 @@ def definitions(text):
 
 def merged_loads(cells, merged, loads=LOAD_CELLS):
     """The unmerged cells with each load cell's definition swapped for a stub that holds no transistor,
-    so mismatch leaves it alone, and {stub: replacement}: the load cell calling its merged copy, whose own
-    subcircuits carry the suffix _load. Apply the replacements to the mismatched text."""
+    so mismatch leaves it alone, and {stub: replacement}: the load cell's merged definition. The
+    subcircuits it calls are merged copies named with the suffix _load, and its own node names are kept,
+    so a saved state sets them. Apply the replacements to the mismatched text."""
     unmerged, copies = definitions(cells), definitions(merged)
     wanted, stack = set(), [name for name in loads if name in unmerged]
     while stack:
@@ -507,30 +508,31 @@ def merged_loads(cells, merged, loads=LOAD_CELLS):
             words = line.split()
             if words and words[0][0] in "Xx":
                 stack.append(words[_cell_index(words)].lower())
-    lines = []
-    for name in sorted(wanted):
+
+    def renamed(name, new_name):
+        lines = []
         for line in copies[name]:
             words = line.split()
             head = words[0].lower() if words else ""
-            if head == ".subckt" or head.startswith(".ends"):
-                words[1:2] = [f"{name}_load"] if len(words) > 1 else []
+            if head == ".subckt" or (head.startswith(".ends") and len(words) > 1):
+                words[1] = new_name
             elif words and words[0][0] in "Xx" and words[_cell_index(words)].lower() in wanted:
                 index = _cell_index(words)
                 words[index] = f"{words[index].lower()}_load"
             lines.append(" ".join(words))
+        return "\n".join(lines)
+
     replacements, text = {}, cells
     for name in loads:
         if name not in unmerged:
             continue
         original = "\n".join(unmerged[name])
-        header = unmerged[name][0].split()
-        stub = "\n".join([unmerged[name][0], f".ends {header[1]}"])
-        call = " ".join(["xmerged", *[port for port in header[2:] if "=" not in port], f"{name}_load"])
-        replacements[stub] = "\n".join([unmerged[name][0], call, f".ends {header[1]}"])
         if original not in text:
             raise MeasurementError(f"the definition of {name} is not on lines of its own")
+        stub = "\n".join([unmerged[name][0], f".ends {unmerged[name][0].split()[1]}"])
+        replacements[stub] = renamed(name, unmerged[name][0].split()[1])
         text = text.replace(original, stub)
-    return text + "\n" + "\n".join(lines) + "\n", replacements
+    return text + "\n" + "\n".join(renamed(name, f"{name}_load") for name in sorted(wanted)) + "\n", replacements
 
 
 # RUNS

@@ -713,23 +713,25 @@ def measure(corner, report, environment=None):
     # Each seed: vctrl moved by its regulator's offset, as the loop would, then a run from the nominal state
     target = swept(sweep, "vreg", vctrl)
 
-    # The first seed runs a second launch, which must agree with its first: every other seed is measured
-    # on its first launch alone.
-    two = state_stop(period, reference, launches=2)
+    # A seed is measured on its second launch. Its first still follows edges that entered the line in the
+    # nominal state, and at tt and 4 GHz its spacing 0 differed from the second launch's by 0.5 ps. The
+    # first seed also runs a third launch, which must agree with its second.
+    lead = STATE_LEAD + reference + period / 2
+    two, three = state_stop(period, reference, launches=2), state_stop(period, reference, launches=3)
 
     def run_seed(seed):
         seed_sweep = bench.regulator_sweep(seed, vctrl, nodes)
         control = control_for_vreg(seed_sweep[0], seed_sweep[1]["vreg"], target)
         start = seed_state(locked, sweep, vctrl, seed_sweep, control)
-        launches, stop = (2, two) if seed == seeds[0] else (1, short)
+        launches, stop = (2, three) if seed == seeds[0] else (1, two)
         wave, _ = bench.simulate(f"seed{seed}", seed, code, control, stop, state=start)
-        found = measure_wave(wave, period, vdd, stop, slopes, count=launches)
+        found = measure_wave(wave, period, vdd, stop, slopes, count=launches, after=lead)
         first_error = found["error"]
         if abs(first_error) > RELOCK_PS * 1e-12:
             control -= first_error / lock_slope
-            wave, _ = bench.simulate(f"seed{seed}_relocked", seed, code, control, short,
+            wave, _ = bench.simulate(f"seed{seed}_relocked", seed, code, control, two,
                                      state=seed_state(locked, sweep, vctrl, seed_sweep, control))
-            found = measure_wave(wave, period, vdd, short, slopes)
+            found = measure_wave(wave, period, vdd, two, slopes, after=lead)
             if abs(found["error"]) > RELOCK_PS * 1e-12:
                 raise MeasurementError(f"seed {seed} stays {found['error'] * 1e12:.2f} ps off lock after a relock")
         return seed, control, first_error, found

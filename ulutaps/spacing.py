@@ -617,10 +617,11 @@ def measure(corner, report, environment=None):
 
     The nominal line powers up once, at the preset and a middle code, and every later run starts from a
     saved state. The search's code is found at the preset, one code a run, and the nominal line is locked
-    at it by runs at vctrl; its state at lock starts every seed. A seed's vctrl is moved by its own
-    regulator's offset, as the loop would move it. The lock error left by the seed's line is taken out
-    with each spacing's sensitivity to it, measured on the nominal line RELOCK_PS either side of lock, up
-    to RELOCK_PS, and by a second run at a corrected vctrl beyond. Rising edges only."""
+    at it by runs at vctrl that continue from one another; the last one's state starts every seed. A
+    seed's vctrl is moved by its own regulator's offset, as the loop would move it. The lock error left by
+    the seed's line is taken out with each spacing's sensitivity to it, measured on the nominal line
+    RELOCK_PS either side of lock, up to RELOCK_PS, and by a second run at a corrected vctrl beyond.
+    Rising edges only."""
     seeds, workers = settings(environment)
     bench = Bench(corner)
     period, vdd = bench.period, corner.vdd

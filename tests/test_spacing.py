@@ -397,13 +397,20 @@ def test_settings_refuse_a_count_they_cannot_run(environment):
 
 # CODE SEARCH
 
-def run_search(delay_of, first=7):
+def run_search(delay_of, first=7, period=PERIOD):
     """The codes a search runs on a line whose delay at the preset is delay_of(code), and the code it holds."""
     delays = {first: delay_of(first)}
-    while (code := next_code(delays, PERIOD)) is not None:
+    while (code := next_code(delays, period)) is not None:
         assert code not in delays
         delays[code] = delay_of(code)
-    return search_code(delays, PERIOD), delays
+    return search_code(delays, period), delays
+
+
+def test_the_search_reaches_the_line_of_tt_at_2g5_in_three_runs():
+    measured = {7: 246.0, 10: 307.8, 12: 382.5, 13: 444.4, 15: 666.8}  # ps at the preset, tt
+    between = lambda code: np.interp(code, list(measured), list(measured.values())) * PS
+    held, delays = run_search(between, period=400 * PS)
+    assert held == 13 and sorted(delays) == [7, 12, 13]
 
 
 @pytest.mark.parametrize("target", [1, 4, 7, 8, 12, 15])

@@ -29,9 +29,10 @@ WINDOW_END = 1.5
 ANCHOR_MARGIN = 20e-12  # past the closing window, for the reference path's own mismatch
 SEED_COUNT, WORKERS = 5, 2  # defaults of SPACING_SEEDS and SPACING_WORKERS
 # The search's code is the first that reaches a period at the preset. Between measured codes the delay is
-# taken as linear in the code, and beyond them as proportional to code + CODE_OFFSET, which gives the
-# line's range of about 4 to 1 over the codes; both only choose the next code to run.
-CODE_OFFSET = 5
+# taken as linear in the code, and beyond them as proportional to 1 / (CODE_POLE - code), which gives the
+# line's range of about 4 to 1 over the codes and its steeper steps at high codes. Both only choose the
+# next code to run. At tt and 2.5 GHz a delay proportional to code + 5 took five runs, this one three.
+CODE_POLE = 20
 S_GUESS = 2.0  # the line's delay sensitivity to vreg, for the first vctrl only
 LOCKED_PS = 1.0  # the nominal line counts as locked within this
 DRIFT_PS = 0.3  # and as settled once its lock error moves less than this from one launch to the next
@@ -240,7 +241,7 @@ def code_delay(wave, period, vdd, stop, after=STATE_LEAD):
 
 # CODE SEARCH
 
-def next_code(delays, period, offset=CODE_OFFSET, codes=16):
+def next_code(delays, period, pole=CODE_POLE, codes=16):
     """The next code to run in the search for the first code whose delay at the preset reaches period,
     or None once that code and the one below it are known. delays is {code: delay} of the codes run."""
     if not delays:
@@ -260,7 +261,7 @@ def next_code(delays, period, offset=CODE_OFFSET, codes=16):
         share = (period - delays[low]) / (delays[high] - delays[low])
         return int(min(max(low + math.ceil(share * (high - low)), low + 1), high - 1))
     known = low if high is None else high
-    guess = math.ceil(period / delays[known] * (known + offset) - offset)
+    guess = math.ceil(pole - delays[known] / period * (pole - known))
     if high is None:
         return int(min(max(guess, low + 1), codes - 1))
     return int(min(max(guess, 0), high - 1))

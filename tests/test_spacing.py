@@ -11,7 +11,7 @@ from ulutaps.spacing import (Bench, code_delay, control_for_vreg, corrected, cyc
                              first_guess, initial_lines, launch_delays, measure_wave, merged_loads, next_code,
                              random_sigma, read_state, reference_delay, regulator_nodes, search_code, secant,
                              seed_state, settings, settled_mean, slopes_between, state_stop, window_starts, worst_error)
-from ulutaps.waveform import MeasurementError
+from ulutaps.waveform import MeasurementError, phase_error
 
 PS = 1e-12
 PERIOD = 250 * PS
@@ -36,11 +36,15 @@ def line_edges(cycles=6, error=0.0, shifts=None, start=1e-9, path=36 * PS):
     return reference, feedback, phases
 
 
+def lock_errors(anchors, feedback):
+    return phase_error(np.asarray(anchors) + PERIOD, feedback, PERIOD)
+
+
 # SPACINGS
 
 def test_an_even_line_has_no_spacing_error():
     reference, feedback, phases = line_edges()
-    anchors = window_starts(reference[1:4], feedback, PERIOD)
+    anchors = window_starts(reference[1:4], lock_errors(reference[1:4], feedback), PERIOD)
     found = cycle_spacings(anchors, phases, PERIOD)
     assert found.shape == (3, 8)
     assert found == pytest.approx(np.full((3, 8), PERIOD / 8), abs=1e-16)
@@ -48,19 +52,21 @@ def test_an_even_line_has_no_spacing_error():
 
 def test_one_late_phase_lengthens_the_spacing_before_it_and_shortens_the_one_after():
     reference, feedback, phases = line_edges(shifts={3: 2 * PS})
-    found = cycle_spacings(window_starts(reference[1:3], feedback, PERIOD), phases, PERIOD) - PERIOD / 8
+    starts = window_starts(reference[1:3], lock_errors(reference[1:3], feedback), PERIOD)
+    found = cycle_spacings(starts, phases, PERIOD) - PERIOD / 8
     assert found[0] / PS == pytest.approx([0, 0, 2, -2, 0, 0, 0, 0], abs=1e-6)
 
 
 def test_phase0_late_moves_the_wrapping_spacings():
     reference, feedback, phases = line_edges(shifts={0: 1.5 * PS})
-    found = cycle_spacings(window_starts(reference[1:3], feedback, PERIOD), phases, PERIOD) - PERIOD / 8
+    starts = window_starts(reference[1:3], lock_errors(reference[1:3], feedback), PERIOD)
+    found = cycle_spacings(starts, phases, PERIOD) - PERIOD / 8
     assert found[0] / PS == pytest.approx([-1.5, 0, 0, 0, 0, 0, 0, 1.5], abs=1e-6)
 
 
 def test_spacings_fail_on_a_missing_or_extra_edge_or_a_wrong_order():
     reference, feedback, phases = line_edges()
-    anchors = window_starts(reference[1:3], feedback, PERIOD)
+    anchors = window_starts(reference[1:3], lock_errors(reference[1:3], feedback), PERIOD)
     missing = [edges.copy() for edges in phases]
     missing[5] = np.delete(missing[5], 2)
     with pytest.raises(MeasurementError):
@@ -75,6 +81,16 @@ def test_spacings_fail_on_a_missing_or_extra_edge_or_a_wrong_order():
         cycle_spacings(anchors, swapped, PERIOD)
     with pytest.raises(MeasurementError):
         cycle_spacings(anchors, phases[:7], PERIOD)
+
+
+def test_the_first_launch_after_a_change_of_code_gets_its_own_window():
+    # the launch before ran a line 0.6 periods long, so its phase0 came well before this anchor
+    anchor, error = 1e-9, 2 * PS
+    phases = [np.array([anchor - PERIOD + 0.6 * PERIOD, anchor + PERIOD + error, anchor + 2 * PERIOD + error])]
+    phases += [np.array([anchor + k * (PERIOD + error) / 8, anchor + PERIOD + k * (PERIOD + error) / 8])
+               for k in range(1, 8)]
+    found = cycle_spacings(window_starts([anchor], [error], PERIOD), phases, PERIOD) - PERIOD / 8
+    assert found[0] / PS == pytest.approx([-1.75] + [0.25] * 7, abs=1e-6)
 
 
 def test_cycle_anchors_need_enough_complete_cycles():
@@ -95,7 +111,7 @@ def test_a_slow_line_shows_in_phase0_to_phase1_and_the_correction_takes_it_out()
     anchors = reference[1:4]
     errors = launch_delays(anchors, feedback, phases[4], PERIOD) - PERIOD
     assert errors / PS == pytest.approx([4, 4, 4])
-    raw = cycle_spacings(window_starts(anchors, feedback, PERIOD), phases, PERIOD)
+    raw = cycle_spacings(window_starts(anchors, lock_errors(anchors, feedback), PERIOD), phases, PERIOD)
     assert (raw[0] - PERIOD / 8) / PS == pytest.approx([-3.5] + [0.5] * 7)
     assert corrected(raw, errors, SLOPES, PERIOD) / PS == pytest.approx(np.zeros((3, 8)), abs=1e-6)
 
@@ -108,7 +124,7 @@ def test_each_cycle_takes_the_lock_error_of_its_own_launch():
     anchors = reference[1:4]
     found = launch_delays(anchors, feedback, phases[4], PERIOD) - PERIOD
     assert found / PS == pytest.approx([2, 3, 4])
-    raw = cycle_spacings(window_starts(anchors, feedback, PERIOD), phases, PERIOD)
+    raw = cycle_spacings(window_starts(anchors, lock_errors(anchors, feedback), PERIOD), phases, PERIOD)
     left = corrected(raw, found, SLOPES, PERIOD) / PS
     # phase0 to phase1 spans two launches, which the slope model leaves as the change over one launch
     assert left[:, 0] == pytest.approx([1 / 8] * 3)
@@ -135,7 +151,7 @@ def test_launch_delays_fail_without_the_launch_own_edges():
 def test_a_line_a_tenth_of_a_period_off_lock_still_has_one_edge_of_each_phase_a_cycle(error):
     reference, feedback, phases = line_edges(error=error)
     anchors = reference[1:4]
-    raw = cycle_spacings(window_starts(anchors, feedback, PERIOD), phases, PERIOD)
+    raw = cycle_spacings(window_starts(anchors, lock_errors(anchors, feedback), PERIOD), phases, PERIOD)
     assert (raw[0] - PERIOD / 8) / PS == pytest.approx([-7 / 8 * error / PS] + [error / 8 / PS] * 7)
 
 

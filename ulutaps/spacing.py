@@ -13,7 +13,7 @@ from .bench import LEVELS
 from .in_lock import control_levels
 from .mismatch import SEEDS, _cell_index, mismatched
 from .netlist import logical_lines, merge_parallel
-from .waveform import MeasurementError, crossings, phase_error, read
+from .waveform import MeasurementError, crossings, read
 
 # At tt and 4 GHz a 2 ps step moved the spacings by at most 0.09 ps against 1 ps, for 41 % less CPU.
 STEP = 2e-12
@@ -94,12 +94,12 @@ def cycle_anchors(reference_edges, stop, period, count, after=None):
     return complete[-count:]
 
 
-def window_starts(anchors, feedback_edges, period):
-    """Where each cycle's window opens: half way between the last launch's phase0, which comes from tap 8
-    and so sits on the anchor plus that launch's lock error, and this launch's phase1, an eighth of a
-    period on. A window that opened at the anchor would cut through phase0 whenever the line is off lock."""
-    previous = phase_error(np.asarray(anchors, float), feedback_edges, period)
-    return np.asarray(anchors, float) + (previous + period / 8) / 2
+def window_starts(anchors, errors, period):
+    """Where each cycle's window opens: half way between the last launch's phase0, taken to sit on the
+    anchor plus this launch's lock error, and this launch's phase1, an eighth of a period on. A window
+    that opened at the anchor would cut through phase0 whenever the line is off lock. The previous launch
+    itself is not read, since the first launch after a change of code follows one of another length."""
+    return np.asarray(anchors, float) + (np.asarray(errors, float) + period / 8) / 2
 
 
 def cycle_spacings(starts, phase_edges, period):
@@ -208,7 +208,7 @@ def measure_wave(wave, period, vdd, stop, slopes=None, count=1, after=STATE_LEAD
     if np.any(np.abs(lengths - 1) >= 0.5):
         raise MeasurementError(f"the line is {np.round(lengths, 2).tolist()} periods long, not one")
     errors = delays - period
-    spacings = cycle_spacings(window_starts(anchors, feedback, period), edges, period)
+    spacings = cycle_spacings(window_starts(anchors, errors, period), edges, period)
     return {"delays": delays, "errors": errors, "error": float(np.mean(errors)), "spacings": np.mean(spacings, axis=0),
             "corrected": None if slopes is None else settled_mean(corrected(spacings, errors, slopes, period)),
             "vreg": float(np.mean(wave["vreg"]))}

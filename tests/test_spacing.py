@@ -7,7 +7,7 @@ import pytest
 
 from ulutaps import spacing
 from ulutaps.mismatch import mismatched
-from ulutaps.spacing import (Bench, code_delay, control_for_vreg, corrected, cycle_anchors, cycle_spacings, deck_body,
+from ulutaps.spacing import (Bench, code_delay, first_code, control_for_vreg, corrected, cycle_anchors, cycle_spacings, deck_body,
                              first_guess, initial_lines, launch_delays, measure_wave, merged_loads, next_code,
                              random_sigma, read_state, reference_delay, regulator_nodes, search_code, secant,
                              seed_state, settings, settled_mean, slopes_between, state_stop, window_starts, worst_error)
@@ -436,6 +436,12 @@ def test_the_search_holds_the_first_code_that_reaches_a_period(target):
     held, delays = run_search(delay_of)
     assert held == target
     assert len(delays) <= 5
+
+
+def test_the_power_up_code_is_the_first_the_search_form_expects_to_reach_a_period():
+    assert first_code(250 * PS) == 7
+    assert first_code(400 * PS) == 12
+    assert first_code(100 * PS) == 0 and first_code(2e-9) == 15
 
 
 @pytest.mark.parametrize("first", [0, 15])

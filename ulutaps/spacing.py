@@ -33,6 +33,10 @@ SEED_COUNT, WORKERS = 5, 2  # defaults of SPACING_SEEDS and SPACING_WORKERS
 # line's range of about 4 to 1 over the codes and its steeper steps at high codes. Both only choose the
 # next code to run. At tt and 2.5 GHz a delay proportional to code + 5 took five runs, this one three.
 CODE_POLE = 20
+# The power-up's code is the first that the same form expects to reach a period, from a line of 171 ps at
+# code 0 (tt). A start far from the search's code leaves a long drift after the change of code: from code 7
+# to 13 at tt and 2.5 GHz the first lock run moved by 14 ps a launch.
+CODE0_DELAY = 171e-12
 S_GUESS = 2.0  # the line's delay sensitivity to vreg, for the first vctrl only
 LOCKED_PS = 1.0  # the nominal line counts as locked within this
 DRIFT_PS = 0.3  # and as settled once its lock error moves less than this from one launch to the next
@@ -610,13 +614,15 @@ def cpu_seconds():
     return total
 
 
-FIRST_CODE = 7  # the power-up run's code, mid-range
+def first_code(period, pole=CODE_POLE, delay=CODE0_DELAY, codes=16):
+    """The power-up's code: the first that a line of delay at code 0 would reach period at, by next_code's form."""
+    return int(min(max(math.ceil(pole - pole * delay / period), 0), codes - 1))
 
 
 def measure(corner, report, environment=None):
     """Run the spacing bench at this corner and rate and report its figures through report(name, value).
 
-    The nominal line powers up once, at the preset and a middle code, and every later run starts from a
+    The nominal line powers up once, at the preset and first_code, and every later run starts from a
     saved state. The search's code is found at the preset, one code a run, and the nominal line is locked
     at it by runs at vctrl that continue from one another; the last one's state starts every seed. A
     seed's vctrl is moved by its own regulator's offset, as the loop would move it. The lock error left by
@@ -631,12 +637,12 @@ def measure(corner, report, environment=None):
     # Power-up at the preset
     preset = line.preset_levels(corner)
     preset_vctrl = preset[0]
-    stop = power_up_stop(period)
-    wave, powered = bench.simulate("power_up", 0, FIRST_CODE, preset_vctrl, stop, save_state=True,
+    stop, start_code = power_up_stop(period), first_code(period)
+    wave, powered = bench.simulate("power_up", 0, start_code, preset_vctrl, stop, save_state=True,
                                    keep=4 * period)
     reference = reference_delay(crossings(wave["time"], wave["pd_ref"], vdd / 2, "rise"), period)
     report("reference_delay_ps", reference * 1e12)
-    delays = {FIRST_CODE: code_delay(wave, period, vdd, stop, after=None)}
+    delays = {start_code: code_delay(wave, period, vdd, stop, after=None)}
 
     # Code search at the preset, from the powered-up state
     short = state_stop(period, reference)

@@ -684,6 +684,12 @@ def measure(corner, report, environment=None):
     report("vctrl", vctrl)
     report("lock_runs", attempt + 1)
 
+    # Stage 0 carries the code, so the reference path is measured again at the search's code: at tt and
+    # 2.5 GHz it took 157 ps at code 7 and 171 ps at code 12.
+    reference = reference_delay(crossings(wave["time"], wave["pd_ref"], vdd / 2, "rise"), period, first=STATE_LEAD)
+    report("lock_reference_delay_ps", reference * 1e12)
+    short = state_stop(period, reference)
+
     # RELOCK_PS either side of lock for the sensitivities. Taken from runs far from lock, they missed the
     # run at lock by 0.64 ps at ss.
     step = RELOCK_PS * 1e-12 / abs(lock_slope)

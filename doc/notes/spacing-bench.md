@@ -37,31 +37,33 @@ Mismatch (15 mV sigma an instance) is drawn in every cell on the phases' path. T
 
 ## Results at tt
 
-Both rates were run with `SPACING_WORKERS=1 signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9` (and `fref=2.5e9`), five seeds, schematic. The 4 GHz run is on commit 7680014 and the 2.5 GHz run on commit 5f12a9a. Later commits change how the code search extrapolates and where the power-up starts, which changes the runs made but not the code found or the lock. The 4 GHz run's window placement, changed in 5f12a9a, takes the same edges.
+Both rates were run with `SPACING_WORKERS=1 signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9` (and `fref=2.5e9`), five seeds, schematic. The 4 GHz run is on commit 7680014 and the 2.5 GHz run on commit 6b69fcd. The later commits change how the code search extrapolates, where the power-up starts and where a cycle's window opens, which at 4 GHz changes neither the runs made (codes 7 and 8) nor the edges taken. Commit 80c8af2, after both runs, measures the reference path again at the search's code for the short runs, which moves their end by up to 14 ps.
 
 | Figure | 4 GHz | 2.5 GHz |
 |---|---|---|
 | Search's code (delay at the preset) | 8 (262.6 ps) | 13 (444.4 ps) |
-| vctrl, vreg at lock | 0.2717 V, 0.496 V | 0.2823 V, 0.517 V |
-| Systematic, worst spacing | 5.17 ps | 5.57 ps |
-| Worst over seeds 1 to 5 (error_ps, row limit) | 11.68 ps (4 ps), seed 1, spacing 2 | 14.02 ps (6 ps), seed 1, spacing 2 |
-| Random sigma of one spacing | 3.42 ps | 5.31 ps |
-| Seeds relocked (beyond 5 ps) | 1 (seed 5, 10.5 ps) | 2 (seeds 4 and 5, 12.2 and 14.1 ps) |
+| vctrl, vreg at lock | 0.2717 V, 0.496 V | 0.2820 V, 0.517 V |
+| Systematic, worst spacing | 5.17 ps | 5.59 ps |
+| Worst over seeds 1 to 5 (error_ps, row limit) | 11.68 ps (4 ps), seed 1, spacing 2 | 14.06 ps (6 ps), seed 1, spacing 2 |
+| Random sigma of one spacing | 3.42 ps | 5.32 ps |
+| Seeds relocked (beyond 5 ps) | 1 (seed 5, 10.5 ps) | 2 (seeds 4 and 5, 13.0 and 14.9 ps) |
 
-The systematic spacings at 4 GHz are −3.11, +5.17, −4.19, +2.94, −2.35, +2.81, −2.12 and +0.82 ps (0→1 to 7→0), within 0.06 ps of the earlier bench's run at 1 ps steps (note Spacing: systematic error alternating from phase to phase). At 2.5 GHz they are −4.36, +5.57, −3.70, +2.32, −0.98, +2.11, −1.04 and +0.14 ps, within 0.21 ps. Seed 1's worst spacing, −11.68 ps on 2→3 at 4 GHz, agrees within 0.1 ps with the same seed in that bench, which ran every seed from a one-period lead over two periods, and at 2.5 GHz seed 1 gives 14.0 ps on 2→3 in both. The sensitivities' linearity was 0.04 ps (0.05 ps at 2.5 GHz), and seed 1's second and third launches agreed within the 0.3 ps allowed at both rates. Both rows stay open, for the causes in the systematic and random notes.
+The systematic spacings at 4 GHz are −3.11, +5.17, −4.19, +2.94, −2.35, +2.81, −2.12 and +0.82 ps (0→1 to 7→0), within 0.06 ps of the earlier bench's run at 1 ps steps (note Spacing: systematic error alternating from phase to phase). At 2.5 GHz they are −4.42, +5.59, −3.70, +2.32, −0.98, +2.10, −1.05 and +0.12 ps, within 0.15 ps. Seed 1's worst spacing, −11.68 ps on 2→3 at 4 GHz, agrees within 0.1 ps with the same seed in that bench, which ran every seed from a one-period lead over two periods, and at 2.5 GHz seed 1 gives 14.0 ps on 2→3 in both. The sensitivities' linearity was 0.04 ps (0.03 ps at 2.5 GHz), and seed 1's second and third launches agreed within the 0.3 ps allowed at both rates. Both rows stay open, for the causes in the systematic and random notes.
 
 ## Cost
 
 | CPU (s) | 4 GHz | 2.5 GHz |
 |---|---|---|
-| Preset, power-up and code search (search_cpu_s) | 190 | 335 |
-| Lock runs and sensitivities (nominal_cpu_s) | 253 | 451 |
-| Five seeds with their regulator sweeps (seeds_cpu_s) | 452 | 584 |
-| Whole bench (bench_cpu_s) | 895 | 1,370 |
+| Preset, power-up and code search (search_cpu_s) | 190 | 207 |
+| Lock runs and sensitivities (nominal_cpu_s) | 253 | 235 |
+| Five seeds with their regulator sweeps (seeds_cpu_s) | 452 | 549 |
+| Whole bench (bench_cpu_s) | 895 | 992 |
 
-A corner therefore costs about 2,270 CPU-s for both rates, against the 500 s the plan gives the bench. These figures come from a machine whose eight cores were all busy with other simulations. There a merged power-up of the phase generator (1,870 devices) cost 94 s a simulated ns at 1 ps steps, while the whole DLL (about 1,830 devices, 1 to 2 ps steps) is known to cost 38 s a ns on a free core, so the same bench may cost about 2.5 times less there. That is still above 500 s a corner. The runs ranked by their share at 4 GHz:
+A corner therefore costs about 1,890 CPU-s for both rates, against the 500 s the plan gives the bench. These figures come from a machine whose eight cores were all busy with other simulations. There a merged power-up of the phase generator (1,870 devices) cost 94 s a simulated ns at 1 ps steps, while the whole DLL (about 1,830 devices, 1 to 2 ps steps) is known to cost 38 s a ns on a free core, so the same bench may cost about 2.5 times less there. That is still above 500 s a corner. The runs ranked by their share at 4 GHz:
 - The seeds (half the bench), each a 0.82 ns run of about 2,500 devices. A seed measured on its first launch would cost 30 % less, but that launch is 0.5 ps off.
-- The power-up, about 180 s, and the lock runs. The change of code after the power-up makes the line drift, which takes a lock run to settle. At 2.5 GHz, from code 7 to 13, the first lock run drifted by 14 ps a launch and the lock took four runs. The power-up now starts at the code that the search's form expects (7 at 4 GHz, 12 at 2.5 GHz).
+- The power-up, about 180 s, and the lock runs. The change of code after the power-up makes the line drift, which takes a lock run to settle. At 2.5 GHz, from code 7 to 13 on commit 5f12a9a, the first lock run drifted by 14 ps a launch, the lock took four runs and the bench 1,370 CPU-s (figures within 0.1 ps of the table's). Powered up at code 12, it took two lock runs and 992 CPU-s.
 - The monitor stage is in every run.
+
+A code's delay read on the first launch after a change of code depends on the code before it, through the regulator's recovery: code 13 read 444.4 ps after code 7 and 452.6 ps after code 12 (tt, 2.5 GHz). A code whose delay at the preset lies within about 8 ps of a period can therefore be taken wrongly by the search.
 
 We have not run the bench at ss or ff, with the pool of two that CI uses, or with 20 seeds. The delay stage's main and bank devices are to become unit arrays (the design review, R19), which adds devices to every seed's deck.

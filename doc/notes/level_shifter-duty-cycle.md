@@ -1,5 +1,7 @@
 # Level shifter
 
+These sections concern the self-feedback cell, which the ratioed cell of note Level shifter: phases at the tap crossing has replaced. They are kept for the sizes they explain.
+
 The shifter is a cross-coupled PMOS pair over a 16-unit NMOS input pair, with one self-feedback switch per side in the spirit of the self-feedback level shifter of "Analog-digital dual-loop adaptive-bandwidth DLL", section 3.4. Each switch sits above its side's cross-coupled PMOS units and is turned off, two gate delays after that side has settled high, by an inverter on the side's output. The input pair then pulls a high node down against nothing but a 1-fin keeper, so there is no contention at any vreg, and the keeper holds the node while the switch is off.
 
 ## Out fell 12 ps late with input-gated series PMOS

@@ -64,8 +64,8 @@ C {lab_pin.sym} 20 1170 0 1 {name=l33 lab=out}
 C {lab_pin.sym} -20 1200 0 0 {name=l34 lab=drain_p}
 C {lab_pin.sym} 20 1230 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l36 lab=vss}
-T {3 units each way: the drain nodes swing symmetrically, so the inverter is balanced; drives an INVx3 phase buffer} 130 1180 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 1350 0 0 {name=Nout_p[2:0] model=pmos_lvt l=20n nfin=1}
+T {3 n : 5 p units: the ratioed sides rise later than they fall, and this threshold puts the duty error the cell adds at 0.0 ps at vreg 0.55 V (tt); 3 : 3 gave -2.2 ps; drives an INVx3 phase buffer} 130 1180 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 1350 0 0 {name=Nout_p[4:0] model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 1320 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} -20 1350 0 0 {name=l38 lab=drain_p}
 C {lab_pin.sym} 20 1380 0 1 {name=l39 lab=out}
@@ -77,7 +77,7 @@ C {lab_pin.sym} -20 1500 0 0 {name=l42 lab=drain_n}
 C {lab_pin.sym} 20 1530 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 20 1500 0 1 {name=l44 lab=vss}
 T {same as Nout_n} 130 1480 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 1650 0 0 {name=Noutb_p[2:0] model=pmos_lvt l=20n nfin=1}
+C {asap7/pfet.sym} 0 1650 0 0 {name=Noutb_p[4:0] model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 1620 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} -20 1650 0 0 {name=l46 lab=drain_n}
 C {lab_pin.sym} 20 1680 0 1 {name=l47 lab=outb}

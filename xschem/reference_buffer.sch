@@ -71,54 +71,54 @@ C {lab_pin.sym} 600 280 0 0 {name=l38 lab=midp}
 C {lab_pin.sym} 640 310 0 1 {name=l39 lab=midn}
 C {lab_pin.sym} 640 280 0 1 {name=l40 lab=vreg}
 T {1 fin; lifts the slow rising side} 790 260 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1240 280 0 0 {name=N11 model=pmos_lvt l=20n nfin=4}
+C {asap7/pfet.sym} 1240 280 0 0 {name=N11[6:0] model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1260 250 0 1 {name=l41 lab=vreg}
 C {lab_pin.sym} 1220 280 0 0 {name=l42 lab=midp}
 C {lab_pin.sym} 1260 310 0 1 {name=l43 lab=inp}
 C {lab_pin.sym} 1260 280 0 1 {name=l44 lab=vreg}
-T {4:3; 20 to 40 ps edges into two stage inputs} 1410 260 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1860 280 0 0 {name=N12 model=nmos_lvt l=20n nfin=3}
+T {7 units each way, equal fins as in a stage: stage 0 sees 25 ps edges and a 4 ps skew like a tap's own; 4:3 left tap 0 with 7.6 ps of skew} 1410 260 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1860 280 0 0 {name=N12[6:0] model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1880 250 0 1 {name=l45 lab=inp}
 C {lab_pin.sym} 1840 280 0 0 {name=l46 lab=midp}
 C {lab_pin.sym} 1880 310 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1880 280 0 1 {name=l48 lab=vss}
-T {4:3; 20 to 40 ps edges into two stage inputs} 2030 260 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 420 0 0 {name=N13 model=pmos_lvt l=20n nfin=4}
+T {same as N11} 2030 260 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 420 0 0 {name=N13[6:0] model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 390 0 1 {name=l49 lab=vreg}
 C {lab_pin.sym} -20 420 0 0 {name=l50 lab=midn}
 C {lab_pin.sym} 20 450 0 1 {name=l51 lab=inn}
 C {lab_pin.sym} 20 420 0 1 {name=l52 lab=vreg}
-T {4:3; 20 to 40 ps edges into two stage inputs} 170 400 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 620 420 0 0 {name=N14 model=nmos_lvt l=20n nfin=3}
+T {same as N11} 170 400 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 620 420 0 0 {name=N14[6:0] model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 640 390 0 1 {name=l53 lab=inn}
 C {lab_pin.sym} 600 420 0 0 {name=l54 lab=midn}
 C {lab_pin.sym} 640 450 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 640 420 0 1 {name=l56 lab=vss}
-T {4:3; 20 to 40 ps edges into two stage inputs} 790 400 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1240 420 0 0 {name=N15 model=pmos_lvt l=20n nfin=1}
+T {same as N11} 790 400 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 1240 420 0 0 {name=N15[3:0] model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1260 390 0 1 {name=l57 lab=vreg}
 C {lab_pin.sym} 1220 420 0 0 {name=l58 lab=inn}
 C {lab_pin.sym} 1260 450 0 1 {name=l59 lab=inp}
 C {lab_pin.sym} 1260 420 0 1 {name=l60 lab=vreg}
-T {1 fin; weak against the drivers} 1410 400 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1860 420 0 0 {name=N16 model=nmos_lvt l=20n nfin=1}
+T {4 units of 1 fin: holds inp and inn together as a stage's pair does, so the falling side leads by a stage's own skew} 1410 400 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1860 420 0 0 {name=N16[3:0] model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1880 390 0 1 {name=l61 lab=inp}
 C {lab_pin.sym} 1840 420 0 0 {name=l62 lab=inn}
 C {lab_pin.sym} 1880 450 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1880 420 0 1 {name=l64 lab=vss}
-T {1 fin; weak against the drivers} 2030 400 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 560 0 0 {name=N17 model=pmos_lvt l=20n nfin=1}
+T {same as N15} 2030 400 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 560 0 0 {name=N17[3:0] model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 530 0 1 {name=l65 lab=vreg}
 C {lab_pin.sym} -20 560 0 0 {name=l66 lab=inp}
 C {lab_pin.sym} 20 590 0 1 {name=l67 lab=inn}
 C {lab_pin.sym} 20 560 0 1 {name=l68 lab=vreg}
-T {1 fin; weak against the drivers} 170 540 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 620 560 0 0 {name=N18 model=nmos_lvt l=20n nfin=1}
+T {same as N15} 170 540 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 620 560 0 0 {name=N18[3:0] model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 640 530 0 1 {name=l69 lab=inn}
 C {lab_pin.sym} 600 560 0 0 {name=l70 lab=inp}
 C {lab_pin.sym} 640 590 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 640 560 0 1 {name=l72 lab=vss}
-T {1 fin; weak against the drivers} 790 540 0 0 0.2 0.2 {}
+T {same as N15} 790 540 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1240 560 0 0 {name=N19 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1260 530 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1220 560 0 0 {name=l74 lab=ref}

@@ -24,11 +24,19 @@ The random part comes mostly from the delay stages. We re-ran seed 1 with its dr
 
 Mismatch in a stage changes its balance of rising and falling delay, and so the skew between tap_p and tap_n behind it. The weak cross-coupled pair removes only 15 % of a skew a stage, so each stage's random skew rings down the line, and the phases, which follow the single-ended tap_p edge, take it. The level shifters' unit arrays keep their own share below 1 ps, as the review (R8) intended. The rest (up to 1.9 ps, also alternating) lies in the reference buffer and the kit inverters, which we did not separate.
 
-## Fix (not done)
+## Fix
 
-The fixes are those of the systematic note that act on the skew itself: a cross-coupled pair in the delay stage strong enough to damp a skew within one or two stages, or level shifters that switch at the tap_p/tap_n crossing. Balancing the stage's rise and fall at the lock vreg does not help the random part, since mismatch unbalances each stage again.
+The fixes named in the systematic note are drawn: level shifters that weigh both taps, a cross-coupled pair of six 1-fin units, and the stage's main and bank devices as unit arrays, each drawing its own offset. Over seeds 1 to 3 at tt and 4 GHz (scratch copy of the bench, schematic) the worst error is 3.60 ps (seed 1, phase0 to phase1) and the random sigma of one spacing 0.99 ps, against 15.0 ps and 4.16 ps over 20 seeds before:
+
+| Spacing | 0→1 | 1→2 | 2→3 | 3→4 | 4→5 | 5→6 | 6→7 | 7→0 |
+|---|---|---|---|---|---|---|---|---|
+| Sigma over 3 seeds (ps) | 1.11 | 0.73 | 0.45 | 0.19 | 0.16 | 1.41 | 1.05 | 1.38 |
+
+Three seeds only bound the sigma loosely. With the systematic 1.87 ps and the bench's 3.4 sigma, 20 seeds would give about 5.2 ps, so spacing_4g stays open until the 20-seed run. The sigma is still above the 0.9 ps allotted.
 
 ## Runs
+
+- `signoff sim build/scratch/stage.toml stage_spacing --corner tt --at fref=4e9` with STAGE_SEEDS="1 2 3" (note Spacing: systematic error alternating from phase to phase), seeds 1 to 3 in 782 CPU-s.
 
 - `signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9`, the same at 2.5 GHz, and at ss and ff at 4 GHz, for the figures.
 - Seed 1's deck from a run of the same bench code at tt and 4 GHz, re-run with `ngspice -b` with delvtrand set to 0 in every subcircuit copy except the delay stages (or the level shifters) and the regulator, then measured with the bench's own correction and slopes.

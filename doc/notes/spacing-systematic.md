@@ -26,24 +26,30 @@ The level shifters then switch on the rising input of their NMOS pair, so each p
 
 The random part takes the same path. Over the seeds the spacing errors alternate in the same way and reach ±14 ps (seed 6), since mismatch in stage 0, in the buffer's drivers and in each stage's rise and fall shifts the skew, and the line does not damp it.
 
-## Fix (not done)
+## Fix
 
-The cells and levels were left as they are. Any of these would act on the cause, and the first two would also act on the random part:
-- A stronger cross-coupled pair in the delay stage, scaled with the drive, so that a deviation decays in one or two stages (0.845 a stage now). The stage's delay range and code steps would have to be measured again with the line bench.
-- Level shifters that switch at the tap_p/tap_n crossing rather than on one input's rising edge.
-- Rising and falling outputs balanced at the lock vreg (PMOS against NMOS fins in the main inverter and banks), and the reference buffer's last pair giving stage 0 edges like a stage's own, so tap 0 starts near the settled skew. This removes the systematic alternation but leaves the damping as weak as it is.
+Two of the three changes named here are drawn (notes Level shifter: phases at the tap crossing, and Delay stage: cross-coupled pair and unit arrays):
+- Each level shifter is a ratioed inverter on each tap with a latch between the sides, so a phase's rising edge weighs tap_p rising and tap_n falling about 0.56 : 0.41 instead of 1 : 0.
+- The delay stage's cross-coupled pair is six 1-fin units a device, and the always-on stacked pair is doubled so that the top code step stays at 1.26.
 
-To size the first fix we ran the deck at lock again with the cross-coupled devices (NX1 to NX4) widened in a scratch copy of the netlist, at the same code and vctrl. The wider pair slows the line, so these runs sit off lock, and their spacings are brought back with the sensitivities of the unchanged line, which is rough for the 6-fin case:
+With mismatch off, a scratch copy of the spacing bench (one ngspice process, three seeds) at tt and 4 GHz locks at code 8, vctrl 0.2778 V and vreg 0.506 V (0.496 V before), and gives (schematic):
 
-| Cross-coupled pair | Skew decay a stage | Lock error at vctrl 0.2716 V | Worst spacing error |
-|---|---|---|---|
-| 1 fin (as drawn) | 0.845 | +0.1 ps | 5.16 ps |
-| 3 fins | 0.561 | +8.6 ps | 2.35 ps |
-| 6 fins | 0.266 | +24.2 ps | 1.46 ps |
+| Spacing | 0→1 | 1→2 | 2→3 | 3→4 | 4→5 | 5→6 | 6→7 | 7→0 |
+|---|---|---|---|---|---|---|---|---|
+| Error (ps) | +1.87 | +0.06 | −0.40 | −0.59 | +0.13 | +0.17 | −0.28 | −0.96 |
 
-A pair of 6 fins brings the systematic part from 5.2 ps to about 1.5 ps, still above the 1 ps allotted, at the cost of about 10 % more delay at a given vreg, which the line bench's range and step rows would have to confirm. We did not run the seeds on it.
+The alternation is gone, and the worst systematic error is 1.87 ps against 5.2 ps, still above the 1 ps allotted. We re-ran its lock deck with every tap probed:
+
+| Tap | in | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tap_p rising less tap_n falling (ps) | −0.82 | 7.56 | 3.00 | 4.40 | 3.89 | 3.68 | 4.20 | 3.92 | 4.07 | 3.62 |
+
+A skew now settles within two stages (about −0.35 of a deviation is left after a stage), but stage 0 still leaves tap 0 with 7.6 ps against 4.0 ps, and tap 0 to tap 1 at the crossings is 2.06 ps long. Spacing 7→0 is short because stage 8 sees stage 9, whose outputs carry a 6 fF dummy instead of a tap's loads.
 
 ## Runs
+
+- `signoff sim build/scratch/stage.toml stage_spacing --corner tt --at fref=4e9` with STAGE_SEEDS="1 2 3": a scratch configuration whose one bench runs the spacing bench's own measure with one worker and three seeds, on commit 73bf351's cells (2,674 CPU-s).
+- Its nominal_lock0 deck re-run with every tap probed (`build/scratch/buffer/run.py`), for the skew table.
 
 - `signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9`, the same at 2.5 GHz, and at ss and ff at 4 GHz (their mismatch-off runs).
 - The lock0 deck of that run with every tap_p, tap_n, shifter output and the line input written out, re-run with `ngspice -b`, for the skew table and the edge rates.

@@ -34,9 +34,20 @@ The ratioed inverters with a latch. A PMOS pull-down from each drain helped litt
 
 A phase then moves by the difference of the two weights times half its tap's skew, 0.1 to 0.3 of it against all of it before. A latch of 2 fins let the rising input weigh up to 0.69. Arrays of 4 NMOS and 6 PMOS fins gave the same weights as 6 and 9, and the larger ones were taken for their matching. The cell draws about 75 µA from vdd at 4 GHz in this test, against 82 µA for the earlier cell.
 
+The ratioed sides rise more slowly than they fall, so with a balanced output inverter the cell shortened out's high time. The output inverters are 3 NMOS and 5 PMOS units, whose higher threshold centres the duty error that the cell adds (level_shifter bench, tt, schematic):
+
+| Output inverter | vreg 0.45 V | 0.55 V | 0.62 V | 0.40 V (floor copy) |
+|---|---|---|---|---|
+| 3 n : 3 p | −5.08 ps | −2.22 ps | −1.16 ps | −7.80 ps |
+| 2 n : 4 p | −1.18 ps | +1.52 ps | +2.58 ps | −3.63 ps |
+| 3 n : 5 p (drawn) | −2.83 ps | −0.03 ps | +1.07 ps | −5.41 ps |
+
+The spread of about 3.9 ps over vreg comes from the ratioed sides and no threshold removes it. Within the lock band (0.50 to 0.60 V) the drawn cell stays within about ±1 ps, but the crossing rows hold ±2 ps at 0.45 V as well, which it misses by 0.8 ps at tt. Only falling phase edges carry this error, and the spacing rows use rising ones.
+
 The interpolator's output and the monitor's replicas use the same cell on complementary vreg inputs, so they take the change without any edit.
 
 ## Runs
 
 - `build/scratch/shifter/gen2.py` writes the test deck: three copies of the cell on 40 ps ramps through 1 kΩ and 3 fF, with one input edge of a copy moved by 5 ps. Each line above is one `ngspice -b` run of it at the corner and vreg named, the sizes set through its environment (KIND, RN, RP, RPM, RL).
-- Not run: the level_shifter bench at the four crossings, and the interp and monitor benches on the new cell.
+- `signoff sim signoff/ulutaps.toml level_shifter --corner tt` for the duty errors below.
+- Not run: the level_shifter bench at ss and ff and at the four crossings, and the interp and monitor benches on the new cell.

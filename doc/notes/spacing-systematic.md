@@ -44,7 +44,13 @@ The alternation is gone, and the worst systematic error is 1.87 ps against 5.2 p
 |---|---|---|---|---|---|---|---|---|---|---|
 | tap_p rising less tap_n falling (ps) | −0.82 | 7.56 | 3.00 | 4.40 | 3.89 | 3.68 | 4.20 | 3.92 | 4.07 | 3.62 |
 
-A skew now settles within two stages (about −0.35 of a deviation is left after a stage), but stage 0 still leaves tap 0 with 7.6 ps against 4.0 ps, and tap 0 to tap 1 at the crossings is 2.06 ps long. Spacing 7→0 is short because stage 8 sees stage 9, whose outputs carry a 6 fF dummy instead of a tap's loads.
+A skew now settles within two stages (about −0.35 of a deviation is left after a stage), but stage 0 still leaves tap 0 with 7.6 ps against 4.0 ps, and tap 0 to tap 1 at the crossings is 2.06 ps long. With the reference buffer's last pair redrawn so that stage 0 sees a stage's own edges (note Reference buffer skew, section Stage 0 left tap 0 with twice a tap's skew), the same deck gives:
+
+| Spacing | 0→1 | 1→2 | 2→3 | 3→4 | 4→5 | 5→6 | 6→7 | 7→0 |
+|---|---|---|---|---|---|---|---|---|
+| Error (ps) | +1.26 | +0.26 | −0.42 | −0.47 | +0.24 | +0.26 | −0.26 | −0.87 |
+
+The worst is 1.26 ps against the 1 ps allotted. Tap 0 to tap 1 is still 0.52 ps long at the crossings and stage 8 is about 0.5 ps short, and we have not found why. Halving the 6 fF dummy load on stage 9 moved spacing 7→0 by less than 0.01 ps, so that load is not the cause. These figures come from the lock deck with the corrected lock error (−0.65 ps) taken out by the bench's slopes, not from a new run of the bench, and the seeds were not rerun on the new buffer.
 
 ## Runs
 

@@ -31,8 +31,12 @@ The review's 6-fin pair (R18) damps the skew, but drawn on the stage as it was, 
 
 A top step of 1.336 is past the tuning that ff gives code 15 (1.344, of which the step rule allows 0.95), so the code_steps row would fail there. A 3-fin main inverter brings the top step to 1.217 but leaves code 15 about 17 % faster, and code 15 at ff was 490 ps against the 420 ps of search_high, so that row would fail instead. Doubling the always-on stacked pair adds about a fin of drive at every code. Every step D(c)/D(c−1) of the drawn stage is then at or below the earlier stage's, D(0) is 0.8 % slower and D(15) 3 % faster, and the delays at the codes held in band (8 to 13 at tt) are within 1 % of the earlier stage's, so the lock vreg should hardly move. The scratch spacing run at tt and 4 GHz held code 8 and locked at vreg 0.506 V (0.496 V before), and its run of the line at the preset gave 168 ps at code 0 and 397 ps at code 12, about 4 % slower than the earlier line, partly from the heavier stage input. The line bench has not been rerun on it, so search_low, search_high, code_steps, lock_supply, range and overlap are not yet confirmed.
 
+## Corners
+
+The delay stage bench (vreg 0.55 V) gives D(15)/D(0) of 3.99 at tt, 4.41 at ss (27.7 and 121.9 ps) and 3.59 at ff (15.1 and 54.2 ps). The pair is rvt against lvt drive, so it weighs more at ss and less at ff, and the span now leaves the 3.6 to 4.3 of the crossing row delay_stage_span at ss and sits on its lower end at ff. An lvt pair, or a pair switched with the banks so that it scales with the drive at every code, would narrow this. Neither was tried.
+
 ## Runs
 
 - `build/scratch/codes/gen.py CORNER VREG CELLS` writes a deck like the delay stage bench's (three stages at vreg from a source, the code stepped from 0 to 15 one nanosecond at a time), run with `ngspice -b`, and `build/scratch/codes/show.py` prints the delays and steps. The cells were the netlist of each variant with its parallel units merged.
-- `signoff sim signoff/ulutaps.toml delay_stage --corner tt` on the drawn stage (vreg 0.55 V): D(0) 20.4 ps, D(15) 81.3 ps, ratio 3.99 (row delay_stage_span 3.6 to 4.3), and 63.7 µA at 4 GHz against 55.5 µA, the pair's crossover current.
+- `signoff sim signoff/ulutaps.toml delay_stage --corner tt` (and ss, ff) on the drawn stage (vreg 0.55 V): D(0) 20.4 ps, D(15) 81.3 ps, ratio 3.99 (row delay_stage_span 3.6 to 4.3), and 63.7 µA at 4 GHz against 55.5 µA, the pair's crossover current.
 - The same on the 6-fin stage before the always-on pair was doubled: D(0) 20.9 ps, D(15) 102.5 ps, ratio 4.90, against 20.0 ps, 80.4 ps and 4.03 on the earlier stage (vreg 0.55 V).

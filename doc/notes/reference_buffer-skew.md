@@ -28,6 +28,6 @@ Fix: the last pair is 7:7 fins of 1-fin units with a 4-unit cross-coupled pair, 
 | 8:6, pair 2 fins | −1.23 ps | 7.65 ps | +1.15 ps | 1.68 ps (0→1) |
 | 7:7, pair 4 fins (drawn) | +4.03 ps | 4.20 ps | +0.52 ps | 1.26 ps (0→1) |
 
-The reference buffer bench at tt (vline 0.55 V, two stages at code 0 as the load) gives a skew of +1.79 ps rising and −1.87 ps falling, 10 to 12 ps edges and a crossing at 45 % of vline. Its load still counts one stage input for the monitor, which now has four. The other corners were not run.
+The reference buffer bench at tt (vline 0.55 V, two stages at code 0 as the load) gives a skew of +1.79 ps rising and −1.87 ps falling, 10 to 12 ps edges and a crossing at 45 % of vline. At ss the skew is +2.54 and −2.71 ps and at ff +1.26 and −1.27 ps, inside the ±4 ps of the crossing rows, with the crossing at 45 % of vline at both. The bench's load still counts one stage input for the monitor, which now has four.
 
-Shown by: `build/scratch/buffer/run.py` on the nominal_lock0 deck of the scratch spacing run at tt and 4 GHz, each buffer given as a subcircuit ahead of the cells; `signoff sim signoff/ulutaps.toml reference_buffer --corner tt`.
+Shown by: `build/scratch/buffer/run.py` on the nominal_lock0 deck of the scratch spacing run at tt and 4 GHz, each buffer given as a subcircuit ahead of the cells; `signoff sim signoff/ulutaps.toml reference_buffer --corner tt` (and ss, ff).

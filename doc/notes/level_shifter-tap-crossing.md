@@ -42,7 +42,7 @@ The ratioed sides rise more slowly than they fall, so with a balanced output inv
 | 2 n : 4 p | −1.18 ps | +1.52 ps | +2.58 ps | −3.63 ps |
 | 3 n : 5 p (drawn) | −2.83 ps | −0.03 ps | +1.07 ps | −5.41 ps |
 
-The spread of about 3.9 ps over vreg comes from the ratioed sides and no threshold removes it. Within the lock band (0.50 to 0.60 V) the drawn cell stays within about ±1 ps, but the crossing rows hold ±2 ps at 0.45 V as well, which it misses by 0.8 ps at tt. At ss the drawn cell gives −2.19, +0.63 and +1.99 ps at 0.45, 0.55 and 0.62 V. Only falling phase edges carry this error, and the spacing rows use rising ones.
+The spread of about 3.9 ps over vreg comes from the ratioed sides and no threshold removes it. Within the lock band (0.50 to 0.60 V) the drawn cell stays within about ±1 ps, but the crossing rows hold ±2 ps at 0.45 V as well, which it misses by 0.8 ps at tt. At ss the drawn cell gives −2.19, +0.63 and +1.99 ps at 0.45, 0.55 and 0.62 V, and at ff −3.64, −0.46 and +0.57 ps. Only falling phase edges carry this error, and the spacing rows use rising ones.
 
 The interpolator's output and the monitor's replicas use the same cell on complementary vreg inputs, so they take the change without any edit.
 
@@ -50,4 +50,4 @@ The interpolator's output and the monitor's replicas use the same cell on comple
 
 - `build/scratch/shifter/gen2.py` writes the test deck: three copies of the cell on 40 ps ramps through 1 kΩ and 3 fF, with one input edge of a copy moved by 5 ps. Each line above is one `ngspice -b` run of it at the corner and vreg named, the sizes set through its environment (KIND, RN, RP, RPM, RL).
 - `signoff sim signoff/ulutaps.toml level_shifter --corner tt` for the duty errors below.
-- The same at ss. Not run: the level_shifter bench at ff and at the four crossings, and the interp and monitor benches on the new cell.
+- The same at ss and ff. Not run: the level_shifter bench at the four crossings, and the interp and monitor benches on the new cell.

@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
-import resource
 import sys
 
 from ulutaps import interp
 from ulutaps.bench import Corner, figure
 from ulutaps.waveform import MeasurementError
 
+failed = False
 try:
     interp.measure(Corner(), figure)
 except MeasurementError as error:
     print(f"interp bench failed: {error}", file=sys.stderr)
-    sys.exit(1)
+    failed = True
 
-usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-figure("bench_cpu_s", sum(use.ru_utime + use.ru_stime for use in usage))
+figure("bench_cpu_s", interp.cpu_seconds())
+sys.exit(1 if failed else 0)

@@ -3,6 +3,9 @@ interpolator: code steps over two sectors and both phase boundaries
 .param fref=4e9
 .param vreg={fref > 3.2e9 ? 0.6 : 0.47}
 .param cstage=0.5f ctap=3f
+* Share of the period each tap is high. The line's own taps are high for 53 to
+* 56 % of it, which --at tap_high=0.55 emulates.
+.param tap_high=0.5
 .param period={1/fref} start={period/2} window={3*period}
 .csparam period={period} start={start} supply={vreg} logic_supply={vdd}
 
@@ -34,14 +37,14 @@ ctap tap vss {ctap*cap_scale}
 cnext next vss {cstage*cap_scale}
 .ends
 
-vphase0 clock0 0 pulse({vdd} 0 {start} 15p 15p {period/2-15p} {period})
-vphase1 clock1 0 pulse({vdd} 0 {start+period/8} 15p 15p {period/2-15p} {period})
-vphase2 clock2 0 pulse({vdd} 0 {start+2*period/8} 15p 15p {period/2-15p} {period})
-vphase3 clock3 0 pulse({vdd} 0 {start+3*period/8} 15p 15p {period/2-15p} {period})
-vphase4 clock4 0 pulse({vdd} 0 {start+4*period/8} 15p 15p {period/2-15p} {period})
-vphase5 clock5 0 pulse({vdd} 0 {start+5*period/8} 15p 15p {period/2-15p} {period})
-vphase6 clock6 0 pulse({vdd} 0 {start+6*period/8} 15p 15p {period/2-15p} {period})
-vphase7 clock7 0 pulse({vdd} 0 {start+7*period/8} 15p 15p {period/2-15p} {period})
+vphase0 clock0 0 pulse({vdd} 0 {start} 15p 15p {tap_high*period-15p} {period})
+vphase1 clock1 0 pulse({vdd} 0 {start+period/8} 15p 15p {tap_high*period-15p} {period})
+vphase2 clock2 0 pulse({vdd} 0 {start+2*period/8} 15p 15p {tap_high*period-15p} {period})
+vphase3 clock3 0 pulse({vdd} 0 {start+3*period/8} 15p 15p {tap_high*period-15p} {period})
+vphase4 clock4 0 pulse({vdd} 0 {start+4*period/8} 15p 15p {tap_high*period-15p} {period})
+vphase5 clock5 0 pulse({vdd} 0 {start+5*period/8} 15p 15p {tap_high*period-15p} {period})
+vphase6 clock6 0 pulse({vdd} 0 {start+6*period/8} 15p 15p {tap_high*period-15p} {period})
+vphase7 clock7 0 pulse({vdd} 0 {start+7*period/8} 15p 15p {tap_high*period-15p} {period})
 xtap0 clock0 phase0 vreg 0 line_tap
 xtap1 clock1 phase1 vreg 0 line_tap
 xtap2 clock2 phase2 vreg 0 line_tap

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from ulutaps import interp
-from ulutaps.waveform import MeasurementError
+from ulutaps.waveform import MeasurementError, crossings
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -73,6 +73,28 @@ def test_a_level_without_the_interpolator_section_fails():
         interp.interpolator_branch(".subckt ulutaps a\n* INTERPOLATOR\nxi a b interpolator\n.ends ulutaps\n")
 
 
+def test_the_tap_generator_leaves_out_the_branches_on_vdd():
+    level = interp.PHASE_LEVEL.read_text()
+    generator = interp.tap_generator(level).splitlines()
+    assert generator[0].split()[:3] == [".subckt", "tap_generator", "ref"]
+    assert generator[0].split()[2:] == next(entry for entry in level.splitlines()
+                                            if entry.startswith(".subckt phase_generator")).split()[2:]
+    assert generator[-1] == ".ends tap_generator"
+    names = [entry.split()[0] for entry in generator if entry.lower().startswith("x")]
+    assert "xline" in names and "xmux_even" in names and "xshift8" in names and "xfirst8" in names
+    assert not any(name.startswith(("xdetector", "xphase", "xclock")) for name in names)
+
+
+def test_a_phase_generator_without_its_branches_fails():
+    level = interp.PHASE_LEVEL.read_text()
+    with pytest.raises(MeasurementError):
+        interp.tap_generator(level.replace("* SAMPLER BRANCH", "* SAMPLERS"))
+    with pytest.raises(MeasurementError):
+        interp.tap_generator(level.replace(".ends phase_generator", ""))
+    with pytest.raises(MeasurementError):
+        interp.tap_generator("")
+
+
 # LINE DELAYS
 
 def line_edges(delay, count=12, start=1e-9):
@@ -93,74 +115,147 @@ def test_launch_delays_without_a_tap_8_edge_are_nan():
     assert np.all(np.isnan(found[7:]))
 
 
-def test_search_delays_mark_a_launch_that_has_not_arrived_as_late():
-    early = interp.search_delays(*line_edges(0.9 * PERIOD), [(1.05e-9, 1.05e-9 + 2.25 * PERIOD)], PERIOD)
-    assert early == pytest.approx([0.9 * PERIOD])
-    late = interp.search_delays(*line_edges(1.6 * PERIOD), [(1.05e-9, 1.05e-9 + 2.25 * PERIOD)], PERIOD)
-    assert late == [math.inf]
-
-
-def test_a_search_window_too_short_for_a_launch_fails():
+def test_the_timed_delay_of_an_early_and_a_late_launch():
+    assert interp.timed_delay(*line_edges(0.9 * PERIOD), 1.05e-9, PERIOD) == pytest.approx(0.9 * PERIOD)
+    assert interp.timed_delay(*line_edges(1.2 * PERIOD), 1.05e-9, PERIOD) == pytest.approx(1.2 * PERIOD)
+    assert interp.timed_delay(*line_edges(1.4 * PERIOD), 1.05e-9, PERIOD) == math.inf
+    tap0, tap1, tap8 = line_edges(1.1 * PERIOD)
+    assert interp.timed_delay(tap0, tap1, tap8[:1], 1.05e-9, PERIOD) == math.inf
     with pytest.raises(MeasurementError):
-        interp.search_delays(*line_edges(0.9 * PERIOD), [(1.05e-9, 1.05e-9 + 1.2 * PERIOD)], PERIOD)
+        interp.timed_delay(tap0, tap1, tap8, 9e-9, PERIOD)
 
 
-def test_the_held_code_is_the_first_late_one():
-    delays = np.array([160, 200, 190, 240, 262, 249, 300]) * PS
-    assert interp.held_code(delays, PERIOD) == 4
-    assert interp.held_code([200 * PS, math.inf, 240 * PS], PERIOD) == 1
+def search(delays):
+    """The codes read and the code held by the halving search on a line with these delays at the preset."""
+    readings = {}
+    while (code := interp.next_search_code(readings)) is not None:
+        readings[code] = delays[code] >= PERIOD
+    return list(readings), interp.held_code(readings)
 
 
-@pytest.mark.parametrize("delays", [[260 * PS, 300 * PS], [200 * PS, 240 * PS], [200 * PS, math.nan, 300 * PS]])
-def test_no_held_code_fails(delays):
+@pytest.mark.parametrize("held", range(1, 16))
+def test_the_search_holds_the_first_late_code(held):
+    delays = [PERIOD * (0.7 + 0.3 * (code - held + 1) / 4) if code < held else PERIOD * (1.0 + 0.02 * (code - held))
+              for code in range(16)]
+    read, found = search(delays)
+    assert found == held
+    assert read[0] == 8
+    assert len(read) <= 5
+
+
+@pytest.mark.parametrize("readings", [{0: True}, {8: False, 4: True, 12: False}, {8: False, 12: False, 14: False, 15: False}])
+def test_a_search_with_no_code_to_hold_fails(readings):
     with pytest.raises(MeasurementError):
-        interp.held_code(delays, PERIOD)
+        interp.held_code(readings)
 
 
-def test_level_delays_average_the_last_launches_of_each_level():
-    tap0 = 1e-9 + np.arange(20) * PERIOD
-    delay = np.where(np.arange(20) < 10, 260 * PS, 240 * PS)
-    end_first, end_second = tap0[10] - 1 * PS, tap0[19] + 300 * PS
-    found = interp.level_delays(tap0, tap0 + delay / 8, tap0 + delay, [end_first, end_second], PERIOD)
-    assert found == pytest.approx([260 * PS, 240 * PS])
-
-
-def exponential_line(volts):
-    return 300 * PS * math.exp(-(volts - 0.27) / 0.05 - 20 * (volts - 0.27) ** 2)
-
-
-def test_lock_control_of_a_line_with_a_known_answer():
-    # log delay is quadratic in vctrl, so three points give it exactly
-    answer = 0.27 + (-20 + math.sqrt(20 ** 2 + 4 * 20 * math.log(1.2))) / (2 * 20)
-    assert exponential_line(answer) == pytest.approx(PERIOD)
-    points = [(volts, exponential_line(volts)) for volts in (0.27, 0.276, 0.282, 0.33)]
-    assert interp.lock_control(points, PERIOD) == pytest.approx(answer, abs=1e-7)
-    assert interp.lock_control(points[::-1], PERIOD) == pytest.approx(answer, abs=1e-7)
-
-
-def test_lock_control_extends_the_two_nearest_points_a_little():
-    found = interp.lock_control([(0.25, exponential_line(0.25)), (0.26, exponential_line(0.26)),
-                                 (0.27, exponential_line(0.27))], PERIOD)
-    assert 0.278 < found < 0.2805
-
-
-@pytest.mark.parametrize("points", [[(0.27, 300 * PS)], [(0.27, 300 * PS), (0.27, 280 * PS)],
-                                    [(0.27, 300 * PS), (0.28, math.inf)], [(0.27, 400 * PS), (0.28, 390 * PS)],
-                                    [(0.27, 300 * PS), (0.28, 300 * PS)]])
-def test_lock_control_without_two_good_points_near_the_period_fails(points):
+def test_an_unfinished_search_gives_no_held_code():
     with pytest.raises(MeasurementError):
-        interp.lock_control(points, PERIOD)
+        interp.held_code({8: True})
 
 
-def test_the_guess_rises_with_the_delay_at_the_preset_and_falls_with_the_sensitivity():
-    near = interp.probe_control(0.27, 0.50, 0.33, 0.60, 1.05 * PERIOD, PERIOD, 1.9)
-    far = interp.probe_control(0.27, 0.50, 0.33, 0.60, 1.25 * PERIOD, PERIOD, 1.9)
-    steep = interp.probe_control(0.27, 0.50, 0.33, 0.60, 1.05 * PERIOD, PERIOD, 2.4)
-    vreg = 0.50 * 1.05 ** (1 / 1.9)
-    assert near == pytest.approx(0.27 + (vreg - 0.50) * 0.6)
-    assert 0.27 < steep < near < far
+def test_trial_delays_skip_the_first_launch_and_those_still_in_flight():
+    tap0 = 20 * PS + 100 * PS + np.arange(4) * PERIOD
+    delay = np.array([240, 252, 251, 251]) * PS
+    found = interp.trial_delays(tap0, tap0 + delay / 8, (tap0 + delay)[:3], 220 * PS, 4 * PERIOD, PERIOD)
+    assert found == pytest.approx([252 * PS, 251 * PS])
     with pytest.raises(MeasurementError):
-        interp.probe_control(0.27, 0.50, 0.33, 0.60, 0.9 * PERIOD, PERIOD, 1.9)
+        interp.trial_delays(tap0, tap0 + delay / 8, (tap0 + delay)[:2], 220 * PS, 4 * PERIOD, PERIOD)
+
+
+def linear_sweep():
+    vctrl = np.arange(0.23, 0.40, 0.001)
+    return vctrl, {"vreg": 0.48 + 1.6 * (vctrl - 0.25)}
+
+
+def test_the_first_trial_follows_the_power_law_and_the_regulator_offset():
+    sweep = linear_sweep()
+    # the line's vreg sits 10 mV under the swept regulator's at the preset
+    found = interp.first_trial(sweep, 0.25, 0.47, 1.05 * PERIOD, PERIOD, 1.9)
+    assert found == pytest.approx(0.25 + 0.47 * (1.05 ** (1 / 1.9) - 1) / 1.6, abs=1e-9)
+    assert 0.25 < found < interp.first_trial(sweep, 0.25, 0.47, 1.2 * PERIOD, PERIOD, 1.9)
+    assert interp.first_trial(sweep, 0.25, 0.47, math.inf, PERIOD) == pytest.approx(
+        interp.first_trial(sweep, 0.25, 0.47, interp.LATE_WINDOW * PERIOD, PERIOD))
+    with pytest.raises(MeasurementError):
+        interp.first_trial(sweep, 0.25, 0.47, 0.95 * PERIOD, PERIOD)
+
+
+# RECORDED TAPS
+
+def tap_wave(shift, drift=0.0, span=5, edge=5 * PS):
+    """Nine taps of 0.5 V with logistic edges, rising an eighth of a period apart from shift and high for
+    55 % of the period."""
+    time = np.arange(0, span * PERIOD, 0.7 * PS)
+    wave = {"time": time, "vreg": np.full_like(time, 0.5) + drift * time / PERIOD}
+    for k in range(9):
+        since = (time - shift - k * PERIOD / 8 + 0.2 * PERIOD) % PERIOD - 0.2 * PERIOD
+        rising = 0.5 * (1 + np.tanh(since / (2 * edge)))
+        falling = 0.5 * (1 + np.tanh((0.55 * PERIOD - since) / (2 * edge)))
+        wave[f"xphases.tap_p{k}"] = 0.5 * rising * falling
+    return wave
+
+
+@pytest.mark.parametrize("shift", [37 * PS, 113 * PS, 0.0])
+def test_the_recorded_taps_keep_their_phases(shift):
+    grid, record = interp.recorded_period(tap_wave(shift), 3 * PERIOD, PERIOD, [*interp.TAPS, "vreg"])
+    assert grid[0] == 0 and grid[-1] == pytest.approx(PERIOD)
+    zero = interp.tap_phase(grid, record, 0)
+    assert interp.wrapped(zero - shift, PERIOD) == pytest.approx(0, abs=0.1 * PS)
+    for k in range(1, 9):
+        assert interp.wrapped(interp.tap_phase(grid, record, k) - zero - k * PERIOD / 8, PERIOD) == pytest.approx(0, abs=0.1 * PS)
+
+
+def test_the_record_repeats_without_a_jump():
+    grid, record = interp.recorded_period(tap_wave(40 * PS, drift=0.01), 3 * PERIOD, PERIOD, ["vreg"])
+    assert record["vreg"][-1] == pytest.approx(record["vreg"][0])
+    assert record["vreg"][0] == pytest.approx(0.53)
+
+
+def test_a_record_beyond_the_run_fails():
+    with pytest.raises(MeasurementError):
+        interp.recorded_period(tap_wave(40 * PS), 4.5 * PERIOD, PERIOD, ["vreg"])
+    with pytest.raises(MeasurementError):
+        interp.recorded_period(tap_wave(40 * PS), PERIOD, PERIOD, ["xphases.tap_p9"])
+
+
+def test_a_tap_that_does_not_switch_fails():
+    grid, record = interp.recorded_period(tap_wave(40 * PS), PERIOD, PERIOD, [*interp.TAPS, "vreg"])
+    record["xphases.tap_p3"] = np.full_like(grid, 0.1)
+    with pytest.raises(MeasurementError):
+        interp.tap_phase(grid, record, 3)
+
+
+def test_a_fourier_record_rebuilds_the_taps_and_keeps_their_edges():
+    grid, record = interp.recorded_period(tap_wave(40 * PS), PERIOD, PERIOD, [*interp.TAPS, "vreg"])
+    mean, terms = interp.fourier_terms(grid, record["xphases.tap_p3"])
+    assert mean == pytest.approx(0.5 * 0.55, abs=2e-3)
+    assert len(terms) % interp.HARMONIC_STEP == 0
+    rebuilt = mean + sum(size * np.cos(2 * np.pi * k * grid / PERIOD + phase) for k, (size, phase) in enumerate(terms, 1))
+    assert np.max(np.abs(rebuilt - record["xphases.tap_p3"])) <= interp.RECORD_TOLERANCE
+    edge = crossings_of(grid, rebuilt - 0.25)
+    assert interp.wrapped(edge - 40 * PS - 3 * PERIOD / 8, PERIOD) == pytest.approx(0, abs=0.05 * PS)
+
+
+def crossings_of(grid, values):
+    found = crossings(grid, values, 0.0, "rise")
+    assert len(found) == 1
+    return found[0]
+
+
+def test_a_record_with_a_jump_is_beyond_the_harmonics():
+    grid = np.linspace(0, PERIOD, 501)
+    with pytest.raises(MeasurementError):
+        interp.fourier_terms(grid, np.where(grid < PERIOD / 2, 0.0, 0.5) + 1e-3 * np.arange(501) % 2)
+
+
+def test_the_repeated_source_ramps_and_then_repeats_the_record():
+    grid = np.linspace(0, PERIOD, 501)
+    values = 0.3 + 0.1 * np.cos(2 * np.pi * grid / PERIOD + 0.5)
+    text = interp.repeated_source("tap1", "tap_source1", grid, values, 0.2e-9)
+    lines = text.splitlines()
+    assert lines[0] == "btap1 tap_source1 0 v = min(time/2e-10, 1) * (0.3"
+    assert len(lines) == 1 + interp.HARMONIC_STEP and lines[-1].endswith(")")
+    assert lines[1].startswith("+ +0.1*cos(2.5132741e+10*(time-2e-10)+0.500000)")
 
 
 # CODE SCHEDULE AND EDGES
@@ -173,10 +268,16 @@ def test_the_schedule_moves_one_lsb_a_code_through_the_wrap():
 
 
 def test_the_first_expected_edge_comes_after_the_warm_up():
-    edge = interp.first_edge(PERIOD, 112 * PS, 150 * PS, 3e-9)
+    edge = interp.first_expected(PERIOD, 112 * PS, 150 * PS, 3e-9)
     assert 3e-9 <= edge < 3e-9 + PERIOD
-    offset = (edge - interp.REFERENCE_AT - 262 * PS + PERIOD / 2) % PERIOD - PERIOD / 2
-    assert offset == pytest.approx(0, abs=1e-16)
+    assert interp.wrapped(edge - interp.line.RAMP - 262 * PS, PERIOD) == pytest.approx(0, abs=1e-16)
+
+
+def test_replayed_tap_0_edges_repeat_from_the_end_of_the_ramp():
+    edges = interp.tap0_edges(40 * PS, 2e-9, PERIOD)
+    assert edges[0] == pytest.approx(interp.line.RAMP + 40 * PS)
+    assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, PERIOD))
+    assert edges[-1] > 2e-9
 
 
 @pytest.mark.parametrize("count", [1, 2, 3, 4])
@@ -189,9 +290,9 @@ def test_parts_share_their_end_codes(count):
 
 
 def test_runs_at_once_from_the_environment():
-    assert interp.runs_at_once({}) == interp.RUNS_AT_ONCE
-    assert interp.runs_at_once({interp.RUNS_VARIABLE: "2"}) == 2
-    for text in ("0", "5", "two", ""):
+    assert interp.runs_at_once({}) == 2
+    assert interp.runs_at_once({interp.RUNS_VARIABLE: "1"}) == 1
+    for text in ("0", "9", "two", ""):
         with pytest.raises(MeasurementError):
             interp.runs_at_once({interp.RUNS_VARIABLE: text})
 
@@ -264,47 +365,6 @@ def test_inl_needs_a_whole_turn_of_steps(steps):
         interp.inl_lsb(steps)
 
 
-def test_phase_mean_across_the_end_of_the_period():
-    assert interp.phase_mean([PERIOD - 2 * PS, 4 * PS], PERIOD) == pytest.approx(1 * PS, abs=1e-15)
-    with pytest.raises(MeasurementError):
-        interp.phase_mean([], PERIOD)
-
-
-# WHOLE RUN ANALYSIS
-
-def step_wave(places, changes, line_error=0.0, drop_iclk=False):
-    """A code step run's waveform: taps and iclk as ramps through half their supply at the given times."""
-    time = np.arange(0, changes[-1] + 3 * PERIOD, 1 * PS)
-    period_count = np.floor((time - 0.3e-9) / PERIOD)
-    def clock(edges):
-        values = np.zeros_like(time)
-        for edge in edges:
-            values = np.where((time >= edge - 5 * PS) & (time < edge + PERIOD / 2), np.clip((time - edge + 5 * PS) / 10e-12, 0, 1), values)
-        return values
-    tap0 = 0.3e-9 + np.arange(int(period_count.max()) + 2) * PERIOD
-    wave = {"time": time, "vreg": np.full_like(time, 0.5)}
-    wave["xphases.tap_p0"] = 0.5 * clock(tap0)
-    wave["xphases.tap_p1"] = 0.5 * clock(tap0 + PERIOD / 8)
-    wave["xphases.tap_p8"] = 0.5 * clock(tap0 + PERIOD + line_error)
-    iclk = []
-    for index, (start, end) in enumerate(zip(changes, [*changes[1:], time[-1]])):
-        iclk += [edge for edge in tap0 + places[index] if start <= edge < end]
-    if not drop_iclk:
-        wave["iclk"] = 0.7 * clock(iclk)
-    return wave
-
-
-def test_a_step_run_gives_each_code_its_position():
-    places = [100 * PS, 104 * PS, 108 * PS]
-    changes = [0.0, 3.2e-9, 3.2e-9 + 2 * PERIOD]
-    stop = changes[-1] + 2 * PERIOD + PERIOD / 8
-    found, errors, supply = interp.analyse_steps(step_wave(places, changes, line_error=1 * PS), changes, stop, PERIOD, 0.7)
-    assert found == pytest.approx(places, abs=0.01 * PS)
-    assert errors == pytest.approx(np.full(len(errors), 1 * PS), abs=0.01 * PS)
-    assert supply == pytest.approx(0.5)
-
-
-def test_a_step_run_without_iclk_fails():
-    changes = [0.0, 3.2e-9, 3.2e-9 + 2 * PERIOD]
-    with pytest.raises(MeasurementError):
-        interp.analyse_steps(step_wave([100 * PS] * 3, changes, drop_iclk=True), changes, changes[-1] + 2 * PERIOD, PERIOD, 0.7)
+def test_wrapped_differences_stay_within_half_a_period():
+    assert interp.wrapped(PERIOD - 2 * PS, PERIOD) == pytest.approx(-2 * PS)
+    assert interp.wrapped(3 * PS, PERIOD) == pytest.approx(3 * PS)

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import resource
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -8,41 +9,55 @@ import numpy as np
 from . import line, ngspice
 from .bench import ROOT
 from .logic import RTL, icarus
+from .spacing import control_for_vreg, initial_lines, read_state, regulator_nodes, secant, seed_state
 from .waveform import MeasurementError, crossings, read
 
 CODES = 64
 DECODE_BENCH = ROOT / "benches" / "logic" / "ulutaps_decode_tb.sv"
 PRODUCT_LEVEL = ROOT / "spice" / "ulutaps.spice"
+PHASE_LEVEL = ROOT / "spice" / "phase_generator.spice"
+STEP = 1e-12
+LINE_STEP = 2e-12  # as the line bench; a line deck at 5 ps aborts
+CONTROL_EDGE = 20e-12
+
+# LINE RUNS
 REFERENCE_AT = 0.3e-9
 WARMUP = 3e-9  # vreg rings for about 2.5 ns after power-up (tt)
-STEP = 1e-12
-CONTROL_EDGE = 20e-12
-VCTRL_EDGE = 50e-12
+STATE_LEAD = 20e-12  # a state is saved this long before a reference edge
+SEARCH_CODES = 16
+LATE_WINDOW = 1.25  # periods a timed launch is followed before it counts as late
+LAUNCH_DELAY = 0.2e-9  # reference edge to tap 0, at most 0.15 ns at ss
+SENSITIVITY = 1.9  # the line's -dln(D)/dln(vreg) at tt, for the first trial only
+LOCK_TRIALS = 4
+LOCK_TOLERANCE = 0.1  # LSB, the last launch's delay less a period
+LOCK_PERIODS = 4  # length of a trial run; its first launch is not measured
+SWEEP_BELOW, SWEEP_ABOVE, SWEEP_STEP = 0.02, 0.15, 1e-3  # regulator DC sweep about the preset vctrl
+# The line runs leave out the phase generator's detector and sampler branches and the samplers on the
+# phases. All of them hang on the shifters' first buffers on vdd, so nothing of them reaches the taps, and
+# they held about a fifth of the deck's devices.
+LEFT_OUT = ("DETECTOR BRANCH", "SAMPLER BRANCH")
+BRANCH_LOADS = [("ref_vdd", 3.0), ("monitor_early", 1.0), ("monitor_late", 1.0), ("mux_even", 1.0), ("mux_odd", 1.0)]
+TAPS = [f"xphases.tap_p{k}" for k in range(9)]
 
-# Transients run at once. The code search and the code steps are each split over this many runs, each
-# with its own warm-up, so that a 2.5 GHz run stays well inside the bench's hour. RUNS_VARIABLE lowers it on
-# a shared machine while designing.
-RUNS_AT_ONCE = 4
-RUNS_VARIABLE = "ULUTAPS_INTERP_RUNS"
-
-# Held code search: each code holds for SEARCH_HOLD periods and its first launch at least SEARCH_SETTLE
-# periods after the change is timed, so a period always remains for that launch to reach tap 8.
-SEARCH_HOLD = 2.25
-SEARCH_SETTLE = 0.25
-
-# Lock control voltage: the held code at three guesses in turn, each from its delay at the preset and one of
-# these sensitivities -dln(D)/dln(vreg). The line gave 1.8 to 2.0 at tt, through the regulator's slope.
-SENSITIVITIES = (2.4, 1.9, 1.4)
-LEVEL_HOLD = 1.5e-9
-LEVEL_LAUNCHES = 3  # launches averaged at the end of each level
-
-# Code steps: each code holds for CODE_CYCLES periods and changes CHANGE_AFTER periods after the edge the
-# previous code is measured on, so the change never falls inside a measured edge. The first edge after a
-# change still carries the previous code's falling edge and moved by up to 0.04 LSB (tt, 4 GHz), so the
-# second is measured.
+# REPLAY
+RECORD_STEP = 0.5e-12
+# The recorded taps are replayed as Fourier series in behavioural sources, with the fewest harmonics (in
+# steps of HARMONIC_STEP) that stay within RECORD_TOLERANCE of the record. As PWL sources every point was a
+# breakpoint, the replay took steps of 0.1 ps and cost over 18 s of CPU a simulated ns at tt.
+RECORD_TOLERANCE = 1e-3
+HARMONIC_STEP, HARMONICS_MOST = 8, 128
+SUPPLY_OHMS = 10.0
+REPLAY_SETTLE = 3  # periods after the supplies ramp before the first measured edge
+PROBE_PERIODS = 6
+# Each code holds for CODE_CYCLES periods and changes CHANGE_AFTER periods after the edge the previous
+# code is measured on. Its second edge is measured, since the first follows a falling edge made under the
+# previous code and stood up to 0.04 LSB from the settled edge at tt and 4 GHz.
 CODE_CYCLES = 2
 CHANGE_AFTER = 0.125
-LOCK_TOLERANCE = 0.1  # LSB, the line's mean delay less a period over the code step runs
+PARTS = 2  # code step runs, each with its own warm-up
+RUNS_VARIABLE = "ULUTAPS_INTERP_RUNS"
+RUNS_DEFAULT = 2
+RUNS_MOST = 8
 
 
 # DECODE FROM THE LOGIC
@@ -109,82 +124,31 @@ def interpolator_branch(text):
     return "\n".join([f".subckt interpolator_branch {' '.join(nets)}", *body, ".ends interpolator_branch"])
 
 
-# DECK
-
-def stepped(name, schedule, edge, ramp=False):
-    """A PWL source at node name_source that takes each (time, level) of schedule in turn."""
-    first = schedule[0][1]
-    points = ["0", "0", f"{line.RAMP:.3g}", first] if ramp else ["0", first]
-    level = first
-    for time, new in schedule[1:]:
-        if new != level:
-            points += [f"{time:.6g}", level, f"{time + edge:.6g}", new]
-            level = new
-    return f"v{name} {name}_source 0 pwl({' '.join(points)})"
-
-
-def driven(name, schedule, edge, ramp=False):
-    return [stepped(name, schedule, edge, ramp), f"r{name} {name}_source {name} {line.DRIVER_OHMS:g}"]
-
-
-def logic_level(bit):
-    return "{vdd}" if bit else "0"
-
-
-def deck_body(branch, period, codes, controls, vctrls, stop):
-    """The line on its regulator with the muxes, the interpolator branch and their loads.
-
-    codes [(time, line code)], controls [(time, decoded interpolator code)] and vctrls [(time, volts)] each
-    start at time zero."""
-    lines = [branch, "", "* SUPPLIES AND CONTROL VOLTAGE",
-             "* Powered up from zero, because the operating point of the whole line does not converge",
-             f"vdd vdd 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})", f"vdd_load vdd_load 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})"]
-    lines += driven("vctrl", [(time, f"{volts:.6g}") for time, volts in vctrls], VCTRL_EDGE, ramp=True)
-    lines += ["xregulator vctrl vreg vdd 0 regulator",
-              "", "* REFERENCE: 15 ps edges through a source resistance and a kit buffer",
-              f"vsource source 0 pulse(0 {{vdd}} {REFERENCE_AT:.4g} 15p 15p {period / 2 - 15e-12:.6g} {period:.6g})",
-              "rsource source ref_in 50", "xbuffer 0 vdd ref_in ref BUFx4_ASAP7_75t_R",
-              "", "* LINE CODE"]
-    for bit in range(4):
-        lines += driven(f"code{bit}", [(time, logic_level(code >> bit & 1)) for time, code in codes], CONTROL_EDGE)
-    lines += ["", "* SELECTS AND WEIGHTS"]
-    for net in control_levels(controls[0][1]):
-        lines += driven(net, [(time, logic_level(control_levels(entry)[net])) for time, entry in controls], CONTROL_EDGE)
-
-    phases = " ".join(f"phase{k}" for k in range(8))
-    phases_b = " ".join(f"phase_b{k}" for k in range(8))
-    selects = " ".join([*[f"select_even{k}" for k in range(3, -1, -1)], *[f"select_odd{k}" for k in range(3, -1, -1)]])
-    weights = " ".join(f"weight{k}" for k in range(7, -1, -1))
-    lines += ["", "* LINE, MUXES AND INTERPOLATOR",
-              f"xphases ref ref_vdd pd_ref pd_fb clock_ls {phases} {phases_b} monitor_early monitor_late mux_even mux_odd "
-              f"code3 code2 code1 code0 {selects} vreg vdd 0 phase_generator",
-              f"xbranch mux_even mux_odd {weights} iclk vreg vdd 0 interpolator_branch",
-              "", "* BRANCH LOADS: detector, sampler clock and divider inputs"]
-    for net, farads in [("pd_ref", 1.0), ("pd_fb", 1.0), ("clock_ls", 5.0), ("ref_vdd", 3.0), ("monitor_early", 1.0),
-                        ("monitor_late", 1.0)]:
-        lines.append(f"cload_{net} {net} 0 {{{farads:g}f*cap_scale}}")
-    lines += ["", "* LOADS: a receiver sampler and 1 fF on each phase and on iclk",
-              f"vdata data_source 0 pwl(0 0 {line.RAMP:.3g} {{0.55*vdd}})",
-              f"vdata_b data_b_source 0 pwl(0 0 {line.RAMP:.3g} {{0.45*vdd}})",
-              f"rdata data_source data {line.DRIVER_OHMS:g}", f"rdata_b data_b_source data_b {line.DRIVER_OHMS:g}"]
-    for k in range(8):
-        lines += [f"xload{k} phase{k} data data_b load_q{k} load_qb{k} vdd_load 0 sampler",
-                  f"cload{k} phase{k} 0 {{1f*cap_scale}}", f"cload_b{k} phase_b{k} 0 {{2f*cap_scale}}"]
-    lines += ["xload_iclk iclk data data_b load_q_iclk load_qb_iclk vdd_load 0 sampler", "cload_iclk iclk 0 {1f*cap_scale}"]
-    lines += ["", ".options klu method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {STEP:.3g} uic",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata interp.txt xphases.tap_p0 xphases.tap_p1 xphases.tap_p8 iclk vreg", "quit", ".endc"]
-    return "\n".join(lines)
-
-
-def simulate(corner, name, body, minutes=60):
-    """Run one deck in its own folder and return its waveform."""
-    folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "interp.sp"
-    deck.write_text(corner.deck(f"* interp bench, {name}", body))
-    ngspice.run(deck, folder / "interp.log", minutes=minutes)
-    return read(folder / "interp.txt")
+def tap_generator(text):
+    """The phase generator level without the sections named in LEFT_OUT, as subcircuit tap_generator."""
+    body, inside, section, dropped = [], False, "", set()
+    for line_text in text.splitlines():
+        stripped = line_text.strip()
+        if stripped.lower().startswith(".subckt phase_generator "):
+            inside = True
+            body.append(".subckt tap_generator " + stripped.split(None, 2)[2])
+            continue
+        if not inside:
+            continue
+        if stripped.lower().startswith(".ends"):
+            body.append(".ends tap_generator")
+            break
+        if re.fullmatch(r"\*\s*[A-Z][A-Z ,]*", stripped):
+            section = stripped.lstrip("* ").strip()
+        if section in LEFT_OUT and stripped.lower().startswith("x"):
+            dropped.add(section)
+            continue
+        body.append(line_text)
+    if not body or body[-1] != ".ends tap_generator":
+        raise MeasurementError("the phase generator level has no whole phase_generator subcircuit")
+    if dropped != set(LEFT_OUT):
+        raise MeasurementError(f"the phase generator level has no instances under {sorted(set(LEFT_OUT) - dropped)}")
+    return "\n".join(body)
 
 
 # EDGES
@@ -193,17 +157,6 @@ def column(wave, name):
     if name not in wave:
         raise MeasurementError(f"the waveform has no {name}")
     return wave[name]
-
-
-def tap_edges(wave):
-    """Rising edges of taps 0, 1 and 8 at half the supply of the moment."""
-    half = column(wave, "vreg") / 2
-    return [crossings(column(wave, "time"), column(wave, f"xphases.tap_p{k}") - half, 0.0, "rise") for k in (0, 1, 8)]
-
-
-def clock_edges(wave, vdd):
-    return crossings(column(wave, "time"), column(wave, "iclk"), vdd / 2, "rise")
-
 
 def launch_delays(tap0, tap1, tap8, period):
     """For each tap 0 edge, the delay to the tap 8 edge of the same launch, or nan where there is none.
@@ -225,98 +178,230 @@ def launch_delays(tap0, tap1, tap8, period):
     return found
 
 
-def search_delays(tap0, tap1, tap8, windows, period, settle=SEARCH_SETTLE):
-    """Tap 0 to tap 8 delay of the first launch at least settle periods into each (start, end) window.
+# SEARCH AND LOCK
 
-    A launch whose tap 8 edge has not come when its window ends gives inf: its code held for at least a
-    period after it, so it is late."""
+def next_search_code(readings):
+    """The next code the search must read at the preset, or None once the held code is known.
+
+    readings maps each code read so far to True where its delay reached the period. The line's delay rises
+    with the code, so halving the codes between the highest early and the lowest late reading finds the
+    first late code. Code 0 is read only when code 1 is late, since the search needs it early."""
+    if readings.get(0):
+        raise MeasurementError("code 0 already reaches the period at the preset, so no search can stop")
+    low = max((code for code, late in readings.items() if not late), default=0)
+    high = min((code for code, late in readings.items() if late), default=SEARCH_CODES)
+    if low >= high:
+        raise MeasurementError(f"code {low} reads early above late code {high}, so the line is not monotonic")
+    if high - low > 1:
+        return (low + high + 1) // 2
+    if high == 1 and 0 not in readings:
+        return 0
+    return None
+
+
+def held_code(readings):
+    """The first late code, once next_search_code has no code left to read."""
+    if next_search_code(readings) is not None:
+        raise MeasurementError(f"the search has not finished: {readings}")
+    late = [code for code, found in readings.items() if found]
+    if not late:
+        raise MeasurementError(f"no code reaches the period at the preset, so the search runs out of codes")
+    return min(late)
+
+
+def timed_delay(tap0, tap1, tap8, after, period, window=LATE_WINDOW):
+    """Delay of the first launch at tap 0 after the time after, or inf if it has not reached tap 8 within
+    window periods, which makes its code late."""
+    tap0 = np.asarray(tap0, float)
+    index = np.searchsorted(tap0, after)
+    if index == len(tap0):
+        raise MeasurementError(f"tap 0 has no edge after {after * 1e9:.3f} ns")
+    delay = launch_delays(tap0, tap1, tap8, period)[index]
+    return float(delay) if math.isfinite(delay) and delay <= window * period else math.inf
+
+
+def trial_delays(tap0, tap1, tap8, after, stop, period):
+    """Delays of the launches after the time after whose tap 8 edge comes before stop."""
     tap0 = np.asarray(tap0, float)
     delays = launch_delays(tap0, tap1, tap8, period)
-    found = []
-    for start, end in windows:
-        index = np.searchsorted(tap0, start + settle * period)
-        if index == len(tap0) or tap0[index] + period > end:
-            raise MeasurementError(f"no launch in the window from {start * 1e9:.3f} ns leaves a period before it ends")
-        delay = delays[index]
-        found.append(delay if math.isfinite(delay) and tap0[index] + delay <= end else math.inf)
-    return found
+    chosen = (tap0 > after) & np.isfinite(delays) & (tap0 + np.nan_to_num(delays, nan=np.inf) < stop)
+    if np.count_nonzero(chosen) < 2:
+        raise MeasurementError(f"fewer than two launches after {after * 1e9:.3f} ns reached tap 8 before the run ended")
+    return delays[chosen]
 
 
-def held_code(delays, period):
-    """The code the search holds: the first whose delay reaches the period, after one that does not."""
-    for code, delay in enumerate(delays):
-        if math.isnan(delay) or delay <= 0:
-            raise MeasurementError(f"code {code} has no delay at the preset: {delay}")
-        if delay >= period:
-            if code == 0:
-                raise MeasurementError(f"code 0 already reaches {period * 1e12:.0f} ps at the preset, so no search can stop")
-            return code
-    raise MeasurementError(f"no code reaches {period * 1e12:.0f} ps at the preset, so the search runs out of codes")
+def first_trial(sweep, vctrl_preset, vreg_preset, delay, period, sensitivity=SENSITIVITY):
+    """vctrl that should lock a code whose delay at the preset is delay, by D ~ vreg^-S.
+
+    The regulator's DC sweep gives vctrl for the new vreg, shifted by its offset from the line's own vreg
+    at the preset."""
+    if not delay >= period:
+        raise MeasurementError("a lock trial needs a code that reads late at the preset")
+    vreg = vreg_preset * (min(delay, LATE_WINDOW * period) / period) ** (1 / sensitivity)
+    offset = vreg_preset - float(np.interp(vctrl_preset, sweep[0], sweep[1]["vreg"]))
+    return control_for_vreg(sweep[0], sweep[1]["vreg"], vreg - offset)
 
 
-def level_delays(tap0, tap1, tap8, ends, period, count=LEVEL_LAUNCHES):
-    """Mean delay of the last count launches that reach tap 8 before each level ends."""
-    tap0 = np.asarray(tap0, float)
-    delays = launch_delays(tap0, tap1, tap8, period)
-    found = []
-    for end in ends:
-        arrived = np.isfinite(delays) & (tap0 + np.nan_to_num(delays, nan=np.inf) <= end)
-        chosen = delays[arrived][-count:]
-        if len(chosen) < count:
-            raise MeasurementError(f"fewer than {count} launches reached tap 8 before {end * 1e9:.3f} ns")
-        found.append(float(np.mean(chosen)))
-    return found
+# RECORDED TAPS
+
+def recorded_period(wave, start, period, names, step=RECORD_STEP):
+    """One period of each named waveform from start, on a uniform grid, with the drift over the period taken
+    out so that it repeats without a jump. Returns (grid from 0 to period, {name: values})."""
+    time = column(wave, "time")
+    if start < time[0] or start + period > time[-1]:
+        raise MeasurementError(f"the run does not hold the period from {start * 1e9:.3f} ns")
+    count = int(round(period / step))
+    grid = np.linspace(0.0, period, count + 1)
+    found = {}
+    for name in names:
+        values = np.interp(start + grid, time, column(wave, name))
+        found[name] = values - (values[-1] - values[0]) * grid / period
+    return grid, found
 
 
-def probe_control(vctrl_preset, vreg_preset, vctrl_top, vreg_top, delay_preset, period, sensitivity):
-    """A first guess at the control voltage that locks a code whose delay at the preset is delay_preset.
+def tap_phase(grid, record, tap):
+    """Where a tap rises through half of vreg in the recorded period, which is taken twice over so that an
+    edge on its boundary is found once."""
+    period = grid[-1]
+    time = np.concatenate([grid, period + grid[1:]])
+    values = np.concatenate([record[f"xphases.tap_p{tap}"] - record["vreg"] / 2] * 2)
+    values = np.delete(values, len(grid))
+    edges = crossings(time, values, 0.0, "rise")
+    edges = edges[(edges >= period / 2) & (edges < 1.5 * period)] % period
+    if len(edges) != 1:
+        raise MeasurementError(f"tap {tap} rises {len(edges)} times in the recorded period, not once")
+    return float(edges[0])
 
-    vreg comes from the power law D ~ vreg^-S, and vctrl from the straight line through the preset and the
-    top of the lock band."""
-    if not delay_preset >= period or not vctrl_top > vctrl_preset or not vreg_top > vreg_preset:
-        raise MeasurementError("a lock guess needs a late code at the preset and a regulator that rises with vctrl")
-    vreg = vreg_preset * (delay_preset / period) ** (1 / sensitivity)
-    return vctrl_preset + (vreg - vreg_preset) * (vctrl_top - vctrl_preset) / (vreg_top - vreg_preset)
+
+def fourier_terms(grid, values, tolerance=RECORD_TOLERANCE):
+    """(mean, [(amplitude, phase) of harmonic k = 1, 2, ...]) of one recorded period on a uniform grid from 0
+    to the period, with the fewest harmonics that reproduce every point within tolerance."""
+    values = np.asarray(values, float)[:-1]
+    angles = 2 * np.pi * np.asarray(grid, float)[:-1] / grid[-1]
+    spectrum = np.fft.rfft(values) / len(values)
+    for count in range(HARMONIC_STEP, min(HARMONICS_MOST, len(spectrum) - 1) + 1, HARMONIC_STEP):
+        terms = [(2 * abs(spectrum[k]), float(np.angle(spectrum[k]))) for k in range(1, count + 1)]
+        rebuilt = spectrum[0].real + sum(size * np.cos(k * angles + phase) for k, (size, phase) in enumerate(terms, 1))
+        if np.max(np.abs(rebuilt - values)) <= tolerance:
+            return float(spectrum[0].real), terms
+    raise MeasurementError(f"{HARMONICS_MOST} harmonics do not reproduce the recorded period within "
+                           f"{tolerance * 1e3:g} mV")
 
 
-def lock_control(points, period):
-    """The control voltage at which the delay is one period, from (vctrl, delay) points.
+def repeated_source(name, node, grid, values, ramp):
+    """A behavioural source that rises with the supplies over the ramp and then repeats the recorded period
+    from the end of the ramp."""
+    mean, terms = fourier_terms(grid, values)
+    frequency = 2 * math.pi / grid[-1]
+    lines = [f"b{name} {node} 0 v = min(time/{ramp:.6g}, 1) * ({mean:.6g}"]
+    lines += [f"+ {size:+.6g}*cos({k * frequency:.8g}*(time-{ramp:.6g}){phase:+.6f})"
+              for k, (size, phase) in enumerate(terms, 1)]
+    lines[-1] += ")"
+    return "\n".join(lines)
 
-    log(delay) is interpolated by a quadratic through the two neighbours that bracket the period and the
-    nearest other point, and solved between the two. Without a bracket the two points nearest the period
-    are extended by a straight line, at most their own spacing beyond them."""
-    points = sorted((float(volts), float(delay)) for volts, delay in points)
-    volts = np.array([point[0] for point in points])
-    delays = np.array([point[1] for point in points])
-    if len(points) < 2 or np.any(np.diff(volts) <= 0) or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
-        raise MeasurementError(f"a lock voltage needs two or more distinct control levels with finite delays: {points}")
-    target = math.log(period)
-    logs = np.log(delays) - target
-    for index in range(len(points) - 1):
-        if logs[index] * logs[index + 1] <= 0:
-            chosen = [index, index + 1]
-            others = [other for other in (index - 1, index + 2) if 0 <= other < len(points)]
-            if others:
-                chosen.append(min(others, key=lambda other: min(abs(volts[other] - volts[index]),
-                                                               abs(volts[other] - volts[index + 1]))))
-            fit = np.polyfit(volts[chosen], logs[chosen], len(chosen) - 1)
-            low, high = volts[index], volts[index + 1]
-            for _ in range(60):
-                middle = (low + high) / 2
-                if np.polyval(fit, low) * np.polyval(fit, middle) <= 0:
-                    high = middle
-                else:
-                    low = middle
-            return (low + high) / 2
-    nearest = np.argsort(np.abs(logs))[:2]
-    (first, second), (log_first, log_second) = volts[nearest], logs[nearest]
-    if log_second == log_first:
-        raise MeasurementError("the delay does not change between the two control levels nearest the period")
-    found = first - log_first * (second - first) / (log_second - log_first)
-    spacing = abs(second - first)
-    if not min(first, second) - spacing <= found <= max(first, second) + spacing:
-        raise MeasurementError(f"the levels {volts} V give delays {delays * 1e12} ps, too far from the period to extend")
-    return found
+
+# DECKS
+
+def logic_level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def stepped(name, schedule, edge):
+    """A PWL source at node name_source that takes each (time, level) of schedule in turn."""
+    level = schedule[0][1]
+    points = ["0", level]
+    for time, new in schedule[1:]:
+        if new != level:
+            points += [f"{time:.6g}", level, f"{time + edge:.6g}", new]
+            level = new
+    return f"v{name} {name}_source 0 pwl({' '.join(points)})"
+
+
+def driven(name, schedule, edge=CONTROL_EDGE):
+    return [stepped(name, schedule, edge), f"r{name} {name}_source {name} {line.DRIVER_OHMS:g}"]
+
+
+def line_body(generator, period, code, vctrl, selects, stop, keep, state=None, save_state=False):
+    """The tap generator on its regulator at a held code and vctrl, from power-up or from a saved state
+    with a reference edge STATE_LEAD after the start."""
+    def supply(level):
+        return f"{level}" if state else f"pwl(0 0 {line.RAMP:.3g} {level})"
+
+    reference_at = STATE_LEAD if state else REFERENCE_AT
+    phases = " ".join(f"phase{k}" for k in range(8))
+    phases_b = " ".join(f"phase_b{k}" for k in range(8))
+    names = " ".join([*[f"select_even{k}" for k in range(3, -1, -1)], *[f"select_odd{k}" for k in range(3, -1, -1)]])
+    lines = [generator, "", "* SUPPLIES", f"vdd vdd 0 {supply('{vdd}')}", f"vdd_bench vdd_bench 0 {supply('{vdd}')}",
+             "", "* REFERENCE: 15 ps edges through a source resistance and a kit buffer",
+             f"vsource source 0 pulse(0 {{vdd}} {reference_at:.6g} 15p 15p {period / 2 - 15e-12:.6g} {period:.6g})",
+             "rsource source ref_in 50", "xbuffer 0 vdd_bench ref_in ref BUFx4_ASAP7_75t_R",
+             "", "* CONTROL VOLTAGE AND REGULATOR",
+             f"vvctrl vctrl_source 0 {supply(f'{vctrl:.7g}')}", f"rvctrl vctrl_source vctrl {line.DRIVER_OHMS:g}",
+             "xregulator vctrl vreg vdd 0 regulator",
+             "", "* HELD CODE AND SELECTS"]
+    levels = {f"code{bit}": code >> bit & 1 for bit in range(4)} | selects
+    for net, bit in levels.items():
+        lines += [f"v{net} {net}_source 0 {supply(logic_level(bit))}", f"r{net} {net}_source {net} {line.DRIVER_OHMS:g}"]
+    lines += ["", "* LINE WITH ITS TAP LOADS",
+              f"xphases ref ref_vdd pd_ref pd_fb clock_ls {phases} {phases_b} monitor_early monitor_late mux_even mux_odd "
+              f"code3 code2 code1 code0 {names} vreg vdd 0 tap_generator",
+              "", "* BRANCH LOADS"]
+    lines += [f"cload_{net} {net} 0 {{{farads:g}f*cap_scale}}" for net, farads in BRANCH_LOADS]
+    if state:
+        lines += ["", "* SAVED STATE"]
+        lines += initial_lines(state, skip={"vctrl", *levels})
+    control = ["set wr_singlescale", "set wr_vecnames", "run", f"wrdata line.txt {' '.join([*TAPS, 'vreg'])}"]
+    if save_state:
+        control += ["set filetype=binary", "write state.raw"]
+    lines += ["", ".options klu method=trap rshunt=1e9",
+              f".tran 1p {stop:.6g} {max(0.0, stop - keep):.6g} {LINE_STEP:.3g}{'' if state else ' uic'}",
+              ".control", *control, "quit", ".endc"]
+    return "\n".join(lines)
+
+
+def regulator_sweep_body(low, high, nodes):
+    """The regulator alone on the line bench's load, vctrl swept from low to high."""
+    return "\n".join(["vdd vdd 0 {vdd}", f"vctrl vctrl 0 {low:.7g}", "xregulator vctrl vreg vdd 0 regulator",
+                      f"rload vreg 0 {line.REGULATOR_LOAD:g}", f".dc vctrl {low:.7g} {high:.7g} {SWEEP_STEP:.4g}",
+                      ".control", "set wr_singlescale", "set wr_vecnames", "run",
+                      f"wrdata regulator.txt {' '.join(['vreg', *(node for node in nodes if node != 'vreg')])}",
+                      "quit", ".endc"])
+
+
+def replay_body(branch, period, grid, record, controls, stop):
+    """The muxes and the interpolator branch on the recorded taps and vreg, loaded as in the chip.
+
+    controls [(time, decoded interpolator code)] start at time zero."""
+    ramp = line.RAMP
+    lines = [branch, "", "* SUPPLIES",
+             "* The recorded vreg drives the cells through 10 ohm, so their own draw shows as a dip of about a",
+             "* millivolt, as on the regulator's 1.5 pF.",
+             f"vdd vdd 0 pwl(0 0 {ramp:.3g} {{vdd}})", f"vdd_load vdd_load 0 pwl(0 0 {ramp:.3g} {{vdd}})",
+             repeated_source("vreg", "vreg_source", grid, record["vreg"], ramp), f"rvreg vreg_source vreg {SUPPLY_OHMS:g}",
+             "", "* RECORDED TAPS, each through a gate's output resistance"]
+    for k in range(1, 9):
+        lines += [repeated_source(f"tap{k}", f"tap_source{k}", grid, record[f"xphases.tap_p{k}"], ramp),
+                  f"rtap{k} tap_source{k} tap_p{k} {line.DRIVER_OHMS:g}"]
+    lines += ["", "* SELECTS AND WEIGHTS"]
+    for net in control_levels(controls[0][1]):
+        lines += driven(net, [(time, logic_level(control_levels(entry)[net])) for time, entry in controls])
+    even = " ".join(f"select_even{k}" for k in range(3, -1, -1))
+    odd = " ".join(f"select_odd{k}" for k in range(3, -1, -1))
+    weights = " ".join(f"weight{k}" for k in range(7, -1, -1))
+    lines += ["", "* MUXES AND INTERPOLATOR, as the phase generator connects them",
+              f"xmux_even tap_p6 tap_p4 tap_p2 tap_p8 {even} mux_even vreg vdd 0 phase_mux",
+              f"xmux_odd tap_p7 tap_p5 tap_p3 tap_p1 {odd} mux_odd vreg vdd 0 phase_mux",
+              "cwire_mux_even mux_even 0 {0.15f*cap_scale*wire_scale}",
+              "cwire_mux_odd mux_odd 0 {0.15f*cap_scale*wire_scale}",
+              f"xbranch mux_even mux_odd {weights} iclk vreg vdd 0 interpolator_branch",
+              "", "* LOAD: a receiver sampler and 1 fF on iclk",
+              f"vdata data_source 0 pwl(0 0 {ramp:.3g} {{0.55*vdd}})",
+              f"vdata_b data_b_source 0 pwl(0 0 {ramp:.3g} {{0.45*vdd}})",
+              f"rdata data_source data {line.DRIVER_OHMS:g}", f"rdata_b data_b_source data_b {line.DRIVER_OHMS:g}",
+              "xload_iclk iclk data data_b load_q load_qb vdd_load 0 sampler", "cload_iclk iclk 0 {1f*cap_scale}",
+              "", ".options klu method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {STEP:.3g} uic",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata replay.txt iclk", "quit", ".endc"]
+    return "\n".join(lines)
 
 
 # CODE STEPS
@@ -384,103 +469,114 @@ def inl_lsb(steps):
     return float(abs(deviation[worst])), worst, float(steps.sum() / CODES)
 
 
-def phase_mean(values, period):
-    """Mean of times known only modulo the period, taken on the circle."""
-    angles = 2 * math.pi * np.asarray(values, float) / period
-    if len(angles) == 0:
-        raise MeasurementError("a mean phase needs one value or more")
-    return (math.atan2(np.mean(np.sin(angles)), np.mean(np.cos(angles))) % (2 * math.pi)) * period / (2 * math.pi)
-
-
-def first_edge(period, tap0_phase, position, after):
-    """The first iclk edge expected after the time after, for tap 0 edges at REFERENCE_AT + tap0_phase + kT."""
-    base = REFERENCE_AT + tap0_phase + position
-    return base + max(0, math.ceil((after - base) / period)) * period
-
-
 def parts(sequence, count):
     """count runs of successive codes, each beginning on the code the previous one ends on."""
     size = math.ceil((len(sequence) - 1) / count)
     return [sequence[start:start + size + 1] for start in range(0, len(sequence) - 1, size)]
 
 
-def runs_at_once(environment=None):
-    environment = os.environ if environment is None else environment
-    text = environment.get(RUNS_VARIABLE, str(RUNS_AT_ONCE))
-    if not text.isdigit() or not 1 <= int(text) <= RUNS_AT_ONCE:
-        raise MeasurementError(f"{RUNS_VARIABLE} must be a whole number from 1 to {RUNS_AT_ONCE}, not {text!r}")
-    return int(text)
-
-
 # RUNS
 
-def settled_start(period):
-    """The first reference edge of the source after the warm-up."""
-    return REFERENCE_AT + math.ceil(WARMUP / period) * period
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(use.ru_utime + use.ru_stime for use in usage)
 
 
-def search_run(corner, branch, entries, period, vctrl, codes, name):
-    """Line codes in turn at the preset control voltage, the first through the warm-up, with the interpolator
-    at code 0. Returns each code's delay and mean vreg."""
-    first = settled_start(period)
-    starts = [first + index * SEARCH_HOLD * period for index in range(len(codes) - 1)]
-    stop = (starts[-1] if starts else first) + SEARCH_HOLD * period
-    body = deck_body(branch, period, list(zip([0.0, *starts], codes)), [(0.0, entries[0])], [(0.0, vctrl)], stop)
-    wave = simulate(corner, name, body)
-    windows = list(zip([first - SEARCH_HOLD * period, *starts], [*starts, stop]))
-    time, vreg = column(wave, "time"), column(wave, "vreg")
-    supplies = [float(np.mean(vreg[(time >= start) & (time < end)])) for start, end in windows]
-    return search_delays(*tap_edges(wave), windows, period), supplies
+def simulate(corner, name, body, output, minutes=30):
+    """Run one deck in its own folder and return the waveform it writes to output, and the folder."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "interp.sp"
+    deck.write_text(corner.deck(f"* interp bench, {name}", body))
+    ngspice.run(deck, folder / "interp.log", minutes=minutes)
+    return read(folder / output), folder
 
 
-def level_run(corner, branch, entries, period, code, levels):
-    """The held code at each control level in turn, the first through the warm-up."""
-    first = settled_start(period)
-    times = [0.0] + [first + index * LEVEL_HOLD for index in range(len(levels) - 1)]
-    stop = times[-1] + (LEVEL_HOLD if len(levels) > 1 else first)
-    body = deck_body(branch, period, [(0.0, code)], [(0.0, entries[0])], list(zip(times, levels)), stop)
-    wave = simulate(corner, "levels", body)
-    tap0, tap1, tap8 = tap_edges(wave)
-    delays = level_delays(tap0, tap1, tap8, [*times[1:], stop], period)
-
-    # where tap 0 and the code 0 output sit in the period at the end of the first level, the longest settled
-    end = times[1] if len(times) > 1 else stop
-    last = tap0[(tap0 > end - LEVEL_LAUNCHES * period) & (tap0 < end)]
-    clock = clock_edges(wave, corner.vdd)
-    clock = clock[(clock > end - LEVEL_LAUNCHES * period) & (clock < end)]
-    if len(last) == 0:
-        raise MeasurementError("tap 0 has no edge at the end of the first level")
-    if len(clock) == 0:
-        time, vreg = column(wave, "time"), column(wave, "vreg")
-        supply = float(np.mean(vreg[(time > end - period) & (time < end)]))
-        raise MeasurementError(f"iclk has no rising edge at the end of the first level (code {code}, vctrl "
-                               f"{levels[0]:.4f} V, vreg {supply:.3f} V, the line {delays[0] * 1e12:.1f} ps long)")
-    return delays, phase_mean(last - REFERENCE_AT, period), phase_mean(positions(tap0, clock), period)
+def saved_state(folder):
+    state = read_state(folder / "state.raw")
+    (folder / "state.raw").unlink()
+    return state
 
 
-def step_run(corner, branch, entries, period, code, vctrl, sequence, tap0_phase, position_zero, name):
-    """The interpolator codes of sequence in turn on the locked line. Returns the measured iclk edges' positions
-    after tap 0 and the line's delay less a period at every launch after the warm-up."""
-    lsb = period / CODES
-    start = first_edge(period, tap0_phase, position_zero + sequence[0] * lsb, settled_start(period))
-    changes, _ = code_schedule(sequence, period, start)
-    stop = changes[-1] + CODE_CYCLES * period + period
-    body = deck_body(branch, period, [(0.0, code)], [(time, entries[c]) for time, c in zip(changes, sequence)],
-                     [(0.0, vctrl)], stop)
-    return analyse_steps(simulate(corner, name, body), changes, stop, period, corner.vdd)
+def wrapped(value, period):
+    return (value + period / 2) % period - period / 2
 
 
-def analyse_steps(wave, changes, stop, period, vdd):
-    """(positions of the measured iclk edges after tap 0, the line's delay less a period at each launch after
-    the warm-up, mean vreg after the warm-up) of a code step run."""
-    tap0, tap1, tap8 = tap_edges(wave)
-    edges = measured_edges(clock_edges(wave, vdd), changes, stop, period)
-    delays = launch_delays(tap0, tap1, tap8, period)
-    settled = (tap0 > settled_start(period)) & (tap0 < changes[-1]) & np.isfinite(delays)
-    if not np.any(settled):
-        raise MeasurementError("no launch reached tap 8 after the warm-up")
-    supply = column(wave, "vreg")[column(wave, "time") >= settled_start(period)]
-    return positions(tap0, edges), delays[settled] - period, float(np.mean(supply))
+def tap_edges(wave):
+    """Rising edges of taps 0, 1 and 8 at half the supply of the moment."""
+    half = column(wave, "vreg") / 2
+    time = column(wave, "time")
+    return [crossings(time, column(wave, f"xphases.tap_p{k}") - half, 0.0, "rise") for k in (0, 1, 8)]
+
+
+class LineRuns:
+    """The line's runs at one corner and rate: power-up, the search's readings and the trials at lock."""
+
+    def __init__(self, corner, period, selects):
+        self.corner, self.period, self.selects = corner, period, selects
+        self.generator = tap_generator(PHASE_LEVEL.read_text())
+
+    def run(self, name, code, vctrl, stop, keep, state=None, save_state=False):
+        body = line_body(self.generator, self.period, code, vctrl, self.selects, stop, keep, state, save_state)
+        wave, folder = simulate(self.corner, name, body, "line.txt")
+        return wave, saved_state(folder) if save_state else None
+
+    def power_up(self, code, vctrl):
+        """The line from power-up at the preset, reading code on the first launch after the warm-up. Ends
+        STATE_LEAD before a reference edge with its state saved."""
+        period = self.period
+        launch = REFERENCE_AT + math.ceil((WARMUP - REFERENCE_AT) / period) * period
+        edges = math.ceil((LAUNCH_DELAY + LATE_WINDOW * period) / period) + 1
+        stop = launch + edges * period - STATE_LEAD
+        wave, state = self.run("power_up", code, vctrl, stop, stop - launch + period, save_state=True)
+        return timed_delay(*tap_edges(wave), launch, period), column(wave, "vreg"), state
+
+    def reading(self, code, vctrl, state):
+        """code from the saved state at the preset, read on the second launch. The first, launched as the
+        code changes, stood up to 5 ps from the second at tt and 4 GHz (codes 4 and 7, from code 8)."""
+        period = self.period
+        launch = STATE_LEAD + period
+        stop = launch + LAUNCH_DELAY + LATE_WINDOW * period
+        wave, _ = self.run(f"search_code{code}", code, vctrl, stop, stop, state)
+        return timed_delay(*tap_edges(wave), launch, period)
+
+    def trial(self, index, code, vctrl, state):
+        """code at vctrl from a state, LOCK_PERIODS long with its state saved at the end. Returns the delays
+        of the launches after the first, the waveform and the state."""
+        period = self.period
+        stop = LOCK_PERIODS * period
+        wave, saved = self.run(f"lock_trial{index}", code, vctrl, stop, stop, state, save_state=True)
+        return trial_delays(*tap_edges(wave), STATE_LEAD + period / 2, stop, period), wave, saved
+
+    def regulator_sweep(self, low, high, nodes):
+        """(vctrl, {vreg and each regulator node: values}) of the regulator alone."""
+        wave, _ = simulate(self.corner, "regulator_sweep", regulator_sweep_body(low, high, nodes), "regulator.txt",
+                           minutes=5)
+        return wave.pop("time"), wave  # read names the swept source's column time
+
+
+def replay_edges(corner, name, branch, period, grid, record, controls, stop):
+    wave, _ = simulate(corner, name, replay_body(branch, period, grid, record, controls, stop), "replay.txt")
+    return crossings(column(wave, "time"), column(wave, "iclk"), corner.vdd / 2, "rise")
+
+
+def tap0_edges(phase, stop, period):
+    """Tap 0's edges in a replay, which repeats the recorded period from the end of the supply ramp."""
+    return line.RAMP + phase + period * np.arange(int(stop / period) + 2)
+
+
+def first_expected(period, phase, position, after):
+    """The first iclk edge expected after the time after, for tap 0 edges at RAMP + phase + kT."""
+    base = line.RAMP + phase + position
+    return base + max(0, math.ceil((after - base) / period)) * period
+
+
+def runs_at_once(environment=None):
+    environment = os.environ if environment is None else environment
+    text = environment.get(RUNS_VARIABLE, str(RUNS_DEFAULT))
+    if not text.isdigit() or not 1 <= int(text) <= RUNS_MOST:
+        raise MeasurementError(f"{RUNS_VARIABLE} must be a whole number from 1 to {RUNS_MOST}, not {text!r}")
+    return int(text)
 
 
 def measure(corner, report):
@@ -489,66 +585,113 @@ def measure(corner, report):
         raise MeasurementError("the interp bench needs the reference rate (SIGNOFF_FREF)")
     period = 1 / corner.fref
     lsb = period / CODES
-    count = runs_at_once()
+    workers = runs_at_once()
     entries = logic_decode(corner.folder / "decode")
-    branch = interpolator_branch(PRODUCT_LEVEL.read_text())
-    corner.merged_netlist()
+    interpolator_branch(PRODUCT_LEVEL.read_text())
+    selects = {net: bit for net, bit in control_levels(entries[0]).items() if net.startswith("select")}
+    runs = LineRuns(corner, period, selects)
+    started = cpu_seconds()
 
     # HELD CODE AT THE PRESET
-    vctrl_preset, vreg_cell, vctrl_top = line.preset_levels(corner)
-    groups = [[int(code) for code in group] for group in np.array_split(range(16), count)]
-    with ThreadPoolExecutor(max_workers=count) as pool:
-        futures = [pool.submit(search_run, corner, branch, entries, period, vctrl_preset, codes, f"search{index}")
-                   for index, codes in enumerate(groups, start=1)]
-        found = [future.result() for future in futures]
-    delays = [delay for group, _ in found for delay in group]
-    supplies = [supply for _, group in found for supply in group]
-    for index, delay in enumerate(delays):
-        if math.isfinite(delay):
-            report(f"preset_code{index}_ps", delay * 1e12)
-    code = held_code(delays, period)
-    if not math.isfinite(delays[code]):
-        raise MeasurementError(f"code {code} at the preset is more than {SEARCH_HOLD - SEARCH_SETTLE:g} periods long")
-    vreg_preset = supplies[code]
+    vctrl_preset = line.preset_levels(corner)[0]
+    code = next_search_code({})
+    delay, vreg_wave, state = runs.power_up(code, vctrl_preset)
+    readings, delays = {code: delay >= period}, {code: delay}
+    while (code := next_search_code(readings)) is not None:
+        delays[code] = runs.reading(code, vctrl_preset, state)
+        readings[code] = delays[code] >= period
+    code = held_code(readings)
+    for read_code, found in sorted(delays.items()):
+        report(f"preset_code{read_code}_ps", found * 1e12 if math.isfinite(found) else LATE_WINDOW * period * 1e12)
+        report(f"preset_code{read_code}_late", float(readings[read_code]))
     report("code", code)
     report("preset_vctrl_v", vctrl_preset)
+    vreg_preset = float(np.mean(vreg_wave[len(vreg_wave) // 2:]))
     report("preset_vreg_v", vreg_preset)
+    searched = cpu_seconds()
+    report("search_cpu_s", searched - started)
 
     # LOCK CONTROL VOLTAGE
-    # the preset cell's run gives the regulator's slope, and the search run its level under the line
-    vreg_top = vreg_preset + line.TOP_VREG - vreg_cell
-    levels = [probe_control(vctrl_preset, vreg_preset, vctrl_top, vreg_top, delays[code], period, sensitivity)
-              for sensitivity in SENSITIVITIES]
-    level_found, tap0_phase, position_zero = level_run(corner, branch, entries, period, code, levels)
-    for index, (volts, delay) in enumerate(zip(levels, level_found), start=1):
-        report(f"guess{index}_vctrl_v", volts)
-        report(f"guess{index}_delay_ps", delay * 1e12)
-    vctrl = lock_control([(vctrl_preset, delays[code]), *zip(levels, level_found)], period)
+    # Each trial starts from the last saved state with the regulator's nodes moved to their DC levels at the
+    # new vctrl, which leaves the line within a period of its own settling.
+    low, high = vctrl_preset - SWEEP_BELOW, vctrl_preset + SWEEP_ABOVE
+    sweep = runs.regulator_sweep(low, high, regulator_nodes(state))
+    history = [(vctrl_preset, min(delays[code], LATE_WINDOW * period) - period)]
+    vctrl = first_trial(sweep, vctrl_preset, vreg_preset, delays[code], period)
+    previous = vctrl_preset
+    for trial in range(1, LOCK_TRIALS + 1):
+        if not low <= vctrl <= high:
+            raise MeasurementError(f"trial vctrl {vctrl:.4f} V lies outside the regulator sweep")
+        launches, wave, moved = runs.trial(trial, code, vctrl, seed_state(state, sweep, previous, sweep, vctrl))
+        history.append((vctrl, float(launches[-1]) - period))
+        report(f"trial{trial}_vctrl_v", vctrl)
+        report(f"trial{trial}_error_ps", history[-1][1] * 1e12)
+        state, previous = moved, vctrl
+        if abs(history[-1][1]) <= LOCK_TOLERANCE * lsb:
+            break
+        vctrl = secant(*history[-2:])
+    else:
+        raise MeasurementError(f"the line did not come within {LOCK_TOLERANCE} LSB of lock in {LOCK_TRIALS} trials: "
+                               f"{[(round(v, 5), round(e * 1e12, 2)) for v, e in history]} (V, ps)")
     report("vctrl_v", vctrl)
+    report("lock_error_ps", history[-1][1] * 1e12)
+    report("lock_drift_ps", float(launches[-1] - launches[-2]) * 1e12)
+    grid, record = recorded_period(wave, LOCK_PERIODS * period - period, period, [*TAPS, "vreg"])
+    phase = tap_phase(grid, record, 0)
+    report("vreg_v", float(np.mean(record["vreg"])))
+    for k in range(1, 9):
+        report(f"tap{k}_ps", (tap_phase(grid, record, k) - phase) % period * 1e12)
+    report("lock_cpu_s", cpu_seconds() - searched)
+    replay(corner, report, entries, grid, record, phase, workers)
+
+
+def replay(corner, report, entries, grid, record, phase, workers):
+    """The muxes and the interpolator branch through every code on the recorded taps."""
+    period = grid[-1]
+    lsb = period / CODES
+    branch = interpolator_branch(PRODUCT_LEVEL.read_text())
+    started = cpu_seconds()
+
+    # CODE 0 ON THE RECORDED TAPS
+    stop = line.RAMP + PROBE_PERIODS * period
+    clock = replay_edges(corner, "replay_probe", branch, period, grid, record, [(0.0, entries[0])], stop)
+    settled = clock[clock > stop - 2.5 * period]
+    if len(settled) < 2:
+        raise MeasurementError("iclk has no rising edges at code 0 on the recorded taps")
+    places = positions(tap0_edges(phase, stop, period), settled)
+    if np.ptp(wrapped(places - places[0], period)) > 0.1 * lsb:
+        raise MeasurementError(f"iclk at code 0 moved {np.ptp(places) * 1e12:.2f} ps between its last edges")
+    position_zero = float(np.mean(places))
+    report("position_probe_ps", position_zero * 1e12)
 
     # EVERY CODE IN TURN
     sequence = [*range(CODES), 0]
-    runs = parts(sequence, count)
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        futures = [pool.submit(step_run, corner, branch, entries, period, code, vctrl, run, tap0_phase, position_zero,
-                               f"steps{index}") for index, run in enumerate(runs, start=1)]
-        results = [future.result() for future in futures]
+    split = parts(sequence, PARTS)
+    plans = []
+    for index, run in enumerate(split, start=1):
+        first = first_expected(period, phase, position_zero + run[0] * lsb, line.RAMP + REPLAY_SETTLE * period)
+        changes, _ = code_schedule(run, period, first)
+        stop = changes[-1] + (CODE_CYCLES + 0.5) * period
+        plans.append((index, run, changes, stop))
+
+    def step_run(plan):
+        index, run, changes, stop = plan
+        clock = replay_edges(corner, f"replay_steps{index}", branch, period, grid, record,
+                             [(time, entries[c]) for time, c in zip(changes, run)], stop)
+        return positions(tap0_edges(phase, stop, period), measured_edges(clock, changes, stop, period))
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(step_run, plans))
 
     # each run after the first repeats the code the one before ended on, and the last ends on code 0 again
-    steps, errors, supplies = [], [], []
-    for number, (run, (places, error, supply)) in enumerate(zip(runs, results)):
+    steps = []
+    for number, (run, places) in enumerate(zip(split, results)):
         steps += list(steps_lsb(places, period))
-        errors += list(error)
-        supplies.append(supply)
-        for index, place in list(zip(run, places))[1 if number else 0:len(run) - (number == len(runs) - 1)]:
+        for index, place in list(zip(run, places))[1 if number else 0:len(run) - (number == len(split) - 1)]:
             report(f"position_code{index}_ps", place * 1e12)
-    overlap = [results[index][0][-1] - results[index + 1][0][0] for index in range(len(results) - 1)]
-    worst_step = int(np.argmax(steps))
-    least_step = int(np.argmin(steps))
+    overlap = [wrapped(results[index][-1] - results[index + 1][0], period) for index in range(len(results) - 1)]
+    worst_step, least_step = int(np.argmax(steps)), int(np.argmin(steps))
     inl, inl_code, turns = inl_lsb(steps)
-    report("vreg_v", float(np.mean(supplies)))
-    report("lock_error_ps", float(np.mean(errors)) * 1e12)
-    report("lock_spread_ps", float(np.max(errors) - np.min(errors)) * 1e12)
     report("lsb_ps", lsb * 1e12)
     report("max_step_lsb", steps[worst_step])
     report("max_step_code", worst_step)
@@ -558,5 +701,4 @@ def measure(corner, report):
     report("inl_code", inl_code)
     report("turns", turns)
     report("split_mismatch_lsb", max(abs(value) for value in overlap) / lsb if overlap else 0.0)
-    if abs(np.mean(errors)) > LOCK_TOLERANCE * lsb:
-        raise MeasurementError(f"the line ran {np.mean(errors) * 1e12:.2f} ps off lock in the code step runs")
+    report("replay_cpu_s", cpu_seconds() - started)

@@ -76,13 +76,14 @@ C {lab_pin.sym} 20 370 0 1 {name=l37 lab=weight_b[7:0]}
 C {lab_pin.sym} 20 430 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} -20 400 0 0 {name=l39 lab=weight[7:0]}
 C {lab_pin.sym} 20 400 0 1 {name=l40 lab=vss}
-C {capa.sym} 1400 0 0 0 {name=Cmix value="\{12f*cap_scale\}" m=1}
+C {capa.sym} 1400 0 0 0 {name=Cmix value="\{8f*cap_scale\}" m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l41 lab=mix}
 C {lab_pin.sym} 1400 30 0 0 {name=l42 lab=vss}
-T {12 fF puts the mix edge at 1.07 to 1.27 spacings
-at tt, 4 GHz, vreg 0.6 V. At ss, 4 GHz, vreg 0.5
-V it still settles, while 14 fF starts to move
-the output at the sector boundaries} 1430 -10 0 0 0.2 0.2 {}
+T {8 fF lets mix finish its fall at ss, 4 GHz,
+from vreg 0.47 V on taps high for 55 % of the
+period, where 12 fF left it short of 80 %. At
+ff, 2.5 GHz, vreg 0.6 V the largest step is
+1.77 LSB} 1430 -10 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 1400 200 0 0 {name=Nregen_p model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1420 170 0 1 {name=l43 lab=vreg}
 C {lab_pin.sym} 1420 230 0 1 {name=l44 lab=outb}

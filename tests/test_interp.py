@@ -180,6 +180,16 @@ def test_the_first_trial_follows_the_power_law_and_the_regulator_offset():
         interp.first_trial(sweep, 0.25, 0.47, 0.95 * PERIOD, PERIOD)
 
 
+def test_the_second_trial_moves_vctrl_against_the_error():
+    sweep = linear_sweep()
+    # a line 2 ps slow at vreg 0.5 V needs 0.5 * 2/250 / 1.9 more vreg, through 1.6 V/V of regulator
+    found = interp.second_trial(sweep, 0.27, 0.50, 2 * PS, PERIOD, 1.9)
+    assert found == pytest.approx(0.27 + 0.5 * 2 / 250 / 1.9 / 1.6, rel=1e-6)
+    assert interp.second_trial(sweep, 0.27, 0.50, -2 * PS, PERIOD, 1.9) < 0.27
+    with pytest.raises(MeasurementError):
+        interp.second_trial((sweep[0], {"vreg": np.full_like(sweep[0], 0.5)}), 0.27, 0.5, 2 * PS, PERIOD)
+
+
 # RECORDED TAPS
 
 def tap_wave(shift, drift=0.0, span=5, edge=5 * PS):

@@ -31,6 +31,10 @@ SENSITIVITY = 1.9  # the line's -dln(D)/dln(vreg) at tt, for the first trial onl
 LOCK_TRIALS = 4
 LOCK_TOLERANCE = 0.1  # LSB, the last launch's delay less a period
 LOCK_PERIODS = 4  # length of a trial run; its first launch is not measured
+# The first trial follows a change from the search's state at code 8 to the held code, which moves the line's
+# draw on the regulator, so it runs this much longer. At ss and 4 GHz, code 1 after code 8, vreg still
+# swung by 7 mV over the first nanosecond, and a four-period first trial misled the secant.
+FIRST_TRIAL_SETTLE = 2.5e-9
 SWEEP_BELOW, SWEEP_ABOVE, SWEEP_STEP = 0.02, 0.15, 1e-3  # regulator DC sweep about the preset vctrl
 # The line runs leave out the phase generator's detector and sampler branches and the samplers on the
 # phases. All of them hang on the shifters' first buffers on vdd, so nothing of them reaches the taps, and
@@ -240,6 +244,17 @@ def first_trial(sweep, vctrl_preset, vreg_preset, delay, period, sensitivity=SEN
     vreg = vreg_preset * (min(delay, LATE_WINDOW * period) / period) ** (1 / sensitivity)
     offset = vreg_preset - float(np.interp(vctrl_preset, sweep[0], sweep[1]["vreg"]))
     return control_for_vreg(sweep[0], sweep[1]["vreg"], vreg - offset)
+
+
+def second_trial(sweep, vctrl, vreg, error, period, sensitivity=SENSITIVITY):
+    """vctrl that should take out the error of a trial at vctrl, whose line ran on vreg, by D ~ vreg^-S and
+    the slope of the regulator's DC sweep there."""
+    volts, supplies = np.asarray(sweep[0], float), np.asarray(sweep[1]["vreg"], float)
+    index = int(np.clip(np.searchsorted(volts, vctrl), 1, len(volts) - 1))
+    slope = (supplies[index] - supplies[index - 1]) / (volts[index] - volts[index - 1])
+    if not slope > 0 or not vreg > 0:
+        raise MeasurementError(f"the regulator sweep does not rise at vctrl {vctrl:.4f} V")
+    return vctrl + error * vreg / (sensitivity * period * slope)
 
 
 # RECORDED TAPS
@@ -540,11 +555,11 @@ class LineRuns:
         wave, _ = self.run(f"search_code{code}", code, vctrl, stop, stop, state)
         return timed_delay(*tap_edges(wave), launch, period)
 
-    def trial(self, index, code, vctrl, state):
-        """code at vctrl from a state, LOCK_PERIODS long with its state saved at the end. Returns the delays
-        of the launches after the first, the waveform and the state."""
+    def trial(self, index, code, vctrl, state, periods=LOCK_PERIODS):
+        """code at vctrl from a state, for a whole number of periods with its state saved at the end. Returns
+        the delays of the launches after the first, the waveform and the state."""
         period = self.period
-        stop = LOCK_PERIODS * period
+        stop = periods * period
         wave, saved = self.run(f"lock_trial{index}", code, vctrl, stop, stop, state, save_state=True)
         return trial_delays(*tap_edges(wave), STATE_LEAD + period / 2, stop, period), wave, saved
 
@@ -616,27 +631,34 @@ def measure(corner, report):
     # new vctrl, which leaves the line within a period of its own settling.
     low, high = vctrl_preset - SWEEP_BELOW, vctrl_preset + SWEEP_ABOVE
     sweep = runs.regulator_sweep(low, high, regulator_nodes(state))
-    history = [(vctrl_preset, min(delays[code], LATE_WINDOW * period) - period)]
+    history = []
     vctrl = first_trial(sweep, vctrl_preset, vreg_preset, delays[code], period)
     previous = vctrl_preset
     for trial in range(1, LOCK_TRIALS + 1):
         if not low <= vctrl <= high:
             raise MeasurementError(f"trial vctrl {vctrl:.4f} V lies outside the regulator sweep")
-        launches, wave, moved = runs.trial(trial, code, vctrl, seed_state(state, sweep, previous, sweep, vctrl))
+        periods = LOCK_PERIODS + (math.ceil(FIRST_TRIAL_SETTLE / period) if trial == 1 else 0)
+        launches, wave, moved = runs.trial(trial, code, vctrl, seed_state(state, sweep, previous, sweep, vctrl), periods)
         history.append((vctrl, float(launches[-1]) - period))
+        drift = float(launches[-1] - launches[-2])
         report(f"trial{trial}_vctrl_v", vctrl)
         report(f"trial{trial}_error_ps", history[-1][1] * 1e12)
+        report(f"trial{trial}_drift_ps", drift * 1e12)
         state, previous = moved, vctrl
-        if abs(history[-1][1]) <= LOCK_TOLERANCE * lsb:
+        if abs(history[-1][1]) <= LOCK_TOLERANCE * lsb and abs(drift) <= LOCK_TOLERANCE * lsb:
             break
-        vctrl = secant(*history[-2:])
+        if len(history) == 1:
+            vreg = float(np.mean(column(wave, "vreg")[column(wave, "time") >= (periods - 1) * period]))
+            vctrl = second_trial(sweep, vctrl, vreg, history[0][1], period)
+        else:
+            vctrl = secant(*history[-2:])
     else:
         raise MeasurementError(f"the line did not come within {LOCK_TOLERANCE} LSB of lock in {LOCK_TRIALS} trials: "
                                f"{[(round(v, 5), round(e * 1e12, 2)) for v, e in history]} (V, ps)")
     report("vctrl_v", vctrl)
     report("lock_error_ps", history[-1][1] * 1e12)
     report("lock_drift_ps", float(launches[-1] - launches[-2]) * 1e12)
-    grid, record = recorded_period(wave, LOCK_PERIODS * period - period, period, [*TAPS, "vreg"])
+    grid, record = recorded_period(wave, (periods - 1) * period, period, [*TAPS, "vreg"])
     phase = tap_phase(grid, record, 0)
     report("vreg_v", float(np.mean(record["vreg"])))
     for k in range(1, 9):

@@ -1,6 +1,6 @@
 # Interpolator
 
-The interpolator mixes the outputs of the two phase muxes. Each of its eight units holds two tri-state inverters on vreg, one fed by `even` and one by `odd`, and `weight[i]` enables exactly one of them, so unit i is driven by `odd` when `weight[i]` is 1. All sixteen tri-states drive one mixing node `mix`, which carries an explicit 12 fF capacitor. A regenerating inverter on vreg turns `mix` into `outb`, and a second inverter makes `out`. `mix` has the polarity of the taps, so `out` is in phase with them and `outb` is inverted. Both go to the level shifter.
+The interpolator mixes the outputs of the two phase muxes. Each of its eight units holds two tri-state inverters on vreg, one fed by `even` and one by `odd`, and `weight[i]` enables exactly one of them, so unit i is driven by `odd` when `weight[i]` is 1. All sixteen tri-states drive one mixing node `mix`, which carries an explicit 8 fF capacitor. A regenerating inverter on vreg turns `mix` into `outb`, and a second inverter makes `out`. `mix` has the polarity of the taps, so `out` is in phase with them and `outb` is inverted. Both go to the level shifter.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -24,7 +24,7 @@ The pin order comes from `interpolator.sym`; without the symbol xschem would tak
 |---|---|---|
 | unit PMOS input and enable | 2 fins each | with the 1-fin NMOS pair, `mix` rises and falls within 20% of each other |
 | unit NMOS input and enable | 1 fin each | smallest load on the mux outputs |
-| Cmix | 12 fF × cap_scale | mixing edge 1.07 to 1.27 spacings at tt, 4 GHz; still settles at ss, 4 GHz, vreg 0.5 V |
+| Cmix | 8 fF × cap_scale | `mix` finishes its fall at ss, 4 GHz, from vreg 0.47 V on taps high for 55 % of the period; 12 fF did not (see the note on iclk at ss) |
 | regenerating inverter | 2 fins each | 0.2 fF on `mix` |
 | output inverter | 3 fins each | 14 ps edges on `out` (20 ps on `outb`) at tt |
 | weight complement inverters | 1 fin each, on vdd | static |

@@ -15,7 +15,7 @@ The mux output and `mix` are two slow edges in series on vreg. At ss, 125 °C an
 
 - Mux stacks at 2 fins (NMOS) and 3 fins (PMOS).
 - Unit PMOS enable at 2 fins, which makes `mix` rise about as fast as it falls.
-- Node at 12 fF, the largest that still settles at ss, 4 GHz, vreg 0.5 V (14 fF moved the output by 0.14 LSB at the sector boundaries there).
+- Node at 12 fF, the largest that still settles at ss, 4 GHz, vreg 0.5 V (14 fF moved the output by 0.14 LSB at the sector boundaries there). It was later cut to 8 fF, because the line's own taps, high for 55 % of the period, and its lock below 0.5 V left too little time for the fall (see the note on iclk at ss).
 
 The final cell at ss, 4 GHz, vreg 0.5 V gives steps of 0.69 to 1.15 LSB, an INL of 0.53 LSB and boundary moves of 0.06 LSB. The stronger mux costs linearity at ff; see the note on the mixing edge.
 

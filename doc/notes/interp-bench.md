@@ -17,7 +17,12 @@ The search is run as the logic runs it, by halving:
 
 The first launch after a code change stood up to 5 ps from the second, so the second is read.
 
-The lock control voltage comes from trial runs of four periods at the held code. Each starts from the previous saved state with the regulator's nodes moved by their DC shift between the two vctrl values, from a DC sweep of the regulator alone. The first trial takes vreg from D ~ vreg^-1.9, and the next ones come from the secant through the last two errors. A trial ends the search when its last launch is within 0.1 LSB of one period. The last period of that trial is recorded for taps 0 to 8 and vreg, with the drift over the period taken out so that it repeats without a jump.
+The lock control voltage comes from trial runs at the held code. Each starts from the previous saved state with the regulator's nodes moved by their DC shift between the two vctrl values, from a DC sweep of the regulator alone.
+- The first trial takes vreg from the held code's delay at the preset and D ~ vreg^-1.9. It runs 2.5 ns longer than the others, because the change from code 8 to the held code moves the line's draw on the regulator. At ss and 4 GHz vreg still swung by 7 mV over the first nanosecond, and four trials of four periods each did not converge.
+- The second trial comes from the first one's error, the same power law and the slope of the regulator sweep.
+- Later trials, four periods each, come from the secant through the last two.
+
+The trials stop at the first whose last launch is within 0.1 LSB of one period and has moved by less than 0.1 LSB from the launch before it. The last period of that trial is recorded for taps 0 to 8 and vreg, with the drift over the period taken out so that it repeats without a jump.
 
 ## Replay
 
@@ -31,7 +36,7 @@ A short run at code 0 gives the position of iclk, and the codes then run in two 
 |---|---|
 | preset_codeN_ps, preset_codeN_late | delay of each code read by the search at the preset vctrl, and whether it reached the period |
 | code, preset_vctrl_v, preset_vreg_v | held code, preset vctrl and the line's vreg there |
-| trialN_vctrl_v, trialN_error_ps | each trial's vctrl and its last launch less one period |
+| trialN_vctrl_v, trialN_error_ps, trialN_drift_ps | each trial's vctrl, its last launch less one period, and the change from the launch before |
 | vctrl_v, lock_error_ps, lock_drift_ps | vctrl of the recorded trial, its error, and the change between its last two launches |
 | vreg_v, tapN_ps | mean vreg of the record, and each tap's rising edge after tap 0 |
 | position_probe_ps, position_codeN_ps | rising iclk edge after the last tap 0 edge, at code 0 alone and for each code in the steps |

@@ -22,14 +22,27 @@ The interpolator was sized to work down to vreg 0.50 V at ss and 4 GHz (interpol
 - The line's taps are high for 53 to 56 % of the period, which shortens the window in which mix falls.
 - The line locks below 0.50 V. With the line running at 4 GHz the preset gives vreg 0.465 V at ss (the preset cell's own bench, with a 1 kohm load, gives 0.472 V, and the line bench with single edges 0.502 V), and code 2 needs only 5 mV more. The same holds less strongly at tt, where the preset gives 0.484 V with the line running.
 
-## Fix (not done)
+## Fix
 
-The interpolator must resolve the line's own taps at ss and 4 GHz from vreg 0.46 V up. Its pull-down into mix can be made stronger (the units' NMOS stacks are 1 fin against 2 fins of PMOS), or Cmix smaller, in each case with the steps at ff and 2.5 GHz checked again, since R9 already leaves little margin there. Separately, the preset should put vreg at the bottom of the lock band with the line running at the rate, not with the line bench's single edges.
+Cmix was cut from 12 fF to 8 fF. A stronger pull-down was tried first. We ran the interpolator bench at ss, 4 GHz and vreg 0.47 V with its emulated taps high for 55 % of the period (`--at tap_high=0.55`), which is the line's case:
+
+| Cell | Largest step | Smallest step | INL | Boundary moves | mix 20 to 80 % (w = 0, w = 4) |
+|---|---|---|---|---|---|
+| 12 fF, 1-fin unit NMOS | 1.32 LSB | 0.42 LSB | 1.11 LSB | 0.20, 0.11 LSB | 2.8 spacings, never reaches 80 % |
+| 12 fF, 2-fin unit NMOS | 1.52 LSB | 0.23 LSB | 1.56 LSB | 0.04, 0.03 LSB | never reaches 80 % |
+| 8 fF, 1-fin unit NMOS | 1.15 LSB | 0.67 LSB | 0.53 LSB | 0.05, 0.03 LSB | 1.9, 2.0 to 2.1 spacings |
+
+The stronger pull-down fought the units still on the late phase and bowed the rising steps, while the smaller node settled on both edges. The R9 check at ff, 2.5 GHz and vreg 0.6 V (the top of the lock band, taps high for 55 %) gave steps of 0.40 to 1.77 LSB and an INL of 1.64 LSB with 8 fF, against 0.42 to 1.66 LSB and 1.57 LSB with 12 fF at 0.62 V (interpolator-mixing-edge), so the largest step there rose by about 0.1 LSB.
+
+On the interp bench at ss and 4 GHz iclk now runs at the lock point (vreg 0.462 V), but the steps miss their rows because the node still does not settle there (interp-ss-duty-steps). The preset should still put vreg at the bottom of the lock band with the line running at the rate, not with the line bench's single edges.
 
 ## Runs
 
 ```
 signoff sim signoff/ulutaps.toml interp --corner ss --at fref=4e9
+signoff sim signoff/ulutaps.toml interpolator --corner ss --at vreg=0.47 --at tap_high=0.55
+signoff sim signoff/ulutaps.toml interpolator --corner ff --at fref=2.5e9 --at vreg=0.6 --at tap_high=0.55
+ULUTAPS_INTERP_RUNS=1 signoff sim signoff/ulutaps.toml interp --corner ss --at fref=4e9
 ```
 
-It found the held code and stopped in the lock run. The three 3 ns decks above were run with `ngspice -b` on that run's header and cells (vctrl 0.2525, 0.262 and 0.274 V).
+The first, on the 12 fF cell, found the held code and stopped in the lock run. The cell variants on the interpolator bench were run with the built netlist edited, the 8 fF cell then from the schematic. All figures are from the schematic. The three 3 ns decks above were run with `ngspice -b` on that run's header and cells (vctrl 0.2525, 0.262 and 0.274 V).

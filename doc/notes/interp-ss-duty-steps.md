@@ -17,7 +17,7 @@ The path through the odd mux is about 19 ps faster than the path through the eve
 
 ## Fix (not done)
 
-The interpolator must settle `mix` within the taps' low time at ss, 4 GHz and vreg 0.46 V, without making the edge shorter still at ff and 2.5 GHz, where the largest step is already 1.77 LSB on the interpolator bench. A fixed node cannot do both (interpolator-mixing-edge). Switching part of the mixing capacitance, and of the unit drive, with the held code would. The line's taps alternating in high time by about 2 % also feed this, and the same alternation sets the tap spacings (spacing-systematic).
+The interpolator must settle `mix` within the taps' low time at ss, 4 GHz and vreg 0.46 V, without making the edge shorter still at ff and 2.5 GHz, where the largest step is already 1.77 LSB on the interpolator bench at vreg 0.6 V and 1.56 LSB on the interp bench. A fixed node cannot do both (interpolator-mixing-edge). Switching part of the mixing capacitance, and of the unit drive, with the held code would. The line's taps alternating in high time by about 2 % also feed this, and the same alternation sets the tap spacings (spacing-systematic).
 
 ## Runs
 

@@ -32,7 +32,7 @@ Cmix was cut from 12 fF to 8 fF. A stronger pull-down was tried first. We ran th
 | 12 fF, 2-fin unit NMOS | 1.52 LSB | 0.23 LSB | 1.56 LSB | 0.04, 0.03 LSB | never reaches 80 % |
 | 8 fF, 1-fin unit NMOS | 1.15 LSB | 0.67 LSB | 0.53 LSB | 0.05, 0.03 LSB | 1.9, 2.0 to 2.1 spacings |
 
-The stronger pull-down fought the units still on the late phase and bowed the rising steps, while the smaller node settled on both edges. The R9 check at ff, 2.5 GHz and vreg 0.6 V (the top of the lock band, taps high for 55 %) gave steps of 0.40 to 1.77 LSB and an INL of 1.64 LSB with 8 fF, against 0.42 to 1.66 LSB and 1.57 LSB with 12 fF at 0.62 V (interpolator-mixing-edge), so the largest step there rose by about 0.1 LSB.
+The stronger pull-down fought the units still on the late phase and bowed the rising steps, while the smaller node settled on both edges. The R9 check at ff, 2.5 GHz and vreg 0.6 V (the top of the lock band, taps high for 55 %) gave steps of 0.40 to 1.77 LSB and an INL of 1.64 LSB with 8 fF, against 0.42 to 1.66 LSB and 1.57 LSB with 12 fF at 0.62 V (interpolator-mixing-edge), so the largest step there rose by about 0.1 LSB. On the interp bench at ff and 2.5 GHz, where the line locks at vreg 0.546 V, the 8 fF cell gives steps of 0.54 to 1.56 LSB and an INL of 0.83 LSB.
 
 On the interp bench at ss and 4 GHz iclk now runs at the lock point (vreg 0.462 V), but the steps miss their rows because the node still does not settle there (interp-ss-duty-steps). The preset should still put vreg at the bottom of the lock band with the line running at the rate, not with the line bench's single edges.
 
@@ -43,6 +43,7 @@ signoff sim signoff/ulutaps.toml interp --corner ss --at fref=4e9
 signoff sim signoff/ulutaps.toml interpolator --corner ss --at vreg=0.47 --at tap_high=0.55
 signoff sim signoff/ulutaps.toml interpolator --corner ff --at fref=2.5e9 --at vreg=0.6 --at tap_high=0.55
 ULUTAPS_INTERP_RUNS=1 signoff sim signoff/ulutaps.toml interp --corner ss --at fref=4e9
+ULUTAPS_INTERP_RUNS=1 signoff sim signoff/ulutaps.toml interp --corner ff --at fref=2.5e9
 ```
 
 The first, on the 12 fF cell, found the held code and stopped in the lock run. The cell variants on the interpolator bench were run with the built netlist edited, the 8 fF cell then from the schematic. All figures are from the schematic. The three 3 ns decks above were run with `ngspice -b` on that run's header and cells (vctrl 0.2525, 0.262 and 0.274 V).

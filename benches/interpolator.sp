@@ -4,7 +4,7 @@ interpolator: code steps over two sectors and both phase boundaries
 .param vreg={fref > 3.2e9 ? 0.6 : 0.47}
 .param cstage=0.5f ctap=3f
 * Share of the period each tap is high. The line's own taps are high for 53 to
-* 56 % of it, which --at tap_high=0.55 emulates.
+* 57 % of it, which --at tap_high=0.55 emulates.
 .param tap_high=0.5
 .param period={1/fref} start={period/2} window={3*period}
 .csparam period={period} start={start} supply={vreg} logic_supply={vdd}

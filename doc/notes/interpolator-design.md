@@ -33,7 +33,7 @@ The inputs of every tri-state sit next to the rails and the enables next to `mix
 
 ## Testbench
 
-`benches/interpolator.sp` drives two phase muxes from eight emulated taps and loads `out` and `outb` with 1.5 fF each plus wire, which stands in for the level shifter until that cell exists. Each tap comes from its own pulse source, delayed by a multiple of an eighth of the period, through a kit inverter and a vreg stage with a line-like load, so the spacing is exact at every corner and the tap edges are 13 to 50 ps. vreg is 0.6 V at 4 GHz and 0.47 V at 2.5 GHz, the values at which the same stage, chained, has a delay of one spacing at tt. `--at vreg=` moves it.
+`benches/interpolator.sp` drives two phase muxes from eight emulated taps and loads `out` and `outb` with 1.5 fF each plus wire, which stands in for the level shifter until that cell exists. Each tap comes from its own pulse source, delayed by a multiple of an eighth of the period, through a kit inverter and a vreg stage with a line-like load, so the spacing is exact at every corner and the tap edges are 13 to 50 ps. vreg is 0.6 V at 4 GHz and 0.47 V at 2.5 GHz, the values at which the same stage, chained, has a delay of one spacing at tt. `--at vreg=` moves it. Each tap is high for half the period unless `--at tap_high=` sets another share (the line's own taps are high for 53 to 57 %).
 
 The controls step the code through sector 0 (even on phase 0, odd on phase 1, w = 0 to 8), switch the even mux to phase 2 with every unit on odd, step through sector 1 (units moving to phase 2), switch the odd mux to phase 3 with every unit on even, and take one more step. Each setting holds for three cycles and is measured in the middle one. The bench prints the output position for each w of sector 0, the largest and smallest one-code step over all 17 steps (both boundaries included) for rising and falling edges, the endpoint INL of both sectors, the move at each boundary, and the 20 to 80% edge of `mix` over the spacing with all units on one phase (w = 0) and with half on each (w = 4).
 

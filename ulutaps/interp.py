@@ -209,7 +209,7 @@ def held_code(readings):
         raise MeasurementError(f"the search has not finished: {readings}")
     late = [code for code, found in readings.items() if found]
     if not late:
-        raise MeasurementError(f"no code reaches the period at the preset, so the search runs out of codes")
+        raise MeasurementError("no code reaches the period at the preset, so the search runs out of codes")
     return min(late)
 
 

@@ -54,6 +54,7 @@ All figures are from the schematic (transistor netlists with estimated wire load
 | Corner | Rate | Cmix | Code | vctrl | vreg | Lock error | Largest step | Smallest step | INL | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 4.0 GHz | 12 fF | 8 | 0.2716 V | 0.496 V | 0.34 ps | 1.26 LSB (9 to 10) | 0.82 LSB (23 to 24) | 0.95 LSB (code 8) | 479 s |
+| tt | 4.0 GHz | 8 fF | 8 | 0.2716 V | 0.496 V | 0.22 ps | 1.25 LSB (9 to 10) | 0.83 LSB (7 to 8) | 0.86 LSB (code 8) | 509 s |
 | ss | 4.0 GHz | 8 fF | 1 | 0.2468 V | 0.462 V | −0.22 ps | 2.77 LSB (12 to 13) | −0.53 LSB (2 to 3) | 4.22 LSB (code 16) | 746 s |
 | ff | 2.5 GHz | 8 fF | 15 | 0.2991 V | 0.546 V | −0.43 ps | 1.56 LSB (10 to 11) | 0.54 LSB (47 to 48) | 0.83 LSB (code 9) | 757 s |
 
@@ -63,9 +64,10 @@ The tt figures at 12 fF agree with those of the earlier form of the bench, which
 
 | Run | Search | Lock | Replay | Bench |
 |---|---|---|---|---|
-| tt, 4.0 GHz | 202 s | 72 s | 205 s | 479 s |
-| ss, 4.0 GHz | 282 s | 177 s | 286 s | 746 s |
-| ff, 2.5 GHz | 314 s | 185 s | 257 s | 757 s |
+| tt, 4.0 GHz, 12 fF | 202 s | 72 s | 205 s | 479 s |
+| tt, 4.0 GHz, 8 fF | 192 s | 154 s | 162 s | 509 s |
+| ss, 4.0 GHz, 8 fF | 282 s | 177 s | 286 s | 746 s |
+| ff, 2.5 GHz, 8 fF | 314 s | 185 s | 257 s | 757 s |
 
 The line deck costs about 32 s of CPU a simulated ns and the replay about 6 s. The power-up run, 4 ns of the line, takes about 130 s of each search. A corner at both rates therefore costs about 1,200 to 1,500 s, four to five times the plan's 300 s. The first lock trial's 2.5 ns of settling takes about 80 s more. Starting the power-up run with the regulator at its DC state might shorten the warm-up, which has not been tried.
 

@@ -1,6 +1,6 @@
 # Interpolator
 
-The interpolator mixes the outputs of the two phase muxes. Each of its eight units holds two tri-state inverters on vreg, one fed by `even` and one by `odd`, and `weight[i]` enables exactly one of them, so unit i is driven by `odd` when `weight[i]` is 1. All sixteen tri-states drive one mixing node `mix`, which carries an explicit 12 fF capacitor. A regenerating inverter on vreg turns `mix` into `outb`, and a second inverter makes `out`. `mix` has the polarity of the taps, so `out` is in phase with them and `outb` is inverted. Both go to the level shifter.
+The interpolator mixes the outputs of the two phase muxes. Each of its eight units holds two tri-state inverters on vreg, one fed by `even` and one by `odd`, and `weight[i]` enables exactly one of them, so unit i is driven by `odd` when `weight[i]` is 1. All sixteen tri-states drive one mixing node `mix`, which carries an explicit 8 fF capacitor. A regenerating inverter on vreg turns `mix` into `outb`, and a second inverter makes `out`. `mix` has the polarity of the taps, so `out` is in phase with them and `outb` is inverted. Both go to the level shifter.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -24,7 +24,7 @@ The pin order comes from `interpolator.sym`; without the symbol xschem would tak
 |---|---|---|
 | unit PMOS input and enable | 2 fins each | with the 1-fin NMOS pair, `mix` rises and falls within 20% of each other |
 | unit NMOS input and enable | 1 fin each | smallest load on the mux outputs |
-| Cmix | 12 fF × cap_scale | mixing edge 1.07 to 1.27 spacings at tt, 4 GHz; still settles at ss, 4 GHz, vreg 0.5 V |
+| Cmix | 8 fF × cap_scale | `mix` finishes its fall at ss, 4 GHz, from vreg 0.47 V on taps high for 55 % of the period; 12 fF did not (see the note on iclk at ss) |
 | regenerating inverter | 2 fins each | 0.2 fF on `mix` |
 | output inverter | 3 fins each | 14 ps edges on `out` (20 ps on `outb`) at tt |
 | weight complement inverters | 1 fin each, on vdd | static |
@@ -33,7 +33,7 @@ The inputs of every tri-state sit next to the rails and the enables next to `mix
 
 ## Testbench
 
-`benches/interpolator.sp` drives two phase muxes from eight emulated taps and loads `out` and `outb` with 1.5 fF each plus wire, which stands in for the level shifter until that cell exists. Each tap comes from its own pulse source, delayed by a multiple of an eighth of the period, through a kit inverter and a vreg stage with a line-like load, so the spacing is exact at every corner and the tap edges are 13 to 50 ps. vreg is 0.6 V at 4 GHz and 0.47 V at 2.5 GHz, the values at which the same stage, chained, has a delay of one spacing at tt. `--at vreg=` moves it.
+`benches/interpolator.sp` drives two phase muxes from eight emulated taps and loads `out` and `outb` with 1.5 fF each plus wire, which stands in for the level shifter until that cell exists. Each tap comes from its own pulse source, delayed by a multiple of an eighth of the period, through a kit inverter and a vreg stage with a line-like load, so the spacing is exact at every corner and the tap edges are 13 to 50 ps. vreg is 0.6 V at 4 GHz and 0.47 V at 2.5 GHz, the values at which the same stage, chained, has a delay of one spacing at tt. `--at vreg=` moves it. Each tap is high for half the period unless `--at tap_high=` sets another share (the line's own taps are high for 53 to 57 %).
 
 The controls step the code through sector 0 (even on phase 0, odd on phase 1, w = 0 to 8), switch the even mux to phase 2 with every unit on odd, step through sector 1 (units moving to phase 2), switch the odd mux to phase 3 with every unit on even, and take one more step. Each setting holds for three cycles and is measured in the middle one. The bench prints the output position for each w of sector 0, the largest and smallest one-code step over all 17 steps (both boundaries included) for rising and falling edges, the endpoint INL of both sectors, the move at each boundary, and the 20 to 80% edge of `mix` over the spacing with all units on one phase (w = 0) and with half on each (w = 4).
 

@@ -5,7 +5,8 @@ import pytest
 
 from ulutaps import interp
 from ulutaps.in_lock import control_levels
-from ulutaps.lock_point import ABOVE, BELOW, LAUNCHES, SETTLE, analyse, deck_body, entry, levels, schedule
+from ulutaps.lock_point import (ABOVE, BELOW, LAUNCHES, SETTLE, analyse, deck_body, entry, levels, lock_control, schedule,
+                                 settled_start)
 from ulutaps.two_run import MODEL_RUNS_VARIABLE, limit_model_runs
 from ulutaps.waveform import MeasurementError
 
@@ -19,7 +20,7 @@ def test_levels_step_evenly_about_the_start():
 
 def test_schedule_ends_the_first_level_after_the_power_up():
     windows = schedule(PERIOD, 3)
-    assert windows[0] == (0.0, pytest.approx(interp.settled_start(PERIOD)))
+    assert windows[0] == (0.0, pytest.approx(settled_start(PERIOD)))
     for (_, end), (start, later) in zip(windows, windows[1:]):
         assert start == end and later - start == pytest.approx(SETTLE + (LAUNCHES + 1) * PERIOD)
 
@@ -124,3 +125,30 @@ def test_deck_holds_the_code_at_each_level_with_a_2_ps_step():
     assert all(f" {level:g}" in source for level in (0.33, 0.29, 0.25))
     codes = {line.split()[0]: line for line in body.splitlines() if line.startswith("vcode")}
     assert "{vdd}" in codes["vcode0"] and "{vdd}" in codes["vcode3"] and "{vdd}" not in codes["vcode1"]
+
+
+def exponential_line(volts):
+    return 300 * PS * math.exp(-(volts - 0.27) / 0.05 - 20 * (volts - 0.27) ** 2)
+
+
+def test_lock_control_of_a_line_with_a_known_answer():
+    # log delay is quadratic in vctrl, so three points give it exactly
+    answer = 0.27 + (-20 + math.sqrt(20 ** 2 + 4 * 20 * math.log(1.2))) / (2 * 20)
+    assert exponential_line(answer) == pytest.approx(PERIOD)
+    points = [(volts, exponential_line(volts)) for volts in (0.27, 0.276, 0.282, 0.33)]
+    assert lock_control(points, PERIOD) == pytest.approx(answer, abs=1e-7)
+    assert lock_control(points[::-1], PERIOD) == pytest.approx(answer, abs=1e-7)
+
+
+def test_lock_control_extends_the_two_nearest_points_a_little():
+    found = lock_control([(0.25, exponential_line(0.25)), (0.26, exponential_line(0.26)),
+                                 (0.27, exponential_line(0.27))], PERIOD)
+    assert 0.278 < found < 0.2805
+
+
+@pytest.mark.parametrize("points", [[(0.27, 300 * PS)], [(0.27, 300 * PS), (0.27, 280 * PS)],
+                                    [(0.27, 300 * PS), (0.28, math.inf)], [(0.27, 400 * PS), (0.28, 390 * PS)],
+                                    [(0.27, 300 * PS), (0.28, 300 * PS)]])
+def test_lock_control_without_two_good_points_near_the_period_fails(points):
+    with pytest.raises(MeasurementError):
+        lock_control(points, PERIOD)

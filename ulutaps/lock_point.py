@@ -5,7 +5,7 @@ import resource
 
 import numpy as np
 
-from . import interp, ngspice
+from . import interp, line, ngspice
 from .in_lock import control_levels, deck
 from .waveform import MeasurementError, read
 
@@ -19,9 +19,77 @@ LEVEL_SPREAD_PS = 3.0  # the timed launches of a settled level agree within this
 # Each later level holds while the regulator settles and then for the launches that are averaged. At tt and
 # 4 GHz the line's delay rang for about 1 ns after a 40 mV step of vctrl.
 SETTLE = 1.0e-9
-LAUNCHES = interp.LEVEL_LAUNCHES
+LAUNCHES = 3  # launches averaged at the end of each level
 STEP = 2e-12  # as in the line bench, since the levels need delays to a few ps only
+VCTRL_EDGE = 50e-12
 
+
+# DECK
+
+def settled_start(period):
+    """The first reference edge of the source after the warm-up."""
+    return interp.REFERENCE_AT + math.ceil(interp.WARMUP / period) * period
+
+
+def ramped_source(name, schedule):
+    """A PWL source at node name_source that ramps up with the supplies to its first level and then takes
+    each (time, volts) of schedule in turn."""
+    points = ["0", "0", f"{line.RAMP:.3g}", f"{schedule[0][1]:.6g}"]
+    level = schedule[0][1]
+    for time, volts in schedule[1:]:
+        if volts != level:
+            points += [f"{time:.6g}", f"{level:.6g}", f"{time + VCTRL_EDGE:.6g}", f"{volts:.6g}"]
+            level = volts
+    return f"v{name} {name}_source 0 pwl({' '.join(points)})"
+
+
+def line_deck(branch, period, codes, controls, vctrls, stop):
+    """The line on its regulator with the muxes, the interpolator branch and their loads.
+
+    codes [(time, line code)], controls [(time, decoded interpolator code)] and vctrls [(time, volts)] each
+    start at time zero."""
+    lines = [branch, "", "* SUPPLIES AND CONTROL VOLTAGE",
+             "* Powered up from zero, because the operating point of the whole line does not converge",
+             f"vdd vdd 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})", f"vdd_load vdd_load 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})"]
+    lines += [ramped_source("vctrl", vctrls), f"rvctrl vctrl_source vctrl {line.DRIVER_OHMS:g}"]
+    lines += ["xregulator vctrl vreg vdd 0 regulator",
+              "", "* REFERENCE: 15 ps edges through a source resistance and a kit buffer",
+              f"vsource source 0 pulse(0 {{vdd}} {interp.REFERENCE_AT:.4g} 15p 15p {period / 2 - 15e-12:.6g} {period:.6g})",
+              "rsource source ref_in 50", "xbuffer 0 vdd ref_in ref BUFx4_ASAP7_75t_R",
+              "", "* LINE CODE"]
+    for bit in range(4):
+        lines += interp.driven(f"code{bit}", [(time, interp.logic_level(code >> bit & 1)) for time, code in codes], interp.CONTROL_EDGE)
+    lines += ["", "* SELECTS AND WEIGHTS"]
+    for net in interp.control_levels(controls[0][1]):
+        lines += interp.driven(net, [(time, interp.logic_level(interp.control_levels(entry)[net])) for time, entry in controls], interp.CONTROL_EDGE)
+
+    phases = " ".join(f"phase{k}" for k in range(8))
+    phases_b = " ".join(f"phase_b{k}" for k in range(8))
+    selects = " ".join([*[f"select_even{k}" for k in range(3, -1, -1)], *[f"select_odd{k}" for k in range(3, -1, -1)]])
+    weights = " ".join(f"weight{k}" for k in range(7, -1, -1))
+    lines += ["", "* LINE, MUXES AND INTERPOLATOR",
+              f"xphases ref ref_vdd pd_ref pd_fb clock_ls {phases} {phases_b} monitor_early monitor_late mux_even mux_odd "
+              f"code3 code2 code1 code0 {selects} vreg vdd 0 phase_generator",
+              f"xbranch mux_even mux_odd {weights} iclk vreg vdd 0 interpolator_branch",
+              "", "* BRANCH LOADS: detector, sampler clock and divider inputs"]
+    for net, farads in [("pd_ref", 1.0), ("pd_fb", 1.0), ("clock_ls", 5.0), ("ref_vdd", 3.0), ("monitor_early", 1.0),
+                        ("monitor_late", 1.0)]:
+        lines.append(f"cload_{net} {net} 0 {{{farads:g}f*cap_scale}}")
+    lines += ["", "* LOADS: a receiver sampler and 1 fF on each phase and on iclk",
+              f"vdata data_source 0 pwl(0 0 {line.RAMP:.3g} {{0.55*vdd}})",
+              f"vdata_b data_b_source 0 pwl(0 0 {line.RAMP:.3g} {{0.45*vdd}})",
+              f"rdata data_source data {line.DRIVER_OHMS:g}", f"rdata_b data_b_source data_b {line.DRIVER_OHMS:g}"]
+    for k in range(8):
+        lines += [f"xload{k} phase{k} data data_b load_q{k} load_qb{k} vdd_load 0 sampler",
+                  f"cload{k} phase{k} 0 {{1f*cap_scale}}", f"cload_b{k} phase_b{k} 0 {{2f*cap_scale}}"]
+    lines += ["xload_iclk iclk data data_b load_q_iclk load_qb_iclk vdd_load 0 sampler", "cload_iclk iclk 0 {1f*cap_scale}"]
+    lines += ["", ".options klu method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {interp.STEP:.3g} uic",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata interp.txt xphases.tap_p0 xphases.tap_p1 xphases.tap_p8 iclk vreg", "quit", ".endc"]
+    return "\n".join(lines)
+
+
+# LEVELS
 
 def levels(vctrl):
     """One level either side of the model's lock vctrl and that vctrl between them."""
@@ -34,7 +102,7 @@ def schedule(period, count):
     if count < 2 or not period > 0:
         raise MeasurementError("a lock point needs two or more levels and a positive period")
     hold = SETTLE + (LAUNCHES + 1) * period
-    first = interp.settled_start(period)
+    first = settled_start(period)
     ends = [first + index * hold for index in range(count)]
     return list(zip([0.0, *ends[:-1]], ends))
 
@@ -49,7 +117,7 @@ def entry(code):
 def deck_body(period, code, volts):
     windows = schedule(period, len(volts))
     branch = interp.interpolator_branch(interp.PRODUCT_LEVEL.read_text())
-    body = interp.deck_body(branch, period, [(0.0, code)], [(0.0, entry(code))],
+    body = line_deck(branch, period, [(0.0, code)], [(0.0, entry(code))],
                             [(start, level) for (start, _), level in zip(windows, volts)], windows[-1][1])
     steps = f" 0 {interp.STEP:.3g} uic"
     if body.count(steps) != 1:
@@ -72,6 +140,46 @@ def level_delays(tap0, tap1, tap8, ends, period):
     return found
 
 
+def lock_control(points, period):
+    """The control voltage at which the delay is one period, from (vctrl, delay) points.
+
+    log(delay) is interpolated by a quadratic through the two neighbours that bracket the period and the
+    nearest other point, and solved between the two. Without a bracket the two points nearest the period
+    are extended by a straight line, at most their own spacing beyond them."""
+    points = sorted((float(volts), float(delay)) for volts, delay in points)
+    volts = np.array([point[0] for point in points])
+    delays = np.array([point[1] for point in points])
+    if len(points) < 2 or np.any(np.diff(volts) <= 0) or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise MeasurementError(f"a lock voltage needs two or more distinct control levels with finite delays: {points}")
+    target = math.log(period)
+    logs = np.log(delays) - target
+    for index in range(len(points) - 1):
+        if logs[index] * logs[index + 1] <= 0:
+            chosen = [index, index + 1]
+            others = [other for other in (index - 1, index + 2) if 0 <= other < len(points)]
+            if others:
+                chosen.append(min(others, key=lambda other: min(abs(volts[other] - volts[index]),
+                                                               abs(volts[other] - volts[index + 1]))))
+            fit = np.polyfit(volts[chosen], logs[chosen], len(chosen) - 1)
+            low, high = volts[index], volts[index + 1]
+            for _ in range(60):
+                middle = (low + high) / 2
+                if np.polyval(fit, low) * np.polyval(fit, middle) <= 0:
+                    high = middle
+                else:
+                    low = middle
+            return (low + high) / 2
+    nearest = np.argsort(np.abs(logs))[:2]
+    (first, second), (log_first, log_second) = volts[nearest], logs[nearest]
+    if log_second == log_first:
+        raise MeasurementError("the delay does not change between the two control levels nearest the period")
+    found = first - log_first * (second - first) / (log_second - log_first)
+    spacing = abs(second - first)
+    if not min(first, second) - spacing <= found <= max(first, second) + spacing:
+        raise MeasurementError(f"the levels {volts} V give delays {delays * 1e12} ps, too far from the period to extend")
+    return found
+
+
 def analyse(wave, period, volts, ends):
     """The lock vctrl from the usable levels, and every level's delay (nan where it is not usable)."""
     delays = level_delays(*interp.tap_edges(wave), ends, period)
@@ -79,7 +187,7 @@ def analyse(wave, period, volts, ends):
     if len(points) < 2:
         raise MeasurementError(f"only {len(points)} of the levels {volts} settled within {LEVEL_SPREAD_PS} ps and "
                                f"{LONGEST} periods: {np.asarray(delays) * 1e12} ps")
-    return interp.lock_control(points, period), delays
+    return lock_control(points, period), delays
 
 
 def find(corner, period, code, vctrl, seed=None, name="lock_point"):

@@ -14,6 +14,9 @@ parser.add_argument("--form", choices=["whole", "two-run"], default="whole",
 parser.add_argument("--behavioural", default="", help="blocks taken from spice/behavioural, with commas between (whole form)")
 parser.add_argument("--seed", type=int, help="two-run form: also run the transistors at this mismatch seed and report "
                                              "the larger static error")
+parser.add_argument("--mismatch-seeds", type=int, default=0,
+                    help="two-run form: find the seed of largest detector and pump offset among 1 to N, run the "
+                         "transistors at it and report the larger static error")
 arguments = parser.parse_args()
 blocks = [name for name in arguments.behavioural.split(",") if name]
 
@@ -21,9 +24,9 @@ try:
     if arguments.form == "two-run":
         if blocks:
             raise MeasurementError("the two-run form takes no behavioural blocks")
-        two_run.measure(Corner(), figure, seed=arguments.seed)
+        two_run.measure(Corner(), figure, seed=arguments.seed, mismatch_seeds=arguments.mismatch_seeds)
     else:
-        if arguments.seed is not None:
+        if arguments.seed is not None or arguments.mismatch_seeds:
             raise MeasurementError("the whole form takes no mismatch seed")
         loop.measure(Corner(), figure, behavioural=blocks)
 except MeasurementError as error:

@@ -4,7 +4,7 @@ import math
 import os
 import resource
 
-from . import in_lock, lock_point, model
+from . import in_lock, lock_point, model, pump_offset
 from .loop import LOCK_CYCLES
 from .waveform import MeasurementError
 
@@ -68,8 +68,10 @@ def transistor_runs(corner, period, code, vctrl, report, seed=None):
     return figures
 
 
-def measure(corner, report, seed=None):
+def measure(corner, report, seed=None, mismatch_seeds=0):
     """Report the two runs' figures, and with seed the larger static error of the nominal loop and that seed's.
+    With mismatch_seeds, the seed is the one among 1 to mismatch_seeds whose detector and pump alone lock
+    furthest from zero skew at the held code and vctrl.
 
     locked needs the model's settling run and the transistors' run; the static error, the power and the
     bandwidth are the transistors'."""
@@ -90,6 +92,12 @@ def measure(corner, report, seed=None):
         report("locked", 0.0)
         print("settling run (model) ended unlocked, so no transistor run was started", flush=True)
         return
+
+    if mismatch_seeds:
+        if seed is not None:
+            raise MeasurementError("give a mismatch seed or a number of seeds to search, not both")
+        seed, offset, _ = pump_offset.worst_seed(corner, list(range(1, mismatch_seeds + 1)), code, vctrl, report)
+        report("pump_offset_worst_ps", offset)
 
     nominal = transistor_runs(corner, period, code, vctrl, report)
     runs = [nominal]

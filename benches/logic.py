@@ -2,13 +2,13 @@
 """Logic bench: the reset test of the whole logic in Icarus, then the whole logic around the model fitted at the corner."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
 from ulutaps import logic_bench, model
 from ulutaps.bench import ROOT, Corner, figure
 from ulutaps.logic import reset_test
+from ulutaps.runs import LEDGER, process_cpu_seconds
 from ulutaps.waveform import MeasurementError
 
 folder = Path(os.environ.get("SIGNOFF_DIR") or "build/logic")
@@ -40,4 +40,5 @@ except MeasurementError as error:
 figure("failed_cases", failed)
 figure("unlisted_failures", unlisted)
 figure("cases_cpu_s", model_cpu)
-figure("bench_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime)
+LEDGER.report(figure)
+figure("bench_cpu_s", process_cpu_seconds())

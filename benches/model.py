@@ -5,6 +5,7 @@ import sys
 
 from ulutaps import model
 from ulutaps.bench import Corner, figure
+from ulutaps.runs import LEDGER, process_cpu_seconds
 from ulutaps.waveform import MeasurementError
 
 try:
@@ -12,3 +13,6 @@ try:
 except MeasurementError as error:
     print(f"model bench failed: {error}", file=sys.stderr)
     sys.exit(1)
+
+LEDGER.report(figure)
+figure("bench_cpu_s", process_cpu_seconds())

@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import ngspice
+from .runs import LEDGER, runs_at_once, timed_run
 from .waveform import MeasurementError, crossings, read
 
 BAND_GHZ = (2.5, 4.0)
@@ -310,7 +311,9 @@ def preset_levels(corner):
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "preset.sp"
         deck.write_text(corner.deck("* line bench, preset level", preset_deck_body()))
-        values = ngspice.measures(ngspice.run(deck, folder / "preset.log", minutes=10))
+        text, cpu = timed_run(deck, folder / "preset.log", minutes=10)
+        LEDGER.add("preset_level", cpu)
+        values = ngspice.measures(text)
         missing = [name for name in ("preset_vctrl", "preset_vreg", "probe_low", "probe_high") if name not in values]
         if missing:
             raise MeasurementError(f"the preset run gave no {', '.join(missing)}")
@@ -342,7 +345,8 @@ def simulate(corner, name, vctrl, codes, windows):
     body = deck_body(vctrl, codes, windows)
     deck = folder / "line.sp"
     deck.write_text(corner.deck(f"* line bench, {name}", body))
-    ngspice.run(deck, folder / "line.log", minutes=90)
+    _, cpu = timed_run(deck, folder / "line.log", minutes=90)
+    LEDGER.add(f"line_{name}", cpu)
     return window_delays(read(folder / "line.txt"), windows)
 
 
@@ -353,7 +357,7 @@ def measure(corner, report):
     report("preset_cell_vreg", vreg_preset_cell)
     report("top_vctrl", vctrl_top)
     plan = runs(corner.vdd, vctrl_preset, vctrl_top)
-    with ThreadPoolExecutor(max_workers=len(plan)) as pool:
+    with ThreadPoolExecutor(max_workers=runs_at_once()) as pool:
         futures = {name: pool.submit(simulate, corner, name, *settings) for name, settings in plan.items()}
         results = {name: future.result() for name, future in futures.items()}
     for name in ("high", "preset", "top", "above"):

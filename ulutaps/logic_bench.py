@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import line, model
+from .runs import LEDGER
 from .waveform import MeasurementError, read
 
 
@@ -785,6 +786,7 @@ def run(folder, case, fits, vdd, library=LIBRARY):
     cards = model.tables(fits["line"], fits["regulator"], fits["pump"], fits["capacitances"], fits["temperatures"], first)
     (folder / "logic.sp").write_text(deck(case, cards, vdd, fits["preset"], library))
     _, cpu = model.timed_run(folder / "logic.sp", folder / "logic.log", minutes=30)
+    LEDGER.add("logic_cases", cpu)
     vcd = folder / "logic.vcd"
     if not vcd.is_file():
         raise MeasurementError(f"{case.name}: ngspice wrote no {vcd.name}")

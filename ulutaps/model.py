@@ -1,23 +1,19 @@
 """Behavioural loop: block fits at the corner, the Verilog-A model deck with the logic through d_cosim, and its runs."""
 
 import math
-import os
 import re
-import subprocess
-import threading
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
 from . import line, loop, ngspice
 from .bench import ROOT
+from .runs import LEDGER, runs_at_once, timed_run
 from .waveform import MeasurementError, read
 
 OSDI = ROOT / "build" / "model"
 LOGIC_LIBRARY = ROOT / "build" / "logic" / "ulutaps_control.so"
 TEMPERATURES = (-40.0, 125.0)  # the specification's range
-PARALLEL = 4  # ngspice runs at once; the model bench at ss is the last to finish in CI
 CODE_LEVELS = 16
 REGULATOR_GRID = np.round(np.arange(29) * 0.025, 6)  # vctrl points of the regulator table
 LOW_SHARE, HIGH_SHARE = line.LOW_SHARE, line.HIGH_SHARE  # ladder taps and rail thresholds
@@ -187,30 +183,6 @@ def check_temperature(log_text, temperature, name):
         raise MeasurementError(f"{name}: ran at {found[0]:g} C, not {temperature:g} C")
 
 
-def timed_run(deck, log, minutes=60):
-    """Run a deck as ngspice.run does; returns the log's text and the CPU seconds of this ngspice alone."""
-    deck, log = Path(deck), Path(log)
-    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
-    try:
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, env=environment)
-    except FileNotFoundError:
-        raise MeasurementError("ngspice is not on PATH") from None
-    timer = threading.Timer(minutes * 60, process.kill)
-    timer.start()
-    try:
-        text = process.stdout.read()
-        _, status, usage = os.wait4(process.pid, 0)
-    finally:
-        timer.cancel()
-    process.returncode = os.waitstatus_to_exitcode(status)
-    log.write_text(text)
-    ngspice.check_log(text, deck.name)
-    if process.returncode != 0:
-        raise MeasurementError(f"{deck.name}: ngspice exited with {process.returncode}; see {log}")
-    return text, usage.ru_utime + usage.ru_stime
-
-
 # REGULATOR
 # Two copies load vreg as the line does at each rate end and walk vctrl over the table's grid; a third
 # takes a small step at the preset for the pole. The load follows the regulator bench: two inverters
@@ -286,6 +258,7 @@ def measure_regulator(corner, scales, temperature, preset):
     deck = folder / "regulator.sp"
     deck.write_text(place.deck("* model fit, regulator", body))
     text, cpu = timed_run(deck, folder / "regulator.log", minutes=20)
+    LEDGER.add("regulator", cpu)
     check_temperature(text, temperature, "regulator")
     wave = read(folder / "regulator.txt")
     curves = regulator_curve(wave, start)
@@ -392,6 +365,7 @@ def measure_pump(corner, temperature):
     deck = folder / "pump.sp"
     deck.write_text(place.deck("* model fit, charge pump", pump_body()))
     text, cpu = timed_run(deck, folder / "pump.log", minutes=20)
+    LEDGER.add("pump", cpu)
     check_temperature(text, temperature, "pump")
     wave = read(folder / "pump.txt")
     currents = pump_currents(wave)
@@ -736,6 +710,7 @@ def transistor_cost(corner, fref=4e9, stop=3e-9):
     deck.write_text(corner.deck("* model bench, transistor loop cost",
                                 loop.deck_body(corner, 1 / fref, 0, stop=stop, step=COST_STEP)))
     _, cpu = timed_run(deck, folder / "loop.log", minutes=30)
+    LEDGER.add("transistor_cost", cpu)
     return cpu / (stop * 1e9)
 
 
@@ -760,7 +735,7 @@ def fit(corner, report, ends=True):
     preset = preset_source(corner, scales)
     capacitances = filter_capacitance(corner.netlist.read_text(), scales["cap_scale"], corner.wire_scale)
 
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=runs_at_once()) as pool:
         preset_run = pool.submit(line_run, corner, "model_preset", None, preset[0], list(range(CODE_LEVELS)), line.WINDOWS)
         levels = {temperature: pool.submit(preset_level, corner, temperature) for temperature in ends}
         regulators = {temperature: pool.submit(measure_regulator, corner, scales, temperature, preset[0]) for temperature in temperatures}
@@ -844,6 +819,7 @@ def simulate(corner, fits, run):
     deck = folder / "model.sp"
     deck.write_text(model_deck(run, cards, corner.vdd, fits["preset"]))
     _, cpu = timed_run(deck, folder / "model.log", minutes=30)
+    LEDGER.add(f"model_{run.name.split('_')[0]}", cpu)
     return read(folder / "model.txt"), cpu
 
 
@@ -987,7 +963,7 @@ def measure(corner, report):
 
 def run_figures(corner, fits, report):
     """The model's runs at this corner and the figures they give."""
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+    with ThreadPoolExecutor(max_workers=runs_at_once()) as pool:
         cost = pool.submit(transistor_cost, corner)
         one_period_cpu = one_period(corner, fits, pool, report)
         bandwidth_cpu = bandwidth(corner, fits, pool, report)

@@ -1,0 +1,77 @@
+"""ngspice runs with their own CPU seconds, a pool size from the environment, and a ledger of CPU by part."""
+
+import os
+import resource
+import subprocess
+import threading
+from collections import defaultdict
+from pathlib import Path
+
+from . import ngspice
+from .waveform import MeasurementError
+
+RUNS_VARIABLE = "ULUTAPS_RUNS"
+RUNS_AT_ONCE = 2
+
+
+def runs_at_once(environment=None, largest=8):
+    """ngspice processes a bench may keep going at once."""
+    environment = os.environ if environment is None else environment
+    text = environment.get(RUNS_VARIABLE, str(RUNS_AT_ONCE))
+    if not text.isdigit() or not 1 <= int(text) <= largest:
+        raise MeasurementError(f"{RUNS_VARIABLE} must be a whole number from 1 to {largest}, not {text!r}")
+    return int(text)
+
+
+def timed_run(deck, log, minutes=60):
+    """Run a deck as ngspice.run does; returns the log's text and the CPU seconds of this ngspice alone."""
+    deck, log = Path(deck), Path(log)
+    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
+    try:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, env=environment)
+    except FileNotFoundError:
+        raise MeasurementError("ngspice is not on PATH") from None
+    timer = threading.Timer(minutes * 60, process.kill)
+    timer.start()
+    try:
+        text = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log.write_text(text)
+    if process.returncode < 0:
+        raise MeasurementError(f"{deck.name}: ngspice was stopped after {minutes} minutes; see {log}")
+    ngspice.check_log(text, deck.name)
+    if process.returncode != 0:
+        raise MeasurementError(f"{deck.name}: ngspice exited with {process.returncode}; see {log}")
+    return text, usage.ru_utime + usage.ru_stime
+
+
+class Ledger:
+    """CPU seconds of the runs, added up by part from any thread."""
+
+    def __init__(self):
+        self.parts = defaultdict(float)
+        self.counts = defaultdict(int)
+        self.lock = threading.Lock()
+
+    def add(self, part, seconds):
+        with self.lock:
+            self.parts[part] += seconds
+            self.counts[part] += 1
+
+    def report(self, report, prefix="cpu"):
+        for part in sorted(self.parts):
+            report(f"{prefix}_{part}_s", self.parts[part])
+            report(f"{prefix}_{part}_runs", self.counts[part])
+
+
+def process_cpu_seconds():
+    """CPU of this process and every child it has waited for, as bench_cpu_s."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(use.ru_utime + use.ru_stime for use in usage)
+
+
+LEDGER = Ledger()

@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import ngspice
+from .bench import ROOT
 from .runs import LEDGER, runs_at_once, timed_run
 from .waveform import MeasurementError, crossings, read
 
@@ -17,6 +18,7 @@ PRESET_SHARE = 15.3 / 35
 TOP_VREG = 0.60  # the highest vreg at which a held code may lock (R14)
 STEP_LIMIT = 0.95  # a held code's step from the code below, as a share of its tuning up to TOP_VREG (R17)
 SCAN_MHZ = 50  # references scanned over the band for the code the search holds
+SENSITIVITY_GUESS = 1.8  # -dln(D)/dln(vreg), before the top supply is measured
 # One code a window and one reference edge 0.3 ns after it opens. A window holds the code's delay at the
 # slow corner with room to spare (at ss and the preset, vreg 0.50 V, code 10 took 0.37 ns after a 0.15 ns
 # reference path); an edge that misses its window stops the bench. Shorter windows, which the slow corner
@@ -110,35 +112,65 @@ def search_code(delays, period):
     return None
 
 
-def lock_table(preset, high, supplies_preset, supplies_high, top_vreg=TOP_VREG, band=BAND_GHZ, step_mhz=SCAN_MHZ):
+def at_rate(preset, supplies, high, supplies_high, shift):
+    """Every code's delay and supply at the preset with vreg moved by shift, each by its own power law
+    between its two measured points; a code without a second point takes the median law of the others."""
+    laws = {code: sensitivity(delay, other, low, top)
+            for code, (delay, other, low, top) in enumerate(zip(preset, high, supplies, supplies_high)) if other is not None}
+    shifts = list(shift) if np.ndim(shift) else [shift] * len(supplies)
+    if any(shifts) and not laws:
+        raise MeasurementError("moving the preset to another rate needs one code or more at the top supply")
+    typical = float(np.median(list(laws.values()))) if laws else 0.0
+    moved = [low + change for low, change in zip(supplies, shifts)]
+    return [delay * (new / low) ** -laws.get(code, typical)
+            for code, (delay, low, new) in enumerate(zip(preset, supplies, moved))], moved
+
+
+def lock_table(preset, high, supplies_preset, supplies_high, top_vreg=TOP_VREG, band=BAND_GHZ, step_mhz=SCAN_MHZ,
+               shift_for=None):
     """Per code and per reference in band, what the search holds and how far the analog loop must go.
 
     preset and high are every code's delay at the preset and at the higher supply, with the supplies that
-    each window measured. Returns a dict: steps (D(c)/D(c-1) at the preset, c >= 1), tunings (D(c) at the
-    preset over D(c) at top_vreg, from each code's own power law), rows [(GHz, held code or None, lock vreg
-    or None)], step_to_tuning {held code: step into it / its tuning}, and the worst of each."""
+    each window measured. A code not measured at the higher supply has None there and must not be held.
+    shift_for(GHz) gives how far vreg at the preset sits above the measured one at that reference's load,
+    for every code or as one number.
+    Returns a dict: steps (D(c)/D(c-1) at the preset, c >= 1), tunings (D(c) at the preset over D(c) at
+    top_vreg, from each code's own power law), rows [(GHz, held code or None, lock vreg or None)],
+    step_to_tuning {held code: worst step into it over its tuning}, and the worst of each."""
     preset, high = list(preset), list(high)
     if len(preset) != len(high) or len(preset) != len(supplies_preset) or len(high) != len(supplies_high):
         raise MeasurementError("the lock table needs a delay and a supply for every code in both runs")
     steps = code_steps(preset)
-    tunings = [delay / tuned_delay(delay, other, low, top, top_vreg)
+    tunings = [math.nan if other is None else delay / tuned_delay(delay, other, low, top, top_vreg)
                for delay, other, low, top in zip(preset, high, supplies_preset, supplies_high)]
     count = int(round((band[1] - band[0]) * 1000 / step_mhz)) + 1
     rows, ratios = [], {}
     for ghz in np.linspace(band[0], band[1], count):
-        code = search_code(preset, 1e-9 / ghz)
+        shift = shift_for(float(ghz)) if shift_for else 0.0
+        delays, supplies = at_rate(preset, supplies_preset, high, supplies_high, shift) if np.any(shift) else (preset, supplies_preset)
+        code = search_code(delays, 1e-9 / ghz)
         if code is None:
             rows.append((float(ghz), None, None))
             continue
-        vreg = lock_vreg(preset[code], high[code], supplies_preset[code], supplies_high[code], 1e-9 / ghz)
+        if high[code] is None:
+            raise MeasurementError(f"code {code} is held at {ghz:.2f} GHz but was not measured at the top supply")
+        vreg = lock_vreg(delays[code], high[code], supplies[code], supplies_high[code], 1e-9 / ghz)
         rows.append((float(ghz), code, vreg))
         if code > 0:
-            ratios[code] = steps[code - 1] / tunings[code]
+            tuning = delays[code] / tuned_delay(delays[code], high[code], supplies[code], supplies_high[code], top_vreg)
+            ratios[code] = max(ratios.get(code, -math.inf), delays[code] / delays[code - 1] / tuning)
     held = [row for row in rows if row[1] is not None]
     return {"steps": steps, "tunings": tunings, "rows": rows, "step_to_tuning": ratios,
             "step_to_tuning_max": max(ratios.values()) if ratios else math.nan,
             "lock_vreg_max": max(row[2] for row in held) if held else math.nan,
             "unheld": len(rows) - len(held)}
+
+
+def rate_shift(vreg_fast, vreg_slow, periods, fast_ghz=1e-9 / 250e-12, slow_ghz=1e-9 / 400e-12):
+    """For a reference in GHz, how far vreg at the preset sits from where each code was measured, straight
+    in the rate between the bridge code's values at 4 and 2.5 GHz."""
+    slope = (vreg_slow - vreg_fast) / (slow_ghz - fast_ghz)
+    return lambda ghz: [slope * (ghz - 1e-9 / period) for period in periods]
 
 
 # DECKS
@@ -350,8 +382,8 @@ def simulate(corner, name, vctrl, codes, windows):
     return window_delays(read(folder / "line.txt"), windows)
 
 
-def measure(corner, report):
-    """Run the line bench at this corner and report its figures through report(name, value)."""
+def measure_single_edges(corner, report):
+    """The line bench as first built: single edges under the line's own loads, every code at each level."""
     vctrl_preset, vreg_preset_cell, vctrl_top = preset_levels(corner)
     report("preset_vctrl", vctrl_preset)
     report("preset_cell_vreg", vreg_preset_cell)
@@ -407,6 +439,379 @@ def measure(corner, report):
         report(f"step_code{code}", step)
     for code, tuning in enumerate(table["tunings"]):
         report(f"tuning_code{code}", tuning)
+    for ghz, code, vreg in table["rows"]:
+        tag = f"ref{round(ghz * 1000):d}"
+        report(f"{tag}_code", math.nan if code is None else code)
+        report(f"{tag}_vreg_v", math.nan if vreg is None else vreg)
+    for code, ratio in sorted(table["step_to_tuning"].items()):
+        report(f"step_to_tuning_code{code}", ratio)
+    report("step_to_tuning_max", table["step_to_tuning_max"])
+    report("lock_vreg_max_v", table["lock_vreg_max"])
+    report("refs_without_code", table["unheld"])
+    report("ratio_15_to_0", preset[15] / preset[0])
+
+
+# CHIP LOADS AT THE RATE
+# The line runs with every block that the chip puts on vreg, taken from the product level as written there,
+# and with the reference at the rate, so that the regulator carries the chip's own load.
+
+PRODUCT_LEVEL = ROOT / "spice" / "ulutaps.spice"
+LEVEL_INSTANCES = ("xphases", "xregulator", "cwire_vreg")
+LEVEL_SECTION = "INTERPOLATOR"
+# Nets that leave the copied blocks, each with the load of its next stage
+NET_LOADS = {"pd_ref": 1.0, "pd_fb": 1.0, "clock_ls": 5.0, "ref_vdd": 3.0, "monitor_early": 1.0, "monitor_late": 1.0,
+             **{f"phase{k}": 2.0 for k in range(8)}, **{f"phase_b{k}": 2.0 for k in range(8)}, "iclk": 1.0}
+# A mid interpolator code: tap 0 and tap 1 mixed with half the weights each
+CONTROLS = {**{f"select_even{k}": int(k == 0) for k in range(4)}, **{f"select_odd{k}": int(k == 0) for k in range(4)},
+            **{f"weight{k}": int(k < 4) for k in range(8)}}
+POWER_UP = 1.2e-9  # at the first segment's code and rate; vreg has stopped ringing by then at tt
+LEAD = 20e-12  # code change ahead of the segment's first reference edge
+LATENCY = 70e-12  # reference edge to tap 0, through both buffers
+ARRIVAL = 30e-12  # room after the expected tap 8 edge
+FASTEST, SLOWEST_RATE = 250e-12, 400e-12  # periods at the band's ends
+LOW_WINDOW = 1.5e-9
+SETTLE_CYCLES = 3  # after a change of rate
+# Longest line run at 4 GHz. At tt and the preset, codes 13 to 15 (1.8 periods and more) lost edges at 4 GHz.
+FAST_LIMIT = 0.40e-9
+HIGH_CYCLES = 3
+# Code 0 and code 15 at the preset, from earlier line runs at each corner, with the chip's supply about 30 ps
+# slower at ss (the design review, R27). They size the windows of the preset sweep only.
+PRESET_GUESS = {"tt": (0.18e-9, 0.72e-9), "ss": (0.25e-9, 0.93e-9), "ff": (0.14e-9, 0.52e-9)}
+GUESS_MARGIN = 1.1
+RETRY_MARGIN = 1.6  # on the guess, for a code that missed its window
+
+
+class Segment:
+    """One code at one control voltage for length seconds, with the reference at period, or one edge if
+    period is None."""
+
+    def __init__(self, code, vctrl, period, length):
+        if period is not None and (length < period or abs(length / period - round(length / period)) > 1e-6):
+            raise MeasurementError(f"a segment of {length * 1e12:.0f} ps is not a whole number of its {period * 1e12:.0f} ps periods")
+        self.code, self.vctrl, self.period, self.length = code, vctrl, period, length
+
+    def __repr__(self):
+        return f"Segment({self.code}, {self.vctrl:.4g}, {self.period}, {self.length:.4g})"
+
+
+def level_loads(text):
+    """The lines of the product level that put load on vreg, copied as they stand there."""
+    found, inside = {}, False
+    section = []
+    for raw in text.replace("\n+", " ").splitlines():
+        stripped = raw.strip()
+        words = stripped.split()
+        if not words:
+            continue
+        if stripped.startswith("*"):
+            inside = stripped.lstrip("* ").upper() == LEVEL_SECTION
+            continue
+        if words[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if inside:
+            section.append(stripped)
+        elif words[0].lower() in LEVEL_INSTANCES:
+            found[words[0].lower()] = stripped
+    missing = [name for name in LEVEL_INSTANCES if name not in found]
+    if missing or not any(entry.split()[-1] == "interpolator" for entry in section):
+        raise MeasurementError(f"the product level lacks {', '.join(missing) or 'its interpolator section'}")
+    return [found[name] for name in LEVEL_INSTANCES] + section
+
+
+def segment_starts(segments, power_up=POWER_UP):
+    return power_up + np.concatenate([[0.0], np.cumsum([segment.length for segment in segments])[:-1]])
+
+
+def launches(segment, start):
+    """Rise times of the reference edges of one segment."""
+    if segment.period is None:
+        return [start + LEAD]
+    return [start + LEAD + k * segment.period for k in range(round(segment.length / segment.period))]
+
+
+def rate_sources(segments, power_up=POWER_UP, edge=15e-12):
+    """The reference, the code bits and vctrl for a list of segments, after a power-up at the first one."""
+    starts = segment_starts(segments, power_up)
+    first = segments[0]
+    edges = []
+    if first.period is not None:
+        rise = starts[0] + LEAD - first.period
+        while rise >= RAMP + 0.1e-9:
+            edges.insert(0, (rise, rise + first.period / 2))
+            rise -= first.period
+    for segment, start in zip(segments, starts):
+        width = segment.period / 2 if segment.period is not None else (segment.length - LEAD) / 2
+        edges += [(rise, rise + width) for rise in launches(segment, start)]
+    points = ["0", "0"]
+    for rise, fall in edges:
+        points += [f"{rise:.6g}", "0", f"{rise + edge:.6g}", "{vdd}", f"{fall:.6g}", "{vdd}", f"{fall + edge:.6g}", "0"]
+    lines = [f"vsource source 0 pwl({' '.join(points)})", "rsource source ref_in 50", "xbuffer 0 vdd ref_in ref BUFx4_ASAP7_75t_R"]
+
+    control = ["0", "0", f"{RAMP:.3g}", f"{first.vctrl:.6g}"]
+    level = first.vctrl
+    for segment, start in zip(segments[1:], starts[1:]):
+        if segment.vctrl != level:
+            control += [f"{start:.6g}", f"{level:.6g}", f"{start + 50e-12:.6g}", f"{segment.vctrl:.6g}"]
+            level = segment.vctrl
+    lines += [f"vctrl vctrl_source 0 pwl({' '.join(control)})", f"rctrl vctrl_source vctrl {DRIVER_OHMS:g}"]
+
+    for bit in range(4):
+        level = "{vdd}" if first.code >> bit & 1 else "0"
+        points = ["0", level]
+        for segment, start in zip(segments[1:], starts[1:]):
+            new = "{vdd}" if segment.code >> bit & 1 else "0"
+            if new != level:
+                points += [f"{start:.6g}", level, f"{start + 20e-12:.6g}", new]
+                level = new
+        lines += [f"vcode{bit} code{bit}_source 0 pwl({' '.join(points)})", f"rcode{bit} code{bit}_source code{bit} {DRIVER_OHMS:g}"]
+    return lines
+
+
+def rate_deck_body(segments, level_text, power_up=POWER_UP):
+    stop = float(segment_starts(segments, power_up)[-1] + segments[-1].length)
+    lines = ["* SUPPLIES", "* Powered up from zero, because the operating point of the whole line does not converge",
+             f"vdd vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", "vvss vss 0 0",
+             "", "* REFERENCE, CODE AND CONTROL VOLTAGE, each through a source resistance",
+             *rate_sources(segments, power_up),
+             "", "* SELECTS AND WEIGHTS"]
+    for net, bit in CONTROLS.items():
+        level = f"pwl(0 0 {RAMP:.3g} {{vdd}})" if bit else "0"
+        lines += [f"v{net} {net}_source 0 {level}", f"r{net} {net}_source {net} {DRIVER_OHMS:g}"]
+    lines += ["", "* THE PRODUCT LEVEL'S LOADS ON VREG", *level_loads(level_text), "", "* NEXT STAGES"]
+    lines += [f"cload_{net} {net} 0 {{{farads:g}f*cap_scale}}" for net, farads in NET_LOADS.items()]
+    lines += ["", "* KLU gave the same delays as the default solver for 22 % less CPU",
+              ".options klu method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {STEP:.3g} uic",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata line.txt xphases.tap_p0 xphases.tap_p1 xphases.tap_p8 vreg vctrl", "quit", ".endc"]
+    return "\n".join(lines)
+
+
+def launch_delays(tap0, tap1, tap8, tolerance):
+    """For each tap 0 edge, the delay to the tap 8 edge of the same launch, or nan where there is none.
+
+    Eight times the delay to the next tap 1 edge picks the tap 8 edge of the same launch among edges a
+    period apart, whatever the line's length in periods."""
+    tap0, tap1, tap8 = (np.asarray(edges, float) for edges in (tap0, tap1, tap8))
+    found = np.full(len(tap0), math.nan)
+    for index, edge in enumerate(tap0):
+        after = np.searchsorted(tap1, edge, side="right")
+        if after == len(tap1) or len(tap8) == 0:
+            continue
+        target = edge + 8 * (tap1[after] - edge)
+        nearest = tap8[np.argmin(np.abs(tap8 - target))]
+        if abs(nearest - target) < tolerance and nearest > edge:
+            found[index] = nearest - edge
+    return found
+
+
+def segment_delays(wave, segments, power_up=POWER_UP):
+    """Tap 0 to tap 8 delay of the last launch of each segment that reaches tap 8 before the segment ends,
+    with the mean vreg over that launch.
+
+    A segment whose launches all miss gives inf, with its first launch's time left as a bound."""
+    time, vreg = wave["time"], wave["vreg"]
+    half = vreg / 2
+    tap0, tap1, tap8 = (crossings(time, wave[f"xphases.tap_p{k}"] - half, 0.0, "rise") for k in (0, 1, 8))
+    delays, supplies, bounds = [], [], []
+    for index, (segment, start) in enumerate(zip(segments, segment_starts(segments, power_up))):
+        end = start + segment.length
+        mine = np.nonzero((tap0 >= start + LEAD) & (tap0 < end))[0]
+        if len(mine) == 0:
+            raise MeasurementError(f"segment {index} (code {segment.code}): tap 0 never rose, so the reference did not reach the line")
+        tolerance = (segment.period or segment.length) / 2
+        found = launch_delays(tap0[mine], tap1, tap8, tolerance)
+        arrived = np.isfinite(found) & (tap0[mine] + np.nan_to_num(found, nan=np.inf) <= end)
+        if arrived.any():
+            chosen = np.nonzero(arrived)[0][-1]
+            launched, delay = tap0[mine][chosen], float(found[chosen])
+            inside = (time >= launched) & (time <= launched + delay)
+        else:
+            launched, delay = tap0[mine][0], math.inf
+            inside = (time >= launched) & (time <= end)
+        delays.append(delay)
+        bounds.append(float(end - launched))
+        supplies.append(float(np.mean(vreg[inside])))
+    return delays, supplies, bounds
+
+
+def guessed_preset(corner_name, code, margin=GUESS_MARGIN):
+    """A code's delay at the preset, as D(0) N / (N - code): each code switches off banks of the drive, and
+    this follows the measured delays within about 10 % from above."""
+    low, high = PRESET_GUESS.get(corner_name, PRESET_GUESS["ss"])
+    banks = 15 * high / (high - low)
+    return margin * low * banks / (banks - code)
+
+
+def window(delay, period):
+    """Whole periods that hold one launch of this delay after the code change, so that the reference stays
+    periodic across segments. A skipped reference edge raised vreg by 25 mV (tt, preset, 4 GHz)."""
+    return math.ceil((LEAD + LATENCY + delay + ARRIVAL) / period - 1e-9) * period
+
+
+def preset_period(guess):
+    """The reference period for a code at the preset: 4 GHz for a line up to FAST_LIMIT long, then 2.5 GHz,
+    slowed further for a line guessed over 1.9 periods long, whose edges a faster reference would squeeze out."""
+    if guess <= FAST_LIMIT:
+        return FASTEST
+    return max(SLOWEST_RATE, math.ceil(guess / 1.9 / 10e-12) * 10e-12)
+
+
+def preset_segments(corner_name, vctrl, codes=range(16), scale=1.0):
+    """The codes at the preset, the short ones at 4 GHz, then the last of those again at 2.5 GHz (the bridge,
+    held SETTLE_CYCLES longer while vreg settles to the lighter load), then the long ones."""
+    guesses = {code: scale * guessed_preset(corner_name, code) for code in codes}
+    fast = [code for code in codes if preset_period(guesses[code]) == FASTEST]
+    slow = [code for code in codes if code not in fast]
+    segments = [Segment(code, vctrl, FASTEST, window(guesses[code], FASTEST)) for code in fast]
+    bridge = fast[-1] if fast else slow[0]
+    segments.append(Segment(bridge, vctrl, SLOWEST_RATE, window(guesses[bridge], SLOWEST_RATE) + SETTLE_CYCLES * SLOWEST_RATE))
+    for code in slow:
+        period = preset_period(guesses[code])
+        segments.append(Segment(code, vctrl, period, window(guesses[code], period)))
+    return segments
+
+
+def last_segments(vdd, held, preset, vctrl_top):
+    """Code 0 at the low rail on one edge, the held codes at the control voltage of TOP_VREG, and code 0 at
+    the high rail, the last two at 4 GHz.
+
+    The control voltage only rises from one part to the next, because the regulator cannot sink current and
+    vreg would fall back only as fast as the line draws it."""
+    segments = [Segment(0, LOW_SHARE * vdd, None, LOW_WINDOW)]
+    for index, code in enumerate(held):
+        extra = SETTLE_CYCLES * FASTEST if index == 0 else 0.0
+        segments.append(Segment(code, vctrl_top, FASTEST, window(preset[code], FASTEST) + extra))
+    segments.append(Segment(0, HIGH_SHARE * vdd, FASTEST, window(preset[0], FASTEST) + SETTLE_CYCLES * FASTEST))
+    return segments
+
+
+def sweep(corner, name, segments):
+    """One transient over the segments; (delays, supplies, bounds) of each."""
+    folder = corner.folder / f"line_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "line.sp"
+    deck.write_text(corner.deck(f"* line bench, {name} at the rate", rate_deck_body(segments, PRODUCT_LEVEL.read_text())))
+    _, cpu = timed_run(deck, folder / "line.log", minutes=60)
+    LEDGER.add(f"line_{name}", cpu)
+    return segment_delays(read(folder / "line.txt"), segments)
+
+
+def preset_sweep(corner, vctrl, name="preset"):
+    """Every code at the preset: (delays, supplies, periods) of the sixteen codes, each at the rate of
+    preset_segments, and (code, (delay, supply) at 4 GHz, (delay, supply) at 2.5 GHz) of the bridge. A code
+    that misses its window is run again in a longer one."""
+    scale = corner.wire_scale ** 0.5
+    segments = preset_segments(corner.name, vctrl, scale=scale)
+    delays, supplies, _ = sweep(corner, name, segments)
+    missed = sorted({segment.code for segment, delay in zip(segments, delays) if math.isinf(delay)})
+    if missed:
+        again = preset_segments(corner.name, vctrl, missed, RETRY_MARGIN / GUESS_MARGIN * scale)
+        found = sweep(corner, f"{name}_again", again)
+        for segment, delay, supply in zip(again, found[0], found[1]):
+            for index, old in enumerate(segments):
+                if (old.code, old.period == FASTEST) == (segment.code, segment.period == FASTEST) and math.isinf(delays[index]):
+                    delays[index], supplies[index] = delay, supply
+    missed = sorted({segment.code for segment, delay in zip(segments, delays) if math.isinf(delay)})
+    if missed:
+        raise MeasurementError(f"codes {missed} missed their windows at the preset twice")
+
+    bridge = next(index for index, segment in enumerate(segments) if segment.period == SLOWEST_RATE)
+    code = segments[bridge].code
+    fast = next((index for index, segment in enumerate(segments) if segment.code == code and segment.period == FASTEST), None)
+    if fast is None:
+        raise MeasurementError("the preset sweep has no code at both rates")
+    order = [next(index for index, segment in enumerate(segments) if segment.code == each and index != bridge) for each in range(16)]
+    return ([delays[index] for index in order], [supplies[index] for index in order], [segments[index].period for index in order],
+            (code, (delays[fast], supplies[fast]), (delays[bridge], supplies[bridge])))
+
+
+def held_codes(preset, band=BAND_GHZ, step_mhz=SCAN_MHZ):
+    """Codes that the search holds somewhere in the band, from every code's delay at the preset."""
+    count = int(round((band[1] - band[0]) * 1000 / step_mhz)) + 1
+    codes = {search_code(preset, 1e-9 / ghz) for ghz in np.linspace(band[0], band[1], count)}
+    return sorted(code for code in codes if code is not None)
+
+
+def bounded_ranges(shortest_code0, preset, longest_bound, band=BAND_GHZ):
+    """Range figures from code 0 at the high rail, every code at the preset and a bound on code 0 at the low
+    rail, each a bound on the side its row limits.
+
+    The preset delay stands for each code's shortest, which is never longer. Every code's longest is at
+    least code 0's at the low rail, and no code's shortest is below code 0's, so the overlap of codes c and
+    c + 1 is at least (L - D(c + 1)) / (L - S(0))."""
+    preset = np.asarray(preset, float)
+    if not (shortest_code0 > 0 and math.isfinite(longest_bound) and longest_bound > max(preset.max(), shortest_code0)):
+        raise MeasurementError("bounded ranges need a low-rail bound beyond every preset delay and a shortest delay at code 0")
+    if not np.all(np.isfinite(preset)) or np.any(preset <= 0):
+        raise MeasurementError("bounded ranges need every code's delay at the preset")
+    overlaps = [100.0 * (longest_bound - preset[code + 1]) / (longest_bound - shortest_code0) for code in range(len(preset) - 1)]
+    tops = np.concatenate([[1e-9 / shortest_code0], 1e-9 / preset[1:]])
+    grid = np.linspace(band[0], band[1], 1501)
+    covered = np.zeros_like(grid, dtype=bool)
+    for top in tops:
+        covered |= (grid >= 1e-9 / longest_bound) & (grid <= top)
+    return {"lowest_locked_ghz": 1e-9 / longest_bound, "highest_locked_ghz": 1e-9 / shortest_code0,
+            "coverage_pct": 100.0 * covered.mean(), "overlap_min_pct": float(min(overlaps)), "overlaps": overlaps}
+
+
+def measure(corner, report):
+    """Run the line bench at this corner, on the chip's loads at the rate, and report its figures."""
+    vctrl_preset, vreg_preset_cell, vctrl_top = preset_levels(corner)
+    report("preset_vctrl", vctrl_preset)
+    report("preset_cell_vreg", vreg_preset_cell)
+    report("top_vctrl", vctrl_top)
+
+    # Every code at the preset, then the rails and the held codes at the top supply
+    preset, supplies, periods, (bridge, (bridge_fast, vreg_fast), (bridge_slow, vreg_slow)) = preset_sweep(corner, vctrl_preset)
+    shift_for = rate_shift(vreg_fast, vreg_slow, periods)
+
+    # Codes held at either rate end, the far end guessed until the top supply is measured
+    held = set()
+    for ghz in BAND_GHZ:
+        moved = [delay * ((low + change) / low) ** -SENSITIVITY_GUESS for delay, low, change in zip(preset, supplies, shift_for(ghz))]
+        held |= set(held_codes(moved))
+    held = sorted(held)
+    delays, vregs, bounds = sweep(corner, "rails_top", last_segments(corner.vdd, held, preset, vctrl_top))
+    low, high, low_bound = delays[0], delays[-1], bounds[0]
+    low_supply, high_supply = vregs[0], vregs[-1]
+    top = dict(zip(held, zip(delays[1:-1], vregs[1:-1])))
+    if math.isinf(high):
+        raise MeasurementError("code 0 missed its window at the high rail")
+    if any(math.isinf(top[code][0]) for code in held):
+        raise MeasurementError(f"a held code missed its window at the top supply: {top}")
+
+    # Ranges and search ends
+    longest = low if math.isfinite(low) else low_bound
+    figures = bounded_ranges(high, preset, longest)
+    for name in ("lowest_locked_ghz", "highest_locked_ghz", "coverage_pct", "overlap_min_pct"):
+        report(name, figures[name])
+    report("low_code0_ps", longest * 1e12)
+    report("low_code0_reached", float(math.isfinite(low)))
+    report("high_code0_ps", high * 1e12)
+    report("vreg_low", low_supply)
+    report("vreg_high", high_supply)
+    report("vreg_preset", float(np.mean(supplies)))
+    for code, (delay, supply, period) in enumerate(zip(preset, supplies, periods)):
+        report(f"preset_code{code}_ps", delay * 1e12)
+        report(f"preset_code{code}_vreg_v", supply)
+        report(f"preset_code{code}_fref_ghz", 1e-9 / period)
+    report("bridge_code", bridge)
+    report("bridge_4g_ps", bridge_fast * 1e12)
+    report("bridge_4g_vreg_v", vreg_fast)
+    report("bridge_2g5_ps", bridge_slow * 1e12)
+    report("bridge_2g5_vreg_v", vreg_slow)
+
+    # Code steps against each held code's tuning up to TOP_VREG, and what the search holds over the band
+    table = lock_table(preset, [top[code][0] if code in top else None for code in range(16)], supplies,
+                       [top[code][1] if code in top else None for code in range(16)], shift_for=shift_for)
+    for code, step in enumerate(table["steps"], start=1):
+        report(f"step_code{code}", step)
+    for code in held:
+        report(f"top_code{code}_ps", top[code][0] * 1e12)
+        report(f"vreg_top_code{code}", top[code][1])
+        report(f"tuning_code{code}", table["tunings"][code])
+        report(f"s_code{code}", sensitivity(preset[code], top[code][0], supplies[code], top[code][1]))
     for ghz, code, vreg in table["rows"]:
         tag = f"ref{round(ghz * 1000):d}"
         report(f"{tag}_code", math.nan if code is None else code)

@@ -28,6 +28,7 @@ WINDOWS = [0.9e-9] * 8 + [1.0e-9, 1.1e-9, 1.2e-9, 1.4e-9, 1.6e-9, 1.9e-9, 2.3e-9
 LAUNCH = 0.3e-9
 SLOWEST = 4e-9  # how long the bench waits for an edge at the low rail
 STEP = 2e-12
+SMALL_STEP = 1e-12
 RAMP = 0.2e-9  # supply ramp at power-up
 # Every bench source on a gate drives it through the output resistance of a small driver. An ideal
 # source on a gate made ngspice stop with 'timestep too small' at a later reference or code edge.
@@ -691,8 +692,17 @@ def sweep(corner, name, segments):
     folder = corner.folder / f"line_{name}"
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "line.sp"
-    deck.write_text(corner.deck(f"* line bench, {name} at the rate", rate_deck_body(segments, PRODUCT_LEVEL.read_text())))
-    _, cpu = timed_run(deck, folder / "line.log", minutes=60)
+    body = rate_deck_body(segments, PRODUCT_LEVEL.read_text())
+    deck.write_text(corner.deck(f"* line bench, {name} at the rate", body))
+    try:
+        _, cpu = timed_run(deck, folder / "line.log", minutes=60)
+    except MeasurementError as error:
+        # A step of 2 ps stopped one run at tt with 'timestep too small' at node ref_in, 15.6 ns in; such a
+        # run is taken again with 1 ps steps, which cost about 1.85 times as much.
+        if "timestep too small" not in str(error).lower():
+            raise
+        deck.write_text(corner.deck(f"* line bench, {name} at the rate", body.replace(f" 0 {STEP:.3g} uic", f" 0 {SMALL_STEP:.3g} uic")))
+        _, cpu = timed_run(deck, folder / "line.log", minutes=90)
     LEDGER.add(f"line_{name}", cpu)
     return segment_delays(read(folder / "line.txt"), segments)
 

@@ -3,6 +3,7 @@
 import os
 import resource
 import subprocess
+import sys
 import threading
 from collections import defaultdict
 from pathlib import Path
@@ -61,6 +62,7 @@ class Ledger:
         with self.lock:
             self.parts[part] += seconds
             self.counts[part] += 1
+        print(f"ngspice run of {part}: {seconds:.1f} s of CPU", file=sys.stderr, flush=True)
 
     def report(self, report, prefix="cpu"):
         for part in sorted(self.parts):

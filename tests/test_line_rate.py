@@ -115,37 +115,45 @@ def test_windows_and_rates():
 # RANGES FROM BOUNDS
 
 def test_bounded_ranges_of_a_known_line():
-    preset = [200 * PS + k * 30 * PS for k in range(16)]
-    found = bounded_ranges(120 * PS, preset, 2e-9)
-    assert found["highest_locked_ghz"] == pytest.approx(1 / 0.12)
+    shortest = [100 * PS + k * 20 * PS for k in range(16)]
+    found = bounded_ranges(shortest, 2e-9)
+    assert found["highest_locked_ghz"] == pytest.approx(10.0)
     assert found["lowest_locked_ghz"] == pytest.approx(0.5)
     assert found["coverage_pct"] == pytest.approx(100.0)
-    assert found["overlap_min_pct"] == pytest.approx(100 * (2000 - 650) / (2000 - 120))
+    assert found["overlap_min_pct"] == pytest.approx(100 * (2000 - 400) / (2000 - 380))
 
 
 def test_a_bounded_overlap_is_never_above_the_exact_one():
-    preset = np.array([200 + 30 * k for k in range(16)]) * PS
-    shortest = 0.6 * preset
-    longest = 2e-9 + 0.2 * preset
+    shortest = np.array([100 + 20 * k for k in range(16)]) * PS
+    longest = 2e-9 + 0.2 * shortest
     exact = __import__("ulutaps.line", fromlist=["range_figures"]).range_figures(shortest, longest)["overlap_min_pct"]
-    assert bounded_ranges(shortest[0], preset, 2e-9)["overlap_min_pct"] <= exact
+    assert bounded_ranges(shortest, 2e-9)["overlap_min_pct"] <= exact
+
+
+@pytest.mark.parametrize("wide", [3, 11])
+def test_the_least_overlap_is_at_the_widest_step_wherever_it_is(wide):
+    shortest = [100 * PS + k * 20 * PS + (300 * PS if k > wide else 0.0) for k in range(16)]
+    found = bounded_ranges(shortest, 1.5e-9)
+    assert int(np.argmin(found["overlaps"])) == wide
+    assert found["overlap_min_pct"] == pytest.approx(100 * (1500 - shortest[wide + 1] * 1e12) / (1500 - shortest[wide] * 1e12))
 
 
 def test_a_slow_code_zero_at_the_high_rail_leaves_the_top_of_the_band_uncovered():
-    found = bounded_ranges(300 * PS, [320 * PS + k * 30 * PS for k in range(16)], 2e-9)
+    found = bounded_ranges([300 * PS + k * 30 * PS for k in range(16)], 2e-9)
     assert found["highest_locked_ghz"] < 4.0
     assert found["coverage_pct"] < 100.0
 
 
-@pytest.mark.parametrize("shortest, preset, longest", [
-    (120 * PS, [200 * PS] * 16, 150 * PS),
-    (120 * PS, [200 * PS] * 15 + [math.inf], 2e-9),
-    (0.0, [200 * PS] * 16, 2e-9),
-    (120 * PS, [200 * PS] * 16, math.inf),
+@pytest.mark.parametrize("shortest, longest", [
+    ([200 * PS] * 16, 150 * PS),
+    ([200 * PS] * 15 + [math.inf], 2e-9),
+    ([0.0] + [200 * PS] * 15, 2e-9),
+    ([200 * PS] * 16, math.inf),
+    ([200 * PS], 2e-9),
 ])
-def test_garbled_bounded_ranges_fail(shortest, preset, longest):
+def test_garbled_bounded_ranges_fail(shortest, longest):
     with pytest.raises(MeasurementError):
-        bounded_ranges(shortest, preset, longest)
+        bounded_ranges(shortest, longest)
 
 
 def test_held_codes_of_a_known_line():

@@ -674,8 +674,8 @@ def preset_segments(corner_name, vctrl, codes=range(16), scale=1.0):
 
 
 def last_segments(vdd, held, preset, vctrl_top):
-    """Code 0 at the low rail on one edge, the held codes at the control voltage of TOP_VREG, and code 0 at
-    the high rail, the last two at 4 GHz.
+    """Code 0 at the low rail on one edge, the held codes at the control voltage of TOP_VREG, and every code
+    at the high rail, the last two parts at 4 GHz.
 
     The control voltage only rises from one part to the next, because the regulator cannot sink current and
     vreg would fall back only as fast as the line draws it."""
@@ -683,7 +683,9 @@ def last_segments(vdd, held, preset, vctrl_top):
     for index, code in enumerate(held):
         extra = SETTLE_CYCLES * FASTEST if index == 0 else 0.0
         segments.append(Segment(code, vctrl_top, FASTEST, window(preset[code], FASTEST) + extra))
-    segments.append(Segment(0, HIGH_SHARE * vdd, FASTEST, window(preset[0], FASTEST) + SETTLE_CYCLES * FASTEST))
+    for code in range(16):
+        extra = SETTLE_CYCLES * FASTEST if code == 0 else 0.0
+        segments.append(Segment(code, HIGH_SHARE * vdd, FASTEST, window(preset[code], FASTEST) + extra))
     return segments
 
 
@@ -743,25 +745,23 @@ def held_codes(preset, band=BAND_GHZ, step_mhz=SCAN_MHZ):
     return sorted(code for code in codes if code is not None)
 
 
-def bounded_ranges(shortest_code0, preset, longest_bound, band=BAND_GHZ):
-    """Range figures from code 0 at the high rail, every code at the preset and a bound on code 0 at the low
-    rail, each a bound on the side its row limits.
+def bounded_ranges(shortest, longest_bound, band=BAND_GHZ):
+    """Range figures from every code at the high rail and code 0 at the low rail, each a bound on the side
+    its row limits.
 
-    The preset delay stands for each code's shortest, which is never longer. Every code's longest is at
-    least code 0's at the low rail, and no code's shortest is below code 0's, so the overlap of codes c and
-    c + 1 is at least (L - D(c + 1)) / (L - S(0))."""
-    preset = np.asarray(preset, float)
-    if not (shortest_code0 > 0 and math.isfinite(longest_bound) and longest_bound > max(preset.max(), shortest_code0)):
-        raise MeasurementError("bounded ranges need a low-rail bound beyond every preset delay and a shortest delay at code 0")
-    if not np.all(np.isfinite(preset)) or np.any(preset <= 0):
-        raise MeasurementError("bounded ranges need every code's delay at the preset")
-    overlaps = [100.0 * (longest_bound - preset[code + 1]) / (longest_bound - shortest_code0) for code in range(len(preset) - 1)]
-    tops = np.concatenate([[1e-9 / shortest_code0], 1e-9 / preset[1:]])
+    Every code's longest is at least code 0's at the low rail, L, so the overlap of codes c and c + 1 is at
+    least (L - S(c + 1)) / (L - S(c)), which only grows with a longer end."""
+    shortest = np.asarray(shortest, float)
+    if len(shortest) < 2 or not np.all(np.isfinite(shortest)) or np.any(shortest <= 0):
+        raise MeasurementError("bounded ranges need every code's shortest delay")
+    if not (math.isfinite(longest_bound) and longest_bound > shortest.max()):
+        raise MeasurementError("bounded ranges need a low-rail bound beyond every shortest delay")
+    overlaps = [100.0 * (longest_bound - shortest[code + 1]) / (longest_bound - shortest[code]) for code in range(len(shortest) - 1)]
     grid = np.linspace(band[0], band[1], 1501)
     covered = np.zeros_like(grid, dtype=bool)
-    for top in tops:
-        covered |= (grid >= 1e-9 / longest_bound) & (grid <= top)
-    return {"lowest_locked_ghz": 1e-9 / longest_bound, "highest_locked_ghz": 1e-9 / shortest_code0,
+    for delay in shortest:
+        covered |= (grid >= 1e-9 / longest_bound) & (grid <= 1e-9 / delay)
+    return {"lowest_locked_ghz": 1e-9 / longest_bound, "highest_locked_ghz": 1e-9 / shortest.min(),
             "coverage_pct": 100.0 * covered.mean(), "overlap_min_pct": float(min(overlaps)), "overlaps": overlaps}
 
 
@@ -783,24 +783,25 @@ def measure(corner, report):
         held |= set(held_codes(moved))
     held = sorted(held)
     delays, vregs, bounds = sweep(corner, "rails_top", last_segments(corner.vdd, held, preset, vctrl_top))
-    low, high, low_bound = delays[0], delays[-1], bounds[0]
-    low_supply, high_supply = vregs[0], vregs[-1]
-    top = dict(zip(held, zip(delays[1:-1], vregs[1:-1])))
-    if math.isinf(high):
-        raise MeasurementError("code 0 missed its window at the high rail")
+    low, low_bound, low_supply = delays[0], bounds[0], vregs[0]
+    top = dict(zip(held, zip(delays[1:1 + len(held)], vregs[1:1 + len(held)])))
+    shortest, high_supplies = delays[-16:], vregs[-16:]
+    if any(math.isinf(delay) for delay in shortest):
+        raise MeasurementError(f"a code missed its window at the high rail: {shortest}")
     if any(math.isinf(top[code][0]) for code in held):
         raise MeasurementError(f"a held code missed its window at the top supply: {top}")
 
     # Ranges and search ends
     longest = low if math.isfinite(low) else low_bound
-    figures = bounded_ranges(high, preset, longest)
+    figures = bounded_ranges(shortest, longest)
     for name in ("lowest_locked_ghz", "highest_locked_ghz", "coverage_pct", "overlap_min_pct"):
         report(name, figures[name])
     report("low_code0_ps", longest * 1e12)
     report("low_code0_reached", float(math.isfinite(low)))
-    report("high_code0_ps", high * 1e12)
+    for code, delay in enumerate(shortest):
+        report(f"high_code{code}_ps", delay * 1e12)
     report("vreg_low", low_supply)
-    report("vreg_high", high_supply)
+    report("vreg_high", float(np.mean(high_supplies)))
     report("vreg_preset", float(np.mean(supplies)))
     for code, (delay, supply, period) in enumerate(zip(preset, supplies, periods)):
         report(f"preset_code{code}_ps", delay * 1e12)

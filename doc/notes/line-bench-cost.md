@@ -1,0 +1,37 @@
+# Line, model and logic benches: where the CPU goes
+
+## Cost of a line deck
+
+Every line deck holds the product level's phase generator (line, reference buffer, monitor stage, muxes, nine level shifters and their kit buffers). Its CPU grows with the simulated time at the 2 ps maximum step, and with how much of that time the line switches and how low its supply is.
+
+| Deck (tt, schematic) | Simulated | CPU | CPU a ns |
+|---|---|---|---|
+| single edges, line loads only, every code at 0.9 vdd (old `line_high`) | 25.5 ns | about 780 s | about 31 s |
+| single edges, line loads only, every code at the preset (old `line_preset`) | 25.5 ns | about 990 s | about 39 s |
+| chip loads at the rate, codes 0, 5, 10, 15 at the preset, Sparse solver | 4.15 ns | 239 s | 57 s |
+| the same deck with KLU | 4.15 ns | 187 s | 45 s |
+| chip loads at the rate, every code at the preset (`line_preset`) | 13.4 ns | 600 s | 45 s |
+| chip loads, code 0 at the low rail on one edge, six held codes at the top supply and code 0 at the high rail (`line_rails_top`) | 8.2 ns | 1296 s | 158 s |
+
+The two old figures were read from the process table on a machine running eight to nine processes, to about ±30 s, since that bench was stopped after them. The others are the benches' own figures (`cpu_*_s`). The deck that starts at the low rail costs three times as much a ns as the others. We have not traced in which part of it the time goes.
+
+## Line bench
+
+| | Before (single edges) | After (chip loads at the rate) |
+|---|---|---|
+| transients | 6, each from a 3 ns power-up | 2, each from a 1.2 ns power-up |
+| simulated | 136 to 146 ns (the last run's windows follow code 0's delay at the low rail) | 21.6 ns |
+| CPU at tt | about 4,200 to 5,700 s, from the two decks above and the simulated time | 1898 s measured (`bench_cpu_s`) |
+
+The before figure is an estimate from two measured decks. The after figure is `signoff sim signoff/ulutaps.toml line --corner tt --at fref=4e9` on this branch, run beside one other bench.
+
+## Model and logic benches
+
+The model's fit at the corner's temperature and both ends ran eight single-edge line transients (about 70 ns of line at tt, about 2,200 to 2,700 s at the rates above), a transistor cost run of 3 ns at 1 ps steps, and the regulator, pump and preset runs. It now runs three transients on the chip's loads at the rate, 19.7 ns at the corner's temperature and 4.95 ns at each end, and a 1 ns cost run. The regulator runs take 7 to 14 s and the preset runs 2 s each, and each pump run takes 92 to 107 s, so the pump alone costs about 300 s in the model bench and 100 s in the logic bench. Its deck holds the pumps for 8 ns before the locked pulses, and a shorter hold is the next saving there.
+
+The drift runs were cut from both rate ends and every held code's fastest reference (up to about 14 runs of 332 µs at tt) to the rate ends and the held code that needs the most vreg at its fastest reference at 125 °C (at most 6 runs).
+
+## Not measured
+
+- The model and logic benches were not run to the end on this branch, so their totals and the cold starts' share are not known. The per-run CPU of every ngspice run is printed as it ends, in the bench's command.log.
+- Nothing was run at ss or ff.

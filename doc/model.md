@@ -43,7 +43,7 @@ Every fit runs at the bench's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIS
 | Block | Runs | Parameters |
 |---|---|---|
 | Line | the line bench's deck at the rate, with the product level's loads on vreg (ulutaps.line.sweep): at the corner's temperature one transient with code 0 at vreg 0.33 V, the first and last held codes at 0.45 V, every code at the preset, and those two codes and code 15 at 0.65 V; at each temperature end one transient with the two codes at the preset and the first at 0.65 V. Held codes and windows come from the line's guess of the preset delays at the corner, and a code that misses its window at the preset is run again in a longer one | D(code), s(code), vref, a1, a2, o(T), k(T) |
-| Regulator | the cell under the regulator bench's line load at 2.5 and 4 GHz, vctrl walked over the table's grid, and a 10 mV step at the preset | vreg tables at each temperature (load interpolated to the run's rate), pole from the area of the step response |
+| Regulator | the cell under the regulator bench's line load at 2.5 and 4 GHz, vctrl walked over the table's grid, and a 10 mV step at the preset. Each table is then moved by the difference between its value at the preset vctrl and the vreg that the line transient measured there on the chip's loads (the median over the 4 GHz codes, and the bridge code's step to 2.5 GHz), printed as fit_regulator_chip_offset_4g_v and fit_regulator_chip_offset_2g5_v | vreg tables at each temperature (load interpolated to the run's rate), pole from the area of the step response |
 | Pump | the cell with up or down held on at vreg 0.40 to 0.70 V, and eight locked cycles at vctrl 0.25, 0.30 and 0.35 V | i0, i1, i2, q0, q1 at each temperature |
 | Filter | the netlist | CL(code) |
 

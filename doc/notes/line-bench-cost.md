@@ -34,4 +34,5 @@ The drift runs were cut from both rate ends and every held code's fastest refere
 ## Not measured
 
 - The model and logic benches were not run to the end on this branch, so their totals and the cold starts' share are not known. The per-run CPU of every ngspice run is printed as it ends, in the bench's command.log.
+- The fit's transient at 25 °C (tt) stopped with "Timestep too small; time = 1.565e-08 ... trouble with node ref_in" at 2 ps steps, at a code change in the preset sweep's part at 2.5 GHz and below, in the model bench and again in the logic bench. The line bench's own preset sweep, which differs only in not starting at the floor and low supplies, ran through. `sweep` now takes such a run again with 1 ps steps, which costs about 1.85 times as much. The cause has not been traced.
 - Nothing was run at ss or ff.

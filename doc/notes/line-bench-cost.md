@@ -12,18 +12,19 @@ Every line deck holds the product level's phase generator (line, reference buffe
 | the same deck with KLU | 4.15 ns | 187 s | 45 s |
 | chip loads at the rate, every code at the preset (`line_preset`) | 13.4 ns | 600 s | 45 s |
 | chip loads, code 0 at the low rail on one edge, six held codes at the top supply and code 0 at the high rail (`line_rails_top`) | 8.2 ns | 1296 s | 158 s |
+| the same with every code at the high rail (`line_rails_top`, present form, run alone from a script) | 17.0 ns | 1240 s | 73 s |
 
-The two old figures were read from the process table on a machine running eight to nine processes, to about ±30 s, since that bench was stopped after them. The others are the benches' own figures (`cpu_*_s`). The deck that starts at the low rail costs three times as much a ns as the others. We have not traced in which part of it the time goes.
+The two old figures were read from the process table on a machine running eight to nine processes, to about ±30 s, since that bench was stopped after them. The others are the benches' own figures (`cpu_*_s`) or the ledger of the script. The two `line_rails_top` runs show how far the machine's load moves these figures: twice the simulated time cost less CPU on a quieter machine. The part at the low rail is still the dearest, but we have not traced where its time goes.
 
 ## Line bench
 
 | | Before (single edges) | After (chip loads at the rate) |
 |---|---|---|
 | transients | 6, each from a 3 ns power-up | 2, each from a 1.2 ns power-up |
-| simulated | 136 to 146 ns (the last run's windows follow code 0's delay at the low rail) | 21.6 ns |
-| CPU at tt | about 4,200 to 5,700 s, from the two decks above and the simulated time | 1898 s measured (`bench_cpu_s`) |
+| simulated | 136 to 146 ns (the last run's windows follow code 0's delay at the low rail) | 30.4 ns |
+| CPU at tt | about 4,200 to 5,700 s, from the two decks above and the simulated time | about 1,840 s (600 s preset sweep, 1240 s rails and top, 1.4 s preset level) |
 
-The before figure is an estimate from two measured decks. The after figure is `signoff sim signoff/ulutaps.toml line --corner tt --at fref=4e9` on this branch, run beside one other bench.
+The before figure is an estimate from two measured decks. The after figure adds the preset sweep of `signoff sim signoff/ulutaps.toml line --corner tt --at fref=4e9` (commit 4714ef7, `bench_cpu_s` 1898 with the shorter rails run) to the present rails run, which was run from a script on the same corner's files. It is more than four times the plan's 400 s a corner.
 
 ## Model and logic benches
 

@@ -30,7 +30,22 @@ Schematic, tt, preset vctrl 0.2642 V, from the line bench's preset runs (`signof
 | 10 | 303.7 ps, vreg 0.4902 V | 313.3 ps at 4 GHz (0.4823 V), 314.4 ps at 2.5 GHz (0.4836 V) |
 | 15 | 684.9 ps, vreg 0.4956 V | 692.5 ps at 2.38 GHz, vreg 0.4864 V |
 
-At tt the chip's loads take 7 to 10 mV from vreg at the preset. The rate itself moves vreg by about 1 mV between 4 and 2.5 GHz (bridge code 10), so most of the drop comes from the interpolator and from running at the rate at all. search_low moves from 171 to 182 ps and stays within its 238 ps.
+At tt the chip's loads take 7 to 10 mV from vreg at the preset.
+
+The rows at tt on the new bench (preset sweep from `signoff sim ... line --corner tt --at fref=4e9`, rails and top from the present form of the rails run):
+
+| Row | Before | After | Why it moved |
+|---|---|---|---|
+| range_low | 0.44 GHz | 1.07 GHz | a bound from code 0 at the low rail on one 1.5 ns edge (933 ps), where vreg is still 0.29 V, against every code's own longest |
+| range_high | 10.3 GHz | 10.28 GHz | |
+| range_coverage | 100 % | 100 % | |
+| code_overlap | 94.5 % | 86.8 % | each code's longest is taken as code 0's at the low rail |
+| search_low | 171 ps | 181.6 ps | the chip's loads at 4 GHz |
+| search_high | 685 ps | 692.5 ps | the chip's loads, at 2.38 GHz |
+| code_steps | 0.825 | 0.792 | new preset delays; the held codes are 8 to 13 |
+| lock_supply | 0.535 V | 0.526 V | as code_steps |
+
+The before column is the README's (CI run of d691be1 for the range rows, the single-edge bench for the others). Every row stays met at tt. The rate itself moves vreg by about 1 mV between 4 and 2.5 GHz (bridge code 10), so most of the drop comes from the interpolator and from running at the rate at all. search_low moves from 171 to 182 ps and stays within its 238 ps.
 
 ## Not done
 

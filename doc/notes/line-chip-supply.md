@@ -45,7 +45,7 @@ The rows at tt on the new bench (preset sweep from `signoff sim ... line --corne
 | code_steps | 0.825 | 0.792 | new preset delays; the held codes are 8 to 13 |
 | lock_supply | 0.535 V | 0.526 V | as code_steps |
 
-The before column is the README's (CI run of d691be1 for the range rows, the single-edge bench for the others). Every row stays met at tt. The rate itself moves vreg by about 1 mV between 4 and 2.5 GHz (bridge code 10), so most of the drop comes from the interpolator and from running at the rate at all. search_low moves from 171 to 182 ps and stays within its 238 ps.
+The before column takes search_low and search_high from the single-edge bench's preset run on the present cells, and the other rows from the README (CI run of d691be1). Every row stays met at tt. The rate itself moves vreg by about 1 mV between 4 and 2.5 GHz (bridge code 10), so most of the drop comes from the interpolator and from running at the rate at all. search_low moves from 171 to 182 ps and stays within its 238 ps.
 
 ## Not done
 

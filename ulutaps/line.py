@@ -474,7 +474,6 @@ LOW_WINDOW = 1.5e-9
 SETTLE_CYCLES = 3  # after a change of rate
 # Longest line run at 4 GHz. At tt and the preset, codes 13 to 15 (1.8 periods and more) lost edges at 4 GHz.
 FAST_LIMIT = 0.40e-9
-HIGH_CYCLES = 3
 # Code 0 and code 15 at the preset, from earlier line runs at each corner, with the chip's supply about 30 ps
 # slower at ss (the design review, R27). They size the windows of the preset sweep only.
 PRESET_GUESS = {"tt": (0.18e-9, 0.72e-9), "ss": (0.25e-9, 0.93e-9), "ff": (0.14e-9, 0.52e-9)}

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import line, loop, ngspice
+from . import line, loop
 from .bench import ROOT
 from .runs import LEDGER, runs_at_once, timed_run
 from .waveform import MeasurementError, read

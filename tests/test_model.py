@@ -303,17 +303,3 @@ def test_start_code_needs_a_late_code(monkeypatch):
     monkeypatch.setattr(model, "preset_delays", lambda fits, fref, temperature: [200 * PS] * 16)
     with pytest.raises(MeasurementError, match="reaches 250 ps"):
         model.start_code({"here": 25.0}, 4e9)
-
-
-def test_the_neediest_rate_is_the_fastest_reference_of_the_largest_step():
-    fits = plan_fits()
-    assert model.neediest_rate(fits) == pytest.approx(0.99 / (360 * PS))
-    fits["line"]["delays"] = np.array([150, 170, 185, 200, 215, 230, 245, 260, 280, 340, 345, 360, 400, 450, 520, 650]) * PS
-    assert model.neediest_rate(fits) == pytest.approx(0.99 / (280 * PS))
-
-
-def test_required_vreg_of_a_known_power_law_and_out_of_reach():
-    fits = plan_fits()
-    found = model.required_vreg(fits["line"], 9, 300 * PS * (0.55 / 0.5) ** -2.0, 25.0)
-    assert found == pytest.approx(0.55, rel=1e-6)
-    assert math.isinf(model.required_vreg(fits["line"], 9, 10 * PS, 25.0))

@@ -165,7 +165,7 @@ class AtTemperature:
         self.corner, self.temperature = corner, float(temperature)
         self.folder = corner.folder / f"temp_{self.temperature:g}"
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.vdd, self.name, self.wire_scale = corner.vdd, corner.name, corner.wire_scale
+        self.vdd, self.name = corner.vdd, corner.name
 
     def deck(self, title, body, **options):
         return self.corner.deck(title, f".temp {self.temperature:g}\n{body}", **options)
@@ -383,52 +383,31 @@ def measure_pump(corner, temperature):
 
 LINE_TARGETS = {"low": 0.45, "high": 0.65, "floor": 0.33}  # vreg of the runs beside the preset
 LINE_CODES = {"low": (2, 7, 11, 13, 15), "high": (2, 7, 11, 13, 15), "floor": (0, 7),
-              "end_preset": (2, 7, 11, 15), "end_high": (7, 13)}  # where the search holds no code in band
+              "end_preset": (2, 7, 11, 15), "end_high": (7, 13)}
+WINDOW_MARGIN = 0.25e-9  # beyond launch and the expected delay, for tap 0's own latency
 SENSITIVITY_GUESS = 1.8
 
 
-def expected_delay(delay, vreg_from, vreg_to, margin=1.3):
-    """A delay measured at vreg_from, moved to vreg_to by a power law, with a margin."""
-    return delay * (vreg_from / vreg_to) ** SENSITIVITY_GUESS * margin
+def line_window(delay, vreg_from, vreg_to, margin=1.3):
+    """A window that holds a delay measured at vreg_from once moved to vreg_to, rounded up to 50 ps."""
+    expected = delay * (vreg_from / vreg_to) ** SENSITIVITY_GUESS * margin
+    return math.ceil((line.LAUNCH + WINDOW_MARGIN + expected) / 50e-12) * 50e-12
 
 
-def fit_codes(held):
-    """Codes swept in supply and at the temperature ends: the ends of the held codes and code 15, which the
-    slowest cold starts read first."""
-    if not held:
-        return LINE_CODES
-    first, last = held[0], held[-1]
-    return {"low": (first, last), "high": (first, last, 15), "floor": (0,),
-            "end_preset": (first, last), "end_high": (first,)}
-
-
-def line_plan(corner, preset_vreg, vctrl_for_vreg, preset_vctrl, temperatures, top_vreg):
-    """The fit's line transients: (name, temperature or None, segments), the control voltage rising through
-    each. At the corner's temperature, the swept codes at the floor and low supplies, every code at the
-    preset, and the swept codes at the high supply; at each end, a few codes at the preset and the high
-    supply. Windows come from the line's guess of the preset delays."""
-    scale = corner.wire_scale ** 0.5
-    guess = [scale * line.guessed_preset(corner.name, code, 1.0) for code in range(CODE_LEVELS)]
+def line_plan(preset_delays, preset_vreg, vctrl_for_vreg, preset_vctrl, temperatures, top_vreg):
+    """The line runs beside the preset run: (name, temperature, vctrl, codes, windows)."""
+    runs = []
     targets = dict(LINE_TARGETS, high=min(LINE_TARGETS["high"], top_vreg - 0.015))
-    codes = fit_codes(line.held_codes(guess))
-
-    def part(name, vctrl, target, margin):
-        found = []
-        for index, code in enumerate(sorted(set(codes[name]))):
-            expected = expected_delay(guess[code], preset_vreg, target, margin)
-            extra = line.SETTLE_CYCLES * line.FASTEST if index == 0 else 0.0
-            found.append(line.Segment(code, vctrl, line.FASTEST, line.window(expected, line.FASTEST) + extra))
-        return found
-
-    here = part("floor", vctrl_for_vreg(targets["floor"]), targets["floor"], 1.3)
-    here += part("low", vctrl_for_vreg(targets["low"]), targets["low"], 1.3)
-    here += line.preset_segments(corner.name, preset_vctrl, scale=scale)
-    here += part("high", vctrl_for_vreg(targets["high"]), targets["high"], 1.3)
-    runs = [("here", None, here)]
+    for name in ("low", "high", "floor"):
+        vctrl = vctrl_for_vreg(targets[name])
+        codes = LINE_CODES[name]
+        windows = [line_window(preset_delays[code], preset_vreg, targets[name]) for code in codes]
+        runs.append((name, None, vctrl, list(codes), windows))
     for temperature in temperatures:
-        segments = part("end_preset", preset_vctrl, preset_vreg, 1.6)
-        segments += part("end_high", vctrl_for_vreg(targets["high"]), targets["high"], 1.6)
-        runs.append((f"end_{temperature:g}", temperature, segments))
+        for name, vctrl, target in (("end_preset", preset_vctrl, preset_vreg), ("end_high", vctrl_for_vreg(targets["high"]), targets["high"])):
+            codes = LINE_CODES[name]
+            windows = [line_window(preset_delays[code], preset_vreg, target, margin=1.6) for code in codes]
+            runs.append((f"{name}_{temperature:g}", temperature, vctrl, list(codes), windows))
     return runs
 
 
@@ -719,7 +698,7 @@ def boundaries(delays_at_preset, band=line.BAND_GHZ, margin=0.005):
 COST_STEP = 1e-12
 
 
-def transistor_cost(corner, fref=4e9, stop=1e-9):
+def transistor_cost(corner, fref=4e9, stop=3e-9):
     """CPU seconds a simulated ns of the transistor loop deck, from a short run from power-up.
 
     The run takes a 1 ps maximum step: at ff the deck stops near 1.6 ns with 'timestep too small' at
@@ -735,10 +714,10 @@ def transistor_cost(corner, fref=4e9, stop=1e-9):
     return cpu / (stop * 1e9)
 
 
-def line_run(corner, name, temperature, segments):
-    """line.sweep at a temperature; the delays and supplies of each segment, checked for the temperature."""
+def line_run(corner, name, temperature, vctrl, codes, windows):
+    """line.simulate at a temperature; the delays and supplies of each window, checked for the temperature."""
     place = corner if temperature is None else AtTemperature(corner, temperature)
-    delays, supplies, _ = line.sweep(place, name, segments)
+    delays, supplies = line.simulate(place, name, vctrl, codes, windows)
     if temperature is not None:
         check_temperature((place.folder / f"line_{name}" / "line.log").read_text(), temperature, f"line {name}")
     return delays, supplies
@@ -757,43 +736,27 @@ def fit(corner, report, ends=True):
     capacitances = filter_capacitance(corner.netlist.read_text(), scales["cap_scale"], corner.wire_scale)
 
     with ThreadPoolExecutor(max_workers=runs_at_once()) as pool:
+        preset_run = pool.submit(line_run, corner, "model_preset", None, preset[0], list(range(CODE_LEVELS)), line.WINDOWS)
         levels = {temperature: pool.submit(preset_level, corner, temperature) for temperature in ends}
         regulators = {temperature: pool.submit(measure_regulator, corner, scales, temperature, preset[0]) for temperature in temperatures}
         pumps = {temperature: pool.submit(measure_pump, corner, temperature) for temperature in temperatures}
         regulator = {temperature: future.result() for temperature, future in regulators.items()}
         curve = regulator[here]["curves"]["vreg_high"]
         top = float(curve.max())
-        preset_vreg = float(np.interp(preset[0], REGULATOR_GRID, curve))
-        plan = line_plan(corner, preset_vreg, lambda vreg: vctrl_for(REGULATOR_GRID, curve, vreg), preset[0], ends, top)
-        runs = [pool.submit(line_run, corner, f"model_{name}", temperature, segments) for name, temperature, segments in plan]
+        preset_delays, preset_supplies = preset_run.result()
+        if any(math.isinf(delay) for delay in preset_delays):
+            raise MeasurementError(f"the line missed an edge at the preset: {preset_delays}")
+        plan = line_plan(preset_delays, float(np.median(preset_supplies)), lambda vreg: vctrl_for(REGULATOR_GRID, curve, vreg),
+                         preset[0], ends, top)
+        others = [pool.submit(line_run, corner, f"model_{name}", temperature, vctrl, codes, windows)
+                  for name, temperature, vctrl, codes, windows in plan]
         pump = {temperature: future.result() for temperature, future in pumps.items()}
         preset_levels = {here: preset[0], **{temperature: future.result() for temperature, future in levels.items()}}
-        points = []
-        for (name, temperature, segments), future in zip(plan, runs):
+        points = [(code, vreg, here, delay) for code, (delay, vreg) in enumerate(zip(preset_delays, preset_supplies))]
+        for (name, temperature, _, codes, _), future in zip(plan, others):
             delays, supplies = future.result()
-            points += [(segment.code, vreg, here if temperature is None else temperature, delay)
-                       for segment, delay, vreg in zip(segments, delays, supplies) if math.isfinite(delay)]
-
-    # The regulator's tables moved onto the chip's own load at the preset, at each rate end
-    here_delays, here_supplies = runs[0].result()
-    fast = [vreg for segment, vreg in zip(plan[0][2], here_supplies) if segment.vctrl == preset[0] and segment.period == line.FASTEST]
-    slow = [(segment.code, vreg) for segment, vreg in zip(plan[0][2], here_supplies) if segment.period == line.SLOWEST_RATE]
-    fast_15 = [vreg for segment, vreg in zip(plan[0][2], here_supplies)
-               if segment.vctrl == preset[0] and segment.period == line.FASTEST and segment.code == slow[0][0]]
-    offsets = {"vreg_high": float(np.median(fast)) - float(np.interp(preset[0], REGULATOR_GRID, curve))}
-    offsets["vreg_low"] = offsets["vreg_high"] + slow[0][1] - fast_15[0] - float(
-        np.interp(preset[0], REGULATOR_GRID, regulator[here]["curves"]["vreg_low"]) - np.interp(preset[0], REGULATOR_GRID, curve))
-    for result in regulator.values():
-        result["curves"] = {name: values + offsets[name] for name, values in result["curves"].items()}
-
-    # A code that missed its window at the preset is run again in a longer one
-    measured = {segment.code for segment, delay in zip(plan[0][2], here_delays)
-                if segment.vctrl == preset[0] and math.isfinite(delay)}
-    missed = sorted(set(range(CODE_LEVELS)) - measured)
-    if missed:
-        again = line.preset_segments(corner.name, preset[0], missed, line.RETRY_MARGIN / line.GUESS_MARGIN * corner.wire_scale ** 0.5)
-        delays, supplies = line_run(corner, "model_preset_again", None, again)
-        points += [(segment.code, vreg, here, delay) for segment, delay, vreg in zip(again, delays, supplies) if math.isfinite(delay)]
+            points += [(code, vreg, here if temperature is None else temperature, delay)
+                       for code, delay, vreg in zip(codes, delays, supplies) if math.isfinite(delay)]
 
     line_fit = fit_line(points, here)
     cpu = sum(result["cpu"] for result in regulator.values()) + sum(result["cpu"] for result in pump.values())
@@ -820,8 +783,6 @@ def fit(corner, report, ends=True):
         report(f"fit_pump_ua_{temperature:g}c", pump[temperature]["i0"] * 1e6)
         report(f"fit_pump_ua_per_v_{temperature:g}c", pump[temperature]["i1"] * 1e6)
         report(f"fit_pump_offset_fc_{temperature:g}c", pump[temperature]["q0"] * 1e15)
-    report("fit_regulator_chip_offset_4g_v", offsets["vreg_high"])
-    report("fit_regulator_chip_offset_2g5_v", offsets["vreg_low"])
     for code in range(CODE_LEVELS):
         report(f"fit_filter_c{code}_ff", capacitances[code] * 1e15)
     report("fit_preset_vctrl", preset[0])
@@ -955,44 +916,15 @@ RAMP_RATE = 1e6  # C a second
 SETTLE_BEFORE_RAMP = 2e-6
 
 
-def required_vreg(fit, code, period, temperature, low=0.2, high=0.95):
-    """The vreg at which the fitted line gives the period for a code, by bisection."""
-    if not line_delay(fit, code, high, temperature) <= period <= line_delay(fit, code, low, temperature):
-        return math.inf
-    for _ in range(50):
-        middle = (low + high) / 2
-        if line_delay(fit, code, middle, temperature) > period:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
-
-
-def neediest_rate(fits):
-    """The fastest reference of the held code that needs the most vreg there at the hot end, or None."""
-    ranges = held_codes(preset_delays(fits, sum(RATES) / 2, fits["here"]))
-    if not ranges:
-        return None
-    hot = max(fits["line"]["ends"])
-    return max((ends[1] for ends in ranges.values()),
-               key=lambda fastest: required_vreg(fits["line"], held_code_at(ranges, fastest), 1 / fastest, hot))
-
-
-def held_code_at(ranges, fref):
-    return next(code for code, ends in ranges.items() if ends[0] <= fref <= ends[1])
-
-
 def drift_runs(fits):
     """Lock at one temperature end, then ramp to the other and back, at both rate ends and at the fastest
-    reference of the held code that needs the most vreg at the hot end.
-
-    Each run takes about a minute of CPU, so the fastest references of the other held codes, which sit
-    lower in the regulator's range, are left out."""
+    reference of each held code."""
     low, top = TEMPERATURES
+    ranges = held_codes(preset_delays(fits, sum(RATES) / 2, fits["here"]))
     rates = list(RATES)
-    fastest = neediest_rate(fits)
-    if fastest is not None and all(abs(fastest / rate - 1) > 0.02 for rate in rates):
-        rates.append(fastest)
+    for fastest in sorted(ends[1] for ends in ranges.values()):
+        if all(abs(fastest / rate - 1) > 0.02 for rate in rates):
+            rates.append(fastest)
     ramp = (top - low) / RAMP_RATE
     runs = []
     for fref in rates:

@@ -42,8 +42,8 @@ Every fit runs at the bench's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIS
 
 | Block | Runs | Parameters |
 |---|---|---|
-| Line | the line bench's deck at the rate, with the product level's loads on vreg (ulutaps.line.sweep): at the corner's temperature one transient with code 0 at vreg 0.33 V, the first and last held codes at 0.45 V, every code at the preset, and those two codes and code 15 at 0.65 V; at each temperature end one transient with the two codes at the preset and the first at 0.65 V. Held codes and windows come from the line's guess of the preset delays at the corner, and a code that misses its window at the preset is run again in a longer one | D(code), s(code), vref, a1, a2, o(T), k(T) |
-| Regulator | the cell under the regulator bench's line load at 2.5 and 4 GHz, vctrl walked over the table's grid, and a 10 mV step at the preset. Each table is then moved by the difference between its value at the preset vctrl and the vreg that the line transient measured there on the chip's loads (the median over the 4 GHz codes, and the bridge code's step to 2.5 GHz), printed as fit_regulator_chip_offset_4g_v and fit_regulator_chip_offset_2g5_v | vreg tables at each temperature (load interpolated to the run's rate), pole from the area of the step response |
+| Line | line bench decks (ulutaps.line.simulate) through the regulator: every code at the preset; five codes at vreg 0.45 and 0.65 V; two at 0.33 V; four at the preset and two at 0.65 V at each temperature end | D(code), s(code), vref, a1, a2, o(T), k(T) |
+| Regulator | the cell under the regulator bench's line load at 2.5 and 4 GHz, vctrl walked over the table's grid, and a 10 mV step at the preset | vreg tables at each temperature (load interpolated to the run's rate), pole from the area of the step response |
 | Pump | the cell with up or down held on at vreg 0.40 to 0.70 V, and eight locked cycles at vctrl 0.25, 0.30 and 0.35 V | i0, i1, i2, q0, q1 at each temperature |
 | Filter | the netlist | CL(code) |
 
@@ -52,9 +52,9 @@ Every fit runs at the bench's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIS
 | Figure | Runs |
 |---|---|
 | wrong_period_locks | cold starts from start codes 0, 5, 10 and 15 with vctrl at the ladder's low, mid and high taps, at 2.5 and 4.0 GHz and 0.5 % either side of every code boundary in band, at the corner's temperature and both ends; a start counts unless it ends with lock high, no cal_fail and |e| under T/8 |
-| drift_error_ps, drift_lock_drops | lock at one temperature end, then −40 to 125 °C and back (or the reverse) at 1 °C/µs, at both rate ends and at the fastest reference of the held code that needs the most vreg there at 125 °C (left out within 2 % of a rate end); monitor window 5 ps. A run that is not locked when its ramp starts counts as a drop |
+| drift_error_ps, drift_lock_drops | lock at one temperature end, then −40 to 125 °C and back (or the reverse) at 1 °C/µs, at both rate ends and at the fastest reference of each held code (leaving out any within 2 % of a rate end); monitor window 5 ps. A run that is not locked when its ramp starts counts as a drop |
 | bw_ratio_min, bw_ratio_max | a 5 ps reference phase step at both ends of each held code's part of the band, 1 % inside it, from a start two codes below and after the time of a whole failed search and restart (an end that is not locked by then is counted in bw_unlocked_ends); the decay rate of e is fitted between 50 % and 5 % of its peak, where the slowest mode dominates, and divided by 2π·fref |
-| speed_ratio | the transistor loop's CPU seconds a simulated ns (a 1 ns run of the loop bench's deck from power-up) over the model's, from the drift runs |
+| speed_ratio | the transistor loop's CPU seconds a simulated ns (a 5 ns run of the loop bench's deck) over the model's, from the drift runs |
 
 ## Fitted parameters at tt
 

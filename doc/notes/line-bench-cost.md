@@ -28,9 +28,9 @@ The before figure is an estimate from two measured decks. The after figure adds 
 
 ## Model and logic benches
 
-The model's fit at the corner's temperature and both ends ran eight single-edge line transients (about 70 ns of line at tt, about 2,200 to 2,700 s at the rates above), a transistor cost run of 3 ns at 1 ps steps, and the regulator, pump and preset runs. It now runs three transients on the chip's loads at the rate, 19.7 ns at the corner's temperature and 4.95 ns at each end, and a 1 ns cost run. The regulator runs take 7 to 14 s and the preset runs 2 s each, and each pump run takes 92 to 107 s, so the pump alone costs about 300 s in the model bench and 100 s in the logic bench. Its deck holds the pumps for 8 ns before the locked pulses, and a shorter hold is the next saving there.
+The model's fit at the corner's temperature and both ends ran eight single-edge line transients (about 70 ns of line at tt, about 2,200 to 2,700 s at the rates above), a transistor cost run of 3 ns at 1 ps steps, and the regulator, pump and preset runs. On branch h-line-chip-fit, which is not merged here because of the logic bench failure below (logic-bench-fit-on-chip-loads), it runs three transients on the chip's loads at the rate, 19.7 ns at the corner's temperature and 4.95 ns at each end, and a 1 ns cost run. The regulator runs take 7 to 14 s and the preset runs 2 s each, and each pump run takes 92 to 107 s, so the pump alone costs about 300 s in the model bench and 100 s in the logic bench. Its deck holds the pumps for 8 ns before the locked pulses, and a shorter hold is the next saving there.
 
-The drift runs were cut from both rate ends and every held code's fastest reference (up to about 14 runs of 332 µs at tt) to the rate ends and the held code that needs the most vreg at its fastest reference at 125 °C (at most 6 runs).
+On that branch the drift runs were also cut from both rate ends and every held code's fastest reference (up to about 14 runs of 332 µs at tt) to the rate ends and the held code that needs the most vreg at its fastest reference at 125 °C (at most 6 runs).
 
 ## Not measured
 

@@ -10,9 +10,9 @@ Not found. The fit itself was sound (line rms 0.14 %). It differs from the earli
 
 ## Fix
 
-Not done. The previous fit (single-edge line runs) is still reached by `git show e950e2a:ulutaps/model.py` for comparison.
+Not done. The model bench and the logic bench keep the fit on single-edge line runs, and the fit on the chip's loads stays on branch h-line-chip-fit until this stop is understood.
 
 ## Runs
 
-- `ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml logic` on commit 4714ef7 (model, tt); the failing deck is build/signoff/ulutaps.sim.logic/spec/logic/tt/cases/cal_fail_fast/logic.sp.
+- `ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml logic` on commit 4714ef7 (branch h-line-chip-fit, tt); the failing deck is build/signoff/ulutaps.sim.logic/spec/logic/tt/cases/cal_fail_fast/logic.sp.
 - The fit's transient at 25 °C first stopped with 'timestep too small' at 2 ps and was taken again at 1 ps (1305 s of CPU), so the fit alone cost about 2,100 s of this bench.

@@ -10,7 +10,7 @@ The bench's load on the regulator was a single edge every 0.9 to 3 ns, and the i
 
 ## Fix
 
-The line bench and the model's fit now run one deck (ulutaps.line, `rate_deck_body`) that copies the product level's `xphases`, `xregulator` and `cwire_vreg` lines and its whole INTERPOLATOR section, as written in the product level, into the deck. A port change there reaches the bench with no edit. Only a new net that leaves those blocks needs a load in `NET_LOADS`. The interpolator takes a mid code (tap 0 and tap 1, half the weights each).
+The line bench now runs a deck (ulutaps.line, `rate_deck_body`) that copies the product level's `xphases`, `xregulator` and `cwire_vreg` lines and its whole INTERPOLATOR section, as written in the product level, into the deck. A port change there reaches the bench with no edit. Only a new net that leaves those blocks needs a load in `NET_LOADS`. The interpolator takes a mid code (tap 0 and tap 1, half the weights each).
 
 The reference runs at the rate through the whole transient and the code steps from one window to the next. Three things matter in this deck:
 
@@ -50,4 +50,4 @@ The before column takes search_low and search_high from the single-edge bench's 
 ## Not done
 
 - ss and ff were not run on the new deck. At ss code 15 is guessed near 0.93 ns and runs at 1.85 GHz. Whether it keeps its edges at 2.5 GHz in the chip was not checked.
-- The regulator of the fitted model is still the cell under the regulator bench's resistive load, with its tables moved by the difference that the chip's load makes at the preset vctrl at each rate end (`fit_regulator_chip_offset_4g_v`, `_2g5_v`). Away from the preset the offset is an approximation.
+- The model's fit still runs single-edge line decks under the line's own loads. The fit on this deck, with the regulator's tables moved by the difference that the chip's load makes at the preset vctrl, is on branch h-line-chip-fit, because the logic bench stopped on it (logic-bench-fit-on-chip-loads). The start-code searches of the loop and monitor benches also still use the single-edge deck.

@@ -7,7 +7,6 @@ from ulutaps import interp
 from ulutaps.in_lock import control_levels
 from ulutaps.lock_point import (ABOVE, BELOW, LAUNCHES, SETTLE, analyse, deck_body, entry, levels, lock_control, schedule,
                                  settled_start)
-from ulutaps.two_run import MODEL_RUNS_VARIABLE, limit_model_runs
 from ulutaps.waveform import MeasurementError
 
 PS = 1e-12
@@ -106,16 +105,6 @@ def test_lock_point_fails_without_tap_8():
     wave["xphases.tap_p8"] = np.zeros(len(wave["time"]))
     with pytest.raises(MeasurementError):
         analyse(wave, PERIOD, volts, ends_of())
-
-
-def test_model_runs_from_the_environment(monkeypatch):
-    monkeypatch.setattr("ulutaps.model.PARALLEL", 4)
-    assert limit_model_runs({}) == 4
-    assert limit_model_runs({MODEL_RUNS_VARIABLE: "1"}) == 1
-    for text in ("0", "5", "one", ""):
-        monkeypatch.setattr("ulutaps.model.PARALLEL", 4)
-        with pytest.raises(MeasurementError):
-            limit_model_runs({MODEL_RUNS_VARIABLE: text})
 
 
 def test_deck_holds_the_code_at_each_level_with_a_2_ps_step():

@@ -16,7 +16,6 @@ def held(error_ps):
 def loop(monkeypatch):
     """The two-run form with its simulations replaced: the model settles at code 7, 0.27 V."""
     found = {"seeds": []}
-    monkeypatch.setattr(two_run, "limit_model_runs", lambda: 1)
     monkeypatch.setattr(two_run.model, "fit", lambda corner, report, ends: {})
     monkeypatch.setattr(two_run.model, "start_code", lambda fits, fref: 6)
     monkeypatch.setattr(two_run, "settle", lambda corner, fits, start: (True, 7, 0.27, 1.0))

@@ -6,7 +6,6 @@ import numpy as np
 
 from . import in_lock, lock_point, model
 from .loop import LOCK_CYCLES
-from .two_run import limit_model_runs
 from .waveform import MeasurementError
 
 RATES = (2.5e9, 4.0e9)
@@ -76,7 +75,6 @@ def model_response(corner, fits, period, start, step):
 
 
 def measure(corner, report):
-    limit_model_runs()
     fits = model.fit(corner, lambda name, value: report(f"model_{name}", value), ends=False)
     # kept beside the runs, to rerun the model against the same transistor responses while designing
     (corner.folder / "fits.pickle").write_bytes(pickle.dumps(fits))

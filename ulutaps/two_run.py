@@ -1,27 +1,11 @@
 """The loop in two runs: the fitted model settles from the preset start, then the transistors run in lock."""
 
 import math
-import os
 import resource
 
 from . import in_lock, lock_point, model, pump_offset
 from .loop import LOCK_CYCLES
 from .waveform import MeasurementError
-
-MODEL_RUNS_VARIABLE = "ULUTAPS_MODEL_RUNS"
-
-
-def limit_model_runs(environment=None):
-    """Lower the model fit's ngspice runs at once from MODEL_RUNS_VARIABLE, for a shared machine."""
-    environment = os.environ if environment is None else environment
-    text = environment.get(MODEL_RUNS_VARIABLE)
-    if text is None:
-        return model.PARALLEL
-    if not text.isdigit() or not 1 <= int(text) <= model.PARALLEL:
-        raise MeasurementError(f"{MODEL_RUNS_VARIABLE} must be a whole number from 1 to {model.PARALLEL}, not {text!r}")
-    model.PARALLEL = int(text)
-    return model.PARALLEL
-
 
 def bench_cpu_seconds():
     """CPU of the bench itself and of every simulation it has waited for."""
@@ -77,7 +61,6 @@ def measure(corner, report, seed=None, mismatch_seeds=0):
     bandwidth are the transistors'."""
     if not corner.fref:
         raise MeasurementError("the loop bench needs fref, given by the row's at")
-    limit_model_runs()
     period = 1 / corner.fref
     fits = model.fit(corner, lambda name, value: report(f"model_{name}", value), ends=False)
     start = model.start_code(fits, corner.fref)

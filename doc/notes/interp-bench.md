@@ -57,9 +57,10 @@ All figures are from the schematic (transistor netlists with estimated wire load
 | tt | 4.0 GHz | 8 fF | 8 | 0.2716 V | 0.496 V | 0.22 ps | 1.25 LSB (9 to 10) | 0.83 LSB (7 to 8) | 0.86 LSB (code 8) | 509 s |
 | tt | 2.5 GHz | 8 fF | 13 | 0.2821 V | 0.517 V | −0.13 ps | 1.32 LSB (9 to 10) | 0.69 LSB (7 to 8) | 0.88 LSB (code 8) | 620 s |
 | ss | 4.0 GHz | 8 fF | 1 | 0.2468 V | 0.462 V | −0.22 ps | 2.77 LSB (12 to 13) | −0.53 LSB (2 to 3) | 4.22 LSB (code 16) | 746 s |
+| ff | 4.0 GHz | 8 fF | 12 | 0.2852 V | 0.520 V | 0.03 ps | 1.32 LSB (10 to 11) | 0.75 LSB (7 to 8) | 0.98 LSB (code 8) | 509 s |
 | ff | 2.5 GHz | 8 fF | 15 | 0.2991 V | 0.546 V | −0.43 ps | 1.56 LSB (10 to 11) | 0.54 LSB (47 to 48) | 0.83 LSB (code 9) | 757 s |
 
-The tt figures at 12 fF agree with those of the earlier form of the bench, which simulated the whole phase generator through every code (1.26, 0.82 and 0.97 LSB at 3101 s). The steps at ss miss both rows because the mixing node does not settle there (interp-ss-duty-steps). ss at 2.5 GHz and ff at 4 GHz have not been run on this form of the bench.
+The tt figures at 12 fF agree with those of the earlier form of the bench, which simulated the whole phase generator through every code (1.26, 0.82 and 0.97 LSB at 3101 s). The steps at ss miss both rows because the mixing node does not settle there (interp-ss-duty-steps). ss at 2.5 GHz has not been run on this form of the bench.
 
 ## Cost
 
@@ -69,9 +70,10 @@ The tt figures at 12 fF agree with those of the earlier form of the bench, which
 | tt, 4.0 GHz, 8 fF | 192 s | 154 s | 162 s | 509 s |
 | tt, 2.5 GHz, 8 fF | 205 s | 155 s | 260 s | 620 s |
 | ss, 4.0 GHz, 8 fF | 282 s | 177 s | 286 s | 746 s |
+| ff, 4.0 GHz, 8 fF | 193 s | 163 s | 152 s | 509 s |
 | ff, 2.5 GHz, 8 fF | 314 s | 185 s | 257 s | 757 s |
 
-The line deck costs about 32 s of CPU a simulated ns and the replay about 6 s. The power-up run, 4 ns of the line, takes about 130 s of each search. A corner at both rates therefore costs about 1,100 to 1,500 s (tt 1,129 s), four to five times the plan's 300 s. The first lock trial's 2.5 ns of settling takes about 80 s more. Starting the power-up run with the regulator at its DC state might shorten the warm-up, which has not been tried.
+The line deck costs about 32 s of CPU a simulated ns and the replay about 6 s. The power-up run, 4 ns of the line, takes about 130 s of each search. A corner at both rates therefore costs about 1,100 to 1,500 s (tt 1,129 s, ff 1,266 s), four to five times the plan's 300 s. The first lock trial's 2.5 ns of settling takes about 80 s more. Starting the power-up run with the regulator at its DC state might shorten the warm-up, which has not been tried.
 
 ## Runs
 
@@ -80,6 +82,7 @@ ULUTAPS_INTERP_RUNS=1 signoff sim signoff/ulutaps.toml interp --corner tt --at f
 ULUTAPS_INTERP_RUNS=1 signoff sim signoff/ulutaps.toml interp --corner tt --at fref=2.5e9
 ULUTAPS_INTERP_RUNS=1 signoff sim signoff/ulutaps.toml interp --corner ss --at fref=4e9
 ULUTAPS_INTERP_RUNS=1 signoff sim signoff/ulutaps.toml interp --corner ff --at fref=2.5e9
+ULUTAPS_INTERP_RUNS=1 signoff sim signoff/ulutaps.toml interp --corner ff --at fref=4e9
 ```
 
 The pool was held at one run, because the machine is shared. CPU seconds do not depend on it.

@@ -1,12 +1,11 @@
 import math
-import os
 import re
 import resource
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import line, ngspice
+from . import line, ngspice, runs
 from .bench import ROOT
 from .logic import RTL, icarus
 from .spacing import control_for_vreg, initial_lines, read_state, regulator_nodes, secant, seed_state
@@ -587,11 +586,7 @@ def first_expected(period, phase, position, after):
 
 
 def runs_at_once(environment=None):
-    environment = os.environ if environment is None else environment
-    text = environment.get(RUNS_VARIABLE, str(RUNS_DEFAULT))
-    if not text.isdigit() or not 1 <= int(text) <= RUNS_MOST:
-        raise MeasurementError(f"{RUNS_VARIABLE} must be a whole number from 1 to {RUNS_MOST}, not {text!r}")
-    return int(text)
+    return runs.runs_at_once(environment, RUNS_MOST, RUNS_VARIABLE, RUNS_DEFAULT)
 
 
 def measure(corner, report):

@@ -440,6 +440,11 @@ def measure_single_edges(corner, report):
         report(f"step_code{code}", step)
     for code, tuning in enumerate(table["tunings"]):
         report(f"tuning_code{code}", tuning)
+    report_lock_table(table, preset, report)
+
+
+def report_lock_table(table, preset, report):
+    """The held code and lock supply at each scanned reference, and the step and supply figures."""
     for ghz, code, vreg in table["rows"]:
         tag = f"ref{round(ghz * 1000):d}"
         report(f"{tag}_code", math.nan if code is None else code)
@@ -822,13 +827,4 @@ def measure(corner, report):
         report(f"vreg_top_code{code}", top[code][1])
         report(f"tuning_code{code}", table["tunings"][code])
         report(f"s_code{code}", sensitivity(preset[code], top[code][0], supplies[code], top[code][1]))
-    for ghz, code, vreg in table["rows"]:
-        tag = f"ref{round(ghz * 1000):d}"
-        report(f"{tag}_code", math.nan if code is None else code)
-        report(f"{tag}_vreg_v", math.nan if vreg is None else vreg)
-    for code, ratio in sorted(table["step_to_tuning"].items()):
-        report(f"step_to_tuning_code{code}", ratio)
-    report("step_to_tuning_max", table["step_to_tuning_max"])
-    report("lock_vreg_max_v", table["lock_vreg_max"])
-    report("refs_without_code", table["unheld"])
-    report("ratio_15_to_0", preset[15] / preset[0])
+    report_lock_table(table, preset, report)

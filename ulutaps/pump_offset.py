@@ -1,12 +1,11 @@
 """Static phase offset of the detector and pump over threshold mismatch seeds."""
 
-import os
 import resource
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import line, ngspice
+from . import line, ngspice, runs
 from .in_lock import control_levels
 from .loop import net
 from .mismatch import SEEDS, mismatched
@@ -158,11 +157,7 @@ def largest(offsets):
 
 
 def runs_at_once(environment=None):
-    environment = os.environ if environment is None else environment
-    text = environment.get(RUNS_VARIABLE, str(RUNS_AT_ONCE))
-    if not text.isdigit() or not 1 <= int(text) <= RUNS_LIMIT:
-        raise MeasurementError(f"{RUNS_VARIABLE} must be a whole number from 1 to {RUNS_LIMIT}, not {text!r}")
-    return int(text)
+    return runs.runs_at_once(environment, RUNS_LIMIT, RUNS_VARIABLE, RUNS_AT_ONCE)
 
 
 def cpu_seconds():

@@ -15,12 +15,12 @@ RUNS_VARIABLE = "ULUTAPS_RUNS"
 RUNS_AT_ONCE = 2
 
 
-def runs_at_once(environment=None, largest=8):
-    """ngspice processes a bench may keep going at once."""
+def runs_at_once(environment=None, largest=8, variable=RUNS_VARIABLE, default=RUNS_AT_ONCE):
+    """ngspice processes a bench may keep going at once, from the environment variable named."""
     environment = os.environ if environment is None else environment
-    text = environment.get(RUNS_VARIABLE, str(RUNS_AT_ONCE))
+    text = environment.get(variable, str(default))
     if not text.isdigit() or not 1 <= int(text) <= largest:
-        raise MeasurementError(f"{RUNS_VARIABLE} must be a whole number from 1 to {largest}, not {text!r}")
+        raise MeasurementError(f"{variable} must be a whole number from 1 to {largest}, not {text!r}")
     return int(text)
 
 

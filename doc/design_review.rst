@@ -218,3 +218,130 @@ so do the cells now, each shown by the run in the last column (schematic).
        for the ladder's tap.
      - preset_reference bench at three corners; project rows search_low, search_high,
        code_steps and lock_supply on the line bench
+
+Reading the first whole loop (schematic, every corner) found the faults below. The plan carries
+their fixes. R24 to R26 concern the model and the loop gain, which later work mends; their keys in
+signoff/pending hold them open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 4 34 34 23
+
+   * - Id
+     - Sev
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R18
+     - B
+     - spacing_4g at tt and 4 GHz with no mismatch: the tap_p rising spacings run −6.55, +6.25,
+       −4.75, +4.71, −3.42, +3.56, −2.44 and +2.64 ps, while the tap_p/tap_n crossings of the same
+       run lie within 0.22 ps of T/8. A rising edge of tap_p(k) passes through alternate sides of
+       alternate stages, so adjacent phases share no device, and the 1-fin cross-coupled pair
+       removes only 15 % of a skew a stage.
+     - Each phase is taken at the tap_p/tap_n crossing, and the cross-coupled pair is made strong
+       enough to pull the two halves together within two stages (6 fins against the 2-fin main
+       inverter). The line rows are run again on the new stage.
+     - Each tap's shifter is a vdd inverter on each tap with a latch between the sides, so every
+       output edge follows both taps; the pair is 6 units of 1 fin. With no mismatch the systematic
+       spacing at tt and 4 GHz fell from 5.2 to 1.26 ps (scratch run of the spacing bench's code,
+       schematic). Rows spacing_4g and spacing_2g5 on the spacing bench in CI, open
+       (ulutaps:spec:spacing_4g, spacing-systematic)
+   * - R19
+     - B
+     - Over eight seeds the worst spacing is 10.6 ps on the tap_p edge (sigma 3.26 ps) and 2.64 ps
+       at the crossing (sigma 0.83 ps). The largest sensitivities belong to single instances on
+       the measured edges (0.033 to 0.057 ps/mV), and twenty seeds with the 6-fin pair alone give
+       about 5.6 ps plus 2 ps systematic.
+     - Crossing pick-off, with the main and bank devices drawn as unit arrays, since every instance
+       draws its own offset.
+     - Main and bank devices are 1-fin unit arrays. Over seeds 1 to 3 at tt the sigma of one
+       spacing was 0.99 ps (scratch run). Spacing rows over seeds 1 to 5 in CI, seeds 1 to 20 in
+       make sweeps (sweeps-record)
+   * - R20
+     - R
+     - Tap 0 leaves the reference buffer with a 9.3 ps rise/fall skew against 4.2 to 4.6 ps at
+       tap 8, which leaves −1.98 ps on spacing 0→1 after R18, because the buffer's last pair gives
+       stage 0 slower edges than a stage's own.
+     - Stage 0 is driven with a stage's own edge rate.
+     - The buffer's last pair is 7:7 units with a 4-unit cross pair, and tap 0's skew fell from
+       7.6 to 4.2 ps. reference_buffer bench; spacing 0→1 on the spacing bench
+   * - R21
+     - B
+     - static_error is untrimmed but was judged with no mismatch. The pump's mirrors are single
+       instances, so +15 mV moves a current by 6.4 to 6.8 % and the up/down mismatch has a sigma
+       near 13 %. Against the detector's reset overlap of 44 ps (tt) and 66 ps (ss) that is a
+       static error sigma of about 5.8 and 8.7 ps.
+     - Mirrors of 1-fin unit instances (about 2.6 % overall), the detector's own up/down skew
+       measured, and static_error judged over the mismatch run: the detector and pump alone over
+       the seeds find the seed of largest offset, and the transistor loop runs nominal and at it.
+     - Mirrors of 1-fin units (36 and 21 a mirror). The detector's path skew is 0.50, 0.77
+       and 0.49 ps at tt, ss and ff (phase_detector bench, loaded by the pump). The detector and pump
+       alone give a worst offset of 7.2, 9.2 and 5.1 ps over seeds 1 to 5 (pump offset run). The loop
+       bench's --mismatch-seeds runs the held loop at that seed in make sweeps; CI judges the nominal
+       loop (static-error-mismatch)
+   * - R22
+     - B
+     - monitor_clear and monitor_flag: the samplers decide 9 (ff) to 18 ps (ss) after their
+       clock's half-supply crossing, so the window placed at ±10 ps by the clocks' edges sits late
+       by that much. The monitor flags at lock at tt and ss and never flags a 20 ps late error.
+     - The monitor clocks are placed by the samplers' decision instants, with an advance that
+       tracks the decision delay over corners, or the roles swapped so that the delay cancels.
+     - Each monitor clock is one vdd gate after its shifter where tap 0 has two, so the advance
+       tracks the samplers over corners. Without mismatch the window is centred within 1.5 ps of lock
+       at tt, ss and ff. Over seeds 1 to 5 at tt the onsets span 4.35 to 15.45 ps. Monitor bench in
+       make sweeps, open (ulutaps:spec:monitor_clear, monitor-sigma, bench-monitor-ci)
+   * - R23
+     - B
+     - The sign-off cost about 69,000 CPU-s at three corners (fourteen model fits were 45 % of it),
+       and the spacing, monitor and interpolator benches as built would add about 90,000, while CI
+       has 120 minutes and must also pass on a machine of 2 cores.
+     - Each bench simulates only what its rows need, the mismatch benches run 5 fixed seeds in CI
+       and 20 in a recorded make target, parallel single-thread runs inside a bench, and every
+       bench prints its CPU seconds.
+     - Every bench prints bench_cpu_s. The line bench costs 1,840 CPU-s a corner (was 4,200 to
+       5,700), and the spacing and interp benches run in CI. The README gives the CI run's wall time and
+       CPU. Open (ci-cost)
+   * - R24
+     - B
+     - model_agreement 101 % (2.5 GHz) and 113 % (4 GHz) at tt. The model acts continuously, so it
+       has none of the one to two cycles of latency that the detector's once-a-cycle action gives
+       after a step, and its one-pole regulator misses the transistors' overshoot.
+     - The model's detector acts once a cycle through a gate pulse source at the reference rate,
+       and the regulator's step is fitted as a second-order response from its block bench.
+     - later work; ulutaps:spec:model_agreement
+   * - R25
+     - R
+     - one_period at ss: a cold start at code 15 with vctrl at the low ladder tap fails its first
+       step, and the restart from code 0 reads while the preset is still pulling vctrl up, so the
+       search walks the aliases to two periods and ends in cal_fail.
+     - The preset's output resistance is measured on its bench and used by the model, and the
+       search waits for the preset to settle after a restart as after reset.
+     - later work; ulutaps:spec:one_period
+   * - R26
+     - B
+     - bandwidth_high on transistors at tt and 4 GHz: read edge by edge, the held loop overshoots
+       by about 10 % and rings with a period of about ten cycles, poles near 0.53 ± 0.38j, a
+       bandwidth near 0.1 of the reference. At ss and 4 GHz it overshoots by about 30 %, which
+       places the regulator's pole inside the loop.
+     - The pump current comes down, about halved, trimmed from the agreeing model, and the
+       regulator's pole is kept well outside the loop; the loop bench reports the transistors'
+       own bandwidth from the phase step.
+     - later work; ulutaps:spec:bandwidth_high, ss-loop-gain
+   * - R27
+     - B
+     - lock at ss and 4 GHz on the whole transistor loop from its preset start: the regulator gives
+       the line 26 mV less in the chip than on the line bench at the same vctrl, because the line
+       runs at the rate and the other vreg loads also draw, so the start code reads 31 ps late and
+       the search steps up through codes 4 to 7, each read late, without enabling the pump.
+     - The plan gave the line a supply that the other vreg loads do not pull down. Measured, the
+       muxes and the interpolator move vreg by under 1 mV at every corner, and the 26 mV came from
+       the line bench's single edges, which left the regulator nearly unloaded (vreg 0.502 V at ss
+       against 0.465 V with the line at 4 GHz). So the regulator is unchanged, the line bench and
+       the model's fit are to carry the chip's own loads at the rate, and the preset must settle
+       before the search's first reading.
+     - The line bench runs at the rate on the chip's own vreg loads. The interpolator moves vreg
+       by 0.58 mV at ss (supply bench); the monitor stage stays on the line's supply, since it
+       replicates stage 0, and the line bench carries it. The preset settles in 3.3 ns at ss (preset
+       bench). Open: the model's fit and the whole loop's start code (model-fit-chip-loads,
+       loop-whole-start, sweeps-record)

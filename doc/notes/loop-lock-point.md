@@ -16,7 +16,7 @@ There were two causes.
 The bench now finds the lock point of the held code on transistors before the held run, in the same bench run (ulutaps/lock_point.py):
 
 - The deck is the interp bench's own: the phase generator on its regulator with the interpolator branch, which carry every load on vreg but the pump's bias, the reference and the receiver samplers as the loop sees them, with vctrl driven through 200 ohm.
-- vctrl takes three levels in one transient: the model's lock vctrl plus 30 mV through the power-up (to 3.3 ns at 4 GHz), then the model's vctrl and the model's vctrl less 20 mV. Each later level holds for 1 ns and then four launches. The delay of each level is the mean of its last three launches, and the lock vctrl comes from a quadratic in the log of the delay through the usable levels (the interp bench's `lock_control`).
+- vctrl takes three levels in one transient: the model's lock vctrl plus 30 mV through the power-up (to 3.3 ns at 4 GHz), then the model's vctrl and the model's vctrl less 20 mV. Each later level holds for 1 ns and then four launches. The delay of each level is the mean of its last three launches, and the lock vctrl comes from a quadratic in the log of the delay through the usable levels (`lock_control`, which the interp bench used before it replayed recorded taps).
 - A level is used only if its three launches agree within 3 ps and the line is shorter than 1.25 periods. At tt and 4 GHz the level 40 mV below the model's vctrl made the line 1.4 periods long (vreg 0.41 V), the launches were paired with the wrong tap 8 edges, and the level gave 266.6 ps where its launches ran 327 to 370 ps. The lock point from it was 0.2580 V, and the held run started 9.2 ps late. The step below is now the smaller one, because the delay grows fastest at low vreg.
 - The maximum time step is 2 ps, as in the line bench, because the lock point is needed to a few ps only.
 
@@ -48,3 +48,20 @@ At ss the levels gave 204.2, 240.1 and 268.7 ps at 0.292, 0.262 and 0.242 V, and
 - ss, 4 GHz: `lock_point.find` and `in_lock.run` through a scratch configuration, with code 2 and 0.262 V given by hand in place of the model's fit and settling run (schematic, levels 30 mV above and 20 mV below, hold as committed). The whole loop bench has not been run at ss.
 
 - The table and the vctrl rise come from the lock point and held run at code 8 from 0.29 V, run through a scratch configuration that called `lock_point.find` and `in_lock.run` at tt and 4 GHz (schematic), before the hold was added.
+
+## The CI run of commit 769e451
+
+The whole configuration ran once in a fresh clone (`.ci/run`), each loop bench run with its own fit, settling run, lock point and held run (schematic):
+
+| Corner, rate | Held code | Locked | Last error (spread) | Static error | Power | BW/Fref from the step | bench_cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt, 4 GHz | 7 | 1 | −0.08 ps (0.69 ps) | none | 1.487 mW | none (overshoot 27 % against the fit's 16 %) | 2528 |
+| tt, 2.5 GHz | 12 | 1 | +0.14 ps (0.43 ps) | 0.14 ps | 1.001 mW | 0.094 | 2742 |
+| ss, 4 GHz | 1 | 0 | +4.73 ps (1.07 ps) | none | 1.390 mW | none (peak within the noise floor) | 2503 |
+| ss, 2.5 GHz | 9 | stopped | | | | | |
+| ff, 4 GHz | 11 | 1 | −1.64 ps (0.04 ps) | 1.64 ps | 1.679 mW | 0.161 | 2564 |
+| ff, 2.5 GHz | 14 | 1 | −1.39 ps (0.32 ps) | 1.39 ps | 1.165 mW | 0.088 | 2755 |
+
+- At ss and 4 GHz the error drifted from −3.7 to +4.7 ps over the cycles in lock, so the correction after the step could not be told from the drift and the run does not count as locked.
+- At ss and 2.5 GHz the model's settled vctrl (0.2545 V) left code 9 longer than 1.25 periods on the transistors, and 20 mV below it longer still, so only the level 30 mV above was usable and the bench stopped. The model's fit runs the line with single edges, which supply it more than the chip does (model-fit-chip-loads). Levels placed from the transistors' own delays, not the model's vctrl, would avoid this.
+- At tt and 4 GHz the last three errors spread 0.69 ps around −0.08 ps, which the 0.5 ps settling rule does not count as settled.

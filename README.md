@@ -80,8 +80,8 @@ The plot is the whole transistor loop at tt and 4 GHz (schematic) from an earlie
 
 | CI run | Figure |
 |---|---|
-| wall time of .ci/run, 8 cores | CI_WALL |
-| CPU of every process, simulators included | CI_CPU |
+| wall time of .ci/run, 8 cores | over 7,590 s: the spec check took 6,876 s, and at 18:35 the run was still in its fault check (the logic bench again, alone on the machine), past CI's 120 minutes |
+| CPU of every process, simulators included | about 49,900 s up to the end of the spec check (signoff's own CPU and that of the benches it had waited for, read from /proc), plus about 1,750 s for the fault check's logic bench |
 
 ## Running it
 
@@ -120,7 +120,7 @@ Every bench that uses the model fits it to its own transistor runs at its corner
 | monitor, five seeds (make sweeps only, measured outside CI) | 1,201 (tt) |
 | pump offset, five seeds (make sweeps only, measured outside CI) | 179 to 209 |
 
-The sign-off costs far more than the 12,000 CPU-s that the plan allows for three corners, so it does not fit a CI machine of 2 cores (ci-cost in signoff/pending). The agree and monitor benches run in make sweeps and not in CI for the same reason. Most of the cost is the model fit, repeated by every loop bench run and by the model and logic benches, and the loop's held transistor run.
+The sign-off costs about four times the 12,000 CPU-s that the plan allows for three corners, so it does not fit a CI machine of 2 cores, and on 8 cores it runs past CI's 120 minutes (ci-cost in signoff/pending). The agree and monitor benches run in make sweeps and not in CI for the same reason. Most of the cost is the model fit, repeated by every loop bench run and by the model and logic benches, and the loop's held transistor run.
 
 ## Repository
 

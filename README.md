@@ -34,7 +34,7 @@ Leaf cells are xschem schematics in xschem/, with the reason for each size besid
 
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). Every figure below, except the monitor rows, comes from one run of .ci/run in a fresh clone of commit 769e451 with an empty HOME, started at 16:28 on 2026-12-21 on this machine's 8 cores with nothing else running but three short scratch decks (the CI run). That commit holds the cells and benches of this revision, and the later commits change only signoff/pending, the notes and the documents to match the run. Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says model. No figure comes from an extracted layout. "No figure" means the bench stopped at that corner, with the cause in signoff/pending.
 
-In the CI run the spec check passed 8 of its 31 items and took 6,876 s of wall time. That check's status was ERROR, so the run cannot end better than SIGNOFF FAIL, because rows that were met before this revision had no figure at ss or ff and that commit's signoff/pending did not list them. The present signoff/pending lists every row without a figure or over its limit, with its cause, so the same figures would end SIGNOFF OPEN, but the final commit itself has not been run through .ci/run.
+In the CI run the spec check passed 8 of its 31 items and took 6,876 s of wall time. The fault check passed (the planted search bug gave 9 unlisted failures of the logic bench), and the run ended SIGNOFF FAIL, because rows that were met before this revision had no figure at ss or ff and that commit's signoff/pending did not list them. The present signoff/pending lists every row without a figure or over its limit, with its cause, so the same figures would end SIGNOFF OPEN, but the final commit itself has not been run through .ci/run.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The plot is the whole transistor loop at tt and 4 GHz (schematic) from an earlie
 
 | CI run | Figure |
 |---|---|
-| wall time of .ci/run, 8 cores | over 7,590 s: the spec check took 6,876 s, and at 18:35 the run was still in its fault check (the logic bench again, alone on the machine), past CI's 120 minutes |
+| wall time of .ci/run, 8 cores | 8,225 s (spec check 6,876 s, then the fault check 1,311 s, the logic bench again alone on the machine), past CI's 120 minutes |
 | CPU of every process, simulators included | about 49,900 s up to the end of the spec check (signoff's own CPU and that of the benches it had waited for, read from /proc), plus about 1,750 s for the fault check's logic bench |
 
 ## Running it

@@ -5,6 +5,9 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 export HOME ?= $(CURDIR)/$(BUILD)/home
+# Decks that ran once in this build are not run again (ulutaps/memo.py); a copy of the project that signoff
+# makes for a fault finds the same folder through this variable.
+export ULUTAPS_MEMO ?= $(CURDIR)/$(BUILD)/memo
 
 .PHONY: all netlists logic model test lock pytest signoff sweeps clean
 

@@ -39,6 +39,19 @@ class Corner:
             path.write_text(text + "\n")
         return path
 
+    def corner_header(self):
+        """The corner's header without the parameters of the row's operating point (fref and the like), which
+        no deck reads (benches take them from the environment), so that a deck is the same run at every
+        point of a row. Written beside the runs once."""
+        path = self.folder / "corner.spice"
+        if not path.is_file():
+            lines = self.header.read_text().split("\n")
+            point = {word.split("=")[0].lower() for word in lines[0].lstrip("* ").split()[1:] if "=" in word} if lines else set()
+            kept = [line for line in lines
+                    if not (line.lower().startswith(".param ") and line.split()[1].split("=")[0].lower() in point)]
+            path.write_text("\n".join(kept))
+        return path
+
     def deck(self, title, body, levels=LEVELS, behavioural=()):
         """A deck with the corner's models and the cells, the levels above them, and the body.
 
@@ -46,7 +59,7 @@ class Corner:
         in behavioural is taken from spice/behavioural: it comes first, because ngspice keeps a subcircuit's
         first definition."""
         includes = [f'.include "{ROOT / "spice" / "behavioural" / (name + ".spice")}"' for name in behavioural]
-        includes += [f'.include "{self.header}"', f'.include "{self.merged_netlist()}"']
+        includes += [f'.include "{self.corner_header()}"', f'.include "{self.merged_netlist()}"']
         includes += [f'.include "{path}"' for path in levels]
         return "\n".join([f"{title} at {self.name}", *includes, f".param wire_scale={self.wire_scale:g}", body, ".end", ""])
 

@@ -5,10 +5,11 @@ import resource
 import subprocess
 import sys
 import threading
+import time
 from collections import defaultdict
 from pathlib import Path
 
-from . import ngspice
+from . import memo, ngspice
 from .waveform import MeasurementError
 
 RUNS_VARIABLE = "ULUTAPS_RUNS"
@@ -25,6 +26,28 @@ def runs_at_once(environment=None, largest=8, variable=RUNS_VARIABLE, default=RU
 
 
 def timed_run(deck, log, minutes=60):
+    """Run a deck as ngspice.run does; returns the log's text and the CPU seconds of this ngspice alone.
+
+    A deck run before in this build with the same inputs (ulutaps.memo) is not run again: its outputs are
+    copied into the deck's folder and the CPU returned is 0, since none was spent."""
+    root = memo.folder()
+    if root is None:
+        return _run(deck, log, minutes)
+    deck = Path(deck)
+    entry = memo.Entry(root, memo.key(deck))
+    with memo.Held(entry):
+        if entry.found():
+            text, then = entry.restore(deck.parent, log)
+            print(f"ngspice run of {deck.parent.name}/{deck.name}: the same deck ran before in this build "
+                  f"({then:.1f} s of CPU then), its outputs reused", file=sys.stderr, flush=True)
+            return text, 0.0
+        since = time.time()
+        text, cpu = _run(deck, log, minutes)
+        entry.store(memo.outputs(deck.parent, since, deck, log), text, cpu)
+    return text, cpu
+
+
+def _run(deck, log, minutes):
     """Run a deck as ngspice.run does; returns the log's text and the CPU seconds of this ngspice alone."""
     deck, log = Path(deck), Path(log)
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")

@@ -46,3 +46,18 @@ Costs and open points:
 
 - `signoff sim signoff/ulutaps.toml preset_reference --corner tt --out build/h1_line/preset3_tt`, and the same for ss and ff (build/h1_line/preset3_*.log). The slvt diode from 11 kohm is in build/h1_line/preset_*, the sram-follower cell in build/h1_line/preset2_*.
 - The line bench at each corner measures the preset from a short run of the cell into a regulator (ulutaps/line.py, preset_levels) and drives the line's regulator at that vctrl: `signoff sim signoff/ulutaps.toml line --corner CORNER --out build/h1_line/CORNER`.
+
+## With the line at the rate: 16 fins to 13
+
+The line bench on the chip's loads at the rate (CI run of 769e451, schematic) put vreg at the preset at 0.463 V at ss, where the regulator no longer lifts it as the light single-edge load did, and code 0 took 248.5 ps against search_low's 238 ps. Code 15 at ff took 471.2 ps against search_high's 420 ps. The level therefore had to rise at ss by more than the ff margin allows it to rise there, and we kept the cell's form and raised the current density a fin:
+
+| Diode (6.5 kohm) | vctrl tt / ss / ff (mV) | ss code 0 at the preset, 4 GHz (ps) | ff code 15 at the preset, 2.5 GHz (ps) |
+|---|---|---|---|
+| 16 fins (before) | 264.2 / 248.6 / 274.0 | 248.6 | 471.1 |
+| 14 fins | 271.8 / 257.1 / 281.0 | not run | not run |
+| 13 fins (chosen) | 276.1 / 262.0 / 285.1 | 228.8 | 438.6 |
+| 12 fins | 281.0 / 267.4 / 289.6 | not run | not run |
+
+Fewer fins tilt the level slightly towards ss (more positive temperature coefficient above the zero-temperature-coefficient density), but only by about 3 mV between 16 and 12 fins, so the two margins stay near 4 % each. The output resistance at ss is 1.3 kohm (2 µA load step) and the filter settles on the level 3.6 ns after the switch at ss.
+
+Runs: the preset deck of the line bench (ulutaps/line.py, preset_deck_body) with the trial cell ahead of the CI run's ss, tt and ff cells, and two-segment line decks on the chip's loads at the rate (line.preset_segments for code 0 at ss and code 15 at ff, line.rate_deck_body) at the old and new levels, both on the CI run's corner headers (build/preset); `signoff sim signoff/ulutaps.toml preset_reference --corner ss` for the output resistance and settling.

@@ -101,3 +101,28 @@ def test_a_quoted_file_after_an_equals_sign_counts(tmp_path):
     first = memo.key(deck, {})
     (deck.parent / "stimulus.txt").write_text("0 0")
     assert memo.key(deck, {}) != first
+
+
+def test_a_missing_deck_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        memo.key(tmp_path / "absent.sp", {})
+
+
+def test_a_second_run_of_the_same_deck_takes_the_first_ones_outputs(tmp_path, monkeypatch):
+    monkeypatch.setenv("ULUTAPS_MEMO", str(tmp_path / "memo"))
+    calls = []
+
+    def simulate(folder):
+        def run():
+            calls.append(folder)
+            (folder / "wave.txt").write_text(f"from {folder.name}")
+            return "log text", 3.0
+        return run
+
+    results = []
+    for name in ("first", "second"):
+        deck = tree(tmp_path / name, "r1 a 0 1k")
+        results.append(memo.cached(deck, deck.parent / "line.log", simulate(deck.parent)))
+    assert len(calls) == 1
+    assert results == [("log text", 3.0), ("log text", 0.0)]
+    assert (tmp_path / "second" / "run" / "wave.txt").read_text() == "from run"

@@ -18,6 +18,8 @@ import os
 import re
 import shutil
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 from .waveform import MeasurementError
@@ -115,6 +117,8 @@ def key(deck, environment=None):
     """The memo key of a deck as it stands, in its folder."""
     environment = os.environ if environment is None else environment
     deck = Path(deck)
+    if not deck.is_file():
+        raise MeasurementError(f"{deck} does not exist")
     parts = [version(), text_key(deck.read_text(), deck.parent, own=deck.name)]
     start_up = environment.get("SPICE_USERINIT_DIR")
     if start_up and (Path(start_up) / ".spiceinit").is_file():
@@ -139,7 +143,7 @@ class Entry:
         for name in record["files"]:
             shutil.copyfile(self.place / "files" / name, into / name)
         Path(log).write_text(record["log"])
-        return record["log"], float(record["cpu"])
+        return record["log"], None if record["cpu"] is None else float(record["cpu"])
 
     def store(self, outputs, text, cpu):
         files = self.place / "files"
@@ -176,3 +180,24 @@ class Held:
         fcntl.flock(self.handle, fcntl.LOCK_UN)
         self.handle.close()
         return False
+
+
+def cached(deck, log, run):
+    """run() -> (log text, CPU seconds or None) for the deck, once a build; returns what it returned, or the
+    earlier run's log with 0 s of CPU, since none was spent."""
+    root = folder()
+    if root is None:
+        return run()
+    deck = Path(deck)
+    entry = Entry(root, key(deck))
+    with Held(entry):
+        if entry.found():
+            text, then = entry.restore(deck.parent, log)
+            spent = "" if then is None else f" ({then:.1f} s of CPU then)"
+            print(f"ngspice run of {deck.parent.name}/{deck.name}: the same deck ran before in this build{spent}, "
+                  "its outputs reused", file=sys.stderr, flush=True)
+            return text, 0.0
+        since = time.time()
+        text, cpu = run()
+        entry.store(outputs(deck.parent, since, deck, log), text, cpu)
+    return text, cpu

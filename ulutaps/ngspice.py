@@ -31,7 +31,13 @@ def check_log(text, name="ngspice"):
 
 
 def run(deck, log, minutes=60):
-    """Run a deck in batch mode, one thread, and check its log. Returns the log's text."""
+    """Run a deck in batch mode, one thread, and check its log. Returns the log's text. A deck run before
+    in this build with the same inputs is not run again (ulutaps.memo)."""
+    from . import memo
+    return memo.cached(deck, log, lambda: (_run(deck, log, minutes), None))[0]
+
+
+def _run(deck, log, minutes):
     deck, log = Path(deck), Path(log)
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
     try:

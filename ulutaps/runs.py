@@ -5,7 +5,6 @@ import resource
 import subprocess
 import sys
 import threading
-import time
 from collections import defaultdict
 from pathlib import Path
 
@@ -30,21 +29,7 @@ def timed_run(deck, log, minutes=60):
 
     A deck run before in this build with the same inputs (ulutaps.memo) is not run again: its outputs are
     copied into the deck's folder and the CPU returned is 0, since none was spent."""
-    root = memo.folder()
-    if root is None:
-        return _run(deck, log, minutes)
-    deck = Path(deck)
-    entry = memo.Entry(root, memo.key(deck))
-    with memo.Held(entry):
-        if entry.found():
-            text, then = entry.restore(deck.parent, log)
-            print(f"ngspice run of {deck.parent.name}/{deck.name}: the same deck ran before in this build "
-                  f"({then:.1f} s of CPU then), its outputs reused", file=sys.stderr, flush=True)
-            return text, 0.0
-        since = time.time()
-        text, cpu = _run(deck, log, minutes)
-        entry.store(memo.outputs(deck.parent, since, deck, log), text, cpu)
-    return text, cpu
+    return memo.cached(deck, log, lambda: _run(deck, log, minutes))
 
 
 def _run(deck, log, minutes):

@@ -17,7 +17,6 @@ SETTLE_WINDOW = 20  # reference cycles over which the error must have settled
 SETTLED_PS = 0.5
 GAIN_FLOOR_PS = 1.0  # pull-in errors below this are left out of the gain fit
 STEP = line.STEP
-START_MARGIN = 0.3e-9
 PRESET_NODES = ["vctrl", "xdut.preset_level", *[f"xdut.xfilter.chain{k}" for k in range(4)]]
 
 
@@ -26,11 +25,10 @@ PRESET_NODES = ["vctrl", "xdut.preset_level", *[f"xdut.xfilter.chain{k}" for k i
 def start_code(corner, period):
     """One code below the code that the search stops on: the first whose line delay reaches a period.
 
-    Runs the line alone at the preset control voltage, one code a window. The reference reaches tap 0 up to
-    0.15 ns after its launch (ss), so each window runs 0.3 ns past launch plus a period: with 0.1 ns a 232 ps
-    code at ss closed its window unseen and counted as late."""
-    window = period + line.LAUNCH + START_MARGIN
-    delays, _ = line.simulate(corner, "start", line.preset_vctrl(corner), list(range(16)), [window] * 16)
+    The delays are the line bench's preset sweep, on the chip's vreg loads with the reference at the rate:
+    a start code taken from single-edge runs read 31 ps late in the whole loop at ss (the design review,
+    R27), and a start that reads late gives the search no early reading to stop after."""
+    delays = line.preset_sweep(corner, line.preset_vctrl(corner))[0]
     late = [code for code, delay in enumerate(delays) if delay >= period]
     if not late:
         raise MeasurementError(f"no code reaches {period * 1e12:.0f} ps at the preset: {delays}")

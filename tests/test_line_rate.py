@@ -3,9 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from ulutaps.line import (ARRIVAL, LATENCY, LEAD, POWER_UP, PRODUCT_LEVEL, Segment, bounded_ranges, held_codes, launch_delays, level_loads,
-                          lock_table, preset_period, preset_segments, rate_shift,
-                          rate_deck_body, segment_delays, segment_starts, window)
+from ulutaps.line import (ARRIVAL, FASTEST, HIGH_SHARE, LATENCY, LEAD, LOW_WINDOW, POWER_UP, PRODUCT_LEVEL, SETTLE_CYCLES, Segment,
+                          bounded_ranges, high_period, held_codes, last_segments, launch_delays, level_loads, lock_table,
+                          preset_period, preset_segments, rate_shift, rate_deck_body, segment_delays, segment_starts,
+                          top_guess, window)
 from ulutaps.waveform import MeasurementError
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -144,6 +145,42 @@ def test_a_slow_code_zero_at_the_high_rail_leaves_the_top_of_the_band_uncovered(
     assert found["coverage_pct"] < 100.0
 
 
+def test_bounds_for_each_code_take_each_code_s_own():
+    shortest = [100 * PS + k * 20 * PS for k in range(16)]
+    longest = [600 * PS + k * 40 * PS for k in range(16)]
+    found = bounded_ranges(shortest, longest)
+    assert found["lowest_locked_ghz"] == pytest.approx(1 / 1.2)
+    assert found["overlaps"][0] == pytest.approx(100 * (600 - 120) / (600 - 100))
+    assert found["overlap_min_pct"] == pytest.approx(100 * (600 - 120) / (600 - 100))
+
+
+@pytest.mark.parametrize("wide", [2, 12])
+def test_a_short_bound_sets_the_least_overlap_wherever_it_is(wide):
+    shortest = [100 * PS + k * 20 * PS for k in range(16)]
+    longest = [2e-9] * 16
+    longest[wide] = 200 * PS + wide * 20 * PS
+    found = bounded_ranges(shortest, longest)
+    assert int(np.argmin(found["overlaps"])) == wide
+    assert found["overlap_min_pct"] == pytest.approx(100 * (100 - 20) / 100)
+
+
+def test_a_code_s_bound_below_the_next_code_s_shortest_gives_a_negative_overlap():
+    shortest = [100 * PS + k * 20 * PS for k in range(16)]
+    longest = [2e-9] * 16
+    longest[5] = 205 * PS
+    assert bounded_ranges(shortest, longest)["overlap_min_pct"] < 0
+
+
+@pytest.mark.parametrize("shortest, longest", [
+    ([200 * PS] * 16, [300 * PS] * 15),
+    ([200 * PS] * 16, [300 * PS] * 15 + [math.nan]),
+    ([200 * PS] * 16, [300 * PS] * 15 + [150 * PS]),
+])
+def test_garbled_bounds_for_each_code_fail(shortest, longest):
+    with pytest.raises(MeasurementError):
+        bounded_ranges(shortest, longest)
+
+
 @pytest.mark.parametrize("shortest, longest", [
     ([200 * PS] * 16, 150 * PS),
     ([200 * PS] * 15 + [math.inf], 2e-9),
@@ -175,6 +212,35 @@ def test_preset_periods_by_length():
     assert preset_period(1140 * PS) == pytest.approx(600 * PS)
 
 
+def test_high_rail_periods_stay_at_4_ghz_while_the_line_keeps_its_edges():
+    assert high_period(350 * PS) == FASTEST
+    assert high_period(500 * PS) == pytest.approx(270 * PS)  # 500 / 1.9 = 263 ps, up to the next 10 ps
+    assert high_period(721 * PS) == pytest.approx(380 * PS)
+    assert high_period(1000 * PS) == pytest.approx(530 * PS)
+
+
+def test_top_guess_is_longer_than_a_line_of_sensitivity_one_and_a_half():
+    delay, supply = 300 * PS, 0.48
+    assert top_guess(delay, supply) == pytest.approx(240 * PS)
+    assert top_guess(delay, supply) > delay * (0.6 / supply) ** -1.5
+
+
+def test_last_segments_size_each_window_from_its_own_level():
+    preset = [180 * PS + k * 20 * PS for k in range(15)] + [960 * PS]
+    segments = last_segments(0.7, [7, 8], preset, [0.48] * 16, 0.33)
+    assert (segments[0].code, segments[0].period, segments[0].length) == (0, None, LOW_WINDOW)
+    top, high = segments[1:3], segments[3:]
+    assert [segment.code for segment in top] == [7, 8] and all(segment.vctrl == 0.33 for segment in top)
+    assert top[0].length == pytest.approx(window(top_guess(320 * PS, 0.48), FASTEST) + SETTLE_CYCLES * FASTEST)
+    assert top[1].length == pytest.approx(2 * FASTEST)  # 340 ps at the preset, 272 ps guessed at the top
+    assert [segment.code for segment in high] == list(range(16))
+    assert all(segment.vctrl == pytest.approx(HIGH_SHARE * 0.7) for segment in high)
+    assert high[0].length == pytest.approx(2 * FASTEST + SETTLE_CYCLES * FASTEST)
+    assert all(segment.period == FASTEST for segment in high[:15])
+    assert high[15].period == pytest.approx(380 * PS)  # 720 ps guessed, 2.6 periods of 4 GHz
+    assert high[15].length >= LEAD + LATENCY + 720 * PS + ARRIVAL
+
+
 def test_preset_segments_bridge_the_two_rates():
     segments = preset_segments("tt", 0.26)
     fast = [segment.code for segment in segments if segment.period == 250 * PS]
@@ -195,3 +261,51 @@ def test_a_lighter_load_moves_the_held_code_up():
     assert dict((round(ghz, 2), code) for ghz, code, _ in lighter["rows"])[2.5] == 9  # 470 ps x (0.52 / 0.48) ** -2
     assert dict((round(ghz, 2), code) for ghz, code, _ in lighter["rows"])[4.0] == 2
     assert lighter["step_to_tuning_max"] > plain["step_to_tuning_max"]
+
+
+# STEP LADDER
+
+class Place:
+    def __init__(self, folder):
+        self.folder = folder
+
+    def deck(self, title, body):
+        return f"{title}\n{body}\n"
+
+
+def ladder(monkeypatch, failures):
+    """sweep with ngspice replaced: each run raises the next of failures until they run out."""
+    from ulutaps import line
+    steps = []
+
+    def run(deck, log, minutes):
+        steps.append(next(word for word in deck.read_text().split("\n") if word.startswith(".tran")).split()[4])
+        if failures:
+            raise MeasurementError(failures.pop(0))
+        return "", 10.0
+
+    monkeypatch.setattr(line, "timed_run", run)
+    monkeypatch.setattr(line, "read", lambda path: path)
+    monkeypatch.setattr(line, "segment_delays", lambda wave, segments: ([1.0], [0.5], [1.0]))
+    return line, steps
+
+
+def test_a_run_stopped_by_a_too_small_step_is_taken_again_at_the_next_step(monkeypatch, tmp_path):
+    line, steps = ladder(monkeypatch, ["line.sp: Timestep too small; time = 3.8e-09"])
+    found = line.sweep(Place(tmp_path), "case", [Segment(0, 0.3, 250 * PS, 500 * PS)])
+    assert steps == [f"{step:.3g}" for step in line.RATE_STEPS[:2]] and found[0] == [1.0]
+    assert line.SIMULATED["case"] == pytest.approx(POWER_UP + 500 * PS)
+
+
+def test_a_run_that_stops_at_every_step_fails(monkeypatch, tmp_path):
+    line, steps = ladder(monkeypatch, ["timestep too small"] * 3)
+    with pytest.raises(MeasurementError):
+        line.sweep(Place(tmp_path), "case", [Segment(0, 0.3, 250 * PS, 500 * PS)])
+    assert steps == [f"{step:.3g}" for step in line.RATE_STEPS]
+
+
+def test_any_other_failure_is_not_run_again(monkeypatch, tmp_path):
+    line, steps = ladder(monkeypatch, ["line.sp: ngspice exited with 1"])
+    with pytest.raises(MeasurementError):
+        line.sweep(Place(tmp_path), "case", [Segment(0, 0.3, 250 * PS, 500 * PS)])
+    assert steps == [f"{line.RATE_STEPS[0]:.3g}"]

@@ -28,7 +28,6 @@ WINDOWS = [0.9e-9] * 8 + [1.0e-9, 1.1e-9, 1.2e-9, 1.4e-9, 1.6e-9, 1.9e-9, 2.3e-9
 LAUNCH = 0.3e-9
 SLOWEST = 4e-9  # how long the bench waits for an edge at the low rail
 STEP = 2e-12
-SMALL_STEP = 1e-12
 RAMP = 0.2e-9  # supply ramp at power-up
 # Every bench source on a gate drives it through the output resistance of a small driver. An ideal
 # source on a gate made ngspice stop with 'timestep too small' at a later reference or code edge.
@@ -484,6 +483,14 @@ FAST_LIMIT = 0.40e-9
 PRESET_GUESS = {"tt": (0.18e-9, 0.72e-9), "ss": (0.25e-9, 0.93e-9), "ff": (0.14e-9, 0.52e-9)}
 GUESS_MARGIN = 1.1
 RETRY_MARGIN = 1.6  # on the guess, for a code that missed its window
+# Maximum steps of a rate run, the first one unless the run stops with 'timestep too small'. At tt 4 ps moved
+# codes 0 to 5 at the preset by 0.30 to 0.35 ps against 2 ps for 45 % less CPU, and 5 ps stopped within 4 ns.
+RATE_STEPS = (4e-12, 2e-12, 1e-12)
+SIMULATED = {}  # seconds simulated by each rate run
+EDGE_PERIODS = 1.9  # longest line, in periods of the reference, that keeps every edge
+# A code's delay at the high rail over its delay at the preset. The line runs measured 0.55 to 0.69 at tt, ss
+# and ff, so this sizes the high rail's windows from above.
+HIGH_SHARE_GUESS = 0.75
 
 
 class Segment:
@@ -586,7 +593,7 @@ def rate_deck_body(segments, level_text, power_up=POWER_UP):
     lines += ["", "* THE PRODUCT LEVEL'S LOADS ON VREG", *level_loads(level_text), "", "* NEXT STAGES"]
     lines += [f"cload_{net} {net} 0 {{{farads:g}f*cap_scale}}" for net, farads in NET_LOADS.items()]
     lines += ["", "* KLU gave the same delays as the default solver for 22 % less CPU",
-              ".options klu method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {STEP:.3g} uic",
+              ".options klu method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {RATE_STEPS[0]:.3g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata line.txt xphases.tap_p0 xphases.tap_p1 xphases.tap_p8 vreg vctrl", "quit", ".endc"]
     return "\n".join(lines)
@@ -656,10 +663,23 @@ def window(delay, period):
 
 def preset_period(guess):
     """The reference period for a code at the preset: 4 GHz for a line up to FAST_LIMIT long, then 2.5 GHz,
-    slowed further for a line guessed over 1.9 periods long, whose edges a faster reference would squeeze out."""
+    slowed further for a line guessed over EDGE_PERIODS periods long, whose edges a faster reference would
+    squeeze out."""
     if guess <= FAST_LIMIT:
         return FASTEST
-    return max(SLOWEST_RATE, math.ceil(guess / 1.9 / 10e-12) * 10e-12)
+    return max(SLOWEST_RATE, edge_period(guess))
+
+
+def edge_period(guess):
+    """The shortest period, in 10 ps steps, that holds a line of this length in EDGE_PERIODS periods."""
+    return math.ceil(guess / EDGE_PERIODS / 10e-12 - 1e-9) * 10e-12
+
+
+def high_period(guess):
+    """The reference period for a code at the high rail: 4 GHz for a line up to FAST_LIMIT long, then the
+    fastest reference that keeps its edges. A slower reference lightens the regulator's load, so the rate
+    stays as close to 4 GHz as the line allows."""
+    return FASTEST if guess <= FAST_LIMIT else max(FASTEST, edge_period(guess))
 
 
 def preset_segments(corner_name, vctrl, codes=range(16), scale=1.0):
@@ -677,19 +697,29 @@ def preset_segments(corner_name, vctrl, codes=range(16), scale=1.0):
     return segments
 
 
-def last_segments(vdd, held, preset, vctrl_top):
-    """Code 0 at the low rail on one edge, the held codes at the control voltage of TOP_VREG, and every code
-    at the high rail, the last two parts at 4 GHz.
+def top_guess(delay, supply):
+    """A code's delay at TOP_VREG from its delay and supply at the preset, taking D ~ 1/vreg. Every measured
+    sensitivity is above 1.6, so this is long."""
+    return delay * supply / TOP_VREG
 
-    The control voltage only rises from one part to the next, because the regulator cannot sink current and
-    vreg would fall back only as fast as the line draws it."""
+
+def last_segments(vdd, held, preset, supplies, vctrl_top):
+    """Code 0 at the low rail on one edge, the held codes at the control voltage of TOP_VREG, and every code
+    at the high rail, the held codes at 4 GHz and the high rail at 4 GHz wherever the line keeps its edges.
+
+    Each window holds the delay guessed at its own level, not the longer one at the preset. The control voltage
+    only rises from one part to the next, because the regulator cannot sink current and vreg would fall back
+    only as fast as the line draws it."""
     segments = [Segment(0, LOW_SHARE * vdd, None, LOW_WINDOW)]
     for index, code in enumerate(held):
         extra = SETTLE_CYCLES * FASTEST if index == 0 else 0.0
-        segments.append(Segment(code, vctrl_top, FASTEST, window(preset[code], FASTEST) + extra))
+        guess = top_guess(preset[code], supplies[code])
+        segments.append(Segment(code, vctrl_top, FASTEST, window(guess, FASTEST) + extra))
     for code in range(16):
         extra = SETTLE_CYCLES * FASTEST if code == 0 else 0.0
-        segments.append(Segment(code, HIGH_SHARE * vdd, FASTEST, window(preset[code], FASTEST) + extra))
+        guess = HIGH_SHARE_GUESS * preset[code]
+        period = high_period(guess)
+        segments.append(Segment(code, HIGH_SHARE * vdd, period, window(guess, period) + extra))
     return segments
 
 
@@ -699,16 +729,17 @@ def sweep(corner, name, segments):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "line.sp"
     body = rate_deck_body(segments, PRODUCT_LEVEL.read_text())
-    deck.write_text(corner.deck(f"* line bench, {name} at the rate", body))
-    try:
-        _, cpu = timed_run(deck, folder / "line.log", minutes=60)
-    except MeasurementError as error:
-        # A step of 2 ps stopped one run at tt with 'timestep too small' at node ref_in, 15.6 ns in; such a
-        # run is taken again with 1 ps steps, which cost about 1.85 times as much.
-        if "timestep too small" not in str(error).lower():
-            raise
-        deck.write_text(corner.deck(f"* line bench, {name} at the rate", body.replace(f" 0 {STEP:.3g} uic", f" 0 {SMALL_STEP:.3g} uic")))
-        _, cpu = timed_run(deck, folder / "line.log", minutes=90)
+    SIMULATED[name] = float(segment_starts(segments)[-1] + segments[-1].length)
+    for step in RATE_STEPS:
+        deck.write_text(corner.deck(f"* line bench, {name} at the rate", body.replace(f" 0 {RATE_STEPS[0]:.3g} uic", f" 0 {step:.3g} uic")))
+        try:
+            _, cpu = timed_run(deck, folder / "line.log", minutes=60)
+            break
+        except MeasurementError as error:
+            # 'timestep too small' at node ref_in stops some runs at one step and not at a shorter one (2 ps at
+            # ss, 5 ps at tt), so such a run is taken again at the next step down.
+            if "timestep too small" not in str(error).lower() or step == RATE_STEPS[-1]:
+                raise
     LEDGER.add(f"line_{name}", cpu)
     return segment_delays(read(folder / "line.txt"), segments)
 
@@ -750,22 +781,27 @@ def held_codes(preset, band=BAND_GHZ, step_mhz=SCAN_MHZ):
 
 
 def bounded_ranges(shortest, longest_bound, band=BAND_GHZ):
-    """Range figures from every code at the high rail and code 0 at the low rail, each a bound on the side
-    its row limits.
+    """Range figures from every code's shortest delay at the high rail and a lower bound on its longest, one
+    for every code or one for all, each figure a bound on the side its row limits.
 
-    Every code's longest is at least code 0's at the low rail, L, so the overlap of codes c and c + 1 is at
-    least (L - S(c + 1)) / (L - S(c)), which only grows with a longer end."""
+    The bound on the longest comes from code 0 at the low rail, L, which no slower code undercuts, and from
+    each code's own delay at the preset, which lies inside its range. The overlap of codes c and c + 1 is then
+    at least (L(c) - S(c + 1)) / (L(c) - S(c)), which only grows with a longer end."""
     shortest = np.asarray(shortest, float)
+    longest = np.broadcast_to(np.asarray(longest_bound, float), shortest.shape) if np.ndim(longest_bound) == 0 \
+        else np.asarray(longest_bound, float)
     if len(shortest) < 2 or not np.all(np.isfinite(shortest)) or np.any(shortest <= 0):
         raise MeasurementError("bounded ranges need every code's shortest delay")
-    if not (math.isfinite(longest_bound) and longest_bound > shortest.max()):
-        raise MeasurementError("bounded ranges need a low-rail bound beyond every shortest delay")
-    overlaps = [100.0 * (longest_bound - shortest[code + 1]) / (longest_bound - shortest[code]) for code in range(len(shortest) - 1)]
+    if longest.shape != shortest.shape or not np.all(np.isfinite(longest)):
+        raise MeasurementError("bounded ranges need a finite bound on every code's longest delay")
+    if np.any(longest <= shortest):
+        raise MeasurementError("bounded ranges need each code's bound beyond its shortest delay")
+    overlaps = [100.0 * (longest[code] - shortest[code + 1]) / (longest[code] - shortest[code]) for code in range(len(shortest) - 1)]
     grid = np.linspace(band[0], band[1], 1501)
     covered = np.zeros_like(grid, dtype=bool)
-    for delay in shortest:
-        covered |= (grid >= 1e-9 / longest_bound) & (grid <= 1e-9 / delay)
-    return {"lowest_locked_ghz": 1e-9 / longest_bound, "highest_locked_ghz": 1e-9 / shortest.min(),
+    for low, high in zip(longest, shortest):
+        covered |= (grid >= 1e-9 / low) & (grid <= 1e-9 / high)
+    return {"lowest_locked_ghz": 1e-9 / longest.max(), "highest_locked_ghz": 1e-9 / shortest.min(),
             "coverage_pct": 100.0 * covered.mean(), "overlap_min_pct": float(min(overlaps)), "overlaps": overlaps}
 
 
@@ -786,7 +822,8 @@ def measure(corner, report):
         moved = [delay * ((low + change) / low) ** -SENSITIVITY_GUESS for delay, low, change in zip(preset, supplies, shift_for(ghz))]
         held |= set(held_codes(moved))
     held = sorted(held)
-    delays, vregs, bounds = sweep(corner, "rails_top", last_segments(corner.vdd, held, preset, vctrl_top))
+    last = last_segments(corner.vdd, held, preset, supplies, vctrl_top)
+    delays, vregs, bounds = sweep(corner, "rails_top", last)
     low, low_bound, low_supply = delays[0], bounds[0], vregs[0]
     top = dict(zip(held, zip(delays[1:1 + len(held)], vregs[1:1 + len(held)])))
     shortest, high_supplies = delays[-16:], vregs[-16:]
@@ -795,15 +832,17 @@ def measure(corner, report):
     if any(math.isinf(top[code][0]) for code in held):
         raise MeasurementError(f"a held code missed its window at the top supply: {top}")
 
-    # Ranges and search ends
+    # Ranges and search ends. At ss code 0 at the low rail is shorter than the long codes at the high rail,
+    # so each code's own delay at the preset bounds its longest as well.
     longest = low if math.isfinite(low) else low_bound
-    figures = bounded_ranges(shortest, longest)
+    figures = bounded_ranges(shortest, [max(longest, delay) for delay in preset])
     for name in ("lowest_locked_ghz", "highest_locked_ghz", "coverage_pct", "overlap_min_pct"):
         report(name, figures[name])
     report("low_code0_ps", longest * 1e12)
     report("low_code0_reached", float(math.isfinite(low)))
-    for code, delay in enumerate(shortest):
+    for code, (delay, segment) in enumerate(zip(shortest, last[-16:])):
         report(f"high_code{code}_ps", delay * 1e12)
+        report(f"high_code{code}_fref_ghz", 1e-9 / segment.period)
     report("vreg_low", low_supply)
     report("vreg_high", float(np.mean(high_supplies)))
     report("vreg_preset", float(np.mean(supplies)))
@@ -828,3 +867,5 @@ def measure(corner, report):
         report(f"tuning_code{code}", table["tunings"][code])
         report(f"s_code{code}", sensitivity(preset[code], top[code][0], supplies[code], top[code][1]))
     report_lock_table(table, preset, report)
+    for name, seconds in SIMULATED.items():
+        report(f"simulated_{name}_ns", seconds * 1e9)

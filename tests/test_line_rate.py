@@ -266,8 +266,8 @@ def test_a_lighter_load_moves_the_held_code_up():
 # STEP LADDER
 
 class Place:
-    def __init__(self, folder):
-        self.folder = folder
+    def __init__(self, folder, name="tt"):
+        self.folder, self.name = folder, name
 
     def deck(self, title, body):
         return f"{title}\n{body}\n"
@@ -309,3 +309,10 @@ def test_any_other_failure_is_not_run_again(monkeypatch, tmp_path):
     with pytest.raises(MeasurementError):
         line.sweep(Place(tmp_path), "case", [Segment(0, 0.3, 250 * PS, 500 * PS)])
     assert steps == [f"{line.RATE_STEPS[0]:.3g}"]
+
+
+def test_ff_starts_at_2_ps(monkeypatch, tmp_path):
+    line, steps = ladder(monkeypatch, ["timestep too small"])
+    line.sweep(Place(tmp_path, "ff"), "case", [Segment(0, 0.3, 250 * PS, 500 * PS)])
+    assert steps == ["2e-12", "1e-12"]
+    assert line.rate_steps("ss") == line.RATE_STEPS

@@ -485,7 +485,15 @@ GUESS_MARGIN = 1.1
 RETRY_MARGIN = 1.6  # on the guess, for a code that missed its window
 # Maximum steps of a rate run, the first one unless the run stops with 'timestep too small'. At tt 4 ps moved
 # codes 0 to 5 at the preset by 0.30 to 0.35 ps against 2 ps for 45 % less CPU, and 5 ps stopped within 4 ns.
+# At ff both runs stopped at 4 ps within their first minute, so ff starts at 2 ps.
 RATE_STEPS = (4e-12, 2e-12, 1e-12)
+FIRST_STEP = {"ff": 2e-12}
+
+
+def rate_steps(corner_name):
+    """The maximum steps to try at this corner, in order."""
+    first = FIRST_STEP.get(corner_name, RATE_STEPS[0])
+    return tuple(step for step in RATE_STEPS if step <= first)
 SIMULATED = {}  # seconds simulated by each rate run
 EDGE_PERIODS = 1.9  # longest line, in periods of the reference, that keeps every edge
 # A code's delay at the high rail over its delay at the preset. The line runs measured 0.55 to 0.69 at tt, ss
@@ -730,7 +738,8 @@ def sweep(corner, name, segments):
     deck = folder / "line.sp"
     body = rate_deck_body(segments, PRODUCT_LEVEL.read_text())
     SIMULATED[name] = float(segment_starts(segments)[-1] + segments[-1].length)
-    for step in RATE_STEPS:
+    steps = rate_steps(corner.name)
+    for step in steps:
         deck.write_text(corner.deck(f"* line bench, {name} at the rate", body.replace(f" 0 {RATE_STEPS[0]:.3g} uic", f" 0 {step:.3g} uic")))
         try:
             _, cpu = timed_run(deck, folder / "line.log", minutes=60)
@@ -738,7 +747,7 @@ def sweep(corner, name, segments):
         except MeasurementError as error:
             # 'timestep too small' at node ref_in stops some runs at one step and not at a shorter one (2 ps at
             # ss, 5 ps at tt), so such a run is taken again at the next step down.
-            if "timestep too small" not in str(error).lower() or step == RATE_STEPS[-1]:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
                 raise
     LEDGER.add(f"line_{name}", cpu)
     return segment_delays(read(folder / "line.txt"), segments)

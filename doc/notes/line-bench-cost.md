@@ -35,7 +35,9 @@ The rate decks now run at a 4 ps maximum step (line-bench-timestep), and the win
 | tt | 13.41 ns, 344 s | 16.29 ns, 456 s | 803 | 1,217 (13.41 ns, 467 s at 2 ps; 17.45 ns, 749 s) |
 | ss | 15.95 ns, 359 s | 18.27 ns, 430 s | 792 | stopped after 2,223 (15.95 ns, 956 s at 1 ps after a stop at 2 ps; 20.45 ns, 1,267 s) |
 
-Both corners stay above the 500 CPU-s a corner that the plan's Revision 3 allows this bench. At 4 ps a rate deck costs 22 to 28 s a simulated ns, and the time points are still spread almost evenly, 125 to 150 every 0.5 ns, through the quiet low-rail edge as through the 4 GHz codes. The simulated time is now set by the number of measured codes: sixteen at the preset, the held codes at the top supply (seven at tt, nine at ss), sixteen at the high rail, and one edge at the low rail. Each code at 4 GHz needs two periods, since the code must be held from the reference edge to tap 8 and a 4 GHz period only holds a line up to 130 ps. The bridge's three settling cycles, the two power-ups and the low rail's 1.5 ns make up the rest.
+At ff the bench still stops at the low rail (delay_stage-low-supply-stall). Both of its runs stopped at 4 ps and were taken again at 2 ps, at 525.7 s for the preset sweep (12.10 ns) and 876.3 s for the rails run (13.45 ns), besides at most about 90 s for each stopped run. ff now starts at 2 ps. Its top supply and high rail, read from the rails run past the stalled low rail, kept every edge in the new windows.
+
+Both tt and ss stay above the 500 CPU-s a corner that the plan's Revision 3 allows this bench. At 4 ps a rate deck costs 22 to 28 s a simulated ns, and the time points are still spread almost evenly, 125 to 150 every 0.5 ns, through the quiet low-rail edge as through the 4 GHz codes. The simulated time is now set by the number of measured codes: sixteen at the preset, the held codes at the top supply (seven at tt, nine at ss), sixteen at the high rail, and one edge at the low rail. Each code at 4 GHz needs two periods, since the code must be held from the reference edge to tap 8 and a 4 GHz period only holds a line up to 130 ps. The bridge's three settling cycles, the two power-ups and the low rail's 1.5 ns make up the rest.
 
 The row figures at tt against the CI run (2 ps):
 

@@ -485,15 +485,9 @@ GUESS_MARGIN = 1.1
 RETRY_MARGIN = 1.6  # on the guess, for a code that missed its window
 # Maximum steps of a rate run, the first one unless the run stops with 'timestep too small'. At tt 4 ps moved
 # codes 0 to 5 at the preset by 0.30 to 0.35 ps against 2 ps for 45 % less CPU, and 5 ps stopped within 4 ns.
-# At ff both runs stopped at 4 ps within their first minute, so ff starts at 2 ps.
+# At ff both runs stopped at 4 ps within about 90 s, so ff starts at 2 ps.
 RATE_STEPS = (4e-12, 2e-12, 1e-12)
 FIRST_STEP = {"ff": 2e-12}
-
-
-def rate_steps(corner_name):
-    """The maximum steps to try at this corner, in order."""
-    first = FIRST_STEP.get(corner_name, RATE_STEPS[0])
-    return tuple(step for step in RATE_STEPS if step <= first)
 SIMULATED = {}  # seconds simulated by each rate run
 EDGE_PERIODS = 1.9  # longest line, in periods of the reference, that keeps every edge
 # A code's delay at the high rail over its delay at the preset. The line runs measured 0.55 to 0.69 at tt, ss
@@ -729,6 +723,12 @@ def last_segments(vdd, held, preset, supplies, vctrl_top):
         period = high_period(guess)
         segments.append(Segment(code, HIGH_SHARE * vdd, period, window(guess, period) + extra))
     return segments
+
+
+def rate_steps(corner_name):
+    """The maximum steps to try at this corner, in order."""
+    first = FIRST_STEP.get(corner_name, RATE_STEPS[0])
+    return tuple(step for step in RATE_STEPS if step <= first)
 
 
 def sweep(corner, name, segments):

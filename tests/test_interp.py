@@ -73,28 +73,6 @@ def test_a_level_without_the_interpolator_section_fails():
         interp.interpolator_branch(".subckt ulutaps a\n* INTERPOLATOR\nxi a b interpolator\n.ends ulutaps\n")
 
 
-def test_the_tap_generator_leaves_out_the_branches_on_vdd():
-    level = interp.PHASE_LEVEL.read_text()
-    generator = interp.tap_generator(level).splitlines()
-    assert generator[0].split()[:3] == [".subckt", "tap_generator", "ref"]
-    assert generator[0].split()[2:] == next(entry for entry in level.splitlines()
-                                            if entry.startswith(".subckt phase_generator")).split()[2:]
-    assert generator[-1] == ".ends tap_generator"
-    names = [entry.split()[0] for entry in generator if entry.lower().startswith("x")]
-    assert "xline" in names and "xmux_even" in names and "xshift8" in names and "xfirst8" in names
-    assert not any(name.startswith(("xdetector", "xphase", "xclock")) for name in names)
-
-
-def test_a_phase_generator_without_its_branches_fails():
-    level = interp.PHASE_LEVEL.read_text()
-    with pytest.raises(MeasurementError):
-        interp.tap_generator(level.replace("* SAMPLER BRANCH", "* SAMPLERS"))
-    with pytest.raises(MeasurementError):
-        interp.tap_generator(level.replace(".ends phase_generator", ""))
-    with pytest.raises(MeasurementError):
-        interp.tap_generator("")
-
-
 # LINE DELAYS
 
 def line_edges(delay, count=12, start=1e-9):
@@ -113,81 +91,6 @@ def test_launch_delays_without_a_tap_8_edge_are_nan():
     found = interp.launch_delays(tap0, tap1, tap8[:5], PERIOD)
     assert found[:5] == pytest.approx(np.full(5, 1.1 * PERIOD))
     assert np.all(np.isnan(found[7:]))
-
-
-def test_the_timed_delay_of_an_early_and_a_late_launch():
-    assert interp.timed_delay(*line_edges(0.9 * PERIOD), 1.05e-9, PERIOD) == pytest.approx(0.9 * PERIOD)
-    assert interp.timed_delay(*line_edges(1.2 * PERIOD), 1.05e-9, PERIOD) == pytest.approx(1.2 * PERIOD)
-    assert interp.timed_delay(*line_edges(1.4 * PERIOD), 1.05e-9, PERIOD) == math.inf
-    tap0, tap1, tap8 = line_edges(1.1 * PERIOD)
-    assert interp.timed_delay(tap0, tap1, tap8[:1], 1.05e-9, PERIOD) == math.inf
-    with pytest.raises(MeasurementError):
-        interp.timed_delay(tap0, tap1, tap8, 9e-9, PERIOD)
-
-
-def search(delays):
-    """The codes read and the code held by the halving search on a line with these delays at the preset."""
-    readings = {}
-    while (code := interp.next_search_code(readings)) is not None:
-        readings[code] = delays[code] >= PERIOD
-    return list(readings), interp.held_code(readings)
-
-
-@pytest.mark.parametrize("held", range(1, 16))
-def test_the_search_holds_the_first_late_code(held):
-    delays = [PERIOD * (0.7 + 0.3 * (code - held + 1) / 4) if code < held else PERIOD * (1.0 + 0.02 * (code - held))
-              for code in range(16)]
-    read, found = search(delays)
-    assert found == held
-    assert read[0] == 8
-    assert len(read) <= 5
-
-
-@pytest.mark.parametrize("readings", [{0: True}, {8: False, 4: True, 12: False}, {8: False, 12: False, 14: False, 15: False}])
-def test_a_search_with_no_code_to_hold_fails(readings):
-    with pytest.raises(MeasurementError):
-        interp.held_code(readings)
-
-
-def test_an_unfinished_search_gives_no_held_code():
-    with pytest.raises(MeasurementError):
-        interp.held_code({8: True})
-
-
-def test_trial_delays_skip_the_first_launch_and_those_still_in_flight():
-    tap0 = 20 * PS + 100 * PS + np.arange(4) * PERIOD
-    delay = np.array([240, 252, 251, 251]) * PS
-    found = interp.trial_delays(tap0, tap0 + delay / 8, (tap0 + delay)[:3], 220 * PS, 4 * PERIOD, PERIOD)
-    assert found == pytest.approx([252 * PS, 251 * PS])
-    with pytest.raises(MeasurementError):
-        interp.trial_delays(tap0, tap0 + delay / 8, (tap0 + delay)[:2], 220 * PS, 4 * PERIOD, PERIOD)
-
-
-def linear_sweep():
-    vctrl = np.arange(0.23, 0.40, 0.001)
-    return vctrl, {"vreg": 0.48 + 1.6 * (vctrl - 0.25)}
-
-
-def test_the_first_trial_follows_the_power_law_and_the_regulator_offset():
-    sweep = linear_sweep()
-    # the line's vreg sits 10 mV under the swept regulator's at the preset
-    found = interp.first_trial(sweep, 0.25, 0.47, 1.05 * PERIOD, PERIOD, 1.9)
-    assert found == pytest.approx(0.25 + 0.47 * (1.05 ** (1 / 1.9) - 1) / 1.6, abs=1e-9)
-    assert 0.25 < found < interp.first_trial(sweep, 0.25, 0.47, 1.2 * PERIOD, PERIOD, 1.9)
-    assert interp.first_trial(sweep, 0.25, 0.47, math.inf, PERIOD) == pytest.approx(
-        interp.first_trial(sweep, 0.25, 0.47, interp.LATE_WINDOW * PERIOD, PERIOD))
-    with pytest.raises(MeasurementError):
-        interp.first_trial(sweep, 0.25, 0.47, 0.95 * PERIOD, PERIOD)
-
-
-def test_the_second_trial_moves_vctrl_against_the_error():
-    sweep = linear_sweep()
-    # a line 2 ps slow at vreg 0.5 V needs 0.5 * 2/250 / 1.9 more vreg, through 1.6 V/V of regulator
-    found = interp.second_trial(sweep, 0.27, 0.50, 2 * PS, PERIOD, 1.9)
-    assert found == pytest.approx(0.27 + 0.5 * 2 / 250 / 1.9 / 1.6, rel=1e-6)
-    assert interp.second_trial(sweep, 0.27, 0.50, -2 * PS, PERIOD, 1.9) < 0.27
-    with pytest.raises(MeasurementError):
-        interp.second_trial((sweep[0], {"vreg": np.full_like(sweep[0], 0.5)}), 0.27, 0.5, 2 * PS, PERIOD)
 
 
 # RECORDED TAPS
@@ -268,6 +171,40 @@ def test_the_repeated_source_ramps_and_then_repeats_the_record():
     assert lines[1].startswith("+ +0.1*cos(2.5132741e+10*(time-2e-10)+0.500000)")
 
 
+def held_wave(shift, position, span=24):
+    """A held loop's waveform as the in-lock deck writes it: the taps of tap_wave under the DUT's name and
+    iclk rising position after each tap 0 edge on vdd 0.7 V."""
+    wave = tap_wave(shift, span=span)
+    held = {"time": wave["time"], "xdut.vreg": wave["vreg"], "vdd#branch": np.zeros_like(wave["time"])}
+    held |= {f"xdut.{name}": wave[name] for name in interp.TAPS}
+    since = (wave["time"] - shift - position) % PERIOD
+    held["iclk"] = np.where(since < PERIOD / 2, 0.7, 0.0)
+    return held
+
+
+@pytest.mark.parametrize("shift, position", [(37 * PS, 60 * PS), (180 * PS, 230 * PS)])
+def test_the_lock_record_keeps_the_taps_and_the_held_position(shift, position):
+    grid, record, places = interp.lock_record(held_wave(shift, position), PERIOD, 0.7)
+    assert sorted(record) == sorted([*interp.TAPS, "vreg"])
+    end = interp.in_lock.step_time(PERIOD)
+    assert interp.wrapped(interp.tap_phase(grid, record, 0) - (shift - end), PERIOD) == pytest.approx(0, abs=0.1 * PS)
+    assert interp.wrapped(interp.tap_phase(grid, record, 8) - interp.tap_phase(grid, record, 0), PERIOD) == pytest.approx(0, abs=0.1 * PS)
+    assert len(places) == 2
+    assert places == pytest.approx(np.full(2, position), abs=0.5 * PS)
+
+
+def test_a_lock_record_past_the_run_or_without_iclk_fails():
+    with pytest.raises(MeasurementError):
+        interp.lock_record(held_wave(37 * PS, 60 * PS, span=18), PERIOD, 0.7)
+    wave = held_wave(37 * PS, 60 * PS)
+    wave["iclk"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasurementError):
+        interp.lock_record(wave, PERIOD, 0.7)
+    del wave["iclk"]
+    with pytest.raises(MeasurementError):
+        interp.lock_record(wave, PERIOD, 0.7)
+
+
 # CODE SCHEDULE AND EDGES
 
 def test_the_schedule_moves_one_lsb_a_code_through_the_wrap():
@@ -300,7 +237,7 @@ def test_parts_share_their_end_codes(count):
 
 
 def test_runs_at_once_from_the_environment():
-    assert interp.runs_at_once({}) == 2
+    assert interp.runs_at_once({}) == 1
     assert interp.runs_at_once({interp.RUNS_VARIABLE: "1"}) == 1
     for text in ("0", "9", "two", ""):
         with pytest.raises(MeasurementError):

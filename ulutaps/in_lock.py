@@ -125,7 +125,7 @@ def deck_body(vdd, period, code, vctrl, stop=None, reference=None, step=STEP):
               f"vhold_control hold_control 0 pwl(0 1 {release:.6g} 1 {release + 10e-12:.6g} 0)",
               "shold hold_source vctrl hold_control 0 hold_switch",
               f".model hold_switch sw vt=0.5 vh=0 ron={line.DRIVER_OHMS:g} roff=1e13"]
-    probes = ["xdut.clock_ls", "phase0", "phase1", "vctrl", "xdut.vreg", "vdd#branch"]
+    probes = ["xdut.clock_ls", "phase0", "phase1", "vctrl", "xdut.vreg", "vdd#branch", "iclk", *(f"xdut.xphases.tap_p{k}" for k in range(9))]
     lines += ["", ".options method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {step:.3g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata in_lock.txt {' '.join(probes)}",
               "quit", ".endc"]

@@ -5,41 +5,20 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import line, ngspice, runs
+from . import in_lock, line, lock_point, model, runs, two_run
 from .bench import ROOT
 from .logic import RTL, icarus
-from .spacing import control_for_vreg, initial_lines, read_state, regulator_nodes, secant, seed_state
 from .waveform import MeasurementError, crossings, read
 
 CODES = 64
 DECODE_BENCH = ROOT / "benches" / "logic" / "ulutaps_decode_tb.sv"
 PRODUCT_LEVEL = ROOT / "spice" / "ulutaps.spice"
-PHASE_LEVEL = ROOT / "spice" / "phase_generator.spice"
 STEP = 1e-12
-LINE_STEP = 2e-12  # as the line bench; a line deck at 5 ps aborts
 CONTROL_EDGE = 20e-12
 
-# LINE RUNS
+# LINE TIMING, shared with the lock point's deck
 REFERENCE_AT = 0.3e-9
 WARMUP = 3e-9  # vreg rings for about 2.5 ns after power-up (tt)
-STATE_LEAD = 20e-12  # a state is saved this long before a reference edge
-SEARCH_CODES = 16
-LATE_WINDOW = 1.25  # periods a timed launch is followed before it counts as late
-LAUNCH_DELAY = 0.2e-9  # reference edge to tap 0, at most 0.15 ns at ss
-SENSITIVITY = 1.9  # the line's -dln(D)/dln(vreg) at tt, for the first trial only
-LOCK_TRIALS = 4
-LOCK_TOLERANCE = 0.1  # LSB, the last launch's delay less a period
-LOCK_PERIODS = 4  # length of a trial run; its first launch is not measured
-# The first trial follows a change from the search's state at code 8 to the held code, which moves the line's
-# draw on the regulator, so it runs this much longer. At ss and 4 GHz, code 1 after code 8, vreg still
-# swung by 7 mV over the first nanosecond, and a four-period first trial misled the secant.
-FIRST_TRIAL_SETTLE = 2.5e-9
-SWEEP_BELOW, SWEEP_ABOVE, SWEEP_STEP = 0.02, 0.15, 1e-3  # regulator DC sweep about the preset vctrl
-# The line runs leave out the phase generator's detector and sampler branches and the samplers on the
-# phases. All of them hang on the shifters' first buffers on vdd, so nothing of them reaches the taps, and
-# they held about a fifth of the deck's devices.
-LEFT_OUT = ("DETECTOR BRANCH", "SAMPLER BRANCH")
-BRANCH_LOADS = [("ref_vdd", 3.0), ("monitor_early", 1.0), ("monitor_late", 1.0), ("mux_even", 1.0), ("mux_odd", 1.0)]
 TAPS = [f"xphases.tap_p{k}" for k in range(9)]
 
 # REPLAY
@@ -51,15 +30,13 @@ RECORD_TOLERANCE = 1e-3
 HARMONIC_STEP, HARMONICS_MOST = 8, 128
 SUPPLY_OHMS = 10.0
 REPLAY_SETTLE = 3  # periods after the supplies ramp before the first measured edge
-PROBE_PERIODS = 6
 # Each code holds for CODE_CYCLES periods and changes CHANGE_AFTER periods after the edge the previous
 # code is measured on. Its second edge is measured, since the first follows a falling edge made under the
 # previous code and stood up to 0.04 LSB from the settled edge at tt and 4 GHz.
 CODE_CYCLES = 2
 CHANGE_AFTER = 0.125
-PARTS = 2  # code step runs, each with its own warm-up
 RUNS_VARIABLE = "ULUTAPS_INTERP_RUNS"
-RUNS_DEFAULT = 2
+RUNS_DEFAULT = 1  # code step runs, each with its own warm-up
 RUNS_MOST = 8
 
 
@@ -127,33 +104,6 @@ def interpolator_branch(text):
     return "\n".join([f".subckt interpolator_branch {' '.join(nets)}", *body, ".ends interpolator_branch"])
 
 
-def tap_generator(text):
-    """The phase generator level without the sections named in LEFT_OUT, as subcircuit tap_generator."""
-    body, inside, section, dropped = [], False, "", set()
-    for line_text in text.splitlines():
-        stripped = line_text.strip()
-        if stripped.lower().startswith(".subckt phase_generator "):
-            inside = True
-            body.append(".subckt tap_generator " + stripped.split(None, 2)[2])
-            continue
-        if not inside:
-            continue
-        if stripped.lower().startswith(".ends"):
-            body.append(".ends tap_generator")
-            break
-        if re.fullmatch(r"\*\s*[A-Z][A-Z ,]*", stripped):
-            section = stripped.lstrip("* ").strip()
-        if section in LEFT_OUT and stripped.lower().startswith("x"):
-            dropped.add(section)
-            continue
-        body.append(line_text)
-    if not body or body[-1] != ".ends tap_generator":
-        raise MeasurementError("the phase generator level has no whole phase_generator subcircuit")
-    if dropped != set(LEFT_OUT):
-        raise MeasurementError(f"the phase generator level has no instances under {sorted(set(LEFT_OUT) - dropped)}")
-    return "\n".join(body)
-
-
 # EDGES
 
 def column(wave, name):
@@ -179,81 +129,6 @@ def launch_delays(tap0, tap1, tap8, period):
         if abs(nearest - target) < period / 2:
             found[index] = nearest - edge
     return found
-
-
-# SEARCH AND LOCK
-
-def next_search_code(readings):
-    """The next code the search must read at the preset, or None once the held code is known.
-
-    readings maps each code read so far to True where its delay reached the period. The line's delay rises
-    with the code, so halving the codes between the highest early and the lowest late reading finds the
-    first late code. Code 0 is read only when code 1 is late, since the search needs it early."""
-    if readings.get(0):
-        raise MeasurementError("code 0 already reaches the period at the preset, so no search can stop")
-    low = max((code for code, late in readings.items() if not late), default=0)
-    high = min((code for code, late in readings.items() if late), default=SEARCH_CODES)
-    if low >= high:
-        raise MeasurementError(f"code {low} reads early above late code {high}, so the line is not monotonic")
-    if high - low > 1:
-        return (low + high + 1) // 2
-    if high == 1 and 0 not in readings:
-        return 0
-    return None
-
-
-def held_code(readings):
-    """The first late code, once next_search_code has no code left to read."""
-    if next_search_code(readings) is not None:
-        raise MeasurementError(f"the search has not finished: {readings}")
-    late = [code for code, found in readings.items() if found]
-    if not late:
-        raise MeasurementError("no code reaches the period at the preset, so the search runs out of codes")
-    return min(late)
-
-
-def timed_delay(tap0, tap1, tap8, after, period, window=LATE_WINDOW):
-    """Delay of the first launch at tap 0 after the time after, or inf if it has not reached tap 8 within
-    window periods, which makes its code late."""
-    tap0 = np.asarray(tap0, float)
-    index = np.searchsorted(tap0, after)
-    if index == len(tap0):
-        raise MeasurementError(f"tap 0 has no edge after {after * 1e9:.3f} ns")
-    delay = launch_delays(tap0, tap1, tap8, period)[index]
-    return float(delay) if math.isfinite(delay) and delay <= window * period else math.inf
-
-
-def trial_delays(tap0, tap1, tap8, after, stop, period):
-    """Delays of the launches after the time after whose tap 8 edge comes before stop."""
-    tap0 = np.asarray(tap0, float)
-    delays = launch_delays(tap0, tap1, tap8, period)
-    chosen = (tap0 > after) & np.isfinite(delays) & (tap0 + np.nan_to_num(delays, nan=np.inf) < stop)
-    if np.count_nonzero(chosen) < 2:
-        raise MeasurementError(f"fewer than two launches after {after * 1e9:.3f} ns reached tap 8 before the run ended")
-    return delays[chosen]
-
-
-def first_trial(sweep, vctrl_preset, vreg_preset, delay, period, sensitivity=SENSITIVITY):
-    """vctrl that should lock a code whose delay at the preset is delay, by D ~ vreg^-S.
-
-    The regulator's DC sweep gives vctrl for the new vreg, shifted by its offset from the line's own vreg
-    at the preset."""
-    if not delay >= period:
-        raise MeasurementError("a lock trial needs a code that reads late at the preset")
-    vreg = vreg_preset * (min(delay, LATE_WINDOW * period) / period) ** (1 / sensitivity)
-    offset = vreg_preset - float(np.interp(vctrl_preset, sweep[0], sweep[1]["vreg"]))
-    return control_for_vreg(sweep[0], sweep[1]["vreg"], vreg - offset)
-
-
-def second_trial(sweep, vctrl, vreg, error, period, sensitivity=SENSITIVITY):
-    """vctrl that should take out the error of a trial at vctrl, whose line ran on vreg, by D ~ vreg^-S and
-    the slope of the regulator's DC sweep there."""
-    volts, supplies = np.asarray(sweep[0], float), np.asarray(sweep[1]["vreg"], float)
-    index = int(np.clip(np.searchsorted(volts, vctrl), 1, len(volts) - 1))
-    slope = (supplies[index] - supplies[index - 1]) / (volts[index] - volts[index - 1])
-    if not slope > 0 or not vreg > 0:
-        raise MeasurementError(f"the regulator sweep does not rise at vctrl {vctrl:.4f} V")
-    return vctrl + error * vreg / (sensitivity * period * slope)
 
 
 # RECORDED TAPS
@@ -333,53 +208,6 @@ def stepped(name, schedule, edge):
 
 def driven(name, schedule, edge=CONTROL_EDGE):
     return [stepped(name, schedule, edge), f"r{name} {name}_source {name} {line.DRIVER_OHMS:g}"]
-
-
-def line_body(generator, period, code, vctrl, selects, stop, keep, state=None, save_state=False):
-    """The tap generator on its regulator at a held code and vctrl, from power-up or from a saved state
-    with a reference edge STATE_LEAD after the start."""
-    def supply(level):
-        return f"{level}" if state else f"pwl(0 0 {line.RAMP:.3g} {level})"
-
-    reference_at = STATE_LEAD if state else REFERENCE_AT
-    phases = " ".join(f"phase{k}" for k in range(8))
-    phases_b = " ".join(f"phase_b{k}" for k in range(8))
-    names = " ".join([*[f"select_even{k}" for k in range(3, -1, -1)], *[f"select_odd{k}" for k in range(3, -1, -1)]])
-    lines = [generator, "", "* SUPPLIES", f"vdd vdd 0 {supply('{vdd}')}", f"vdd_bench vdd_bench 0 {supply('{vdd}')}",
-             "", "* REFERENCE: 15 ps edges through a source resistance and a kit buffer",
-             f"vsource source 0 pulse(0 {{vdd}} {reference_at:.6g} 15p 15p {period / 2 - 15e-12:.6g} {period:.6g})",
-             "rsource source ref_in 50", "xbuffer 0 vdd_bench ref_in ref BUFx4_ASAP7_75t_R",
-             "", "* CONTROL VOLTAGE AND REGULATOR",
-             f"vvctrl vctrl_source 0 {supply(f'{vctrl:.7g}')}", f"rvctrl vctrl_source vctrl {line.DRIVER_OHMS:g}",
-             "xregulator vctrl vreg vdd 0 regulator",
-             "", "* HELD CODE AND SELECTS"]
-    levels = {f"code{bit}": code >> bit & 1 for bit in range(4)} | selects
-    for net, bit in levels.items():
-        lines += [f"v{net} {net}_source 0 {supply(logic_level(bit))}", f"r{net} {net}_source {net} {line.DRIVER_OHMS:g}"]
-    lines += ["", "* LINE WITH ITS TAP LOADS",
-              f"xphases ref ref_vdd pd_ref pd_fb clock_ls {phases} {phases_b} monitor_early monitor_late mux_even mux_odd "
-              f"code3 code2 code1 code0 {names} vreg vdd 0 tap_generator",
-              "", "* BRANCH LOADS"]
-    lines += [f"cload_{net} {net} 0 {{{farads:g}f*cap_scale}}" for net, farads in BRANCH_LOADS]
-    if state:
-        lines += ["", "* SAVED STATE"]
-        lines += initial_lines(state, skip={"vctrl", *levels})
-    control = ["set wr_singlescale", "set wr_vecnames", "run", f"wrdata line.txt {' '.join([*TAPS, 'vreg'])}"]
-    if save_state:
-        control += ["set filetype=binary", "write state.raw"]
-    lines += ["", ".options klu method=trap rshunt=1e9",
-              f".tran 1p {stop:.6g} {max(0.0, stop - keep):.6g} {LINE_STEP:.3g}{'' if state else ' uic'}",
-              ".control", *control, "quit", ".endc"]
-    return "\n".join(lines)
-
-
-def regulator_sweep_body(low, high, nodes):
-    """The regulator alone on the line bench's load, vctrl swept from low to high."""
-    return "\n".join(["vdd vdd 0 {vdd}", f"vctrl vctrl 0 {low:.7g}", "xregulator vctrl vreg vdd 0 regulator",
-                      f"rload vreg 0 {line.REGULATOR_LOAD:g}", f".dc vctrl {low:.7g} {high:.7g} {SWEEP_STEP:.4g}",
-                      ".control", "set wr_singlescale", "set wr_vecnames", "run",
-                      f"wrdata regulator.txt {' '.join(['vreg', *(node for node in nodes if node != 'vreg')])}",
-                      "quit", ".endc"])
 
 
 def replay_body(branch, period, grid, record, controls, stop):
@@ -496,20 +324,18 @@ def cpu_seconds():
     return sum(use.ru_utime + use.ru_stime for use in usage)
 
 
-def simulate(corner, name, body, output, minutes=30):
-    """Run one deck in its own folder and return the waveform it writes to output, and the folder."""
+def simulate(corner, name, deck_name, text, output, part, minutes=30):
+    """Run one deck in its own folder through the build's memo and return the waveform it writes to output.
+
+    A stale output is removed first, because the memo keys a file named in the deck by its content."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "interp.sp"
-    deck.write_text(corner.deck(f"* interp bench, {name}", body))
-    ngspice.run(deck, folder / "interp.log", minutes=minutes)
-    return read(folder / output), folder
-
-
-def saved_state(folder):
-    state = read_state(folder / "state.raw")
-    (folder / "state.raw").unlink()
-    return state
+    (folder / output).unlink(missing_ok=True)
+    deck = folder / deck_name
+    deck.write_text(text)
+    _, cpu = runs.timed_run(deck, deck.with_suffix(".log"), minutes=minutes)
+    runs.LEDGER.add(part, cpu)
+    return read(folder / output)
 
 
 def wrapped(value, period):
@@ -523,54 +349,9 @@ def tap_edges(wave):
     return [crossings(time, column(wave, f"xphases.tap_p{k}") - half, 0.0, "rise") for k in (0, 1, 8)]
 
 
-class LineRuns:
-    """The line's runs at one corner and rate: power-up, the search's readings and the trials at lock."""
-
-    def __init__(self, corner, period, selects):
-        self.corner, self.period, self.selects = corner, period, selects
-        self.generator = tap_generator(PHASE_LEVEL.read_text())
-
-    def run(self, name, code, vctrl, stop, keep, state=None, save_state=False):
-        body = line_body(self.generator, self.period, code, vctrl, self.selects, stop, keep, state, save_state)
-        wave, folder = simulate(self.corner, name, body, "line.txt")
-        return wave, saved_state(folder) if save_state else None
-
-    def power_up(self, code, vctrl):
-        """The line from power-up at the preset, reading code on the first launch after the warm-up. Ends
-        STATE_LEAD before a reference edge with its state saved."""
-        period = self.period
-        launch = REFERENCE_AT + math.ceil((WARMUP - REFERENCE_AT) / period) * period
-        edges = math.ceil((LAUNCH_DELAY + LATE_WINDOW * period) / period) + 1
-        stop = launch + edges * period - STATE_LEAD
-        wave, state = self.run("power_up", code, vctrl, stop, stop - launch + period, save_state=True)
-        return timed_delay(*tap_edges(wave), launch, period), column(wave, "vreg"), state
-
-    def reading(self, code, vctrl, state):
-        """code from the saved state at the preset, read on the second launch. The first, launched as the
-        code changes, stood up to 5 ps from the second at tt and 4 GHz (codes 4 and 7, from code 8)."""
-        period = self.period
-        launch = STATE_LEAD + period
-        stop = launch + LAUNCH_DELAY + LATE_WINDOW * period
-        wave, _ = self.run(f"search_code{code}", code, vctrl, stop, stop, state)
-        return timed_delay(*tap_edges(wave), launch, period)
-
-    def trial(self, index, code, vctrl, state, periods=LOCK_PERIODS):
-        """code at vctrl from a state, for a whole number of periods with its state saved at the end. Returns
-        the delays of the launches after the first, the waveform and the state."""
-        period = self.period
-        stop = periods * period
-        wave, saved = self.run(f"lock_trial{index}", code, vctrl, stop, stop, state, save_state=True)
-        return trial_delays(*tap_edges(wave), STATE_LEAD + period / 2, stop, period), wave, saved
-
-    def regulator_sweep(self, low, high, nodes):
-        """(vctrl, {vreg and each regulator node: values}) of the regulator alone."""
-        wave, _ = simulate(self.corner, "regulator_sweep", regulator_sweep_body(low, high, nodes), "regulator.txt",
-                           minutes=5)
-        return wave.pop("time"), wave  # read names the swept source's column time
-
-
 def replay_edges(corner, name, branch, period, grid, record, controls, stop):
-    wave, _ = simulate(corner, name, replay_body(branch, period, grid, record, controls, stop), "replay.txt")
+    body = replay_body(branch, period, grid, record, controls, stop)
+    wave = simulate(corner, name, "interp.sp", corner.deck(f"* interp bench, {name}", body), "replay.txt", "replay")
     return crossings(column(wave, "time"), column(wave, "iclk"), corner.vdd / 2, "rise")
 
 
@@ -589,101 +370,95 @@ def runs_at_once(environment=None):
     return runs.runs_at_once(environment, RUNS_MOST, RUNS_VARIABLE, RUNS_DEFAULT)
 
 
+# HELD LOOP IN LOCK
+
+def held_loop(corner, period, report):
+    """The loop bench's own runs up to the held transistor loop in lock; returns its waveform.
+
+    The model settles from the preset start and gives the held code, the lock point of that code is found
+    on the transistors, and the held loop runs from there. Every deck is built as the loop bench builds it,
+    so the build's memo runs each once for both benches."""
+    fits = model.fit(corner, lambda name, value: report(f"model_{name}", value), ends=False)
+    start = model.start_code(fits, corner.fref)
+    locked, code, vctrl, _ = two_run.settle(corner, fits, start)
+    report("start_code", start)
+    report("settling_vctrl", vctrl)
+    if not locked:
+        raise MeasurementError("the settling run (model) ended unlocked, so there is no held code to record")
+    report("code", code)
+
+    volts = lock_point.levels(vctrl)
+    body, ends = lock_point.deck_body(period, code, volts)
+    wave = simulate(corner, "lock_point", "interp.sp", in_lock.deck(corner, "* lock point", body), "interp.txt",
+                    "lock_point", minutes=60)
+    lock, delays = lock_point.analyse(wave, period, volts, ends)
+    for index, (level, delay) in enumerate(zip(volts, delays), start=1):
+        report(f"lock_level{index}_vctrl", level)
+        if math.isfinite(delay):
+            report(f"lock_level{index}_delay_ps", delay * 1e12)
+    report("vctrl_v", lock)
+
+    body = in_lock.stepped_body(corner, period, code, lock)
+    wave = simulate(corner, "in_lock", "in_lock.sp", in_lock.deck(corner, "* loop started in lock", body),
+                    "in_lock.txt", "in_lock", minutes=60)
+    figures, _ = in_lock.analyse(wave, period, corner.vdd)
+    report("lock_error_ps", figures["last_error_ps"])
+    report("lock_spread_ps", figures["last_spread_ps"])
+    if not figures["right_count"]:
+        raise MeasurementError(f"the held loop's line spans {figures['count_min']:g} to {figures['count_max']:g} "
+                               f"periods, not one")
+    return wave
+
+
+def lock_record(wave, period, vdd):
+    """One period of the taps and vreg of the held loop, ending as the reference step leaves its source, so
+    nothing in it has seen the step, and the position of iclk at code 0 over the two periods before then."""
+    end = in_lock.step_time(period)
+    names = [f"xdut.{name}" for name in [*TAPS, "vreg"]]
+    grid, found = recorded_period(wave, end - period, period, names)
+    record = {name.removeprefix("xdut."): values for name, values in found.items()}
+
+    time = column(wave, "time")
+    tap0 = crossings(time, column(wave, "xdut.xphases.tap_p0") - column(wave, "xdut.vreg") / 2, 0.0, "rise")
+    clock = crossings(time, column(wave, "iclk"), vdd / 2, "rise")
+    clock = clock[(clock > end - 2 * period) & (clock <= end)]
+    if len(clock) < 2:
+        raise MeasurementError("iclk has fewer than two rising edges in the held loop before the step")
+    return grid, record, positions(tap0, clock)
+
+
 def measure(corner, report):
     """Run the interp bench at the corner and rate and report its figures through report(name, value)."""
     if corner.fref is None:
         raise MeasurementError("the interp bench needs the reference rate (SIGNOFF_FREF)")
     period = 1 / corner.fref
-    lsb = period / CODES
-    workers = runs_at_once()
     entries = logic_decode(corner.folder / "decode")
     interpolator_branch(PRODUCT_LEVEL.read_text())
-    selects = {net: bit for net, bit in control_levels(entries[0]).items() if net.startswith("select")}
-    runs = LineRuns(corner, period, selects)
-    started = cpu_seconds()
+    workers = runs_at_once()
 
-    # HELD CODE AT THE PRESET
-    vctrl_preset = line.preset_levels(corner)[0]
-    code = next_search_code({})
-    delay, vreg_wave, state = runs.power_up(code, vctrl_preset)
-    readings, delays = {code: delay >= period}, {code: delay}
-    while (code := next_search_code(readings)) is not None:
-        delays[code] = runs.reading(code, vctrl_preset, state)
-        readings[code] = delays[code] >= period
-    code = held_code(readings)
-    for read_code, found in sorted(delays.items()):
-        report(f"preset_code{read_code}_ps", found * 1e12 if math.isfinite(found) else LATE_WINDOW * period * 1e12)
-        report(f"preset_code{read_code}_late", float(readings[read_code]))
-    report("code", code)
-    report("preset_vctrl_v", vctrl_preset)
-    vreg_preset = float(np.mean(vreg_wave[len(vreg_wave) // 2:]))
-    report("preset_vreg_v", vreg_preset)
-    searched = cpu_seconds()
-    report("search_cpu_s", searched - started)
-
-    # LOCK CONTROL VOLTAGE
-    # Each trial starts from the last saved state with the regulator's nodes moved to their DC levels at the
-    # new vctrl, which leaves the line within a period of its own settling.
-    low, high = vctrl_preset - SWEEP_BELOW, vctrl_preset + SWEEP_ABOVE
-    sweep = runs.regulator_sweep(low, high, regulator_nodes(state))
-    history = []
-    vctrl = first_trial(sweep, vctrl_preset, vreg_preset, delays[code], period)
-    previous = vctrl_preset
-    for trial in range(1, LOCK_TRIALS + 1):
-        if not low <= vctrl <= high:
-            raise MeasurementError(f"trial vctrl {vctrl:.4f} V lies outside the regulator sweep")
-        periods = LOCK_PERIODS + (math.ceil(FIRST_TRIAL_SETTLE / period) if trial == 1 else 0)
-        launches, wave, moved = runs.trial(trial, code, vctrl, seed_state(state, sweep, previous, sweep, vctrl), periods)
-        history.append((vctrl, float(launches[-1]) - period))
-        drift = float(launches[-1] - launches[-2])
-        report(f"trial{trial}_vctrl_v", vctrl)
-        report(f"trial{trial}_error_ps", history[-1][1] * 1e12)
-        report(f"trial{trial}_drift_ps", drift * 1e12)
-        state, previous = moved, vctrl
-        if abs(history[-1][1]) <= LOCK_TOLERANCE * lsb and abs(drift) <= LOCK_TOLERANCE * lsb:
-            break
-        if len(history) == 1:
-            vreg = float(np.mean(column(wave, "vreg")[column(wave, "time") >= (periods - 1) * period]))
-            vctrl = second_trial(sweep, vctrl, vreg, history[0][1], period)
-        else:
-            vctrl = secant(*history[-2:])
-    else:
-        raise MeasurementError(f"the line did not come within {LOCK_TOLERANCE} LSB of lock in {LOCK_TRIALS} trials: "
-                               f"{[(round(v, 5), round(e * 1e12, 2)) for v, e in history]} (V, ps)")
-    report("vctrl_v", vctrl)
-    report("lock_error_ps", history[-1][1] * 1e12)
-    report("lock_drift_ps", float(launches[-1] - launches[-2]) * 1e12)
-    grid, record = recorded_period(wave, (periods - 1) * period, period, [*TAPS, "vreg"])
+    wave = held_loop(corner, period, report)
+    grid, record, held_places = lock_record(wave, period, corner.vdd)
     phase = tap_phase(grid, record, 0)
     report("vreg_v", float(np.mean(record["vreg"])))
     for k in range(1, 9):
         report(f"tap{k}_ps", (tap_phase(grid, record, k) - phase) % period * 1e12)
-    report("lock_cpu_s", cpu_seconds() - searched)
-    replay(corner, report, entries, grid, record, phase, workers)
+    if np.ptp(wrapped(held_places - held_places[0], period)) > 0.25 * period / CODES:
+        raise MeasurementError(f"iclk at code 0 moved {np.ptp(held_places) * 1e12:.2f} ps in the held loop in lock")
+    position = float(np.mean(held_places))
+    report("position_held_ps", position * 1e12)
+    replay(corner, report, entries, grid, record, phase, position, workers)
 
 
-def replay(corner, report, entries, grid, record, phase, workers):
-    """The muxes and the interpolator branch through every code on the recorded taps."""
+def replay(corner, report, entries, grid, record, phase, position_zero, workers):
+    """The muxes and the interpolator branch through every code on the recorded taps, starting from the
+    position of code 0 in the held loop."""
     period = grid[-1]
     lsb = period / CODES
     branch = interpolator_branch(PRODUCT_LEVEL.read_text())
-    started = cpu_seconds()
-
-    # CODE 0 ON THE RECORDED TAPS
-    stop = line.RAMP + PROBE_PERIODS * period
-    clock = replay_edges(corner, "replay_probe", branch, period, grid, record, [(0.0, entries[0])], stop)
-    settled = clock[clock > stop - 2.5 * period]
-    if len(settled) < 2:
-        raise MeasurementError("iclk has no rising edges at code 0 on the recorded taps")
-    places = positions(tap0_edges(phase, stop, period), settled)
-    if np.ptp(wrapped(places - places[0], period)) > 0.1 * lsb:
-        raise MeasurementError(f"iclk at code 0 moved {np.ptp(places) * 1e12:.2f} ps between its last edges")
-    position_zero = float(np.mean(places))
-    report("position_probe_ps", position_zero * 1e12)
 
     # EVERY CODE IN TURN
     sequence = [*range(CODES), 0]
-    split = parts(sequence, PARTS)
+    split = parts(sequence, workers)
     plans = []
     for index, run in enumerate(split, start=1):
         first = first_expected(period, phase, position_zero + run[0] * lsb, line.RAMP + REPLAY_SETTLE * period)
@@ -717,5 +492,6 @@ def replay(corner, report, entries, grid, record, phase, workers):
     report("inl_lsb", inl)
     report("inl_code", inl_code)
     report("turns", turns)
-    report("split_mismatch_lsb", max(abs(value) for value in overlap) / lsb if overlap else 0.0)
-    report("replay_cpu_s", cpu_seconds() - started)
+    report("held_offset_lsb", wrapped(results[0][0] - position_zero, period) / lsb)
+    if overlap:
+        report("split_mismatch_lsb", max(abs(value) for value in overlap) / lsb)

@@ -207,9 +207,10 @@ def test_a_lock_record_past_the_run_or_without_iclk_fails():
 
 # CODE SCHEDULE AND EDGES
 
-def test_the_schedule_moves_one_lsb_a_code_through_the_wrap():
-    changes, edges = interp.code_schedule([62, 63, 0, 1], PERIOD, 3e-9)
-    assert np.diff(edges) == pytest.approx(np.full(3, 2 * PERIOD + LSB))
+@pytest.mark.parametrize("cycles", [1, 2])
+def test_the_schedule_moves_one_lsb_a_code_through_the_wrap(cycles):
+    changes, edges = interp.code_schedule([62, 63, 0, 1], PERIOD, 3e-9, cycles=cycles)
+    assert np.diff(edges) == pytest.approx(np.full(3, cycles * PERIOD + LSB))
     assert changes[0] == 0
     assert np.array(changes[1:]) == pytest.approx(np.array(edges[:-1]) + PERIOD / 8)
 
@@ -245,18 +246,28 @@ def test_runs_at_once_from_the_environment():
 
 
 def test_measured_edges_are_the_last_of_each_code():
-    changes, edges = interp.code_schedule([5, 6, 7], PERIOD, 1e-9)
+    changes, edges = interp.code_schedule([5, 6, 7], PERIOD, 1e-9, cycles=2)
     stop = edges[-1] + PERIOD / 8
     clock = np.sort(np.concatenate([edges, np.array(edges[1:]) - PERIOD - 2 * PS]))
-    assert interp.measured_edges(clock, changes, stop, PERIOD) == pytest.approx(edges)
+    assert interp.measured_edges(clock, changes, stop, PERIOD, cycles=2) == pytest.approx(edges)
 
 
-def test_a_code_without_an_edge_in_its_last_cycle_fails():
-    changes, edges = interp.code_schedule([5, 6, 7], PERIOD, 1e-9)
+def test_a_single_cycle_code_takes_its_only_edge():
+    changes, edges = interp.code_schedule([5, 6, 7], PERIOD, 1e-9, cycles=1)
     stop = edges[-1] + PERIOD / 8
-    late = np.array([edges[0], edges[1] - PERIOD, edges[1] + PERIOD / 4, edges[2] - PERIOD, edges[2]])
+    assert interp.measured_edges(np.array(edges), changes, stop, PERIOD, cycles=1) == pytest.approx(edges)
+
+
+@pytest.mark.parametrize("cycles", [1, 2])
+def test_a_code_without_an_edge_in_its_last_cycle_fails(cycles):
+    changes, edges = interp.code_schedule([5, 6, 7], PERIOD, 1e-9, cycles=cycles)
+    stop = edges[-1] + PERIOD / 8
+    # code 6 has only an edge a quarter period after its change, which is no edge of its last cycle
+    late = np.array([edges[0], changes[1] + PERIOD / 4, edges[2]])
     with pytest.raises(MeasurementError):
-        interp.measured_edges(late, changes, stop, PERIOD)
+        interp.measured_edges(late, changes, stop, PERIOD, cycles=cycles)
+    with pytest.raises(MeasurementError):
+        interp.measured_edges(np.array(edges[:2]), changes, stop, PERIOD, cycles=cycles)
 
 
 def test_positions_after_the_last_tap_0_edge():

@@ -13,7 +13,7 @@ from .waveform import MeasurementError, crossings, read
 CODES = 64
 DECODE_BENCH = ROOT / "benches" / "logic" / "ulutaps_decode_tb.sv"
 PRODUCT_LEVEL = ROOT / "spice" / "ulutaps.spice"
-STEP = 1e-12
+STEP = 2e-12  # replay; at 1 ps the steps moved by less than 0.01 LSB (tt, 4 GHz) for 1.6 times the CPU
 CONTROL_EDGE = 20e-12
 
 # LINE TIMING, shared with the lock point's deck
@@ -31,9 +31,9 @@ HARMONIC_STEP, HARMONICS_MOST = 8, 128
 SUPPLY_OHMS = 10.0
 REPLAY_SETTLE = 3  # periods after the supplies ramp before the first measured edge
 # Each code holds for CODE_CYCLES periods and changes CHANGE_AFTER periods after the edge the previous
-# code is measured on. Its second edge is measured, since the first follows a falling edge made under the
-# previous code and stood up to 0.04 LSB from the settled edge at tt and 4 GHz.
-CODE_CYCLES = 2
+# code is measured on. One period is enough: measuring the second edge instead moved each position by at
+# most 0.04 LSB and each step by as much (tt, 4 GHz) for 2.4 times the replay's CPU.
+CODE_CYCLES = 1
 CHANGE_AFTER = 0.125
 RUNS_VARIABLE = "ULUTAPS_INTERP_RUNS"
 RUNS_DEFAULT = 1  # code step runs, each with its own warm-up

@@ -43,27 +43,34 @@ We compared the new record with the line search and lock trials that the bench u
 
 | Run | Taps | Replay | Largest step | Smallest step | INL | Replay CPU |
 |---|---|---|---|---|---|---|
-| CI run of 769e451, tt, 4 GHz | line search, code 8 | 2 periods, 1 ps | 1.07 LSB | 0.86 LSB | 0.29 LSB | 229 s |
+| CI run of 769e451, tt, 4 GHz | line search | 2 periods, 1 ps | 1.07 LSB | 0.86 LSB | 0.29 LSB | 229 s |
 | A, tt, 4 GHz | held loop, code 7 | 2 periods, 1 ps | 1.069 LSB (49) | 0.872 LSB (63) | 0.275 LSB | 174 s |
 | B, tt, 4 GHz | held loop, code 7 | 1 period, 1 ps | 1.075 LSB (49) | 0.876 LSB (63) | 0.292 LSB | 74 s |
 | C, tt, 4 GHz | held loop, code 7 | 1 period, 2 ps | 1.071 LSB (33) | 0.866 LSB (63) | 0.291 LSB | 45 s |
+| CI run of 769e451, tt, 2.5 GHz | line search | 2 periods, 1 ps | 1.20 LSB | 0.73 LSB | 0.52 LSB | |
+| D, tt, 2.5 GHz | held loop, code 12 | 2 periods, 1 ps | 1.202 LSB (17) | 0.732 LSB (31) | 0.451 LSB (48) | 262 s |
+| E, tt, 2.5 GHz | held loop, code 12 | 1 period, 2 ps | 1.206 LSB (17) | 0.731 LSB (31) | 0.447 LSB (48) | 77 s |
 
-- The record from the held loop moved the figures by at most 0.015 LSB against the line search's record, with a different held code (the model's settling run holds code 7 where the bench's own search held code 8).
-- One period a code moved each position by 0 to +0.04 LSB against two periods. The difference grows by about 0.005 LSB a code through each sector and returns to zero one code after each sector boundary, so the one-period edge is not fully settled after a weight change. Every step moved by at most 0.04 LSB.
-- A 2 ps step moved every position by +0.03 to +0.05 LSB against 1 ps, nearly all of it common to every code, and every step by at most 0.01 LSB.
-- The replay's code 0 stood 0.04 LSB (1 ps step) and 0.08 LSB (2 ps step) from code 0 in the held loop.
+- The record from the held loop moved the steps by at most 0.015 LSB against the line search's record at both rates, and the INL by 0.015 LSB at 4 GHz and −0.07 LSB at 2.5 GHz. The held code differs: the model's settling run holds code 7 and code 12, where the bench's own search held code 8 and code 13 in its earlier runs. The tap spacings differ with the code, and the INL follows the sector widths (interp-sector-widths).
+- At 4 GHz one period a code moved each position by 0 to +0.04 LSB against two periods. The difference grows by about 0.005 LSB a code through each sector and returns to zero one code after each sector boundary, so the one-period edge is not fully settled after a weight change. Every step moved by at most 0.04 LSB.
+- At 4 GHz a 2 ps step moved every position by +0.03 to +0.05 LSB against 1 ps, nearly all of it common to every code, and every step by at most 0.01 LSB.
+- At 2.5 GHz both changes together (E against D) moved every position by +0.02 to +0.03 LSB and every step by at most 0.01 LSB.
+- The replay's code 0 stood 0.03 to 0.08 LSB from code 0 in the held loop.
 
-We therefore take the bench's figures to be within 0.05 LSB of the former method's on the same taps.
+On the same taps the bench's figures are therefore within 0.05 LSB of the former replay's.
 
 ## Results
 
 | Corner, rate | Code | vctrl | vreg | Lock error (spread) | Largest step | Smallest step | INL | Replay CPU | Shared CPU |
 |---|---|---|---|---|---|---|---|---|---|
 | tt, 4.0 GHz | 7 | 0.2676 V | 0.488 V | −0.08 ps (0.69 ps) | 1.071 LSB (33) | 0.866 LSB (63) | 0.291 LSB (code 0) | 45 s | 2,982 s |
+| tt, 2.5 GHz | 12 | 0.2639 V | 0.484 V | +0.14 ps (0.43 ps) | 1.206 LSB (17) | 0.731 LSB (31) | 0.447 LSB (code 48) | 77 s | 1,411 s and the model fit |
+
+ss and ff have not been run on this form of the bench.
 
 ## Cost
 
-At tt and 4 GHz on an empty memo the shared parts took 2,982 s of CPU: the model fit 1,637 s (its line runs 1,545 s), the settling run 1 s, the lock point 353 s and the held loop 991 s (8.3 ns of the whole DLL at 1 ps). They are the loop bench's runs at the same corner and rate, and the model fit is also the model and logic benches' and is the same deck at both rates. The bench's own CPU is the replay and about 2 s of Python.
+At tt and 4 GHz on an empty memo the shared parts took 2,982 s of CPU: the model fit 1,637 s (its line runs 1,545 s), the settling run 1 s, the lock point 353 s and the held loop 991 s (8.3 ns of the whole DLL at 1 ps). At 2.5 GHz the model fit came from the memo, and the lock point took 370 s and the held loop 1,039 s (10.3 ns). They are the loop bench's runs at the same corner and rate, and the model fit is also the model and logic benches' and is the same deck at both rates. The bench's own CPU (own_cpu_s) is the replay and about 2 s of Python: 46 s at 4 GHz and 78 s at 2.5 GHz.
 
 The sharing needs every shared deck to run through `runs.timed_run`. Where the loop bench runs the lock point or the held loop without the memo, the interp bench pays them once more.
 
@@ -75,4 +82,4 @@ ULUTAPS_MEMO=$PWD/build/memo-interp ULUTAPS_INTERP_RUNS=1 ULUTAPS_RUNS=1 signoff
 ULUTAPS_MEMO=$PWD/build/memo-interp ULUTAPS_INTERP_RUNS=1 ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml interp --corner tt --at fref=2.5e9
 ```
 
-The first line is run A. Runs B and C repeated the second line with the replay's period count and step changed, and took every shared deck from the memo. The pool was held at one run, because the machine is shared. CPU seconds do not depend on it.
+The first line is run A, and the third is run E. Runs B, C and D repeated the second or third line with the replay's period count and step changed, and took every shared deck from the memo. The pool was held at one run, because the machine is shared. CPU seconds do not depend on it.

@@ -1,10 +1,11 @@
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ulutaps.monitor import (cycles, interleaved, load_cells, monitor_deck, offsets_for, onset, onsets, readings,
-                             search, seed_magnitudes, settings, stage_delay, summary, trim, wrong_side)
+from ulutaps.monitor import (MOVE_AT, Plan, centre, cycles, drive_lines, load_cells, monitor_deck, onset, onsets,
+                             readings, search, search_lines, settings, stage_delay, summary, trim, wrong_side)
 from ulutaps.waveform import MeasurementError
 
 PS = 1e-12
@@ -203,25 +204,81 @@ def test_settings_refuse_a_garbled_value(variables):
         settings(variables)
 
 
-# ERROR STEPS
+# ONSET SEARCH
 
-def test_interleaved_steps_give_each_sign_in_turn():
-    assert interleaved([5, 6]) == [5, -5, 6, -6]
-
-
-def test_seed_steps_lie_about_the_nominal_onset():
-    assert seed_magnitudes(9.2 * PS, 10.1 * PS, step=1 * PS, reach=2) == pytest.approx([8 * PS, 9 * PS, 10 * PS,
-                                                                                         11 * PS, 12 * PS])
-    assert seed_magnitudes(0.0, 1 * PS, step=1 * PS, reach=3) == pytest.approx([1 * PS, 2 * PS, 3 * PS])
+def test_a_plan_settles_then_takes_the_signs_in_turn():
+    plan = Plan(10 * PS, 8 * PS, 3, settle=2)
+    assert plan.cycles == 8
+    assert [plan.sign_of(cycle) for cycle in range(plan.cycles)] == [0, 0, 1, -1, 1, -1, 1, -1]
 
 
-def test_seed_steps_need_a_nominal_onset():
+def test_a_plan_without_probes_only_settles():
+    plan = Plan(0.0, 0.0, 0)
+    assert plan.cycles == 1
+    assert search_lines(PERIOD, 100 * PS, VDD, plan)[-1] == "run"
+    with pytest.raises(ValueError):
+        Plan(0.0, 0.0, -1)
+
+
+def test_the_centre_is_the_middle_of_an_onset():
+    assert centre((9 * PS, 10 * PS, 0)) == pytest.approx(9.5 * PS)
     with pytest.raises(MeasurementError):
-        seed_magnitudes(14 * PS, np.inf)
+        centre((14 * PS, np.inf, 0))
 
 
-def test_offsets_settle_at_zero_error_first():
-    assert offsets_for(120 * PS, [5 * PS, -5 * PS], settle=2) == pytest.approx([120 * PS, 120 * PS, 125 * PS, 115 * PS])
+def drive_table(line):
+    inside = line[line.index("pwl(") + 4:]
+    words = inside[:inside.index(")", inside.index("v(shift)") + 8)].split(",")[1:]
+    return [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
+
+
+def test_the_drive_rises_at_the_given_times_and_falls_half_a_period_later():
+    lines = drive_lines(PERIOD, 0.5, [1e-9, 1e-9 + PERIOD])
+    times, levels = drive_table(next(line for line in lines if line.startswith("bdrive_p")))
+    assert levels == [0, 0, 1, 1, 0, 0, 1, 1, 0]
+    middles = [(times[k] + times[k + 1]) / 2 for k in (1, 3, 5, 7)]
+    assert middles == pytest.approx([1e-9, 1e-9 + PERIOD / 2, 1e-9 + PERIOD, 1e-9 + 1.5 * PERIOD])
+    assert "time - v(shift) * 1e-12" in lines[1] and "0.5 * pwl(" in lines[1]
+    assert "0.5 * (1 - pwl(" in lines[2]
+
+
+def search_deck(folder, late_onset, early_onset, plan):
+    """A deck of ideal samplers with known onsets (ps) around the search, which records each cycle's shift."""
+    latency = 100 * PS
+    rises = [0.25e-9 + k * PERIOD + latency for k in range(plan.cycles)]
+    lines = ["* search test", *drive_lines(PERIOD, VDD, rises),
+             "cload_p tap_p8 0 1f", "cload_n tap_n8 0 1f",
+             f"bmon_late mon_late 0 v = v(shift) > {late_onset} ? 0 : {VDD}",
+             f"bmon_early mon_early 0 v = v(shift) < {-early_onset} ? {VDD} : 0",
+             "rmon_late mon_late 0 1k", "rmon_early mon_early 0 1k",
+             f".tran 1p {0.25e-9 + (plan.cycles + 0.5) * PERIOD + latency:.9g} 0 2p",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             *search_lines(PERIOD, latency, VDD, plan), "wrdata shifts.txt shift", "quit", ".endc", ".end", ""]
+    (folder / "search.sp").write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", "search.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    data = np.loadtxt(folder / "shifts.txt", skiprows=1)
+    reads = [rises[cycle] + MOVE_AT * PERIOD - 5 * PS for cycle in range(plan.settle, plan.cycles)]
+    return np.interp(reads, data[:, 0], data[:, 1])
+
+
+@pytest.mark.parametrize("late_onset, early_onset", [(7.3, 12.6), (12.6, 7.3)])
+def test_the_search_closes_on_each_sign_s_own_onset(tmp_path, late_onset, early_onset):
+    shifts = search_deck(tmp_path, late_onset, early_onset, Plan(10 * PS, 10 * PS, 6, first_step=4 * PS))
+    late, early = shifts[0::2], -shifts[1::2]
+    assert np.all(late > 0) and np.all(early > 0)
+    assert max(late[late < late_onset]) == pytest.approx(late_onset, abs=0.25)
+    assert min(late[late > late_onset]) == pytest.approx(late_onset, abs=0.25)
+    assert max(early[early < early_onset]) == pytest.approx(early_onset, abs=0.25)
+    assert min(early[early > early_onset]) == pytest.approx(early_onset, abs=0.25)
+
+
+def test_the_search_reaches_an_onset_far_from_its_centre(tmp_path):
+    shifts = search_deck(tmp_path, 21.1, 1.8, Plan(10 * PS, 10 * PS, 6, first_step=4 * PS))
+    late, early = shifts[0::2], -shifts[1::2]
+    assert min(late[late > 21.1]) - max(late[late < 21.1]) <= 1.0  # three moves of 4 ps out, then 2 and 1
+    assert min(early[early > 1.8]) - max(early[early < 1.8]) <= 1.0
+    assert min(early) >= 0.5  # never past zero into the other sign
 
 
 # HELD CODE AND LOCK SUPPLY
@@ -286,20 +343,25 @@ def test_load_cells_fail_on_a_missing_cell():
 
 
 def test_a_seed_draws_on_the_core_and_not_on_the_loads():
-    deck = monitor_deck("header.spice", CELLS, PERIOD, 8, 0.5, [120 * PS] * 4, seed=1)
+    plan = Plan(10 * PS, 10 * PS, 2)
+    deck = monitor_deck("header.spice", CELLS, PERIOD, 8, 0.5, 120 * PS, plan, VDD, seed=1)
     loads = deck[deck.index(".subckt reference_buffer_load"):]
     core = deck[:deck.index(".subckt reference_buffer_load")]
     assert "delvtrand" not in loads
     assert core.count("delvtrand") > 10
     assert "xmonitor_early monitor_early phase0 phase_b0 mon_early" in deck
-    other = monitor_deck("header.spice", CELLS, PERIOD, 8, 0.5, [120 * PS] * 4, seed=2)
+    other = monitor_deck("header.spice", CELLS, PERIOD, 8, 0.5, 120 * PS, plan, VDD, seed=2)
     assert other != deck
 
 
-def test_a_deck_without_mismatch_draws_nothing_and_steps_the_tap_edge():
-    deck = monitor_deck("header.spice", CELLS, PERIOD, 8, 0.5, [120 * PS, 125 * PS], seed=None)
+def test_a_deck_without_mismatch_draws_nothing_and_moves_the_drive_between_edges():
+    plan = Plan(10 * PS, 10 * PS, 2)
+    deck = monitor_deck("header.spice", CELLS, PERIOD, 8, 0.5, 120 * PS, plan, VDD, seed=None)
     assert "delvtrand" not in deck
-    drive = next(line for line in deck.splitlines() if line.startswith("vdrive_p"))
-    times = [float(word) for word in drive[drive.index("(") + 1:-1].split()[0::2]]
-    rises = [times[k] for k in (2, 6)]  # the point at the end of each rising edge
-    assert rises[1] - rises[0] == pytest.approx(PERIOD + 5 * PS)
+    times, _ = drive_table(next(line for line in deck.splitlines() if line.startswith("bdrive_p")))
+    first_rise = (times[1] + times[2]) / 2
+    assert first_rise == pytest.approx(0.25e-9 + 120 * PS)
+    stops = [float(line.split()[-1]) for line in deck.splitlines() if line.startswith("stop when time >")]
+    assert len(stops) == plan.cycles - 1
+    assert stops[0] == pytest.approx(first_rise + MOVE_AT * PERIOD)
+    assert np.diff(stops) == pytest.approx([PERIOD] * (len(stops) - 1))

@@ -119,7 +119,7 @@ def test_bad_waveforms_fail(name):
         read(CASES / name)
 
 
-@pytest.mark.parametrize("name", ["log_timestep_abort.txt", "log_failed_measure.txt"])
+@pytest.mark.parametrize("name", ["log_timestep_abort.txt", "log_failed_measure.txt", "log_paused_abort.txt"])
 def test_bad_logs_fail(name):
     with pytest.raises(MeasurementError):
         ngspice.check_log((CASES / name).read_text())
@@ -129,6 +129,10 @@ def test_clean_log_passes_and_gives_measures():
     text = (CASES / "log_clean.txt").read_text()
     ngspice.check_log(text)
     assert ngspice.measures(text)["d8"] == pytest.approx(250e-12)
+
+
+def test_a_pause_that_the_deck_requested_passes():
+    ngspice.check_log((CASES / "log_paused.txt").read_text())
 
 
 def test_empty_log_fails():

@@ -3,13 +3,12 @@
 import math
 import os
 import re
-import resource
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import mismatch, ngspice
-from .netlist import merge_parallel
+from . import mismatch, runs
+from .netlist import merge_drawn, merge_parallel
 from .waveform import MeasurementError, crossings, read
 
 STEP = 2e-12
@@ -20,21 +19,26 @@ REFERENCE_AT = 0.25e-9
 DRIVER_OHMS = 200
 EDGE = 15e-12  # reference source edges
 TAP_EDGE = 20e-12  # driven tap edges, as a stage gives at lock
-READ_AFTER = 0.9  # periods from a sampler's clock edge to the reading of its output, which it holds until the next
+# A sampler probed close to its onset can take over 100 ps to decide, so its output is read 0.9 of a period after
+# its clock edge, where its latch still holds the decision.
+READ_AFTER = 0.9
 
 # Held code and lock supply, on the head of the line at the corner
 PRESET_VREG = 0.50  # the preset level of vreg, at which the search reads each code
-HEAD_CYCLES = 5
+HEAD_CYCLES = 3  # the second cycle already repeats the third within 0.01 ps
 TRIM_WITHIN = 0.1e-12
 TRIM_RUNS = 6
 
-# Error steps
-SETTLE_CYCLES = 3  # the first reference edges through the buffer come early while it powers up
-CALIBRATION_CYCLES = 5
+# Onset search
+SETTLE_CYCLES = 1  # the first reference edge through the buffer comes about 0.1 ps early while it powers up
 LATENCY_GUESS = 120e-12  # from a reference source edge to the tap 8 drive edge, before calibration
-NOMINAL_ERRORS = np.arange(5, 16) * 1e-12  # each sign, without mismatch
-SEED_REACH = 5  # steps each side of the nominal onset, with mismatch
-ERROR_STEP = 1e-12
+NOMINAL_CENTRE = 10e-12  # first error tried on each sign without mismatch
+FIRST_STEP = 4e-12
+NOMINAL_PROBES = 6  # cycles a sign without mismatch
+SEED_PROBES = 6  # cycles a sign and seed: 0.25 ps within 4 ps of the nominal onset, 0.5 ps within 8 ps
+SMALLEST_ERROR = 0.5e-12
+LARGEST_ERROR = 0.12  # periods; the drive must be flat where it is moved
+MOVE_AT = 0.8  # periods after each drive rise, where the next cycle's error is set
 
 # Pool and seeds from the environment
 POOL_VARIABLE = "MONITOR_POOL"
@@ -43,6 +47,7 @@ DEFAULT_POOL = 2
 DEFAULT_SEEDS = 5
 
 PROBES = ["clock_ls", "phase0", "monitor_early", "monitor_late", "mon_early", "mon_late"]
+OPTIONS = ".options method=trap rshunt=1e9 klu"
 
 # Cells that only load the nets under test. They are merged and renamed, so that they carry no draw.
 LOAD_CELLS = ("reference_buffer", "delay_stage", "level_shifter", "phase_mux", "sampler")
@@ -116,28 +121,30 @@ def head_body(period, code, vline, step=STEP):
               "xmux_tap1_dummy tap_n1 0 0 0 0 0 0 0 dummy_tap1_b vreg vdd 0 phase_mux",
               "xshift0 tap_p0 tap_n0 shifted0 shifted_b0 vdd 0 level_shifter",
               "xshift1 tap_p1 tap_n1 shifted1 shifted_b1 vdd 0 level_shifter",
-              "", ".options method=trap rshunt=1e9", f".tran 1p {stop:.9g} 0 {step:.3g} uic",
+              "", OPTIONS, f".tran 1p {stop:.9g} 0 {step:.3g} uic",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata head.txt tap_p0 tap_p1", "quit", ".endc"]
     return "\n".join(lines)
 
 
-def drive_times(period, offsets):
-    """Rising times of the driven tap edge: cycle k's reference edge plus offsets[k]."""
-    return [REFERENCE_AT + k * period + offset for k, offset in enumerate(offsets)]
+def drive_times(period, latency, count):
+    """Rising times of the driven tap edge at zero error, one a reference cycle."""
+    return [REFERENCE_AT + k * period + latency for k in range(count)]
 
 
 def drive_lines(period, vline, rises):
-    """Tap 8 driven at vreg level, one rise a cycle at the given times and a fall half a period later."""
-    high, low = f"{vline:.6g}", "0"
-    positive, negative = [(0, low)], [(0, high)]
+    """Tap 8 driven at vreg level through the driver resistance, rising at the given times and falling half a
+    period later, each edge moved by v(shift) in ps. The search moves shift only where the drive is flat."""
+    half = TAP_EDGE / 2
+    points = [(0.0, 0)]
     for rise in rises:
         fall = rise + period / 2
-        positive += [(rise - TAP_EDGE / 2, low), (rise + TAP_EDGE / 2, high), (fall - TAP_EDGE / 2, high),
-                     (fall + TAP_EDGE / 2, low)]
-        negative += [(rise - TAP_EDGE / 2, high), (rise + TAP_EDGE / 2, low), (fall - TAP_EDGE / 2, low),
-                     (fall + TAP_EDGE / 2, high)]
-    return [f"vdrive_p drive_source_p 0 {pwl(positive)}", f"vdrive_n drive_source_n 0 {pwl(negative)}",
+        points += [(rise - half, 0), (rise + half, 1), (fall - half, 1), (fall + half, 0)]
+    table = ", ".join(f"{time:.9g}, {level}" for time, level in points)
+    shifted = "time - v(shift) * 1e-12"
+    return ["vshift shift 0 dc 0",
+            f"bdrive_p drive_source_p 0 v = {vline:.6g} * pwl({shifted}, {table})",
+            f"bdrive_n drive_source_n 0 v = {vline:.6g} * (1 - pwl({shifted}, {table}))",
             f"rdrive_p drive_source_p tap_p8 {DRIVER_OHMS:g}", f"rdrive_n drive_source_n tap_n8 {DRIVER_OHMS:g}"]
 
 
@@ -227,29 +234,91 @@ def load_cells(netlist_text, suffix):
     return "\n".join(kept)
 
 
-def control_lines(period, vline, rises, stop, output, step):
+class Plan:
+    """The onset search of one run: settle cycles at zero error, then probes cycles a sign, late and early in
+    turn. Each sign starts at its centre (s) and moves by first_step (s) away from a flag and towards a clear
+    reading until the reading changes, then by half the last move each cycle."""
+
+    def __init__(self, late_centre, early_centre, probes, first_step=FIRST_STEP, settle=SETTLE_CYCLES):
+        if probes < 0 or settle < 1:
+            raise ValueError("a search needs a settle cycle and no negative count of probes")
+        self.centres = {"late": late_centre, "early": early_centre}
+        self.probes, self.first_step, self.settle = probes, first_step, settle
+
+    @property
+    def cycles(self):
+        return self.settle + 2 * self.probes
+
+    def sign_of(self, cycle):
+        """+1 (late), -1 (early) or 0 (settling) for a cycle."""
+        if cycle < self.settle:
+            return 0
+        return 1 if (cycle - self.settle) % 2 == 0 else -1
+
+
+def search_lines(period, latency, vdd, plan):
+    """The control lines that run the transient and set each cycle's error from the samplers' readings.
+
+    The run stops MOVE_AT periods after each drive rise, reads the sampler of the cycle's sign there (the late
+    one flags when mon_late is low, the early one when mon_early is high), moves that sign's error and sets
+    shift for the next cycle."""
+    rises = drive_times(period, latency, plan.cycles)
+    half, step = vdd / 2, plan.first_step * 1e12
+    smallest, largest = SMALLEST_ERROR * 1e12, LARGEST_ERROR * period * 1e12
+    lines = []
+    for name in ("late", "early"):
+        centre = min(max(plan.centres[name] * 1e12, smallest), largest)
+        lines += [f"let {name}_error = {centre:.4f}", f"let {name}_move = {step:.4f}", f"let {name}_last = 0",
+                  f"let {name}_halving = 0"]
+    for cycle in range(plan.settle - 1, plan.cycles - 1):
+        lines += [f"stop when time > {rises[cycle] + MOVE_AT * period:.9g}",
+                  "run" if cycle == plan.settle - 1 else "resume", "delete all"]
+        sign = plan.sign_of(cycle)
+        if sign:
+            name = "late" if sign > 0 else "early"
+            reading = f"v(mon_late)[length(time)-1] lt {half:.6g}" if sign > 0 else \
+                f"v(mon_early)[length(time)-1] gt {half:.6g}"
+            lines += [f"let flagged = {reading}",
+                      "if flagged", "let direction = -1", "else", "let direction = 1", "end",
+                      f"if ({name}_last ne 0) and (direction ne {name}_last)", f"let {name}_halving = 1", "end",
+                      f"if {name}_halving", f"let {name}_move = {name}_move / 2", "end",
+                      f"let {name}_error = {name}_error + direction * {name}_move",
+                      f"let {name}_error = {name}_error * ({name}_error ge {smallest:g}) + {smallest:g} * ({name}_error lt {smallest:g})",
+                      f"let {name}_error = {name}_error * ({name}_error le {largest:.4f}) + {largest:.4f} * ({name}_error gt {largest:.4f})",
+                      f"let {name}_last = direction"]
+        following = plan.sign_of(cycle + 1)
+        value = "late_error" if following > 0 else "-early_error"
+        lines += [f"let next_shift = {value}", "alter vshift dc = $&next_shift"]
+    lines.append("resume" if plan.probes else "run")
+    return lines
+
+
+def control_lines(period, vline, latency, plan, output, step, vdd):
+    rises = drive_times(period, latency, plan.cycles)
+    stop = REFERENCE_AT + (plan.cycles + 0.5) * period + latency
     return ["", "* DRIVEN TAP EDGE", *drive_lines(period, vline, rises),
-            "", ".options method=trap rshunt=1e9", f".tran 1p {stop:.9g} 0 {step:.3g} uic",
-            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
-            f"wrdata {output} {' '.join(PROBES)}", "quit", ".endc"]
+            "", OPTIONS, f".tran 1p {stop:.9g} 0 {step:.3g} uic",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            *search_lines(period, latency, vdd, plan),
+            f"wrdata {output} {' '.join(PROBES)} shift", "quit", ".endc"]
 
 
-def monitor_deck(header, netlist_text, period, code, vline, offsets, seed=None, wire_scale=1.0, title="monitor bench",
-                 step=STEP):
+def monitor_deck(header, netlist_text, period, code, vline, latency, plan, vdd, seed=None, wire_scale=1.0,
+                 title="monitor bench", step=STEP, unit_draws=False):
     """The whole deck for one run: without mismatch on merged cells, or with seed's draws on every transistor
-    of the core."""
-    rises = drive_times(period, offsets)
-    stop = REFERENCE_AT + (len(offsets) + 1.5) * period + max(offsets)
+    of the core, its units in parallel merged with the mean of their draws unless unit_draws."""
     suffix = "_load"
     body = "\n".join([*source_lines(period, code, vline), "", core_body()])
     tail = "\n".join([load_cells(netlist_text, suffix), "", load_body(suffix),
-                      *control_lines(period, vline, rises, stop, "monitor.txt", step)])
+                      *control_lines(period, vline, latency, plan, "monitor.txt", step, vdd)])
     scale = f".param wire_scale={wire_scale:g}"
     if seed is None:
         merged, _ = merge_parallel(netlist_text)
         text = "\n".join([merged, scale, body])
     else:
         text = mismatch.mismatched("\n".join([netlist_text, scale, body]), seed).text
+        if not unit_draws:
+            text, _ = merge_drawn(text)
     return "\n".join([f"* {title}", f'.include "{header}"', text, tail, ".end", ""])
 
 
@@ -405,7 +474,8 @@ def head_delay(corner, period, code, vline, name):
     deck.write_text("\n".join([f"* monitor bench, line head at {corner.name}", f'.include "{corner.header}"',
                                 f'.include "{corner.merged_netlist()}"', f".param wire_scale={corner.wire_scale:g}",
                                 head_body(period, code, vline, corner_step(corner)), ".end", ""]))
-    ngspice.run(deck, folder / "head.log", minutes=20)
+    _, cpu = runs.timed_run(deck, folder / "head.log", minutes=20)
+    runs.LEDGER.add("lock", cpu)
     start = REFERENCE_AT + (HEAD_CYCLES - 2) * period
     return stage_delay(read(folder / "head.txt"), period, vline, start)
 
@@ -444,38 +514,34 @@ def trim(delay_at, target, start, start_delay, within=TRIM_WITHIN, runs=TRIM_RUN
     raise MeasurementError(f"the stage delay is {delay * 1e12:.2f} ps after {runs} trims, not {target * 1e12:.2f} ps")
 
 
-# ERROR STEPS
+# RUNS
 
-def interleaved(magnitudes):
-    """Each magnitude late, then early, smallest first."""
-    return [value * sign for value in magnitudes for sign in (1, -1)]
-
-
-def seed_magnitudes(clear, flag, step=ERROR_STEP, reach=SEED_REACH):
-    """Errors of one sign about a nominal onset that lies between clear and flag."""
-    if not (math.isfinite(flag) and 0 <= clear < flag):
-        raise MeasurementError(f"no nominal onset to step about (clear {clear * 1e12:.2f} ps, flag {flag * 1e12:.2f} ps)")
-    middle = round((clear + flag) / 2 / step)
-    return [k * step for k in range(middle - reach, middle + reach + 1) if k > 0]
-
-
-def offsets_for(latency, targets, settle=SETTLE_CYCLES):
-    return [latency] * settle + [latency + target for target in targets]
-
-
-def simulate(corner, netlist_text, name, period, code, vline, offsets, seed=None):
+def simulate(corner, netlist_text, name, period, code, vline, latency, plan, seed=None):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "monitor.sp"
-    deck.write_text(monitor_deck(corner.header, netlist_text, period, code, vline, offsets, seed, corner.wire_scale,
-                                 f"monitor bench at {corner.name}, {name}", corner_step(corner)))
-    ngspice.run(deck, folder / "monitor.log", minutes=60)
+    deck.write_text(monitor_deck(corner.corner_header(), netlist_text, period, code, vline, latency, plan, corner.vdd,
+                                 seed, corner.wire_scale, f"monitor bench at {corner.name}, {name}", corner_step(corner)))
+    _, cpu = runs.timed_run(deck, folder / "monitor.log", minutes=30)
+    runs.LEDGER.add("nominal" if seed is None else "seeds", cpu)
     return read(folder / "monitor.txt")
 
 
-def run(corner, netlist_text, name, period, code, vline, latency, targets, seed=None, settle=SETTLE_CYCLES):
-    wave = simulate(corner, netlist_text, name, period, code, vline, offsets_for(latency, targets, settle), seed)
-    return cycles(wave, period, corner.vdd, REFERENCE_AT + settle * period, len(targets))
+def run(corner, netlist_text, name, period, code, vline, latency, plan, seed=None):
+    """The settle cycles' table and the probes' table of one run."""
+    wave = simulate(corner, netlist_text, name, period, code, vline, latency, plan, seed)
+    table = cycles(wave, period, corner.vdd, REFERENCE_AT, plan.cycles)
+    settled = {key: value[:plan.settle] for key, value in table.items()}
+    probed = {key: value[plan.settle:] for key, value in table.items()}
+    return settled, probed
+
+
+def centre(found):
+    """The middle of an onset's (clear, flag] interval."""
+    clear, flag, _ = found
+    if not (math.isfinite(flag) and 0 <= clear < flag):
+        raise MeasurementError(f"no onset to search about (clear {clear * 1e12:.2f} ps, flag {flag * 1e12:.2f} ps)")
+    return (clear + flag) / 2
 
 
 # BENCH
@@ -497,15 +563,16 @@ def measure(corner, report, seeds, pool):
     report("stage_delay_ps", delay * 1e12)
 
     # Tap 8 drive against tap 0
-    table = run(corner, netlist_text, "monitor_calibration", period, code, vline, LATENCY_GUESS,
-                [0.0] * (CALIBRATION_CYCLES - SETTLE_CYCLES))
-    latency = LATENCY_GUESS - float(np.mean(table["error"]))
-    report("early_clock_ps", float(np.mean(table["early_clock"])) * 1e12)
-    report("late_clock_ps", float(np.mean(table["late_clock"])) * 1e12)
+    settled, _ = run(corner, netlist_text, "monitor_calibration", period, code, vline, LATENCY_GUESS,
+                     Plan(0.0, 0.0, 0))
+    latency = LATENCY_GUESS - float(np.mean(settled["error"]))
 
     # Without mismatch
-    nominal = onsets(run(corner, netlist_text, "monitor_nominal", period, code, vline, latency,
-                         interleaved(NOMINAL_ERRORS)))
+    plan = Plan(NOMINAL_CENTRE, NOMINAL_CENTRE, NOMINAL_PROBES)
+    _, probed = run(corner, netlist_text, "monitor_nominal", period, code, vline, latency, plan)
+    report("early_clock_ps", float(np.mean(probed["early_clock"])) * 1e12)
+    report("late_clock_ps", float(np.mean(probed["late_clock"])) * 1e12)
+    nominal = onsets(probed)
     middles = {}
     for name in ("late", "early"):
         clear, flag, reversals = nominal[name]
@@ -517,21 +584,25 @@ def measure(corner, report, seeds, pool):
     unread = [name for name in ("late", "early") if name not in middles]
     if unread:
         raise MeasurementError(f"without mismatch the {' and '.join(unread)} flag never rose up to "
-                               f"{NOMINAL_ERRORS[-1] * 1e12:.0f} ps")
+                               f"{LARGEST_ERROR * period * 1e12:.0f} ps")
     report("nominal_centre_ps", (middles["late"] - middles["early"]) / 2 * 1e12)
     report("nominal_width_ps", (middles["late"] + middles["early"]) * 1e12)
 
     # Over the seeds
-    late, early = seed_magnitudes(*nominal["late"][:2]), seed_magnitudes(*nominal["early"][:2])
-    targets = [value for pair in zip(late, [-value for value in early]) for value in pair]
+    plan = Plan(centre(nominal["late"]), centre(nominal["early"]), SEED_PROBES)
     with ThreadPoolExecutor(max_workers=pool) as executor:
         futures = {seed: executor.submit(run, corner, netlist_text, f"monitor_seed{seed}", period, code, vline, latency,
-                                         targets, seed) for seed in seeds}
-        tables = {seed: future.result() for seed, future in futures.items()}
+                                         plan, seed) for seed in seeds}
+        tables = {seed: future.result()[1] for seed, future in futures.items()}
     found = {seed: onsets(table) for seed, table in tables.items()}
     figures = summary(found)
     figures["wrong_side_flags"] = sum(wrong_side(table) for table in tables.values())
     figures["seeds"] = len(seeds)
+    for seed, result in found.items():
+        for name in ("late", "early"):
+            clear, flag, _ = result[name]
+            figures[f"seed{seed}_{name}_clear_ps"] = clear * 1e12
+            figures[f"seed{seed}_{name}_flag_ps"] = flag * 1e12
 
     # A flag that never rose, or one with no clear reading below it, leaves the row figures unprinted
     outside = [f"seed {seed} {name}" for seed, result in found.items() for name in ("late", "early")
@@ -539,7 +610,7 @@ def measure(corner, report, seeds, pool):
     for name, value in figures.items():
         if math.isfinite(value) and not (outside and name in ("onset_min_ps", "onset_max_ps")):
             report(name, value)
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    report("bench_cpu_s", sum(use.ru_utime + use.ru_stime for use in usage))
+    runs.LEDGER.report(report)
+    report("bench_cpu_s", runs.process_cpu_seconds())
     if outside:
-        raise MeasurementError("the onset lies outside the stepped errors for " + ", ".join(outside))
+        raise MeasurementError("the onset lies outside the searched errors for " + ", ".join(outside))

@@ -53,6 +53,70 @@ def merge_parallel(text):
     return "\n".join(out), removed
 
 
+def merge_drawn(text):
+    """Replace drawn transistors in parallel by one with m = their count and the mean of their DELVTRAND.
+
+    Devices merge as in merge_parallel, their DELVTRAND aside. The mean carries the units' own draws to
+    first order, since each unit's current moves with its threshold shift by the same slope; what it drops
+    is second order in the 15 mV sigma. A subcircuit with no draws at all (a definition that mismatch left
+    unused) is kept as it is. Returns (text, devices removed)."""
+    out, body, removed = [], None, 0
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            body = [line]
+            continue
+        if body is None:
+            out.append(line)
+            continue
+        if not head.startswith(".ends"):
+            body.append(line)
+            continue
+        body.append(line)
+        merged, count = _merge_drawn_body(body)
+        out += merged
+        removed += count
+        body = None
+    if body is not None:
+        raise MeasurementError("a .subckt has no .ends")
+    return "\n".join(out), removed
+
+
+def _merge_drawn_body(body):
+    devices = [line for line in body if DEVICE.match(line)]
+    if not any("delvtrand=" in line.lower() for line in devices):
+        return body, 0
+    groups, out = OrderedDict(), [body[0]]
+    for line in body[1:-1]:
+        words = line.split()
+        if not DEVICE.match(line):
+            out.append(line)
+            continue
+        drawn = [word for word in words if word.lower().startswith("delvtrand=")]
+        if len(drawn) != 1 or any(word.lower().startswith("m=") for word in words):
+            raise MeasurementError(f"{words[0]} carries {len(drawn)} DELVTRAND values or an m, not one draw")
+        try:
+            draw = float(drawn[0].split("=", 1)[1])
+        except ValueError:
+            raise MeasurementError(f"{words[0]} has an unreadable {drawn[0]}") from None
+        kept = [word for word in words if not word.lower().startswith("delvtrand=")]
+        key = " ".join(word.lower() for word in kept[1:])
+        if key in groups:
+            groups[key][1].append(draw)
+        else:
+            groups[key] = (" ".join(kept), [draw])
+    removed = 0
+    for first, draws in groups.values():
+        if len(draws) == 1:
+            out.append(f"{first} delvtrand={draws[0]:.6e}")
+        else:
+            out.append(f"{first} m={len(draws)} delvtrand={sum(draws) / len(draws):.6e}")
+            removed += len(draws) - 1
+    out.append(body[-1])
+    return out, removed
+
+
 def device_count(text, top):
     """Transistors under one instance of subcircuit top, counting m as that many devices.
 

@@ -7,9 +7,9 @@ from pathlib import Path
 
 from .waveform import MeasurementError
 
-# ngspice goes on, or exits 0, after each of these.
+# ngspice goes on, or exits 0, after each of these. A pause that a deck's own stop requested is not one.
 FAILURES = re.compile(
-    r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|doanalyses:|"
+    r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|doanalyses:(?!\s*pause requested\s*$)|"
     r"run simulation\(s\) aborted|unknown subckt|unable to find definition|"
     r"could not find a valid modelname|no such vector|too (few|many) parameters|"
     r"is not a valid .* line|cannot open|no simulations run",

@@ -72,10 +72,6 @@ def settings(environment=None):
 
 # DECKS
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.9g} {value}" for time, value in points) + ")"
-
-
 def code_lines(code):
     lines = []
     for bit in range(4):

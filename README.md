@@ -55,8 +55,8 @@ In the CI run the spec check passed 8 of its 31 items and took 6,876 s of wall t
 | one_period (model) | 0 | 0 of 432 | 2 of 432 | 0 of 192 | open at ss |
 | model_agreement | ≤ 20 % | | | | open: the agree bench runs in make sweeps, not run |
 | random_jitter | ≤ 2 ps rms | | | | open: bench not built |
-| monitor_clear | ≥ 5 ps | 4.35 ps (monitor bench, seeds 1 to 5, outside CI) | | | open: not in CI |
-| monitor_flag | ≤ 15 ps | 15.45 ps (as monitor_clear) | | | open: not in CI |
+| monitor_clear | ≥ 5 ps | 8.19 ps (monitor bench, seeds 1 to 5, outside CI) | 6.87 ps | 8.87 ps | open: met, but the bench is not in CI |
+| monitor_flag | ≤ 15 ps | 19.90 ps (as monitor_clear) | 25.76 ps | 14.43 ps | open: the late onset lies past 15 ps at tt and ss without mismatch |
 | interp_step | ≤ 2 LSB | 1.07 / 1.20 LSB | no figure | 1.16 / 1.61 LSB | open at ss (4 / 2.5 GHz) |
 | interp_forward | ≥ 0 LSB | 0.86 / 0.73 LSB | no figure | 0.78 / 0.50 LSB | open at ss |
 | interp_inl (stretch) | ≤ 1 LSB | 0.29 / 0.52 LSB | no figure | 0.38 / 0.88 LSB | printed |
@@ -117,7 +117,7 @@ Every bench that uses the model fits it to its own transistor runs at its corner
 | spacing, five seeds, one rate | 696 to 1,191 where it finished |
 | interp, one rate | 537 to 936 where it finished |
 | logic (fit at tt, 14 cases), and again under the logic fault | 1,750 |
-| monitor, five seeds (make sweeps only, measured outside CI) | 1,201 (tt) |
+| monitor, five seeds (make sweeps only, measured outside CI with an empty memo) | 424 (tt), 426 (ss), 848 (ff) |
 | pump offset, five seeds (make sweeps only, measured outside CI) | 179 to 209 |
 
 The sign-off costs about four times the 12,000 CPU-s that the plan allows for three corners, so it does not fit a CI machine of 2 cores, and on 8 cores it runs past CI's 120 minutes (ci-cost in signoff/pending). The agree and monitor benches run in make sweeps and not in CI for the same reason. Most of the cost is the model fit, repeated by every loop bench run and by the model and logic benches, and the loop's held transistor run.

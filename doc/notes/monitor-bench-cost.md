@@ -39,6 +39,7 @@ Nine of the ten brackets move by 0.07 ps or less. Seed 4's early brackets are ad
 ### Tried and not used
 
 - A 4 ps maximum step aborts the seed deck with "timestep too small" at ref_in, between the 50 ohm source and the reference's kit buffer, at several reference edges (seed 3 at tt, 171 CPU-s before it gave up). On the line head alone 4 ps ran 33 % faster and moved the stage delay by 0.05 ps. The step stays at 2 ps (1.25 ps at ff).
+- Slower reference source edges (30 ps instead of 15 ps) did not help. At tt and 4 ps seed 5's deck still stopped four times at ref_in (197 CPU-s). At ff and 2 ps a 1.2 ns cut of the nominal deck ran, but the whole bench then stopped in its calibration run with "timestep too small" inside the kit buffer (xbuffer.n_4_1). With 15 ps edges the ff nominal deck at 2 ps stops at ref_in, so ff stays at 1.25 ps.
 - A 3 ps step cut the seed deck's Newton iterations by 20 % and its time points by 27 % against 2 ps over the first ns. Its effect on the onsets was not checked, so it is not used.
 
 ## Runs

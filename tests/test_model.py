@@ -271,17 +271,72 @@ def plan_fits():
             "preset": (float(np.interp(0.5, curve, grid)), 11e3, 1e-12), "here": 25.0}
 
 
-def test_drift_runs_ramp_over_the_temperature_range_both_ways():
-    runs = model.drift_runs(plan_fits())
+def ranged_fits(offset_hot=0.0):
+    """plan_fits with the same blocks at both temperature ends, the hot end's line moved by offset_hot."""
+    fits = plan_fits()
+    regulator = fits["regulator"][25.0]
+    fits["regulator"] = {-40.0: regulator, 25.0: regulator, 125.0: regulator}
+    fits["line"]["ends"] = {-40.0: (0.0, 1.0), 25.0: (0.0, 1.0), 125.0: (offset_hot, 1.0)}
+    fits["temperatures"] = [-40.0, 25.0, 125.0]
+    fits["preset_levels"] = {25.0: fits["preset"][0], -40.0: fits["preset"][0], 125.0: fits["preset"][0]}
+    return fits
+
+
+def test_lock_supply_known_answer():
+    fit = plan_fits()["line"]  # tau = D (0.5 / vreg)^2
+    assert model.lock_supply(fit, 7, 250 * PS, 25.0) == pytest.approx(0.5 * math.sqrt(260 / 250), abs=2e-4)
+    assert model.lock_supply(fit, 7, 400 * PS, 25.0) == pytest.approx(0.5 * math.sqrt(260 / 400), abs=2e-4)
+    assert model.lock_supply(fit, 7, 5000 * PS, 25.0) is None
+
+
+def test_rail_margin_known_answer():
+    # 4 GHz: code 7 (260 ps at vreg 0.5 V) is held, and needs vreg 0.5099 V, vctrl 0.2722 V, 0.2022 V above 0.07 V
+    assert model.rail_margin(ranged_fits(), 4e9, 0.7) == pytest.approx(0.1 + (0.5 * math.sqrt(260 / 250) - 0.2) / 1.8 - 0.07,
+                                                                       abs=1e-3)
+    # a hot end 2.5 times slower needs more supply than the regulator gives
+    assert model.rail_margin(ranged_fits(offset_hot=math.log(2.5)), 4e9, 0.7) == -1.0
+    # no code reaches the period at a starting end
+    assert model.rail_margin(ranged_fits(), 1.0e9, 0.7) is None
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_drift_rates_take_the_rate_nearest_a_rail_in_either_order(monkeypatch, order):
+    fits = ranged_fits()
+    candidates = [fastest for fastest in sorted(ends[1] for ends in model.held_codes(
+        model.preset_delays(fits, 3.25e9, 25.0)).values()) if all(abs(fastest / rate - 1) > 0.02 for rate in model.RATES)]
+    assert len(candidates) >= 2
+    first, second = candidates[0], candidates[-1]
+    margins = {first: 0.05, second: 0.12} if order == 0 else {first: 0.12, second: 0.05}
+    monkeypatch.setattr(model, "rail_margin", lambda fits, fref, vdd: margins.get(fref, 0.3))
+    rates, found = model.drift_rates(fits, 0.7)
+    assert rates[:2] == list(model.RATES) and len(rates) == 3
+    assert rates[2] == (first if order == 0 else second)
+    assert set(found) == set(candidates)
+
+
+def test_drift_runs_ramp_once_over_the_temperature_range_each_way():
+    runs = model.drift_runs(ranged_fits(), 0.7)
     rates = sorted({run.fref for run in runs})
-    assert rates[0] == pytest.approx(2.5e9) and rates[-1] == pytest.approx(4.0e9)
+    assert rates[0] == pytest.approx(2.5e9) and rates[-1] == pytest.approx(4.0e9) and len(rates) == 3
     assert len(runs) == 2 * len(rates)
+    starts = set()
     for run in runs:
         levels = [level for _, level in run.temperature]
         assert sorted(set(levels)) == [-40.0, 125.0]
-        assert levels[0] == levels[-1]
+        assert levels[0] == levels[1] != levels[-1]
+        starts.add((run.fref, levels[0]))
         assert run.temperature[2][0] - run.temperature[1][0] == pytest.approx(165e-6)
-        assert run.stop == pytest.approx(model.SETTLE_BEFORE_RAMP + 330e-6)
+        assert run.stop == pytest.approx(model.SETTLE_BEFORE_RAMP + 165e-6)
+    assert len(starts) == len(runs)
+
+
+def test_cold_starts_at_the_corners_own_temperature():
+    fits = ranged_fits()
+    starts = model.cold_starts(fits, 0.7)
+    rates = sorted({fref for _, fref, _, _, _ in starts})
+    assert {temperature for *_, temperature in starts} == {25.0}
+    assert len(starts) == 12 * len(rates)
+    assert rates[0] == pytest.approx(2.5e9) and rates[-1] == pytest.approx(4.0e9)
 
 
 def test_preset_at_each_temperature_and_the_corners_own():
@@ -303,3 +358,47 @@ def test_start_code_needs_a_late_code(monkeypatch):
     monkeypatch.setattr(model, "preset_delays", lambda fits, fref, temperature: [200 * PS] * 16)
     with pytest.raises(MeasurementError, match="reaches 250 ps"):
         model.start_code({"here": 25.0}, 4e9)
+
+
+# MODEL DECK
+
+@pytest.mark.parametrize("fref", [2.5e9, 3.2311e9, 4.0e9])
+def test_lclk_rises_through_mid_supply_at_the_pulse_edge(fref):
+    run = model.Run("start", fref, stop=1e-6)
+    cards = {"line": {"vref": 0.5}, "regulator": {"pole": 1e-10}, "pump": {"vi": 0.55}}
+    text = model.model_deck(run, cards, 0.7, (0.27, 11e3, 1e-12))
+    words = next(line for line in text.splitlines() if line.startswith("vlclk")).split("sin(")[1].rstrip(")").split()
+    offset, amplitude, frequency, delay, damping, phase = (float(word) for word in words)
+    assert (offset, amplitude, delay, damping) == (0.35, 0.35, 0.0, 0.0)
+    assert frequency == pytest.approx(fref / 8, rel=1e-8)
+    crossing = model.RELEASE / 2 + 10e-12
+    angle = 2 * math.pi * frequency * crossing + math.radians(phase)
+    assert math.sin(angle) == pytest.approx(0.0, abs=1e-4)
+    assert math.cos(angle) > 0.99  # rising there
+    step = next(line for line in text.splitlines() if line.startswith(".tran")).split()[4]
+    assert float(step) == pytest.approx(1 / fref, rel=1e-5)
+
+
+# LINE RUNS
+
+def test_line_run_takes_a_stopped_run_again_at_the_line_benchs_step(monkeypatch):
+    steps = []
+
+    def simulate(place, name, vctrl, codes, windows, step=model.line.STEP):
+        steps.append(step)
+        if step > model.line.STEP:
+            raise MeasurementError("line.sp: doAnalyses: TRAN:  Timestep too small; time = 4.3e-09")
+        return [200 * PS], [0.5]
+
+    monkeypatch.setattr(model.line, "simulate", simulate)
+    assert model.line_run(None, "model_preset", None, 0.27, [0], [0.9e-9]) == ([200 * PS], [0.5])
+    assert steps == [model.LINE_STEP, model.line.STEP] and model.LINE_STEP > model.line.STEP
+
+
+def test_line_run_passes_on_any_other_failure(monkeypatch):
+    def simulate(place, name, vctrl, codes, windows, step=model.line.STEP):
+        raise MeasurementError("window 3: tap 0 never rose, so the reference did not reach the line")
+
+    monkeypatch.setattr(model.line, "simulate", simulate)
+    with pytest.raises(MeasurementError, match="tap 0 never rose"):
+        model.line_run(None, "model_preset", None, 0.27, [0], [0.9e-9])

@@ -206,7 +206,7 @@ def reference_source(windows, edge=15e-12):
     return f"vsource source 0 pwl({' '.join(points)})"
 
 
-def deck_body(vctrl, codes, windows):
+def deck_body(vctrl, codes, windows, step=STEP):
     """One transient at a held control voltage, stepping the code once a window after power-up."""
     stop = SETTLE + sum(windows)
     lines = ["* SUPPLIES AND CONTROL",
@@ -231,7 +231,7 @@ def deck_body(vctrl, codes, windows):
     for k in range(8):
         lines.append(f"cload_phase{k} phase[{k}] 0 {{2f*cap_scale}}")
         lines.append(f"cload_phase_b{k} phase_b[{k}] 0 {{2f*cap_scale}}")
-    lines += ["", ".options method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {STEP:.3g} uic",
+    lines += ["", ".options method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {step:.3g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               'wrdata line.txt xphases.tap_p0 xphases.tap_p8 vreg vctrl', "quit", ".endc"]
     return "\n".join(lines)
@@ -372,10 +372,10 @@ def low_bounds(codes, delays, windows, count=16):
     return [known[max(code for code in known if code <= index)] for index in range(count)]
 
 
-def simulate(corner, name, vctrl, codes, windows):
+def simulate(corner, name, vctrl, codes, windows, step=STEP):
     folder = corner.folder / f"line_{name}"
     folder.mkdir(parents=True, exist_ok=True)
-    body = deck_body(vctrl, codes, windows)
+    body = deck_body(vctrl, codes, windows, step)
     deck = folder / "line.sp"
     deck.write_text(corner.deck(f"* line bench, {name}", body))
     _, cpu = timed_run(deck, folder / "line.log", minutes=90)

@@ -289,7 +289,9 @@ PUMP_VREG = (0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
 PUMP_VCTRL = (0.25, 0.30, 0.35)
 PUMP_HOLD = 0.30  # vctrl for the static currents
 LOCKED_VREG = 0.55
-PULSE_START, PULSE_CYCLES, PULSE_PERIOD, PULSE_TOP = 8e-9, 8, 250e-12, 25e-12
+# The held currents settle within 1 ns of power-up (to 0.3 % at -40 C and tt), so they are averaged from
+# 1 ns and the pulses start at 3 ns.
+PULSE_START, PULSE_CYCLES, PULSE_PERIOD, PULSE_TOP = 3e-9, 8, 250e-12, 25e-12
 
 
 def pump_body():
@@ -384,6 +386,7 @@ def measure_pump(corner, temperature):
 LINE_TARGETS = {"low": 0.45, "high": 0.65, "floor": 0.33}  # vreg of the runs beside the preset
 LINE_CODES = {"low": (2, 7, 11, 13, 15), "high": (2, 7, 11, 13, 15), "floor": (0, 7),
               "end_preset": (2, 7, 11, 15), "end_high": (7, 13)}
+LINE_STEP = 4e-12  # the line runs' maximum step; 5 ps stopped the preset run at tt (model-fit-line-step)
 WINDOW_MARGIN = 0.25e-9  # beyond launch and the expected delay, for tap 0's own latency
 SENSITIVITY_GUESS = 1.8
 
@@ -575,6 +578,8 @@ def model_deck(run, cards, vdd, preset, osdi=OSDI, library=LOGIC_LIBRARY):
     if run.preset_level is not None:
         level = run.preset_level
     period = 1 / run.fref
+    lclk = 1 / (8 * period)
+    phase = -360.0 * lclk * (RELEASE / 2 + 10e-12) % 360.0
     start_vctrl = level if run.vctrl is None else run.vctrl
     line_card = dict(cards["line"], window=run.window, vhigh=vdd, vth=vdd / 2)
     pump_card = dict(cards["pump"], vhigh=vdd, vth=vdd / 2, low_level=LOW_SHARE * vdd, high_level=HIGH_SHARE * vdd,
@@ -595,13 +600,16 @@ def model_deck(run, cards, vdd, preset, osdi=OSDI, library=LOGIC_LIBRARY):
              f"vladder ladder 0 {level:.6g}", f"rladder ladder mid {ohms:.6g}", f"cladder mid 0 {farads:.6g}",
              f".ic v(vctrl)={start_vctrl:.6g} v(mid)={level:.6g} v(vreg)=0.4",
              "", "* CONTROL LOGIC, lclk the reference divided by 8",
-             f"vlclk lclk 0 pulse(0 {vdd:.4g} {RELEASE / 2:.6g} 20p 20p {4 * period - 20e-12:.6g} {8 * period:.6g})",
+             "* A sine through the bridge's mid threshold, rising through it where a 20 ps pulse edge from",
+             "* RELEASE / 2 would. A pulse's edges are breakpoints that cut the time step to 2 ps four times a",
+             "* cycle, which set the run's cost; the sine has none.",
+             f"vlclk lclk 0 sin({vdd / 2:.4g} {vdd / 2:.4g} {lclk:.9g} 0 0 {phase:.6g})",
              "vlost ref_lost 0 0",
              f"vrst rst_n 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 20e-12:.6g} {vdd:.4g})",
              *logic_lines(vdd, run.start_code, run.lock_cycles, library),
              f"bcode code_value 0 v = (8 * v(code3) + 4 * v(code2) + 2 * v(code1) + v(code0)) / {vdd:.4g}",
              "", ".options method=trap reltol=1e-5 vntol=1e-9 abstol=1e-15",
-             f".tran {run.sample:.6g} {run.stop:.9g} 0 {4 * period:.6g} uic",
+             f".tran {run.sample:.6g} {run.stop:.9g} 0 {period:.6g} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run"]
     lines += [f"linearize {' '.join(PROBES)}", f"wrdata model.txt {' '.join(PROBES)}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -695,29 +703,17 @@ def boundaries(delays_at_preset, band=line.BAND_GHZ, margin=0.005):
 
 # FITTING AT THE CORNER
 
-COST_STEP = 1e-12
-
-
-def transistor_cost(corner, fref=4e9, stop=3e-9):
-    """CPU seconds a simulated ns of the transistor loop deck, from a short run from power-up.
-
-    The run takes a 1 ps maximum step: at ff the deck stops near 1.6 ns with 'timestep too small' at
-    2 ps (loop-ff-timestep). That costs about 1.85 times the loop bench's 2 ps runs, which raises the
-    speed ratio by as much."""
-    folder = corner.folder / "transistor_cost"
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "loop.sp"
-    deck.write_text(corner.deck("* model bench, transistor loop cost",
-                                loop.deck_body(corner, 1 / fref, 0, stop=stop, step=COST_STEP)))
-    _, cpu = timed_run(deck, folder / "loop.log", minutes=30)
-    LEDGER.add("transistor_cost", cpu)
-    return cpu / (stop * 1e9)
-
-
 def line_run(corner, name, temperature, vctrl, codes, windows):
     """line.simulate at a temperature; the delays and supplies of each window, checked for the temperature."""
     place = corner if temperature is None else AtTemperature(corner, temperature)
-    delays, supplies = line.simulate(place, name, vctrl, codes, windows)
+    try:
+        delays, supplies = line.simulate(place, name, vctrl, codes, windows, LINE_STEP)
+    except MeasurementError as error:
+        # A run that stops with 'timestep too small' is taken again at the line bench's 2 ps, which costs
+        # about twice as much (model-fit-line-step).
+        if "timestep too small" not in str(error).lower():
+            raise
+        delays, supplies = line.simulate(place, name, vctrl, codes, windows)
     if temperature is not None:
         check_temperature((place.folder / f"line_{name}" / "line.log").read_text(), temperature, f"line {name}")
     return delays, supplies
@@ -829,16 +825,18 @@ def search_stop(fref, lock_cycles=64):
 
 
 def cold_starts(fits, vdd):
-    """(name, fref, start code, vctrl, temperature) of every cold start."""
+    """(name, fref, start code, vctrl, temperature) of every cold start.
+
+    Starts run at the corner's own temperature only. The corners place the temperature ends (ss at 125 C,
+    ff at -40 C), and the ramps of the drift runs cover a code held through the range."""
     here = fits["here"]
     rates = sorted({*RATES, *boundaries(preset_delays(fits, sum(RATES) / 2, here))})
+    level = preset_at(fits, here)
     starts = []
-    for temperature in fits["temperatures"]:
-        level = preset_at(fits, temperature)
-        for fref in rates:
-            for code in (0, 5, 10, 15):
-                for tap, vctrl in (("low", LOW_SHARE * vdd), ("preset", level), ("high", HIGH_SHARE * vdd)):
-                    starts.append((f"start_{fref / 1e9:.4f}g_{temperature:g}c_code{code}_{tap}", fref, code, vctrl, temperature))
+    for fref in rates:
+        for code in (0, 5, 10, 15):
+            for tap, vctrl in (("low", LOW_SHARE * vdd), ("preset", level), ("high", HIGH_SHARE * vdd)):
+                starts.append((f"start_{fref / 1e9:.4f}g_{here:g}c_code{code}_{tap}", fref, code, vctrl, here))
     return starts
 
 
@@ -916,28 +914,80 @@ RAMP_RATE = 1e6  # C a second
 SETTLE_BEFORE_RAMP = 2e-6
 
 
-def drift_runs(fits):
-    """Lock at one temperature end, then ramp to the other and back, at both rate ends and at the fastest
-    reference of each held code."""
-    low, top = TEMPERATURES
+def rate_curve(fits, temperature, fref):
+    """vreg against REGULATOR_GRID at a temperature, with the line's load taken at the rate as the model does."""
+    curves = fits["regulator"][temperature]["curves"]
+    share = min(max((fref - RATES[0]) / (RATES[1] - RATES[0]), 0), 1)
+    return (1 - share) * curves["vreg_low"] + share * curves["vreg_high"]
+
+
+def lock_supply(fit, code, period, temperature, grid=np.linspace(0.2, 0.8, 601)):
+    """The vreg at which the fitted line's code is one period long, or None outside 0.2 to 0.8 V."""
+    delays = np.array([line_delay(fit, code, vreg, temperature) for vreg in grid])
+    if not delays[-1] <= period <= delays[0]:
+        return None
+    return float(np.interp(period, delays[::-1], grid[::-1]))
+
+
+def rail_margin(fits, fref, vdd):
+    """Least distance in V of vctrl from a rail threshold through the drift runs at a rate.
+
+    Each way, the code is the one the search holds at the starting end's preset, and vctrl is the one that
+    holds that code at one period at each fitted temperature. A supply that the regulator cannot give counts
+    as -1 V. None where the search holds no code at a starting end."""
+    period = 1 / fref
+    worst = math.inf
+    for first in TEMPERATURES:
+        vreg = float(np.interp(preset_at(fits, first), REGULATOR_GRID, rate_curve(fits, first, fref)))
+        late = [code for code in range(CODE_LEVELS) if line_delay(fits["line"], code, vreg, first) >= period]
+        if not late:
+            return None
+        for temperature in fits["temperatures"]:
+            needed = lock_supply(fits["line"], late[0], period, temperature)
+            curve = np.maximum.accumulate(rate_curve(fits, temperature, fref))
+            if needed is None or not curve[0] <= needed <= curve[-1]:
+                worst = min(worst, -1.0)
+                continue
+            vctrl = vctrl_for(REGULATOR_GRID, curve, needed)
+            worst = min(worst, vctrl - LOW_SHARE * vdd, HIGH_SHARE * vdd - vctrl)
+    return worst
+
+
+def drift_rates(fits, vdd):
+    """Both rate ends, and of the fastest references of the held codes the one whose vctrl comes nearest a
+    rail through the ramps: there the pump current is least (low side) or the rail flag ends tracking (high
+    side). Returns the rates and each candidate's margin {fref: V}."""
     ranges = held_codes(preset_delays(fits, sum(RATES) / 2, fits["here"]))
+    candidates = [fastest for fastest in sorted(ends[1] for ends in ranges.values())
+                  if all(abs(fastest / rate - 1) > 0.02 for rate in RATES)]
+    margins = {fref: rail_margin(fits, fref, vdd) for fref in candidates}
+    known = {fref: margin for fref, margin in margins.items() if margin is not None}
     rates = list(RATES)
-    for fastest in sorted(ends[1] for ends in ranges.values()):
-        if all(abs(fastest / rate - 1) > 0.02 for rate in rates):
-            rates.append(fastest)
+    if known:
+        rates.append(min(known, key=known.get))
+    return rates, margins
+
+
+def drift_runs(fits, vdd):
+    """Lock at one temperature end and ramp once to the other, each way, at the rates of drift_rates. A run
+    there and back would repeat on its return the other run's way with another held code."""
+    low, top = TEMPERATURES
+    rates, _ = drift_rates(fits, vdd)
     ramp = (top - low) / RAMP_RATE
     runs = []
     for fref in rates:
         for first, second in ((low, top), (top, low)):
-            profile = [(0.0, first), (SETTLE_BEFORE_RAMP, first), (SETTLE_BEFORE_RAMP + ramp, second),
-                       (SETTLE_BEFORE_RAMP + 2 * ramp, first)]
+            profile = [(0.0, first), (SETTLE_BEFORE_RAMP, first), (SETTLE_BEFORE_RAMP + ramp, second)]
             runs.append(Run(f"drift_{fref / 1e9:.4f}g_from_{first:g}c", fref, temperature=profile,
-                            stop=SETTLE_BEFORE_RAMP + 2 * ramp, sample=2e-9, preset_level=preset_at(fits, first)))
+                            stop=SETTLE_BEFORE_RAMP + ramp, sample=2e-9, preset_level=preset_at(fits, first)))
     return runs
 
 
 def drift(corner, fits, pool, report):
-    futures = [(run, pool.submit(simulate, corner, fits, run)) for run in drift_runs(fits)]
+    rates, margins = drift_rates(fits, corner.vdd)
+    for fref, margin in margins.items():
+        report(f"drift_rail_margin_v_{fref / 1e9:.4f}g", math.nan if margin is None else margin)
+    futures = [(run, pool.submit(simulate, corner, fits, run)) for run in drift_runs(fits, corner.vdd)]
     worst, drops, cpu, simulated = 0.0, 0, 0.0, 0.0
     for run, future in futures:
         wave, seconds = future.result()
@@ -964,16 +1014,10 @@ def measure(corner, report):
 def run_figures(corner, fits, report):
     """The model's runs at this corner and the figures they give."""
     with ThreadPoolExecutor(max_workers=runs_at_once()) as pool:
-        cost = pool.submit(transistor_cost, corner)
         one_period_cpu = one_period(corner, fits, pool, report)
         bandwidth_cpu = bandwidth(corner, fits, pool, report)
         drift_cpu, drift_simulated = drift(corner, fits, pool, report)
-        transistor_seconds_per_ns = cost.result()
-    model_seconds_per_ns = drift_cpu / (drift_simulated * 1e9)
     report("model_cpu_one_period_s", one_period_cpu)
     report("model_cpu_bandwidth_s", bandwidth_cpu)
     report("model_cpu_drift_s", drift_cpu)
-    report("model_cpu_s_per_ns", model_seconds_per_ns)
-    report("transistor_cpu_s_per_ns", transistor_seconds_per_ns)
-    report("transistor_cpu_same_time_s", transistor_seconds_per_ns * drift_simulated * 1e9)
-    report("speed_ratio", transistor_seconds_per_ns / model_seconds_per_ns)
+    report("model_cpu_s_per_ns", drift_cpu / (drift_simulated * 1e9))

@@ -34,7 +34,7 @@ The samplers are read from each tap's wrapped phase at the reference edge. Tap k
 | mon_late | tap 8 high at +w | e below +w |
 | rail_low, rail_high | vctrl below 0.1·vdd, above 0.9·vdd | |
 
-The monitor is clear for mon_early = 0 and mon_late = 1, that is for |e| < w. The window w is 5 ps until the monitor bench gives the lowest onset at each corner. lclk is a 20 ps-edged pulse at the reference divided by 8. The logic's hookup lives in one function (`logic_lines`), so the logic bench can swap in the top with its registers.
+The monitor is clear for mon_early = 0 and mon_late = 1, that is for |e| < w. The window w is 5 ps until the monitor bench gives the lowest onset at each corner. lclk is the reference divided by 8, a sine from 0 to vdd that rises through vdd/2 where a 20 ps pulse edge would. A pulse's edges are breakpoints that cut the time step to 2 ps four times a cycle, and with them a run cost about three times as much for the same waveform. The maximum step is one reference period. The logic's hookup lives in one function (`logic_lines`), so the logic bench can swap in the top with its registers.
 
 ## Fitting
 
@@ -47,14 +47,19 @@ Every fit runs at the bench's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIS
 | Pump | the cell with up or down held on at vreg 0.40 to 0.70 V, and eight locked cycles at vctrl 0.25, 0.30 and 0.35 V | i0, i1, i2, q0, q1 at each temperature |
 | Filter | the netlist | CL(code) |
 
+The line runs take a 4 ps maximum step, against the line bench's 2 ps, which halves their cost and lengthens each code's delay by 0.2 to 0.5 ps (model-fit-line-step).
+
 ## Runs
 
 | Figure | Runs |
 |---|---|
-| wrong_period_locks | cold starts from start codes 0, 5, 10 and 15 with vctrl at the ladder's low, mid and high taps, at 2.5 and 4.0 GHz and 0.5 % either side of every code boundary in band, at the corner's temperature and both ends; a start counts unless it ends with lock high, no cal_fail and |e| under T/8 |
-| drift_error_ps, drift_lock_drops | lock at one temperature end, then −40 to 125 °C and back (or the reverse) at 1 °C/µs, at both rate ends and at the fastest reference of each held code (leaving out any within 2 % of a rate end); monitor window 5 ps. A run that is not locked when its ramp starts counts as a drop |
+| wrong_period_locks | cold starts from start codes 0, 5, 10 and 15 with vctrl at the ladder's low, mid and high taps, at 2.5 and 4.0 GHz and 0.5 % either side of every code boundary in band, at the corner's own temperature; a start counts unless it ends with lock high, no cal_fail and |e| under T/8 |
+| drift_error_ps, drift_lock_drops | lock at one temperature end, then one ramp to the other at 1 °C/µs, from each end, at both rate ends and at one more rate (below); monitor window 5 ps. A run that is not locked when its ramp starts counts as a drop |
 | bw_ratio_min, bw_ratio_max | a 5 ps reference phase step at both ends of each held code's part of the band, 1 % inside it, from a start two codes below and after the time of a whole failed search and restart (an end that is not locked by then is counted in bw_unlocked_ends); the decay rate of e is fitted between 50 % and 5 % of its peak, where the slowest mode dominates, and divided by 2π·fref |
-| speed_ratio | the transistor loop's CPU seconds a simulated ns (a 5 ns run of the loop bench's deck) over the model's, from the drift runs |
+
+The corners place the temperature ends (ss runs at 125 °C and ff at −40 °C), so the cold starts run at each corner's own temperature, and the ramps carry a held code through the whole range.
+
+A drift run that went there and back would repeat, on its return, the way of the run from the other end, only with the other end's held code, so each run ramps once. The third rate is taken from the fastest references of the held codes (those more than 2 % from a rate end). For each, we find the code that the search holds at each end's preset, the vreg that holds it at one period at every fitted temperature, and the vctrl that gives that vreg. The rate whose vctrl comes nearest a rail threshold (0.1 or 0.9 of vdd) is run. Near the low rail the pump's current, and with it the loop gain, is least, and at the high rail the rail flag ends tracking. Each candidate's margin is printed as drift_rail_margin_v_*.
 
 ## Fitted parameters at tt
 

@@ -289,9 +289,9 @@ PUMP_VREG = (0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70)
 PUMP_VCTRL = (0.25, 0.30, 0.35)
 PUMP_HOLD = 0.30  # vctrl for the static currents
 LOCKED_VREG = 0.55
-# The held currents settle within 1 ns of power-up (to 0.3 % at -40 C and tt), so they are averaged from
-# 1 ns and the pulses start at 3 ns.
-PULSE_START, PULSE_CYCLES, PULSE_PERIOD, PULSE_TOP = 3e-9, 8, 250e-12, 25e-12
+# The locked charge moves with the pulses' start: from 3 ns in place of 8 ns it moved by up to 0.02 fC, which
+# moved the drift error by 0.6 ps (model-fit-pump-start), so the held pumps keep their 8 ns.
+PULSE_START, PULSE_CYCLES, PULSE_PERIOD, PULSE_TOP = 8e-9, 8, 250e-12, 25e-12
 
 
 def pump_body():

@@ -391,8 +391,23 @@ def test_line_run_takes_a_stopped_run_again_at_the_line_benchs_step(monkeypatch)
         return [200 * PS], [0.5]
 
     monkeypatch.setattr(model.line, "simulate", simulate)
+    monkeypatch.setattr(model, "LINE_STEP", 4e-12)
     assert model.line_run(None, "model_preset", None, 0.27, [0], [0.9e-9]) == ([200 * PS], [0.5])
-    assert steps == [model.LINE_STEP, model.line.STEP] and model.LINE_STEP > model.line.STEP
+    assert steps == [4e-12, model.line.STEP]
+
+
+def test_line_run_at_the_line_benchs_step_is_not_taken_again(monkeypatch):
+    steps = []
+
+    def simulate(place, name, vctrl, codes, windows, step=model.line.STEP):
+        steps.append(step)
+        raise MeasurementError("line.sp: doAnalyses: TRAN:  Timestep too small; time = 4.3e-09")
+
+    monkeypatch.setattr(model.line, "simulate", simulate)
+    monkeypatch.setattr(model, "LINE_STEP", model.line.STEP)
+    with pytest.raises(MeasurementError, match="Timestep too small"):
+        model.line_run(None, "model_preset", None, 0.27, [0], [0.9e-9])
+    assert steps == [model.line.STEP]
 
 
 def test_line_run_passes_on_any_other_failure(monkeypatch):

@@ -386,7 +386,9 @@ def measure_pump(corner, temperature):
 LINE_TARGETS = {"low": 0.45, "high": 0.65, "floor": 0.33}  # vreg of the runs beside the preset
 LINE_CODES = {"low": (2, 7, 11, 13, 15), "high": (2, 7, 11, 13, 15), "floor": (0, 7),
               "end_preset": (2, 7, 11, 15), "end_high": (7, 13)}
-LINE_STEP = 4e-12  # the line runs' maximum step; 5 ps stopped the preset run at tt (model-fit-line-step)
+# The line runs' maximum step. 4 ps halves their cost, but it lengthened code 0 at ss enough to read late
+# at 4 GHz from the preset, which failed 9 cold starts (model-fit-line-step), so the fit keeps 2 ps.
+LINE_STEP = line.STEP
 WINDOW_MARGIN = 0.25e-9  # beyond launch and the expected delay, for tap 0's own latency
 SENSITIVITY_GUESS = 1.8
 
@@ -711,7 +713,7 @@ def line_run(corner, name, temperature, vctrl, codes, windows):
     except MeasurementError as error:
         # A run that stops with 'timestep too small' is taken again at the line bench's 2 ps, which costs
         # about twice as much (model-fit-line-step).
-        if "timestep too small" not in str(error).lower():
+        if "timestep too small" not in str(error).lower() or LINE_STEP <= line.STEP:
             raise
         delays, supplies = line.simulate(place, name, vctrl, codes, windows)
     if temperature is not None:

@@ -47,7 +47,7 @@ Every fit runs at the bench's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIS
 | Pump | the cell with up or down held on at vreg 0.40 to 0.70 V, and eight locked cycles at vctrl 0.25, 0.30 and 0.35 V | i0, i1, i2, q0, q1 at each temperature |
 | Filter | the netlist | CL(code) |
 
-The line runs take a 4 ps maximum step, against the line bench's 2 ps, which halves their cost and lengthens each code's delay by 0.2 to 0.5 ps (model-fit-line-step).
+The line runs keep the line bench's 2 ps maximum step. A 4 ps step halves their cost but lengthens each code's delay by 0.2 to 0.5 ps, which at ss is enough to change which cold starts lock (model-fit-line-step).
 
 ## Runs
 

@@ -10,11 +10,13 @@ Not traced. vctrl is driven by a source through 200 ohms into the regulator's in
 
 ## Fix
 
-The fit's line runs take a 4 ps maximum step (LINE_STEP in ulutaps/model.py). A run that still stops with "timestep too small" is taken again at the line bench's 2 ps. The line bench's own decks keep 2 ps.
+A 4 ps step runs through at tt and ss. At tt the preset run took 393 s of CPU against 889 s at 2 ps, with 6,228 time points against 12,242, since the maximum step sets the number of points in these decks. Against the 2 ps run, every code's tap 0 to tap 8 delay is 0.20 to 0.50 ps longer (0.03 % at code 15 to 0.30 % at code 0), and the window's mean vreg is 0.03 mV lower to 1.2 mV higher. The fitted D(code) moved by -0.1 to +0.6 %, within the fit's rms error of 0.88 %, and the tt figures stayed where they were.
 
-At tt the 4 ps preset run took 393 s of CPU against 889 s at 2 ps, with 6,228 time points against 12,242, since the maximum step sets the number of points in these decks. Against the 2 ps run, every code's tap 0 to tap 8 delay is 0.20 to 0.50 ps longer (0.03 % at code 15 to 0.30 % at code 0), and the window's mean vreg is 0.03 mV lower to 1.2 mV higher. The fit's rms error at 2 ps is 0.88 %, so these shifts are within it. They move the code boundaries, and with them the rates of the cold starts and of the bandwidth runs, by at most 0.3 %.
+At ss the same step broke one_period. The fitted code 0 at the preset and a 4 GHz load (vreg 0.454 V, 125 °C) came to 250.8 ps, so it reads late at 4 GHz, the search steps on through the aliases to code 11 at about two periods, and 9 of the 12 cold starts at 4.0 GHz ended in cal_fail (2 in the CI run, with 2 ps). Code 0's margin against a 4 GHz period at ss is thinner than the step's error, which is the search_low row's open item.
+
+The fit's line runs therefore keep 2 ps (LINE_STEP in ulutaps/model.py). line.deck_body and line.simulate take the step as an argument, and a run at a step above 2 ps that stops with "timestep too small" is taken again at 2 ps, for when the margin at ss allows a longer step.
 
 ## Runs
 
-- The fit alone (`model.fit` at tt with both temperature ends, through a script on the header and netlist that `signoff sim` writes), once with the 2 ps step and once with 5 ps; the 5 ps run stopped in line_model_preset. Schematic.
-- The same with 4 ps; the delays above compare the two preset runs' line.txt through `line.window_delays`. Schematic.
+- The fit alone (`model.fit` at tt with both temperature ends, through a script on the header and netlist that `signoff sim` writes), once with the 2 ps step, once with 5 ps (stopped in line_model_preset) and once with 4 ps. The delays above compare the 2 ps and 4 ps preset runs' line.txt through `line.window_delays`. Schematic.
+- `rm -rf build/memo-model-ss && ULUTAPS_MEMO=$PWD/build/memo-model-ss ULUTAPS_RUNS=2 signoff sim signoff/ulutaps.toml model --corner ss` with the 4 ps step: wrong_period_locks 9 of 216, all at 4.0 GHz. Schematic for the fit, model for the starts.

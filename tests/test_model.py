@@ -360,25 +360,6 @@ def test_start_code_needs_a_late_code(monkeypatch):
         model.start_code({"here": 25.0}, 4e9)
 
 
-# MODEL DECK
-
-@pytest.mark.parametrize("fref", [2.5e9, 3.2311e9, 4.0e9])
-def test_lclk_rises_through_mid_supply_at_the_pulse_edge(fref):
-    run = model.Run("start", fref, stop=1e-6)
-    cards = {"line": {"vref": 0.5}, "regulator": {"pole": 1e-10}, "pump": {"vi": 0.55}}
-    text = model.model_deck(run, cards, 0.7, (0.27, 11e3, 1e-12))
-    words = next(line for line in text.splitlines() if line.startswith("vlclk")).split("sin(")[1].rstrip(")").split()
-    offset, amplitude, frequency, delay, damping, phase = (float(word) for word in words)
-    assert (offset, amplitude, delay, damping) == (0.35, 0.35, 0.0, 0.0)
-    assert frequency == pytest.approx(fref / 8, rel=1e-8)
-    crossing = model.RELEASE / 2 + 10e-12
-    angle = 2 * math.pi * frequency * crossing + math.radians(phase)
-    assert math.sin(angle) == pytest.approx(0.0, abs=1e-4)
-    assert math.cos(angle) > 0.99  # rising there
-    step = next(line for line in text.splitlines() if line.startswith(".tran")).split()[4]
-    assert float(step) == pytest.approx(1 / fref, rel=1e-5)
-
-
 # LINE RUNS
 
 def test_line_run_takes_a_stopped_run_again_at_the_line_benchs_step(monkeypatch):

@@ -580,8 +580,6 @@ def model_deck(run, cards, vdd, preset, osdi=OSDI, library=LOGIC_LIBRARY):
     if run.preset_level is not None:
         level = run.preset_level
     period = 1 / run.fref
-    lclk = 1 / (8 * period)
-    phase = -360.0 * lclk * (RELEASE / 2 + 10e-12) % 360.0
     start_vctrl = level if run.vctrl is None else run.vctrl
     line_card = dict(cards["line"], window=run.window, vhigh=vdd, vth=vdd / 2)
     pump_card = dict(cards["pump"], vhigh=vdd, vth=vdd / 2, low_level=LOW_SHARE * vdd, high_level=HIGH_SHARE * vdd,
@@ -602,16 +600,13 @@ def model_deck(run, cards, vdd, preset, osdi=OSDI, library=LOGIC_LIBRARY):
              f"vladder ladder 0 {level:.6g}", f"rladder ladder mid {ohms:.6g}", f"cladder mid 0 {farads:.6g}",
              f".ic v(vctrl)={start_vctrl:.6g} v(mid)={level:.6g} v(vreg)=0.4",
              "", "* CONTROL LOGIC, lclk the reference divided by 8",
-             "* A sine through the bridge's mid threshold, rising through it where a 20 ps pulse edge from",
-             "* RELEASE / 2 would. A pulse's edges are breakpoints that cut the time step to 2 ps four times a",
-             "* cycle, which set the run's cost; the sine has none.",
-             f"vlclk lclk 0 sin({vdd / 2:.4g} {vdd / 2:.4g} {lclk:.9g} 0 0 {phase:.6g})",
+             f"vlclk lclk 0 pulse(0 {vdd:.4g} {RELEASE / 2:.6g} 20p 20p {4 * period - 20e-12:.6g} {8 * period:.6g})",
              "vlost ref_lost 0 0",
              f"vrst rst_n 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 20e-12:.6g} {vdd:.4g})",
              *logic_lines(vdd, run.start_code, run.lock_cycles, library),
              f"bcode code_value 0 v = (8 * v(code3) + 4 * v(code2) + 2 * v(code1) + v(code0)) / {vdd:.4g}",
              "", ".options method=trap reltol=1e-5 vntol=1e-9 abstol=1e-15",
-             f".tran {run.sample:.6g} {run.stop:.9g} 0 {period:.6g} uic",
+             f".tran {run.sample:.6g} {run.stop:.9g} 0 {4 * period:.6g} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run"]
     lines += [f"linearize {' '.join(PROBES)}", f"wrdata model.txt {' '.join(PROBES)}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)

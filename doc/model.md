@@ -34,7 +34,7 @@ The samplers are read from each tap's wrapped phase at the reference edge. Tap k
 | mon_late | tap 8 high at +w | e below +w |
 | rail_low, rail_high | vctrl below 0.1·vdd, above 0.9·vdd | |
 
-The monitor is clear for mon_early = 0 and mon_late = 1, that is for |e| < w. The window w is 5 ps until the monitor bench gives the lowest onset at each corner. lclk is the reference divided by 8, a sine from 0 to vdd that rises through vdd/2 where a 20 ps pulse edge would. A pulse's edges are breakpoints that cut the time step to 2 ps four times a cycle, and with them a run cost about three times as much for the same waveform. The maximum step is one reference period. The logic's hookup lives in one function (`logic_lines`), so the logic bench can swap in the top with its registers.
+The monitor is clear for mon_early = 0 and mon_late = 1, that is for |e| < w. The window w is 5 ps until the monitor bench gives the lowest onset at each corner. lclk is a 20 ps-edged pulse at the reference divided by 8. The logic's hookup lives in one function (`logic_lines`), so the logic bench can swap in the top with its registers.
 
 ## Fitting
 

@@ -46,4 +46,4 @@ The bench still takes about 3.6 times the plan's 1,100 s at tt, and most of what
 - `rm -rf build/memo-model && ULUTAPS_MEMO=$PWD/build/memo-model ULUTAPS_RUNS=2 signoff sim signoff/ulutaps.toml model --corner tt` with all three tried changes: the last column, with wrong_period_locks 0, bw_ratio 0.0528 to 0.0852, drift_error_ps 1.22 (the pump start's shift).
 - The same at ss (`... --corner ss`), stopped in its phase step runs: wrong_period_locks 9 of 216.
 - The pulse and sine lclk on the 2 ps fit: the drift runs of the present form with each source, and the drift deck above cut to 20 µs; the ss phase step deck rerun with the pulse. Model.
-- `signoff sim signoff/ulutaps.toml logic` on the 4 ps fit: failed_cases 2, unlisted_failures 0. The present form's fit at tt is the one before these changes.
+- `signoff sim signoff/ulutaps.toml logic` on the 4 ps fit and again on the present form: failed_cases 2, unlisted_failures 0 both times. The second took every fit deck from the memo that the model's fit with both ends had filled, so fit(ends=False) still builds the same decks.

@@ -1,12 +1,12 @@
 """The transistors' own lock point for a held code: the line on its regulator at three control voltages."""
 
 import math
-import resource
 
 import numpy as np
 
-from . import interp, line, ngspice
+from . import interp, line
 from .in_lock import control_levels, deck
+from .runs import timed_run
 from .waveform import MeasurementError, read
 
 # Levels above and below the model's lock vctrl. The lower step is the smaller one, because the delay
@@ -202,9 +202,6 @@ def find(corner, period, code, vctrl, seed=None, name="lock_point"):
     path = folder / "interp.sp"
     title = "* lock point" + ("" if seed is None else f", mismatch seed {seed}")
     path.write_text(deck(corner, title, body, seed))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ngspice.run(path, folder / "interp.log", minutes=60)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    _, cpu = timed_run(path, folder / "interp.log", minutes=60)
     lock, delays = analyse(read(folder / "interp.txt"), period, volts, ends)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return lock, volts, list(np.asarray(delays, float)), cpu

@@ -7,10 +7,10 @@ import pytest
 
 from ulutaps import spacing
 from ulutaps.mismatch import mismatched
-from ulutaps.spacing import (Bench, code_delay, first_code, control_for_vreg, corrected, cycle_anchors, cycle_spacings, deck_body,
-                             first_guess, initial_lines, launch_delays, measure_wave, merged_loads, next_code,
-                             random_sigma, read_state, reference_delay, regulator_nodes, search_code, secant,
-                             seed_state, settings, settled_mean, slopes_between, state_stop, window_starts, worst_error)
+from ulutaps.spacing import (Bench, control_for_vreg, corrected, cycle_anchors, cycle_spacings, deck_body, initial_lines,
+                             launch_delays, ledger_part, lock_slope, measure_wave, merged_loads, power_up_stop, random_sigma,
+                             read_state, reference_delay, regulator_nodes, secant, seed_state, settings, settled_mean,
+                             slopes_between, state_stop, window_starts, worst_error)
 from ulutaps.waveform import MeasurementError, phase_error
 
 PS = 1e-12
@@ -217,6 +217,17 @@ def test_measure_wave_finds_the_lock_error_and_corrects_it(count, after):
     assert found["vreg"] == pytest.approx(0.5)
 
 
+def test_power_up_errors_time_every_closed_launch_and_leave_out_one_without_its_edge():
+    stop = 2.2e-9
+    wave = synthetic_wave(-3 * PS, stop)
+    anchors, errors = spacing.power_up_errors(wave, PERIOD, 0.7, stop)
+    assert len(anchors) == 8  # of ten launches from 0.136 ns, the windows of eight close by 2.2 ns
+    assert errors / PS == pytest.approx([-3] * 8, abs=0.01)
+    time = wave["time"]
+    wave["pd_fb"] = np.where(time < anchors[1] + 1.6 * PERIOD, 0.0, wave["pd_fb"])
+    _, errors = spacing.power_up_errors(wave, PERIOD, 0.7, stop)
+    assert np.isnan(errors[:2]).all() and errors[2:] / PS == pytest.approx([-3] * 6, abs=0.01)
+
 def test_measure_wave_fails_on_a_line_two_periods_long():
     stop = 2.2e-9
     time = np.arange(0, stop, 0.25 * PS)
@@ -226,29 +237,6 @@ def test_measure_wave_fails_on_a_line_two_periods_long():
     wave |= {f"phase{k}": square(time, tap0 + (8 if k == 0 else k) * PERIOD / 4, PERIOD) for k in range(8)}
     with pytest.raises(MeasurementError):
         measure_wave(wave, PERIOD, 0.7, stop, SLOPES)
-
-
-@pytest.mark.parametrize("length", [0.8, 1.1])
-def test_code_delay_reads_a_launch_that_ends_inside_the_run(length):
-    stop = 1.2e-9
-    time = np.arange(0, stop, 0.25 * PS)
-    tap0 = 0.15e-9 + np.arange(5) * PERIOD
-    wave = {"time": time, "pd_ref": square(time, tap0, PERIOD), "pd_fb": square(time, tap0 + length * PERIOD, PERIOD),
-            "phase4": square(time, tap0 + length * PERIOD / 2, PERIOD)}
-    assert code_delay(wave, PERIOD, 0.7, stop, after=0.1e-9) / PERIOD == pytest.approx(length, abs=1e-3)
-    assert code_delay(wave, PERIOD, 0.7, stop, after=None) / PERIOD == pytest.approx(length, abs=1e-3)
-
-
-def test_code_delay_takes_a_far_too_slow_code_as_late_from_the_middle_tap():
-    stop = 0.6e-9
-    time = np.arange(0, stop, 0.25 * PS)
-    tap0 = 0.15e-9 + np.arange(3) * PERIOD
-    wave = {"time": time, "pd_ref": square(time, tap0, PERIOD), "pd_fb": np.zeros_like(time),
-            "phase4": square(time, tap0 + 0.8 * PERIOD, PERIOD)}
-    assert code_delay(wave, PERIOD, 0.7, stop, after=0.1e-9) / PERIOD == pytest.approx(1.6, abs=1e-3)
-    del wave["phase4"]
-    with pytest.raises(MeasurementError, match="phase4"):
-        code_delay(wave, PERIOD, 0.7, stop, after=0.1e-9)
 
 
 def test_measure_wave_fails_without_a_phase():
@@ -322,13 +310,6 @@ def test_the_regulator_sweep_writes_each_node_once():
     written = next(line for line in body.splitlines() if line.startswith("wrdata")).split()[2:]
     assert written == ["vreg", "xregulator.gate"]
     assert ".dc vctrl 0.21 0.33 0.0005" in body
-
-
-def test_first_guess_asks_more_vreg_of_a_slower_code():
-    preset = (0.264, 0.484, 0.330)
-    at_period = first_guess(preset, PERIOD, PERIOD)
-    assert at_period == pytest.approx(0.264)
-    assert first_guess(preset, 1.2 * PERIOD, PERIOD) > at_period
 
 
 # SAVED STATE
@@ -411,56 +392,6 @@ def test_settings_refuse_a_count_they_cannot_run(environment):
         settings(environment)
 
 
-# CODE SEARCH
-
-def run_search(delay_of, first=7, period=PERIOD):
-    """The codes a search runs on a line whose delay at the preset is delay_of(code), and the code it holds."""
-    delays = {first: delay_of(first)}
-    while (code := next_code(delays, period)) is not None:
-        assert code not in delays
-        delays[code] = delay_of(code)
-    return search_code(delays, period), delays
-
-
-def test_the_search_reaches_the_line_of_tt_at_2g5_in_three_runs():
-    measured = {7: 246.0, 10: 307.8, 12: 382.5, 13: 444.4, 15: 666.8}  # ps at the preset, tt
-    between = lambda code: np.interp(code, list(measured), list(measured.values())) * PS
-    held, delays = run_search(between, period=400 * PS)
-    assert held == 13 and sorted(delays) == [7, 12, 13]
-
-
-@pytest.mark.parametrize("target", [1, 4, 7, 8, 12, 15])
-def test_the_search_holds_the_first_code_that_reaches_a_period(target):
-    # a proportional line whose code target is the first to reach the period, 2 ps past it
-    delay_of = lambda code: (PERIOD + 2 * PS) * (code + 3) / (target + 3)
-    held, delays = run_search(delay_of)
-    assert held == target
-    assert len(delays) <= 5
-
-
-def test_the_power_up_code_is_the_first_the_search_form_expects_to_reach_a_period():
-    assert first_code(250 * PS) == 7
-    assert first_code(400 * PS) == 12
-    assert first_code(100 * PS) == 0 and first_code(2e-9) == 15
-
-
-@pytest.mark.parametrize("first", [0, 15])
-def test_the_search_starts_from_either_end(first):
-    delay_of = lambda code: 180 * PS + 40 * PS * code
-    held, _ = run_search(delay_of, first)
-    assert held == 2  # 260 ps is the first of 180, 220, 260 ps to reach 250 ps
-
-
-def test_the_search_fails_when_no_code_can_stop_it():
-    with pytest.raises(MeasurementError, match="code 0"):
-        run_search(lambda code: PERIOD + code * PS)
-    with pytest.raises(MeasurementError, match="no code"):
-        run_search(lambda code: PERIOD / 2 + code * PS)
-    with pytest.raises(MeasurementError, match="does not rise"):
-        next_code({3: 1.1 * PERIOD, 9: 0.9 * PERIOD}, PERIOD)
-    with pytest.raises(MeasurementError, match="not finished"):
-        search_code({3: 0.9 * PERIOD, 9: 1.1 * PERIOD}, PERIOD)
-
 
 # RUN TIMES
 
@@ -479,9 +410,22 @@ def test_reference_delay_is_taken_modulo_the_period_and_must_leave_room_for_the_
 
 def test_a_short_run_closes_its_window_and_a_saved_one_ends_on_a_whole_period():
     short = state_stop(PERIOD, 154 * PS)
-    assert short / PS == pytest.approx(20 + 154 + 1.5 * 250 + 20)
+    assert short / PS == pytest.approx(20 + 154 + 1.2 * 250 + 20)
     assert state_stop(PERIOD, 154 * PS, launches=2) - short == pytest.approx(PERIOD)
-    assert state_stop(PERIOD, 154 * PS, saved=True) == pytest.approx(3 * PERIOD)
+    assert state_stop(PERIOD, 154 * PS, saved=True) == pytest.approx(2 * PERIOD)
+    assert state_stop(PERIOD, 154 * PS, launches=2, saved=True) == pytest.approx(3 * PERIOD)
+
+
+@pytest.mark.parametrize("period", [250 * PS, 400 * PS])
+def test_the_power_up_ends_before_a_reference_edge_with_two_whole_windows_after_the_settling(period):
+    stop = power_up_stop(period)
+    cycles = (stop + 20 * PS - 0.3e-9) / period
+    assert cycles == pytest.approx(round(cycles), abs=1e-6)
+    for path in (100 * PS, period - 40 * PS):
+        sources = 0.3e-9 + np.arange(200) * period
+        complete = sources[(sources >= spacing.SETTLE) & (sources + path + spacing.WINDOW_END * period < stop)]
+        assert len(complete) >= 2
+    assert stop < spacing.SETTLE + 5 * period
 
 
 # LOAD CELLS
@@ -517,3 +461,29 @@ def test_loads_are_merged_and_draw_nothing_while_the_path_draws_every_unit(tmp_p
 def test_a_load_cell_missing_from_the_cells_leaves_the_netlist_alone():
     stubbed, replacements = merged_loads(LOADED.replace("sampler", "other"), LOADED.replace("sampler", "other"))
     assert replacements == {} and "other" in stubbed
+
+
+# LOCK POINT
+
+def test_lock_slope_takes_the_closest_pair_of_usable_levels():
+    # 0.30 V: 240 ps, 0.27 V: 250 ps, 0.25 V: unusable, 0.23 V: 300 ps
+    volts = [0.30, 0.27, 0.25, 0.23]
+    delays = [240 * PS, 250 * PS, math.nan, 300 * PS]
+    assert lock_slope(volts, delays) / (PS / 1e-3) == pytest.approx(-10 / 30)
+    assert lock_slope(volts[::-1], delays[::-1]) / (PS / 1e-3) == pytest.approx(-10 / 30)
+    assert lock_slope([0.29, 0.27, 0.25], [240 * PS, 250 * PS, 270 * PS]) / (PS / 1e-3) == pytest.approx(-10 / 20)
+
+
+def test_lock_slope_fails_on_too_few_levels_or_a_rising_delay():
+    with pytest.raises(MeasurementError, match="usable"):
+        lock_slope([0.30, 0.27, 0.25], [240 * PS, math.nan, math.nan])
+    with pytest.raises(MeasurementError, match="does not fall"):
+        lock_slope([0.30, 0.27], [260 * PS, 250 * PS])
+
+
+def test_ledger_parts_group_seeds_relocks_and_lock_runs():
+    assert ledger_part("seed12") == "seed"
+    assert ledger_part("seed3_relocked") == "seed"
+    assert ledger_part("lock0") == "lock"
+    assert ledger_part("power_up") == "power_up"
+    assert ledger_part("nominal_below") == "nominal_below"

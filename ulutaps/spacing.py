@@ -2,42 +2,33 @@
 
 import math
 import os
-import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import line, loop, ngspice
+from . import line, loop
 from .bench import LEVELS
 from .in_lock import control_levels
 from .mismatch import SEEDS, _cell_index, mismatched
 from .netlist import logical_lines, merge_parallel
+from .runs import LEDGER, process_cpu_seconds, timed_run
 from .waveform import MeasurementError, crossings, read
 
-# At tt and 4 GHz a 2 ps step moved the spacings by at most 0.09 ps against 1 ps, for 41 % less CPU.
+# At tt and 4 GHz a 2 ps step moved the spacings by at most 0.09 ps against 1 ps. A 4 ps step moved the
+# systematic spacings by up to 0.39 ps against 2 ps, and 5 ps stopped the power-up on a too small step.
 STEP = 2e-12
 REFERENCE_AT = 0.3e-9  # first reference edge after power-up
-# Power-up and regulator settling before the code search reads the line. At tt and 4 GHz the lock error
-# was within 2.5 ps of its final value at 1.5 ns and within 0.1 ps at 2.2 ns. The lock runs continue from
-# one another, so the line settles further before the run at lock, whose two launches must agree.
+# Power-up and regulator settling before the last two launches of the power-up are read. At tt and 4 GHz
+# the lock error still rose by 0.8 ps from 1.9 to 2.4 ns and then held within 0.1 ps.
 SETTLE = 2.0e-9
 STATE_LEAD = 20e-12  # a state is saved this long before a reference edge
 # A run from a saved state measures the launch of its first reference edge, whose edges all travel the line
-# after the start. Its window closes this many periods after that launch reaches the detector.
-WINDOW_END = 1.5
+# after the start. Its window closes this many periods after that launch reaches the detector. Spacing 0
+# of a cycle ends on phase1 of the next launch, an eighth of a period after the cycle's own period.
+WINDOW_END = 1.2
 ANCHOR_MARGIN = 20e-12  # past the closing window, for the reference path's own mismatch
 SEED_COUNT, WORKERS = 5, 2  # defaults of SPACING_SEEDS and SPACING_WORKERS
-# The search's code is the first that reaches a period at the preset. Between measured codes the delay is
-# taken as linear in the code, and beyond them as proportional to 1 / (CODE_POLE - code), which gives the
-# line's range of about 4 to 1 over the codes and its steeper steps at high codes. Both only choose the
-# next code to run. At tt and 2.5 GHz a delay proportional to code + 5 took five runs, this one three.
-CODE_POLE = 20
-# The power-up's code is the first that the same form expects to reach a period, from a line of 171 ps at
-# code 0 (tt). A start far from the search's code leaves a long drift after the change of code: from code 7
-# to 13 at tt and 2.5 GHz the first lock run moved by 14 ps a launch.
-CODE0_DELAY = 171e-12
-S_GUESS = 2.0  # the line's delay sensitivity to vreg, for the first vctrl only
 LOCKED_PS = 1.0  # the nominal line counts as locked within this
 DRIFT_PS = 0.3  # and as settled once its lock error moves less than this from one launch to the next
 ATTEMPTS = 5  # runs while finding the nominal lock
@@ -51,7 +42,7 @@ SETTLED_PS = 0.3  # spread of a corrected spacing over the launches of one run
 # The eight spacings of a cycle add up to a period, less the drift of the line's delay from one launch to
 # the next. A missing or extra edge moves the sum by an eighth of a period.
 SUM_PS = 5.0
-DC_SPAN, DC_STEP = 60e-3, 0.5e-3  # regulator sweep about the preset vctrl or the nominal lock
+DC_SPAN, DC_STEP = 60e-3, 0.5e-3  # regulator sweep about the nominal lock
 PHASE_LOAD_F = 1.0
 # Branch outputs of the phase generator carry the loads the line bench gives them
 BRANCH_LOADS = [("pd_ref", 1.0), ("pd_fb", 1.0), ("clock_ls", 5.0), ("ref_vdd", 3.0), ("monitor_early", 1.0),
@@ -218,67 +209,6 @@ def measure_wave(wave, period, vdd, stop, slopes=None, count=1, after=STATE_LEAD
             "vreg": float(np.mean(wave["vreg"]))}
 
 
-def code_delay(wave, period, vdd, stop, after=STATE_LEAD):
-    """The line's delay for the first launch after after, in a run held at one code, or without after for
-    the last launch whose feedback edge can fall inside the run.
-
-    A code far too slow for the period may send its feedback edge past the end of the run. It then reads
-    as late, with the middle tap's estimate as its delay, which only steers the search."""
-    missing = [name for name in ("pd_ref", "pd_fb", f"phase{MIDDLE}") if name not in wave]
-    if missing:
-        raise MeasurementError(f"the waveform has no {', '.join(missing)}")
-    time = wave["time"]
-    reference = crossings(time, wave["pd_ref"], vdd / 2, "rise")
-    middle = crossings(time, wave[f"phase{MIDDLE}"], vdd / 2, "rise")
-    anchors = reference[reference > after] if after is not None else reference[reference + 1.75 * period < stop][-1:]
-    if len(anchors) == 0:
-        raise MeasurementError("no reference edge reached the detector")
-    following = middle[middle > anchors[0]]
-    if len(following) == 0:
-        raise MeasurementError(f"phase{MIDDLE} has no edge after the first launch")
-    estimate = 2 * (following[0] - anchors[0])
-    if anchors[0] + estimate + period / 4 > stop and estimate > 1.25 * period:
-        return float(estimate)
-    feedback = crossings(time, wave["pd_fb"], vdd / 2, "rise")
-    return float(launch_delays(anchors[:1], feedback, middle, period)[0])
-
-
-# CODE SEARCH
-
-def next_code(delays, period, pole=CODE_POLE, codes=16):
-    """The next code to run in the search for the first code whose delay at the preset reaches period,
-    or None once that code and the one below it are known. delays is {code: delay} of the codes run."""
-    if not delays:
-        raise MeasurementError("the code search needs one measured code to start from")
-    early = [code for code, delay in delays.items() if delay < period]
-    late = [code for code, delay in delays.items() if delay >= period]
-    low, high = (max(early) if early else None), (min(late) if late else None)
-    if low is not None and high is not None and low > high:
-        raise MeasurementError(f"the line's delay does not rise with the code: {delays}")
-    if high == 0:
-        raise MeasurementError(f"code 0 already reaches {period * 1e12:.0f} ps at the preset, so no search can stop")
-    if low == codes - 1:
-        raise MeasurementError(f"no code reaches {period * 1e12:.0f} ps at the preset: {delays}")
-    if low is not None and high is not None:
-        if high - low == 1:
-            return None
-        share = (period - delays[low]) / (delays[high] - delays[low])
-        return int(min(max(low + math.ceil(share * (high - low)), low + 1), high - 1))
-    known = low if high is None else high
-    guess = math.ceil(pole - delays[known] / period * (pole - known))
-    if high is None:
-        return int(min(max(guess, low + 1), codes - 1))
-    return int(min(max(guess, 0), high - 1))
-
-
-def search_code(delays, period):
-    """The code the search holds: the first late code, with the code below it measured early."""
-    late = [code for code, delay in delays.items() if delay >= period]
-    if not late or min(late) - 1 not in delays:
-        raise MeasurementError(f"the code search is not finished: {delays}")
-    return min(late)
-
-
 # STATISTICS
 
 def worst_error(errors):
@@ -403,8 +333,8 @@ def deck_body(vdd, period, code, vctrl, stop, keep, state=None, save_state=False
 
 def power_up_stop(period):
     """End of a run from power-up: STATE_LEAD before a reference edge, with two launches after SETTLE whose
-    feedback edges fall inside the run."""
-    cycles = math.ceil((SETTLE - REFERENCE_AT) / period) + 3
+    windows close inside the run."""
+    cycles = math.ceil((SETTLE - REFERENCE_AT) / period) + 2 + math.ceil(WINDOW_END)
     return REFERENCE_AT + cycles * period - STATE_LEAD
 
 
@@ -578,7 +508,8 @@ class Bench:
         body = deck_body(self.corner.vdd, self.period, code, vctrl, stop, keep or stop, state, save_state)
         deck = folder / "spacing.sp"
         deck.write_text(self.deck(name, self.netlist(body, seed)))
-        ngspice.run(deck, folder / "spacing.log", minutes=60)
+        _, cpu = timed_run(deck, folder / "spacing.log", minutes=60)
+        LEDGER.add(f"spacing_{ledger_part(name)}", cpu)
         wave = read(folder / "spacing.txt")
         saved = None
         if save_state:
@@ -593,106 +524,135 @@ class Bench:
         deck = folder / "regulator.sp"
         text = self.cells + "\n" + regulator_dc_body(vctrl, nodes)
         deck.write_text(self.deck(f"regulator, seed {seed}", text if seed == 0 else mismatched(text, seed).text))
-        ngspice.run(deck, folder / "regulator.log", minutes=5)
+        _, cpu = timed_run(deck, folder / "regulator.log", minutes=5)
+        LEDGER.add("spacing_regulator", cpu)
         wave = read(folder / "regulator.txt")
         return wave.pop("time"), wave  # read names the swept source's column time
 
 
-def first_guess(preset, delay, period):
-    """vctrl for a held code whose delay at the preset is delay, by the power law with S_GUESS."""
-    vctrl_preset, vreg_preset, vctrl_top = preset
-    vreg = vreg_preset * (delay / period) ** (1 / S_GUESS)
-    return line.control_for(vreg, (vctrl_preset, vctrl_top), (vreg_preset, line.TOP_VREG))
+def ledger_part(name):
+    """The ledger's part for a run: its name without the trailing seed or attempt number."""
+    return name.split("_relocked")[0].rstrip("0123456789") or name
 
 
-def cpu_seconds():
-    """CPU of this process and of every simulation it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
+def power_up_errors(wave, period, vdd, stop):
+    """(anchors, lock errors) of the launches of a power-up whose windows close inside it, nan for a launch
+    whose own feedback edge cannot be told apart, as while the supplies still ramp."""
+    time = wave["time"]
+    reference = crossings(time, wave["pd_ref"], vdd / 2, "rise")
+    complete = reference[reference + WINDOW_END * period < stop]
+    feedback = crossings(time, wave["pd_fb"], vdd / 2, "rise")
+    middle = crossings(time, wave[f"phase{MIDDLE}"], vdd / 2, "rise")
+    errors = []
+    for anchor in complete:
+        try:
+            errors.append(float(launch_delays([anchor], feedback, middle, period)[0]) - period)
+        except MeasurementError:
+            errors.append(math.nan)
+    return complete, np.array(errors)
 
 
-def first_code(period, pole=CODE_POLE, delay=CODE0_DELAY, codes=16):
-    """The power-up's code: the first that a line of delay at code 0 would reach period at, by next_code's form."""
-    return int(min(max(math.ceil(pole - pole * delay / period), 0), codes - 1))
+# HELD CODE AND LOCK POINT
+
+def lock_slope(volts, delays):
+    """d(delay)/d(vctrl) near lock from the lock point's levels: the two usable levels of the smallest
+    spread that straddle, or else come nearest, the level run at the lock point's own start."""
+    points = sorted((float(level), float(delay)) for level, delay in zip(volts, delays) if math.isfinite(delay))
+    if len(points) < 2:
+        raise MeasurementError(f"the lock point gave {len(points)} usable levels, too few for a slope")
+    pairs = [(second[0] - first[0], first, second) for first, second in zip(points, points[1:])]
+    _, (low, delay_low), (high, delay_high) = min(pairs)
+    if high == low:
+        raise MeasurementError("two lock point levels at the same vctrl give no slope")
+    slope = (delay_high - delay_low) / (high - low)
+    if not slope < 0:
+        raise MeasurementError(f"the line's delay does not fall as vctrl rises: {points}")
+    return slope
+
+
+def held_lock(corner, period, report):
+    """The code the loop holds and the transistors' own lock vctrl for it, from the same calls as the loop
+    bench's two runs, which the memo shares with it: the fitted model settles from its preset start, and the
+    line on its regulator is run at three levels about the model's vctrl. Returns (code, vctrl, slope of the
+    delay against vctrl)."""
+    # Imported here, since lock_point imports the interp bench, which takes its saved states from this module
+    from . import lock_point, model, two_run
+
+    fits = model.fit(corner, lambda name, value: None, ends=False)
+    start = model.start_code(fits, corner.fref)
+    locked, code, vctrl, _ = two_run.settle(corner, fits, start)
+    report("start_code", start)
+    report("settling_code", code)
+    report("settling_vctrl", vctrl)
+    if not locked:
+        raise MeasurementError("the model's settling run ended unlocked, so the loop holds no code")
+    lock, volts, delays, cpu = lock_point.find(corner, period, code, vctrl)
+    LEDGER.add("lock_point", cpu)
+    report("lock_point_vctrl", lock)
+    return code, lock, lock_slope(volts, delays)
 
 
 def measure(corner, report, environment=None):
     """Run the spacing bench at this corner and rate and report its figures through report(name, value).
 
-    The nominal line powers up once, at the preset and first_code, and every later run starts from a
-    saved state. The search's code is found at the preset, one code a run, and the nominal line is locked
-    at it by runs at vctrl that continue from one another; the last one's state starts every seed. A
-    seed's vctrl is moved by its own regulator's offset, as the loop would move it. The lock error left by
-    the seed's line is taken out with each spacing's sensitivity to it, measured on the nominal line
-    RELOCK_PS either side of lock, up to RELOCK_PS, and by a second run at a corrected vctrl beyond.
-    Rising edges only."""
+    The nominal line powers up once, at the loop's held code and the lock point's vctrl, and every later run
+    starts from a saved state. Unless its last two launches already hold lock, runs at the secant vctrl
+    continue from one another until they do; the last one's state starts every seed. A seed's vctrl is moved
+    by its own regulator's offset, as the loop would move it. The lock error left by the seed's line is taken
+    out with each spacing's sensitivity to it, measured on the nominal line RELOCK_PS either side of lock, up
+    to RELOCK_PS, and by a second run at a corrected vctrl beyond. Rising edges only."""
     seeds, workers = settings(environment)
     bench = Bench(corner)
     period, vdd = bench.period, corner.vdd
     report("seeds", len(seeds))
 
-    # Power-up at the preset
-    preset = line.preset_levels(corner)
-    preset_vctrl = preset[0]
-    stop, start_code = power_up_stop(period), first_code(period)
-    wave, powered = bench.simulate("power_up", 0, start_code, preset_vctrl, stop, save_state=True,
-                                   keep=4 * period)
+    # Held code and lock point
+    code, vctrl, slope = held_lock(corner, period, report)
+    report("code", code)
+    shared = process_cpu_seconds()
+    report("held_lock_cpu_s", shared)
+
+    # Power-up at lock
+    stop = power_up_stop(period)
+    wave, locked = bench.simulate("power_up", 0, code, vctrl, stop, save_state=True, keep=stop - SETTLE + period)
     reference = reference_delay(crossings(wave["time"], wave["pd_ref"], vdd / 2, "rise"), period)
     report("reference_delay_ps", reference * 1e12)
-    delays = {start_code: code_delay(wave, period, vdd, stop, after=None)}
+    print("power-up lock error by launch (ns: ps): " + ", ".join(
+        f"{anchor * 1e9:.2f}: {error * 1e12:+.2f}" for anchor, error in zip(*power_up_errors(wave, period, vdd, stop))),
+        flush=True)
+    first, second = measure_wave(wave, period, vdd, stop, count=2, after=None)["errors"]
+    report("power_up_lock_error_ps", second * 1e12)
+    nodes = regulator_nodes(locked)
+    sweep = bench.regulator_sweep(0, vctrl, nodes)
 
-    # Code search at the preset, from the powered-up state
-    short = state_stop(period, reference)
-    while (code := next_code(delays, period)) is not None:
-        wave, _ = bench.simulate(f"code{code}", 0, code, preset_vctrl, short, state=powered)
-        delays[code] = code_delay(wave, period, vdd, short)
-    for searched_code, delay in sorted(delays.items()):
-        report(f"code{searched_code}_delay_ps", delay * 1e12)
-    code = search_code(delays, period)
-    report("code", code)
-    report("codes_run", len(delays))
-    report("preset_delay_ps", delays[code] * 1e12)
-    searched = cpu_seconds()
-    report("search_cpu_s", searched)
-
-    # Nominal lock: runs at the secant, each from the state the last one left, the regulator moved to its
-    # vctrl. The first carries the change from the power-up code, after which the line drifted by 1 ps a
-    # launch at tt and 4 GHz, so the lock holds only once the error stops moving between two launches.
-    nodes = regulator_nodes(powered)
-    sweep = bench.regulator_sweep(0, preset_vctrl, nodes)
-    points = [(preset_vctrl, delays[code] - period)]
-    vctrl, last, locked = first_guess(preset, delays[code], period), preset_vctrl, powered
+    # Nominal lock: unless the power-up holds it, runs at the secant, each from the state the last one left,
+    # the regulator moved to its vctrl
+    points, last, runs = [(vctrl, second)], vctrl, 0
     saved = state_stop(period, reference, launches=2, saved=True)
-    for attempt in range(ATTEMPTS):
+    while abs(second) > LOCKED_PS * 1e-12 or abs(second - first) > DRIFT_PS * 1e-12:
+        if runs == ATTEMPTS:
+            raise MeasurementError(f"the nominal line did not hold lock within {LOCKED_PS} ps in {ATTEMPTS} runs: {points}")
+        if abs(second) > LOCKED_PS * 1e-12:
+            vctrl = secant(*points[-2:]) if len(points) > 1 else vctrl - second / slope
         start = seed_state(locked, sweep, last, sweep, vctrl)
-        wave, locked = bench.simulate(f"lock{attempt}", 0, code, vctrl, saved, state=start, save_state=True)
+        wave, locked = bench.simulate(f"lock{runs}", 0, code, vctrl, saved, state=start, save_state=True)
         first, second = measure_wave(wave, period, vdd, saved, count=2)["errors"]
         if points[-1][0] == vctrl:
             points.pop()
         points.append((vctrl, second))
-        if abs(second) <= LOCKED_PS * 1e-12 and abs(second - first) <= DRIFT_PS * 1e-12:
-            break
-        last = vctrl
-        if abs(second) > LOCKED_PS * 1e-12:
-            vctrl = secant(*points[-2:])
-    else:
-        raise MeasurementError(f"the nominal line did not hold lock within {LOCKED_PS} ps in {ATTEMPTS} runs: {points}")
-    lock_slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-    report("vctrl", vctrl)
-    report("lock_runs", attempt + 1)
+        last, runs, stop = vctrl, runs + 1, saved
 
-    # Stage 0 carries the code, so the reference path is measured again at the search's code: at tt and
-    # 2.5 GHz it took 157 ps at code 7 and 171 ps at code 12.
-    reference = reference_delay(crossings(wave["time"], wave["pd_ref"], vdd / 2, "rise"), period, first=STATE_LEAD)
+        # Stage 0 carries the code, so the reference path is measured again on the run from a state
+        reference = reference_delay(crossings(wave["time"], wave["pd_ref"], vdd / 2, "rise"), period,
+                                    first=STATE_LEAD)
+    report("vctrl", vctrl)
+    report("lock_runs", runs)
     report("lock_reference_delay_ps", reference * 1e12)
     short = state_stop(period, reference)
 
     # RELOCK_PS either side of lock for the sensitivities. Taken from runs far from lock, they missed the
     # run at lock by 0.64 ps at ss.
-    step = RELOCK_PS * 1e-12 / abs(lock_slope)
+    step = RELOCK_PS * 1e-12 / abs(slope)
 
     def run_side(control):
         start = seed_state(locked, sweep, vctrl, sweep, control)
@@ -705,9 +665,11 @@ def measure(corner, report, environment=None):
     slopes = slopes_between(*[(side["spacings"], side["error"]) for side in sides])
     for k, value in enumerate(slopes):
         report(f"slope{k}", value)
+    slope = (sides[1]["error"] - sides[0]["error"]) / (2 * step)
+    report("lock_slope_ps_per_mv", slope * 1e9)
 
-    # The run at lock, over its two launches
-    nominal = measure_wave(wave, period, vdd, saved, slopes, count=2)
+    # The run at lock, over its last two launches
+    nominal = measure_wave(wave, period, vdd, stop, slopes, count=2, after=None if runs == 0 else STATE_LEAD)
     report("vreg", nominal["vreg"])
     report("nominal_lock_error_ps", nominal["error"] * 1e12)
     systematic = nominal["corrected"]
@@ -721,8 +683,8 @@ def measure(corner, report, environment=None):
     report("linearity_ps", linearity * 1e12)
     if linearity > LINEARITY_PS * 1e-12:
         raise MeasurementError(f"the lock correction misses the run at lock by {linearity * 1e12:.2f} ps")
-    nominal_done = cpu_seconds()
-    report("nominal_cpu_s", nominal_done - searched)
+    nominal_done = process_cpu_seconds()
+    report("nominal_cpu_s", nominal_done - shared)
 
     # Each seed: vctrl moved by its regulator's offset, as the loop would, then a run from the nominal state
     target = swept(sweep, "vreg", vctrl)
@@ -740,9 +702,12 @@ def measure(corner, report, environment=None):
         launches, stop = (2, three) if seed == seeds[0] else (1, two)
         wave, _ = bench.simulate(f"seed{seed}", seed, code, control, stop, state=start)
         found = measure_wave(wave, period, vdd, stop, slopes, count=launches, after=lead)
+        early = measure_wave(wave, period, vdd, stop, slopes, after=STATE_LEAD)["corrected"]
+        print(f"seed {seed}: the first launch's corrected spacings differ from the second's by up to "
+              f"{np.max(np.abs(early - found['corrected'])) * 1e12:.2f} ps", flush=True)
         first_error = found["error"]
         if abs(first_error) > RELOCK_PS * 1e-12:
-            control -= first_error / lock_slope
+            control -= first_error / slope
             wave, _ = bench.simulate(f"seed{seed}_relocked", seed, code, control, two,
                                      state=seed_state(locked, sweep, vctrl, seed_sweep, control))
             found = measure_wave(wave, period, vdd, two, slopes, after=lead)
@@ -757,6 +722,8 @@ def measure(corner, report, environment=None):
         report(f"seed{seed}_vctrl", control)
         report(f"seed{seed}_lock_error_ps", first_error * 1e12)
         report(f"seed{seed}_worst_ps", float(np.max(np.abs(found["corrected"]))) * 1e12)
+        for k, value in enumerate(found["corrected"]):
+            report(f"seed{seed}_spacing{k}_ps", value * 1e12)
 
     error, seed_index, spacing = worst_error(rising)
     sigma, sigmas = random_sigma(rising, systematic)
@@ -768,5 +735,6 @@ def measure(corner, report, environment=None):
         report(f"sigma{k}_ps", value * 1e12)
     report("lock_error_max_ps", max(abs(first_error) for _, _, first_error, _ in results) * 1e12)
     report("relocked_seeds", sum(abs(first_error) > RELOCK_PS * 1e-12 for _, _, first_error, _ in results))
-    report("seeds_cpu_s", cpu_seconds() - nominal_done)
-    report("bench_cpu_s", cpu_seconds())
+    report("seeds_cpu_s", process_cpu_seconds() - nominal_done)
+    LEDGER.report(report)
+    report("bench_cpu_s", process_cpu_seconds())

@@ -4,20 +4,19 @@ The spacing rows (spacing_4g, spacing_2g5) are measured on the phase generator a
 
 ## Sequence
 
-The bench runs once a rate. Every run after the first starts from a saved state, 20 ps before a reference edge, with every node clamped for the operating point.
+The line is locked at the code the loop holds, found by the same calls as the loop bench's two runs: the model fitted at the corner's own temperature settles from its preset start, and the line on its regulator runs at three vctrl levels about the model's vctrl (the lock point). These decks are the loop bench's own, so in a build that runs both benches the memo runs them once, and the spacing bench pays only for its own runs. The bench therefore needs the loop bench's cells in its configuration, since the fit runs the pump and the filter.
 
 | Step | Runs | Netlist | Length |
 |---|---|---|---|
-| Preset level | preset cell and regulator | merged | 2 s of CPU |
-| Power-up at the preset | 1, at the code the search expects (7 at 4 GHz, 12 at 2.5 GHz) | merged | 2 ns of settling and three periods |
-| Code search at the preset | one a code, from the power-up state | merged | first launch |
-| Lock at the search's code | chained, until the lock error is within 1 ps and moves less than 0.3 ps between two launches | merged | two launches, ending on a whole period |
+| Held code and lock point | the loop bench's fit, settling run and lock point | as the loop bench | shared |
+| Power-up at the lock point's vctrl | 1 | merged | 2 ns of settling and two launches whose windows close |
+| Lock, only if the power-up is off lock | chained, until the lock error is within 1 ps and moves less than 0.3 ps between two launches | merged | two launches, ending on a whole period |
 | Sensitivities | 2, at 5 ps either side of lock, from the state at lock | merged | first launch |
 | Seeds | one each, a relock beyond 5 ps | unit by unit with the seed's draws | second launch (second and third for the first seed) |
 
-The search's code is the first whose delay at the preset reaches a period, as in the line bench. The next code to run is interpolated between the measured codes, so two to four runs find it. The run at lock gives the systematic part, corrected to zero lock error with the measured sensitivities. Every seed then starts from the state at lock, with its regulator's nodes moved to that seed's own DC levels and its vctrl set for the nominal vreg, as the loop would set it.
+Every run after the power-up starts from a saved state, 20 ps before a reference edge, with every node clamped for the operating point. A window closes 1.2 periods after its launch reaches the detector, because spacing 0 ends on phase1 of the next launch. The run at lock gives the systematic part, corrected to zero lock error with the measured sensitivities. Every seed then starts from the state at lock, with its regulator's nodes moved to that seed's own DC levels and its vctrl set for the nominal vreg, as the loop would set it.
 
-Mismatch (15 mV sigma an instance) is drawn in every cell on the phases' path. The monitor stage and the samplers are only loads here, since their offsets act on their own outputs, so they are merged and draw none. They keep their node names, so the saved state sets them. A seed's deck has 1,799 transistors with their own draws and about 700 merged load devices, against 3,098 when every unit drew.
+Mismatch (15 mV sigma an instance) is drawn in every cell on the phases' path. The monitor stage and the samplers are only loads here, since their offsets act on their own outputs, so they are merged and draw none. They keep their node names, so the saved state sets them.
 
 ## Settings
 
@@ -25,45 +24,42 @@ Mismatch (15 mV sigma an instance) is drawn in every cell on the phases' path. T
 |---|---|---|
 | SPACING_SEEDS | 5 | seeds 1 to N, from 2 to 20; CI uses 5, the recorded sweep 20 |
 | SPACING_WORKERS | 2 | ngspice runs at once, for the sensitivities and the seeds |
+| ULUTAPS_RUNS | 2 | ngspice runs at once in the model's fit |
 
-`SPACING_SEEDS=20 signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9` runs the 20-seed sweep with the same code. The pool's runs are outside the core that signoff counts for the bench, so SPACING_WORKERS should be set to the cores a run may take.
+The pool's runs are outside the core that signoff counts for the bench, so SPACING_WORKERS should be set to the cores a run may take.
 
-## Choices that set the cost
+## Time step
 
-- A 2 ps maximum step moved the spacings of the nominal line at tt and 4 GHz by at most 0.09 ps against 1 ps, for 41 % less CPU (power-up to 4.03 ns: 226 s against 380 s).
-- A run from a state measures the launch of its first reference edge when nothing but the regulator was moved, which the sensitivities' linearity check confirms (0.04 ps at tt and 4 GHz). A seed's first launch still follows edges that entered the line in the nominal state: seed 1's spacing 0 moved 0.5 ps from its first launch to its second. Seeds are therefore measured on their second launch.
-- The power-up settles for 2 ns, not 3 ns. At tt and 4 GHz the lock error was within 2.5 ps of its final value at 1.5 ns and within 0.1 ps at 2.2 ns. The change from the power-up code to the search's code then made the line drift by about 1 ps a launch over the first lock run, which the chained lock runs wait out (three runs at tt and 4 GHz).
-- The monitor stage is 511 of the 1,870 devices of the merged deck and the largest share of every run, but it loads the reference buffer's outputs, so it stays.
+Every run takes a 2 ps maximum step. Earlier a 2 ps step moved the spacings of the nominal line at tt and 4 GHz by at most 0.09 ps against 1 ps. Longer steps were tried on the whole bench at tt and 4 GHz (schematic), each against the 2 ps run of the same commit:
+- 5 ps stopped the power-up at 2.41 ns with "Timestep too small ... trouble with node ref_in", as a line deck at 5 ps did before.
+- 4 ps ran the power-up in 96 s against 159 s and the sensitivity runs in 21 s against 31 s, but moved the systematic spacings by up to 0.39 ps (spacing 1 from +0.26 to +0.61 ps, spacing 5 from +0.27 to +0.65 ps) and spacing 5's sensitivity to the lock error from 0.114 to 0.021. The sensitivities then missed the run at lock by 0.31 ps, past the 0.3 ps that the bench allows, and the bench stopped. The shift grows about as the square of the step (0.09 ps from 1 to 2 ps, 0.39 ps from 2 to 4 ps), so 3 ps would move the spacings by about 0.15 ps. It has not been run.
 
-## Results at tt
+The power-up's lock error by launch at 4 ps was −24.1, +2.4, +7.2, +2.7, −0.1, 0.0, +0.7, +0.8 and +0.8 ps at 0.67 to 2.68 ns. It settles only after 2.2 ns, so the settling stays at 2 ns.
 
-Both rates were run with `SPACING_WORKERS=1 signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9` (and `fref=2.5e9`), five seeds, schematic. The 4 GHz run is on commit 7680014 and the 2.5 GHz run on commit 6b69fcd. The later commits change how the code search extrapolates, where the power-up starts and where a cycle's window opens, which at 4 GHz changes neither the runs made (codes 7 and 8) nor the edges taken. Commit 80c8af2, after both runs, measures the reference path again at the search's code for the short runs, which moves their end by up to 14 ps.
+## Results
 
-| Figure | 4 GHz | 2.5 GHz |
+`rm -rf build/memo-spacing && ULUTAPS_MEMO=$PWD/build/memo-spacing SPACING_WORKERS=1 ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9` (five seeds, schematic) held code 7 from the model's settling run (vctrl 0.2701 V) and found the lock point at vctrl 0.2676 V. The power-up there was 0.42 ps off lock with its last two launches 0.04 ps apart, so no lock run was needed.
+
+| Figure | tt, 4 GHz | CI run of 769e451 |
 |---|---|---|
-| Search's code (delay at the preset) | 8 (262.6 ps) | 13 (444.4 ps) |
-| vctrl, vreg at lock | 0.2717 V, 0.496 V | 0.2820 V, 0.517 V |
-| Systematic, worst spacing | 5.17 ps | 5.59 ps |
-| Worst over seeds 1 to 5 (error_ps, row limit) | 11.68 ps (4 ps), seed 1, spacing 2 | 14.06 ps (6 ps), seed 1, spacing 2 |
-| Random sigma of one spacing | 3.42 ps | 5.32 ps |
-| Seeds relocked (beyond 5 ps) | 1 (seed 5, 10.5 ps) | 2 (seeds 4 and 5, 13.0 and 14.9 ps) |
-
-The systematic spacings at 4 GHz are −3.11, +5.17, −4.19, +2.94, −2.35, +2.81, −2.12 and +0.82 ps (0→1 to 7→0), within 0.06 ps of the earlier bench's run at 1 ps steps (note Spacing: systematic error alternating from phase to phase). At 2.5 GHz they are −4.42, +5.59, −3.70, +2.32, −0.98, +2.10, −1.05 and +0.12 ps, within 0.15 ps. Seed 1's worst spacing, −11.68 ps on 2→3 at 4 GHz, agrees within 0.1 ps with the same seed in that bench, which ran every seed from a one-period lead over two periods, and at 2.5 GHz seed 1 gives 14.0 ps on 2→3 in both. The sensitivities' linearity was 0.04 ps (0.03 ps at 2.5 GHz), and seed 1's second and third launches agreed within the 0.3 ps allowed at both rates. Both rows stay open, for the causes in the systematic and random notes.
+| Held code | 7 | |
+| Worst over seeds 1 to 5 (error_ps, row limit 4 ps) | 2.98 ps, seed 1, spacing 0 | 2.99 ps |
+| Systematic, worst spacing (systematic_ps) | 1.19 ps | 1.24 ps |
+| Random sigma of one spacing (sigma_ps) | 0.96 ps | 0.96 ps |
+| Largest seed lock error (lock_error_max_ps) | 1.88 ps | |
+| Seeds relocked | 0 | |
 
 ## Cost
 
-| CPU (s) | 4 GHz | 2.5 GHz |
+| CPU (s), tt and 4 GHz | This bench | CI run of 769e451 |
 |---|---|---|
-| Preset, power-up and code search (search_cpu_s) | 190 | 207 |
-| Lock runs and sensitivities (nominal_cpu_s) | 253 | 235 |
-| Five seeds with their regulator sweeps (seeds_cpu_s) | 452 | 549 |
-| Whole bench (bench_cpu_s) | 895 | 992 |
+| Fit, settling run and lock point (held_lock_cpu_s), shared with the loop bench | 2,021 | |
+| Power-up | 159 | search 146 |
+| Sensitivities | 62 | nominal 162, with the lock runs |
+| Five seeds with their regulator sweeps | 397 | 388 |
+| Whole bench (bench_cpu_s) | 2,655 | 696 |
+| Whole bench less the shared runs | 635 | 696 |
 
-A corner therefore costs about 1,890 CPU-s for both rates, against the 500 s the plan gives the bench. These figures come from a machine whose eight cores were all busy with other simulations. There a merged power-up of the phase generator (1,870 devices) cost 94 s a simulated ns at 1 ps steps, while the whole DLL (about 1,830 devices, 1 to 2 ps steps) is known to cost 38 s a ns on a free core, so the same bench may cost about 2.5 times less there. That is still above 500 s a corner. The runs ranked by their share at 4 GHz:
-- The seeds (half the bench), each a 0.82 ns run of about 2,500 devices. A seed measured on its first launch would cost 30 % less, but that launch is 0.5 ps off.
-- The power-up, about 180 s, and the lock runs. The change of code after the power-up makes the line drift, which takes a lock run to settle. At 2.5 GHz, from code 7 to 13 on commit 5f12a9a, the first lock run drifted by 14 ps a launch, the lock took four runs and the bench 1,370 CPU-s (figures within 0.1 ps of the table's). Powered up at code 12, it took two lock runs and 992 CPU-s.
-- The monitor stage is in every run.
-
-A code's delay read on the first launch after a change of code depends on the code before it, through the regulator's recovery: code 13 read 444.4 ps after code 7 and 452.6 ps after code 12 (tt, 2.5 GHz). A code whose delay at the preset lies within about 8 ps of a period can therefore be taken wrongly by the search.
-
-We have not run the bench at ss or ff, with the pool of two that CI uses, or with 20 seeds. The delay stage's main and bank devices are to become unit arrays (the design review, R19), which adds devices to every seed's deck.
+The machine was shared with seven other benches, so the CPU a simulated ns is higher than in CI (the power-up cost 52 s a ns). The bench's own part is still about 2.5 times the 250 s a rate it is allotted. A seed costs 65 to 86 s on its two launches (87 to 115 s a ns) and the first seed 99 s on three. Without a longer step the remaining cuts change what is measured:
+- A seed measured on its first launch would cost about a third less. An earlier revision's cells moved seed 1's spacing 0 by 0.5 ps from its first launch to its second, so the bench now prints that difference for every seed.
+- The phase muxes could be merged as loads, as the monitor stage is, for about 5 % of a seed's devices.

@@ -38,28 +38,29 @@ The power-up's lock error by launch at 4 ps was −24.1, +2.4, +7.2, +2.7, −0.
 
 ## Results
 
-`rm -rf build/memo-spacing && ULUTAPS_MEMO=$PWD/build/memo-spacing SPACING_WORKERS=1 ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9` (five seeds, schematic) held code 7 from the model's settling run (vctrl 0.2701 V) and found the lock point at vctrl 0.2676 V. The power-up there was 0.42 ps off lock with its last two launches 0.04 ps apart, so no lock run was needed.
+The tt runs were `rm -rf build/memo-spacing && ULUTAPS_MEMO=$PWD/build/memo-spacing SPACING_WORKERS=1 ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9`, then the same without the `rm -rf` at fref=2.5e9, so the 2.5 GHz run took the fit from the memo and ran its own lock point. The ss run is in the note Spacing at ss (seed 1 still drifting). All are five seeds on the schematic. At tt and 4 GHz the power-up at the lock point was 0.42 ps off lock with its last two launches 0.04 ps apart, so no lock run was needed. At 2.5 GHz its last two launches were 0.40 ps apart and one lock run followed at the same vctrl. At ss the power-up drifted to −3.21 ps and two lock runs followed.
 
-| Figure | tt, 4 GHz | CI run of 769e451 |
-|---|---|---|
-| Held code | 7 | |
-| Worst over seeds 1 to 5 (error_ps, row limit 4 ps) | 2.98 ps, seed 1, spacing 0 | 2.99 ps |
-| Systematic, worst spacing (systematic_ps) | 1.19 ps | 1.24 ps |
-| Random sigma of one spacing (sigma_ps) | 0.96 ps | 0.96 ps |
-| Largest seed lock error (lock_error_max_ps) | 1.88 ps | |
-| Seeds relocked | 0 | |
+| Figure | tt, 4 GHz | tt, 2.5 GHz | ss, 4 GHz | CI run of 769e451, tt 4 / 2.5 GHz |
+|---|---|---|---|---|
+| Held code (settling run, model) | 7 | 12 | 1 | |
+| vctrl of the lock point, at lock | 0.2676 V, 0.2676 V | 0.2639 V, 0.2639 V | 0.2557 V, 0.2536 V | |
+| Worst over seeds 1 to 5 (error_ps) | 2.98 ps, seed 1, spacing 0 | 3.71 ps, seed 1, spacing 0 | stopped at seed 1 | 2.99 / 3.78 ps |
+| Systematic, worst spacing (systematic_ps) | 1.19 ps | 1.49 ps | 1.44 ps | 1.24 ps / |
+| Random sigma of one spacing (sigma_ps) | 0.96 ps | 1.67 ps | | 0.96 / 1.69 ps |
+| Largest seed lock error (lock_error_max_ps) | 1.88 ps | 7.58 ps (2 seeds relocked) | | |
 
 ## Cost
 
-| CPU (s), tt and 4 GHz | This bench | CI run of 769e451 |
-|---|---|---|
-| Fit, settling run and lock point (held_lock_cpu_s), shared with the loop bench | 2,021 | |
-| Power-up | 159 | search 146 |
-| Sensitivities | 62 | nominal 162, with the lock runs |
-| Five seeds with their regulator sweeps | 397 | 388 |
-| Whole bench (bench_cpu_s) | 2,655 | 696 |
-| Whole bench less the shared runs | 635 | 696 |
+| CPU (s) | tt, 4 GHz | tt, 2.5 GHz | ss, 4 GHz (stopped) | CI run of 769e451, tt 4 GHz |
+|---|---|---|---|---|
+| Fit, settling run and lock point (held_lock_cpu_s), shared with the loop bench | 2,021 | 333 (fit from the memo) | 1,821 | |
+| Power-up | 159 | 158 | 125 | search 146 |
+| Lock runs | none | 57 | 110 | nominal 162, with the sensitivities |
+| Sensitivities | 62 | 71 | 75 | |
+| Seeds with their regulator sweeps | 397 | 751 (two relocked) | 184 for two seeds | 388 |
+| Whole bench (bench_cpu_s) | 2,655 | 1,391 | | 696 |
+| Whole bench less the shared runs | 635 | 1,057 | | 696 |
 
-The machine was shared with seven other benches, so the CPU a simulated ns is higher than in CI (the power-up cost 52 s a ns). The bench's own part is still about 2.5 times the 250 s a rate it is allotted. A seed costs 65 to 86 s on its two launches (87 to 115 s a ns) and the first seed 99 s on three. Without a longer step the remaining cuts change what is measured:
-- A seed measured on its first launch would cost about a third less. An earlier revision's cells moved seed 1's spacing 0 by 0.5 ps from its first launch to its second, so the bench now prints that difference for every seed.
+The machine was shared with seven other benches, so the CPU a simulated ns is higher than in CI (the power-up cost 52 s a ns at 4 GHz). The bench's own part is still 2.5 to 4 times the 250 s a rate it is allotted. A seed costs 65 to 123 s on its two launches and the first seed 99 to 111 s on three, and a relocked seed costs a second run. Without a longer step the remaining cuts change what is measured:
+- A seed measured on its first launch would cost about a third less. An earlier revision's cells moved seed 1's spacing 0 by 0.5 ps from its first launch to its second. On the present cells the first launch's corrected spacings differ from the second's by at most 0.03 to 0.13 ps at tt and 2.5 GHz and 0.14 ps for seed 2 at ss, which the bench now prints for every seed.
 - The phase muxes could be merged as loads, as the monitor stage is, for about 5 % of a seed's devices.

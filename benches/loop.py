@@ -6,6 +6,7 @@ import sys
 
 from ulutaps import loop, two_run
 from ulutaps.bench import Corner, figure
+from ulutaps.runs import LEDGER
 from ulutaps.waveform import MeasurementError
 
 parser = argparse.ArgumentParser(description=__doc__)
@@ -32,4 +33,5 @@ try:
 except MeasurementError as error:
     print(f"loop bench failed: {error}", file=sys.stderr)
     sys.exit(1)
+LEDGER.report(figure)
 figure("bench_cpu_s", two_run.bench_cpu_seconds())

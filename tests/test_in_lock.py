@@ -52,6 +52,14 @@ def test_step_falls_on_a_launch_after_the_cycles_in_lock():
 def test_largest_time_step_only_eased_at_ff():
     assert max_step("ff") == FAST_STEP
     assert max_step("tt") == STEP and max_step("ss") == STEP
+    assert STEP == 2e-12 and FAST_STEP < STEP
+
+
+def test_deck_takes_klu_and_the_step_given():
+    body = deck_body(VDD, PERIOD, 9, 0.2735, step=FAST_STEP)
+    assert ".options klu method=trap rshunt=1e9" in body.splitlines()
+    tran = [line for line in body.splitlines() if line.startswith(".tran")]
+    assert tran == [f".tran 1p {stop_time(PERIOD):.6g} 0 {FAST_STEP:.3g} uic"]
 
 
 def rises(source):

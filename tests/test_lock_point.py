@@ -5,8 +5,9 @@ import pytest
 
 from ulutaps import interp
 from ulutaps.in_lock import control_levels
-from ulutaps.lock_point import (ABOVE, BELOW, LAUNCHES, SETTLE, analyse, deck_body, entry, levels, lock_control, schedule,
-                                 settled_start)
+from ulutaps.interp import REFERENCE_AT
+from ulutaps.lock_point import (ABOVE, BELOW, LAUNCHES, POWER_UP, SETTLE, analyse, deck_body, entry, levels, lock_control, max_step,
+                                 schedule, settled_start)
 from ulutaps.waveform import MeasurementError
 
 PS = 1e-12
@@ -22,6 +23,16 @@ def test_schedule_ends_the_first_level_after_the_power_up():
     assert windows[0] == (0.0, pytest.approx(settled_start(PERIOD)))
     for (_, end), (start, later) in zip(windows, windows[1:]):
         assert start == end and later - start == pytest.approx(SETTLE + (LAUNCHES + 1) * PERIOD)
+
+
+def test_first_level_times_its_launches_after_the_power_up():
+    for period in (1 / 4e9, 1 / 2.5e9):
+        start = settled_start(period)
+        assert start - (LAUNCHES + 1) * period >= POWER_UP + REFERENCE_AT - 1e-15
+        assert start - (LAUNCHES + 1) * period < POWER_UP + REFERENCE_AT + period
+        assert (start - REFERENCE_AT) / period == pytest.approx(round((start - REFERENCE_AT) / period), abs=1e-6)
+    assert settled_start(1 / 4e9) == pytest.approx(2.55e-9)
+    assert settled_start(1 / 2.5e9) == pytest.approx(3.1e-9)
 
 
 def test_schedule_fails_with_one_level():
@@ -107,9 +118,12 @@ def test_lock_point_fails_without_tap_8():
         analyse(wave, PERIOD, volts, ends_of())
 
 
-def test_deck_holds_the_code_at_each_level_with_a_2_ps_step():
+def test_deck_holds_the_code_at_each_level_with_the_corner_step():
     body, ends = deck_body(PERIOD, 9, [0.33, 0.29, 0.25])
-    assert [line for line in body.splitlines() if line.startswith(".tran")] == [f".tran 1p {ends[-1]:.6g} 0 2e-12 uic"]
+    assert [line for line in body.splitlines() if line.startswith(".tran")] == [f".tran 1p {ends[-1]:.6g} 0 4e-12 uic"]
+    fast, _ = deck_body(PERIOD, 9, [0.33, 0.29, 0.25], max_step("ff"))
+    assert [line for line in fast.splitlines() if line.startswith(".tran")] == [f".tran 1p {ends[-1]:.6g} 0 2e-12 uic"]
+    assert max_step("tt") == max_step("ss") == 4e-12
     source = next(line for line in body.splitlines() if line.startswith("vvctrl "))
     assert all(f" {level:g}" in source for level in (0.33, 0.29, 0.25))
     codes = {line.split()[0]: line for line in body.splitlines() if line.startswith("vcode")}

@@ -1,31 +1,33 @@
 """The transistor loop started at its own lock point: a held code and vctrl, then a reference phase step."""
 
 import math
-import resource
 
 import numpy as np
 
-from . import line, ngspice
+from . import line
 from .bench import LEVELS
 from .loop import OUTPUTS, circuit, net, tap_edges
 from .mismatch import mismatched
+from .runs import LEDGER, timed_run
 from .waveform import MeasurementError, crossings, phase_error, read
 
 LAST = 3  # cycles averaged for the static error and the power
 SETTLED_PS = 0.5
 # The reference starts at once, because the regulator's output rises to 0.65 V while the line draws
-# nothing and then rings once it does. The pump waits until that has settled: at tt and 4 GHz the open-loop
-# error stayed within 3 ps of -28 ps from 1.3 ns after the first edge on.
+# nothing and then rings once it does. The pump waits until that has settled: with vctrl held at the lock
+# point, the open-loop error stayed within 1 ps of its final value from 2.2 ns on at tt and ff and 4 GHz,
+# and the ringing at tt and 2.5 GHz had fallen below 1 ps by 2.85 ns.
 REFERENCE_AT = 0.3e-9
-ENABLE_AT = 3e-9
+ENABLE_AT = 2.5e-9
 HOLD_MARGIN = 20e-12  # vctrl released this long before the pump starts
 IN_LOCK = 2e-9  # pump on before the step, about eight cycles at 4 GHz
 RESPONSE_CYCLES = 12
 STEP_SHARE = 0.1  # reference phase step as a share of the period
 START_NODES = ["vctrl", *[f"xdut.xfilter.chain{k}" for k in range(4)], "xdut.vctrl_sense"]
-# At ff a 2 ps maximum step stops near the first evaluation with "timestep too small" (loop-ff-timestep).
-# 1.25 ps gets past it there, and timing runs take at most 1 ps elsewhere.
-STEP = 1e-12
+# At ff a 2 ps maximum step stopped near the first evaluation with "timestep too small" (loop-ff-timestep),
+# and 1.25 ps gets past it. At tt and 4 GHz every error of the held run at 2 ps was within 0.1 ps of the
+# same deck at 1 ps. KLU gave the same errors to 0.01 ps for 15 % less CPU than the default solver.
+STEP = 2e-12
 FAST_STEP = 1.25e-12
 
 # Step response: the error after the step must follow the fitted loop within SHAPE_RMS of its peak, and
@@ -126,7 +128,7 @@ def deck_body(vdd, period, code, vctrl, stop=None, reference=None, step=STEP):
               "shold hold_source vctrl hold_control 0 hold_switch",
               f".model hold_switch sw vt=0.5 vh=0 ron={line.DRIVER_OHMS:g} roff=1e13"]
     probes = ["xdut.clock_ls", "phase0", "phase1", "vctrl", "xdut.vreg", "vdd#branch"]
-    lines += ["", ".options method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {step:.3g} uic",
+    lines += ["", ".options klu method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {step:.3g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata in_lock.txt {' '.join(probes)}",
               "quit", ".endc"]
     return "\n".join(lines)
@@ -374,11 +376,6 @@ def analyse(wave, period, vdd, step=None):
     return figures, reason
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def simulate(corner, period, code, vctrl, name="in_lock", seed=None):
     """Run the held loop with its step at this corner, nominal or at a mismatch seed; returns the waveform
     and the CPU seconds of the run."""
@@ -387,9 +384,9 @@ def simulate(corner, period, code, vctrl, name="in_lock", seed=None):
     path = folder / "in_lock.sp"
     title = "* loop started in lock" + ("" if seed is None else f", mismatch seed {seed}")
     path.write_text(deck(corner, title, stepped_body(corner, period, code, vctrl), seed))
-    started = cpu_seconds()
-    ngspice.run(path, folder / "in_lock.log", minutes=60)
-    return read(folder / "in_lock.txt"), cpu_seconds() - started
+    _, cpu = timed_run(path, folder / "in_lock.log", minutes=60)
+    LEDGER.add(name, cpu)
+    return read(folder / "in_lock.txt"), cpu
 
 
 def run(corner, period, code, vctrl, name="in_lock", seed=None):

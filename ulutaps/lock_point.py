@@ -1,12 +1,12 @@
 """The transistors' own lock point for a held code: the line on its regulator at three control voltages."""
 
 import math
-import resource
 
 import numpy as np
 
-from . import interp, line, ngspice
+from . import interp, line
 from .in_lock import control_levels, deck
+from .runs import LEDGER, timed_run
 from .waveform import MeasurementError, read
 
 # Levels above and below the model's lock vctrl. The lower step is the smaller one, because the delay
@@ -20,15 +20,26 @@ LEVEL_SPREAD_PS = 3.0  # the timed launches of a settled level agree within this
 # 4 GHz the line's delay rang for about 1 ns after a 40 mV step of vctrl.
 SETTLE = 1.0e-9
 LAUNCHES = 3  # launches averaged at the end of each level
-STEP = 2e-12  # as in the line bench, since the levels need delays to a few ps only
+# The first level times its launches once the power-up has settled. At both rate ends and every corner the
+# launches from 1.2 ns after the first reference edge on agreed within 3 ps.
+POWER_UP = 1.2e-9
+# The levels need delays to a few ps only. At tt and 4 GHz a 4 ps step made each level 0.3 to 0.4 ps longer
+# than 2 ps did and moved the lock point by 0.17 mV. ff keeps 2 ps, because the held loop needs a shorter
+# step there (loop-ff-timestep) and 4 ps has not been run at ff.
+STEP = 4e-12
+FAST_STEP = 2e-12
 VCTRL_EDGE = 50e-12
 
 
 # DECK
 
 def settled_start(period):
-    """The first reference edge of the source after the warm-up."""
-    return interp.REFERENCE_AT + math.ceil(interp.WARMUP / period) * period
+    """The first reference edge of the source after the power-up and the first level's launches."""
+    return interp.REFERENCE_AT + math.ceil((POWER_UP + (LAUNCHES + 1) * period) / period - 1e-9) * period
+
+
+def max_step(corner_name):
+    return FAST_STEP if corner_name == "ff" else STEP
 
 
 def ramped_source(name, schedule):
@@ -114,7 +125,7 @@ def entry(code):
             tuple(held[f"weight[{k}]"] for k in range(8)))
 
 
-def deck_body(period, code, volts):
+def deck_body(period, code, volts, step=STEP):
     windows = schedule(period, len(volts))
     branch = interp.interpolator_branch(interp.PRODUCT_LEVEL.read_text())
     body = line_deck(branch, period, [(0.0, code)], [(0.0, entry(code))],
@@ -122,7 +133,7 @@ def deck_body(period, code, volts):
     steps = f" 0 {interp.STEP:.3g} uic"
     if body.count(steps) != 1:
         raise MeasurementError("the interp deck's transient line has changed, so its time step cannot be set")
-    return body.replace(steps, f" 0 {STEP:.3g} uic"), [end for _, end in windows]
+    return body.replace(steps, f" 0 {step:.3g} uic"), [end for _, end in windows]
 
 
 def level_delays(tap0, tap1, tap8, ends, period):
@@ -198,13 +209,11 @@ def find(corner, period, code, vctrl, seed=None, name="lock_point"):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     volts = levels(vctrl)
-    body, ends = deck_body(period, code, volts)
+    body, ends = deck_body(period, code, volts, max_step(corner.name))
     path = folder / "interp.sp"
     title = "* lock point" + ("" if seed is None else f", mismatch seed {seed}")
     path.write_text(deck(corner, title, body, seed))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ngspice.run(path, folder / "interp.log", minutes=60)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    _, cpu = timed_run(path, folder / "interp.log", minutes=60)
+    LEDGER.add(name, cpu)
     lock, delays = analyse(read(folder / "interp.txt"), period, volts, ends)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     return lock, volts, list(np.asarray(delays, float)), cpu

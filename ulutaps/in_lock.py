@@ -14,11 +14,11 @@ from .waveform import MeasurementError, crossings, phase_error, read
 LAST = 3  # cycles averaged for the static error and the power
 SETTLED_PS = 0.5
 # The reference starts at once, because the regulator's output rises to 0.65 V while the line draws
-# nothing and then rings once it does. The pump waits until that has settled: with vctrl held at the lock
-# point, the open-loop error stayed within 1 ps of its final value from 2.2 ns on at tt and ff and 4 GHz,
-# and the ringing at tt and 2.5 GHz had fallen below 1 ps by 2.85 ns.
+# nothing and then rings once it does. The pump waits until that has settled: at tt and 4 GHz the open-loop
+# error stayed within 3 ps of -28 ps from 1.3 ns after the first edge on. Starting the pump at 2.5 ns
+# instead widened the swing in lock at tt and 4 GHz from 0.96 to 1.71 ps (loop-bench-cost).
 REFERENCE_AT = 0.3e-9
-ENABLE_AT = 2.5e-9
+ENABLE_AT = 3e-9
 HOLD_MARGIN = 20e-12  # vctrl released this long before the pump starts
 IN_LOCK = 2e-9  # pump on before the step, about eight cycles at 4 GHz
 RESPONSE_CYCLES = 12

@@ -28,3 +28,11 @@ The failure sits in the guard samplers. At 1.66 ns clock_ls is high and phases 2
 ## Fix
 
 The held transistor run of the loop bench (ulutaps/in_lock.py) and the agree bench now take a 1 ps maximum step at every corner, which the plan asks for in timing benches anyway. The two-run form at ff stopped the same way in CI with 2 ps, at 0.52 ns (4 GHz) and 1.03 ns (2.5 GHz), this time with "trouble with node ref_in". With 1 ps the same ff deck at 4 GHz (taken from that CI run, run with `ngspice -b`) ran to its end: one period on every cycle, a correction of the right sign from -56.7 ps to -1.9 ps in sixteen cycles, g = 0.21 per cycle, 1.64 mW, in 13.5 minutes on the loaded machine. The whole loop (bench loop_whole, outside CI) still takes 2 ps. The held run now takes 1.25 ps at ff and 1 ps at tt and ss. The kit notes (Known here, Cost of simulation) give 1.25 ps as getting past the same point on the held loop at ff and 4 GHz for 16 % less CPU than 1 ps, with edges within 0.06 ps. We have not run the held loop at ff in its present form.
+
+## The held run at 2 ps
+
+At tt and 4 GHz the held run of the CI run of 769e451, rerun with a 2 ps maximum step in place of 1 ps, gave every error within 0.1 ps of the 1 ps run (last error −0.13 against −0.08 ps, spread 0.64 against 0.69 ps, overshoot 27.4 % in both, power 1.492 against 1.487 mW) for 583 s of CPU against 894 s, and 494 s with KLU, whose errors matched the default solver's to 0.01 ps. The held run now takes 2 ps and KLU at tt and ss.
+
+The same check at ff failed. The ff deck of that CI run, cut to 2.4 ns and run at 2 ps, stopped at 0.467 ns with "timestep too small", trouble with node xbuffer.n_y_1 (the default solver) or ref_in (KLU). That is the reference's first falling edge reaching the kit buffer, whose extracted cell has nodes of a few aF behind a few ohms. The reference comes from a source with 15 ps edges through 50 ohm, and we did not try slower edges or a larger source resistance for lack of time, so ff keeps 1.25 ps.
+
+- `ngspice -b in_lock.sp` on copies of that run's tt and ff decks with only the `.tran` line and the solver changed, with the start-up file that signoff writes (schematic).

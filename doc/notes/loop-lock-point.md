@@ -18,7 +18,8 @@ The bench now finds the lock point of the held code on transistors before the he
 - The deck is the interp bench's own: the phase generator on its regulator with the interpolator branch, which carry every load on vreg but the pump's bias, the reference and the receiver samplers as the loop sees them, with vctrl driven through 200 ohm.
 - vctrl takes three levels in one transient: the model's lock vctrl plus 30 mV through the power-up (to 3.3 ns at 4 GHz), then the model's vctrl and the model's vctrl less 20 mV. Each later level holds for 1 ns and then four launches. The delay of each level is the mean of its last three launches, and the lock vctrl comes from a quadratic in the log of the delay through the usable levels (`lock_control`, which the interp bench used before it replayed recorded taps).
 - A level is used only if its three launches agree within 3 ps and the line is shorter than 1.25 periods. At tt and 4 GHz the level 40 mV below the model's vctrl made the line 1.4 periods long (vreg 0.41 V), the launches were paired with the wrong tap 8 edges, and the level gave 266.6 ps where its launches ran 327 to 370 ps. The lock point from it was 0.2580 V, and the held run started 9.2 ps late. The step below is now the smaller one, because the delay grows fastest at low vreg.
-- The maximum time step is 2 ps, as in the line bench, because the lock point is needed to a few ps only.
+- The maximum time step is 4 ps at tt and ss and 2 ps at ff, because the lock point is needed to a few ps only. At tt and 4 GHz, 4 ps made each level 0.3 to 0.4 ps longer than 2 ps and moved the lock point by 0.17 mV, for 202 s of CPU against 319 s (loop-bench-cost.md).
+- The first level times its launches from 1.2 ns after the first reference edge, and ends a launch after them (2.55 ns at 4 GHz, 3.1 ns at 2.5 GHz). In the CI run's waveforms these launches agreed within 3 ps at every corner and rate.
 
 The held run then starts with vctrl and the filter chain at that level, and a bench source holds vctrl there through 200 ohm until 20 ps before the pump starts. It then releases vctrl through a switch that opens fully, with no charge of its own, so the pump starts from the lock point.
 
@@ -63,5 +64,5 @@ The whole configuration ran once in a fresh clone (`.ci/run`), each loop bench r
 | ff, 2.5 GHz | 14 | 1 | −1.39 ps (0.32 ps) | 1.39 ps | 1.165 mW | 0.088 | 2755 |
 
 - At ss and 4 GHz the error drifted from −3.7 to +4.7 ps over the cycles in lock, so the correction after the step could not be told from the drift and the run does not count as locked.
-- At ss and 2.5 GHz the model's settled vctrl (0.2545 V) left code 9 longer than 1.25 periods on the transistors, and 20 mV below it longer still, so only the level 30 mV above was usable and the bench stopped. The model's fit runs the line with single edges, which supply it more than the chip does (model-fit-chip-loads). Levels placed from the transistors' own delays, not the model's vctrl, would avoid this.
+- At ss and 2.5 GHz only the level 30 mV above the model's settled vctrl (0.2545 V) was usable and the bench stopped. The other two were short enough (389 and 435 ps, where 1.25 periods is 500 ps) and bracketed the period, but their last three launches still drifted by 4.7 and 3.8 ps, over the 3 ps a level may spread. The regulator settles more slowly at ss (427 MHz closed loop, against 1293 MHz at tt), and at 2.5 GHz one settling time and four launches hold each level for 2.6 ns. A longer hold at ss, or levels placed from the transistors' own delays, would avoid this. Neither has been done.
 - At tt and 4 GHz the last three errors spread 0.69 ps around −0.08 ps, which the 0.5 ps settling rule does not count as settled.

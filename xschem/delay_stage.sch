@@ -253,7 +253,7 @@ C {lab_pin.sym} 4400 330 0 0 {name=l182 lab=vss}
 C {capa.sym} 4700 300 0 0 {name=CB2 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 4700 270 0 0 {name=l183 lab=outn}
 C {lab_pin.sym} 4700 330 0 0 {name=l184 lab=vss}
-C {asap7/pfet.sym} 0 600 0 0 {name=NX1[5:0] model=pmos_rvt l=20n nfin=1}
+C {asap7/pfet.sym} 0 600 0 0 {name=NX1[3:0] model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 570 0 0 {name=l185 lab=vreg}
 C {lab_pin.sym} 20 630 0 0 {name=l186 lab=outn}
 C {lab_pin.sym} -20 600 0 0 {name=l187 lab=outp}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 20 770 0 0 {name=l189 lab=outn}
 C {lab_pin.sym} 20 830 0 0 {name=l190 lab=vss}
 C {lab_pin.sym} -20 800 0 0 {name=l191 lab=outp}
 C {lab_pin.sym} 20 800 0 0 {name=l192 lab=vss}
-C {asap7/pfet.sym} 400 600 0 0 {name=NX3[5:0] model=pmos_rvt l=20n nfin=1}
+C {asap7/pfet.sym} 400 600 0 0 {name=NX3[3:0] model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 420 570 0 0 {name=l193 lab=vreg}
 C {lab_pin.sym} 420 630 0 0 {name=l194 lab=outp}
 C {lab_pin.sym} 380 600 0 0 {name=l195 lab=outn}
@@ -273,4 +273,4 @@ C {lab_pin.sym} 420 770 0 0 {name=l197 lab=outp}
 C {lab_pin.sym} 420 830 0 0 {name=l198 lab=vss}
 C {lab_pin.sym} 380 800 0 0 {name=l199 lab=outn}
 C {lab_pin.sym} 420 800 0 0 {name=l200 lab=vss}
-T {cross-coupled pair of 6 units of 1 fin rvt: a skew between the sides decays to about half a stage; 1 fin left 0.85 a stage, so each tap's rise/fall skew rang down the line} 90 590 0 0 0.2 0.2 {}
+T {cross-coupled pair of 1-fin units, pmos 4 lvt and nmos 6 rvt: a skew between the sides decays to about half a stage at tt, where 1 fin left 0.85; the pmos half is lvt because at ff, -40 C and vreg 0.25 V an rvt pmos gave the slow pull-up side no lift, and the nmos half stays rvt, since there it fights that pull-up} 90 590 0 0 0.2 0.2 {}

@@ -2,7 +2,7 @@
 
 ## Design
 
-Per side, the stage is a main inverter of two 1-fin units, an always-on stacked pair of two units, and four binary banks whose input devices are 1-fin units and whose enable devices are 2-fin units, one beside each input unit. The cross-coupled pair between outp and outn is six 1-fin rvt units a device. Every device on a switching edge is a unit instance, so mismatch is drawn unit by unit, as the design review (R19) asked.
+Per side, the stage is a main inverter of two 1-fin units, an always-on stacked pair of two units, and four binary banks whose input devices are 1-fin units and whose enable devices are 2-fin units, one beside each input unit. The cross-coupled pair between outp and outn has four 1-fin lvt units a PMOS device and six 1-fin rvt units an NMOS device. Every device on a switching edge is a unit instance, so mismatch is drawn unit by unit, as the design review (R19) asked.
 
 | Device | Units | Fins a unit | Reason |
 |---|---|---|---|
@@ -11,7 +11,8 @@ Per side, the stage is a main inverter of two 1-fin units, an always-on stacked 
 | NA7, NA10 bank 0 inputs | 1 | 1 | the unit of the banks |
 | NA8, NA9 bank 0 enables | 1 | 2 | twice the input's fins |
 | banks 1 to 3 | 2, 4, 8 | 1 input, 2 enable | binary |
-| NX1 to NX4 cross-coupled pair | 6 | 1 | a skew between the sides decays to about half a stage |
+| NX1, NX3 cross-coupled pair, PMOS (lvt) | 4 | 1 | lifts the slow rising side at ff and vreg 0.25 V (delay_stage-low-supply-stall) |
+| NX2, NX4 cross-coupled pair, NMOS (rvt) | 6 | 1 | with the PMOS half, a skew between the sides decays to about half a stage |
 | CA1, CB1 load | | | 4 fF, unchanged |
 
 ## Symptom
@@ -33,7 +34,7 @@ A top step of 1.336 is past the tuning that ff gives code 15 (1.344, of which th
 
 ## Corners
 
-The delay stage bench (vreg 0.55 V) gives D(15)/D(0) of 3.99 at tt, 4.41 at ss (27.7 and 121.9 ps) and 3.59 at ff (15.1 and 54.2 ps). The pair is rvt against lvt drive, so it weighs more at ss and less at ff, and the span now leaves the 3.6 to 4.3 of the crossing row delay_stage_span at ss and sits on its lower end at ff. An lvt pair, or a pair switched with the banks so that it scales with the drive at every code, would narrow this. Neither was tried.
+The delay stage bench (vreg 0.55 V) gives D(15)/D(0) of 3.99 at tt, 4.41 at ss (27.7 and 121.9 ps) and 3.59 at ff (15.1 and 54.2 ps). The pair is rvt against lvt drive, so it weighs more at ss and less at ff, and the span now leaves the 3.6 to 4.3 of the crossing row delay_stage_span at ss and sits on its lower end at ff. An lvt pair, or a pair switched with the banks so that it scales with the drive at every code, would narrow this. The PMOS half has since been made lvt for the low supply at ff (delay_stage-low-supply-stall), which gives 3.97 at tt. The span at ss and ff has not been rerun on it.
 
 ## Runs
 

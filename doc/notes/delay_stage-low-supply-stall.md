@@ -4,25 +4,73 @@
 
 In the CI run of commit 769e451 the line bench stopped at ff with "segment 0 (code 0): tap 0 never rose". Its second transient holds vctrl at the low rail (0.1 of vdd) first, where the regulator gives vreg 0.26 V at ff and −40 °C. There tap 0 moved only between 0 and 0.13 V for 1.7 ns, then stayed near half of vreg. Every line row at ff therefore has no figure in that run. The spacing bench's run at ff and 4 GHz stopped in its regulator sweep at the low end as well ("the regulator sweep must rise with vctrl at every step").
 
-## Cause (partly found)
+The waveform of that run (line_rails_top) shows how tap 0 was lost. After power-up tap_p0 sat near 0.19 V until 0.9 ns and reached 0 only at 1.3 ns, while tap_p8 stayed near 0.15 V for the whole 2.7 ns of the low-rail segment. The single reference edge rises at 1.235 ns and is high for 0.74 ns. Tap_p0 began to rise at 1.8 ns and peaked at 0.128 V at 2.4 ns, just under the 0.130 V it is measured at, before the falling reference edge reached it.
 
-A scratch deck on the same run's ff header and cells (schematic) drives the reference buffer and four delay stages with all banks on (code 0, the fastest) from a fixed vreg, with a 2 GHz reference through 50 ohm and a kit buffer:
+## Cause
 
-| vreg | Buffer output inp | Stage 0 output | Stage 3 output |
+At ff, −40 °C and vreg near 0.25 V every device of the stage is deep in subthreshold, and the PMOS pull-up is far weaker than the NMOS pull-down. The bank enables make this worse, because the NMOS enables are driven from vdd while the PMOS enables see only vreg. A stage's falling output is therefore three to four times faster than its rising one, and the edge alternates between the two halves from stage to stage. The line is slow there with or without the cross-coupled pair. The 6-unit rvt pair is not what holds the outputs, but it does nothing to help the slow side, because an rvt PMOS at 0.25 V and −40 °C conducts almost nothing.
+
+Scratch decks drive the reference buffer and four stages from a fixed vreg, with 2.5 fF on every tap (schematic, ff). At code 15 and 0.25 GHz, with 2 ns for each edge, stage 0 behaves as follows:
+
+| Pair | Falling output | Rising output | Rising side at the end of the half period | Stage 1 |
+|---|---|---|---|---|
+| 6 rvt units a device (before) | 370 ps | 1,428 ps | 0.147 V | no edge |
+| no pair | 338 ps | 1,345 ps | 0.154 V | no edge |
+| 1 rvt unit a device | 344 ps | 1,359 ps | 0.153 V | no edge |
+| 6 lvt units a device | 809 ps | 1,494 ps | 0.167 V | no edge |
+
+Removing the pair speeds the stage by only 6 %, so the pair is not the cause. An all-lvt pair makes the falling side slower, because its NMOS half now fights the weak pull-up.
+
+With the reference at 0.125 GHz, stage by stage from stage 0 after the 5 ns edge, code 15 gives:
+
+| Pair | Stage 0 | Stage 1 | Stage 2 |
 |---|---|---|---|
-| 0.26 V | 0 to 0.266 V | 0 to 0.026 V | 0 to 0.258 V (not switching with the reference) |
-| 0.30 V | 0 to 0.314 V | 0 to 0.293 V | 0.246 to 0.308 V |
-| 0.35 V | 0 to 0.368 V | 0 to 0.357 V | 0 to 0.358 V |
+| 6 rvt units (before) | 776 ps | 2,668 ps | no edge within 4 ns |
+| 4 lvt units (pmos and nmos) | 857 ps | 2,036 ps | no edge |
+| 3 lvt pmos units, 6 rvt nmos units | 818 ps | 2,043 ps | no edge |
+| 4 lvt pmos units, 6 rvt nmos units (drawn) | 841 ps | 1,955 ps | 1,778 ps |
 
-The buffer still swings fully at 0.26 V, but the stages do not pass the edge below about 0.32 V. The stage now has a cross-coupled pair of six rvt units a device against lvt drive (delay_stage-cross-coupled-pair), where the earlier stage had one fin, and the earlier line ran at the low rail (range_low 0.44 GHz on its line bench). Cold, near threshold, the pair's hold on the outputs outlasts the drive's pull. We have not yet separated the pair's share from the stacked always-on pair's.
+## Fix
 
-The lock band is vreg 0.50 to 0.60 V, so locking is not affected, but the range rows hold the line from 10 to 90 % of vdd on vctrl, and a rail restart passes through the low rail.
+The pair's PMOS half is now four 1-fin lvt units a device and its NMOS half stays six 1-fin rvt units. When one output falls, the lvt PMOS lifts the slow rising side, while the rvt NMOS half stays weak at low supply, where it would oppose that pull-up. At tt the two halves together hold the sides as the 6-unit rvt pair did.
 
-## Fix (not done)
+At ff and vreg 0.25 V the drawn stage passes both codes (schematic, scratch decks):
 
-An lvt pair, or a pair switched with the banks so that it scales with the drive, should keep the stage switching at the low rail. The line rows at ff must then be run again, together with the spacing rows that the stronger pair was drawn for.
+- Code 0 at 0.25 GHz: every tap swings from 0 to 0.25 V, with stage delays of 311, 745, 475 and 658 ps against 309, 868, 402 and 834 ps before. The four stages take 2.19 ns against 2.41 ns.
+- Code 15 at 0.125 GHz: taps 1 and 2 swing fully, and the edge reaches tap 3 (stage delays 841, 1,955 and 1,778 ps). Before the change it stopped after tap 2.
+
+At tt the stage keeps its figures (schematic):
+
+| Figure | 6 rvt units | 4 lvt pmos, 6 rvt nmos | Source |
+|---|---|---|---|
+| D(0) at vreg 0.55 V | 20.39 ps | 20.16 ps | delay stage bench |
+| D(15) at vreg 0.55 V | 81.34 ps | 80.04 ps | delay stage bench |
+| D(15)/D(0) (row delay_stage_span, 3.6 to 4.3) | 3.989 | 3.969 | delay stage bench |
+| stage current at 4 GHz | 63.7 µA | 63.3 µA | delay stage bench |
+| D(14) at vreg 0.50 V | 74.4 ps | 73.5 ps | scratch, four stages at 1 GHz |
+| D(15) at vreg 0.50 V | 93.8 ps | 92.8 ps | scratch, as D(14) |
+| top step D(15)/D(14) | 1.260 | 1.263 | scratch, as D(14) |
+
+The decay of a deviation is measured as in the design review, R18. A +15 mV delvtrand step is placed on NA1 of stage 4, in a line of ten stages at tt, code 8, vreg 0.506 V and 4 GHz. The change of the tap_p/tap_n skew from one tap to the next, from tap 5 on, is:
+
+| Pair | Tap 5 | Tap 6 | Tap 7 | Tap 8 | Tap 9 | Ratios per stage |
+|---|---|---|---|---|---|---|
+| 6 rvt units (before) | −0.566 ps | +0.297 ps | −0.113 ps | +0.040 ps | −0.013 ps | 0.52, 0.38, 0.35, 0.33 |
+| 4 lvt pmos, 6 rvt nmos (drawn) | −0.526 ps | +0.274 ps | −0.103 ps | +0.036 ps | −0.013 ps | 0.52, 0.38, 0.35, 0.36 |
+| 4 lvt units | −0.515 ps | +0.252 ps | −0.087 ps | +0.027 ps | −0.008 ps | 0.49, 0.35, 0.31, 0.30 |
+| 3 lvt pmos, 6 rvt nmos | −0.545 ps | +0.321 ps | −0.133 ps | +0.054 ps | −0.021 ps | 0.59, 0.41, 0.41, 0.39 |
+
+The drawn pair loses a deviation as fast as the old one, so about a fifth of it is left two stages on. The delay shift that remains is −0.44 to −0.45 ps on every variant, and this is the step's true effect on the line delay. The all-lvt pair of four units decays faster, but its top step is 1.277 (D(14) 74.4 ps, D(15) 95.0 ps). That uses up the margin to 0.95 of the tuning ff gives code 15 (delay_stage-cross-coupled-pair), so it was not drawn.
+
+## Open
+
+The scratch decks do not carry the line's own tap loads or its regulated supply. Only the line bench at ff shows whether tap 0 now rises within the low-rail segment. The spacing rows at tt and ff have not been rerun on the drawn stage, and neither have the line rows at tt.
 
 ## Runs
 
-- The CI run of commit 769e451 (`.ci/run` in a fresh clone), line bench at ff, folder line_rails_top.
-- Scratch decks of the table: the CI run's ff header.spice and cells.spice, `reference_buffer` and four `delay_stage` instances with on = vdd and off = 0, a fixed vreg, `tran 1p 4n 0 2p uic`, the swings measured from 2 to 4 ns, each run with `ngspice -b` and the signoff start-up file.
+- Scratch decks (schematic, the signoff start-up file, `num_threads=1`): `build/scratch/stall/gen.py CORNER VREG CODE --freq F --tstop T --cells NETLIST --name NAME`. Each writes the reference buffer and four stages at a fixed vreg, with the reference through 50 ohm and a two-inverter driver, `tran 1p T 0 2p uic`, and 2.5 fF on every tap. `edges.py NAME VREG 4 EDGE_NS` prints the delays stage by stage and `show.py` prints the swings. The variants were the drawn netlist with the NX units edited (`v_orig`, `v_nopair`, `v_pair1`, `v_lvtpair`, `v_lvt3`, `v_lvt4`, `v_p3l`, `v_p4l`). Each ff run cost 40 to 85 CPU-s.
+  - `gen.py ff 0.25 15 --freq 0.25e9 --tstop 6.9 --from-ns 1` (first table), `gen.py ff 0.25 15 --freq 0.125e9 --tstop 9.9 --from-ns 1` (second table), `gen.py ff 0.25 0 --freq 0.25e9 --tstop 6.9 --from-ns 1` (code 0), `gen.py tt 0.5 14` and `15` with `--freq 1e9 --tstop 4.9` (top step, stages 2 and 3, rising and falling edges averaged).
+- `build/scratch/stall/decay.py --tag TAG --cells NETLIST` runs the ten-stage line twice (nominal, and with `delvtrand=0.015` on the NA1 units of stage 4) at tt, code 8, vreg 0.506 V and 4 GHz for 4 ns, and prints the deviation of every tap from 2.5 ns on. Each pair of runs cost about 250 CPU-s.
+- `signoff sim signoff/ulutaps.toml delay_stage --corner tt` on the stage before the change (163 CPU-s) and on the drawn stage (133 CPU-s).
+- The CI run of commit 769e451 (`.ci/run` in a fresh clone), line bench at ff, folder line_rails_top, for the waveform under Symptom.
+- A scratch deck with a 2 GHz reference at ff and vreg 0.26 V, code 0, reproduced the stall (stage 0 settled with both outputs low). At 0.5 GHz the same deck switched with or without the pair.

@@ -62,9 +62,13 @@ The decay of a deviation is measured as in the design review, R18. A +15 mV delv
 
 The drawn pair loses a deviation as fast as the old one, so about a fifth of it is left two stages on. The delay shift that remains is −0.44 to −0.45 ps on every variant, and this is the step's true effect on the line delay. The all-lvt pair of four units decays faster, but its top step is 1.277 (D(14) 74.4 ps, D(15) 95.0 ps). That uses up the margin to 0.95 of the tuning ff gives code 15 (delay_stage-cross-coupled-pair), so it was not drawn.
 
-## Open
+## Line bench at ff (not fixed)
 
-The scratch decks do not carry the line's own tap loads or its regulated supply. Only the line bench at ff shows whether tap 0 now rises within the low-rail segment. The spacing rows at tt and ff have not been rerun on the drawn stage, and neither have the line rows at tt.
+The line bench at ff on the drawn stage (schematic) no longer stops at the low-rail segment. It stops at the range figures instead, with "bounded ranges need a low-rail bound beyond every shortest delay". Its waveform at the low rail is almost the same as in the CI run. Tap_p0 settles to 0 at 1.3 ns, begins to rise at 1.8 ns and peaks at 0.131 V at 2.4 ns, just over the 0.130 V crossing. Tap_p8 stays near 0.15 V from power-up to the end of the segment. Code 0 therefore never reaches tap 8, and the bound left (segment end less the tap 0 crossing, about 0.3 ns) is shorter than code 15 at the high rail.
+
+The stall at the low rail comes mainly from the bench's timing at ff, not from the stage. At vreg 0.26 V and −40 °C the reference buffer takes about 0.3 ns and each stage 0.3 to 0.9 ns at code 0. The single edge is high for 0.74 ns, and it arrives 1.2 ns after power-up, while the line is still leaving the level it powered up at. The low-rail segment needs a longer power-up and a longer edge at ff (a window of several ns, as the single-edge form's 4 ns). That is a change to the line bench and has not been made.
+
+The spacing rows at tt and ff have not been rerun on the drawn stage, and neither have the line rows at tt. The delay stage bench at ff gives D(0) 14.89 ps, D(15) 53.37 ps and a span of 3.584 (3.59 before), still just under the 3.6 of delay_stage_span, which is unchanged.
 
 ## Runs
 
@@ -73,4 +77,6 @@ The scratch decks do not carry the line's own tap loads or its regulated supply.
 - `build/scratch/stall/decay.py --tag TAG --cells NETLIST` runs the ten-stage line twice (nominal, and with `delvtrand=0.015` on the NA1 units of stage 4) at tt, code 8, vreg 0.506 V and 4 GHz for 4 ns, and prints the deviation of every tap from 2.5 ns on. Each pair of runs cost about 250 CPU-s.
 - `signoff sim signoff/ulutaps.toml delay_stage --corner tt` on the stage before the change (163 CPU-s) and on the drawn stage (133 CPU-s).
 - The CI run of commit 769e451 (`.ci/run` in a fresh clone), line bench at ff, folder line_rails_top, for the waveform under Symptom.
+- `ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml line --corner ff` on the drawn stage, with an empty memo: line_preset 518.6 CPU-s, line_rails_top 794.7 CPU-s, 1,317 CPU-s in all. It exited 1 before printing figures, so it printed no bench_cpu_s.
+- `signoff sim signoff/ulutaps.toml delay_stage --corner ff` on the drawn stage (109 CPU-s).
 - A scratch deck with a 2 GHz reference at ff and vreg 0.26 V, code 0, reproduced the stall (stage 0 settled with both outputs low). At 0.5 GHz the same deck switched with or without the pair.

@@ -36,8 +36,8 @@ The pair's PMOS half is now four 1-fin lvt units a device and its NMOS half stay
 
 At ff and vreg 0.25 V the drawn stage passes both codes (schematic, scratch decks):
 
-- Code 0 at 0.25 GHz: every tap swings from 0 to 0.25 V, with stage delays of 311, 745, 475 and 658 ps against 309, 868, 402 and 834 ps before. The four stages take 2.19 ns against 2.41 ns.
-- Code 15 at 0.125 GHz: taps 1 and 2 swing fully, and the edge reaches tap 3 (stage delays 841, 1,955 and 1,778 ps). Before the change it stopped after tap 2.
+- Code 0 at 0.25 GHz: every stage output swings from 0 to 0.25 V, with stage delays of 311, 745, 475 and 658 ps against 309, 868, 402 and 834 ps before. The four stages take 2.19 ns against 2.41 ns.
+- Code 15 at 0.125 GHz: the outputs of stages 0 and 1 swing fully, and the edge reaches the output of stage 2 (stage delays 841, 1,955 and 1,778 ps). Before the change it went no further than stage 1's output.
 
 At tt the stage keeps its figures (schematic):
 

@@ -79,4 +79,5 @@ The spacing rows at tt and ff have not been rerun on the drawn stage, and neithe
 - The CI run of commit 769e451 (`.ci/run` in a fresh clone), line bench at ff, folder line_rails_top, for the waveform under Symptom.
 - `ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml line --corner ff` on the drawn stage, with an empty memo: line_preset 518.6 CPU-s, line_rails_top 794.7 CPU-s, 1,317 CPU-s in all. It exited 1 before printing figures, so it printed no bench_cpu_s.
 - `signoff sim signoff/ulutaps.toml delay_stage --corner ff` on the drawn stage (109 CPU-s).
+- A copy of that run's line_rails_top deck cut to the low rail (code 0, vctrl 0.0735 V, one reference edge at 3 ns held high for 2.5 ns, 7 ns in all) was stopped by its 900 s time limit before it wrote a waveform, so the longer power-up and edge are not yet shown to pass.
 - A scratch deck with a 2 GHz reference at ff and vreg 0.26 V, code 0, reproduced the stall (stage 0 settled with both outputs low). At 0.5 GHz the same deck switched with or without the pair.

@@ -386,9 +386,10 @@ def measure_pump(corner, temperature):
 LINE_TARGETS = {"low": 0.45, "high": 0.65, "floor": 0.33}  # vreg of the runs beside the preset
 LINE_CODES = {"low": (2, 7, 11, 13, 15), "high": (2, 7, 11, 13, 15), "floor": (0, 7),
               "end_preset": (2, 7, 11, 15), "end_high": (7, 13)}
-# The line runs' maximum step. 4 ps halves their cost, but it lengthened code 0 at ss enough to read late
-# at 4 GHz from the preset, which failed 9 cold starts (model-fit-line-step), so the fit keeps 2 ps.
-LINE_STEP = line.STEP
+# The line runs' maximum step. 4 ps halves their cost and lengthens every code by 0.2 to 0.5 ps. With the
+# 16-fin preset cell that put code 0 at ss past a 4 GHz period and failed 9 cold starts (model-fit-line-step);
+# the 13-fin cell gives code 0 at ss about 20 ps of margin there.
+LINE_STEP = 4e-12
 WINDOW_MARGIN = 0.25e-9  # beyond launch and the expected delay, for tap 0's own latency
 SENSITIVITY_GUESS = 1.8
 

@@ -474,7 +474,9 @@ LEAD = 20e-12  # code change ahead of the segment's first reference edge
 LATENCY = 70e-12  # reference edge to tap 0, through both buffers
 ARRIVAL = 30e-12  # room after the expected tap 8 edge
 FASTEST, SLOWEST_RATE = 250e-12, 400e-12  # periods at the band's ends
-LOW_WINDOW = 1.5e-9
+# Code 0 at the low rail, one edge high for half the window. At ff (vreg 0.26 V) the reference buffer and
+# a stage take about 0.3 and 0.5 ns, so tap 0 barely crossed within a 1.5 ns window (delay_stage-low-supply-stall).
+LOW_WINDOW = 3.0e-9
 SETTLE_CYCLES = 3  # after a change of rate
 # Longest line run at 4 GHz. At tt and the preset, codes 13 to 15 (1.8 periods and more) lost edges at 4 GHz.
 FAST_LIMIT = 0.40e-9

@@ -316,3 +316,33 @@ def test_ff_starts_at_2_ps(monkeypatch, tmp_path):
     line.sweep(Place(tmp_path, "ff"), "case", [Segment(0, 0.3, 250 * PS, 500 * PS)])
     assert steps == ["2e-12", "1e-12"]
     assert line.rate_steps("ss") == line.RATE_STEPS
+
+
+def test_missed_high_rail_codes_run_again_in_windows_from_their_preset_delay():
+    from ulutaps.line import high_segments, high_period, window
+    preset = [100e-12 + 40e-12 * code for code in range(16)]
+    segments = high_segments(0.7, preset, [13, 15])
+    assert [segment.code for segment in segments] == [13, 15]
+    assert all(abs(segment.vctrl - HIGH_SHARE * 0.7) < 1e-12 for segment in segments)
+    last = segments[1]
+    assert last.period == high_period(preset[15])
+    assert last.length == window(preset[15], last.period)
+    assert segments[0].length == window(preset[13], segments[0].period) + SETTLE_CYCLES * segments[0].period
+
+
+def test_no_high_rail_rerun_when_every_code_arrived(monkeypatch):
+    from ulutaps import line
+    monkeypatch.setattr(line, "sweep", lambda *arguments: (_ for _ in ()).throw(AssertionError("no rerun expected")))
+    delays, supplies = line.high_again(None, [1e-10] * 16, [5e-11] * 16, [0.6] * 16)
+    assert delays == [5e-11] * 16 and supplies == [0.6] * 16
+
+
+def test_a_missed_high_rail_code_takes_its_rerun_delay(monkeypatch):
+    from ulutaps import line
+
+    class Corner:
+        vdd = 0.7
+
+    monkeypatch.setattr(line, "sweep", lambda corner, name, segments: ([4.5e-10], [0.61], [1e-9]))
+    delays, supplies = line.high_again(Corner(), [1e-10] * 15 + [6e-10], [5e-11] * 15 + [math.inf], [0.6] * 16)
+    assert delays[15] == 4.5e-10 and supplies[15] == 0.61 and delays[:15] == [5e-11] * 15

@@ -388,7 +388,7 @@ def held_loop(corner, period, report):
     report("code", code)
 
     volts = lock_point.levels(vctrl)
-    body, ends = lock_point.deck_body(period, code, volts)
+    body, ends = lock_point.deck_body(period, code, volts, lock_point.max_step(corner.name))
     wave = simulate(corner, "lock_point", "interp.sp", in_lock.deck(corner, "* lock point", body), "interp.txt",
                     "lock_point", minutes=60)
     lock, delays = lock_point.analyse(wave, period, volts, ends)

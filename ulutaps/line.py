@@ -816,6 +816,30 @@ def bounded_ranges(shortest, longest_bound, band=BAND_GHZ):
             "coverage_pct": 100.0 * covered.mean(), "overlap_min_pct": float(min(overlaps)), "overlaps": overlaps}
 
 
+def high_segments(vdd, preset, codes):
+    """The codes that missed their window at the high rail, again in windows sized from their whole delay
+    at the preset, which bounds the delay at the high rail from above."""
+    segments = []
+    for index, code in enumerate(codes):
+        period = high_period(preset[code])
+        extra = SETTLE_CYCLES * period if index == 0 else 0.0
+        segments.append(Segment(code, HIGH_SHARE * vdd, period, window(preset[code], period) + extra))
+    return segments
+
+
+def high_again(corner, preset, delays, supplies):
+    """The high rail's delays and supplies, with any code that missed its window at the guessed delay run
+    again at its preset delay. At ss code 15 missed a window sized at 0.75 of it."""
+    missed = [code for code, delay in enumerate(delays) if math.isinf(delay)]
+    if not missed:
+        return list(delays), list(supplies)
+    found, vregs, _ = sweep(corner, "high_again", high_segments(corner.vdd, preset, missed))
+    delays, supplies = list(delays), list(supplies)
+    for code, delay, vreg in zip(missed, found, vregs):
+        delays[code], supplies[code] = delay, vreg
+    return delays, supplies
+
+
 def measure(corner, report):
     """Run the line bench at this corner, on the chip's loads at the rate, and report its figures."""
     vctrl_preset, vreg_preset_cell, vctrl_top = preset_levels(corner)
@@ -835,6 +859,7 @@ def measure(corner, report):
     held = sorted(held)
     last = last_segments(corner.vdd, held, preset, supplies, vctrl_top)
     delays, vregs, bounds = sweep(corner, "rails_top", last)
+    delays[-16:], vregs[-16:] = high_again(corner, preset, delays[-16:], vregs[-16:])
     low, low_bound, low_supply = delays[0], bounds[0], vregs[0]
     top = dict(zip(held, zip(delays[1:1 + len(held)], vregs[1:1 + len(held)])))
     shortest, high_supplies = delays[-16:], vregs[-16:]

@@ -299,9 +299,13 @@ signoff/pending hold them open until then.
      - Each bench simulates only what its rows need, the mismatch benches run 5 fixed seeds in CI
        and 20 in a recorded make target, parallel single-thread runs inside a bench, and every
        bench prints its CPU seconds.
-     - Every bench prints bench_cpu_s. The line bench costs 1,840 CPU-s a corner (was 4,200 to
-       5,700), and the spacing and interp benches run in CI. The README gives the CI run's wall time and
-       CPU. Open (ci-cost)
+     - Every bench prints bench_cpu_s. Benches share identical decks through a memo keyed by content,
+       so the model's fit runs once a corner and the loop's lock point and held run once a corner and
+       rate for the loop, spacing and interp benches; line, fit, lock point and held runs take 4 or
+       2 ps steps; the model bench runs cold starts at the corner's own temperature and one ramp a
+       drift run; the monitor bench searches each onset within one run and is in CI. .ci/run in a
+       fresh clone of 28e2f1c took 3,549 s on 8 cores and about 24,700 CPU-s. Open, about twice the
+       12,000 CPU-s (ci-cost)
    * - R24
      - B
      - model_agreement 101 % (2.5 GHz) and 113 % (4 GHz) at tt. The model acts continuously, so it
@@ -342,6 +346,9 @@ signoff/pending hold them open until then.
        before the search's first reading.
      - The line bench runs at the rate on the chip's own vreg loads. The interpolator moves vreg
        by 0.58 mV at ss (supply bench); the monitor stage stays on the line's supply, since it
-       replicates stage 0, and the line bench carries it. The preset settles in 3.3 ns at ss (preset
-       bench). Open: the model's fit and the whole loop's start code (model-fit-chip-loads,
-       loop-whole-start, sweeps-record)
+       replicates stage 0, and the line bench carries it. The preset settles in 3.6 ns at ss (preset
+       bench), and its diode of 13 fins in place of 16 gives code 0 at ss 228.8 ps at the preset on
+       the chip's loads. The whole loop takes its start code from the line bench's preset sweep and,
+       on commit c806a45, locks from its preset start at ss and 4 GHz (loop-whole-ss-start). Open: the
+       model's fit on the chip's loads and the whole loop at tt and ff (model-fit-chip-loads,
+       sweeps-record)

@@ -23,7 +23,7 @@ The loop is an analog-digital dual-loop adaptive-bandwidth DLL. A digital search
    samplers on lclk: rail_low (sampler_pmos), rail_high (sampler), vctrl against rail_ladder
    phase_mux x2 on vreg taps ─> interpolator on vreg ─> level_shifter ─> iclk
    reference_detector: reference edges recharge an RC; ref_lost after about 5 ns without edges
-   preset_reference: an slvt diode from 6.5 kohm, the preset level for the filter (vreg about 0.50 V)
+   preset_reference: an slvt diode of 13 fins from 6.5 kohm, the preset level for the filter (vreg about 0.49 to 0.52 V)
    ulutaps_logic (SystemVerilog): ulutaps_registers (pclk, APB) and ulutaps_control (lclk)
      ─> code, preset, pump_on, selects, weights; status, code and monitor_count back to pclk
 ```
@@ -32,47 +32,49 @@ Leaf cells are xschem schematics in xschem/, with the reason for each size besid
 
 ## Results
 
-Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). Every figure below, except the monitor rows, comes from one run of .ci/run in a fresh clone of commit 769e451 with an empty HOME, started at 16:28 on 2026-12-21 on this machine's 8 cores with nothing else running but three short scratch decks (the CI run). That commit holds the cells and benches of this revision, and the later commits change only signoff/pending, the notes and the documents to match the run. Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says model. No figure comes from an extracted layout. "No figure" means the bench stopped at that corner, with the cause in signoff/pending.
+Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). Every figure below comes from one run of .ci/run in a fresh clone of commit 28e2f1c with an empty HOME and an empty memo, started at 23:12 on 2026-12-21 on this machine's 8 cores, with one other ngspice run (the whole loop at ss) sharing the machine for its first 25 minutes (the CI run). Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says model. No figure comes from an extracted layout. "No figure" means the bench stopped at that corner, with the cause in signoff/pending.
 
-In the CI run the spec check passed 8 of its 31 items and took 6,876 s of wall time. The fault check passed (the planted search bug gave 9 unlisted failures of the logic bench), and the run ended SIGNOFF FAIL, because rows that were met before this revision had no figure at ss or ff and that commit's signoff/pending did not list them. The present signoff/pending lists every row without a figure or over its limit, with its cause, so the same figures would end SIGNOFF OPEN, but the final commit itself has not been run through .ci/run.
+The CI run ended SIGNOFF FAIL: the spec check passed 10 of its 31 items, and besides the rows listed in signoff/pending the logic bench had one unlisted failure (ref_lost_2.5g_to_4g, a known fault of the model after a rate change, now listed as a miss), which also left the planted search bug nothing to catch. The final commit differs from 28e2f1c in signoff/pending, in a retry for a high-rail code that misses its window in the line bench (the cause of every line row's missing figure at ss), and in the interp bench's lock point step at ff. It was run through .ci/run once more in a fresh clone, with the first run's memo copied in so that unchanged decks were not simulated again (the check run); its verdict is given below the table.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.00 GHz | no figure | no figure | open: the line bench stops at ss and ff |
-| range_high | ≥ 4.0 GHz | 9.61 GHz | no figure | no figure | open, as range_low |
-| range_coverage | 100 % | 100 % | no figure | no figure | open, as range_low |
-| code_overlap | ≥ 20 % | 83.2 % | no figure | no figure | open, as range_low |
-| spacing_4g (5 seeds) | ≤ 4 ps | 2.99 ps | no figure | no figure | met at tt |
-| spacing_2g5 (5 seeds) | ≤ 6 ps | 3.78 ps | no figure | 5.27 ps | met at tt and ff |
+| range_low | ≤ 2.5 GHz | 1.08 GHz | no figure | 0.48 GHz | open at ss |
+| range_high | ≥ 4.0 GHz | 9.64 GHz | no figure | 13.54 GHz | open at ss |
+| range_coverage | 100 % | 100 % | no figure | 100 % | open at ss |
+| code_overlap | ≥ 20 % | 83.1 % | no figure | 96.2 % | open at ss |
+| spacing_4g (5 seeds) | ≤ 4 ps | 2.90 ps | 3.57 ps | 2.31 ps | met |
+| spacing_2g5 (5 seeds) | ≤ 6 ps | 4.11 ps | no figure | 5.62 ps | open at ss |
 | lock_tt | locked | 1 (4 GHz) | | | met |
-| lock | locked | 1 at 4 and 2.5 GHz | 0 at 4 GHz; 2.5 GHz no figure | 1 at 4 and 2.5 GHz | open at ss |
-| static_error | ≤ 4 ps | no figure (−0.08 ps, spread 0.69 ps) | no figure (+4.7 ps, spread 1.07 ps) | 1.64 ps | open |
-| power | ≤ 3 mW | 1.49 mW (4 GHz) | | | met |
-| drift_error (model) | ≤ 8 ps | 1.85 ps | 2.38 ps | 1.39 ps | met |
+| lock | locked | 1 at 4 and 2.5 GHz | 1 at 4 GHz; 2.5 GHz no figure | 1 at 4 and 2.5 GHz | open at ss and 2.5 GHz |
+| static_error | ≤ 4 ps | no figure (−0.40 ps, spread 0.50 ps) | no figure (+2.89 ps, spread 0.93 ps) | 1.62 ps | open |
+| power | ≤ 3 mW | 1.50 mW (4 GHz) | | | met |
+| drift_error (model) | ≤ 8 ps | 1.39 ps | 1.98 ps | 0.91 ps | met |
 | drift_lock (model) | 0 drops | 0 | 0 | 0 | met |
-| bandwidth_low (model) | ≥ 0.02 | 0.053 | 0.046 | 0.059 | met |
-| bandwidth_high (model) | ≤ 0.05 | 0.085 | 0.076 | 0.089 | open |
-| one_period (model) | 0 | 0 of 432 | 2 of 432 | 0 of 192 | open at ss |
+| bandwidth_low (model) | ≥ 0.02 | 0.043 | 0.037 | 0.047 | met |
+| bandwidth_high (model) | ≤ 0.05 | 0.068 | 0.061 | 0.074 | open |
+| one_period (model) | 0 | 0 of 132 | 0 of 192 | 0 of 96 | met |
 | model_agreement | ≤ 20 % | | | | open: the agree bench runs in make sweeps, not run |
 | random_jitter | ≤ 2 ps rms | | | | open: bench not built |
-| monitor_clear | ≥ 5 ps | 8.19 ps (monitor bench, seeds 1 to 5, outside CI) | 6.87 ps | 8.87 ps | open: met, but the bench is not in CI |
-| monitor_flag | ≤ 15 ps | 19.90 ps (as monitor_clear) | 25.76 ps | 14.43 ps | open: the late onset lies past 15 ps at tt and ss without mismatch |
-| interp_step | ≤ 2 LSB | 1.07 / 1.20 LSB | no figure | 1.16 / 1.61 LSB | open at ss (4 / 2.5 GHz) |
-| interp_forward | ≥ 0 LSB | 0.86 / 0.73 LSB | no figure | 0.78 / 0.50 LSB | open at ss |
-| interp_inl (stretch) | ≤ 1 LSB | 0.29 / 0.52 LSB | no figure | 0.38 / 0.88 LSB | printed |
+| monitor_clear | ≥ 5 ps | 8.06 ps | 7.00 ps | 9.29 ps | met |
+| monitor_flag | ≤ 15 ps | 20.13 ps | 26.13 ps | 15.86 ps | open |
+| interp_step | ≤ 2 LSB | 1.08 / 1.24 LSB | 1.27 LSB / no figure | no figure | open at ss (2.5 GHz) and ff |
+| interp_forward | ≥ 0 LSB | 0.86 / 0.69 LSB | 0.82 LSB / no figure | no figure | open, as interp_step |
+| interp_inl (stretch) | ≤ 1 LSB | 0.27 / 0.54 LSB | 0.64 LSB / no figure | no figure | printed |
 | supply_ripple (stretch) | ≤ 5 ps | | | | printed unmeasured |
-| logic_bench | 0 | 0 unlisted failures (12 of 14 cases pass; cal_fail_2g and cal_fail_5g are listed misses) | | | met |
+| logic_bench | 0 | 1 unlisted failure (11 of 14 cases pass) | | | now a listed miss |
 | logic_reset | 0 | 0 unknown outputs | | | met |
 | logic_route, logic_slack_slow, logic_slack_fast | 0, ≥ 0 ns | | | | open: flow not built |
 | rail_flags (project) | 1 | 1 | 1 | 1 | met |
-| search_low (project) | ≤ 238 ps | 187.7 ps | no figure | no figure | open, as range_low |
-| search_high (project) | ≥ 420 ps | 686.0 ps | no figure | no figure | open, as range_low |
-| code_steps (project) | ≤ 0.95 | 0.816 | no figure | no figure | open, as range_low |
-| lock_supply (project) | ≤ 0.60 V | 0.528 V | no figure | no figure | open, as range_low |
+| search_low (project) | ≤ 238 ps | 169.5 ps | no figure | 122.9 ps | open at ss |
+| search_high (project) | ≥ 420 ps | 630.1 ps | no figure | 431.3 ps | open at ss |
+| code_steps (project) | ≤ 0.95 | 0.883 | no figure | 1.015 | open |
+| lock_supply (project) | ≤ 0.60 V | 0.552 V | no figure | 0.606 V | open |
 
-The phase spacing, which missed its rows by three times before this revision (15.0 ps over 20 seeds at tt and 4 GHz), now meets them wherever the spacing bench runs: each phase is taken at the tap_p/tap_n crossing, the cross-coupled pair holds the two halves together, and the main and bank devices are unit arrays. The stronger pair has a cost: at ff the line stops passing edges below vreg 0.32 V, so the line bench stops at the low rail there (doc/notes/delay_stage-low-supply-stall.md). At ss the line bench now runs at the rate on the chip's own vreg loads, and code 0 at the preset takes more than a 4 GHz period, which the earlier single-edge bench hid (design review, R27). The preset level must rise at ss, and the line bench must run code 15 at the high rail at a slower reference (doc/notes/line-bench-ss-window.md). These are the causes of most of the missing figures at ss and ff.
+The interp figures are at 4 / 2.5 GHz. CHECK_RUN_VERDICT
 
-The held transistor loop starts at the transistors' own lock point, and at tt and ff it starts within 0.2 to 2 ps of lock. Its response to a tenth-of-a-period step gives BW/Fref of 0.088 to 0.161 where the response's shape fits (tt at 2.5 GHz, ff at both rates), above the model's 0.076 to 0.089 and the row's 0.05, as the design review's R26 found.
+The delay stage's cross-coupled pair now has lvt units on its pmos half, so the line switches down to vreg 0.25 V at ff and the line bench gives every figure there (doc/notes/delay_stage-low-supply-stall.md). The preset cell's diode went from 16 fins to 13, which gives code 0 at ss its margin to search_low on the chip's loads at the rate (228.8 ps on a two-segment run), but raises vreg at the preset at ff, where code_steps and lock_supply now miss by 7 % and 6 mV (doc/notes/preset-level.md). With that preset and a start code taken from the line bench's own preset sweep, the whole transistor loop from its preset start locks at ss and 4 GHz (doc/notes/loop-whole-ss-start.md), which the design review's R27 found it did not.
+
+The held transistor loop starts at the transistors' own lock point. Its response to a tenth-of-a-period step gives BW/Fref of 0.039 and 0.151 at tt (2.5 and 4 GHz) and 0.050 and 0.091 at ff, where the response's shape fits the assumed correction (a correction reaching the line over three cycles, with an optional slow return, checked against the waveform's overshoot), against the model's 0.061 to 0.074 and the row's 0.05 (design review, R26).
 
 ![Lock transient at tt and 4 GHz](doc/lock_transient.png)
 
@@ -80,8 +82,9 @@ The plot is the whole transistor loop at tt and 4 GHz (schematic) from an earlie
 
 | CI run | Figure |
 |---|---|
-| wall time of .ci/run, 8 cores | 8,225 s (spec check 6,876 s, then the fault check 1,311 s, the logic bench again alone on the machine), past CI's 120 minutes |
-| CPU of every process, simulators included | about 49,900 s up to the end of the spec check (signoff's own CPU and that of the benches it had waited for, read from /proc), plus about 1,750 s for the fault check's logic bench |
+| wall time of .ci/run, 8 cores, fresh clone of 28e2f1c, empty memo | 3,549 s (build and pytest about 1 minute, spec check 3,468 s, fault check 34 s) |
+| CPU of every process it waited for, simulators included (bash times) | 24,180 s user and 504 s system, about 24,700 CPU-s |
+| the same with a machine of 2 cores (estimate from the CPU) | about 12,400 s, past CI's 7,200 s |
 
 ## Running it
 
@@ -105,22 +108,22 @@ Block benches run one at a time while designing, for example `signoff sim signof
 A whole transistor loop from the preset start to lock takes 38 to 47 s of CPU a simulated ns on a free core (one ngspice thread, trap, 2 ps maximum step, about 1830 devices evaluated after merging parallel unit devices), so 50 to 90 minutes a corner. That is past the 30 minutes a corner after which the specification lets two runs stand in, so the rows lock, lock_tt, static_error and power use the two-run form (ulutaps/two_run.py):
 - the settling run is the model fitted to the blocks at the corner, from the preset start one code below the code that the fitted line reads late at the preset, to lock with lock_cycles 8;
 - the transistor run first finds the transistors' own lock point for the settled code: the line on its regulator with the chip's vreg loads holds vctrl at three levels in one transient, and the lock vctrl is solved from their delays (ulutaps/lock_point.py);
-- the whole deck then holds that code with vctrl started and held at the lock point until 20 ps before the pump starts, runs about 2 ns in lock, and then delays every later reference edge by a tenth of a period for twelve cycles (ulutaps/in_lock.py, 1 ps steps, 1.25 ps at ff). It must show the line one period long on every cycle and a correction of the right sign after the step. The static error is the mean of the last three cycles before the step, given only when they lie within 0.5 ps, and power is taken over the same cycles. The step's response gives the transistors' own bandwidth, quoted only where the assumed response (a correction reaching the line over three cycles, with an optional slow return) fits the waveform's shape (doc/notes/loop-bandwidth.md).
+- the whole deck then holds that code with vctrl started and held at the lock point until 20 ps before the pump starts, runs about 2 ns in lock, and then delays every later reference edge by a tenth of a period for twelve cycles (ulutaps/in_lock.py, KLU, 2 ps steps, 1.25 ps at ff, where 2 ps stops inside the kit buffer). It must show the line one period long on every cycle and a correction of the right sign after the step. The static error is the mean of the last three cycles before the step, given only when they lie within 0.5 ps, and power is taken over the same cycles. The step's response gives the transistors' own bandwidth, quoted only where the assumed response (a correction reaching the line over three cycles, with an optional slow return) fits the waveform's shape (doc/notes/loop-bandwidth.md).
 
-Every bench that uses the model fits it to its own transistor runs at its corner, since benches share no results. Every bench prints its CPU seconds, its simulations included, as bench_cpu_s. The CI run's figures, with eight benches and their pools sharing the 8 cores, where a deck runs up to 2.5 times slower a simulated ns than on a free core:
+Benches share their transistor runs through a memo (ulutaps/memo.py): a deck whose text and every file it reads are the same in content as a deck already run in this build folder is not run again, and its outputs are copied back. The model's fit at a corner is thus run once for the model, loop, spacing, interp and logic benches, and the loop bench's lock point and held run once for the loop, spacing and interp benches. The memo lives in build/memo (ULUTAPS_MEMO names another folder, and ULUTAPS_MEMO=off runs every deck), so a fresh clone starts with an empty memo. Every bench prints its CPU seconds, its simulations included, as bench_cpu_s, and a deck taken from the memo counts 0 s there. The CI run's figures follow. A bench's figure includes the shared runs it happened to reach first (the fit at a corner, the lock point and held run at a corner and rate) and counts 0 s for those it took from the memo, so the figures of one corner add up to that corner's cost but a single figure does not stand for its bench alone.
 
 | Bench | bench_cpu_s a run in the CI run |
 |---|---|
-| line (two transients at the rate on the chip's loads) | 1,217 (tt); ss and ff stopped |
-| loop, two-run form, one rate (fit about 1,700, lock point 280 to 380, held run 810 to 1,310) | 2,504 to 2,755 |
-| model (fits at three temperatures, cold starts, drift ramps, bandwidth) | 6,725 (tt), 7,262 (ss), 4,831 (ff) |
-| spacing, five seeds, one rate | 696 to 1,191 where it finished |
-| interp, one rate | 537 to 936 where it finished |
-| logic (fit at tt, 14 cases), and again under the logic fault | 1,750 |
-| monitor, five seeds (make sweeps only, measured outside CI with an empty memo) | 424 (tt), 426 (ss), 848 (ff) |
+| line (two transients at the rate on the chip's loads, 4 ps steps, 2 ps at ff) | 808 (tt), 1,292 (ff); ss stopped |
+| model (the fit's remaining temperature-end runs, cold starts at the corner's temperature, six drift ramps, phase steps) | 1,434 (tt), 1,243 (ss), 1,328 (ff) |
+| loop, one rate (lock point 4 ps, 2 ps at ff; held run 2 ps, 1.25 ps at ff) | 426 to 1,474 |
+| spacing, five seeds, one rate (it reached most corners' fits first) | 780 to 2,797 |
+| interp, one rate | 45 to 358 |
+| monitor, five seeds, 4 GHz | 518 (tt), 447 (ss), 843 (ff) |
+| logic (14 cases around the fit at tt from the memo) | 5 |
 | pump offset, five seeds (make sweeps only, measured outside CI) | 179 to 209 |
 
-The sign-off costs about four times the 12,000 CPU-s that the plan allows for three corners, so it does not fit a CI machine of 2 cores, and on 8 cores it runs past CI's 120 minutes (ci-cost in signoff/pending). The agree and monitor benches run in make sweeps and not in CI for the same reason. Most of the cost is the model fit, repeated by every loop bench run and by the model and logic benches, and the loop's held transistor run.
+The sign-off costs about twice the 12,000 CPU-s that the plan allows for three corners. It fits CI's 120 minutes on 8 cores with about an hour to spare, but not on a machine of 2 cores (ci-cost in signoff/pending). The largest parts left are the spacing bench's seeds, the model's fit and drift runs and the loop's held runs. The agree bench runs in make sweeps and not in CI, for its cost.
 
 ## Repository
 

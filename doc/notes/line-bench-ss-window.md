@@ -46,3 +46,7 @@ search_low is missed because code 0 at the preset needs 248.9 ps at 4 GHz on the
 
 - The CI run of commit 769e451 (`.ci/run` in a fresh clone), line bench at ss, folder line_rails_top.
 - `rm -rf build/memo-line && ULUTAPS_MEMO=$PWD/build/memo-line ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml line --corner ss`, folders line_preset and line_rails_top (4 ps steps, bench_cpu_s 792).
+
+## On the stage with lvt units in its pair
+
+In the CI run of 28e2f1c (fresh clone, schematic) code 15 at ss missed its high-rail window again: the window is sized at 0.75 of the code's preset delay, and with the redrawn pair and the 13-fin preset the longest codes at the high rail no longer fit that share. A code that misses its window at the high rail is now run once more, alone, in a window and at a reference sized from its whole preset delay, which bounds its high-rail delay from above (ulutaps/line.py, high_again). It costs a second short transient only where a code missed.

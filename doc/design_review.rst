@@ -288,9 +288,10 @@ signoff/pending hold them open until then.
      - The monitor clocks are placed by the samplers' decision instants, with an advance that
        tracks the decision delay over corners, or the roles swapped so that the delay cancels.
      - Each monitor clock is one vdd gate after its shifter where tap 0 has two, so the advance
-       tracks the samplers over corners. Without mismatch the window is centred within 1.5 ps of lock
-       at tt, ss and ff. Over seeds 1 to 5 at tt the onsets span 4.35 to 15.45 ps. Monitor bench in
-       make sweeps, open (ulutaps:spec:monitor_clear, monitor-sigma, bench-monitor-ci)
+       tracks the samplers over corners. Without mismatch the window was centred within 1.5 ps of lock
+       at tt, ss and ff on the earlier stage. The monitor bench is in CI: in the run of 28e2f1c
+       monitor_clear is met (7.00 to 9.29 ps) and monitor_flag is not (15.86 to 26.13 ps), since both
+       clocks moved late when the stage grew. Open (ulutaps:spec:monitor_flag, monitor-sigma)
    * - R23
      - B
      - The sign-off cost about 69,000 CPU-s at three corners (fourteen model fits were 45 % of it),

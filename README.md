@@ -34,14 +34,14 @@ Leaf cells are xschem schematics in xschem/, with the reason for each size besid
 
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). Every figure below comes from one run of .ci/run in a fresh clone of commit 28e2f1c with an empty HOME and an empty memo, started at 23:12 on 2026-12-21 on this machine's 8 cores, with one other ngspice run (the whole loop at ss) sharing the machine for its first 25 minutes (the CI run). Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says model. No figure comes from an extracted layout. "No figure" means the bench stopped at that corner, with the cause in signoff/pending.
 
-The CI run ended SIGNOFF FAIL: the spec check passed 10 of its 31 items, and besides the rows listed in signoff/pending the logic bench had one unlisted failure (ref_lost_2.5g_to_4g, a known fault of the model after a rate change, now listed as a miss), which also left the planted search bug nothing to catch. The final commit differs from 28e2f1c in signoff/pending, in a retry for a high-rail code that misses its window in the line bench (the cause of every line row's missing figure at ss), and in the interp bench's lock point step at ff. It was run through .ci/run once more in a fresh clone, with the first run's memo copied in so that unchanged decks were not simulated again (the check run); its verdict is given below the table.
+The CI run ended SIGNOFF FAIL: the spec check passed 10 of its 31 items, and besides the rows listed in signoff/pending the logic bench had one unlisted failure (ref_lost_2.5g_to_4g, a known fault of the model after a rate change, now listed as a miss), which also left the planted search bug nothing to catch. Commit 1494c71 differs from 28e2f1c in signoff/pending, in a retry for a high-rail code that misses its window in the line bench (the cause of every line row's missing figure at ss), and in the interp bench's lock point step at ff. It was run through .ci/run once more in a fresh clone, with the first run's memo copied in so that unchanged decks were not simulated again (the check run); its verdict is given below the table.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.08 GHz | no figure | 0.48 GHz | open at ss |
-| range_high | ≥ 4.0 GHz | 9.64 GHz | no figure | 13.54 GHz | open at ss |
-| range_coverage | 100 % | 100 % | no figure | 100 % | open at ss |
-| code_overlap | ≥ 20 % | 83.1 % | no figure | 96.2 % | open at ss |
+| range_low | ≤ 2.5 GHz | 1.08 GHz | 1.13 GHz (check run) | 0.48 GHz | met |
+| range_high | ≥ 4.0 GHz | 9.64 GHz | 6.56 GHz (check run) | 13.54 GHz | met |
+| range_coverage | 100 % | 100 % | 100 % (check run) | 100 % | met |
+| code_overlap | ≥ 20 % | 83.1 % | 26.2 % (check run) | 96.2 % | met |
 | spacing_4g (5 seeds) | ≤ 4 ps | 2.90 ps | 3.57 ps | 2.31 ps | met |
 | spacing_2g5 (5 seeds) | ≤ 6 ps | 4.11 ps | no figure | 5.62 ps | open at ss |
 | lock_tt | locked | 1 (4 GHz) | | | met |
@@ -57,20 +57,20 @@ The CI run ended SIGNOFF FAIL: the spec check passed 10 of its 31 items, and bes
 | random_jitter | ≤ 2 ps rms | | | | open: bench not built |
 | monitor_clear | ≥ 5 ps | 8.06 ps | 7.00 ps | 9.29 ps | met |
 | monitor_flag | ≤ 15 ps | 20.13 ps | 26.13 ps | 15.86 ps | open |
-| interp_step | ≤ 2 LSB | 1.08 / 1.24 LSB | 1.27 LSB / no figure | no figure | open at ss (2.5 GHz) and ff |
-| interp_forward | ≥ 0 LSB | 0.86 / 0.69 LSB | 0.82 LSB / no figure | no figure | open, as interp_step |
-| interp_inl (stretch) | ≤ 1 LSB | 0.27 / 0.54 LSB | 0.64 LSB / no figure | no figure | printed |
+| interp_step | ≤ 2 LSB | 1.08 / 1.24 LSB | 1.27 LSB / no figure | 1.19 / 1.58 LSB (check run) | open at ss and 2.5 GHz |
+| interp_forward | ≥ 0 LSB | 0.86 / 0.69 LSB | 0.82 LSB / no figure | 0.75 / 0.51 LSB (check run) | open, as interp_step |
+| interp_inl (stretch) | ≤ 1 LSB | 0.27 / 0.54 LSB | 0.64 LSB / no figure | 0.49 / 0.89 LSB (check run) | printed |
 | supply_ripple (stretch) | ≤ 5 ps | | | | printed unmeasured |
-| logic_bench | 0 | 1 unlisted failure (11 of 14 cases pass) | | | now a listed miss |
+| logic_bench | 0 | 1 unlisted failure (11 of 14 cases pass); 0 in the check run, where ref_lost_2.5g_to_4g is a listed miss | | | met with three listed misses |
 | logic_reset | 0 | 0 unknown outputs | | | met |
 | logic_route, logic_slack_slow, logic_slack_fast | 0, ≥ 0 ns | | | | open: flow not built |
 | rail_flags (project) | 1 | 1 | 1 | 1 | met |
-| search_low (project) | ≤ 238 ps | 169.5 ps | no figure | 122.9 ps | open at ss |
-| search_high (project) | ≥ 420 ps | 630.1 ps | no figure | 431.3 ps | open at ss |
-| code_steps (project) | ≤ 0.95 | 0.883 | no figure | 1.015 | open |
-| lock_supply (project) | ≤ 0.60 V | 0.552 V | no figure | 0.606 V | open |
+| search_low (project) | ≤ 238 ps | 169.5 ps | 226.5 ps (check run) | 122.9 ps | met |
+| search_high (project) | ≥ 420 ps | 630.1 ps | 887.6 ps (check run) | 431.3 ps | met |
+| code_steps (project) | ≤ 0.95 | 0.883 | 0.827 (check run) | 1.015 | open at ff |
+| lock_supply (project) | ≤ 0.60 V | 0.552 V | 0.522 V (check run) | 0.606 V | open at ff |
 
-The interp figures are at 4 / 2.5 GHz. CHECK_RUN_VERDICT
+The interp figures are at 4 / 2.5 GHz. The check run (.ci/run in a fresh clone of 1494c71, empty HOME, with build/memo copied in from the CI run, started at 00:15 on 2026-12-22) took 717 s of wall time and about 3,390 CPU-s. It simulated again only the line bench's new high-rail retry at ss and the interp bench's replays at ff, besides what the memo does not keep (decks that fail, as the fit's 4 ps attempts at ff do before their 2 ps retries, and signoff's own rail_flags decks). Every figure that both runs printed is the same, except logic_bench, whose failing case is now listed. It ended SIGNOFF OPEN: the spec check passed 17 of its 31 items, every item that failed is in signoff/pending, and the fault check passed (the planted search bug gave 8 unlisted failures of the logic bench). Figures marked check run come from it. The commits after 1494c71 change only signoff/pending (the rows that the check run met at every corner are removed), the README, the design review and the notes.
 
 The delay stage's cross-coupled pair now has lvt units on its pmos half, so the line switches down to vreg 0.25 V at ff and the line bench gives every figure there (doc/notes/delay_stage-low-supply-stall.md). The preset cell's diode went from 16 fins to 13, which gives code 0 at ss its margin to search_low on the chip's loads at the rate (228.8 ps on a two-segment run), but raises vreg at the preset at ff, where code_steps and lock_supply now miss by 7 % and 6 mV (doc/notes/preset-level.md). With that preset and a start code taken from the line bench's own preset sweep, the whole transistor loop from its preset start locks at ss and 4 GHz (doc/notes/loop-whole-ss-start.md), which the design review's R27 found it did not.
 

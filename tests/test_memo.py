@@ -41,13 +41,23 @@ def test_a_changed_deck_changes_the_key(tmp_path):
     assert memo.key(deck, {}) != first
 
 
-def test_a_file_beside_the_deck_counts_by_content(tmp_path):
+@pytest.mark.parametrize("line, name", [("v1 a 0 pwl file=tap0.txt", "tap0.txt"),
+                                        ('.model stimulus d_source input_file="stimulus.txt"', "stimulus.txt")])
+def test_a_file_beside_the_deck_counts_by_content(tmp_path, line, name):
     deck = tree(tmp_path / "one", "r1 a 0 1k")
-    deck.write_text(deck.read_text().replace("v1 a 0 1", "v1 a 0 pwl file=tap0.txt"))
-    (deck.parent / "tap0.txt").write_text("0 0 1 1")
+    deck.write_text(deck.read_text().replace("v1 a 0 1", line))
+    (deck.parent / name).write_text("0 0 1 1")
     first = memo.key(deck, {})
-    (deck.parent / "tap0.txt").write_text("0 0 1 2")
+    (deck.parent / name).write_text("0 0 1 2")
     assert memo.key(deck, {}) != first
+
+
+def test_a_file_that_the_run_writes_does_not_count(tmp_path):
+    deck = tree(tmp_path / "one", "r1 a 0 1k")
+    deck.write_text(deck.read_text().replace(".end", ".control\nrun\nwrdata line.txt v(a)\n.endc\n.end"))
+    first = memo.key(deck, {})
+    (deck.parent / "line.txt").write_text("an earlier run's waveform")
+    assert memo.key(deck, {}) == first
 
 
 def test_the_start_up_file_counts(tmp_path):
@@ -92,15 +102,6 @@ def test_outputs_come_back_where_the_deck_is(tmp_path):
 def test_off_turns_the_memo_off(tmp_path):
     assert memo.folder({"ULUTAPS_MEMO": "off"}) is None
     assert memo.folder({"ULUTAPS_MEMO": str(tmp_path)}) == tmp_path
-
-
-def test_a_quoted_file_after_an_equals_sign_counts(tmp_path):
-    deck = tree(tmp_path / "one", "r1 a 0 1k")
-    deck.write_text(deck.read_text().replace("v1 a 0 1", '.model stimulus d_source input_file="stimulus.txt"'))
-    (deck.parent / "stimulus.txt").write_text("0 1")
-    first = memo.key(deck, {})
-    (deck.parent / "stimulus.txt").write_text("0 0")
-    assert memo.key(deck, {}) != first
 
 
 def test_a_missing_deck_fails(tmp_path):

@@ -27,6 +27,7 @@ from .waveform import MeasurementError
 MEMO_VARIABLE = "ULUTAPS_MEMO"
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDES = {".include", ".inc", ".lib"}
+WRITES = {"wrdata", "write"}  # the file named next is the run's output
 TOKEN = re.compile(r"""'([^']*)'|"([^"]*)"|(\S+)""")
 _VERSION = []
 
@@ -64,7 +65,7 @@ def text_key(text, here, seen=(), own=""):
     A token counts as a file when it is an absolute path, or names a file in here (the deck's own name,
     own, aside), or follows .include, .inc or .lib relative to here. Included files are keyed the same
     way, so a change deep in an include changes the key; a file that includes itself is an error. Comment
-    lines do not count."""
+    lines do not count, nor does the content of a file that wrdata or write names, since the run writes it."""
     out = []
     for line in text.split("\n"):
         if line.lstrip().startswith("*"):
@@ -73,7 +74,7 @@ def text_key(text, here, seen=(), own=""):
         previous = ""
         for match in TOKEN.finditer(line):
             token = next(group for group in match.groups() if group is not None)
-            words.append(token_key(token, previous, here, seen, own))
+            words.append(token if previous.lower() in WRITES else token_key(token, previous, here, seen, own))
             previous = token
         out.append(" ".join(words))
     return "\n".join(out)
@@ -146,7 +147,6 @@ class Entry:
         return record["log"], None if record["cpu"] is None else float(record["cpu"])
 
     def store(self, outputs, text, cpu):
-        files = self.place / "files"
         partial = self.place.with_name(self.place.name + f".part{os.getpid()}")
         shutil.rmtree(partial, ignore_errors=True)
         (partial / "files").mkdir(parents=True)
@@ -155,7 +155,6 @@ class Entry:
         (partial / "run.json").write_text(json.dumps({"files": [path.name for path in outputs], "log": text, "cpu": cpu}))
         shutil.rmtree(self.place, ignore_errors=True)
         partial.rename(self.place)
-        assert files.is_dir()
 
 
 def outputs(into, since, deck, log):

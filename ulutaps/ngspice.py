@@ -5,6 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from . import memo
 from .waveform import MeasurementError
 
 # ngspice goes on, or exits 0, after each of these. A pause that a deck's own stop requested is not one.
@@ -33,7 +34,6 @@ def check_log(text, name="ngspice"):
 def run(deck, log, minutes=60):
     """Run a deck in batch mode, one thread, and check its log. Returns the log's text. A deck run before
     in this build with the same inputs is not run again (ulutaps.memo)."""
-    from . import memo
     return memo.cached(deck, log, lambda: (_run(deck, log, minutes), None))[0]
 
 

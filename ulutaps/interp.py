@@ -325,12 +325,9 @@ def cpu_seconds():
 
 
 def simulate(corner, name, deck_name, text, output, part, minutes=30):
-    """Run one deck in its own folder through the build's memo and return the waveform it writes to output.
-
-    A stale output is removed first, because the memo keys a file named in the deck by its content."""
+    """Run one deck in its own folder through the build's memo and return the waveform it writes to output."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / output).unlink(missing_ok=True)
     deck = folder / deck_name
     deck.write_text(text)
     _, cpu = runs.timed_run(deck, deck.with_suffix(".log"), minutes=minutes)
@@ -376,8 +373,8 @@ def held_loop(corner, period, report):
     """The loop bench's own runs up to the held transistor loop in lock; returns its waveform.
 
     The model settles from the preset start and gives the held code, the lock point of that code is found
-    on the transistors, and the held loop runs from there. Every deck is built as the loop bench builds it,
-    so the build's memo runs each once for both benches."""
+    on the transistors, and the held loop runs from there. These are the loop bench's own calls, so the
+    build's memo runs each deck once for both benches."""
     fits = model.fit(corner, lambda name, value: report(f"model_{name}", value), ends=False)
     start = model.start_code(fits, corner.fref)
     locked, code, vctrl, _ = two_run.settle(corner, fits, start)
@@ -387,20 +384,14 @@ def held_loop(corner, period, report):
         raise MeasurementError("the settling run (model) ended unlocked, so there is no held code to record")
     report("code", code)
 
-    volts = lock_point.levels(vctrl)
-    body, ends = lock_point.deck_body(period, code, volts, lock_point.max_step(corner.name))
-    wave = simulate(corner, "lock_point", "interp.sp", in_lock.deck(corner, "* lock point", body), "interp.txt",
-                    "lock_point", minutes=60)
-    lock, delays = lock_point.analyse(wave, period, volts, ends)
+    lock, volts, delays, _ = lock_point.find(corner, period, code, vctrl)
     for index, (level, delay) in enumerate(zip(volts, delays), start=1):
         report(f"lock_level{index}_vctrl", level)
         if math.isfinite(delay):
             report(f"lock_level{index}_delay_ps", delay * 1e12)
     report("vctrl_v", lock)
 
-    body = in_lock.stepped_body(corner, period, code, lock)
-    wave = simulate(corner, "in_lock", "in_lock.sp", in_lock.deck(corner, "* loop started in lock", body),
-                    "in_lock.txt", "in_lock", minutes=60)
+    wave, _ = in_lock.simulate(corner, period, code, lock)
     figures, _ = in_lock.analyse(wave, period, corner.vdd)
     report("lock_error_ps", figures["last_error_ps"])
     report("lock_spread_ps", figures["last_spread_ps"])

@@ -791,9 +791,7 @@ def fit(corner, report, ends=True):
 
 def preset_delays(fits, fref, temperature):
     """The model's tap 8 delay of every code with vctrl at the preset."""
-    curves = fits["regulator"][fits["here"]]["curves"]
-    share = min(max((fref - RATES[0]) / (RATES[1] - RATES[0]), 0), 1)
-    vreg = float(np.interp(fits["preset"][0], REGULATOR_GRID, (1 - share) * curves["vreg_low"] + share * curves["vreg_high"]))
+    vreg = float(np.interp(fits["preset"][0], REGULATOR_GRID, rate_curve(fits, fits["here"], fref)))
     return [line_delay(fits["line"], code, vreg, temperature) for code in range(CODE_LEVELS)]
 
 

@@ -17,3 +17,7 @@ Not made. The regulator's load must follow the reference rate in the model, for 
 ## Runs
 
 - .ci/run in a fresh clone of bf8479d, logic bench, cases/ref_lost_4g_to_2.5g (model.txt and logic.vcd read back).
+
+## Again with the 4 ps fit and the 13-fin preset
+
+In the CI run of 28e2f1c (fresh clone) the case ref_lost_2.5g_to_4g failed again: after the reference came back at 4 GHz the search went on to code 9 where the case expects code 8. The fit's line runs had moved to 4 ps steps and the preset cell to 13 fins, which moves the code boundaries, and the model still keeps the first rate's regulator load. The case stays in the bench and is listed as a miss (logic-miss-ref_lost_2.5g_to_4g); the model's fix is still not made (model-rate-change).

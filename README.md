@@ -70,7 +70,7 @@ The CI run ended SIGNOFF FAIL: the spec check passed 10 of its 31 items, and bes
 | code_steps (project) | ≤ 0.95 | 0.883 | 0.827 (check run) | 1.015 | open at ff |
 | lock_supply (project) | ≤ 0.60 V | 0.552 V | 0.522 V (check run) | 0.606 V | open at ff |
 
-The interp figures are at 4 / 2.5 GHz. The check run (.ci/run in a fresh clone of 1494c71, empty HOME, with build/memo copied in from the CI run, started at 00:15 on 2026-12-22) took 717 s of wall time and about 3,390 CPU-s. It simulated again only the line bench's new high-rail retry at ss and the interp bench's replays at ff, besides what the memo does not keep (decks that fail, as the fit's 4 ps attempts at ff do before their 2 ps retries, and signoff's own rail_flags decks). Every figure that both runs printed is the same, except logic_bench, whose failing case is now listed. It ended SIGNOFF OPEN: the spec check passed 17 of its 31 items, every item that failed is in signoff/pending, and the fault check passed (the planted search bug gave 8 unlisted failures of the logic bench). Figures marked check run come from it. The commits after 1494c71 change only signoff/pending (the rows that the check run met at every corner are removed), the README, the design review and the notes. The same check on commit 38715e9 (fresh clone, empty HOME, the check run's memo copied in, started at 00:28) ended SIGNOFF OPEN with the same 17 of 31 spec items, the fault check passed, and it took 790 s and about 3,300 CPU-s.
+The interp figures are at 4 / 2.5 GHz. The check run (.ci/run in a fresh clone of 1494c71, empty HOME, with build/memo copied in from the CI run, started at 00:15 on 2026-12-22) took 717 s of wall time and about 3,390 CPU-s. It simulated again only the line bench's new high-rail retry at ss and the interp bench's replays at ff, besides what the memo does not keep (decks that fail, as the fit's 4 ps attempts at ff do before their 2 ps retries, and signoff's own rail_flags decks). Every figure that both runs printed is the same, except logic_bench, whose failing case is now listed. It ended SIGNOFF OPEN: the spec check passed 17 of its 31 items, every item that failed is in signoff/pending, and the fault check passed (the planted search bug gave 8 unlisted failures of the logic bench). Figures marked check run come from it. The commits after 1494c71 change only signoff/pending (the rows that the check run met at every corner are removed), the README, the design review and the notes. The same check on commit 38715e9 (fresh clone, empty HOME, the check run's memo copied in, started at 00:28) ended SIGNOFF OPEN with the same 17 of 31 spec items, the fault check passed, and it took 790 s and about 3,300 CPU-s. Commit 728e25c then changed the code once more without changing a figure: the memo no longer counts a file that the run itself writes, the interp bench calls the loop bench's lock point and held run instead of a copy of them, and the model takes one regulator curve function. The same check on it (started at 00:43, with the previous check's memo) ended SIGNOFF OPEN with every figure equal to the previous check's, the fault check passed, and it took 1,596 s and about 5,060 CPU-s, since five of the fit's decks at ff ran again under their new keys. Later commits change only the notes and this README.
 
 The delay stage's cross-coupled pair now has lvt units on its pmos half, so the line switches down to vreg 0.25 V at ff and the line bench gives every figure there (doc/notes/delay_stage-low-supply-stall.md). The preset cell's diode went from 16 fins to 13, which gives code 0 at ss its margin to search_low on the chip's loads at the rate (228.8 ps on a two-segment run), but raises vreg at the preset at ff, where code_steps and lock_supply now miss by 7 % and 6 mV (doc/notes/preset-level.md). With that preset and a start code taken from the line bench's own preset sweep, the whole transistor loop from its preset start locks at ss and 4 GHz (doc/notes/loop-whole-ss-start.md), which the design review's R27 found it did not.
 

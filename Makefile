@@ -9,7 +9,7 @@ export HOME ?= $(CURDIR)/$(BUILD)/home
 # makes for a fault finds the same folder through this variable.
 export ULUTAPS_MEMO ?= $(CURDIR)/$(BUILD)/memo
 
-.PHONY: all netlists logic model test lock pytest signoff sweeps clean
+.PHONY: all netlists logic model test lock pytest signoff sweeps agree clean
 
 all: netlists logic model
 
@@ -126,3 +126,8 @@ sweeps: all
 	signoff run sweeps/ulutaps_sweeps.toml -j $(SWEEPS_CORES) --out $(SWEEPS_OUT); status=$$?; \
 	$(PYTHON) -m sweeps.report $(SWEEPS_OUT) --commit "$$commit" --date "$$day" --changed "$$changed" || exit 1; \
 	exit $$status
+
+# The model against the transistor loop on a reference phase step, about 5,000 CPU-s a corner, outside CI
+# and the sweeps.
+agree: all
+	signoff run sweeps/ulutaps_agree.toml -j $(SWEEPS_CORES) --out $(BUILD)/agree

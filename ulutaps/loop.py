@@ -17,6 +17,9 @@ SETTLE_WINDOW = 20  # reference cycles over which the error must have settled
 SETTLED_PS = 0.5
 GAIN_FLOOR_PS = 1.0  # pull-in errors below this are left out of the gain fit
 STEP = line.STEP
+# At ff the whole loop stopped with "timestep too small" 1.7 ns into the run at the line's step, as the held
+# loop does at 2 ps (loop-ff-timestep), and 1.25 ps gets the held loop past it.
+FAST_STEP = 1.25e-12
 PRESET_NODES = ["vctrl", "xdut.preset_level", *[f"xdut.xfilter.chain{k}" for k in range(4)]]
 
 
@@ -257,7 +260,8 @@ def measure(corner, report, behavioural=()):
     trial = folder / "trial.sp"
     trial.write_text(corner.deck("* loop bench, probe check", deck_body(corner, period, start, stop=20e-12), behavioural=behavioural))
     ngspice.run(trial, folder / "trial.log", minutes=10)
-    deck.write_text(corner.deck("* loop bench", deck_body(corner, period, start), behavioural=behavioural))
+    step = FAST_STEP if corner.name == "ff" else STEP
+    deck.write_text(corner.deck("* loop bench", deck_body(corner, period, start, step=step), behavioural=behavioural))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     ngspice.run(deck, folder / "loop.log", minutes=180)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from ulutaps.line import (ARRIVAL, FASTEST, HIGH_SHARE, LATENCY, LEAD, LOW_WINDOW, POWER_UP, PRODUCT_LEVEL, SETTLE_CYCLES, Segment,
+from ulutaps.line import (ARRIVAL, FASTEST, HIGH_SHARE, LATENCY, LEAD, LOW_FALL, LOW_WINDOW, POWER_UP, PRODUCT_LEVEL, RATE_STEPS, SETTLE_CYCLES, Segment,
                           bounded_ranges, high_period, held_codes, last_segments, launch_delays, level_loads, lock_table,
-                          preset_period, preset_segments, rate_shift, rate_deck_body, segment_delays, segment_starts,
+                          low_window, preset_period, preset_segments, rate_shift, rate_deck_body, rate_sources, segment_delays, segment_starts,
                           top_guess, window)
 from ulutaps.waveform import MeasurementError
 
@@ -229,6 +229,7 @@ def test_last_segments_size_each_window_from_its_own_level():
     preset = [180 * PS + k * 20 * PS for k in range(15)] + [960 * PS]
     segments = last_segments(0.7, [7, 8], preset, [0.48] * 16, 0.33)
     assert (segments[0].code, segments[0].period, segments[0].length) == (0, None, LOW_WINDOW)
+    assert last_segments(0.7, [7, 8], preset, [0.48] * 16, 0.33, 1.7e-9)[0].length == pytest.approx(1.7e-9)
     top, high = segments[1:3], segments[3:]
     assert [segment.code for segment in top] == [7, 8] and all(segment.vctrl == 0.33 for segment in top)
     assert top[0].length == pytest.approx(window(top_guess(320 * PS, 0.48), FASTEST) + SETTLE_CYCLES * FASTEST)
@@ -239,6 +240,24 @@ def test_last_segments_size_each_window_from_its_own_level():
     assert all(segment.period == FASTEST for segment in high[:15])
     assert high[15].period == pytest.approx(380 * PS)  # 720 ps guessed, 2.6 periods of 4 GHz
     assert high[15].length >= LEAD + LATENCY + 720 * PS + ARRIVAL
+
+
+def test_the_low_window_follows_the_corner_and_the_wire_load():
+    assert low_window("tt") == pytest.approx(1.7e-9)
+    assert low_window("ss") == pytest.approx(0.8e-9)
+    assert low_window("ff") == pytest.approx(LOW_WINDOW)  # tap 8 does not rise there, so the window sets the bound
+    assert low_window("tt", 2.0) == pytest.approx(1.7e-9 * 2 ** 0.5)
+    assert low_window("tt", 4.0) == pytest.approx(LOW_WINDOW)
+    assert low_window("nokit") == pytest.approx(LOW_WINDOW)
+
+
+def test_the_single_edge_falls_late_in_its_window():
+    segments = [Segment(0, 0.07, None, 1.7e-9), Segment(0, 0.63, 250 * PS, 1e-9)]
+    source = rate_sources(segments)[0]
+    times = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()[0::2]]
+    rise = POWER_UP + LEAD
+    assert times[1:5] == pytest.approx([rise, rise + 15 * PS, rise + LOW_FALL * (1.7e-9 - LEAD), rise + LOW_FALL * (1.7e-9 - LEAD) + 15 * PS])
+    assert times[4] < POWER_UP + 1.7e-9 < times[5]
 
 
 def test_preset_segments_bridge_the_two_rates():
@@ -298,7 +317,7 @@ def test_a_run_stopped_by_a_too_small_step_is_taken_again_at_the_next_step(monke
 
 
 def test_a_run_that_stops_at_every_step_fails(monkeypatch, tmp_path):
-    line, steps = ladder(monkeypatch, ["timestep too small"] * 3)
+    line, steps = ladder(monkeypatch, ["timestep too small"] * len(RATE_STEPS))
     with pytest.raises(MeasurementError):
         line.sweep(Place(tmp_path), "case", [Segment(0, 0.3, 250 * PS, 500 * PS)])
     assert steps == [f"{step:.3g}" for step in line.RATE_STEPS]
@@ -311,10 +330,10 @@ def test_any_other_failure_is_not_run_again(monkeypatch, tmp_path):
     assert steps == [f"{line.RATE_STEPS[0]:.3g}"]
 
 
-def test_ff_starts_at_2_ps(monkeypatch, tmp_path):
+def test_ff_starts_at_3_ps(monkeypatch, tmp_path):
     line, steps = ladder(monkeypatch, ["timestep too small"])
     line.sweep(Place(tmp_path, "ff"), "case", [Segment(0, 0.3, 250 * PS, 500 * PS)])
-    assert steps == ["2e-12", "1e-12"]
+    assert steps == ["3e-12", "2e-12"]
     assert line.rate_steps("ss") == line.RATE_STEPS
 
 

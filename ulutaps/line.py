@@ -474,9 +474,13 @@ LEAD = 20e-12  # code change ahead of the segment's first reference edge
 LATENCY = 70e-12  # reference edge to tap 0, through both buffers
 ARRIVAL = 30e-12  # room after the expected tap 8 edge
 FASTEST, SLOWEST_RATE = 250e-12, 400e-12  # periods at the band's ends
-# Code 0 at the low rail, one edge high for half the window. At ff (vreg 0.26 V) the reference buffer and
-# a stage take about 0.3 and 0.5 ns, so tap 0 barely crossed within a 1.5 ns window (delay_stage-low-supply-stall).
+# Code 0 at the low rail on one edge. At ff (vreg 0.26 V) the reference buffer and a stage take about 0.3 and
+# 0.5 ns, so tap 0 barely crossed within a 1.5 ns window (delay_stage-low-supply-stall), and tap 8 does not
+# rise within 3 ns: there the window itself sets the bound on the longest delay, so it stays at 3 ns.
 LOW_WINDOW = 3.0e-9
+# At tt and ss tap 8 rose 1.25 and 0.57 ns after the window opened (CI run of 28e2f1c)
+LOW_WINDOWS = {"tt": 1.7e-9, "ss": 0.8e-9}
+LOW_FALL = 0.85  # share of the window before the edge falls, after tap 8 has risen at tt and ss
 SETTLE_CYCLES = 3  # after a change of rate
 # Longest line run at 4 GHz. At tt and the preset, codes 13 to 15 (1.8 periods and more) lost edges at 4 GHz.
 FAST_LIMIT = 0.40e-9
@@ -487,9 +491,10 @@ GUESS_MARGIN = 1.1
 RETRY_MARGIN = 1.6  # on the guess, for a code that missed its window
 # Maximum steps of a rate run, the first one unless the run stops with 'timestep too small'. At tt 4 ps moved
 # codes 0 to 5 at the preset by 0.30 to 0.35 ps against 2 ps for 45 % less CPU, and 5 ps stopped within 4 ns.
-# At ff both runs stopped at 4 ps within about 90 s, so ff starts at 2 ps.
-RATE_STEPS = (4e-12, 2e-12, 1e-12)
-FIRST_STEP = {"ff": 2e-12}
+# At ff 4 ps stops on the power-up's first edges, while 3 ps ran the preset sweep through with 35 % less CPU
+# than 2 ps, each delay within 0.35 ps of it (line-bench-ff-step).
+RATE_STEPS = (4e-12, 3e-12, 2e-12, 1e-12)
+FIRST_STEP = {"ff": 3e-12}
 SIMULATED = {}  # seconds simulated by each rate run
 EDGE_PERIODS = 1.9  # longest line, in periods of the reference, that keeps every edge
 # A code's delay at the high rail over its delay at the preset. The line runs measured 0.55 to 0.69 at tt, ss
@@ -557,7 +562,7 @@ def rate_sources(segments, power_up=POWER_UP, edge=15e-12):
             edges.insert(0, (rise, rise + first.period / 2))
             rise -= first.period
     for segment, start in zip(segments, starts):
-        width = segment.period / 2 if segment.period is not None else (segment.length - LEAD) / 2
+        width = segment.period / 2 if segment.period is not None else LOW_FALL * (segment.length - LEAD)
         edges += [(rise, rise + width) for rise in launches(segment, start)]
     points = ["0", "0"]
     for rise, fall in edges:
@@ -707,14 +712,19 @@ def top_guess(delay, supply):
     return delay * supply / TOP_VREG
 
 
-def last_segments(vdd, held, preset, supplies, vctrl_top):
+def low_window(corner_name, wire_scale=1.0):
+    """The low rail's window at this corner, longer under heavier wire loads, never over LOW_WINDOW."""
+    return min(LOW_WINDOW, LOW_WINDOWS.get(corner_name, LOW_WINDOW) * wire_scale ** 0.5)
+
+
+def last_segments(vdd, held, preset, supplies, vctrl_top, low=LOW_WINDOW):
     """Code 0 at the low rail on one edge, the held codes at the control voltage of TOP_VREG, and every code
     at the high rail, the held codes at 4 GHz and the high rail at 4 GHz wherever the line keeps its edges.
 
     Each window holds the delay guessed at its own level, not the longer one at the preset. The control voltage
     only rises from one part to the next, because the regulator cannot sink current and vreg would fall back
     only as fast as the line draws it."""
-    segments = [Segment(0, LOW_SHARE * vdd, None, LOW_WINDOW)]
+    segments = [Segment(0, LOW_SHARE * vdd, None, low)]
     for index, code in enumerate(held):
         extra = SETTLE_CYCLES * FASTEST if index == 0 else 0.0
         guess = top_guess(preset[code], supplies[code])
@@ -857,7 +867,7 @@ def measure(corner, report):
         moved = [delay * ((low + change) / low) ** -SENSITIVITY_GUESS for delay, low, change in zip(preset, supplies, shift_for(ghz))]
         held |= set(held_codes(moved))
     held = sorted(held)
-    last = last_segments(corner.vdd, held, preset, supplies, vctrl_top)
+    last = last_segments(corner.vdd, held, preset, supplies, vctrl_top, low_window(corner.name, corner.wire_scale))
     delays, vregs, bounds = sweep(corner, "rails_top", last)
     delays[-16:], vregs[-16:] = high_again(corner, preset, delays[-16:], vregs[-16:])
     low, low_bound, low_supply = delays[0], bounds[0], vregs[0]

@@ -330,10 +330,10 @@ def test_any_other_failure_is_not_run_again(monkeypatch, tmp_path):
     assert steps == [f"{line.RATE_STEPS[0]:.3g}"]
 
 
-def test_ff_starts_at_3_ps(monkeypatch, tmp_path):
+def test_ff_starts_at_2_ps(monkeypatch, tmp_path):
     line, steps = ladder(monkeypatch, ["timestep too small"])
     line.sweep(Place(tmp_path, "ff"), "case", [Segment(0, 0.3, 250 * PS, 500 * PS)])
-    assert steps == ["3e-12", "2e-12"]
+    assert steps == ["2e-12", "1e-12"]
     assert line.rate_steps("ss") == line.RATE_STEPS
 
 

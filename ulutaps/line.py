@@ -491,10 +491,11 @@ GUESS_MARGIN = 1.1
 RETRY_MARGIN = 1.6  # on the guess, for a code that missed its window
 # Maximum steps of a rate run, the first one unless the run stops with 'timestep too small'. At tt 4 ps moved
 # codes 0 to 5 at the preset by 0.30 to 0.35 ps against 2 ps for 45 % less CPU, and 5 ps stopped within 4 ns.
-# At ff 4 ps stops on the power-up's first edges, while 3 ps ran the preset sweep through with 35 % less CPU
-# than 2 ps, each delay within 0.35 ps of it (line-bench-ff-step).
-RATE_STEPS = (4e-12, 3e-12, 2e-12, 1e-12)
-FIRST_STEP = {"ff": 3e-12}
+# At ff both runs stopped at 4 ps within about 90 s, so ff starts at 2 ps. The preset sweep runs through at
+# 3 ps there, but its 0.2 ps longer delays move the code held at 2.9 GHz and lock_supply by 7 mV, and the
+# rails run stops at 3 ps too (line-bench-ff-step).
+RATE_STEPS = (4e-12, 2e-12, 1e-12)
+FIRST_STEP = {"ff": 2e-12}
 SIMULATED = {}  # seconds simulated by each rate run
 EDGE_PERIODS = 1.9  # longest line, in periods of the reference, that keeps every edge
 # A code's delay at the high rail over its delay at the preset. The line runs measured 0.55 to 0.69 at tt, ss

@@ -60,6 +60,55 @@ The remaining ways down that we see, none tried:
 - The preset sweep measures every code, while the rows need code 0, code 15, the held codes and the code below each. Which codes are held is only known after the sweep.
 - A longer step is not a way down. On the tt preset deck 5 ps cost 28 s a simulated ns up to its stop at 3.83 ns, against 24 s at 4 ps over the first 4.5 ns.
 
+## Line bench after the CI run of 28e2f1c
+
+In that run the bench took 808 CPU-s at tt (preset sweep 343 s, rails run 463 s), about 800 at ss and 1,292 at ff (551 and 739 s at 2 ps). At every corner the CPU follows the time points, 80 to 100 ms each in the CI run. A 1.5 ns piece of the tt preset sweep with `rusage all` shows why a point is dear: 4.4 Newton iterations a time point, and 85 % of the time in loading the devices (25 ms an iteration for about 1,650 transistors and the kit cells' parasitics, 8,895 equations). Looser tolerances hardly change the iterations (1,950 at the defaults, 1,905 with reltol 2e-3, 1,903 with vntol 1e-5 and abstol 1e-10, 1,854 with all three, over the same 444 time points). Saving only the five written vectors made no difference beyond the machine's spread (75.7 and 62.1 s against 74.0 and 69.7 s on 2 ns).
+
+The simulated time at tt goes as follows:
+
+| Run | Part | Simulated | Row figures it sets |
+|---|---|---|---|
+| preset sweep | power-up at code 0 and 4 GHz | 1.2 ns | |
+| | codes 0 to 10 at 4 GHz, two periods each | 5.5 ns | search_low, held codes 9 and 10 and code 8 below them |
+| | bridge: code 10 at 2.5 GHz, three settling periods | 2.0 ns | the lock table's rate shift |
+| | codes 11 to 14 at 2.5 GHz, two periods each | 3.2 ns | held codes 11 to 13 |
+| | code 15 at 2.38 GHz, three periods | 1.26 ns | search_high |
+| rails run | power-up at the low rail | 1.2 ns | |
+| | code 0 at the low rail, one edge | 1.7 ns (3.0 ns before) | range_low, the overlap's bound |
+| | held codes 9 to 13 at the top supply, three settling periods | 3.25 ns | code_steps, lock_supply |
+| | every code at the high rail, three settling periods | 8.5 ns | range_high, coverage, overlap |
+
+Most of it is pinned by the row figures, because a figure depends on which launch is read and on how far vreg has settled when it is read:
+
+- Code 0 at the preset is read 0.11 ns after the power-up, with vreg at 0.4985 V, 3.5 mV under where it settles. A power-up of another length moves search_low by up to 2 ps.
+- Code 15 at the preset is read on the second of its three launches (630.1 ps). The first read 626.4 ps, so a window of two periods, which its delay would allow, moves search_high by 3.7 ps.
+- After the bridge's change of rate vreg jumps by 12 mV and rings. The bridge sets the rate shift, which moves every held code's supply in the lock table.
+- At 4 GHz a code must be held from the reference edge through tap 0 to tap 8, so every code longer than 130 ps takes two periods. Only a code change placed after the previous launch has left tap 8 and before the next one reaches tap 0 would shorten that. The reference-to-tap-0 latency at the high rail spreads over 61 to 79 ps at tt, 46 to 71 ps at ff and 84 to 120 ps at ss, so with the code settled 10 ps before tap 0 it would take about 1.5 ns off the high rail at tt, 0.75 ns at ff and nothing at ss. Not done.
+- At ff lock_supply hangs on a tenth of a picosecond of code 14 at the preset (line-bench-ff-step), so the preset sweep there must not move at all.
+
+What was changed:
+
+- The low rail's window is 1.7 ns at tt and 0.8 ns at ss, where tap 8 rose 1.25 and 0.57 ns after the window opened. At ff tap 8 does not rise within 3 ns, and there the window sets the bound on the longest delay, so it stays.
+- Nothing at ff. Both of its runs stop at 3 ps as well as at 4 ps, and 3 ps moves lock_supply there (line-bench-ff-step).
+
+Measured on this machine (schematic, `ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml line --corner CORNER`, with the memo seeded from the CI run's, so that the unchanged decks cost nothing):
+
+| Corner | Run | Step | Simulated | Time points | CPU here | CI run of 28e2f1c |
+|---|---|---|---|---|---|---|
+| tt | preset sweep | 4 ps | 13.41 ns | 3,906 | unchanged deck | 343 s |
+| tt | rails run | 4 ps | 14.65 ns | 4,323 | 434.0 s | 463 s (15.95 ns, 4,648 points) |
+| ss | rails run | 4 ps | 16.92 ns | 5,012 | 465.3 s | 19.12 ns, 5,563 points |
+
+This machine ran five to eight other ngspice processes meanwhile. At tt a time point of the rails run cost the same here as in the CI run (100 ms), so the bench comes to 777 CPU-s there (the CI run's 343 s for the unchanged preset sweep and 434.0 s). At ss the rails run cost 93 ms a point here, so the CI run's deck would have taken about 516 s, and the bench comes to about 750 CPU-s. ff stays at 1,292, so the three corners take about 2,820 CPU-s against the target of 1,200 (350 at tt). The change takes off about 80 CPU-s.
+
+Every row figure at tt and ss is the same as from the CI run's decks to five digits (code_steps 0.883174 against 0.883175 at tt, 0.827433 against 0.827426 at ss). The figures that moved are those of the first held code at the top supply, which is read after the control voltage steps up from the low rail and now steps from an earlier point (tt: code 9 198.77 against 200.08 ps; ss: code 3 194.96 against 198.03 ps).
+
+What would take more off, and what it would cost:
+
+- The preset sweep's codes that no row reads (codes 1 to 7 at tt, 3.5 ns) and the high rail's codes whose overlap is not the least (bounded from their neighbours, since a slower code is never faster) could go, but every code's preset_codeN_ps and high_codeN_ps would go with them.
+- At tt and ss the two runs could be one only if code 0 at the preset were read after another power-up, which moves search_low (above). The low rail must come first, since vctrl may only rise.
+- At ff the low rail's 3 ns window holds no tap 8 edge, so range_low there (0.48 GHz) is only the bound that the window gives. A 1.5 ns window would give 1.7 GHz, still within the row's 2.5 GHz, and save about 1.5 ns at 2 ps.
+
 ## Model and logic benches
 
 The model's fit at the corner's temperature and both ends ran eight single-edge line transients (about 70 ns of line at tt, about 2,200 to 2,700 s at the rates above), a transistor cost run of 3 ns at 1 ps steps, and the regulator, pump and preset runs. On branch h-line-chip-fit, which is not merged here because of the logic bench failure below (logic-bench-fit-on-chip-loads), it runs three transients on the chip's loads at the rate, 19.7 ns at the corner's temperature and 4.95 ns at each end, and a 1 ns cost run. The regulator runs take 7 to 14 s and the preset runs 2 s each, and each pump run takes 92 to 107 s, so the pump alone costs about 300 s in the model bench and 100 s in the logic bench. Its deck holds the pumps for 8 ns before the locked pulses, and a shorter hold is the next saving there.

@@ -26,6 +26,8 @@ It is not kept, for two reasons:
 - Every delay at 3 ps is 0.15 to 0.34 ps longer than at 2 ps, and that is enough to move a row. At 2.9 GHz code 14 sits within 0.1 ps of the period after the rate shift, so at 3 ps the search holds code 14 there instead of code 15, and lock_supply falls from 0.606 V to 0.599 V, which would turn the missed row into a met one. Since a shorter step shortens the delays (line-bench-timestep), the 2 ps figure is the nearer one.
 - The rails run stopped at 3 ps after about 4 minutes of CPU and went through at 2 ps, so 3 ps would have saved nothing on it.
 
+We also ran the low rail alone at 2 ps and the top supply and high rail at 3 ps from a power-up of their own, since no held code's choice depends on them. The low rail gave the same tap 0 edge as before (2.1177 ns) and the same bound, but the second run stopped at 3 ps as well, after about 4 minutes of CPU, so the split was dropped.
+
 The bench at ff therefore still starts at 2 ps. lock_supply at ff hangs on a tenth of a picosecond of code 14 at the preset, and any change to the ff decks that moves the delays by that much can move the row by several mV.
 
 ## Figures
@@ -50,3 +52,4 @@ The run was made on this machine with five to eight other ngspice runs beside it
 - The same with `vfine fine 0 pwl(0 0 2e-12 0 ... 1.5e-09 0)` and `rfine fine 0 1k` added.
 - The same at 3 ps, whole and cut to 3 ns, and cut to 3 ns at 2 ps.
 - `ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml line --corner ff` on commit b9a4503 (ff first at 3 ps).
+- The same with the rails run split as above (not committed), stopped by hand during its 2 ps retry.

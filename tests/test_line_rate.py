@@ -258,6 +258,9 @@ def test_the_single_edge_falls_late_in_its_window():
     rise = POWER_UP + LEAD
     assert times[1:5] == pytest.approx([rise, rise + 15 * PS, rise + LOW_FALL * (1.7e-9 - LEAD), rise + LOW_FALL * (1.7e-9 - LEAD) + 15 * PS])
     assert times[4] < POWER_UP + 1.7e-9 < times[5]
+    full = rate_sources([Segment(0, 0.07, None, LOW_WINDOW), Segment(0, 0.63, 250 * PS, 1e-9)])[0]
+    times = [float(word) for word in full.split("pwl(")[1].rstrip(")").split()[0::2]]
+    assert times[3] == pytest.approx(rise + (LOW_WINDOW - LEAD) / 2)  # as before the shorter windows
 
 
 def test_preset_segments_bridge_the_two_rates():

@@ -480,7 +480,9 @@ FASTEST, SLOWEST_RATE = 250e-12, 400e-12  # periods at the band's ends
 LOW_WINDOW = 3.0e-9
 # At tt and ss tap 8 rose 1.25 and 0.57 ns after the window opened (CI run of 28e2f1c)
 LOW_WINDOWS = {"tt": 1.7e-9, "ss": 0.8e-9}
-LOW_FALL = 0.85  # share of the window before the edge falls, after tap 8 has risen at tt and ss
+# The edge falls half of LOW_WINDOW after it rises, or in a shorter window at LOW_FALL of it, after tap 8 has
+# risen at tt and ss
+LOW_FALL = 0.85
 SETTLE_CYCLES = 3  # after a change of rate
 # Longest line run at 4 GHz. At tt and the preset, codes 13 to 15 (1.8 periods and more) lost edges at 4 GHz.
 FAST_LIMIT = 0.40e-9
@@ -563,7 +565,7 @@ def rate_sources(segments, power_up=POWER_UP, edge=15e-12):
             edges.insert(0, (rise, rise + first.period / 2))
             rise -= first.period
     for segment, start in zip(segments, starts):
-        width = segment.period / 2 if segment.period is not None else LOW_FALL * (segment.length - LEAD)
+        width = segment.period / 2 if segment.period is not None else min((LOW_WINDOW - LEAD) / 2, LOW_FALL * (segment.length - LEAD))
         edges += [(rise, rise + width) for rise in launches(segment, start)]
     points = ["0", "0"]
     for rise, fall in edges:

@@ -89,7 +89,7 @@ Most of it is pinned by the row figures, because a figure depends on which launc
 What was changed:
 
 - The low rail's window is 1.7 ns at tt and 0.8 ns at ss, where tap 8 rose 1.25 and 0.57 ns after the window opened. At ff tap 8 does not rise within 3 ns, and there the window sets the bound on the longest delay, so it stays.
-- Nothing at ff. Both of its runs stop at 3 ps as well as at 4 ps, and 3 ps moves lock_supply there (line-bench-ff-step).
+- Nothing at ff. Both of its runs stop at 3 ps as well as at 4 ps, and 3 ps moves lock_supply there (line-bench-ff-step). The single edge at the low rail still falls half of the 3 ns window after it rises, so both ff decks are the CI run's, and every ff figure with them.
 
 Measured on this machine (schematic, `ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml line --corner CORNER`, with the memo seeded from the CI run's, so that the unchanged decks cost nothing):
 

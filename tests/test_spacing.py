@@ -8,7 +8,8 @@ import pytest
 from ulutaps import spacing
 from ulutaps.mismatch import mismatched
 from ulutaps.spacing import (Bench, control_for_vreg, corrected, cycle_anchors, cycle_spacings, deck_body, initial_lines,
-                             launch_delays, ledger_part, lock_slope, measure_wave, merged_loads, power_up_stop, random_sigma,
+                             launch_delays, ledger_part, lock_slope, measure_wave, merged_draws, merged_loads, power_up_stop,
+                             random_sigma,
                              read_state, reference_delay, regulator_nodes, secant, seed_state, settings, settled_mean,
                              slopes_between, state_stop, window_starts, worst_error)
 from ulutaps.waveform import MeasurementError, phase_error
@@ -347,6 +348,12 @@ def test_initial_lines_hold_every_node_but_the_driven_ones():
     assert "v(n119)=1.19" in text and "vctrl" not in text and "code0_source" not in text
 
 
+def test_initial_lines_leave_the_kit_cells_parasitic_nodes_to_the_operating_point():
+    state = {"xphases.xphase0.n_m0_d": 0.1, "xphases.xphase0.x_pm_invx4_asap7_75t_r%y.19": 0.2, "vreg": 0.5}
+    text = " ".join(initial_lines(state))
+    assert "v(xphases.xphase0.n_m0_d)=0.1" in text and "v(vreg)=0.5" in text and "x_pm_" not in text
+
+
 # DECKS
 
 def test_a_deck_from_power_up_ramps_and_a_deck_from_a_state_clamps():
@@ -355,17 +362,31 @@ def test_a_deck_from_power_up_ramps_and_a_deck_from_a_state_clamps():
     held = deck_body(0.7, PERIOD, 8, 0.27, 1.4e-9, 1e-9, state={"vreg": 0.49, "vctrl": 0.26})
     assert ".ic v(vreg)=0.49" in held and "v(vctrl)" not in held
     assert ".tran 1p 1.4e-09 4e-10 2e-12\n" in held and "set num_threads=1" in held
+    assert ".options klu method=trap rshunt=1e9" in held.splitlines()
 
 
-def test_a_bench_deck_gives_every_unit_its_own_draw_and_the_wire_scale(tmp_path):
+def test_a_seed_deck_runs_each_group_of_units_on_their_mean_draw_but_the_regulator_on_every_unit(tmp_path):
+    units = "Nunit[1] a b 0 0 nmos_slvt nfin=1\nNunit[0] a b 0 0 nmos_slvt nfin=1\n"
     cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt pair a b\nNunit[1] a b 0 0 nmos_slvt nfin=1\nNunit[0] a b 0 0 nmos_slvt nfin=1\n.ends\n")
+    cells.write_text(f".subckt pair a b\n{units}.ends\n.subckt regulator a b\n{units}.ends\n")
     corner = SimpleNamespace(fref=4e9, netlist=cells, name="tt", header=tmp_path / "header.spice", wire_scale=2.0)
     bench = Bench(corner)
-    merged, drawn = bench.netlist("x1 a b pair\n", 0), bench.netlist("x1 a b pair\n", 7)
+    body = "x1 a b pair\nxregulator a b regulator\n"
+    merged, drawn = bench.netlist(body, 0), bench.netlist(body, 7)
     assert "m=2" in merged and "delvtrand" not in merged
-    assert drawn.count("delvtrand=") == 2
+    draws = mismatched("\n".join([cells.read_text(), body]), 7).draws
+    pair = spacing.definitions(drawn)["pair_mismatch0"]
+    assert len(pair) == 3 and "m=2" in pair[1]
+    assert float(pair[1].split("delvtrand=")[1]) == pytest.approx((draws["x1.nunit[1]"] + draws["x1.nunit[0]"]) / 2, abs=1e-9)
+    regulator = spacing.definitions(drawn)["regulator_mismatch1"]
+    assert len(regulator) == 4 and "m=" not in " ".join(regulator)
+    assert f"delvtrand={draws['xregulator.nunit[0]']:.6e}" in regulator[2]
     assert ".param wire_scale=2" in bench.deck("seed 7", drawn)
+
+
+def test_merged_draws_fail_on_a_kept_cell_without_its_end():
+    with pytest.raises(MeasurementError):
+        merged_draws(".subckt regulator_mismatch0 a b\nN1 a b 0 0 nmos_rvt nfin=1 delvtrand=1e-3\n")
 
 
 def test_a_seed_draws_the_same_regulator_in_its_sweep_and_in_its_line_run():
@@ -454,7 +475,7 @@ def test_loads_are_merged_and_draw_nothing_while_the_path_draws_every_unit(tmp_p
     loads = "\n".join(definitions["sampler"] + definitions["inner_load"])
     assert "delvtrand" not in loads and "m=2" in loads
     assert "xinner clk q inner_load" in definitions["sampler"]  # node and instance names kept
-    assert text.count("delvtrand=") == 2  # the stage's two units
+    assert text.count("delvtrand=") == 1  # the stage's two units on their mean draw
     assert "xload a d e f g h 0 sampler" in text
 
 

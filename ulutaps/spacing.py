@@ -11,7 +11,7 @@ from . import line, loop
 from .bench import LEVELS
 from .in_lock import control_levels
 from .mismatch import SEEDS, _cell_index, mismatched
-from .netlist import logical_lines, merge_parallel
+from .netlist import logical_lines, merge_drawn, merge_parallel
 from .runs import LEDGER, process_cpu_seconds, timed_run
 from .waveform import MeasurementError, crossings, read
 
@@ -52,6 +52,12 @@ MIDDLE = 4  # phase4 comes from the middle tap
 # Loads whose offsets act only on their own outputs draw no mismatch and are merged, which takes a fifth of
 # the devices out of a seed's run.
 LOAD_CELLS = ("monitor_stage", "sampler")
+# A seed's units in parallel run as one device with the mean of their draws, which halves its deck. The
+# regulator keeps its units apart, since its offset is a difference of currents where the mean's second
+# order error is as large as the first order term (as in the pump's offset).
+UNMERGED_CELLS = ("regulator",)
+# Nodes inside the kit cells' extracted parasitic networks are left to the operating point
+PARASITIC = "x_pm_"
 
 
 # SETTINGS
@@ -270,8 +276,14 @@ def read_state(path):
 
 
 def initial_lines(state, skip=()):
-    """.ic lines holding every node of a state, fifty to a line; a clamped operating point starts from them."""
-    nodes = sorted(node for node in state if node not in skip and not node.endswith("_source"))
+    """.ic lines holding every node of a state, fifty to a line; a clamped operating point starts from them.
+
+    Nodes inside a kit cell's parasitic network are left out. ngspice clears the matrix row of every .ic
+    node with a search over every node, so with all 5,400 nodes clamped the operating point took 30 s of
+    CPU, more than the transient of a sensitivity run. These nodes sit behind a few ohms, and the operating
+    point puts them within 30 uV of their saved levels."""
+    nodes = sorted(node for node in state if node not in skip and not node.endswith("_source")
+                   and not any(part.startswith(PARASITIC) for part in node.split(".")))
     return [".ic " + " ".join(f"v({node})={state[node]:.7g}" for node in nodes[start:start + 50])
             for start in range(0, len(nodes), 50)]
 
@@ -325,7 +337,7 @@ def deck_body(vdd, period, code, vctrl, stop, keep, state=None, save_state=False
     if save_state:
         control += ["set filetype=binary", "write state.raw"]
     start = max(0.0, stop - keep)
-    lines += ["", ".options method=trap rshunt=1e9",
+    lines += ["", ".options klu method=trap rshunt=1e9",
               f".tran 1p {stop:.6g} {start:.6g} {step:.3g}{'' if state else ' uic'}",
               ".control", *control, "quit", ".endc"]
     return "\n".join(lines)
@@ -470,6 +482,28 @@ def merged_loads(cells, merged, loads=LOAD_CELLS):
     return text + "\n" + "\n".join(renamed(name, f"{name}_load") for name in sorted(wanted)) + "\n", replacements
 
 
+def merged_draws(text, kept=UNMERGED_CELLS):
+    """A mismatched netlist with each group of drawn units in parallel as one device carrying their mean
+    draw (netlist.merge_drawn), except in the copies of the cells in kept, which keep every unit."""
+    held, rest, block = [], [], None
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower().split("_mismatch")[0] in kept:
+            block = [line]
+        elif block is not None:
+            block.append(line)
+            if head.startswith(".ends"):
+                held.append("\n".join(block))
+                block = None
+        else:
+            rest.append(line)
+    if block is not None:
+        raise MeasurementError(f"{block[0].split()[1]} has no .ends")
+    merged, _ = merge_drawn("\n".join(rest))
+    return "\n".join([merged, *held]) + "\n"
+
+
 # RUNS
 
 class Bench:
@@ -490,8 +524,8 @@ class Bench:
                           f".param wire_scale={corner.wire_scale:g}", text, ".end", ""])
 
     def netlist(self, body, seed):
-        """Cells, levels and body: merged with no mismatch (seed 0), or unit by unit with the seed's draws
-        in every cell but the loads, which are merged."""
+        """Cells, levels and body: merged with no mismatch (seed 0), or with the seed's draws in every cell
+        but the loads, which are merged and draw none."""
         if seed == 0:
             return "\n".join([self.merged, self.levels, body])
         text = mismatched("\n".join([self.stubbed, self.levels, body]), seed).text
@@ -499,7 +533,7 @@ class Bench:
             if stub not in text:
                 raise MeasurementError("a load cell's stub is missing from the mismatched netlist")
             text = text.replace(stub, replacement)
-        return text
+        return merged_draws(text)
 
     def simulate(self, name, seed, code, vctrl, stop, state=None, save_state=False, keep=None):
         """One transient; returns its waveform and, with save_state, its state at the end."""

@@ -365,6 +365,14 @@ def test_a_deck_from_power_up_ramps_and_a_deck_from_a_state_clamps():
     assert ".options klu method=trap rshunt=1e9" in held.splitlines()
 
 
+@pytest.mark.parametrize("corner, step", [("tt", 4e-12), ("ss", 4e-12), ("ff", 2e-12)])
+def test_the_power_up_settles_at_4_ps_except_at_ff_and_every_figure_run_keeps_2_ps(corner, step):
+    coarse = spacing.SETTLE_STEPS.get(corner, spacing.STEP)
+    assert coarse == step and spacing.STEP == 2e-12
+    up = deck_body(0.7, PERIOD, 8, 0.27, 3e-9, 1e-9, step=coarse)
+    assert f".tran 1p 3e-09 2e-09 {step:.3g} uic" in up.splitlines()
+
+
 def test_a_seed_deck_runs_each_group_of_units_on_their_mean_draw_but_the_regulator_on_every_unit(tmp_path):
     units = "Nunit[1] a b 0 0 nmos_slvt nfin=1\nNunit[0] a b 0 0 nmos_slvt nfin=1\n"
     cells = tmp_path / "cells.spice"

@@ -19,6 +19,9 @@ from .waveform import MeasurementError, crossings, read
 # systematic spacings by up to 0.39 ps against 2 ps, and 5 ps stopped the power-up on a too small step.
 STEP = 2e-12
 REFERENCE_AT = 0.3e-9  # first reference edge after power-up
+# The power-up only settles the line, so at tt and ss it takes a 4 ps step and every figure comes from the
+# runs at STEP that follow from its state. At ff 4 ps stops line decks, so there the power-up keeps STEP.
+SETTLE_STEPS = {"tt": 4e-12, "ss": 4e-12}
 # Power-up and regulator settling before the last two launches of the power-up are read. At tt and 4 GHz
 # the lock error still rose by 0.8 ps from 1.9 to 2.4 ns and then held within 0.1 ps.
 SETTLE = 2.0e-9
@@ -535,11 +538,11 @@ class Bench:
             text = text.replace(stub, replacement)
         return merged_draws(text)
 
-    def simulate(self, name, seed, code, vctrl, stop, state=None, save_state=False, keep=None):
+    def simulate(self, name, seed, code, vctrl, stop, state=None, save_state=False, keep=None, step=STEP):
         """One transient; returns its waveform and, with save_state, its state at the end."""
         folder = self.corner.folder / f"spacing_{name}"
         folder.mkdir(parents=True, exist_ok=True)
-        body = deck_body(self.corner.vdd, self.period, code, vctrl, stop, keep or stop, state, save_state)
+        body = deck_body(self.corner.vdd, self.period, code, vctrl, stop, keep or stop, state, save_state, step)
         deck = folder / "spacing.sp"
         deck.write_text(self.deck(name, self.netlist(body, seed)))
         _, cpu = timed_run(deck, folder / "spacing.log", minutes=60)
@@ -647,8 +650,9 @@ def measure(corner, report, environment=None):
     report("held_lock_cpu_s", shared)
 
     # Power-up at lock
-    stop = power_up_stop(period)
-    wave, locked = bench.simulate("power_up", 0, code, vctrl, stop, save_state=True, keep=stop - SETTLE + period)
+    stop, coarse = power_up_stop(period), SETTLE_STEPS.get(corner.name, STEP)
+    wave, locked = bench.simulate("power_up", 0, code, vctrl, stop, save_state=True, keep=stop - SETTLE + period,
+                                  step=coarse)
     reference = reference_delay(crossings(wave["time"], wave["pd_ref"], vdd / 2, "rise"), period)
     report("reference_delay_ps", reference * 1e12)
     print("power-up lock error by launch (ns: ps): " + ", ".join(
@@ -659,11 +663,11 @@ def measure(corner, report, environment=None):
     nodes = regulator_nodes(locked)
     sweep = bench.regulator_sweep(0, vctrl, nodes)
 
-    # Nominal lock: unless the power-up holds it, runs at the secant, each from the state the last one left,
-    # the regulator moved to its vctrl
+    # Nominal lock: unless a power-up at STEP holds it, runs at the secant, each from the state the last one
+    # left, the regulator moved to its vctrl
     points, last, runs = [(vctrl, second)], vctrl, 0
     saved = state_stop(period, reference, launches=2, saved=True)
-    while abs(second) > LOCKED_PS * 1e-12 or abs(second - first) > DRIFT_PS * 1e-12:
+    while (runs == 0 and coarse != STEP) or abs(second) > LOCKED_PS * 1e-12 or abs(second - first) > DRIFT_PS * 1e-12:
         if runs == ATTEMPTS:
             raise MeasurementError(f"the nominal line did not hold lock within {LOCKED_PS} ps in {ATTEMPTS} runs: {points}")
         if abs(second) > LOCKED_PS * 1e-12:
@@ -671,7 +675,7 @@ def measure(corner, report, environment=None):
         start = seed_state(locked, sweep, last, sweep, vctrl)
         wave, locked = bench.simulate(f"lock{runs}", 0, code, vctrl, saved, state=start, save_state=True)
         first, second = measure_wave(wave, period, vdd, saved, count=2)["errors"]
-        if points[-1][0] == vctrl:
+        if points[-1][0] == vctrl or (runs == 0 and coarse != STEP):
             points.pop()
         points.append((vctrl, second))
         last, runs, stop = vctrl, runs + 1, saved

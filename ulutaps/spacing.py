@@ -282,9 +282,9 @@ def initial_lines(state, skip=()):
     """.ic lines holding every node of a state, fifty to a line; a clamped operating point starts from them.
 
     Nodes inside a kit cell's parasitic network are left out. ngspice clears the matrix row of every .ic
-    node with a search over every node, so with all 5,400 nodes clamped the operating point took 30 s of
-    CPU, more than the transient of a sensitivity run. These nodes sit behind a few ohms, and the operating
-    point puts them within 30 uV of their saved levels."""
+    node with a search over every node, so with all 5,400 nodes clamped the operating point took 9 to 19 s
+    of CPU, and up to three times that on a busy machine. These nodes sit behind a few ohms, and the
+    operating point puts them within 30 uV of their saved levels."""
     nodes = sorted(node for node in state if node not in skip and not node.endswith("_source")
                    and not any(part.startswith(PARASITIC) for part in node.split(".")))
     return [".ic " + " ".join(f"v({node})={state[node]:.7g}" for node in nodes[start:start + 50])

@@ -9,12 +9,12 @@ The line is locked at the code the loop holds, found by the same calls as the lo
 | Step | Runs | Netlist | Length |
 |---|---|---|---|
 | Held code and lock point | the loop bench's fit, settling run and lock point | as the loop bench | shared |
-| Power-up at the lock point's vctrl | 1 | merged | 2 ns of settling and two launches whose windows close |
-| Lock, only if the power-up is off lock | chained, until the lock error is within 1 ps and moves less than 0.3 ps between two launches | merged | two launches, ending on a whole period |
+| Power-up at the lock point's vctrl, at 4 ps (2 ps at ff) | 1 | merged | 2 ns of settling and two launches whose windows close |
+| Lock, after a 4 ps power-up or one off lock | chained, until the lock error is within 1 ps and moves less than 0.3 ps between two launches | merged | two launches, ending on a whole period |
 | Sensitivities | 2, at 5 ps either side of lock, from the state at lock | merged | first launch |
-| Seeds | one each, a relock beyond 5 ps | unit by unit with the seed's draws | second launch (second and third for the first seed) |
+| Seeds | one each, a relock beyond 5 ps | the seed's draws, each group of units in parallel on its mean draw, the regulator unit by unit | second launch (second and third for the first seed) |
 
-Every run after the power-up starts from a saved state, 20 ps before a reference edge, with every node clamped for the operating point. A window closes 1.2 periods after its launch reaches the detector, because spacing 0 ends on phase1 of the next launch. The run at lock gives the systematic part, corrected to zero lock error with the measured sensitivities. Every seed then starts from the state at lock, with its regulator's nodes moved to that seed's own DC levels and its vctrl set for the nominal vreg, as the loop would set it.
+Every run after the power-up starts from a saved state, 20 ps before a reference edge, with every node clamped for the operating point except those inside the kit cells' parasitic networks, which the operating point sets (note Spacing bench: cost of its own runs). A window closes 1.2 periods after its launch reaches the detector, because spacing 0 ends on phase1 of the next launch. The run at lock gives the systematic part, corrected to zero lock error with the measured sensitivities. Every seed then starts from the state at lock, with its regulator's nodes moved to that seed's own DC levels and its vctrl set for the nominal vreg, as the loop would set it.
 
 Mismatch (15 mV sigma an instance) is drawn in every cell on the phases' path. The monitor stage and the samplers are only loads here, since their offsets act on their own outputs, so they are merged and draw none. They keep their node names, so the saved state sets them.
 
@@ -30,7 +30,7 @@ The pool's runs are outside the core that signoff counts for the bench, so SPACI
 
 ## Time step
 
-Every run takes a 2 ps maximum step. Earlier a 2 ps step moved the spacings of the nominal line at tt and 4 GHz by at most 0.09 ps against 1 ps. Longer steps were tried on the whole bench at tt and 4 GHz (schematic), each against the 2 ps run of the same commit:
+Every run whose waveform gives a figure takes a 2 ps maximum step. The power-up, which only settles the line, takes 4 ps at tt and ss. Earlier a 2 ps step moved the spacings of the nominal line at tt and 4 GHz by at most 0.09 ps against 1 ps. Longer steps were tried on the whole bench at tt and 4 GHz (schematic), each against the 2 ps run of the same commit:
 - 5 ps stopped the power-up at 2.41 ns with "Timestep too small ... trouble with node ref_in", as a line deck at 5 ps did before.
 - 4 ps ran the power-up in 96 s against 159 s and the sensitivity runs in 21 s against 31 s, but moved the systematic spacings by up to 0.39 ps (spacing 1 from +0.26 to +0.61 ps, spacing 5 from +0.27 to +0.65 ps) and spacing 5's sensitivity to the lock error from 0.114 to 0.021. The sensitivities then missed the run at lock by 0.31 ps, past the 0.3 ps that the bench allows, and the bench stopped. The shift grows about as the square of the step (0.09 ps from 1 to 2 ps, 0.39 ps from 2 to 4 ps), so 3 ps would move the spacings by about 0.15 ps. It has not been run.
 
@@ -51,16 +51,4 @@ The tt runs were `rm -rf build/memo-spacing && ULUTAPS_MEMO=$PWD/build/memo-spac
 
 ## Cost
 
-| CPU (s) | tt, 4 GHz | tt, 2.5 GHz | ss, 4 GHz (stopped) | CI run of 769e451, tt 4 GHz |
-|---|---|---|---|---|
-| Fit, settling run and lock point (held_lock_cpu_s), shared with the loop bench | 2,021 | 333 (fit from the memo) | 1,821 | |
-| Power-up | 159 | 158 | 125 | search 146 |
-| Lock runs | none | 57 | 110 | nominal 162, with the sensitivities |
-| Sensitivities | 62 | 71 | 75 | |
-| Seeds with their regulator sweeps | 397 | 751 (two relocked) | 184 for two seeds | 388 |
-| Whole bench (bench_cpu_s) | 2,655 | 1,391 | | 696 |
-| Whole bench less the shared runs | 635 | 1,057 | | 696 |
-
-The machine was shared with seven other benches, so the CPU a simulated ns is higher than in CI (the power-up cost 52 s a ns at 4 GHz). The bench's own part is still 2.5 to 4 times the 250 s a rate it is allotted. A seed costs 65 to 123 s on its two launches and the first seed 99 to 111 s on three, and a relocked seed costs a second run. Without a longer step the remaining cuts change what is measured:
-- A seed measured on its first launch would cost about a third less. An earlier revision's cells moved seed 1's spacing 0 by 0.5 ps from its first launch to its second. On the present cells the first launch's corrected spacings differ from the second's by at most 0.03 to 0.13 ps at tt and 2.5 GHz and 0.14 ps for seed 2 at ss, which the bench now prints for every seed.
-- The phase muxes could be merged as loads, as the monitor stage is, for about 5 % of a seed's devices.
+The bench's own runs cost 560 CPU-s at tt and 4 GHz (five seeds) and 1,106 CPU-s at ff and 2.5 GHz (seven seed runs) in the CI run of 28e2f1c. With the changes of the note Spacing bench: cost of its own runs they cost 390 CPU-s at tt and 4 GHz (126 s power-up and lock run, 51 s sensitivities, 212 s seeds) and 696 CPU-s at ff and 2.5 GHz, on a busier machine. That note gives the causes, the runs and what was tried.

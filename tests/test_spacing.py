@@ -373,6 +373,36 @@ def test_the_power_up_settles_at_4_ps_except_at_ff_and_every_figure_run_keeps_2_
     assert f".tran 1p 3e-09 2e-09 {step:.3g} uic" in up.splitlines()
 
 
+class StoppingBench:
+    """simulate() stops with a too small step at any step above fails_above."""
+
+    period = PERIOD
+
+    def __init__(self, fails_above):
+        self.fails_above, self.steps = fails_above, []
+
+    def simulate(self, name, seed, code, vctrl, stop, save_state=False, keep=None, step=spacing.STEP):
+        self.steps.append(step)
+        if step > self.fails_above:
+            raise MeasurementError("spacing.sp: timestep too small")
+        return {"step": step}, {"vreg": 0.5}
+
+
+def test_a_power_up_that_stops_at_4_ps_runs_again_at_2_ps():
+    bench = StoppingBench(fails_above=2e-12)
+    wave, state, step = spacing.power_up(bench, 8, 0.27, 3e-9, 4e-12)
+    assert bench.steps == [4e-12, 2e-12] and step == 2e-12 and wave == {"step": 2e-12} and state == {"vreg": 0.5}
+    bench = StoppingBench(fails_above=4e-12)
+    assert spacing.power_up(bench, 8, 0.27, 3e-9, 4e-12)[2] == 4e-12 and bench.steps == [4e-12]
+
+
+def test_a_power_up_that_stops_at_2_ps_fails():
+    bench = StoppingBench(fails_above=1e-12)
+    with pytest.raises(MeasurementError):
+        spacing.power_up(bench, 8, 0.27, 3e-9, 2e-12)
+    assert bench.steps == [2e-12]
+
+
 def test_a_seed_deck_runs_each_group_of_units_on_their_mean_draw_but_the_regulator_on_every_unit(tmp_path):
     units = "Nunit[1] a b 0 0 nmos_slvt nfin=1\nNunit[0] a b 0 0 nmos_slvt nfin=1\n"
     cells = tmp_path / "cells.spice"

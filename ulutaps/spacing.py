@@ -589,6 +589,22 @@ def power_up_errors(wave, period, vdd, stop):
     return complete, np.array(errors)
 
 
+def power_up(bench, code, vctrl, stop, step):
+    """The nominal line from power-up at step, and again at STEP if a coarser step stops the run.
+    Returns (waveform, state at the end, the step that ran)."""
+    keep = stop - SETTLE + bench.period
+    try:
+        wave, state = bench.simulate("power_up", 0, code, vctrl, stop, save_state=True, keep=keep, step=step)
+    except MeasurementError as error:
+        if step == STEP:
+            raise
+        print(f"the power-up at {step * 1e12:g} ps stopped ({error}), so it runs again at {STEP * 1e12:g} ps",
+              flush=True)
+        wave, state = bench.simulate("power_up", 0, code, vctrl, stop, save_state=True, keep=keep)
+        step = STEP
+    return wave, state, step
+
+
 # HELD CODE AND LOCK POINT
 
 def lock_slope(volts, delays):
@@ -633,8 +649,8 @@ def measure(corner, report, environment=None):
     """Run the spacing bench at this corner and rate and report its figures through report(name, value).
 
     The nominal line powers up once, at the loop's held code and the lock point's vctrl, and every later run
-    starts from a saved state. Unless its last two launches already hold lock, runs at the secant vctrl
-    continue from one another until they do; the last one's state starts every seed. A seed's vctrl is moved
+    starts from a saved state. Unless the power-up ran at STEP and its last two launches already hold lock,
+    runs at the secant vctrl continue from one another until they do; the last one's state starts every seed. A seed's vctrl is moved
     by its own regulator's offset, as the loop would move it. The lock error left by the seed's line is taken
     out with each spacing's sensitivity to it, measured on the nominal line RELOCK_PS either side of lock, up
     to RELOCK_PS, and by a second run at a corrected vctrl beyond. Rising edges only."""
@@ -650,9 +666,8 @@ def measure(corner, report, environment=None):
     report("held_lock_cpu_s", shared)
 
     # Power-up at lock
-    stop, coarse = power_up_stop(period), SETTLE_STEPS.get(corner.name, STEP)
-    wave, locked = bench.simulate("power_up", 0, code, vctrl, stop, save_state=True, keep=stop - SETTLE + period,
-                                  step=coarse)
+    stop = power_up_stop(period)
+    wave, locked, coarse = power_up(bench, code, vctrl, stop, SETTLE_STEPS.get(corner.name, STEP))
     reference = reference_delay(crossings(wave["time"], wave["pd_ref"], vdd / 2, "rise"), period)
     report("reference_delay_ps", reference * 1e12)
     print("power-up lock error by launch (ns: ps): " + ", ".join(

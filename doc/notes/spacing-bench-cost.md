@@ -24,7 +24,7 @@ ss at 2.5 GHz stopped in the loop bench's lock point before any of these runs.
 
 - The nodes inside the kit cells' extracted parasitic networks (3,070 of the 5,400, under the instances `x_PM_*`) are left to the operating point, and every deck takes KLU. With both, the 40 ps cut of the sensitivity deck took 5.2 s against 11.7 s run just before it, and the operating point placed the nodes left out within 29 uV of their saved levels. Seed 2's whole deck at tt and 4 GHz gave the same lock error and spacings to 0.001 ps.
 - A seed's units in parallel run as one device with the mean of their own draws (netlist.merge_drawn, as in the monitor bench). The draws themselves are unchanged. The regulator keeps every unit, since its offset is a difference of currents, where the mean's second-order error is as large as its first-order term (note Mismatch runs: units in parallel kept apart), and its own DC sweep, which sets the seed's vctrl, draws the same units. Seed 2's deck at tt and 4 GHz ran in 41 s against 94 s with every unit (both with the two changes above), with its corrected spacings within 0.06 ps. Run back to back, the CI run's seed 2 deck took 85 s and the present one 33 s, and the CI run's sensitivity deck 35 s against 29 s.
-- At tt and ss the power-up, which only settles the line, takes a 4 ps step, and one lock run at 2 ps from its state always follows. The figures come from the 2 ps runs only. A power-up that stops at 4 ps runs again at 2 ps. At ff the power-up keeps 2 ps, since line decks stop at 4 ps there (line-bench-timestep). The 4 ps power-up costs about 60 % of the 2 ps one.
+- At tt and ss the power-up, which only settles the line, takes a 4 ps step, and one lock run at 2 ps from its state always follows. The figures come from the 2 ps runs only. A power-up that stops at 4 ps runs again at 2 ps. At ff the power-up keeps 2 ps, since line decks stop at 4 ps there (note Line bench: the rate decks' maximum step). The 4 ps power-up costs about 60 % of the 2 ps one.
 
 ## Results
 
@@ -48,8 +48,7 @@ The merged draws move each seed's lock error by up to 0.23 ps (ff, 2.5 GHz), whi
 
 - Seeds measured on their first launch only, a third of a seed run less. At tt and 4 GHz spacing 0 of the first launch read 0.06 to 0.16 ps above the second launch's in every seed, and 0.36 ps for seed 1 at ss and 4 GHz, which is the worst seed there. Seed 1 sets error_ps at every corner, so the bench still measures the second launch.
 - Fewer relocks at 2.5 GHz. At ff and 2.5 GHz the correction of seeds 4 and 5 from 8.1 ps off lock came within 0.17 ps of their relocked runs on spacings 1 to 7 but 0.35 ps off on spacing 0. A correction with the curvature that the two sensitivity runs show moved those spacings by less than 0.2 ps and did not close the gap. The relocked runs themselves drift by 0.2 to 0.5 ps of lock error from one launch to the next, so neither run is clearly the better one, and the 5 ps limit stays.
-
-- A 4 ps power-up at ff. The CI run's power-up deck at ff and 2.5 GHz, run at 4 ps with KLU, stopped at 0.789 ns with "Timestep too small ... trouble with node ref_in" after 45 s of CPU, where the reference's edges from the 50 ohm source reach the kit buffer (loop-ff-timestep), so ff keeps 2 ps. At 3 ps the same deck ran through in 157 s of CPU, against 176 s for the 2 ps power-up in the ff bench run, which leaves too little to pay for the lock run at 2 ps that a coarse power-up needs (about 58 s at 2.5 GHz).
+- A 4 ps power-up at ff. The CI run's power-up deck at ff and 2.5 GHz, run at 4 ps with KLU, stopped at 0.789 ns with "Timestep too small ... trouble with node ref_in" after 45 s of CPU, where the reference's edges from the 50 ohm source reach the kit buffer, as in the held loop (note Loop bench at ff: transient stops in a guard sampler), so ff keeps 2 ps. At 3 ps the same deck ran through in 157 s of CPU, against 176 s for the 2 ps power-up in the ff bench run, which leaves too little to pay for the lock run at 2 ps that a coarse power-up needs (about 58 s at 2.5 GHz).
 
 ## Runs
 

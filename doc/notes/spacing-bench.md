@@ -30,7 +30,7 @@ The pool's runs are outside the core that signoff counts for the bench, so SPACI
 
 ## Time step
 
-Every run whose waveform gives a figure takes a 2 ps maximum step. The power-up, which only settles the line, takes 4 ps at tt and ss. Earlier a 2 ps step moved the spacings of the nominal line at tt and 4 GHz by at most 0.09 ps against 1 ps. Longer steps were tried on the whole bench at tt and 4 GHz (schematic), each against the 2 ps run of the same commit:
+Every run whose waveform gives a figure takes a 2 ps maximum step. The power-up, which only settles the line, takes 4 ps at tt and ss and is always followed by a lock run at 2 ps, while at ff 4 ps stops it at ref_in (note Spacing bench: cost of its own runs). Earlier a 2 ps step moved the spacings of the nominal line at tt and 4 GHz by at most 0.09 ps against 1 ps. Longer steps were tried on the whole bench at tt and 4 GHz (schematic), each against the 2 ps run of the same commit:
 - 5 ps stopped the power-up at 2.41 ns with "Timestep too small ... trouble with node ref_in", as a line deck at 5 ps did before.
 - 4 ps ran the power-up in 96 s against 159 s and the sensitivity runs in 21 s against 31 s, but moved the systematic spacings by up to 0.39 ps (spacing 1 from +0.26 to +0.61 ps, spacing 5 from +0.27 to +0.65 ps) and spacing 5's sensitivity to the lock error from 0.114 to 0.021. The sensitivities then missed the run at lock by 0.31 ps, past the 0.3 ps that the bench allows, and the bench stopped. The shift grows about as the square of the step (0.09 ps from 1 to 2 ps, 0.39 ps from 2 to 4 ps), so 3 ps would move the spacings by about 0.15 ps. It has not been run.
 

@@ -11,7 +11,7 @@ In the CI run of 28e2f1c the spacing bench's own runs (power-up, lock runs, sens
 | Sensitivities (above and below) | 57 | 67 | 58 | 84 | 93 |
 | Seeds (runs) | 372 (5) | 668 (7) | 359 (5) | 452 (5) | 799 (7) |
 
-ss at 2.5 GHz stopped in the loop bench's lock point before any of these runs.
+ss at 2.5 GHz stopped in the loop bench's lock point before any of these runs. After the changes below the same five configurations took 2,624 CPU-s on a busier machine (Results), still five times the plan's figure.
 
 ## Cause
 
@@ -28,19 +28,19 @@ ss at 2.5 GHz stopped in the loop bench's lock point before any of these runs.
 
 ## Results
 
-The runs were made with the memo of a CI check run of the present code hard-linked into a folder of their own, so the shared fit and lock point came from it and every spacing deck ran. tt and ss are on commit dacb062 (tt at 2.5 GHz on f642c0a, with the same decks), ff on b89cba0, whose decks at ff are the same. The machine ran seven to eight other ngspice runs at the same time, which moved the CPU of one deck by up to 70 % from one run to the next (seed 2's merged deck took 41 s alone and 71 s inside a bench run), so the CPU figures compare only roughly with the CI run's.
+The runs were made with the memo of a CI check run of the present code hard-linked into a folder of their own, so the shared fit and lock point came from it and every spacing deck ran. tt and ss at 4 GHz are on commit dacb062, tt at 2.5 GHz and ff at 4 GHz on f642c0a, and ff at 2.5 GHz on b89cba0, with the same decks at ff. The machine ran seven to eight other ngspice runs at the same time, which moved the CPU of one deck by up to 70 % from one run to the next (seed 2's merged deck took 41 s alone and 71 s inside a bench run), so the CPU figures compare only roughly with the CI run's.
 
-| Figure (schematic) | tt, 4 GHz, CI | tt, 4 GHz, now | ss, 4 GHz, CI | ss, 4 GHz, now | ff, 2.5 GHz, CI | ff, 2.5 GHz, now | tt, 2.5 GHz, CI | tt, 2.5 GHz, now |
-|---|---|---|---|---|---|---|---|---|
-| error_ps | 2.901 | 2.893 | 3.567 | 3.568 | 5.623 | 5.577 | 4.110 | 4.089 |
-| systematic_ps | 1.135 | 1.144 | 1.385 | 1.392 | 1.087 | 1.087 | 1.274 | 1.325 |
-| sigma_ps | 0.916 | 0.911 | 1.066 | 1.059 | 2.383 | 2.369 | 1.741 | 1.727 |
-| linearity_ps | 0.113 | 0.121 | 0.010 | 0.010 | 0.077 | 0.077 | 0.088 | 0.039 |
-| Largest move of a seed's spacing |  | 0.06 ps |  | 0.06 ps |  | 0.14 ps (seed 1, spacing 6) |  | 0.09 ps |
-| Power-up and lock runs, CPU (s) | 130 | 87 + 40 | 129 + 101 | 82 + 104 | 213 | 176 | 166 | 112 + 63 |
-| Sensitivities, CPU (s) | 57 | 51 | 58 | 62 | 93 | 79 | 67 | 72 |
-| Seeds, CPU (s) (runs) | 372 (5) | 212 (5) | 359 (5) | 186 (5) | 799 (7) | 441 (7) | 668 (7) | 426 (7) |
-| Own runs, CPU (s) | 560 | 390 | 647 | 433 | 1,106 | 696 | 900 | 672 |
+| Figure (schematic) | tt, 4 GHz, CI | tt, 4 GHz, now | ss, 4 GHz, CI | ss, 4 GHz, now | ff, 2.5 GHz, CI | ff, 2.5 GHz, now | tt, 2.5 GHz, CI | tt, 2.5 GHz, now | ff, 4 GHz, CI | ff, 4 GHz, now |
+|---|---|---|---|---|---|---|---|---|---|---|
+| error_ps | 2.901 | 2.893 | 3.567 | 3.568 | 5.623 | 5.577 | 4.110 | 4.089 | 2.307 | 2.293 |
+| systematic_ps | 1.135 | 1.144 | 1.385 | 1.392 | 1.087 | 1.087 | 1.274 | 1.325 | 0.934 | 0.934 |
+| sigma_ps | 0.916 | 0.911 | 1.066 | 1.059 | 2.383 | 2.369 | 1.741 | 1.727 | 1.007 | 1.001 |
+| linearity_ps | 0.113 | 0.121 | 0.010 | 0.010 | 0.077 | 0.077 | 0.088 | 0.039 | 0.080 | 0.080 |
+| Largest move of a seed's spacing |  | 0.06 ps |  | 0.06 ps |  | 0.14 ps (seed 1, spacing 6) |  | 0.09 ps |  | 0.04 ps |
+| Power-up and lock runs, CPU (s) | 130 | 87 + 40 | 129 + 101 | 82 + 104 | 213 | 176 | 166 | 112 + 63 | 173 | 149 |
+| Sensitivities, CPU (s) | 57 | 51 | 58 | 62 | 93 | 79 | 67 | 72 | 84 | 55 |
+| Seeds, CPU (s) (runs) | 372 (5) | 212 (5) | 359 (5) | 186 (5) | 799 (7) | 441 (7) | 668 (7) | 426 (7) | 452 (5) | 228 (5) |
+| Own runs, CPU (s) | 560 | 390 | 647 | 433 | 1,106 | 696 | 900 | 672 | 709 | 433 |
 
 The merged draws move each seed's lock error by up to 0.23 ps (ff, 2.5 GHz), which the correction then takes out. The 4 ps power-up ran at tt and ss, and its lock errors by launch were within 0.4 ps of the 2 ps power-up's at ss (−2.05 to −3.01 ps against −2.18 to −3.08 ps). At tt and 4 GHz it ended 0.37 ps off lock, so the one lock run it always takes was the only one, and at ss the two lock runs of the CI run remained. At tt and 2.5 GHz the CI run's 2 ps power-up was still moving by 0.25 ps a launch when it was read, and the lock run now gives systematic_ps 0.05 ps higher, so there the 4 ps power-up and its lock run cost about what the 2 ps power-up did.
 
@@ -53,7 +53,7 @@ The merged draws move each seed's lock error by up to 0.23 ps (ff, 2.5 GHz), whi
 ## Runs
 
 - `rm -rf build/memo-h1 && cp -al build/memo build/memo-h1 && ULUTAPS_MEMO=$PWD/build/memo-h1 SPACING_WORKERS=1 ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml spacing --corner tt --at fref=4e9` (commit b89cba0), and the same with build/memo-h2 at `--corner ff --at fref=2.5e9`.
-- The same on commit dacb062 with build/memo-h3 at `--corner tt --at fref=4e9` and build/memo-h4 at `--corner ss --at fref=4e9`, and on f642c0a with build/memo-h5 at `--corner tt --at fref=2.5e9`.
+- The same on commit dacb062 with build/memo-h3 at `--corner tt --at fref=4e9` and build/memo-h4 at `--corner ss --at fref=4e9`, and on f642c0a with build/memo-h5 at `--corner tt --at fref=2.5e9` and build/memo-h6 at `--corner ff --at fref=4e9`.
 - The CI run's seed 2 and sensitivity decks at tt and 4 GHz, cut to 40 ps or whole, run with `ngspice -b` in build/scratch with the solver, the clamped nodes or the merged draws changed, for the operating point and per-deck figures.
 - The CI run's power-up deck at ff and 2.5 GHz with the step set to 4 ps or 3 ps and KLU, run with `ngspice -b` in build/scratch.
 - The CI run's seed 4 and 5 runs and their relocked runs at tt and ff, 2.5 GHz, read again with the bench's own measure and slopes for the relock comparison.

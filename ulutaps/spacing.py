@@ -11,7 +11,7 @@ from . import line, loop
 from .bench import LEVELS
 from .in_lock import control_levels
 from .mismatch import SEEDS, _cell_index, mismatched
-from .netlist import logical_lines, merge_parallel
+from .netlist import logical_lines, merge_drawn, merge_parallel
 from .runs import LEDGER, process_cpu_seconds, timed_run
 from .waveform import MeasurementError, crossings, read
 
@@ -19,6 +19,9 @@ from .waveform import MeasurementError, crossings, read
 # systematic spacings by up to 0.39 ps against 2 ps, and 5 ps stopped the power-up on a too small step.
 STEP = 2e-12
 REFERENCE_AT = 0.3e-9  # first reference edge after power-up
+# The power-up only settles the line, so at tt and ss it takes a 4 ps step and every figure comes from the
+# runs at STEP that follow from its state. At ff 4 ps stops line decks, so there the power-up keeps STEP.
+SETTLE_STEPS = {"tt": 4e-12, "ss": 4e-12}
 # Power-up and regulator settling before the last two launches of the power-up are read. At tt and 4 GHz
 # the lock error still rose by 0.8 ps from 1.9 to 2.4 ns and then held within 0.1 ps.
 SETTLE = 2.0e-9
@@ -52,6 +55,12 @@ MIDDLE = 4  # phase4 comes from the middle tap
 # Loads whose offsets act only on their own outputs draw no mismatch and are merged, which takes a fifth of
 # the devices out of a seed's run.
 LOAD_CELLS = ("monitor_stage", "sampler")
+# A seed's units in parallel run as one device with the mean of their draws, which halves its deck. The
+# regulator keeps its units apart, since its offset is a difference of currents where the mean's second
+# order error is as large as the first order term (as in the pump's offset).
+UNMERGED_CELLS = ("regulator",)
+# Nodes inside the kit cells' extracted parasitic networks are left to the operating point
+PARASITIC = "x_pm_"
 
 
 # SETTINGS
@@ -270,8 +279,14 @@ def read_state(path):
 
 
 def initial_lines(state, skip=()):
-    """.ic lines holding every node of a state, fifty to a line; a clamped operating point starts from them."""
-    nodes = sorted(node for node in state if node not in skip and not node.endswith("_source"))
+    """.ic lines holding every node of a state, fifty to a line; a clamped operating point starts from them.
+
+    Nodes inside a kit cell's parasitic network are left out. ngspice clears the matrix row of every .ic
+    node with a search over every node, so with all 5,400 nodes clamped the operating point took 9 to 19 s
+    of CPU, and up to three times that on a busy machine. These nodes sit behind a few ohms, and the
+    operating point puts them within 30 uV of their saved levels."""
+    nodes = sorted(node for node in state if node not in skip and not node.endswith("_source")
+                   and not any(part.startswith(PARASITIC) for part in node.split(".")))
     return [".ic " + " ".join(f"v({node})={state[node]:.7g}" for node in nodes[start:start + 50])
             for start in range(0, len(nodes), 50)]
 
@@ -325,7 +340,7 @@ def deck_body(vdd, period, code, vctrl, stop, keep, state=None, save_state=False
     if save_state:
         control += ["set filetype=binary", "write state.raw"]
     start = max(0.0, stop - keep)
-    lines += ["", ".options method=trap rshunt=1e9",
+    lines += ["", ".options klu method=trap rshunt=1e9",
               f".tran 1p {stop:.6g} {start:.6g} {step:.3g}{'' if state else ' uic'}",
               ".control", *control, "quit", ".endc"]
     return "\n".join(lines)
@@ -470,6 +485,28 @@ def merged_loads(cells, merged, loads=LOAD_CELLS):
     return text + "\n" + "\n".join(renamed(name, f"{name}_load") for name in sorted(wanted)) + "\n", replacements
 
 
+def merged_draws(text, kept=UNMERGED_CELLS):
+    """A mismatched netlist with each group of drawn units in parallel as one device carrying their mean
+    draw (netlist.merge_drawn), except in the copies of the cells in kept, which keep every unit."""
+    held, rest, block = [], [], None
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower().split("_mismatch")[0] in kept:
+            block = [line]
+        elif block is not None:
+            block.append(line)
+            if head.startswith(".ends"):
+                held.append("\n".join(block))
+                block = None
+        else:
+            rest.append(line)
+    if block is not None:
+        raise MeasurementError(f"{block[0].split()[1]} has no .ends")
+    merged, _ = merge_drawn("\n".join(rest))
+    return "\n".join([merged, *held]) + "\n"
+
+
 # RUNS
 
 class Bench:
@@ -490,8 +527,8 @@ class Bench:
                           f".param wire_scale={corner.wire_scale:g}", text, ".end", ""])
 
     def netlist(self, body, seed):
-        """Cells, levels and body: merged with no mismatch (seed 0), or unit by unit with the seed's draws
-        in every cell but the loads, which are merged."""
+        """Cells, levels and body: merged with no mismatch (seed 0), or with the seed's draws in every cell
+        but the loads, which are merged and draw none."""
         if seed == 0:
             return "\n".join([self.merged, self.levels, body])
         text = mismatched("\n".join([self.stubbed, self.levels, body]), seed).text
@@ -499,13 +536,13 @@ class Bench:
             if stub not in text:
                 raise MeasurementError("a load cell's stub is missing from the mismatched netlist")
             text = text.replace(stub, replacement)
-        return text
+        return merged_draws(text)
 
-    def simulate(self, name, seed, code, vctrl, stop, state=None, save_state=False, keep=None):
+    def simulate(self, name, seed, code, vctrl, stop, state=None, save_state=False, keep=None, step=STEP):
         """One transient; returns its waveform and, with save_state, its state at the end."""
         folder = self.corner.folder / f"spacing_{name}"
         folder.mkdir(parents=True, exist_ok=True)
-        body = deck_body(self.corner.vdd, self.period, code, vctrl, stop, keep or stop, state, save_state)
+        body = deck_body(self.corner.vdd, self.period, code, vctrl, stop, keep or stop, state, save_state, step)
         deck = folder / "spacing.sp"
         deck.write_text(self.deck(name, self.netlist(body, seed)))
         _, cpu = timed_run(deck, folder / "spacing.log", minutes=60)
@@ -552,6 +589,22 @@ def power_up_errors(wave, period, vdd, stop):
     return complete, np.array(errors)
 
 
+def power_up(bench, code, vctrl, stop, step):
+    """The nominal line from power-up at step, and again at STEP if a coarser step stops the run.
+    Returns (waveform, state at the end, the step that ran)."""
+    keep = stop - SETTLE + bench.period
+    try:
+        wave, state = bench.simulate("power_up", 0, code, vctrl, stop, save_state=True, keep=keep, step=step)
+    except MeasurementError as error:
+        if step == STEP:
+            raise
+        print(f"the power-up at {step * 1e12:g} ps stopped ({error}), so it runs again at {STEP * 1e12:g} ps",
+              flush=True)
+        wave, state = bench.simulate("power_up", 0, code, vctrl, stop, save_state=True, keep=keep)
+        step = STEP
+    return wave, state, step
+
+
 # HELD CODE AND LOCK POINT
 
 def lock_slope(volts, delays):
@@ -596,8 +649,8 @@ def measure(corner, report, environment=None):
     """Run the spacing bench at this corner and rate and report its figures through report(name, value).
 
     The nominal line powers up once, at the loop's held code and the lock point's vctrl, and every later run
-    starts from a saved state. Unless its last two launches already hold lock, runs at the secant vctrl
-    continue from one another until they do; the last one's state starts every seed. A seed's vctrl is moved
+    starts from a saved state. Unless the power-up ran at STEP and its last two launches already hold lock,
+    runs at the secant vctrl continue from one another until they do; the last one's state starts every seed. A seed's vctrl is moved
     by its own regulator's offset, as the loop would move it. The lock error left by the seed's line is taken
     out with each spacing's sensitivity to it, measured on the nominal line RELOCK_PS either side of lock, up
     to RELOCK_PS, and by a second run at a corrected vctrl beyond. Rising edges only."""
@@ -614,7 +667,7 @@ def measure(corner, report, environment=None):
 
     # Power-up at lock
     stop = power_up_stop(period)
-    wave, locked = bench.simulate("power_up", 0, code, vctrl, stop, save_state=True, keep=stop - SETTLE + period)
+    wave, locked, coarse = power_up(bench, code, vctrl, stop, SETTLE_STEPS.get(corner.name, STEP))
     reference = reference_delay(crossings(wave["time"], wave["pd_ref"], vdd / 2, "rise"), period)
     report("reference_delay_ps", reference * 1e12)
     print("power-up lock error by launch (ns: ps): " + ", ".join(
@@ -625,11 +678,11 @@ def measure(corner, report, environment=None):
     nodes = regulator_nodes(locked)
     sweep = bench.regulator_sweep(0, vctrl, nodes)
 
-    # Nominal lock: unless the power-up holds it, runs at the secant, each from the state the last one left,
-    # the regulator moved to its vctrl
+    # Nominal lock: unless a power-up at STEP holds it, runs at the secant, each from the state the last one
+    # left, the regulator moved to its vctrl
     points, last, runs = [(vctrl, second)], vctrl, 0
     saved = state_stop(period, reference, launches=2, saved=True)
-    while abs(second) > LOCKED_PS * 1e-12 or abs(second - first) > DRIFT_PS * 1e-12:
+    while (runs == 0 and coarse != STEP) or abs(second) > LOCKED_PS * 1e-12 or abs(second - first) > DRIFT_PS * 1e-12:
         if runs == ATTEMPTS:
             raise MeasurementError(f"the nominal line did not hold lock within {LOCKED_PS} ps in {ATTEMPTS} runs: {points}")
         if abs(second) > LOCKED_PS * 1e-12:
@@ -637,7 +690,7 @@ def measure(corner, report, environment=None):
         start = seed_state(locked, sweep, last, sweep, vctrl)
         wave, locked = bench.simulate(f"lock{runs}", 0, code, vctrl, saved, state=start, save_state=True)
         first, second = measure_wave(wave, period, vdd, saved, count=2)["errors"]
-        if points[-1][0] == vctrl:
+        if points[-1][0] == vctrl or (runs == 0 and coarse != STEP):
             points.pop()
         points.append((vctrl, second))
         last, runs, stop = vctrl, runs + 1, saved

@@ -1,6 +1,7 @@
-"""The transistors' own lock point for a held code: the line on its regulator at three control voltages."""
+"""The transistors' own lock point for a held code: the line on its regulator at two control voltages."""
 
 import math
+from typing import NamedTuple
 
 import numpy as np
 
@@ -9,52 +10,60 @@ from .in_lock import control_levels, deck
 from .runs import LEDGER, timed_run
 from .waveform import MeasurementError, read
 
-# Levels above and below the model's lock vctrl. The lower step is the smaller one, because the delay
-# grows fastest at low vreg: at tt and 4 GHz 40 mV below the model's vctrl made the line 1.4 periods long,
-# where the launches could no longer be told apart.
-ABOVE = 0.03
-BELOW = 0.02
+# Two levels: the model's lock vctrl through the power-up, then BELOW under it. On the fitted model the
+# transistors' lock point sat 2 to 14 mV under the model's vctrl at every corner and rate, so the two
+# levels bracket it, and over 16 mV a straight line in log(delay) stays within 0.21 mV of the quadratic
+# through the three levels used before (+30, 0 and -20 mV). A lock point outside is extended by a line.
+BELOW = 0.016
 LONGEST = 1.25  # periods, beyond which a level is not used
 LEVEL_SPREAD_PS = 3.0  # the timed launches of a settled level agree within this
-# Each later level holds while the regulator settles and then for the launches that are averaged. At tt and
-# 4 GHz the line's delay rang for about 1 ns after a 40 mV step of vctrl.
-SETTLE = 1.0e-9
 LAUNCHES = 3  # launches averaged at the end of each level
-# The first level times its launches once the power-up has settled. At both rate ends and every corner the
-# launches from 1.2 ns after the first reference edge on agreed within 3 ps.
-POWER_UP = 1.2e-9
-# The levels need delays to a few ps only. At tt and 4 GHz a 4 ps step made each level 0.3 to 0.4 ps longer
-# than 2 ps did and moved the lock point by 0.17 mV. ff keeps 2 ps, because the held loop needs a shorter
-# step there (loop-ff-timestep) and 4 ps has not been run at ff.
-STEP = 4e-12
-FAST_STEP = 2e-12
-VCTRL_EDGE = 50e-12
+SAVED = ["xphases.tap_p0", "xphases.tap_p1", "xphases.tap_p8", "iclk", "vreg"]  # what the analysis and wrdata read
+
+
+class Timing(NamedTuple):
+    power_up: float  # after the first reference edge, before the first level's timed launches
+    settle: float  # after a level's step, before its timed launches
+    step: float  # largest time step
+    edge: float  # of vctrl between levels
+
+
+# The line's delay follows vreg, and the regulator closes its loop at 1293 MHz at tt, 427 MHz at ss and
+# 2308 MHz at ff, so the waits follow it. At ss vreg rings after the power-up until about 2.5 ns after the
+# first reference edge, and after the step down it undershoots and creeps back for about 1.5 ns.
+# At ff a 3 ps step stopped on vctrl during a 50 ps edge of it, and runs with a 150 ps edge; 2 ps costs
+# about a third more.
+TIMING = {"tt": Timing(1.2e-9, 1.0e-9, 4e-12, 50e-12),
+          "ss": Timing(2.0e-9, 1.6e-9, 4e-12, 50e-12),
+          "ff": Timing(0.75e-9, 0.6e-9, 3e-12, 150e-12)}
+
+
+def timing(corner_name):
+    if corner_name not in TIMING:
+        raise MeasurementError(f"the lock point has no timing for corner {corner_name!r}")
+    return TIMING[corner_name]
 
 
 # DECK
 
-def settled_start(period):
+def settled_start(period, power_up):
     """The first reference edge of the source after the power-up and the first level's launches."""
-    return interp.REFERENCE_AT + math.ceil((POWER_UP + (LAUNCHES + 1) * period) / period - 1e-9) * period
+    return interp.REFERENCE_AT + math.ceil((power_up + (LAUNCHES + 1) * period) / period - 1e-9) * period
 
 
-def max_step(corner_name):
-    return FAST_STEP if corner_name == "ff" else STEP
-
-
-def ramped_source(name, schedule):
+def ramped_source(name, schedule, edge):
     """A PWL source at node name_source that ramps up with the supplies to its first level and then takes
     each (time, volts) of schedule in turn."""
     points = ["0", "0", f"{line.RAMP:.3g}", f"{schedule[0][1]:.6g}"]
     level = schedule[0][1]
     for time, volts in schedule[1:]:
         if volts != level:
-            points += [f"{time:.6g}", f"{level:.6g}", f"{time + VCTRL_EDGE:.6g}", f"{volts:.6g}"]
+            points += [f"{time:.6g}", f"{level:.6g}", f"{time + edge:.6g}", f"{volts:.6g}"]
             level = volts
     return f"v{name} {name}_source 0 pwl({' '.join(points)})"
 
 
-def line_deck(branch, period, codes, controls, vctrls, stop):
+def line_deck(branch, period, codes, controls, vctrls, stop, waits):
     """The line on its regulator with the muxes, the interpolator branch and their loads.
 
     codes [(time, line code)], controls [(time, decoded interpolator code)] and vctrls [(time, volts)] each
@@ -62,7 +71,7 @@ def line_deck(branch, period, codes, controls, vctrls, stop):
     lines = [branch, "", "* SUPPLIES AND CONTROL VOLTAGE",
              "* Powered up from zero, because the operating point of the whole line does not converge",
              f"vdd vdd 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})", f"vdd_load vdd_load 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})"]
-    lines += [ramped_source("vctrl", vctrls), f"rvctrl vctrl_source vctrl {line.DRIVER_OHMS:g}"]
+    lines += [ramped_source("vctrl", vctrls, waits.edge), f"rvctrl vctrl_source vctrl {line.DRIVER_OHMS:g}"]
     lines += ["xregulator vctrl vreg vdd 0 regulator",
               "", "* REFERENCE: 15 ps edges through a source resistance and a kit buffer",
               f"vsource source 0 pulse(0 {{vdd}} {interp.REFERENCE_AT:.4g} 15p 15p {period / 2 - 15e-12:.6g} {period:.6g})",
@@ -94,7 +103,7 @@ def line_deck(branch, period, codes, controls, vctrls, stop):
         lines += [f"xload{k} phase{k} data data_b load_q{k} load_qb{k} vdd_load 0 sampler",
                   f"cload{k} phase{k} 0 {{1f*cap_scale}}", f"cload_b{k} phase_b{k} 0 {{2f*cap_scale}}"]
     lines += ["xload_iclk iclk data data_b load_q_iclk load_qb_iclk vdd_load 0 sampler", "cload_iclk iclk 0 {1f*cap_scale}"]
-    lines += ["", ".options klu method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {interp.STEP:.3g} uic",
+    lines += ["", ".options klu method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {waits.step:.3g} uic", f".save {' '.join(SAVED)}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata interp.txt xphases.tap_p0 xphases.tap_p1 xphases.tap_p8 iclk vreg", "quit", ".endc"]
     return "\n".join(lines)
@@ -103,17 +112,17 @@ def line_deck(branch, period, codes, controls, vctrls, stop):
 # LEVELS
 
 def levels(vctrl):
-    """One level either side of the model's lock vctrl and that vctrl between them."""
-    return [vctrl + ABOVE, vctrl, vctrl - BELOW]
+    """The model's lock vctrl and BELOW under it."""
+    return [vctrl, vctrl - BELOW]
 
 
-def schedule(period, count):
-    """(start, end) of each level: the first ends after the power-up, each later one holds SETTLE and then
-    one launch more than it times, so the last timed launch reaches tap 8 before the level ends."""
+def schedule(period, count, waits):
+    """(start, end) of each level: the first ends after the power-up, each later one holds the settling time
+    and then one launch more than it times, so the last timed launch reaches tap 8 before the level ends."""
     if count < 2 or not period > 0:
         raise MeasurementError("a lock point needs two or more levels and a positive period")
-    hold = SETTLE + (LAUNCHES + 1) * period
-    first = settled_start(period)
+    hold = waits.settle + (LAUNCHES + 1) * period
+    first = settled_start(period, waits.power_up)
     ends = [first + index * hold for index in range(count)]
     return list(zip([0.0, *ends[:-1]], ends))
 
@@ -125,15 +134,12 @@ def entry(code):
             tuple(held[f"weight[{k}]"] for k in range(8)))
 
 
-def deck_body(period, code, volts, step=STEP):
-    windows = schedule(period, len(volts))
+def deck_body(period, code, volts, waits):
+    windows = schedule(period, len(volts), waits)
     branch = interp.interpolator_branch(interp.PRODUCT_LEVEL.read_text())
     body = line_deck(branch, period, [(0.0, code)], [(0.0, entry(code))],
-                            [(start, level) for (start, _), level in zip(windows, volts)], windows[-1][1])
-    steps = f" 0 {interp.STEP:.3g} uic"
-    if body.count(steps) != 1:
-        raise MeasurementError("the interp deck's transient line has changed, so its time step cannot be set")
-    return body.replace(steps, f" 0 {step:.3g} uic"), [end for _, end in windows]
+                     [(start, level) for (start, _), level in zip(windows, volts)], windows[-1][1], waits)
+    return body, [end for _, end in windows]
 
 
 def level_delays(tap0, tap1, tap8, ends, period):
@@ -202,14 +208,14 @@ def analyse(wave, period, volts, ends):
 
 
 def find(corner, period, code, vctrl, seed=None, name="lock_point"):
-    """Run the held code at three levels about vctrl; returns the lock vctrl, the levels, their delays and
+    """Run the held code at two levels from vctrl down; returns the lock vctrl, the levels, their delays and
     the CPU seconds of the run."""
     if not math.isfinite(vctrl):
         raise MeasurementError(f"the lock point needs a finite start vctrl, not {vctrl}")
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     volts = levels(vctrl)
-    body, ends = deck_body(period, code, volts, max_step(corner.name))
+    body, ends = deck_body(period, code, volts, timing(corner.name))
     path = folder / "interp.sp"
     title = "* lock point" + ("" if seed is None else f", mismatch seed {seed}")
     path.write_text(deck(corner, title, body, seed))

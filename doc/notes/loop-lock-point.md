@@ -66,3 +66,7 @@ The whole configuration ran once in a fresh clone (`.ci/run`), each loop bench r
 - At ss and 4 GHz the error drifted from −3.7 to +4.7 ps over the cycles in lock, so the correction after the step could not be told from the drift and the run does not count as locked.
 - At ss and 2.5 GHz only the level 30 mV above the model's settled vctrl (0.2545 V) was usable and the bench stopped. The other two were short enough (389 and 435 ps, where 1.25 periods is 500 ps) and bracketed the period, but their last three launches still drifted by 4.7 and 3.8 ps, over the 3 ps a level may spread. The regulator settles more slowly at ss (427 MHz closed loop, against 1293 MHz at tt), and at 2.5 GHz one settling time and four launches hold each level for 2.6 ns. A longer hold at ss, or levels placed from the transistors' own delays, would avoid this. Neither has been done.
 - At tt and 4 GHz the last three errors spread 0.69 ps around −0.08 ps, which the 0.5 ps settling rule does not count as settled.
+
+## Two levels
+
+The lock point now holds two levels, the model's lock vctrl and 16 mV under it, with waits that follow the corner, and finds a lock point at ss and 2.5 GHz too (loop-lock-point-levels).

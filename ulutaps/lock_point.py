@@ -31,8 +31,8 @@ class Timing(NamedTuple):
 # The line's delay follows vreg, and the regulator closes its loop at 1293 MHz at tt, 427 MHz at ss and
 # 2308 MHz at ff, so the waits follow it. At ss vreg rings after the power-up until about 2.5 ns after the
 # first reference edge, and after the step down it undershoots and creeps back for about 1.5 ns.
-# At ff a 3 ps step stopped on vctrl during a 50 ps edge of it, and runs with a 150 ps edge; 2 ps costs
-# about a third more.
+# ff takes 3 ps, because 4 ps stops the line's decks there (line-bench-timestep), and its vctrl edge is
+# 150 ps, because 3 ps stopped on vctrl during a 50 ps edge.
 TIMING = {"tt": Timing(1.2e-9, 1.0e-9, 4e-12, 50e-12),
           "ss": Timing(2.0e-9, 1.6e-9, 4e-12, 50e-12),
           "ff": Timing(0.75e-9, 0.6e-9, 3e-12, 150e-12)}
@@ -103,8 +103,8 @@ def line_deck(branch, period, codes, controls, vctrls, stop, waits):
         lines += [f"xload{k} phase{k} data data_b load_q{k} load_qb{k} vdd_load 0 sampler",
                   f"cload{k} phase{k} 0 {{1f*cap_scale}}", f"cload_b{k} phase_b{k} 0 {{2f*cap_scale}}"]
     lines += ["xload_iclk iclk data data_b load_q_iclk load_qb_iclk vdd_load 0 sampler", "cload_iclk iclk 0 {1f*cap_scale}"]
-    lines += ["", ".options klu method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {waits.step:.3g} uic", f".save {' '.join(SAVED)}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += ["", ".options klu method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {waits.step:.3g} uic",
+              f".save {' '.join(SAVED)}", ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata interp.txt xphases.tap_p0 xphases.tap_p1 xphases.tap_p8 iclk vreg", "quit", ".endc"]
     return "\n".join(lines)
 

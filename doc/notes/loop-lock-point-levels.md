@@ -51,8 +51,11 @@ The held run of the loop bench (ulutaps/in_lock.py, unchanged) started from thes
 
 At ss and 2.5 GHz the start was 1.2 ps from lock, but the errors rose to +1.58 ps over the five cycles in lock while vctrl fell from 264.1 to 262.9 mV after its release. It is the same drift as at ss and 4 GHz (loop-static-error-spread), so static_error still has no figure at ss. The step's response peaked at 9.3 ps and was back at −0.97 ps twelve cycles later.
 
+The interp bench, which takes the same lock point and held run, now gives figures at ss and 2.5 GHz too: interp_step 1.14 LSB, interp_forward 0.80 LSB and interp_inl 0.36 LSB (bench_cpu_s 109.4, its replays alone, since the memo held the loop bench's runs).
+
 ## Runs
 
 - Lock points: `lock_point.find` through a scratch script that sets the variables signoff sets (corner header, cells, start-up file) and passes the held code and the model's vctrl from the loop bench's figures, so that the fit and the settling run are not run again. The script's decks are the bench's own, and the loop bench took the tt, 4 GHz lock point from the memo.
 - Held runs: `ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml loop --corner tt --at fref=4e9`, and the same with `--corner ss --at fref=2.5e9` (bench_cpu_s 531.8 and 850.8, held runs 529.9 and 640.6 s).
+- Interp: `ULUTAPS_RUNS=1 ULUTAPS_INTERP_RUNS=1 signoff sim signoff/ulutaps.toml interp --corner ss --at fref=2.5e9`.
 - Check run's figures: the same loop bench commands on the memo of the check run, before the change.

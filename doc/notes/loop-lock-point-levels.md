@@ -24,7 +24,7 @@ The lock point (ulutaps/lock_point.py) held vctrl at three levels in one transie
 
 ## Results
 
-The lock points below come from the schematic. The check run's figures are the three-level form's, read from its memo (its deck's log and CPU, and the loop bench's lock_vctrl on its waveforms). CPU seconds on this machine move by about a third with its load (the same 7.1 ns deck at ss took 265.9 s in one run and 207.6 s in another), so the time points are the better measure of the change.
+The lock points below come from the schematic. The check run's figures are the three-level form's, read from its memo (its deck's log and CPU, and the loop bench's lock_vctrl on its waveforms). CPU seconds on this machine move by about a third with its load (two decks at ss and 2.5 GHz of 7.1 ns and 1,998 time points each, differing only in their waits, took 265.9 s and 207.6 s), so the time points are the better measure of the change.
 
 | Corner, rate | Code | Model vctrl | Delays of the two levels | Lock point | Check run's | Simulated | Time points | CPU | Check run: simulated, points, CPU |
 |---|---|---|---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The lock points below come from the schematic. The check run's figures are the t
 - At tt and ff the lock point moved by +0.04 to +0.22 mV. Both forms read the model's vctrl within 0.24 ps of each other, and the rest is the straight line against the quadratic.
 - At ss and 4 GHz the lock point is 1.02 mV lower. The check run read 245.60 ps at the model's vctrl from launches still falling by 0.5 to 1 ps a launch (246.62, 245.62, 244.56 and 244.10 ps from 3.67 to 4.42 ns), 1 ns after the step from the level above. The power-up level at the same vctrl settled at 244.11, 243.97 and 244.04 ps, so the check run's figure was high by about 1 mV.
 - At tt and 2.5 GHz the first level's launches still rang after the power-up (392.32, 390.59 and 392.67 ps, then 392.79 ps), which put its delay 0.8 ps low and the lock point about 0.3 mV high.
-- At ss and 2.5 GHz a power-up of 1.6 ns left the first level's launches spreading 4.3 ps (396.35, 393.53 and 392.06 ps), and the level was not used. With 2.4 ns the lock point was 0.26392 V (265.9 s, 7.5 ns), and with 2.0 ns it is 0.26408 V.
+- At ss and 2.5 GHz a power-up of 1.6 ns left the first level's launches spreading 4.3 ps (396.35, 393.53 and 392.06 ps), and the level was not used. With 2.4 ns the lock point was 0.26392 V (248.0 s, 7.5 ns), and with 2.0 ns it is 0.26408 V.
 - At ff, with 3 ps, the delay at the model's vctrl was 0.24 ps (2.5 GHz) and 0.08 ps (4 GHz) shorter than the check run's at 2 ps.
 
 The held run of the loop bench (ulutaps/in_lock.py, unchanged) started from these lock points:
@@ -47,15 +47,16 @@ The held run of the loop bench (ulutaps/in_lock.py, unchanged) started from thes
 | Corner, rate | locked | First error in lock | Last error (spread of the last three) | static_error | Check run |
 |---|---|---|---|---|---|
 | tt, 4 GHz | 1 | −0.92 ps | −0.42 ps (0.53 ps) | none | 1; −0.56 ps; −0.40 ps (0.50 ps); none |
+| ss, 4 GHz | 1 | −2.14 ps | +3.15 ps (0.61 ps) | none | 1; −3.55 ps; +2.89 ps (0.93 ps); none |
 | ss, 2.5 GHz | 1 | −1.20 ps | +0.94 ps (1.47 ps) | none | stopped at the lock point |
 
-At ss and 2.5 GHz the start was 1.2 ps from lock, but the errors rose to +1.58 ps over the five cycles in lock while vctrl fell from 264.1 to 262.9 mV after its release. It is the same drift as at ss and 4 GHz (loop-static-error-spread), so static_error still has no figure at ss. The step's response peaked at 9.3 ps and was back at −0.97 ps twelve cycles later.
+At ss and 4 GHz the lower lock point started the held run 1.4 ps nearer lock than the check run did. At ss and 2.5 GHz the start was 1.2 ps from lock, but the errors rose to +1.58 ps over the five cycles in lock while vctrl fell from 264.1 to 262.9 mV after its release. It is the same drift as at ss and 4 GHz (loop-static-error-spread), so static_error still has no figure at ss. The step's response peaked at 9.3 ps and was back at −0.97 ps twelve cycles later.
 
 The interp bench, which takes the same lock point and held run, now gives figures at ss and 2.5 GHz too: interp_step 1.14 LSB, interp_forward 0.80 LSB and interp_inl 0.36 LSB (bench_cpu_s 109.4, its replays alone, since the memo held the loop bench's runs).
 
 ## Runs
 
 - Lock points: `lock_point.find` through a scratch script that sets the variables signoff sets (corner header, cells, start-up file) and passes the held code and the model's vctrl from the loop bench's figures, so that the fit and the settling run are not run again. The script's decks are the bench's own, and the loop bench took the tt, 4 GHz lock point from the memo.
-- Held runs: `ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml loop --corner tt --at fref=4e9`, and the same with `--corner ss --at fref=2.5e9` (bench_cpu_s 531.8 and 850.8, held runs 529.9 and 640.6 s).
+- Held runs: `ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml loop --corner tt --at fref=4e9`, and the same with `--corner ss --at fref=2.5e9` and with `--corner ss --at fref=4e9` (bench_cpu_s 531.8, 850.8 and 568.7, held runs 529.9, 640.6 and 566.4 s).
 - Interp: `ULUTAPS_RUNS=1 ULUTAPS_INTERP_RUNS=1 signoff sim signoff/ulutaps.toml interp --corner ss --at fref=2.5e9`.
 - Check run's figures: the same loop bench commands on the memo of the check run, before the change.

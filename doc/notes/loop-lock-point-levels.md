@@ -36,6 +36,7 @@ The lock points below come from the schematic. The check run's figures are the t
 | ff, 2.5 GHz | 15 | 0.3127 V | 374.22, 404.06 ps | 0.29879 V | 0.29869 V | 4.9 ns | 1,797 | 198.7 s | 8.3 ns, 4,365, 362.7 s |
 
 - The six configurations take 9,912 time points against 14,506, and 1,111.5 CPU-s on this machine. At the check run's CPU a point they would cost 141 to 185 s each.
+- Run one after the other with the memo off, at tt and 4 GHz, the three-level deck took 237.7 s and gave 0.27514 V, the check run's figure, and the two-level deck took 144.0 s (39 % less).
 - At tt and ff the lock point moved by +0.04 to +0.22 mV. Both forms read the model's vctrl within 0.24 ps of each other, and the rest is the straight line against the quadratic.
 - At ss and 4 GHz the lock point is 1.02 mV lower. The check run read 245.60 ps at the model's vctrl from launches still falling by 0.5 to 1 ps a launch (246.62, 245.62, 244.56 and 244.10 ps from 3.67 to 4.42 ns), 1 ns after the step from the level above. The power-up level at the same vctrl settled at 244.11, 243.97 and 244.04 ps, so the check run's figure was high by about 1 mV.
 - At tt and 2.5 GHz the first level's launches still rang after the power-up (392.32, 390.59 and 392.67 ps, then 392.79 ps), which put its delay 0.8 ps low and the lock point about 0.3 mV high.
@@ -60,3 +61,4 @@ The interp bench, which takes the same lock point and held run, now gives figure
 - Held runs: `ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml loop --corner tt --at fref=4e9`, and the same with `--corner ss --at fref=2.5e9` and with `--corner ss --at fref=4e9` (bench_cpu_s 531.8, 850.8 and 568.7, held runs 529.9, 640.6 and 566.4 s).
 - Interp: `ULUTAPS_RUNS=1 ULUTAPS_INTERP_RUNS=1 signoff sim signoff/ulutaps.toml interp --corner ss --at fref=2.5e9`.
 - Check run's figures: the same loop bench commands on the memo of the check run, before the change.
+- Side by side: the scratch script with `ULUTAPS_MEMO=off`, once on the previous lock_point.py and once on the present one.

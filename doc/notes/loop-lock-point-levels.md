@@ -36,7 +36,7 @@ The lock points below come from the schematic. The check run's figures are the t
 | ff, 2.5 GHz | 15 | 0.3127 V | 374.22, 404.06 ps | 0.29879 V | 0.29869 V | 4.9 ns | 1,797 | 198.7 s | 8.3 ns, 4,365, 362.7 s |
 
 - The six configurations take 9,912 time points against 14,506, and 1,111.5 CPU-s on this machine. At the check run's CPU a point they would cost 141 to 185 s each.
-- Run one after the other with the memo off, at tt and 4 GHz, the three-level deck took 237.7 s and gave 0.27514 V, the check run's figure, and the two-level deck took 144.0 s (39 % less).
+- Run one after the other with the memo off, at tt and 4 GHz, the three-level deck took 237.7 s and gave 0.27514 V, the check run's figure, and the two-level deck took 144.0 s (39 % less). At ss and 4 GHz the same pair took 185.5 s (0.26865 V) and 168.3 s (9 % less), since at ss the waits take most of what the third level saved.
 - At tt and ff the lock point moved by +0.04 to +0.22 mV. Both forms read the model's vctrl within 0.24 ps of each other, and the rest is the straight line against the quadratic.
 - At ss and 4 GHz the lock point is 1.02 mV lower. The check run read 245.60 ps at the model's vctrl from launches still falling by 0.5 to 1 ps a launch (246.62, 245.62, 244.56 and 244.10 ps from 3.67 to 4.42 ns), 1 ns after the step from the level above. The power-up level at the same vctrl settled at 244.11, 243.97 and 244.04 ps, so the check run's figure was high by about 1 mV.
 - At tt and 2.5 GHz the first level's launches still rang after the power-up (392.32, 390.59 and 392.67 ps, then 392.79 ps), which put its delay 0.8 ps low and the lock point about 0.3 mV high.

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ulutaps.monitor import (MOVE_AT, Plan, centre, cycles, drive_lines, load_cells, monitor_deck, onset, onsets,
+from ulutaps.monitor import (MOVE_AT, SEED_PROBES, SEED_SETTLE, SEED_STEP, Plan, centre, cycles, drive_lines, load_cells, monitor_deck, onset, onsets,
                              readings, search, search_lines, settings, stage_delay, summary, trim, wrong_side)
 from ulutaps.waveform import MeasurementError
 
@@ -220,6 +220,18 @@ def test_a_plan_without_probes_only_settles():
         Plan(0.0, 0.0, -1)
 
 
+def test_a_plan_without_settling_probes_from_the_first_cycle():
+    plan = Plan(10 * PS, 8 * PS, 3, settle=0)
+    assert plan.cycles == 6
+    assert [plan.sign_of(cycle) for cycle in range(plan.cycles)] == [1, -1, 1, -1, 1, -1]
+    lines = search_lines(PERIOD, 100 * PS, VDD, plan)
+    assert lines.index("alter vshift dc = $&next_shift") < lines.index("run")
+    with pytest.raises(ValueError):
+        Plan(0.0, 0.0, 0, settle=0)
+    with pytest.raises(ValueError):
+        Plan(0.0, 0.0, 2, settle=-1)
+
+
 def test_the_centre_is_the_middle_of_an_onset():
     assert centre((9 * PS, 10 * PS, 0)) == pytest.approx(9.5 * PS)
     with pytest.raises(MeasurementError):
@@ -271,6 +283,16 @@ def test_the_search_closes_on_each_sign_s_own_onset(tmp_path, late_onset, early_
     assert min(late[late > late_onset]) == pytest.approx(late_onset, abs=0.25)
     assert max(early[early < early_onset]) == pytest.approx(early_onset, abs=0.25)
     assert min(early[early > early_onset]) == pytest.approx(early_onset, abs=0.25)
+
+
+@pytest.mark.parametrize("late_onset, early_onset", [(11.7, 8.4), (8.4, 11.7)])
+def test_the_seed_search_closes_from_the_first_cycle(tmp_path, late_onset, early_onset):
+    plan = Plan(10 * PS, 10 * PS, SEED_PROBES, SEED_STEP, SEED_SETTLE)
+    shifts = search_deck(tmp_path, late_onset, early_onset, plan)
+    late, early = shifts[0::2], -shifts[1::2]
+    assert late[0] == pytest.approx(10, abs=0.01) and early[0] == pytest.approx(10, abs=0.01)
+    for found, onset_at in ((late, late_onset), (early, early_onset)):
+        assert onset_at - 0.25 <= max(found[found < onset_at]) and min(found[found > onset_at]) <= onset_at + 0.25
 
 
 def test_the_search_reaches_an_onset_far_from_its_centre(tmp_path):

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import mismatch, runs
-from .netlist import merge_drawn, merge_parallel
+from .netlist import merge_drawn, merge_instances, merge_parallel
 from .waveform import MeasurementError, crossings, read
 
 STEP = 2e-12
@@ -35,7 +35,13 @@ LATENCY_GUESS = 120e-12  # from a reference source edge to the tap 8 drive edge,
 NOMINAL_CENTRE = 10e-12  # first error tried on each sign without mismatch
 FIRST_STEP = 4e-12
 NOMINAL_PROBES = 6  # cycles a sign without mismatch
-SEED_PROBES = 6  # cycles a sign and seed: 0.25 ps within 4 ps of the nominal onset, 0.5 ps within 8 ps
+# Every seed's onset has lain within 2.3 ps of the nominal one at every corner, so the seeds start with 2 ps
+# moves: five cycles a sign close on the onset within 0.25 ps up to 2 ps away, and within 0.5 ps up to 4 ps.
+SEED_PROBES = 5
+SEED_STEP = 2e-12
+# The seeds probe from the first cycle on. Its reference edge comes about 0.1 ps early on both tap 0 and the
+# monitor stage, and the error is read against tap 0's own edge.
+SEED_SETTLE = 0
 SMALLEST_ERROR = 0.5e-12
 LARGEST_ERROR = 0.12  # periods; the drive must be flat where it is moved
 MOVE_AT = 0.8  # periods after each drive rise, where the next cycle's error is set
@@ -118,7 +124,7 @@ def head_body(period, code, vline, step=STEP):
               "xshift0 tap_p0 tap_n0 shifted0 shifted_b0 vdd 0 level_shifter",
               "xshift1 tap_p1 tap_n1 shifted1 shifted_b1 vdd 0 level_shifter",
               "", OPTIONS, f".tran 1p {stop:.9g} 0 {step:.3g} uic",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save tap_p0 tap_p1", "run",
               "wrdata head.txt tap_p0 tap_p1", "quit", ".endc"]
     return "\n".join(lines)
 
@@ -236,8 +242,8 @@ class Plan:
     reading until the reading changes, then by half the last move each cycle."""
 
     def __init__(self, late_centre, early_centre, probes, first_step=FIRST_STEP, settle=SETTLE_CYCLES):
-        if probes < 0 or settle < 1:
-            raise ValueError("a search needs a settle cycle and no negative count of probes")
+        if probes < 0 or settle < 0 or probes + settle == 0:
+            raise ValueError("a search needs at least one cycle and no negative count of probes or settle cycles")
         self.centres = {"late": late_centre, "early": early_centre}
         self.probes, self.first_step, self.settle = probes, first_step, settle
 
@@ -266,9 +272,12 @@ def search_lines(period, latency, vdd, plan):
         centre = min(max(plan.centres[name] * 1e12, smallest), largest)
         lines += [f"let {name}_error = {centre:.4f}", f"let {name}_move = {step:.4f}", f"let {name}_last = 0",
                   f"let {name}_halving = 0"]
-    for cycle in range(plan.settle - 1, plan.cycles - 1):
+    if plan.settle == 0:
+        lines += ["let next_shift = late_error", "alter vshift dc = $&next_shift"]
+    first = max(plan.settle - 1, 0)
+    for cycle in range(first, plan.cycles - 1):
         lines += [f"stop when time > {rises[cycle] + MOVE_AT * period:.9g}",
-                  "run" if cycle == plan.settle - 1 else "resume", "delete all"]
+                  "run" if cycle == first else "resume", "delete all"]
         sign = plan.sign_of(cycle)
         if sign:
             name = "late" if sign > 0 else "early"
@@ -294,7 +303,7 @@ def control_lines(period, vline, latency, plan, output, step, vdd):
     stop = REFERENCE_AT + (plan.cycles + 0.5) * period + latency
     return ["", "* DRIVEN TAP EDGE", *drive_lines(period, vline, rises),
             "", OPTIONS, f".tran 1p {stop:.9g} 0 {step:.3g} uic",
-            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(PROBES)} shift",
             *search_lines(period, latency, vdd, plan),
             f"wrdata {output} {' '.join(PROBES)} shift", "quit", ".endc"]
 
@@ -302,7 +311,8 @@ def control_lines(period, vline, latency, plan, output, step, vdd):
 def monitor_deck(header, netlist_text, period, code, vline, latency, plan, vdd, seed=None, wire_scale=1.0,
                  title="monitor bench", step=STEP, unit_draws=False):
     """The whole deck for one run: without mismatch on merged cells, or with seed's draws on every transistor
-    of the core, its units in parallel merged with the mean of their draws unless unit_draws."""
+    of the core. Unless unit_draws, units in parallel merge with the mean of their draws, and so do instances
+    of one cell on the same nets (the monitor stage's parallel replicas, the guard samplers)."""
     suffix = "_load"
     body = "\n".join([*source_lines(period, code, vline), "", core_body()])
     tail = "\n".join([load_cells(netlist_text, suffix), "", load_body(suffix),
@@ -315,7 +325,8 @@ def monitor_deck(header, netlist_text, period, code, vline, latency, plan, vdd, 
         text = mismatch.mismatched("\n".join([netlist_text, scale, body]), seed).text
         if not unit_draws:
             text, _ = merge_drawn(text)
-    return "\n".join([f"* {title}", f'.include "{header}"', text, tail, ".end", ""])
+    deck = "\n".join([f"* {title}", f'.include "{header}"', text, tail, ".end", ""])
+    return deck if unit_draws else merge_instances(deck)[0]
 
 
 # CYCLES
@@ -585,7 +596,7 @@ def measure(corner, report, seeds, pool):
     report("nominal_width_ps", (middles["late"] + middles["early"]) * 1e12)
 
     # Over the seeds
-    plan = Plan(centre(nominal["late"]), centre(nominal["early"]), SEED_PROBES)
+    plan = Plan(centre(nominal["late"]), centre(nominal["early"]), SEED_PROBES, SEED_STEP, SEED_SETTLE)
     with ThreadPoolExecutor(max_workers=pool) as executor:
         futures = {seed: executor.submit(run, corner, netlist_text, f"monitor_seed{seed}", period, code, vline, latency,
                                          plan, seed) for seed in seeds}

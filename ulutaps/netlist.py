@@ -151,3 +151,153 @@ def device_count(text, top):
         return total
 
     return count(top.lower())
+
+
+# MERGING INSTANCES
+
+COPY_SUFFIX = re.compile(r"_mismatch\d+$", re.IGNORECASE)
+LEAF_ELEMENTS = "ncr"
+
+
+def merge_instances(text):
+    """Replace instances of one cell that see the same nets by one instance of a merged copy.
+
+    Two instances group when they name the same cell (a mismatch copy counts as its cell), carry no
+    parameters, and agree on every node except nodes that only they touch (an unloaded output), so that
+    without mismatch they move together and merging is exact. The merged copy keeps the cell's lines with
+    m summed over the group and, on drawn transistors, the m-weighted mean of the draws, which carries
+    them to first order as merge_drawn does. Only cells of transistors, capacitors and resistors merge;
+    others are left as they are. Returns (text, instances removed)."""
+    lines = logical_lines(text)
+    cells, order, current, control = {}, [], None, False
+    for index, line in enumerate(lines):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".control":
+            control = True
+        elif head == ".endc":
+            control = False
+        elif control:
+            continue
+        elif head == ".subckt":
+            current = words[1].lower()
+            if current not in cells:
+                cells[current] = [index, None]
+                order.append(current)
+        elif head.startswith(".ends") and current is not None:
+            if cells[current][1] is None:
+                cells[current][1] = index
+            current = None
+
+    def body(name):
+        start, end = cells[name]
+        return lines[start + 1:end]
+
+    def mergeable(name):
+        return name in cells and all(not line.split() or line.split()[0][0].lower() in LEAF_ELEMENTS + "*"
+                                     for line in body(name))
+
+    groups_of = _instance_groups(lines, cells, mergeable)
+    added, replaced, removed = [], {}, 0
+    for members in groups_of:
+        first = lines[members[0]].split()
+        names = [lines[index].split()[-1].lower() for index in members]
+        merged = f"{names[0]}_merged{len(added)}"
+        header = lines[cells[names[0]][0]].split()
+        added.append("\n".join([" ".join([".subckt", merged, *header[2:]]),
+                                *_merged_lines([body(name) for name in names]), f".ends {merged}"]))
+        replaced[members[0]] = " ".join(first[:-1] + [merged])
+        for index in members[1:]:
+            replaced[index] = None
+        removed += len(members) - 1
+    if not added:
+        return "\n".join(lines), 0
+    out = [replaced.get(index, line) for index, line in enumerate(lines) if replaced.get(index, line) is not None]
+    end = next((index for index, line in enumerate(out) if line.strip().lower() == ".end"), len(out))
+    return "\n".join(out[:end] + added + out[end:]), removed
+
+
+def _instance_groups(lines, cells, mergeable):
+    """Indices of the instance lines to merge, group by group, within each subcircuit and at the top."""
+    scopes, scope, control = {None: []}, None, False
+    for index, line in enumerate(lines):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".control":
+            control = True
+        elif head == ".endc":
+            control = False
+        elif control or not words or head.startswith("*"):
+            continue
+        elif head == ".subckt":
+            scope = index
+            scopes[scope] = []
+        elif head.startswith(".ends"):
+            scope = None
+        elif not head.startswith("."):
+            scopes[scope].append(index)
+    groups = []
+    for scope, members in scopes.items():
+        ports = {node.lower() for node in lines[scope].split()[2:]} if scope is not None else set()
+        uses = {}
+        for index in members:
+            for node in _nodes(lines[index].split()):
+                uses.setdefault(node.lower(), set()).add(index)
+        keyed = {}
+        for index in members:
+            words = lines[index].split()
+            if words[0][0].lower() != "x" or any("=" in word for word in words):
+                continue
+            cell = words[-1].lower()
+            if not mergeable(cell):
+                continue
+            nodes = tuple("" if uses[node.lower()] == {index} and node.lower() not in ports else node.lower()
+                          for node in words[1:-1])
+            keyed.setdefault((COPY_SUFFIX.sub("", cell), nodes), []).append(index)
+        groups += [found for found in keyed.values() if len(found) > 1]
+    return groups
+
+
+def _nodes(words):
+    """The nodes of an element line, as far as they can be told from its words."""
+    if words[0][0].lower() == "x":
+        return [word for word in words[1:-1] if "=" not in word]
+    if words[0][0].lower() == "n":
+        return words[1:5]
+    return words[1:3]
+
+
+def _merged_lines(bodies):
+    """One cell's lines from the aligned bodies of its copies: m summed, draws averaged by m."""
+    if len({len(lines) for lines in bodies}) != 1:
+        raise MeasurementError("copies of one cell differ in length and cannot merge")
+    out = []
+    for rows in zip(*bodies):
+        split = [row.split() for row in rows]
+        if not split[0] or split[0][0].startswith("*"):
+            out.append(rows[0])
+            continue
+        plain = [[word for word in words if not word.lower().startswith(("m=", "delvtrand="))] for words in split]
+        if any(words != plain[0] for words in plain[1:]):
+            raise MeasurementError(f"copies of one cell differ at {split[0][0]} and cannot merge")
+        counts = [_value(words, "m=", 1.0) for words in split]
+        draws = [_value(words, "delvtrand=", None) for words in split]
+        line = " ".join(plain[0] + [f"m={sum(counts):g}"])
+        if any(draw is not None for draw in draws):
+            if any(draw is None for draw in draws):
+                raise MeasurementError(f"{split[0][0]} is drawn in some copies only")
+            line += f" delvtrand={sum(c * d for c, d in zip(counts, draws)) / sum(counts):.6e}"
+        out.append(line)
+    return out
+
+
+def _value(words, key, default):
+    found = [word for word in words if word.lower().startswith(key)]
+    if len(found) > 1:
+        raise MeasurementError(f"{words[0]} sets {key[:-1]} twice")
+    if not found:
+        return default
+    try:
+        return float(found[0].split("=", 1)[1])
+    except ValueError:
+        raise MeasurementError(f"{words[0]} has an unreadable {found[0]}") from None

@@ -4,8 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ulutaps.monitor import (MOVE_AT, SEED_PROBES, SEED_SETTLE, SEED_STEP, Plan, centre, cycles, drive_lines, load_cells, monitor_deck, onset, onsets,
-                             readings, search, search_lines, settings, stage_delay, summary, trim, wrong_side)
+from ulutaps import monitor
+from ulutaps.monitor import (MOVE_AT, PROBE_SETTLE, SEED_PROBES, SEED_STEP, Plan, centre, corner_steps, cycles,
+                             drive_lines, load_cells, monitor_deck, onset, onsets, readings, search, search_lines,
+                             settings, stage_delay, stepped_run, summary, trim, wrong_side)
 from ulutaps.waveform import MeasurementError
 
 PS = 1e-12
@@ -287,7 +289,7 @@ def test_the_search_closes_on_each_sign_s_own_onset(tmp_path, late_onset, early_
 
 @pytest.mark.parametrize("late_onset, early_onset", [(11.7, 8.4), (8.4, 11.7)])
 def test_the_seed_search_closes_from_the_first_cycle(tmp_path, late_onset, early_onset):
-    plan = Plan(10 * PS, 10 * PS, SEED_PROBES, SEED_STEP, SEED_SETTLE)
+    plan = Plan(10 * PS, 10 * PS, SEED_PROBES, SEED_STEP, PROBE_SETTLE)
     shifts = search_deck(tmp_path, late_onset, early_onset, plan)
     late, early = shifts[0::2], -shifts[1::2]
     assert late[0] == pytest.approx(10, abs=0.01) and early[0] == pytest.approx(10, abs=0.01)
@@ -301,6 +303,52 @@ def test_the_search_reaches_an_onset_far_from_its_centre(tmp_path):
     assert min(late[late > 21.1]) - max(late[late < 21.1]) <= 1.0  # three moves of 4 ps out, then 2 and 1
     assert min(early[early > 1.8]) - max(early[early < 1.8]) <= 1.0
     assert min(early) >= 0.5  # never past zero into the other sign
+
+
+# STEPS
+
+class Named:
+    def __init__(self, name):
+        self.name = name
+
+
+def test_each_corner_tries_its_own_steps_in_turn():
+    assert corner_steps(Named("tt")) == (2e-12,)
+    assert corner_steps(Named("ss")) == (2e-12,)
+    assert corner_steps(Named("ff")) == (1.6e-12, 1.25e-12)
+    assert corner_steps(Named("tt"), head=True) == (4e-12, 2e-12)
+    assert corner_steps(Named("ff"), head=True) == (2e-12, 1.25e-12)
+
+
+def failing_runs(monkeypatch, failures):
+    """timed_run stopped with each message of failures in turn, then going through at 7 s of CPU."""
+    calls = []
+
+    def timed_run(deck, log, minutes):
+        calls.append(deck.read_text())
+        if len(calls) <= len(failures):
+            raise MeasurementError(failures[len(calls) - 1])
+        return "", 7.0
+
+    monkeypatch.setattr(monitor.runs, "timed_run", timed_run)
+    return calls
+
+
+def test_a_run_stopped_by_a_small_step_is_taken_again_at_the_next_step(tmp_path, monkeypatch):
+    calls = failing_runs(monkeypatch, ["deck.sp: doAnalyses: TRAN:  Timestep too small; time = 3.72e-10"])
+    assert stepped_run(tmp_path / "deck.sp", lambda step: f"step {step:g}", (1.6e-12, 1.25e-12), 1) == 7.0
+    assert calls == ["step 1.6e-12", "step 1.25e-12"]
+
+
+def test_other_failures_and_a_stop_at_the_last_step_are_not_retried(tmp_path, monkeypatch):
+    calls = failing_runs(monkeypatch, ["deck.sp: the log is empty"])
+    with pytest.raises(MeasurementError, match="empty"):
+        stepped_run(tmp_path / "deck.sp", lambda step: f"step {step:g}", (1.6e-12, 1.25e-12), 1)
+    assert len(calls) == 1
+    calls = failing_runs(monkeypatch, ["timestep too small"] * 2)
+    with pytest.raises(MeasurementError, match="too small"):
+        stepped_run(tmp_path / "deck.sp", lambda step: f"step {step:g}", (1.6e-12, 1.25e-12), 1)
+    assert len(calls) == 2
 
 
 # HELD CODE AND LOCK SUPPLY

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -11,9 +12,14 @@ from . import mismatch, runs
 from .netlist import merge_drawn, merge_instances, merge_parallel
 from .waveform import MeasurementError, crossings, read
 
+# Maximum steps, each with the step that a run stopped by "timestep too small" takes again. The monitor
+# decks stop at 3 ps and above (at ff at 2 ps) where the early monitor sampler has decided before phase 0
+# rises, and the head, which has no sampler, stops at ff at 4 ps.
 STEP = 2e-12
-# At ff a 2 ps step stops near power-up with "timestep too small", and 1.25 ps gets past it.
-FAST_STEP = 1.25e-12
+FAST_STEP = 1.6e-12
+FAST_RETRY = 1.25e-12
+HEAD_STEP = 4e-12
+FAST_HEAD_STEP = 2e-12
 RAMP = 0.1e-9  # supply ramp at power-up
 REFERENCE_AT = 0.25e-9
 DRIVER_OHMS = 200
@@ -30,7 +36,7 @@ TRIM_WITHIN = 0.1e-12
 TRIM_RUNS = 6
 
 # Onset search
-SETTLE_CYCLES = 1  # the first reference edge through the buffer comes about 0.1 ps early while it powers up
+SETTLE_CYCLES = 1  # the calibration run's cycle at zero error
 LATENCY_GUESS = 120e-12  # from a reference source edge to the tap 8 drive edge, before calibration
 NOMINAL_CENTRE = 10e-12  # first error tried on each sign without mismatch
 FIRST_STEP = 4e-12
@@ -39,9 +45,9 @@ NOMINAL_PROBES = 6  # cycles a sign without mismatch
 # moves: five cycles a sign close on the onset within 0.25 ps up to 2 ps away, and within 0.5 ps up to 4 ps.
 SEED_PROBES = 5
 SEED_STEP = 2e-12
-# The seeds probe from the first cycle on. Its reference edge comes about 0.1 ps early on both tap 0 and the
-# monitor stage, and the error is read against tap 0's own edge.
-SEED_SETTLE = 0
+# The nominal run and the seeds probe from the first cycle on. Its reference edge comes about 0.1 ps early on
+# both tap 0 and the monitor stage, and the error is read against tap 0's own edge.
+PROBE_SETTLE = 0
 SMALLEST_ERROR = 0.5e-12
 LARGEST_ERROR = 0.12  # periods; the drive must be flat where it is moved
 MOVE_AT = 0.8  # periods after each drive rise, where the next cycle's error is set
@@ -470,18 +476,36 @@ def stage_delay(wave, period, vline, start):
     return float(np.mean(delays))
 
 
-def corner_step(corner):
-    return FAST_STEP if corner.name.startswith("ff") else STEP
+def corner_steps(corner, head=False):
+    """The maximum steps to try in turn at this corner."""
+    fast = corner.name.startswith("ff")
+    if head:
+        return (FAST_HEAD_STEP, FAST_RETRY) if fast else (HEAD_STEP, STEP)
+    return (FAST_STEP, FAST_RETRY) if fast else (STEP,)
+
+
+def stepped_run(deck, write, steps, minutes):
+    """Write the deck for each step in turn with write(step) and run it, until a run is not stopped by
+    "timestep too small". Returns the CPU seconds of the run that went through."""
+    for number, step in enumerate(steps):
+        deck.write_text(write(step))
+        try:
+            _, cpu = runs.timed_run(deck, deck.with_suffix(".log"), minutes=minutes)
+            return cpu
+        except MeasurementError as error:
+            if "timestep too small" not in str(error).lower() or number == len(steps) - 1:
+                raise
+            print(f"{deck.parent.name}: stopped at a {step * 1e12:g} ps step, run again at "
+                  f"{steps[number + 1] * 1e12:g} ps", file=sys.stderr, flush=True)
 
 
 def head_delay(corner, period, code, vline, name):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "head.sp"
-    deck.write_text("\n".join([f"* monitor bench, line head at {corner.name}", f'.include "{corner.header}"',
-                                f'.include "{corner.merged_netlist()}"', f".param wire_scale={corner.wire_scale:g}",
-                                head_body(period, code, vline, corner_step(corner)), ".end", ""]))
-    _, cpu = runs.timed_run(deck, folder / "head.log", minutes=20)
+    cpu = stepped_run(folder / "head.sp", lambda step: "\n".join([
+        f"* monitor bench, line head at {corner.name}", f'.include "{corner.header}"',
+        f'.include "{corner.merged_netlist()}"', f".param wire_scale={corner.wire_scale:g}",
+        head_body(period, code, vline, step), ".end", ""]), corner_steps(corner, head=True), 20)
     runs.LEDGER.add("lock", cpu)
     start = REFERENCE_AT + (HEAD_CYCLES - 2) * period
     return stage_delay(read(folder / "head.txt"), period, vline, start)
@@ -526,10 +550,9 @@ def trim(delay_at, target, start, start_delay, within=TRIM_WITHIN, runs=TRIM_RUN
 def simulate(corner, netlist_text, name, period, code, vline, latency, plan, seed=None):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "monitor.sp"
-    deck.write_text(monitor_deck(corner.corner_header(), netlist_text, period, code, vline, latency, plan, corner.vdd,
-                                 seed, corner.wire_scale, f"monitor bench at {corner.name}, {name}", corner_step(corner)))
-    _, cpu = runs.timed_run(deck, folder / "monitor.log", minutes=30)
+    cpu = stepped_run(folder / "monitor.sp", lambda step: monitor_deck(
+        corner.corner_header(), netlist_text, period, code, vline, latency, plan, corner.vdd, seed, corner.wire_scale,
+        f"monitor bench at {corner.name}, {name}", step), corner_steps(corner), 30)
     runs.LEDGER.add("nominal" if seed is None else "seeds", cpu)
     return read(folder / "monitor.txt")
 
@@ -575,7 +598,7 @@ def measure(corner, report, seeds, pool):
     latency = LATENCY_GUESS - float(np.mean(settled["error"]))
 
     # Without mismatch
-    plan = Plan(NOMINAL_CENTRE, NOMINAL_CENTRE, NOMINAL_PROBES)
+    plan = Plan(NOMINAL_CENTRE, NOMINAL_CENTRE, NOMINAL_PROBES, FIRST_STEP, PROBE_SETTLE)
     _, probed = run(corner, netlist_text, "monitor_nominal", period, code, vline, latency, plan)
     report("early_clock_ps", float(np.mean(probed["early_clock"])) * 1e12)
     report("late_clock_ps", float(np.mean(probed["late_clock"])) * 1e12)
@@ -596,7 +619,7 @@ def measure(corner, report, seeds, pool):
     report("nominal_width_ps", (middles["late"] + middles["early"]) * 1e12)
 
     # Over the seeds
-    plan = Plan(centre(nominal["late"]), centre(nominal["early"]), SEED_PROBES, SEED_STEP, SEED_SETTLE)
+    plan = Plan(centre(nominal["late"]), centre(nominal["early"]), SEED_PROBES, SEED_STEP, PROBE_SETTLE)
     with ThreadPoolExecutor(max_workers=pool) as executor:
         futures = {seed: executor.submit(run, corner, netlist_text, f"monitor_seed{seed}", period, code, vline, latency,
                                          plan, seed) for seed in seeds}

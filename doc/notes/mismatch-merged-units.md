@@ -18,7 +18,7 @@ The merged decks miss by up to 1.6 ps of a 3.2 ps offset. The pump's offset is a
 
 ## Outcome
 
-Not used for the pump offset, the spacing or the held loop, whose mismatch runs keep their units apart. The monitor bench does use it (netlist.merge_drawn): there a rerun at tt with every unit drawn separately moved nine of ten onsets by 0.07 ps or less and the row figures by 0.03 and 0.06 ps (monitor-bench-cost). The trial was not repeated on the line's stages, where the spacing bench's figures would decide it.
+Not used for the pump offset, the spacing or the held loop, whose mismatch runs keep their units apart. The monitor bench does use it (netlist.merge_drawn): there a rerun at tt with every unit drawn separately moved nine of ten onsets by 0.07 ps or less and the row figures by 0.03 and 0.06 ps (monitor-bench-cost). The trial was not repeated on the line's stages, where the spacing bench's figures would decide it. The monitor bench also merges whole instances of one cell on the same nets, the monitor stage's parallel replicas among them, with their draws averaged in the same way (netlist.merge_instances). Its onsets at tt moved by 0.06 ps at most (monitor-bench-cost).
 
 ## Runs
 

@@ -4,71 +4,63 @@ The monitor bench simulates the monitor stage, its two samplers and tap 0 with i
 
 ## Symptom
 
-The earlier bench stepped a fixed ladder of errors, 1 ps apart, and cost 1,201 CPU-s at tt with five seeds on the cells of that time. On the present cells (delay stage with unit arrays) its seed deck holds 1,906 drawn devices and runs at about 55 CPU-s a simulated ns, so the same ladder would now cost an estimated 2,000 CPU-s at tt. Its nominal ladder also stopped at 15 ps, below the present late onset (monitor-late-onset), so the bench failed at tt.
+The earlier bench stepped a fixed ladder of errors, 1 ps apart, and cost 1,201 CPU-s at tt with five seeds on the cells of that time. After the first fix below, the CI run of 28e2f1c still took 518, 447 and 843 CPU-s at tt, ss and ff, of which the five seed runs were 1,379 and the nominal and calibration runs 316. A seed run cost about 70 CPU-s at tt and 100 to 140 at ff.
 
 ## Cause
 
-- A simulated ns of the seed deck costs 1,906 devices times about 575 time points, and 88 % of the CPU is the loading of the BSIM-CMG devices, not the matrix. KLU saves 13 % against the default solver.
-- The ladder spent 25 cycles a seed, most of them far from either onset, and 3 settle cycles a run. Each cycle tests one sign only, because phase 0 has one rising edge a cycle and both samplers read it.
-- The monitor stage alone is 1,196 of the seed deck's devices, most of them unit devices of its six delay stages.
+- A seed deck held 856 transistors for 13 reference cycles (3.72 ns at 4 GHz). 83 % of its steps sit at the 2 ps maximum, it takes 3.7 Newton iterations a time point, and the model evaluation is 87 % of the CPU (ngspice rusage on seed 1 at tt). The cost is therefore transistors times cycles, at a step the deck cannot raise (monitor-bench-timestep).
+- 144 of the 856 transistors are the monitor stage's parallel replicas: three early delay_stage instances on the same nets, and the late replica's two load stages, whose outputs go nowhere. Another 46 are the second guard sampler of each pair, which sees the same inputs as the first.
+- Each run spent its first cycle settling at zero error, and the seeds took six cycles a sign with 4 ps first moves, although every seed's onset lay within 2.3 ps of the nominal one.
+- At ff the step was 1.25 ps, and the line head runs took 2 ps (1.25 ps at ff) although they hold no sampler.
 
 ## Fix
 
-Three changes bring the bench to 424 CPU-s at tt, 426 at ss and 848 at ff, where the step is 1.25 ps. That is still three to six times the plan's figure, so the bench stays in make sweeps and out of CI.
+The first pass, which is still in place:
 
-- The onset is searched within the run. The deck stops 0.8 of a period after each drive edge, where the drive is flat, reads the sampler of that cycle's sign and sets the next cycle's error through a shift voltage that moves a behavioural drive source. Each sign starts at its centre and moves by 4 ps until its reading changes, then by half the last move. Six cycles a sign bracket the onset within 0.25 ps when it lies within 4 ps of the centre, and within 0.5 ps up to 8 ps away. The nominal run starts at 10 ps and the seeds at the nominal onsets.
-- One settle cycle. The first reference edge through the buffer comes 0.1 ps earlier than the later ones, and the second already repeats the third within 0.01 ps, so the line head runs three cycles and the monitor runs one settle cycle.
-- The seed decks merge the units in parallel of every drawn cell into one device with the mean of the units' own draws (netlist.merge_drawn). The draws are unchanged, and the mean carries them to first order. The seed deck shrinks from 1,906 to 856 devices, as many as the nominal deck.
+- The onset is searched within the run. The deck stops 0.8 of a period after each drive edge, where the drive is flat, reads the sampler of that cycle's sign and sets the next cycle's error through a shift voltage that moves a behavioural drive source. Each sign starts at its centre, moves by its first step until its reading changes, then by half the last move.
+- The seed decks merge the units in parallel of every drawn cell into one device with the mean of the units' own draws (netlist.merge_drawn). Over seeds 1 to 5 at tt this moved nine of ten onset brackets by 0.07 ps or less against unit draws, and the row figures by 0.03 and 0.06 ps.
+- A sampler probed within a fraction of a ps of its onset takes up to 100 ps to decide, so its output is read 0.9 of a period after its clock edge.
 
-A sampler probed within a fraction of a ps of its onset takes up to 100 ps to decide, so its output is still read 0.9 of a period after its clock edge, and each run ends half a period after its last drive edge.
+The second pass:
 
-### Merged draws against unit draws
+- netlist.merge_instances merges instances of one cell that see the same nets, apart from nets that only they touch, into one instance of a merged copy with m summed and the draws averaged by m. Without mismatch this is exact. With mismatch it carries the draws to first order, as merge_drawn does for units. It takes the deck from 856 to 666 transistors.
+- The nominal run and the seeds probe from the first cycle. The first reference edge comes about 0.1 ps early on tap 0 and on the monitor stage alike, and each error is read against tap 0's own edge. The calibration run keeps its settle cycle.
+- The seeds start at the nominal onsets with 2 ps moves and five cycles a sign. That closes on an onset within 0.25 ps up to 2 ps from the centre and within 0.5 ps up to 4 ps. A coarser bracket only lowers onset_min_ps and raises onset_max_ps. A seed run now takes 10 cycles (2.97 ns at tt).
+- At ff the monitor decks take 1.6 ps, and the line head runs take 4 ps (2 ps at ff). A run stopped by "timestep too small" is run again at the next step (2 ps, or 1.25 ps at ff). No run needed it at tt or ff.
+- Each deck saves only the vectors it reads.
 
-Both at tt, 4 GHz, seeds 1 to 5, on the same lock point, latency and nominal run (schematic). The figures are each onset's (clear, flag] bracket.
+Steps checked on the decks of this bench (schematic):
 
-| Seed | Late, unit draws | Late, merged | Early, unit draws | Early, merged |
-|---|---|---|---|---|
-| 1 | 18.60 to 18.91 ps | 18.62 to 18.93 ps | 9.50 to 9.79 ps | 9.48 to 9.77 ps |
-| 2 | 19.57 to 19.84 ps | 19.63 to 19.90 ps | 8.64 to 8.88 ps | 8.58 to 8.82 ps |
-| 3 | 16.94 to 17.20 ps | 16.94 to 17.20 ps | 9.58 to 9.82 ps | 9.58 to 9.82 ps |
-| 4 | 17.95 to 18.22 ps | 17.96 to 18.23 ps | 11.33 to 11.58 ps | 11.03 to 11.32 ps |
-| 5 | 17.53 to 17.80 ps | 17.55 to 17.82 ps | 8.22 to 8.45 ps | 8.19 to 8.42 ps |
-
-Nine of the ten brackets move by 0.07 ps or less. Seed 4's early brackets are adjacent rather than overlapping, so that onset moved by between 0.01 and 0.55 ps. The row figures moved from 8.22 to 8.19 ps (onset_min_ps) and from 19.84 to 19.90 ps (onset_max_ps). A seed run took 141 to 175 CPU-s with unit draws and 58 to 70 CPU-s merged.
-
-### Tried and not used
-
-- A 4 ps maximum step aborts the seed deck with "timestep too small" at ref_in, between the 50 ohm source and the reference's kit buffer, at several reference edges (seed 3 at tt, 171 CPU-s before it gave up). On the line head alone 4 ps ran 33 % faster and moved the stage delay by 0.05 ps. The step stays at 2 ps (1.25 ps at ff).
-- Slower reference source edges (30 ps instead of 15 ps) did not help. At tt and 4 ps seed 5's deck still stopped four times at ref_in (197 CPU-s). At ff and 2 ps a 1.2 ns cut of the nominal deck ran, but the whole bench then stopped in its calibration run with "timestep too small" inside the kit buffer (xbuffer.n_4_1). With 15 ps edges the ff nominal deck at 2 ps stops at ref_in, so ff stays at 1.25 ps.
-- A 3 ps step cut the seed deck's Newton iterations by 20 % and its time points by 27 % against 2 ps over the first ns. Its effect on the onsets was not checked, so it is not used.
-
-## Runs
-
-Each with an empty memo, ULUTAPS_MEMO=$PWD/build/memo-monitor, MONITOR_POOL=1 and ULUTAPS_RUNS=1:
-
-```
-signoff sim signoff/ulutaps.toml monitor --corner tt --at fref=4e9
-signoff sim signoff/ulutaps.toml monitor --corner ss --at fref=4e9
-signoff sim signoff/ulutaps.toml monitor --corner ff --at fref=4e9
-```
-
-| Corner | Draws | bench_cpu_s | Line head | Calibration and nominal | Seeds |
-|---|---|---|---|---|---|
-| tt | units | 914 s | 30 s | 90 s | 789 s |
-| tt | merged | 424 s | 20 s | 68 s | 332 s |
-| ss | merged | 426 s | 24 s | 89 s | 309 s |
-| ff | merged | 848 s | 44 s | 150 s | 650 s |
-
-The unit-draw row is the same command on the bench with unit_draws set in monitor_deck. The 4 ps and 3 ps trials ran as copies of the bench's decks with `ngspice -b` and the run folder's start-up file.
+| Change | Effect |
+|---|---|
+| head at 4 ps against 2 ps, tt, code 9, vreg 0.5188 V | stage delay 31.195 against 31.151 ps, 2.9 against 6.5 s |
+| head at 2 ps against 1.25 ps, ff, code 12, vreg 0.5246 V | stage delay 31.272 against 31.262 ps, 5.5 against 12.3 s |
+| seed 1 at ff, 1.6 ps against 1.25 ps, same deck | the first three cycles' errors (same commands) +0.04 to +0.07 ps |
+| whole bench at ff, 1.6 ps against 1.25 ps | late clock −0.11 ps, early clock −0.03 ps; mean onset +0.04 ps late, −0.07 ps early |
 
 ## Results
 
-Over seeds 1 to 5 at 4 GHz, merged draws (schematic). Nominal is the run without mismatch, as (clear, flag] brackets.
+Each run with an empty memo and MONITOR_POOL=1, at 4 GHz over seeds 1 to 5 (schematic). CPU figures come from the shared machine on 2026-12-22, where the load of other runs changes the CPU of one deck by up to about 1.5 times, so the two tt rows were run back to back.
 
-| Corner | Nominal late | Nominal early | onset_min_ps | onset_max_ps | Sigma late | Sigma early |
+| Run | onset_min_ps | onset_max_ps | bench_cpu_s | lock | calibration and nominal | seeds |
 |---|---|---|---|---|---|---|
-| tt | 17.91 to 19.00 ps | 8.77 to 9.02 ps | 8.19 ps | 19.90 ps | 1.04 ps | 1.11 ps |
-| ss | 23.91 to 25.94 ps | 7.72 to 7.97 ps | 6.87 ps | 25.76 ps | 1.35 ps | 1.62 ps |
-| ff | 12.86 to 13.13 ps | 9.79 to 10.02 ps | 8.87 ps | 14.43 ps | 0.79 ps | 0.95 ps |
+| CI run of 28e2f1c, tt | 8.06 | 20.13 | 518 | | | |
+| CI run of 28e2f1c, ff | 9.29 | 15.86 | 843 | | | |
+| tt, before (c69e0ca) | OLD_MIN | OLD_MAX | OLD_CPU | OLD_LOCK | OLD_NOMINAL | OLD_SEEDS |
+| tt, after | 8.06 | 20.11 | 360 | 17 | 74 | 262 |
+| ff, after | 9.23 | 15.76 | 430 | 34 | 98 | 294 |
 
-monitor_clear is met at every corner and monitor_flag only at ff, because the late onset lies past 15 ps at tt and ss before any mismatch (monitor-late-onset). No sampler flagged on the wrong sign, and no reading reversed beyond an onset.
+Every seed bracket at tt lies within 0.06 ps of the CI run's. At ff the brackets moved by up to 0.17 ps, most of it the 1.6 ps step, and the row figures by −0.06 and −0.10 ps. ss was not run after the change. No sampler flagged on the wrong sign, and no reading reversed beyond an onset.
+
+The bench is still about twice the plan's 150 CPU-s a corner. What is left is about 50 CPU-s a seed run (666 transistors, 10 cycles at 2 ps) and 60 to 80 for the nominal run. Neither a larger step (monitor-bench-timestep) nor fewer transistors without dropping a load or a drawn device is available.
+
+monitor_clear is met at every corner and monitor_flag only at ff, because the late onset lies past 15 ps at tt and ss before any mismatch (monitor-late-onset).
+
+## Runs
+
+```
+ULUTAPS_MEMO=/tmp/memo MONITOR_POOL=1 signoff sim signoff/ulutaps.toml monitor --corner tt --at fref=4e9
+ULUTAPS_MEMO=/tmp/memo MONITOR_POOL=1 signoff sim signoff/ulutaps.toml monitor --corner ff --at fref=4e9
+```
+
+each with the memo folder emptied first. The row "before" is the same command on a copy of commit c69e0ca. The step trials ran as copies of the bench's decks with `ngspice -b` and the run folder's start-up file, and the rusage figures come from `rusage all` added to a copy of the seed 1 deck.

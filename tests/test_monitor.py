@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from ulutaps import monitor
-from ulutaps.monitor import (MOVE_AT, PROBE_SETTLE, SEED_PROBES, SEED_STEP, Plan, centre, corner_steps, cycles,
+from ulutaps.monitor import (MOVE_AT, SEED_PROBES, SEED_STEP, Plan, centre, corner_steps, cycles,
                              drive_lines, load_cells, monitor_deck, onset, onsets, readings, search, search_lines,
                              settings, stage_delay, stepped_run, summary, trim, wrong_side)
 from ulutaps.waveform import MeasurementError
@@ -222,18 +222,6 @@ def test_a_plan_without_probes_only_settles():
         Plan(0.0, 0.0, -1)
 
 
-def test_a_plan_without_settling_probes_from_the_first_cycle():
-    plan = Plan(10 * PS, 8 * PS, 3, settle=0)
-    assert plan.cycles == 6
-    assert [plan.sign_of(cycle) for cycle in range(plan.cycles)] == [1, -1, 1, -1, 1, -1]
-    lines = search_lines(PERIOD, 100 * PS, VDD, plan)
-    assert lines.index("alter vshift dc = $&next_shift") < lines.index("run")
-    with pytest.raises(ValueError):
-        Plan(0.0, 0.0, 0, settle=0)
-    with pytest.raises(ValueError):
-        Plan(0.0, 0.0, 2, settle=-1)
-
-
 def test_the_centre_is_the_middle_of_an_onset():
     assert centre((9 * PS, 10 * PS, 0)) == pytest.approx(9.5 * PS)
     with pytest.raises(MeasurementError):
@@ -288,8 +276,8 @@ def test_the_search_closes_on_each_sign_s_own_onset(tmp_path, late_onset, early_
 
 
 @pytest.mark.parametrize("late_onset, early_onset", [(11.7, 8.4), (8.4, 11.7)])
-def test_the_seed_search_closes_from_the_first_cycle(tmp_path, late_onset, early_onset):
-    plan = Plan(10 * PS, 10 * PS, SEED_PROBES, SEED_STEP, PROBE_SETTLE)
+def test_the_seed_search_closes_within_its_five_cycles(tmp_path, late_onset, early_onset):
+    plan = Plan(10 * PS, 10 * PS, SEED_PROBES, SEED_STEP)
     shifts = search_deck(tmp_path, late_onset, early_onset, plan)
     late, early = shifts[0::2], -shifts[1::2]
     assert late[0] == pytest.approx(10, abs=0.01) and early[0] == pytest.approx(10, abs=0.01)

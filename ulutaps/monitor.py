@@ -36,7 +36,9 @@ TRIM_WITHIN = 0.1e-12
 TRIM_RUNS = 6
 
 # Onset search
-SETTLE_CYCLES = 1  # the calibration run's cycle at zero error
+# At ss the first cycle's error comes 0.6 ps off the later cycles' at the same shift (0.1 to 0.15 ps at tt and
+# ff), so every run settles for one cycle before it probes.
+SETTLE_CYCLES = 1
 LATENCY_GUESS = 120e-12  # from a reference source edge to the tap 8 drive edge, before calibration
 NOMINAL_CENTRE = 10e-12  # first error tried on each sign without mismatch
 FIRST_STEP = 4e-12
@@ -45,9 +47,6 @@ NOMINAL_PROBES = 6  # cycles a sign without mismatch
 # moves: five cycles a sign close on the onset within 0.25 ps up to 2 ps away, and within 0.5 ps up to 4 ps.
 SEED_PROBES = 5
 SEED_STEP = 2e-12
-# The nominal run and the seeds probe from the first cycle on. Its reference edge comes about 0.1 ps early on
-# both tap 0 and the monitor stage, and the error is read against tap 0's own edge.
-PROBE_SETTLE = 0
 SMALLEST_ERROR = 0.5e-12
 LARGEST_ERROR = 0.12  # periods; the drive must be flat where it is moved
 MOVE_AT = 0.8  # periods after each drive rise, where the next cycle's error is set
@@ -248,8 +247,8 @@ class Plan:
     reading until the reading changes, then by half the last move each cycle."""
 
     def __init__(self, late_centre, early_centre, probes, first_step=FIRST_STEP, settle=SETTLE_CYCLES):
-        if probes < 0 or settle < 0 or probes + settle == 0:
-            raise ValueError("a search needs at least one cycle and no negative count of probes or settle cycles")
+        if probes < 0 or settle < 1:
+            raise ValueError("a search needs a settle cycle and no negative count of probes")
         self.centres = {"late": late_centre, "early": early_centre}
         self.probes, self.first_step, self.settle = probes, first_step, settle
 
@@ -278,12 +277,9 @@ def search_lines(period, latency, vdd, plan):
         centre = min(max(plan.centres[name] * 1e12, smallest), largest)
         lines += [f"let {name}_error = {centre:.4f}", f"let {name}_move = {step:.4f}", f"let {name}_last = 0",
                   f"let {name}_halving = 0"]
-    if plan.settle == 0:
-        lines += ["let next_shift = late_error", "alter vshift dc = $&next_shift"]
-    first = max(plan.settle - 1, 0)
-    for cycle in range(first, plan.cycles - 1):
+    for cycle in range(plan.settle - 1, plan.cycles - 1):
         lines += [f"stop when time > {rises[cycle] + MOVE_AT * period:.9g}",
-                  "run" if cycle == first else "resume", "delete all"]
+                  "run" if cycle == plan.settle - 1 else "resume", "delete all"]
         sign = plan.sign_of(cycle)
         if sign:
             name = "late" if sign > 0 else "early"
@@ -598,7 +594,7 @@ def measure(corner, report, seeds, pool):
     latency = LATENCY_GUESS - float(np.mean(settled["error"]))
 
     # Without mismatch
-    plan = Plan(NOMINAL_CENTRE, NOMINAL_CENTRE, NOMINAL_PROBES, FIRST_STEP, PROBE_SETTLE)
+    plan = Plan(NOMINAL_CENTRE, NOMINAL_CENTRE, NOMINAL_PROBES)
     _, probed = run(corner, netlist_text, "monitor_nominal", period, code, vline, latency, plan)
     report("early_clock_ps", float(np.mean(probed["early_clock"])) * 1e12)
     report("late_clock_ps", float(np.mean(probed["late_clock"])) * 1e12)
@@ -619,7 +615,7 @@ def measure(corner, report, seeds, pool):
     report("nominal_width_ps", (middles["late"] + middles["early"]) * 1e12)
 
     # Over the seeds
-    plan = Plan(centre(nominal["late"]), centre(nominal["early"]), SEED_PROBES, SEED_STEP, PROBE_SETTLE)
+    plan = Plan(centre(nominal["late"]), centre(nominal["early"]), SEED_PROBES, SEED_STEP)
     with ThreadPoolExecutor(max_workers=pool) as executor:
         futures = {seed: executor.submit(run, corner, netlist_text, f"monitor_seed{seed}", period, code, vline, latency,
                                          plan, seed) for seed in seeds}

@@ -15,7 +15,7 @@ Most of a seed run's time points sit at the maximum step (83 % of the steps are 
 | 4 ps, no kit buffer (the source on the reference cell through 200 ohm) | stops at 0.381 ns, node ref |
 | 3 ps maximum step | stops at 2.50 ns |
 
-At ff the seed deck stops the same way with 2 ps (0.358 ns), so ff keeps 1.25 ps.
+At ff the seed deck stops the same way with 2 ps (0.358 and 0.372 ns), and runs at 1.6 ps.
 
 ## Cause
 
@@ -23,7 +23,7 @@ The stop follows the early monitor sampler. On the tt deck cut to 0.45 ns at 4 p
 
 ## Fix
 
-Not done. The sampler cell stays as it is, and the bench keeps 2 ps (1.25 ps at ff). A retry at the smaller step would pay for the failed part of each run at every seed, since the stop comes in the first cycle.
+Not done. The sampler cell stays as it is, and the bench keeps 2 ps at tt and ss and takes 1.6 ps at ff, with a retry at 1.25 ps for a run that stops. A larger step with a retry would pay for the failed run at every seed, since ngspice goes on through the remaining stops of the search after each abort.
 
 ## Runs
 

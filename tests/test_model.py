@@ -398,3 +398,31 @@ def test_line_run_passes_on_any_other_failure(monkeypatch):
     monkeypatch.setattr(model.line, "simulate", simulate)
     with pytest.raises(MeasurementError, match="tap 0 never rose"):
         model.line_run(None, "model_preset", None, 0.27, [0], [0.9e-9])
+
+
+# MODEL DECK
+
+def deck_cards():
+    return {"line": {"d0": 1e-10}, "regulator": {"pole": 1e-10}, "pump": {"cl0": 1e-13}}
+
+
+@pytest.mark.parametrize("fref", [2.5e9, 4.0e9])
+def test_model_deck_clocks_the_logic_from_an_event_driven_ring(fref):
+    run = model.Run("start", fref, start_code=3)
+    deck = model.model_deck(run, deck_cards(), 0.7, (0.27, 11e3, 1e-12))
+    ring = [line for line in deck.split("\n") if "d_nand" in line]
+    assert len(ring) == 1
+    assert f"rise_delay={4 / fref:.9g}" in ring[0] and f"fall_delay={4 / fref:.9g}" in ring[0]
+    assert "alclk [d_lclk d_lclk_run] d_lclk lclk_ring" in deck
+    assert not any(line.startswith("vlclk lclk ") for line in deck.split("\n"))
+    control = next(line for line in deck.split("\n") if line.startswith("acontrol"))
+    assert control.split("[")[1].split()[0] == "d_lclk"
+    bridged = next(line for line in deck.split("\n") if line.startswith("ainputs"))
+    assert " lclk " not in f" {bridged} " and "lclk_run" not in bridged
+
+
+def test_model_deck_takes_the_runs_maximum_step():
+    period = 1 / 3e9
+    assert f" 0 {4 * period:.6g} uic" in model.model_deck(model.Run("drift", 3e9), deck_cards(), 0.7, (0.27, 11e3, 1e-12))
+    quarter = model.Run("bandwidth", 3e9, step=period / 4)
+    assert f" 0 {period / 4:.6g} uic" in model.model_deck(quarter, deck_cards(), 0.7, (0.27, 11e3, 1e-12))

@@ -548,10 +548,11 @@ def pwl(points):
 def logic_lines(vdd, start, lock_cycles, library=LOGIC_LIBRARY):
     """The control logic through d_cosim: lclk, rst_n and the sampler nets in, code, preset and pump_on out."""
     levels = loop.control_inputs(start, lock_cycles=lock_cycles)
-    analog = [name for name, level in zip(loop.INPUTS, levels) if level is None]
+    analog = [name for name, level in zip(loop.INPUTS, levels) if level is None and name != "lclk"]
     vector = [loop.digital(name) if level is None else ("d_high" if level else "d_low") for name, level in zip(loop.INPUTS, levels)]
     driven = ["code[3]", "code[2]", "code[1]", "code[0]", "preset", "pump_on", "lock", "cal_fail", "searching", "monitor_flag"]
     return [f"vhigh logic_high 0 {vdd:.4g}", "vlow logic_low 0 0",
+            "alclk_run [lclk_run] [d_lclk_run] to_digital", "alclk [d_lclk d_lclk_run] d_lclk lclk_ring",
             f".model to_digital adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p",
             f".model to_analog dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise=20p t_fall=20p",
             f".model control d_cosim simulation=\"{library}\" delay=10p",
@@ -566,13 +567,15 @@ class Run:
     is kept. Times in seconds, temperatures in C, phase shifts in seconds."""
 
     def __init__(self, name, fref, start_code=0, vctrl=None, temperature=((0.0, 25.0),), shift=((0.0, 0.0),),
-                 stop=2e-6, lock_cycles=64, window=5e-12, sample=1e-9, preset_level=None):
+                 stop=2e-6, lock_cycles=64, window=5e-12, sample=1e-9, preset_level=None, step=None):
         self.name, self.fref, self.start_code, self.vctrl = name, fref, start_code, vctrl
         self.temperature, self.shift, self.stop = list(temperature), list(shift), stop
         self.lock_cycles, self.window, self.sample, self.preset_level = lock_cycles, window, sample, preset_level
+        self.step = 4 / fref if step is None else step  # maximum time step
 
 
 RELEASE = 5e-9
+LCLK_RUN = RELEASE / 2 + 10e-12  # lclk rises at this time plus whole lclk periods
 PROBES = ["err", "tau", "vctrl", "vreg", "temp", "lock", "cal_fail", "code_value", "pump_on", "preset", "rail_low", "rail_high"]
 
 
@@ -601,13 +604,19 @@ def model_deck(run, cards, vdd, preset, osdi=OSDI, library=LOGIC_LIBRARY):
              f"vladder ladder 0 {level:.6g}", f"rladder ladder mid {ohms:.6g}", f"cladder mid 0 {farads:.6g}",
              f".ic v(vctrl)={start_vctrl:.6g} v(mid)={level:.6g} v(vreg)=0.4",
              "", "* CONTROL LOGIC, lclk the reference divided by 8",
-             f"vlclk lclk 0 pulse(0 {vdd:.4g} {RELEASE / 2:.6g} 20p 20p {4 * period - 20e-12:.6g} {8 * period:.6g})",
+             "* lclk is a digital nand fed back through half an lclk period. An analog pulse put four breakpoints",
+             "* in every lclk cycle, and the step that restarts from a tenth after each made most of a run's points.",
+             f"vlclk_run lclk_run 0 pwl(0 0 {LCLK_RUN - 1e-12:.6g} 0 {LCLK_RUN:.6g} {vdd:.4g})",
+             f".model lclk_ring d_nand rise_delay={4 * period:.9g} fall_delay={4 * period:.9g} input_load=0",
              "vlost ref_lost 0 0",
              f"vrst rst_n 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 20e-12:.6g} {vdd:.4g})",
              *logic_lines(vdd, run.start_code, run.lock_cycles, library),
              f"bcode code_value 0 v = (8 * v(code3) + 4 * v(code2) + 2 * v(code1) + v(code0)) / {vdd:.4g}",
-             "", ".options method=trap reltol=1e-5 vntol=1e-9 abstol=1e-15",
-             f".tran {run.sample:.6g} {run.stop:.9g} 0 {4 * period:.6g} uic",
+             "", "* trtol back at ngspice's usual 7 (XSPICE lowers it to 1). Once the loop had settled, roundoff in the",
+             "* filter's charge failed the time step test at 1, and with no lclk breakpoints left to restart the",
+             "* step it stayed near 15 ps for the rest of the run.",
+             ".options method=trap reltol=1e-5 vntol=1e-9 abstol=1e-15 xtrtol=7",
+             f".tran {run.sample:.6g} {run.stop:.9g} 0 {run.step:.6g} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run"]
     lines += [f"linearize {' '.join(PROBES)}", f"wrdata model.txt {' '.join(PROBES)}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -876,8 +885,10 @@ def bandwidth(corner, fits, pool, report):
             step_at = search_stop(fref, lock_cycles=8)
             shift = [(0.0, 0.0), (step_at, 0.0), (step_at + 1e-12, -BANDWIDTH_STEP), (step_at + period, -BANDWIDTH_STEP),
                      (step_at + period + 1e-12, 0.0)]
+            # The decay lasts a few periods, so the step is a quarter period: at 3.73 GHz and tt the ratio
+            # was 0.0665 at a quarter and at a sixty-fourth of a period, and 0.0692 at four periods.
             run = Run(f"bandwidth_code{code}_{side}", fref, start_code=max(code - 2, 0), temperature=[(0.0, here)], shift=shift,
-                      stop=step_at + 400e-9, lock_cycles=8, sample=period / 8)
+                      stop=step_at + 400e-9, lock_cycles=8, sample=period / 8, step=period / 4)
             futures.append((run, code, step_at, pool.submit(simulate, corner, fits, run)))
     ratios, unlocked, cpu = [], 0, 0.0
     for run, code, step_at, future in futures:

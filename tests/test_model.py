@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -362,7 +363,13 @@ def test_start_code_needs_a_late_code(monkeypatch):
 
 # LINE RUNS
 
-def test_line_run_takes_a_stopped_run_again_at_the_line_benchs_step(monkeypatch):
+def corner_at(tmp_path, name="tt", temperature=25):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* {name}\n.temp {temperature}\n.param res_scale=1.0\n.param cap_scale=1.0\n")
+    return SimpleNamespace(name=name, header=header)
+
+
+def test_line_run_takes_a_stopped_run_again_at_the_line_benchs_step(monkeypatch, tmp_path):
     steps = []
 
     def simulate(place, name, vctrl, codes, windows, step=model.line.STEP):
@@ -373,11 +380,11 @@ def test_line_run_takes_a_stopped_run_again_at_the_line_benchs_step(monkeypatch)
 
     monkeypatch.setattr(model.line, "simulate", simulate)
     monkeypatch.setattr(model, "LINE_STEP", 4e-12)
-    assert model.line_run(None, "model_preset", None, 0.27, [0], [0.9e-9]) == ([200 * PS], [0.5])
+    assert model.line_run(corner_at(tmp_path), "model_preset", None, 0.27, [0], [0.9e-9]) == ([200 * PS], [0.5])
     assert steps == [4e-12, model.line.STEP]
 
 
-def test_line_run_at_the_line_benchs_step_is_not_taken_again(monkeypatch):
+def test_line_run_at_the_line_benchs_step_is_not_taken_again(monkeypatch, tmp_path):
     steps = []
 
     def simulate(place, name, vctrl, codes, windows, step=model.line.STEP):
@@ -387,17 +394,17 @@ def test_line_run_at_the_line_benchs_step_is_not_taken_again(monkeypatch):
     monkeypatch.setattr(model.line, "simulate", simulate)
     monkeypatch.setattr(model, "LINE_STEP", model.line.STEP)
     with pytest.raises(MeasurementError, match="Timestep too small"):
-        model.line_run(None, "model_preset", None, 0.27, [0], [0.9e-9])
+        model.line_run(corner_at(tmp_path), "model_preset", None, 0.27, [0], [0.9e-9])
     assert steps == [model.line.STEP]
 
 
-def test_line_run_passes_on_any_other_failure(monkeypatch):
+def test_line_run_passes_on_any_other_failure(monkeypatch, tmp_path):
     def simulate(place, name, vctrl, codes, windows, step=model.line.STEP):
         raise MeasurementError("window 3: tap 0 never rose, so the reference did not reach the line")
 
     monkeypatch.setattr(model.line, "simulate", simulate)
     with pytest.raises(MeasurementError, match="tap 0 never rose"):
-        model.line_run(None, "model_preset", None, 0.27, [0], [0.9e-9])
+        model.line_run(corner_at(tmp_path), "model_preset", None, 0.27, [0], [0.9e-9])
 
 
 # MODEL DECK
@@ -426,3 +433,24 @@ def test_model_deck_takes_the_runs_maximum_step():
     assert f" 0 {4 * period:.6g} uic" in model.model_deck(model.Run("drift", 3e9), deck_cards(), 0.7, (0.27, 11e3, 1e-12))
     quarter = model.Run("bandwidth", 3e9, step=period / 4)
     assert f" 0 {period / 4:.6g} uic" in model.model_deck(quarter, deck_cards(), 0.7, (0.27, 11e3, 1e-12))
+
+
+@pytest.mark.parametrize("corner_name, temperature, name, expected", [
+    ("ff", -40.0, "model_preset", 2e-12), ("ff", -40.0, "model_floor", 2e-12), ("ff", 125.0, "model_end_high_125", 4e-12),
+    ("tt", -40.0, "model_end_high_-40", 2e-12), ("tt", -40.0, "model_end_preset_-40", 4e-12),
+    ("tt", 25.0, "model_preset", 4e-12), ("ss", -40.0, "model_end_high_-40", 4e-12), ("nokit", -40.0, "model_preset", 4e-12)])
+def test_first_step_is_short_only_where_the_line_stops_at_4_ps(corner_name, temperature, name, expected):
+    assert model.first_step(corner_name, temperature, name) == pytest.approx(expected)
+
+
+def test_line_run_at_ff_starts_at_the_short_step(monkeypatch, tmp_path):
+    steps = []
+
+    def simulate(place, name, vctrl, codes, windows, step=model.line.STEP):
+        steps.append(step)
+        return [200 * PS], [0.5]
+
+    monkeypatch.setattr(model.line, "simulate", simulate)
+    model.line_run(corner_at(tmp_path, "ff", -40), "model_preset", None, 0.27, [0], [0.9e-9])
+    model.line_run(corner_at(tmp_path, "tt", 25), "model_preset", None, 0.27, [0], [0.9e-9])
+    assert steps == [model.line.STEP, model.LINE_STEP]

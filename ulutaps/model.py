@@ -390,6 +390,10 @@ LINE_CODES = {"low": (2, 7, 11, 13, 15), "high": (2, 7, 11, 13, 15), "floor": (0
 # 16-fin preset cell that put code 0 at ss past a 4 GHz period and failed 9 cold starts (model-fit-line-step);
 # the 13-fin cell gives code 0 at ss about 20 ps of margin there.
 LINE_STEP = 4e-12
+# Runs that stop at 4 ps every time start at the line bench's 2 ps: every run at ff's own -40 C, and the high
+# supply's run at -40 C on the tt models, where the line is fastest. A stopped run is not kept in the memo, so
+# every bench that calls the fit at ff paid for the stop again (model-fit-line-step).
+SHORT_STEP_RUNS = (("ff", -40.0, "model_"), ("tt", -40.0, "model_end_high"))
 WINDOW_MARGIN = 0.25e-9  # beyond launch and the expected delay, for tap 0's own latency
 SENSITIVITY_GUESS = 1.8
 
@@ -710,15 +714,25 @@ def boundaries(delays_at_preset, band=line.BAND_GHZ, margin=0.005):
 
 # FITTING AT THE CORNER
 
+def first_step(corner_name, temperature, name):
+    """The maximum step a fit's line run starts at."""
+    for place, degrees, prefix in SHORT_STEP_RUNS:
+        if corner_name == place and abs(temperature - degrees) < 0.01 and name.startswith(prefix):
+            return line.STEP
+    return LINE_STEP
+
+
 def line_run(corner, name, temperature, vctrl, codes, windows):
     """line.simulate at a temperature; the delays and supplies of each window, checked for the temperature."""
     place = corner if temperature is None else AtTemperature(corner, temperature)
+    here = header_parameters(corner)["temp"] if temperature is None else temperature
+    step = first_step(corner.name, here, name)
     try:
-        delays, supplies = line.simulate(place, name, vctrl, codes, windows, LINE_STEP)
+        delays, supplies = line.simulate(place, name, vctrl, codes, windows, step)
     except MeasurementError as error:
         # A run that stops with 'timestep too small' is taken again at the line bench's 2 ps, which costs
         # about twice as much (model-fit-line-step).
-        if "timestep too small" not in str(error).lower() or LINE_STEP <= line.STEP:
+        if "timestep too small" not in str(error).lower() or step <= line.STEP:
             raise
         delays, supplies = line.simulate(place, name, vctrl, codes, windows)
     if temperature is not None:

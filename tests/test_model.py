@@ -454,3 +454,41 @@ def test_line_run_at_ff_starts_at_the_short_step(monkeypatch, tmp_path):
     model.line_run(corner_at(tmp_path, "ff", -40), "model_preset", None, 0.27, [0], [0.9e-9])
     model.line_run(corner_at(tmp_path, "tt", 25), "model_preset", None, 0.27, [0], [0.9e-9])
     assert steps == [model.line.STEP, model.LINE_STEP]
+
+
+# HELD PUMP CURRENTS
+
+def held_wave(up=20e-6, down=-22e-6, spike=1e-3):
+    time = np.linspace(0, 3e-9, 301)
+    wave = {"time": time}
+    for k in range(len(model.PUMP_VREG)):
+        early = time < model.HELD_WINDOW[0]
+        wave[f"i(vup{k})"] = np.where(early, spike, up * (1 + 0.1 * k))
+        wave[f"i(vdn{k})"] = np.where(early, -spike, down * (1 + 0.1 * k))
+    return wave
+
+
+def test_pump_currents_average_up_and_down_inside_the_window_only():
+    currents = model.pump_currents(held_wave())
+    assert currents == pytest.approx([21e-6 * (1 + 0.1 * k) for k in range(len(model.PUMP_VREG))])
+
+
+@pytest.mark.parametrize("up, down", [(-20e-6, -22e-6), (20e-6, 22e-6)])
+def test_pump_currents_of_the_wrong_sign_fail(up, down):
+    with pytest.raises(MeasurementError, match="wrong sign"):
+        model.pump_currents(held_wave(up, down))
+
+
+def test_pump_currents_need_points_in_the_window():
+    wave = held_wave()
+    short = {name: values[:50] for name, values in wave.items()}
+    with pytest.raises(MeasurementError, match="too few points"):
+        model.pump_currents(short)
+
+
+def test_held_and_locked_pump_decks_split_the_pumps():
+    held, locked = model.held_pump_body(), model.locked_pump_body()
+    assert held.count("charge_pump") == 2 * len(model.PUMP_VREG) and "pulse" not in held
+    assert locked.count(" charge_pump") == len(model.PUMP_VCTRL)
+    stop = float(held.split(".tran 1p ")[1].split()[0])
+    assert model.HELD_WINDOW[1] < stop < model.PULSE_START

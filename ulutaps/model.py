@@ -290,14 +290,15 @@ PUMP_VCTRL = (0.25, 0.30, 0.35)
 PUMP_HOLD = 0.30  # vctrl for the static currents
 LOCKED_VREG = 0.55
 # The locked charge moves with the pulses' start: from 3 ns in place of 8 ns it moved by up to 0.02 fC, which
-# moved the drift error by 0.6 ps (model-fit-pump-start), so the held pumps keep their 8 ns.
+# moved the drift error by 0.6 ps (model-fit-pump-start), so the locked pumps keep their 8 ns.
 PULSE_START, PULSE_CYCLES, PULSE_PERIOD, PULSE_TOP = 8e-9, 8, 250e-12, 25e-12
+# The held pumps run in a deck of their own, which stops once their currents have settled. Read from 1 to 2.9 ns
+# they lay within 0.1 to 0.3 % of their level 6 to 7.9 ns in, at every corner and temperature.
+HELD_WINDOW = (1.0e-9, 2.9e-9)
 
 
-def pump_body():
-    edge = 15e-12
-    lines = ["* SUPPLIES", f"vdd vdd 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})", f"vhold hold 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})",
-             f"vlocked_vreg locked_vreg 0 {LOCKED_VREG:g}",
+def held_pump_body():
+    lines = ["* SUPPLIES", f"vhold hold 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})",
              "", "* HELD PUMPS: up alone and down alone, against vreg"]
     for index, vreg in enumerate(PUMP_VREG):
         lines += [f"vreg{index} vreg{index} 0 {vreg:g}",
@@ -305,9 +306,19 @@ def pump_body():
                   f"xup{index} hold 0 0 hold up_vctrl{index} vreg{index} hold hold 0 charge_pump",
                   f"vdn{index} dn_vctrl{index} 0 {PUMP_HOLD:g}",
                   f"xdn{index} 0 hold hold 0 dn_vctrl{index} vreg{index} hold hold 0 charge_pump"]
-    lines += ["", "* LOCKED PULSES: up and down together, through two kit inverters each",
-              ".subckt pulse_drive in out vdd", "rsource in in_r 100", "xfirst 0 vdd in_r middle INVx2_ASAP7_75t_R",
-              "xsecond 0 vdd middle out INVx2_ASAP7_75t_R", ".ends"]
+    probes = [f"i(vup{k}) i(vdn{k})" for k in range(len(PUMP_VREG))]
+    lines += ["", ".options method=trap rshunt=1e9", f".tran 1p {HELD_WINDOW[1] + 0.1e-9:.6g} 0 2p uic",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata pump.txt {' '.join(probes)}", "quit", ".endc"]
+    return "\n".join(lines)
+
+
+def locked_pump_body():
+    edge = 15e-12
+    lines = ["* SUPPLIES", f"vdd vdd 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})", f"vlocked_vreg locked_vreg 0 {LOCKED_VREG:g}",
+             "", "* LOCKED PULSES: up and down together, through two kit inverters each",
+             ".subckt pulse_drive in out vdd", "rsource in in_r 100", "xfirst 0 vdd in_r middle INVx2_ASAP7_75t_R",
+             "xsecond 0 vdd middle out INVx2_ASAP7_75t_R", ".ends"]
     rise = f"pulse(0 {{vdd}} {PULSE_START:.4g} {edge:.3g} {edge:.3g} {PULSE_TOP:.3g} {PULSE_PERIOD:.4g})"
     fall = f"pulse({{vdd}} 0 {PULSE_START:.4g} {edge:.3g} {edge:.3g} {PULSE_TOP:.3g} {PULSE_PERIOD:.4g})"
     lines += [f"vsource_up source_up 0 {rise}", f"vsource_upb source_upb 0 {fall}",
@@ -318,17 +329,17 @@ def pump_body():
         lines += [f"vlocked{index} locked_vctrl{index} 0 {vctrl:g}",
                   f"xlocked{index} up upb dn dnb locked_vctrl{index} locked_vreg vdd vdd 0 charge_pump"]
     stop = PULSE_START + (PULSE_CYCLES + 0.5) * PULSE_PERIOD
-    probes = [f"i(vup{k}) i(vdn{k})" for k in range(len(PUMP_VREG))] + [f"i(vlocked{k})" for k in range(len(PUMP_VCTRL))]
+    probes = [f"i(vlocked{k})" for k in range(len(PUMP_VCTRL))]
     lines += ["", ".options method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 2p uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata pump.txt {' '.join(probes)}", "quit", ".endc"]
     return "\n".join(lines)
 
 
-def pump_currents(wave, count=len(PUMP_VREG), hold_from=PULSE_START - 2e-9):
+def pump_currents(wave, count=len(PUMP_VREG), window=HELD_WINDOW):
     """Average of the up current and the down current's magnitude at each vreg, from the held pumps."""
     time = wave["time"]
-    inside = (time >= hold_from) & (time < PULSE_START - 0.1e-9)
+    inside = (time >= window[0]) & (time < window[1])
     if inside.sum() < 3:
         raise MeasurementError("pump: too few points for the held currents")
     up = np.array([np.mean(wave[f"i(vup{k})"][inside]) for k in range(count)])
@@ -360,23 +371,29 @@ def pump_polynomial(vreg, current, centre=LOCKED_VREG):
     return float(i0), float(i1), float(i2)
 
 
-def measure_pump(corner, temperature):
-    place = AtTemperature(corner, temperature)
-    folder = place.folder / "pump"
+def pump_run(place, name, body, temperature):
+    folder = place.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "pump.sp"
-    deck.write_text(place.deck("* model fit, charge pump", pump_body()))
+    deck.write_text(place.deck(f"* model fit, {name.replace('_', ' ')}", body))
     text, cpu = timed_run(deck, folder / "pump.log", minutes=20)
     LEDGER.add("pump", cpu)
-    check_temperature(text, temperature, "pump")
-    wave = read(folder / "pump.txt")
-    currents = pump_currents(wave)
+    check_temperature(text, temperature, name.replace("_", " "))
+    return read(folder / "pump.txt"), cpu
+
+
+def measure_pump(corner, temperature):
+    place = AtTemperature(corner, temperature)
+    held, held_cpu = pump_run(place, "pump_held", held_pump_body(), temperature)
+    locked, locked_cpu = pump_run(place, "pump_locked", locked_pump_body(), temperature)
+    currents = pump_currents(held)
     i0, i1, i2 = pump_polynomial(PUMP_VREG, currents)
     # i(v) of a source is the current into its positive node from the circuit, here into vctrl
-    charges = [cycle_charge(wave["time"], wave[f"i(vlocked{k})"], PULSE_START, PULSE_CYCLES, PULSE_PERIOD)
+    charges = [cycle_charge(locked["time"], locked[f"i(vlocked{k})"], PULSE_START, PULSE_CYCLES, PULSE_PERIOD)
                for k in range(len(PUMP_VCTRL))]
     q1, q0 = np.polyfit(np.array(PUMP_VCTRL) - PUMP_HOLD, charges, 1)
-    return {"currents": currents, "i0": i0, "i1": i1, "i2": i2, "charges": charges, "q0": float(q0), "q1": float(q1), "cpu": cpu}
+    return {"currents": currents, "i0": i0, "i1": i1, "i2": i2, "charges": charges, "q0": float(q0), "q1": float(q1),
+            "cpu": held_cpu + locked_cpu}
 
 
 # LINE

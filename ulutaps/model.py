@@ -307,7 +307,7 @@ def held_pump_body():
                   f"vdn{index} dn_vctrl{index} 0 {PUMP_HOLD:g}",
                   f"xdn{index} 0 hold hold 0 dn_vctrl{index} vreg{index} hold hold 0 charge_pump"]
     probes = [f"i(vup{k}) i(vdn{k})" for k in range(len(PUMP_VREG))]
-    lines += ["", ".options method=trap rshunt=1e9", f".tran 1p {HELD_WINDOW[1] + 0.1e-9:.6g} 0 2p uic",
+    lines += ["", ".options klu method=trap rshunt=1e9", f".tran 1p {HELD_WINDOW[1] + 0.1e-9:.6g} 0 2p uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata pump.txt {' '.join(probes)}", "quit", ".endc"]
     return "\n".join(lines)
@@ -330,7 +330,7 @@ def locked_pump_body():
                   f"xlocked{index} up upb dn dnb locked_vctrl{index} locked_vreg vdd vdd 0 charge_pump"]
     stop = PULSE_START + (PULSE_CYCLES + 0.5) * PULSE_PERIOD
     probes = [f"i(vlocked{k})" for k in range(len(PUMP_VCTRL))]
-    lines += ["", ".options method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 2p uic",
+    lines += ["", ".options klu method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 2p uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata pump.txt {' '.join(probes)}", "quit", ".endc"]
     return "\n".join(lines)

@@ -230,8 +230,9 @@ def deck_body(vctrl, codes, windows, step=STEP):
     for k in range(8):
         lines.append(f"cload_phase{k} phase[{k}] 0 {{2f*cap_scale}}")
         lines.append(f"cload_phase_b{k} phase_b[{k}] 0 {{2f*cap_scale}}")
-    # KLU: on the fit's floor run at tt it took 18 % less CPU than the default solver, with edges within 0.001 ps
-    lines += ["", ".options klu method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {step:.3g} uic",
+    # The default solver: KLU took 18 % less CPU on the fit's floor run at tt, but the tt run at -40 C and the
+    # high supply ran past 19 CPU-minutes at 2 ps on it, against 140 s (model-fit-line-solver).
+    lines += ["", ".options method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {step:.3g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               'wrdata line.txt xphases.tap_p0 xphases.tap_p8 vreg vctrl', "quit", ".endc"]
     return "\n".join(lines)

@@ -917,7 +917,7 @@ def bandwidth(corner, fits, pool, report):
             shift = [(0.0, 0.0), (step_at, 0.0), (step_at + 1e-12, -BANDWIDTH_STEP), (step_at + period, -BANDWIDTH_STEP),
                      (step_at + period + 1e-12, 0.0)]
             # The decay lasts a few periods, so the step is a quarter period: at 3.73 GHz and tt the ratio
-            # was 0.0665 at a quarter and at a sixty-fourth of a period, and 0.0692 at four periods.
+            # was 0.0665 at a quarter and 0.0664 at a sixteenth of a period, and 0.0692 at four periods.
             run = Run(f"bandwidth_code{code}_{side}", fref, start_code=max(code - 2, 0), temperature=[(0.0, here)], shift=shift,
                       stop=step_at + 400e-9, lock_cycles=8, sample=period / 8, step=period / 4)
             futures.append((run, code, step_at, pool.submit(simulate, corner, fits, run)))

@@ -34,7 +34,7 @@ The samplers are read from each tap's wrapped phase at the reference edge. Tap k
 | mon_late | tap 8 high at +w | e below +w |
 | rail_low, rail_high | vctrl below 0.1·vdd, above 0.9·vdd | |
 
-The monitor is clear for mon_early = 0 and mon_late = 1, that is for |e| < w. The window w is 5 ps until the monitor bench gives the lowest onset at each corner. lclk is a 20 ps-edged pulse at the reference divided by 8. The logic's hookup lives in one function (`logic_lines`), so the logic bench can swap in the top with its registers.
+The monitor is clear for mon_early = 0 and mon_late = 1, that is for |e| < w. The window w is 5 ps until the monitor bench gives the lowest onset at each corner. lclk, the reference divided by 8, is a digital nand fed back on itself through half an lclk period, so its edges are events and put no breakpoints in the analog solution (model-runs-lclk-breakpoints). The deck runs trap with ngspice's usual trtol of 7, and a maximum step of four periods, or a quarter period in the bandwidth runs. The logic's hookup lives in one function (`logic_lines`), so the logic bench can swap in the top with its registers.
 
 ## Fitting
 
@@ -44,10 +44,10 @@ Every fit runs at the bench's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIS
 |---|---|---|
 | Line | line bench decks (ulutaps.line.simulate) through the regulator: every code at the preset; five codes at vreg 0.45 and 0.65 V; two at 0.33 V; four at the preset and two at 0.65 V at each temperature end | D(code), s(code), vref, a1, a2, o(T), k(T) |
 | Regulator | the cell under the regulator bench's line load at 2.5 and 4 GHz, vctrl walked over the table's grid, and a 10 mV step at the preset | vreg tables at each temperature (load interpolated to the run's rate), pole from the area of the step response |
-| Pump | the cell with up or down held on at vreg 0.40 to 0.70 V, and eight locked cycles at vctrl 0.25, 0.30 and 0.35 V | i0, i1, i2, q0, q1 at each temperature |
+| Pump | the cell with up or down held on at vreg 0.40 to 0.70 V, read from 1 to 2.9 ns; in a second deck, eight locked cycles at vctrl 0.25, 0.30 and 0.35 V after 8 ns | i0, i1, i2, q0, q1 at each temperature |
 | Filter | the netlist | CL(code) |
 
-The line runs keep the line bench's 2 ps maximum step. A 4 ps step halves their cost but lengthens each code's delay by 0.2 to 0.5 ps, which at ss is enough to change which cold starts lock (model-fit-line-step).
+The line runs take a 4 ps maximum step, which lengthens each code's delay by 0.2 to 0.5 ps against 2 ps. The runs at ff's own -40 °C and the tt run at the high supply and -40 °C stop at 4 ps, so they start at 2 ps (model-fit-line-step). The line and pump decks use KLU.
 
 ## Runs
 

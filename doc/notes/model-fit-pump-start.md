@@ -10,7 +10,7 @@ The locked pumps (up and down pulses from kit inverters, vctrl held by a source)
 
 ## Fix
 
-The held pumps keep their 8 ns (PULSE_START in ulutaps/model.py). The pump runs cost 40 to 42 s each at tt with the 3 ns start and 75 to 92 s with 8 ns. Whether 8 ns is itself settled has not been checked; a run with a 12 ns start would show it.
+The locked pulses keep their 8 ns start (PULSE_START in ulutaps/model.py). The held pumps now run in a deck of their own that stops at 3 ns and is read from 1 to 2.9 ns, where their currents lie within 0.1 to 0.3 % of the 6 to 7.9 ns values at every corner and temperature (the CI check run's pump runs), and the locked pumps keep the 8 ns start in a second deck. The two decks took 37 to 41 s at tt against 70 to 75 s for the one deck, q0 kept its value to 0.0001 fC, drift_error_ps at tt went from 1.3933 to 1.3945, and the settling runs of the loop, spacing and interp benches held the same codes at every corner and rate end (model, on the new pump fits). The pump runs cost 40 to 42 s each at tt with the 3 ns start and 75 to 92 s with 8 ns. Whether 8 ns is itself settled has not been checked; a run with a 12 ns start would show it.
 
 ## Runs
 

@@ -47,3 +47,44 @@ The bench still takes about 3.6 times the plan's 1,100 s at tt, and most of what
 - The same at ss (`... --corner ss`), stopped in its phase step runs: wrong_period_locks 9 of 216.
 - The pulse and sine lclk on the 2 ps fit: the drift runs of the present form with each source, and the drift deck above cut to 20 µs; the ss phase step deck rerun with the pulse. Model.
 - `signoff sim signoff/ulutaps.toml logic` on the 4 ps fit and again on the present form: failed_cases 2, unlisted_failures 0 both times. The second took every fit deck from the memo that the model's fit with both ends had filled, so fit(ends=False) still builds the same decks.
+
+## Second pass: the runs' clock, the fit's stops and the pumps
+
+The CI run of 28e2f1c still gave the fit and the model bench's own runs about 2,300 CPU-s at tt. Each drift run cost 70 to 120 s, all of it in the lclk pulse's breakpoints (model-runs-lclk-breakpoints). The fit's 4 ps line runs at ff's -40 °C, and the tt end run at the high supply and -40 °C, stopped every time before their 2 ps runs, and a stopped deck is not kept in the memo, so each bench that called the fit at ff repeated the stops (model-fit-line-step). The pump deck held fourteen static pumps through the locked pulses' 8 ns start (model-fit-pump-start).
+
+- lclk in the model deck is an event-driven ring, trtol is 7, and the bandwidth runs take a quarter-period step.
+- The fit's line runs that stop at 4 ps start at 2 ps. These are the same decks as before.
+- The held pumps run in a 3 ns deck of their own, and the locked pulses in a second deck on KLU.
+- The line runs keep the default solver, since KLU stalled one of them (model-fit-line-solver).
+
+| Part, CPU-s | tt before | tt now | ff before | ff now |
+|---|---|---|---|---|
+| line runs at the corner's temperature (preset, low, high, floor) | 861 | 861 | 1,279 and the four stopped 4 ps attempts | 1,279 |
+| line end runs | 468 and one stopped attempt (about 130) | 468 | 220 | 220 |
+| pump | 213 (three decks) | 98 (six decks) | 146 | 79 |
+| regulator and preset level | about 27 | about 27 | about 17 | about 17 |
+| cold starts | about 200 | 53 to 84 | about 200 | 28 |
+| bandwidth | about 28 | 12 | about 28 | 8 |
+| drift | 517 | 49 to 58 | about 540 | 46 |
+| sum | about 2,440 | about 1,600 | about 2,430 and the stops | about 1,680 |
+
+The line runs' figures are those of the CI check run, whose memo these runs took them from, and the other parts were run here on a machine with every core busy, where the same deck took up to 25 % more CPU than in that run. The model's figures against the code before this pass, on the same fit:
+
+| Figure | tt before | tt now | ff before | ff now |
+|---|---|---|---|---|
+| drift_error_ps | 1.3933 | 1.3945 | 0.9149 | 0.9145 |
+| drift_lock_drops | 0 | 0 | 0 | 0 |
+| wrong_period_locks | 0 of 132 | 0 of 132 | 0 of 96 | 0 of 96 |
+| bw_ratio_min | 0.04260 | 0.04232 | 0.04693 | 0.04673 |
+| bw_ratio_max | 0.06793 | 0.06642 | 0.07397 | 0.07191 |
+
+The bandwidth figures moved because the pulse's runs had a step error (model-runs-lclk-breakpoints). At ff bw_ratio_max moved by 0.0021. The logic bench around the new fit at tt gave failed_cases 3 and unlisted_failures 0, the three listed misses. The settling runs of the loop, spacing and interp benches hold the same code at every corner and rate end, with vctrl unchanged to six digits at tt and ff and 1 µV lower at ss.
+
+At about 1,600 (tt), an estimated 1,300 (ss, not run) and 1,680 (ff) the fit and the model bench's runs come to about 4,600 CPU-s over three corners, against 2,700. The fit's line runs are now about 85 % of it, 3,000 of which are the four runs at the corners' own temperatures that every caller shares. Their ways down are not tried: windows sized to each code's delay in the preset run (its code 15 waits 3.0 ns for an edge at 0.9 to 1.3 ns), a power-up shorter than 3 ns (vreg is still drifting at 3 ns, so the first window moves), one deck for the low, high and floor levels with vctrl stepped, and 3 ps at ff. Each changes the fit that the loop, spacing and interp benches start from. Fewer end codes were tried on the stored runs and not kept: with codes 7 and 13 at both levels, or 11 at the preset and 13 at the high supply, drift_error moved by 0.1 to 0.3 ps at ss or ff, against a tolerance of 0.2 ps.
+
+## Runs of the second pass
+
+- `ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml model --corner tt` and `... --corner ff` on the memo of the CI check run: the "now" columns. Schematic for the fit, model for the runs.
+- `ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml logic` on the same memo: failed_cases 3, unlisted_failures 0. Model.
+- The code before this pass (c69e0ca) on the same memo, through a script on the bench's header and netlist, for the "before" figures, and the end-code subsets through the same script with the other end codes' delays dropped from the stored runs. Model.
+- The settling runs through a script that calls `model.fit` and `two_run.settle` at each corner and rate end, on the new pump fits. Model.

@@ -78,13 +78,13 @@ The line runs' figures are those of the CI check run, whose memo these runs took
 | bw_ratio_min | 0.04260 | 0.04232 | 0.04693 | 0.04673 |
 | bw_ratio_max | 0.06793 | 0.06642 | 0.07397 | 0.07191 |
 
-The bandwidth figures moved because the pulse's runs had a step error (model-runs-lclk-breakpoints). At ff bw_ratio_max moved by 0.0021. The logic bench around the new fit at tt gave failed_cases 3 and unlisted_failures 0, the three listed misses. The settling runs of the loop, spacing and interp benches hold the same code at every corner and rate end, with vctrl unchanged to six digits at tt and ff and 1 µV lower at ss.
+At ss (192 cold starts) the same run gave drift_error_ps 1.9836 against 1.9827, bw_ratio_min 0.03716 against 0.03744, bw_ratio_max 0.05958 against 0.06088, and no wrong-period lock or lock drop, for 60 s of pump runs, 58 s of cold starts, 20 s of bandwidth and 52 s of drift. The bandwidth figures moved because the pulse's runs had a step error (model-runs-lclk-breakpoints). At ff bw_ratio_max moved by 0.0021. The logic bench around the new fit at tt gave failed_cases 3 and unlisted_failures 0, the three listed misses. The settling runs of the loop, spacing and interp benches hold the same code at every corner and rate end, with vctrl unchanged to six digits at tt and ff and 1 µV lower at ss.
 
-At about 1,600 (tt), an estimated 1,300 (ss, not run) and 1,680 (ff) the fit and the model bench's runs come to about 4,600 CPU-s over three corners, against 2,700. The fit's line runs are now about 85 % of it, 3,000 of which are the four runs at the corners' own temperatures that every caller shares. Their ways down are not tried: windows sized to each code's delay in the preset run (its code 15 waits 3.0 ns for an edge at 0.9 to 1.3 ns), a power-up shorter than 3 ns (vreg is still drifting at 3 ns, so the first window moves), one deck for the low, high and floor levels with vctrl stepped, and 3 ps at ff. Each changes the fit that the loop, spacing and interp benches start from. Fewer end codes were tried on the stored runs and not kept: with codes 7 and 13 at both levels, or 11 at the preset and 13 at the high supply, drift_error moved by 0.1 to 0.3 ps at ss or ff, against a tolerance of 0.2 ps.
+At about 1,600 (tt), 1,290 (ss) and 1,680 (ff) the fit and the model bench's runs come to about 4,600 CPU-s over three corners, against 2,700. The fit's line runs are now about 85 % of it, 3,000 of which are the four runs at the corners' own temperatures that every caller shares. Their ways down are not tried: windows sized to each code's delay in the preset run (its code 15 waits 3.0 ns for an edge at 0.9 to 1.3 ns), a power-up shorter than 3 ns (vreg is still drifting at 3 ns, so the first window moves), one deck for the low, high and floor levels with vctrl stepped, and 3 ps at ff. Each changes the fit that the loop, spacing and interp benches start from. Fewer end codes were tried on the stored runs and not kept: with codes 7 and 13 at both levels, or 11 at the preset and 13 at the high supply, drift_error moved by 0.1 to 0.3 ps at ss or ff, against a tolerance of 0.2 ps.
 
 ## Runs of the second pass
 
-- `ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml model --corner tt` and `... --corner ff` on the memo of the CI check run: the "now" columns. Schematic for the fit, model for the runs.
+- `ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml model --corner tt`, `... --corner ff` and `... --corner ss` on the memo of the CI check run: the "now" columns. Schematic for the fit, model for the runs.
 - `ULUTAPS_RUNS=1 signoff sim signoff/ulutaps.toml logic` on the same memo: failed_cases 3, unlisted_failures 0. Model.
 - The code before this pass (c69e0ca) on the same memo, through a script on the bench's header and netlist, for the "before" figures, and the end-code subsets through the same script with the other end codes' delays dropped from the stored runs. Model.
 - The settling runs through a script that calls `model.fit` and `two_run.settle` at each corner and rate end, on the new pump fits. Model.

@@ -47,7 +47,7 @@ Every fit runs at the bench's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIS
 | Pump | the cell with up or down held on at vreg 0.40 to 0.70 V, read from 1 to 2.9 ns; in a second deck, eight locked cycles at vctrl 0.25, 0.30 and 0.35 V after 8 ns | i0, i1, i2, q0, q1 at each temperature |
 | Filter | the netlist | CL(code) |
 
-The line runs take a 4 ps maximum step, which lengthens each code's delay by 0.2 to 0.5 ps against 2 ps. The runs at ff's own -40 °C and the tt run at the high supply and -40 °C stop at 4 ps, so they start at 2 ps (model-fit-line-step). The line and pump decks use KLU.
+The line runs take a 4 ps maximum step, which lengthens each code's delay by 0.2 to 0.5 ps against 2 ps. The runs at ff's own -40 °C and the tt run at the high supply and -40 °C stop at 4 ps, so they start at 2 ps (model-fit-line-step). The pump decks use KLU, and the line runs keep the default solver (model-fit-line-solver).
 
 ## Runs
 

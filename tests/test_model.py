@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -362,7 +363,13 @@ def test_start_code_needs_a_late_code(monkeypatch):
 
 # LINE RUNS
 
-def test_line_run_takes_a_stopped_run_again_at_the_line_benchs_step(monkeypatch):
+def corner_at(tmp_path, name="tt", temperature=25):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* {name}\n.temp {temperature}\n.param res_scale=1.0\n.param cap_scale=1.0\n")
+    return SimpleNamespace(name=name, header=header)
+
+
+def test_line_run_takes_a_stopped_run_again_at_the_line_benchs_step(monkeypatch, tmp_path):
     steps = []
 
     def simulate(place, name, vctrl, codes, windows, step=model.line.STEP):
@@ -373,11 +380,11 @@ def test_line_run_takes_a_stopped_run_again_at_the_line_benchs_step(monkeypatch)
 
     monkeypatch.setattr(model.line, "simulate", simulate)
     monkeypatch.setattr(model, "LINE_STEP", 4e-12)
-    assert model.line_run(None, "model_preset", None, 0.27, [0], [0.9e-9]) == ([200 * PS], [0.5])
+    assert model.line_run(corner_at(tmp_path), "model_preset", None, 0.27, [0], [0.9e-9]) == ([200 * PS], [0.5])
     assert steps == [4e-12, model.line.STEP]
 
 
-def test_line_run_at_the_line_benchs_step_is_not_taken_again(monkeypatch):
+def test_line_run_at_the_line_benchs_step_is_not_taken_again(monkeypatch, tmp_path):
     steps = []
 
     def simulate(place, name, vctrl, codes, windows, step=model.line.STEP):
@@ -387,14 +394,101 @@ def test_line_run_at_the_line_benchs_step_is_not_taken_again(monkeypatch):
     monkeypatch.setattr(model.line, "simulate", simulate)
     monkeypatch.setattr(model, "LINE_STEP", model.line.STEP)
     with pytest.raises(MeasurementError, match="Timestep too small"):
-        model.line_run(None, "model_preset", None, 0.27, [0], [0.9e-9])
+        model.line_run(corner_at(tmp_path), "model_preset", None, 0.27, [0], [0.9e-9])
     assert steps == [model.line.STEP]
 
 
-def test_line_run_passes_on_any_other_failure(monkeypatch):
+def test_line_run_passes_on_any_other_failure(monkeypatch, tmp_path):
     def simulate(place, name, vctrl, codes, windows, step=model.line.STEP):
         raise MeasurementError("window 3: tap 0 never rose, so the reference did not reach the line")
 
     monkeypatch.setattr(model.line, "simulate", simulate)
     with pytest.raises(MeasurementError, match="tap 0 never rose"):
-        model.line_run(None, "model_preset", None, 0.27, [0], [0.9e-9])
+        model.line_run(corner_at(tmp_path), "model_preset", None, 0.27, [0], [0.9e-9])
+
+
+# MODEL DECK
+
+def deck_cards():
+    return {"line": {"d0": 1e-10}, "regulator": {"pole": 1e-10}, "pump": {"cl0": 1e-13}}
+
+
+@pytest.mark.parametrize("fref", [2.5e9, 4.0e9])
+def test_model_deck_clocks_the_logic_from_an_event_driven_ring(fref):
+    run = model.Run("start", fref, start_code=3)
+    deck = model.model_deck(run, deck_cards(), 0.7, (0.27, 11e3, 1e-12))
+    ring = [line for line in deck.split("\n") if "d_nand" in line]
+    assert len(ring) == 1
+    assert f"rise_delay={4 / fref:.9g}" in ring[0] and f"fall_delay={4 / fref:.9g}" in ring[0]
+    assert "alclk [d_lclk d_lclk_run] d_lclk lclk_ring" in deck
+    assert not any(line.startswith("vlclk lclk ") for line in deck.split("\n"))
+    control = next(line for line in deck.split("\n") if line.startswith("acontrol"))
+    assert control.split("[")[1].split()[0] == "d_lclk"
+    bridged = next(line for line in deck.split("\n") if line.startswith("ainputs"))
+    assert " lclk " not in f" {bridged} " and "lclk_run" not in bridged
+
+
+def test_model_deck_takes_the_runs_maximum_step():
+    period = 1 / 3e9
+    assert f" 0 {4 * period:.6g} uic" in model.model_deck(model.Run("drift", 3e9), deck_cards(), 0.7, (0.27, 11e3, 1e-12))
+    quarter = model.Run("bandwidth", 3e9, step=period / 4)
+    assert f" 0 {period / 4:.6g} uic" in model.model_deck(quarter, deck_cards(), 0.7, (0.27, 11e3, 1e-12))
+
+
+@pytest.mark.parametrize("corner_name, temperature, name, expected", [
+    ("ff", -40.0, "model_preset", 2e-12), ("ff", -40.0, "model_floor", 2e-12), ("ff", 125.0, "model_end_high_125", 4e-12),
+    ("tt", -40.0, "model_end_high_-40", 2e-12), ("tt", -40.0, "model_end_preset_-40", 4e-12),
+    ("tt", 25.0, "model_preset", 4e-12), ("ss", -40.0, "model_end_high_-40", 4e-12), ("nokit", -40.0, "model_preset", 4e-12)])
+def test_first_step_is_short_only_where_the_line_stops_at_4_ps(corner_name, temperature, name, expected):
+    assert model.first_step(corner_name, temperature, name) == pytest.approx(expected)
+
+
+def test_line_run_at_ff_starts_at_the_short_step(monkeypatch, tmp_path):
+    steps = []
+
+    def simulate(place, name, vctrl, codes, windows, step=model.line.STEP):
+        steps.append(step)
+        return [200 * PS], [0.5]
+
+    monkeypatch.setattr(model.line, "simulate", simulate)
+    model.line_run(corner_at(tmp_path, "ff", -40), "model_preset", None, 0.27, [0], [0.9e-9])
+    model.line_run(corner_at(tmp_path, "tt", 25), "model_preset", None, 0.27, [0], [0.9e-9])
+    assert steps == [model.line.STEP, model.LINE_STEP]
+
+
+# HELD PUMP CURRENTS
+
+def held_wave(up=20e-6, down=-22e-6, spike=1e-3):
+    time = np.linspace(0, 3e-9, 301)
+    wave = {"time": time}
+    for k in range(len(model.PUMP_VREG)):
+        early = time < model.HELD_WINDOW[0]
+        wave[f"i(vup{k})"] = np.where(early, spike, up * (1 + 0.1 * k))
+        wave[f"i(vdn{k})"] = np.where(early, -spike, down * (1 + 0.1 * k))
+    return wave
+
+
+def test_pump_currents_average_up_and_down_inside_the_window_only():
+    currents = model.pump_currents(held_wave())
+    assert currents == pytest.approx([21e-6 * (1 + 0.1 * k) for k in range(len(model.PUMP_VREG))])
+
+
+@pytest.mark.parametrize("up, down", [(-20e-6, -22e-6), (20e-6, 22e-6)])
+def test_pump_currents_of_the_wrong_sign_fail(up, down):
+    with pytest.raises(MeasurementError, match="wrong sign"):
+        model.pump_currents(held_wave(up, down))
+
+
+def test_pump_currents_need_points_in_the_window():
+    wave = held_wave()
+    short = {name: values[:50] for name, values in wave.items()}
+    with pytest.raises(MeasurementError, match="too few points"):
+        model.pump_currents(short)
+
+
+def test_held_and_locked_pump_decks_split_the_pumps():
+    held, locked = model.held_pump_body(), model.locked_pump_body()
+    assert held.count("charge_pump") == 2 * len(model.PUMP_VREG) and "pulse" not in held
+    assert locked.count(" charge_pump") == len(model.PUMP_VCTRL)
+    stop = float(held.split(".tran 1p ")[1].split()[0])
+    assert model.HELD_WINDOW[1] < stop < model.PULSE_START

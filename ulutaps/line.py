@@ -230,6 +230,8 @@ def deck_body(vctrl, codes, windows, step=STEP):
     for k in range(8):
         lines.append(f"cload_phase{k} phase[{k}] 0 {{2f*cap_scale}}")
         lines.append(f"cload_phase_b{k} phase_b[{k}] 0 {{2f*cap_scale}}")
+    # The default solver: KLU took 18 % less CPU on the fit's floor run at tt, but the tt run at -40 C and the
+    # high supply ran past 19 CPU-minutes at 2 ps on it, against 140 s (model-fit-line-solver).
     lines += ["", ".options method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 {step:.3g} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               'wrdata line.txt xphases.tap_p0 xphases.tap_p8 vreg vctrl', "quit", ".endc"]

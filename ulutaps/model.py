@@ -290,14 +290,15 @@ PUMP_VCTRL = (0.25, 0.30, 0.35)
 PUMP_HOLD = 0.30  # vctrl for the static currents
 LOCKED_VREG = 0.55
 # The locked charge moves with the pulses' start: from 3 ns in place of 8 ns it moved by up to 0.02 fC, which
-# moved the drift error by 0.6 ps (model-fit-pump-start), so the held pumps keep their 8 ns.
+# moved the drift error by 0.6 ps (model-fit-pump-start), so the locked pumps keep their 8 ns.
 PULSE_START, PULSE_CYCLES, PULSE_PERIOD, PULSE_TOP = 8e-9, 8, 250e-12, 25e-12
+# The held pumps run in a deck of their own, which stops once their currents have settled. Read from 1 to 2.9 ns
+# they lay within 0.1 to 0.3 % of their level 6 to 7.9 ns in, at every corner and temperature.
+HELD_WINDOW = (1.0e-9, 2.9e-9)
 
 
-def pump_body():
-    edge = 15e-12
-    lines = ["* SUPPLIES", f"vdd vdd 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})", f"vhold hold 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})",
-             f"vlocked_vreg locked_vreg 0 {LOCKED_VREG:g}",
+def held_pump_body():
+    lines = ["* SUPPLIES", f"vhold hold 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})",
              "", "* HELD PUMPS: up alone and down alone, against vreg"]
     for index, vreg in enumerate(PUMP_VREG):
         lines += [f"vreg{index} vreg{index} 0 {vreg:g}",
@@ -305,9 +306,19 @@ def pump_body():
                   f"xup{index} hold 0 0 hold up_vctrl{index} vreg{index} hold hold 0 charge_pump",
                   f"vdn{index} dn_vctrl{index} 0 {PUMP_HOLD:g}",
                   f"xdn{index} 0 hold hold 0 dn_vctrl{index} vreg{index} hold hold 0 charge_pump"]
-    lines += ["", "* LOCKED PULSES: up and down together, through two kit inverters each",
-              ".subckt pulse_drive in out vdd", "rsource in in_r 100", "xfirst 0 vdd in_r middle INVx2_ASAP7_75t_R",
-              "xsecond 0 vdd middle out INVx2_ASAP7_75t_R", ".ends"]
+    probes = [f"i(vup{k}) i(vdn{k})" for k in range(len(PUMP_VREG))]
+    lines += ["", ".options klu method=trap rshunt=1e9", f".tran 1p {HELD_WINDOW[1] + 0.1e-9:.6g} 0 2p uic",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata pump.txt {' '.join(probes)}", "quit", ".endc"]
+    return "\n".join(lines)
+
+
+def locked_pump_body():
+    edge = 15e-12
+    lines = ["* SUPPLIES", f"vdd vdd 0 pwl(0 0 {line.RAMP:.3g} {{vdd}})", f"vlocked_vreg locked_vreg 0 {LOCKED_VREG:g}",
+             "", "* LOCKED PULSES: up and down together, through two kit inverters each",
+             ".subckt pulse_drive in out vdd", "rsource in in_r 100", "xfirst 0 vdd in_r middle INVx2_ASAP7_75t_R",
+             "xsecond 0 vdd middle out INVx2_ASAP7_75t_R", ".ends"]
     rise = f"pulse(0 {{vdd}} {PULSE_START:.4g} {edge:.3g} {edge:.3g} {PULSE_TOP:.3g} {PULSE_PERIOD:.4g})"
     fall = f"pulse({{vdd}} 0 {PULSE_START:.4g} {edge:.3g} {edge:.3g} {PULSE_TOP:.3g} {PULSE_PERIOD:.4g})"
     lines += [f"vsource_up source_up 0 {rise}", f"vsource_upb source_upb 0 {fall}",
@@ -318,17 +329,17 @@ def pump_body():
         lines += [f"vlocked{index} locked_vctrl{index} 0 {vctrl:g}",
                   f"xlocked{index} up upb dn dnb locked_vctrl{index} locked_vreg vdd vdd 0 charge_pump"]
     stop = PULSE_START + (PULSE_CYCLES + 0.5) * PULSE_PERIOD
-    probes = [f"i(vup{k}) i(vdn{k})" for k in range(len(PUMP_VREG))] + [f"i(vlocked{k})" for k in range(len(PUMP_VCTRL))]
-    lines += ["", ".options method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 2p uic",
+    probes = [f"i(vlocked{k})" for k in range(len(PUMP_VCTRL))]
+    lines += ["", ".options klu method=trap rshunt=1e9", f".tran 1p {stop:.6g} 0 2p uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata pump.txt {' '.join(probes)}", "quit", ".endc"]
     return "\n".join(lines)
 
 
-def pump_currents(wave, count=len(PUMP_VREG), hold_from=PULSE_START - 2e-9):
+def pump_currents(wave, count=len(PUMP_VREG), window=HELD_WINDOW):
     """Average of the up current and the down current's magnitude at each vreg, from the held pumps."""
     time = wave["time"]
-    inside = (time >= hold_from) & (time < PULSE_START - 0.1e-9)
+    inside = (time >= window[0]) & (time < window[1])
     if inside.sum() < 3:
         raise MeasurementError("pump: too few points for the held currents")
     up = np.array([np.mean(wave[f"i(vup{k})"][inside]) for k in range(count)])
@@ -360,23 +371,29 @@ def pump_polynomial(vreg, current, centre=LOCKED_VREG):
     return float(i0), float(i1), float(i2)
 
 
-def measure_pump(corner, temperature):
-    place = AtTemperature(corner, temperature)
-    folder = place.folder / "pump"
+def pump_run(place, name, body, temperature):
+    folder = place.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "pump.sp"
-    deck.write_text(place.deck("* model fit, charge pump", pump_body()))
+    deck.write_text(place.deck(f"* model fit, {name.replace('_', ' ')}", body))
     text, cpu = timed_run(deck, folder / "pump.log", minutes=20)
     LEDGER.add("pump", cpu)
-    check_temperature(text, temperature, "pump")
-    wave = read(folder / "pump.txt")
-    currents = pump_currents(wave)
+    check_temperature(text, temperature, name.replace("_", " "))
+    return read(folder / "pump.txt"), cpu
+
+
+def measure_pump(corner, temperature):
+    place = AtTemperature(corner, temperature)
+    held, held_cpu = pump_run(place, "pump_held", held_pump_body(), temperature)
+    locked, locked_cpu = pump_run(place, "pump_locked", locked_pump_body(), temperature)
+    currents = pump_currents(held)
     i0, i1, i2 = pump_polynomial(PUMP_VREG, currents)
     # i(v) of a source is the current into its positive node from the circuit, here into vctrl
-    charges = [cycle_charge(wave["time"], wave[f"i(vlocked{k})"], PULSE_START, PULSE_CYCLES, PULSE_PERIOD)
+    charges = [cycle_charge(locked["time"], locked[f"i(vlocked{k})"], PULSE_START, PULSE_CYCLES, PULSE_PERIOD)
                for k in range(len(PUMP_VCTRL))]
     q1, q0 = np.polyfit(np.array(PUMP_VCTRL) - PUMP_HOLD, charges, 1)
-    return {"currents": currents, "i0": i0, "i1": i1, "i2": i2, "charges": charges, "q0": float(q0), "q1": float(q1), "cpu": cpu}
+    return {"currents": currents, "i0": i0, "i1": i1, "i2": i2, "charges": charges, "q0": float(q0), "q1": float(q1),
+            "cpu": held_cpu + locked_cpu}
 
 
 # LINE
@@ -390,6 +407,10 @@ LINE_CODES = {"low": (2, 7, 11, 13, 15), "high": (2, 7, 11, 13, 15), "floor": (0
 # 16-fin preset cell that put code 0 at ss past a 4 GHz period and failed 9 cold starts (model-fit-line-step);
 # the 13-fin cell gives code 0 at ss about 20 ps of margin there.
 LINE_STEP = 4e-12
+# Runs that stop at 4 ps every time start at the line bench's 2 ps: every run at ff's own -40 C, and the high
+# supply's run at -40 C on the tt models, where the line is fastest. A stopped run is not kept in the memo, so
+# every bench that calls the fit at ff paid for the stop again (model-fit-line-step).
+SHORT_STEP_RUNS = (("ff", -40.0, "model_"), ("tt", -40.0, "model_end_high"))
 WINDOW_MARGIN = 0.25e-9  # beyond launch and the expected delay, for tap 0's own latency
 SENSITIVITY_GUESS = 1.8
 
@@ -548,10 +569,11 @@ def pwl(points):
 def logic_lines(vdd, start, lock_cycles, library=LOGIC_LIBRARY):
     """The control logic through d_cosim: lclk, rst_n and the sampler nets in, code, preset and pump_on out."""
     levels = loop.control_inputs(start, lock_cycles=lock_cycles)
-    analog = [name for name, level in zip(loop.INPUTS, levels) if level is None]
+    analog = [name for name, level in zip(loop.INPUTS, levels) if level is None and name != "lclk"]
     vector = [loop.digital(name) if level is None else ("d_high" if level else "d_low") for name, level in zip(loop.INPUTS, levels)]
     driven = ["code[3]", "code[2]", "code[1]", "code[0]", "preset", "pump_on", "lock", "cal_fail", "searching", "monitor_flag"]
     return [f"vhigh logic_high 0 {vdd:.4g}", "vlow logic_low 0 0",
+            "alclk_run [lclk_run] [d_lclk_run] to_digital", "alclk [d_lclk d_lclk_run] d_lclk lclk_ring",
             f".model to_digital adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p",
             f".model to_analog dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise=20p t_fall=20p",
             f".model control d_cosim simulation=\"{library}\" delay=10p",
@@ -566,13 +588,15 @@ class Run:
     is kept. Times in seconds, temperatures in C, phase shifts in seconds."""
 
     def __init__(self, name, fref, start_code=0, vctrl=None, temperature=((0.0, 25.0),), shift=((0.0, 0.0),),
-                 stop=2e-6, lock_cycles=64, window=5e-12, sample=1e-9, preset_level=None):
+                 stop=2e-6, lock_cycles=64, window=5e-12, sample=1e-9, preset_level=None, step=None):
         self.name, self.fref, self.start_code, self.vctrl = name, fref, start_code, vctrl
         self.temperature, self.shift, self.stop = list(temperature), list(shift), stop
         self.lock_cycles, self.window, self.sample, self.preset_level = lock_cycles, window, sample, preset_level
+        self.step = 4 / fref if step is None else step  # maximum time step
 
 
 RELEASE = 5e-9
+LCLK_RUN = RELEASE / 2 + 10e-12  # lclk rises at this time plus whole lclk periods
 PROBES = ["err", "tau", "vctrl", "vreg", "temp", "lock", "cal_fail", "code_value", "pump_on", "preset", "rail_low", "rail_high"]
 
 
@@ -601,13 +625,19 @@ def model_deck(run, cards, vdd, preset, osdi=OSDI, library=LOGIC_LIBRARY):
              f"vladder ladder 0 {level:.6g}", f"rladder ladder mid {ohms:.6g}", f"cladder mid 0 {farads:.6g}",
              f".ic v(vctrl)={start_vctrl:.6g} v(mid)={level:.6g} v(vreg)=0.4",
              "", "* CONTROL LOGIC, lclk the reference divided by 8",
-             f"vlclk lclk 0 pulse(0 {vdd:.4g} {RELEASE / 2:.6g} 20p 20p {4 * period - 20e-12:.6g} {8 * period:.6g})",
+             "* lclk is a digital nand fed back through half an lclk period. An analog pulse put four breakpoints",
+             "* in every lclk cycle, and the step that restarts from a tenth after each made most of a run's points.",
+             f"vlclk_run lclk_run 0 pwl(0 0 {LCLK_RUN - 1e-12:.6g} 0 {LCLK_RUN:.6g} {vdd:.4g})",
+             f".model lclk_ring d_nand rise_delay={4 * period:.9g} fall_delay={4 * period:.9g} input_load=0",
              "vlost ref_lost 0 0",
              f"vrst rst_n 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 20e-12:.6g} {vdd:.4g})",
              *logic_lines(vdd, run.start_code, run.lock_cycles, library),
              f"bcode code_value 0 v = (8 * v(code3) + 4 * v(code2) + 2 * v(code1) + v(code0)) / {vdd:.4g}",
-             "", ".options method=trap reltol=1e-5 vntol=1e-9 abstol=1e-15",
-             f".tran {run.sample:.6g} {run.stop:.9g} 0 {4 * period:.6g} uic",
+             "", "* trtol back at ngspice's usual 7 (XSPICE lowers it to 1). Once the loop had settled, roundoff in the",
+             "* filter's charge failed the time step test at 1, and with no lclk breakpoints left to restart the",
+             "* step it stayed near 15 ps for the rest of the run.",
+             ".options method=trap reltol=1e-5 vntol=1e-9 abstol=1e-15 xtrtol=7",
+             f".tran {run.sample:.6g} {run.stop:.9g} 0 {run.step:.6g} uic",
              ".control", "set wr_singlescale", "set wr_vecnames", "run"]
     lines += [f"linearize {' '.join(PROBES)}", f"wrdata model.txt {' '.join(PROBES)}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -701,15 +731,25 @@ def boundaries(delays_at_preset, band=line.BAND_GHZ, margin=0.005):
 
 # FITTING AT THE CORNER
 
+def first_step(corner_name, temperature, name):
+    """The maximum step a fit's line run starts at."""
+    for place, degrees, prefix in SHORT_STEP_RUNS:
+        if corner_name == place and abs(temperature - degrees) < 0.01 and name.startswith(prefix):
+            return line.STEP
+    return LINE_STEP
+
+
 def line_run(corner, name, temperature, vctrl, codes, windows):
     """line.simulate at a temperature; the delays and supplies of each window, checked for the temperature."""
     place = corner if temperature is None else AtTemperature(corner, temperature)
+    here = header_parameters(corner)["temp"] if temperature is None else temperature
+    step = first_step(corner.name, here, name)
     try:
-        delays, supplies = line.simulate(place, name, vctrl, codes, windows, LINE_STEP)
+        delays, supplies = line.simulate(place, name, vctrl, codes, windows, step)
     except MeasurementError as error:
         # A run that stops with 'timestep too small' is taken again at the line bench's 2 ps, which costs
         # about twice as much (model-fit-line-step).
-        if "timestep too small" not in str(error).lower() or LINE_STEP <= line.STEP:
+        if "timestep too small" not in str(error).lower() or step <= line.STEP:
             raise
         delays, supplies = line.simulate(place, name, vctrl, codes, windows)
     if temperature is not None:
@@ -876,8 +916,10 @@ def bandwidth(corner, fits, pool, report):
             step_at = search_stop(fref, lock_cycles=8)
             shift = [(0.0, 0.0), (step_at, 0.0), (step_at + 1e-12, -BANDWIDTH_STEP), (step_at + period, -BANDWIDTH_STEP),
                      (step_at + period + 1e-12, 0.0)]
+            # The decay lasts a few periods, so the step is a quarter period: at 3.73 GHz and tt the ratio
+            # was 0.0665 at a quarter and 0.0664 at a sixteenth of a period, and 0.0692 at four periods.
             run = Run(f"bandwidth_code{code}_{side}", fref, start_code=max(code - 2, 0), temperature=[(0.0, here)], shift=shift,
-                      stop=step_at + 400e-9, lock_cycles=8, sample=period / 8)
+                      stop=step_at + 400e-9, lock_cycles=8, sample=period / 8, step=period / 4)
             futures.append((run, code, step_at, pool.submit(simulate, corner, fits, run)))
     ratios, unlocked, cpu = [], 0, 0.0
     for run, code, step_at, future in futures:

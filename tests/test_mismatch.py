@@ -31,6 +31,22 @@ def test_every_instance_of_a_nested_subcircuit_gets_its_own_draw():
     assert sorted(values(found.text)) == sorted(found.draws.values())
 
 
+def test_a_block_under_top_draws_as_it_does_at_the_top_level():
+    whole = UNIT + ".subckt chip d g s\nx1 d g s pair\nx2 d g s pair\n.ends chip\nxdut d g 0 chip\n"
+    alone = mismatched(TWO_PAIRS, 2).draws
+    assert mismatched(whole, 2, top="xdut").draws == alone
+    nested = mismatched(whole, 2).draws
+    assert sorted(nested) == sorted(f"xdut.{path}" for path in alone)
+    assert all(nested[f"xdut.{path}"] != value for path, value in alone.items())
+
+
+def test_a_name_drawn_twice_under_top_fails():
+    clash = UNIT + ".subckt chip d g s\nx1 d g s pair\n.ends chip\nxdut d g 0 chip\nx1 d g 0 pair\n"
+    assert len(mismatched(clash, 2).draws) == 4
+    with pytest.raises(MeasurementError):
+        mismatched(clash, 2, top="xdut")
+
+
 def test_one_seed_repeats_and_two_seeds_differ():
     first, again, other = mismatched(TWO_PAIRS, 5), mismatched(TWO_PAIRS, 5), mismatched(TWO_PAIRS, 6)
     assert first.text == again.text

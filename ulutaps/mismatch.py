@@ -81,7 +81,7 @@ def _parse(text):
     return subcircuits, top
 
 
-def mismatched(text, seed):
+def mismatched(text, seed, top=None):
     """Give every transistor instance in the expanded hierarchy of text its own DELVTRAND, drawn from seed.
 
     text is a netlist with every subcircuit definition and the top-level lines that instantiate them (the
@@ -92,12 +92,16 @@ def mismatched(text, seed):
     xphases.xline.tap_p8 still work. Returns Mismatch(text, draws), draws being {path: volts} keyed by
     ngspice's dotted device name in lower case (for example xbuffer.nm0).
 
+    With top, the devices of the top-level instance of that name are drawn under their paths inside it, as
+    if its contents stood at the top level. A bench that holds the whole DLL as xdut thus draws for each
+    device what a block deck holding that block at the top level draws, so a seed is the same chip in both.
+
     Raises MeasurementError on a seed outside SEEDS, an unparsable or incomplete netlist, a transistor
     that carries m other than 1 (a merged array, which would share one draw) or already sets DELVTRAND,
     and a netlist in which no transistor is instantiated."""
     if not isinstance(seed, int) or seed not in SEEDS:
         raise MeasurementError(f"the mismatch seed must be an integer from {SEEDS[0]} to {SEEDS[-1]}, not {seed!r}")
-    subcircuits, top = _parse(text)
+    subcircuits, entries = _parse(text)
     holds = {}
 
     def holds_transistors(name, stack=()):
@@ -130,6 +134,8 @@ def mismatched(text, seed):
             if word.lower().startswith("m=") and float(word[2:]) != 1:
                 raise MeasurementError(f"transistor {path} carries {word}: mismatch needs every unit as its own instance")
             kept.append(word)
+        if path in draws:
+            raise MeasurementError(f"two transistors are drawn as {path}")
         written = f"{draw_value(seed, path):.6e}"
         draws[path] = float(written)
         return " ".join(kept + [f"delvtrand={written}"])
@@ -146,10 +152,11 @@ def mismatched(text, seed):
         lines = [" ".join([".subckt", copy, *header.split()[2:]])]
         for line in body:
             inner = line.split()
+            inner_path = ".".join(filter(None, [path, inner[0].lower() if inner else ""]))
             if _is_transistor(inner):
-                lines.append(transistor(inner, f"{path}.{inner[0].lower()}"))
+                lines.append(transistor(inner, inner_path))
             elif _is_instance(inner):
-                lines.append(instance(inner, f"{path}.{inner[0].lower()}", stack + (name,)))
+                lines.append(instance(inner, inner_path, stack + (name,)))
             else:
                 lines.append(line)
         lines.append(f".ends {copy}")
@@ -158,7 +165,7 @@ def mismatched(text, seed):
 
     out, end_at = [], None
     in_control = False
-    for line in top:
+    for line in entries:
         if isinstance(line, list):
             out.extend(line)
             continue
@@ -173,7 +180,7 @@ def mismatched(text, seed):
         elif _is_transistor(words):
             out.append(transistor(words, words[0].lower()))
         elif _is_instance(words):
-            out.append(instance(words, words[0].lower(), ()))
+            out.append(instance(words, "" if top and words[0].lower() == top.lower() else words[0].lower(), ()))
         else:
             out.append(line)
     if not draws:

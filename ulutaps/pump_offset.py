@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import line, ngspice, runs
+from . import line, runs
 from .in_lock import control_levels
 from .loop import net
 from .mismatch import SEEDS, mismatched
@@ -25,7 +25,9 @@ DRIVER_DELAY = 50e-12  # allowance for the drivers between the sources and the d
 # skews, since the detector's transfer has only been shown linear to 20 ps.
 EXTRAPOLATE_PS = 10.0
 DEFAULT_CODE = 7
-STEP = 1e-12
+# At tt and 4 GHz, 2 ps in place of 1 ps moved every seed's offset by 0.19 ps or less and kept the worst
+# seed, for 40 % less CPU (loop-held-run-cost).
+STEP = 2e-12
 RUNS_AT_ONCE = 2
 RUNS_VARIABLE = "ULUTAPS_PUMP_RUNS"
 RUNS_LIMIT = 8
@@ -185,7 +187,7 @@ class Bench:
         return mismatched("\n".join([self.cells, body]), seed).text
 
     def simulate(self, seed):
-        """The offset in ps and the charges of one seed (0 for none)."""
+        """The offset in ps, the charges and the CPU seconds of one seed (0 for none)."""
         corner = self.corner
         folder = corner.folder / f"pump_offset_{self.code}_{seed}"
         folder.mkdir(parents=True, exist_ok=True)
@@ -193,8 +195,9 @@ class Bench:
         deck = folder / "offset.sp"
         deck.write_text("\n".join([f"* pump offset, seed {seed} at {corner.name}", f'.include "{corner.header}"',
                                    f".param wire_scale={corner.wire_scale:g}", self.netlist(body, seed), ".end", ""]))
-        ngspice.run(deck, folder / "offset.log", minutes=20)
-        return measure_wave(read(folder / "offset.txt"), self.period, corner.vdd)
+        _, cpu = runs.timed_run(deck, folder / "offset.log", minutes=20)
+        runs.LEDGER.add("pump_offset", cpu)
+        return (*measure_wave(read(folder / "offset.txt"), self.period, corner.vdd), cpu)
 
 
 def offsets(corner, seeds, code=DEFAULT_CODE, vctrl=None, report=None):
@@ -205,7 +208,6 @@ def offsets(corner, seeds, code=DEFAULT_CODE, vctrl=None, report=None):
     if not seeds or bad:
         raise MeasurementError(f"seeds must be 0 or from {SEEDS[0]} to {SEEDS[-1]}, not {bad or 'none'}")
     bench = Bench(corner, code, vctrl)
-    started = cpu_seconds()
 
     # Every seed runs before a failure is raised, so one bad seed does not hide the others
     def attempt(seed):
@@ -221,12 +223,12 @@ def offsets(corner, seeds, code=DEFAULT_CODE, vctrl=None, report=None):
         raise MeasurementError("; ".join(f"seed {seed}: {error}" for seed, error in failed.items()))
     if report:
         report("pump_offset_vctrl", bench.vctrl)
-        for seed, (offset, charges) in results.items():
+        for seed, (offset, charges, _) in results.items():
             report(f"pump_offset_seed{seed}_ps", offset)
             for skew, charge in zip(SKEWS_PS, charges):
                 report(f"pump_offset_seed{seed}_q{skew:+.0f}ps_fc", charge * 1e15)
-        report("pump_offset_cpu_s", cpu_seconds() - started)
-    return {seed: offset for seed, (offset, _) in results.items()}
+        report("pump_offset_cpu_s", sum(cpu for _, _, cpu in results.values()))
+    return {seed: offset for seed, (offset, _, _) in results.items()}
 
 
 def worst_seed(corner, seeds, code=DEFAULT_CODE, vctrl=None, report=None):

@@ -47,8 +47,18 @@ The next step (not done) is a dummy-node buffer with more gain and unit-array in
 
 A seed costs about 42 s of CPU at tt with unit arrays (16 s with single mirrors), because each run keeps every one of the 342 mirror units: 5 seeds took 209 s at tt, 179 s at ss and 184 s at ff, against about 150 s a corner. The nominal run merges parallel units and costs 12 to 20 s.
 
+The runs now take a 2 ps maximum step in place of 1 ps. At tt and 4 GHz, on the loop bench's held code 8 and settled vctrl 0.2775 V, that moved every offset by 0.19 ps or less and kept seed 4 as the worst, for 158 s of CPU over seed 0 and seeds 1 to 5 against 260 s (schematic):
+
+| Step | Seed 0 | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 | CPU, six runs |
+|---|---|---|---|---|---|---|---|
+| 1 ps | −1.60 | +2.34 | −1.81 | −2.98 | −6.66 | −5.47 | 260 s |
+| 2 ps | −1.77 | +2.30 | −1.92 | −3.16 | −6.76 | −5.65 | 158 s |
+
+The loop bench runs seeds 1 to 5 itself at 4 GHz (ulutaps/two_run.py) and runs its lock point and held loop again at the worst of them. The held deck draws the DLL's detector, pump, filter and regulator under the same names as this deck, so the seed it runs is the seed chosen here (loop-held-run-cost).
+
 ## Runs
 
 - `signoff sim CONFIG pump_offset --corner CORNER --at fref=4e9` with ULUTAPS_PUMP_RUNS=1, for tt, ss and ff, on the single-mirror pump and on the unit arrays. CONFIG is a configuration holding ulutaps.toml's library and one command bench, `PYTHONPATH=. python3 benches/pump_offset.py`, on the cells regulator, phase_detector, charge_pump, loop_filter, preset_reference and INVx3_ASAP7_75t_R. It is not in signoff/ulutaps.toml.
 - Where a seed was refused, its offset in parentheses was computed from that run's own waveform with the same cycle charges. Seed 5 at tt on the single mirrors ran as a deck of its own with `ngspice -b`, drawn by ulutaps/mismatch.py from the same cells.
 - Seed 4's deck at tt, re-run with `ngspice -b` with delvtrand removed from every device outside the group named.
+- The step comparison: ulutaps.pump_offset.offsets on seeds 0 to 5 at code 8 and 0.27752 V, with STEP at 1 ps and at 2 ps, on the cells and header of `signoff sim signoff/ulutaps.toml loop --corner tt --at fref=4e9`, ULUTAPS_PUMP_RUNS=1 and the memo off.

@@ -18,6 +18,8 @@ parser.add_argument("--seed", type=int, help="two-run form: also run the transis
 parser.add_argument("--mismatch-seeds", type=int, default=0,
                     help="two-run form: find the seed of largest detector and pump offset among 1 to N, run the "
                          "transistors at it and report the larger static error")
+parser.add_argument("--mismatch-fref", type=float,
+                    help="two-run form: run the mismatch seed at this reference rate only (default: every rate)")
 arguments = parser.parse_args()
 blocks = [name for name in arguments.behavioural.split(",") if name]
 
@@ -25,9 +27,10 @@ try:
     if arguments.form == "two-run":
         if blocks:
             raise MeasurementError("the two-run form takes no behavioural blocks")
-        two_run.measure(Corner(), figure, seed=arguments.seed, mismatch_seeds=arguments.mismatch_seeds)
+        two_run.measure(Corner(), figure, seed=arguments.seed, mismatch_seeds=arguments.mismatch_seeds,
+                        mismatch_fref=arguments.mismatch_fref)
     else:
-        if arguments.seed is not None or arguments.mismatch_seeds:
+        if arguments.seed is not None or arguments.mismatch_seeds or arguments.mismatch_fref is not None:
             raise MeasurementError("the whole form takes no mismatch seed")
         loop.measure(Corner(), figure, behavioural=blocks)
 except MeasurementError as error:

@@ -5,10 +5,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ulutaps.in_lock import (FAST_STEP, REFERENCE_AT, RESPONSE_CYCLES, STEP, STEP_SHARE, analyse, closed_loop_bandwidth,
-                              control_levels, correction_kernel, crossings_past, cycles_before, deck, deck_body, enable_time,
-                              fit_response, line_counts, loop_response, max_step, overshoot, reference_pwl,
-                              response_figures, step_correction, step_time, stop_time)
+from ulutaps.in_lock import (FAST_STEP, REFERENCE_AT, RESPONSE_CYCLES, STEP, STEP_SHARE, analyse, analyse_held,
+                              closed_loop_bandwidth, control_levels, correction_kernel, crossings_past, cycles_before, deck,
+                              deck_body, enable_time, fit_response, held_body, held_stop, line_counts, loop_response,
+                              max_step, overshoot, reference_pwl, response_figures, step_correction, step_time, stop_time)
 from ulutaps.waveform import MeasurementError
 
 PS = 1e-12
@@ -111,6 +111,16 @@ def test_deck_at_a_seed_draws_every_transistor(tmp_path, monkeypatch):
     again = deck(corner, "* held loop", "xone in out vdd 0 pair\nxtwo out in vdd 0 pair\n.tran 1p 1n", seed=3)
     assert again == text
     assert deck(corner, "* held loop", "xone in out vdd 0 pair", seed=4) != deck(corner, "* held loop", "xone in out vdd 0 pair", seed=3)
+
+
+def test_deck_at_a_seed_draws_the_dll_as_its_blocks_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr("ulutaps.in_lock.LEVELS", [])
+    corner = fake_corner(tmp_path)
+    dll = ".subckt chip in out vdd vss\nxone in out vdd vss pair\n.ends chip\nxdut in out vdd 0 chip\n"
+    alone = deck(corner, "* block", "xone in out vdd 0 pair", seed=3)
+    whole = deck(corner, "* held loop", dll, seed=3)
+    drawn = lambda text: sorted(line.split("delvtrand=")[1] for line in text.splitlines() if "delvtrand=" in line)
+    assert drawn(whole) == drawn(alone) and len(drawn(alone)) == 2
 
 
 def test_deck_without_a_seed_takes_the_merged_cells(tmp_path):
@@ -295,6 +305,53 @@ def test_held_run_fails_when_cut_short():
     keep = wave["time"] < step_time(PERIOD) + 2 * PERIOD
     with pytest.raises(MeasurementError):
         analyse({name: values[keep] for name, values in wave.items()}, PERIOD, VDD)
+
+
+def held_only(wave):
+    """A held run cut where the step would start, as held_body stops it."""
+    keep = wave["time"] <= held_stop(PERIOD)
+    return {name: values[keep] for name, values in wave.items()}
+
+
+@pytest.mark.parametrize("in_lock_error", [-1.8 * PS, 2.4 * PS])
+def test_held_run_without_the_step(in_lock_error):
+    errors = held_errors(in_lock_error)
+    errors[cycles_before(PERIOD) - 2] += 0.3 * PS
+    figures = analyse_held(held_only(held_wave(errors)), PERIOD, VDD)
+    assert figures["last_error_ps"] == pytest.approx(in_lock_error / PS + 0.1, abs=0.01)
+    assert figures["last_spread_ps"] == pytest.approx(0.3, abs=0.01) and figures["settled"] == 1.0
+    assert figures["locked"] == 1.0 and figures["power_mw"] == pytest.approx(1.4, abs=1e-6)
+    assert not any(name.startswith("step_") or name == "right_correction" for name in figures)
+
+
+def test_held_run_without_the_step_spreading_is_not_settled():
+    errors = held_errors(0.5 * PS)
+    errors[cycles_before(PERIOD) - 1] -= 0.6 * PS
+    assert analyse_held(held_only(held_wave(errors)), PERIOD, VDD)["settled"] == 0.0
+
+
+def test_held_run_without_the_step_counts_a_long_line():
+    wave = held_only(held_wave(held_errors(0.5 * PS)))
+    wave["phase1"] = clock(wave["time"], REFERENCE_AT + np.arange(40) * PERIOD + 3 * PERIOD / 8)
+    figures = analyse_held(wave, PERIOD, VDD)
+    assert figures["count_max"] == 3.0 and figures["locked"] == 0.0
+
+
+def test_held_run_without_the_step_fails_when_cut_short():
+    wave = held_only(held_wave(held_errors(0.5 * PS)))
+    keep = wave["time"] < held_stop(PERIOD) - 2 * PERIOD
+    with pytest.raises(MeasurementError):
+        analyse_held({name: values[keep] for name, values in wave.items()}, PERIOD, VDD)
+
+
+def test_held_deck_stops_before_the_step():
+    corner = SimpleNamespace(vdd=VDD, name="tt")
+    body = held_body(corner, PERIOD, 9, 0.2735)
+    stop = float(next(line for line in body.splitlines() if line.startswith(".tran")).split()[2])
+    assert stop == pytest.approx(step_time(PERIOD), rel=1e-6)
+    source = next(line for line in body.splitlines() if line.startswith("vsource"))
+    rises = [float(value) for value in source.split("pwl(")[1].rstrip(")").split()[2::8]]
+    assert np.allclose(np.diff(rises), PERIOD)
 
 
 def test_step_correction_either_way():

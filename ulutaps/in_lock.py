@@ -16,12 +16,15 @@ SETTLED_PS = 0.5
 # The reference starts at once, because the regulator's output rises to 0.65 V while the line draws
 # nothing and then rings once it does. The pump waits until that has settled: at tt and 4 GHz the open-loop
 # error stayed within 3 ps of -28 ps from 1.3 ns after the first edge on. Starting the pump at 2.5 ns
-# instead widened the swing in lock at tt and 4 GHz from 0.96 to 1.71 ps (loop-bench-cost).
+# instead widened the swing in lock at tt and 4 GHz from 0.96 to 1.71 ps (loop-bench-cost), and the last
+# three errors before the step from 0.50 to 0.84 ps (loop-held-run-cost).
 REFERENCE_AT = 0.3e-9
 ENABLE_AT = 3e-9
 HOLD_MARGIN = 20e-12  # vctrl released this long before the pump starts
 IN_LOCK = 2e-9  # pump on before the step, about eight cycles at 4 GHz
-RESPONSE_CYCLES = 12
+# Eight cycles hold the step response's peak and its first trough at every corner. Cut from twelve to
+# eight on the CI run's waveforms, BW/Fref moved by 0.004 at most and every shape check still passed.
+RESPONSE_CYCLES = 8
 STEP_SHARE = 0.1  # reference phase step as a share of the period
 START_NODES = ["vctrl", *[f"xdut.xfilter.chain{k}" for k in range(4)], "xdut.vctrl_sense"]
 # At ff a 2 ps maximum step stopped near the first evaluation with "timestep too small" (loop-ff-timestep),
@@ -141,13 +144,29 @@ def stepped_body(corner, period, code, vctrl):
     return deck_body(corner.vdd, period, code, vctrl, stop=stop, reference=source, step=max_step(corner.name))
 
 
+def held_stop(period):
+    """The end of a held run without the step: a period after the last edge in lock is launched."""
+    return step_time(period)
+
+
+def held_body(corner, period, code, vctrl):
+    """The held loop in lock only, stopped where the step would start."""
+    stop = held_stop(period)
+    source = reference_pwl(period, REFERENCE_AT, stop, stop + period, 0.0)
+    return deck_body(corner.vdd, period, code, vctrl, stop=stop, reference=source, step=max_step(corner.name))
+
+
 def deck(corner, title, body, seed=None):
-    """The corner's deck around body: merged cells, or every unit with its own threshold draw for seed."""
+    """The corner's deck around body: merged cells, or every unit with its own threshold draw for seed.
+
+    The DLL (xdut) is drawn under the names its blocks have in the lock point's and the pump offset's decks,
+    which hold them at the top level, so a seed's held loop starts from that seed's own lock point and
+    offset. Drawn under xdut, seed 4's held loop at tt and 4 GHz started 33 ps from its lock point."""
     if seed is None:
         return corner.deck(title, body)
     text = "\n".join([corner.netlist.read_text(), *(path.read_text() for path in LEVELS), body])
     return "\n".join([f"{title} at {corner.name}", f'.include "{corner.header}"',
-                      f".param wire_scale={corner.wire_scale:g}", mismatched(text, seed).text, ".end", ""])
+                      f".param wire_scale={corner.wire_scale:g}", mismatched(text, seed, top="xdut").text, ".end", ""])
 
 
 # ANALYSIS
@@ -324,17 +343,52 @@ def response_figures(deviations, step, fref, noise):
     return figures, ""
 
 
-def step_errors(wave, period, vdd):
-    """The reference edges from the pump's start through the step's response, tap 8's error at each, and
-    the index of the step's edge among them."""
-    time = wave["time"]
+def step_errors(wave, period, vdd, response=None):
+    """The reference edges from the pump's start through RESPONSE_CYCLES (or response) cycles after the
+    step, tap 8's error at each, and the index of the step's edge among them. With response 0 the edges end
+    before the step."""
     reference, feedback = tap_edges(wave, vdd)
     before = cycles_before(period)
-    edges = reference[reference > enable_time(period)][:before + 1 + RESPONSE_CYCLES]
-    if len(edges) < before + 1 + RESPONSE_CYCLES:
-        raise MeasurementError(f"only {len(edges)} reference edges after the pump was enabled, not "
-                               f"{before + 1 + RESPONSE_CYCLES}")
+    response = RESPONSE_CYCLES if response is None else response
+    wanted = before + (1 + response if response else 0)
+    edges = reference[reference > enable_time(period)][:wanted]
+    if len(edges) < wanted:
+        raise MeasurementError(f"only {len(edges)} reference edges after the pump was enabled, not {wanted}")
     return edges, phase_error(edges, feedback, period), before
+
+
+def in_lock_figures(wave, period, vdd, edges, errors, before):
+    """The line count up to the step, the error in lock over the LAST cycles before it, and the power and
+    vreg over the same cycles."""
+    time = wave["time"]
+    tap1 = crossings(time, wave["phase1"], vdd / 2, "rise")
+    counts = np.round(line_counts(edges, tap1, period))
+    settled = errors[before - LAST:before]
+    baseline = float(np.mean(settled))
+    spread = float(np.max(settled) - np.min(settled))
+    end = edges[before] if len(edges) > before else edges[before - 1] + period
+    window = (time >= end - LAST * period) & (time < end)
+    vctrl_at = np.interp(edges[:before + 1], time, wave["vctrl"])
+    return {
+        "count_min": float(np.min(counts)),
+        "count_max": float(np.max(counts)),
+        "right_count": float(np.all(counts == 1)),
+        "first_error_ps": float(errors[0]) * 1e12,
+        "last_error_ps": baseline * 1e12,
+        "last_spread_ps": spread * 1e12,
+        "settled": float(spread < SETTLED_PS * 1e-12),
+        "vctrl_move_mv": float(vctrl_at[-1] - vctrl_at[0]) * 1e3,
+        "vreg": float(np.mean(wave["xdut.vreg"][window])),
+        "power_mw": float(np.mean(-wave["vdd#branch"][window])) * vdd * 1e3,
+    }
+
+
+def analyse_held(wave, period, vdd):
+    """Figures of a held run without the step: locked means one period on every cycle."""
+    edges, errors, before = step_errors(wave, period, vdd, response=0)
+    figures = in_lock_figures(wave, period, vdd, edges, errors, before)
+    figures["locked"] = figures["right_count"]
+    return figures
 
 
 def analyse(wave, period, vdd, step=None):
@@ -343,31 +397,14 @@ def analyse(wave, period, vdd, step=None):
     step = STEP_SHARE * period if step is None else step
     time = wave["time"]
     edges, errors, before = step_errors(wave, period, vdd)
-    tap1 = crossings(time, wave["phase1"], vdd / 2, "rise")
-    counts = np.round(line_counts(edges, tap1, period))
-    vctrl_at = np.interp(edges, time, wave["vctrl"])
-
-    # in lock
+    figures = in_lock_figures(wave, period, vdd, edges, errors, before)
     settled = errors[before - LAST:before]
-    baseline = float(np.mean(settled))
-    spread = float(np.max(settled) - np.min(settled))
+    baseline, spread = float(np.mean(settled)), float(np.max(settled) - np.min(settled))
     if not errors[before] < baseline - step / 2:
         raise MeasurementError(f"the step's edge {before} after the pump started shows {errors[before] * 1e12:.1f} ps "
                                f"against a baseline of {baseline * 1e12:.1f} ps, not the step")
-    window = (time >= edges[before] - LAST * period) & (time < edges[before])
-    figures = {
-        "count_min": float(np.min(counts)),
-        "count_max": float(np.max(counts)),
-        "right_count": float(np.all(counts == 1)),
-        "right_correction": float(step_correction(errors, vctrl_at, baseline, before, step)),
-        "first_error_ps": float(errors[0]) * 1e12,
-        "last_error_ps": baseline * 1e12,
-        "last_spread_ps": spread * 1e12,
-        "settled": float(spread < SETTLED_PS * 1e-12),
-        "vctrl_move_mv": float(vctrl_at[before] - vctrl_at[0]) * 1e3,
-        "vreg": float(np.mean(wave["xdut.vreg"][window])),
-        "power_mw": float(np.mean(-wave["vdd#branch"][window])) * vdd * 1e3,
-    }
+    vctrl_at = np.interp(edges, time, wave["vctrl"])
+    figures["right_correction"] = float(step_correction(errors, vctrl_at, baseline, before, step))
     figures["locked"] = float(figures["right_count"] and figures["right_correction"])
 
     # step response
@@ -376,23 +413,27 @@ def analyse(wave, period, vdd, step=None):
     return figures, reason
 
 
-def simulate(corner, period, code, vctrl, name="in_lock", seed=None):
-    """Run the held loop with its step at this corner, nominal or at a mismatch seed; returns the waveform
-    and the CPU seconds of the run."""
+def simulate(corner, period, code, vctrl, name="in_lock", seed=None, stepped=True):
+    """Run the held loop with its step (or in lock only) at this corner, nominal or at a mismatch seed;
+    returns the waveform and the CPU seconds of the run."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "in_lock.sp"
     title = "* loop started in lock" + ("" if seed is None else f", mismatch seed {seed}")
-    path.write_text(deck(corner, title, stepped_body(corner, period, code, vctrl), seed))
+    body = (stepped_body if stepped else held_body)(corner, period, code, vctrl)
+    path.write_text(deck(corner, title, body, seed))
     _, cpu = timed_run(path, folder / "in_lock.log", minutes=60)
     LEDGER.add(name, cpu)
     return read(folder / "in_lock.txt"), cpu
 
 
-def run(corner, period, code, vctrl, name="in_lock", seed=None):
+def run(corner, period, code, vctrl, name="in_lock", seed=None, stepped=True):
     """The held run's figures with its CPU seconds, and the reason the bandwidth was not quoted (empty
-    when it was)."""
-    wave, cpu = simulate(corner, period, code, vctrl, name, seed)
-    figures, reason = analyse(wave, period, corner.vdd)
+    when it was, or when the run had no step)."""
+    wave, cpu = simulate(corner, period, code, vctrl, name, seed, stepped)
+    if stepped:
+        figures, reason = analyse(wave, period, corner.vdd)
+    else:
+        figures, reason = analyse_held(wave, period, corner.vdd), ""
     figures["cpu_seconds"] = cpu
     return figures, reason

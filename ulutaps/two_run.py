@@ -26,7 +26,8 @@ def settle(corner, fits, start):
 
 
 def transistor_runs(corner, period, code, vctrl, report, seed=None):
-    """The lock point of the held code from vctrl, then the held loop started there with its step.
+    """The lock point of the held code from vctrl, then the held loop started there, with its step for the
+    nominal loop and in lock only for a seed.
 
     Reports the runs' figures, prefixed with mismatch_ for a seed, and returns the held loop's figures."""
     prefix = "" if seed is None else "mismatch_"
@@ -41,7 +42,9 @@ def transistor_runs(corner, period, code, vctrl, report, seed=None):
     report(f"{prefix}lock_vctrl", lock)
     report(f"{prefix}lock_point_cpu_seconds", cpu)
 
-    figures, reason = in_lock.run(corner, period, code, lock, name=f"in_lock{suffix}", seed=seed)
+    # A seed serves the static error only, so its run ends where the step would start
+    figures, reason = in_lock.run(corner, period, code, lock, name=f"in_lock{suffix}", seed=seed,
+                                  stepped=seed is None)
     for name, value in figures.items():
         report(f"{prefix}transistor_{name}", value)
     if reason:
@@ -52,10 +55,21 @@ def transistor_runs(corner, period, code, vctrl, report, seed=None):
     return figures
 
 
-def measure(corner, report, seed=None, mismatch_seeds=0):
+def mismatch_wanted(corner, seed, mismatch_seeds, mismatch_fref):
+    """Whether this rate runs a mismatch seed: every rate, or only mismatch_fref when it is given."""
+    if seed is not None and mismatch_seeds:
+        raise MeasurementError("give a mismatch seed or a number of seeds to search, not both")
+    if mismatch_fref is None or not (seed is not None or mismatch_seeds):
+        return seed is not None or bool(mismatch_seeds)
+    if not mismatch_fref > 0:
+        raise MeasurementError(f"the mismatch rate must be positive, not {mismatch_fref}")
+    return abs(corner.fref / mismatch_fref - 1) < 1e-6
+
+
+def measure(corner, report, seed=None, mismatch_seeds=0, mismatch_fref=None):
     """Report the two runs' figures, and with seed the larger static error of the nominal loop and that seed's.
     With mismatch_seeds, the seed is the one among 1 to mismatch_seeds whose detector and pump alone lock
-    furthest from zero skew at the held code and vctrl.
+    furthest from zero skew at the held code and vctrl. With mismatch_fref, a seed is run at that rate only.
 
     locked needs the model's settling run and the transistors' run; the static error, the power and the
     bandwidth are the transistors'."""
@@ -76,9 +90,9 @@ def measure(corner, report, seed=None, mismatch_seeds=0):
         print("settling run (model) ended unlocked, so no transistor run was started", flush=True)
         return
 
-    if mismatch_seeds:
-        if seed is not None:
-            raise MeasurementError("give a mismatch seed or a number of seeds to search, not both")
+    if not mismatch_wanted(corner, seed, mismatch_seeds, mismatch_fref):
+        seed = None
+    elif mismatch_seeds:
         seed, offset, _ = pump_offset.worst_seed(corner, list(range(1, mismatch_seeds + 1)), code, vctrl, report)
         report("pump_offset_worst_ps", offset)
 

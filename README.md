@@ -108,7 +108,8 @@ Block benches run one at a time while designing, for example `signoff sim signof
 A whole transistor loop from the preset start to lock takes 38 to 47 s of CPU a simulated ns on a free core (one ngspice thread, trap, 2 ps maximum step, about 1830 devices evaluated after merging parallel unit devices), so 50 to 90 minutes a corner. That is past the 30 minutes a corner after which the specification lets two runs stand in, so the rows lock, lock_tt, static_error and power use the two-run form (ulutaps/two_run.py):
 - the settling run is the model fitted to the blocks at the corner, from the preset start one code below the code that the fitted line reads late at the preset, to lock with lock_cycles 8;
 - the transistor run first finds the transistors' own lock point for the settled code: the line on its regulator with the chip's vreg loads holds vctrl at three levels in one transient, and the lock vctrl is solved from their delays (ulutaps/lock_point.py);
-- the whole deck then holds that code with vctrl started and held at the lock point until 20 ps before the pump starts, runs about 2 ns in lock, and then delays every later reference edge by a tenth of a period for twelve cycles (ulutaps/in_lock.py, KLU, 2 ps steps, 1.25 ps at ff, where 2 ps stops inside the kit buffer). It must show the line one period long on every cycle and a correction of the right sign after the step. The static error is the mean of the last three cycles before the step, given only when they lie within 0.5 ps, and power is taken over the same cycles. The step's response gives the transistors' own bandwidth, quoted only where the assumed response (a correction reaching the line over three cycles, with an optional slow return) fits the waveform's shape (doc/notes/loop-bandwidth.md).
+- the whole deck then holds that code with vctrl started and held at the lock point until 20 ps before the pump starts at 2.5 ns, runs about 2 ns in lock, and then delays every later reference edge by a tenth of a period for eight cycles (ulutaps/in_lock.py, KLU, 2 ps steps, 1.25 ps at ff, where 2 ps stops inside the kit buffer). It must show the line one period long on every cycle and a correction of the right sign after the step. The static error is the mean of the last three cycles before the step, given only when they lie within 0.5 ps, and power is taken over the same cycles. The step's response gives the transistors' own bandwidth, quoted only where the assumed response (a correction reaching the line over three cycles, with an optional slow return) fits the waveform's shape (doc/notes/loop-bandwidth.md);
+- at 4 GHz, where static_error is judged, the detector and pump run alone at seeds 1 to 5 (ulutaps/pump_offset.py), and the lock point and the held loop run again at the seed whose offset is largest, every unit with its own threshold draw. That held run stops where the step would start. static_error is the larger of the two runs' errors, and it is given only when both have settled (doc/notes/loop-held-run-cost.md).
 
 Benches share their transistor runs through a memo (ulutaps/memo.py): a deck whose text and every file it reads are the same in content as a deck already run in this build folder is not run again, and its outputs are copied back. The model's fit at a corner is thus run once for the model, loop, spacing, interp and logic benches, and the loop bench's lock point and held run once for the loop, spacing and interp benches. The memo lives in build/memo (ULUTAPS_MEMO names another folder, and ULUTAPS_MEMO=off runs every deck), so a fresh clone starts with an empty memo. Every bench prints its CPU seconds, its simulations included, as bench_cpu_s, and a deck taken from the memo counts 0 s there. The CI run's figures follow. A bench's figure includes the shared runs it happened to reach first (the fit at a corner, the lock point and held run at a corner and rate) and counts 0 s for those it took from the memo, so the figures of one corner add up to that corner's cost but a single figure does not stand for its bench alone.
 
@@ -121,7 +122,7 @@ Benches share their transistor runs through a memo (ulutaps/memo.py): a deck who
 | interp, one rate | 45 to 358 |
 | monitor, five seeds, 4 GHz | 518 (tt), 447 (ss), 843 (ff) |
 | logic (14 cases around the fit at tt from the memo) | 5 |
-| pump offset, five seeds (make sweeps only, measured outside CI) | 179 to 209 |
+| pump offset, five seeds, now run by the loop bench at 4 GHz with 2 ps steps (measured outside CI) | 124 (tt) |
 
 The sign-off costs about twice the 12,000 CPU-s that the plan allows for three corners. It fits CI's 120 minutes on 8 cores with about an hour to spare, but not on a machine of 2 cores (ci-cost in signoff/pending). The largest parts left are the spacing bench's seeds, the model's fit and drift runs and the loop's held runs. The agree bench runs in make sweeps and not in CI, for its cost.
 

@@ -35,4 +35,17 @@ At tt and 4 GHz the held run of the CI run of 769e451, rerun with a 2 ps maximum
 
 The same check at ff failed. The ff deck of that CI run, cut to 2.4 ns and run at 2 ps, stopped at 0.467 ns with "timestep too small", trouble with node xbuffer.n_y_1 (the default solver) or ref_in (KLU). That is the reference's first falling edge reaching the kit buffer, whose extracted cell has nodes of a few aF behind a few ohms. The reference comes from a source with 15 ps edges through 50 ohm, and we did not try slower edges or a larger source resistance for lack of time, so ff keeps 1.25 ps.
 
+We tried once more with the held run's ff deck at 4 GHz (code 12, the CI run's lock point 0.2885 V), cut to 2.5 ns and run at 2 ps. It stops every time with "timestep too small" and trouble with node ref_in, which is the kit buffer's input behind the 50 ohm source:
+
+| Change at 2 ps | Stops at |
+|---|---|
+| none | 0.469 ns |
+| 1 fF or 20 fF from ref_in to ground | 0.497 ns |
+| cshunt=1e-18 (1 aF on every node) | 1.283 ns |
+| cshunt=1e-17 | 0.985 ns |
+| cshunt=1e-18 and 1 fF on ref_in | 0.497 ns |
+
+A capacitor on ref_in does not help, so the stiff RC of the 50 ohm source is not the cause. The same deck at tt stops at 4 ps (0.49 ns, xbuffer.n_y_1; with 30 ps edges 0.509 ns, ref_in) and at 3 ps (1.22 ns, ref_in), while the lock point's deck, with the same source and buffer on vdd, runs at 4 ps at tt. ff keeps 1.25 ps.
+
 - `ngspice -b in_lock.sp` on copies of that run's tt and ff decks with only the `.tran` line and the solver changed, with the start-up file that signoff writes (schematic).
+- The 2 ps attempts: `ngspice -b` on the in_lock deck that `signoff sim signoff/ulutaps.toml loop --corner ff --at fref=4e9` wrote on commit c69e0ca, with only the `.tran` line and the change in the table, and the tt deck of the same commit at 3 and 4 ps (build/exp, schematic).

@@ -24,4 +24,6 @@ At ss there is a second cause. Releasing vctrl and starting the pump moved vctrl
 
 Not done. At tt and 4 GHz the step's response still moves by 0.55 ps over its last three cycles, twelve cycles after the kick, so a window in lock that settles would need more than twelve cycles, at about 60 s of CPU a simulated ns more (loop-bench-cost), which the bench's CPU cannot afford. Starting the held run at the closed loop's own static error needs that error before the run, which only a longer run gives. At ss the pump's start must first be understood.
 
+Two starts were tried later at tt and 4 GHz (loop-held-run-cost). A start moved by the detector and pump's own offset (−1.77 ps) left the last three errors spread 0.64 ps, and the pump started 0.5 ns before vctrl was released changed the errors by 0.2 ps at most. Between the moved start and the lock point start the difference in error died away without overshoot within seven cycles, and what remained was a swing common to both that the release sets off, so the cause of the swing in lock is in the loop's answer to its release and not in the start's distance from lock or the pump's start.
+
 The table's figures come from the waveforms the CI run left, read with ulutaps.in_lock (`step_errors`) at the edges after the pump started. The runs of loop-bench-cost.md at 2 ps gave the same picture: at ss and 4 GHz vctrl fell from 255.89 to 254.23 mV by the first edge, the errors in lock ran from −3.89 to +5.11 ps (spread of the last three 1.15 ps) and the run ended at −2.00 ps, and at tt and 2.5 GHz the last three spread 0.48 ps, just inside the rule.

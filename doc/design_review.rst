@@ -277,9 +277,10 @@ signoff/pending hold them open until then.
        the seeds find the seed of largest offset, and the transistor loop runs nominal and at it.
      - Mirrors of 1-fin units (36 and 21 a mirror). The detector's path skew is 0.50, 0.77
        and 0.49 ps at tt, ss and ff (phase_detector bench, loaded by the pump). The detector and pump
-       alone give a worst offset of 7.2, 9.2 and 5.1 ps over seeds 1 to 5 (pump offset run). The loop
-       bench's --mismatch-seeds runs the held loop at that seed in make sweeps; CI judges the nominal
-       loop (static-error-mismatch)
+       alone give a worst offset of 7.2, 9.2 and 5.1 ps over seeds 1 to 5 (pump offset run). CI now
+       runs the loop bench with --mismatch-seeds 5 at 4 GHz, which runs the lock point and the held loop
+       at that seed, drawn as the pump offset deck draws it; at tt seed 4's held loop had not settled
+       within the window (static-error-mismatch)
    * - R22
      - B
      - monitor_clear and monitor_flag: the samplers decide 9 (ff) to 18 ps (ss) after their

@@ -32,12 +32,26 @@ The moved start was meant to begin the loop at its own equilibrium. The runs fro
 
 ## Results
 
-| Point | Held run, CI run of 28e2f1c | Held run now | Seed's held run | Pump offsets, seeds 1 to 5 |
-|---|---|---|---|---|
-| tt, 4 GHz | 452 s (8.3 ns) | | | 124 s |
+Schematic, signoff sim at tt and 4 GHz on 0bc9b0c with the CI check run's memo, so the fit, the settling run and the nominal lock point cost 0 s. The machine was shared with seven other engineers' runs, and the CI deck's steps now cost about 15 % more CPU each than in the CI run.
+
+| Figure | CI run of 28e2f1c | 0bc9b0c |
+|---|---|---|
+| held run, simulated time and steps | 8.3 ns, 4,530 | 7.3 ns, 3,986 |
+| held run CPU | 452.3 s | 458.8 s |
+| last error in lock, spread of the last three | −0.400 ps, 0.5001 ps | −0.400 ps, 0.5001 ps |
+| power_mw | 1.50117 | 1.50117 |
+| BW/Fref | 0.1512 | 0.1547 |
+| pump offsets, seeds 1 to 5 | not run | 124 s, worst seed 4 at −6.76 ps |
+| seed 4 lock point (ulutaps/lock_point.py) | not run | 503.6 s |
+| seed 4 held run, in lock only | not run | 717.5 s, 5.05 ns, 2,762 steps, 5,753 devices |
+| seed 4 errors in lock, first to last | | +0.23, −0.09, −0.92, −1.94, −2.96, −3.70, −4.31, −4.73 ps |
+| static_error_ps | none (unsettled) | none (both unsettled) |
+| bench_cpu_s | | 1,188 s |
+
+The seed's held run now starts at its own lock point (+0.23 ps) and heads for the seed's offset, but still moves 0.4 ps a cycle at the end of the window. Since a start error alone died away within seven cycles on the nominal loop, starting the seed's run moved by its offset less the nominal one is the next step; it has not been run.
 
 ## Runs
 
 - The CI run's figures are from build/memo of that run, read with ulutaps.in_lock.analyse (schematic).
-- `ULUTAPS_RUNS=1 ULUTAPS_PUMP_RUNS=1 signoff sim signoff/ulutaps.toml loop --corner tt --at fref=4e9`, with the memo of the CI check run, so the fit, the settling run and the nominal lock point cost 0 s (schematic).
+- `ULUTAPS_RUNS=1 ULUTAPS_PUMP_RUNS=1 signoff sim signoff/ulutaps.toml loop --corner tt --at fref=4e9`, with the memo of the CI check run, on 0bc9b0c (the results) and on the trials' code (the moved start and the pump at 2.5 ns), schematic. The seed's lock point and the pump offsets were taken from the memo of the first of these runs, whose CPU is given.
 - The step and start trials: `ngspice -b` on copies of the held decks that the runs above wrote, with only the change in the table (build/exp, schematic).

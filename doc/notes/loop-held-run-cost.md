@@ -48,6 +48,8 @@ Schematic, signoff sim at tt and 4 GHz on 0bc9b0c with the CI check run's memo, 
 | static_error_ps | none (unsettled) | none (both unsettled) |
 | bench_cpu_s | | 1,188 s |
 
+At ff and 4 GHz the held run alone (code 12 and lock point 0.2885 V from the CI check run's memo, no seed) took 827.1 s for 7.3 ns and 6,285 steps at 1.25 ps, against 882.5 s and 7,133 steps in the memo's run of the CI check, with the same static error (−1.623 ps, spread 0.061 ps), locked 1, the same power (1.7084 mW) and BW/Fref 0.0908.
+
 The seed's held run now starts at its own lock point (+0.23 ps) and heads for the seed's offset, but still moves 0.4 ps a cycle at the end of the window. Since a start error alone died away within seven cycles on the nominal loop, starting the seed's run moved by its offset less the nominal one is the next step; it has not been run.
 
 ## Runs
@@ -55,3 +57,4 @@ The seed's held run now starts at its own lock point (+0.23 ps) and heads for th
 - The CI run's figures are from build/memo of that run, read with ulutaps.in_lock.analyse (schematic).
 - `ULUTAPS_RUNS=1 ULUTAPS_PUMP_RUNS=1 signoff sim signoff/ulutaps.toml loop --corner tt --at fref=4e9`, with the memo of the CI check run, on 0bc9b0c (the results) and on the trials' code (the moved start and the pump at 2.5 ns), schematic. The seed's lock point and the pump offsets were taken from the memo of the first of these runs, whose CPU is given.
 - The step and start trials: `ngspice -b` on copies of the held decks that the runs above wrote, with only the change in the table (build/exp, schematic).
+- The ff check: ulutaps.in_lock.run at code 12 and 0.288533 V on the cells and header that `signoff sim signoff/ulutaps.toml loop --corner ff --at fref=4e9` wrote on c69e0ca, run from a script (build/exp/held_ff.py) so that the fit's 4 ps attempts at ff, which the memo does not keep, were not repeated (schematic).

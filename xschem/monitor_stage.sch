@@ -139,27 +139,18 @@ C {lab_pin.sym} 4080 1400 0 0 {name=l520 lab=vdd}
 C {lab_pin.sym} 3920 1380 0 0 {name=l521 lab=late_shifted}
 C {lab_pin.sym} 4080 1420 0 0 {name=l522 lab=late_dummy}
 T {equal load on the shifter's other output} 4150 1390 0 0 0.2 0.2 {}
-C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4400 1200 0 0 {name=xlate_slow0}
+C {asap7/cells/INVx2_ASAP7_75t_R.sym} 4400 1200 0 0 {name=xlate_slow0}
 C {lab_pin.sym} 4480 1180 0 0 {name=l523 lab=vss}
 C {lab_pin.sym} 4480 1200 0 0 {name=l524 lab=vdd}
 C {lab_pin.sym} 4320 1180 0 0 {name=l525 lab=late_shifted_b}
 C {lab_pin.sym} 4480 1220 0 0 {name=l526 lab=late_slow0}
-T {two gate loads on each shifter output delay the late clock on vdd, which widens the window at ss and narrows it at ff against the line-side share} 4550 1190 0 0 0.2 0.2 {}
-C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4400 1400 0 0 {name=xlate_slow_b0}
+T {one INVx2 input on each shifter output is the window's vdd share, 9.5 ps to 9.7 ps of late onset at tt: two INVx3 each put it past 15 ps at tt and one INVx3 each at 15.7 ps at ss, where the share grows} 4550 1190 0 0 0.2 0.2 {}
+C {asap7/cells/INVx2_ASAP7_75t_R.sym} 4400 1400 0 0 {name=xlate_slow_b0}
 C {lab_pin.sym} 4480 1380 0 0 {name=l527 lab=vss}
 C {lab_pin.sym} 4480 1400 0 0 {name=l528 lab=vdd}
 C {lab_pin.sym} 4320 1380 0 0 {name=l529 lab=late_shifted}
 C {lab_pin.sym} 4480 1420 0 0 {name=l530 lab=late_slow_b0}
-C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4400 1600 0 0 {name=xlate_slow1}
-C {lab_pin.sym} 4480 1580 0 0 {name=l531 lab=vss}
-C {lab_pin.sym} 4480 1600 0 0 {name=l532 lab=vdd}
-C {lab_pin.sym} 4320 1580 0 0 {name=l533 lab=late_shifted_b}
-C {lab_pin.sym} 4480 1620 0 0 {name=l534 lab=late_slow1}
-C {asap7/cells/INVx3_ASAP7_75t_R.sym} 4400 1800 0 0 {name=xlate_slow_b1}
-C {lab_pin.sym} 4480 1780 0 0 {name=l535 lab=vss}
-C {lab_pin.sym} 4480 1800 0 0 {name=l536 lab=vdd}
-C {lab_pin.sym} 4320 1780 0 0 {name=l537 lab=late_shifted}
-C {lab_pin.sym} 4480 1820 0 0 {name=l538 lab=late_slow_b1}
+T {same as xlate_slow0, on the other output} 4550 1390 0 0 0.2 0.2 {}
 C {capa.sym} 4800 2100 0 0 {name=C13 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 4800 2070 0 0 {name=l539 lab=late_shifted}
 C {lab_pin.sym} 4800 2130 0 0 {name=l540 lab=vss}

@@ -289,9 +289,11 @@ signoff/pending hold them open until then.
        tracks the decision delay over corners, or the roles swapped so that the delay cancels.
      - Each monitor clock is one vdd gate after its shifter where tap 0 has two, so the advance
        tracks the samplers over corners. Without mismatch the window was centred within 1.5 ps of lock
-       at tt, ss and ff on the earlier stage. The monitor bench is in CI: in the run of 28e2f1c
-       monitor_clear is met (7.00 to 9.29 ps) and monitor_flag is not (15.86 to 26.13 ps), since both
-       clocks moved late when the stage grew. Open (ulutaps:spec:monitor_flag, monitor-sigma)
+       at tt, ss and ff on the earlier stage. On the present stage the late shifter's outputs carry
+       one INVx2 input each, not two INVx3, so the vdd share of the window no longer puts the late
+       onset past 15 ps. Over seeds 1 to 5 (signoff sim) onset_min_ps is 8.10, 6.89 and 5.43 ps
+       and onset_max_ps 11.38, 14.27 and 12.14 ps at tt, ss and ff, so both rows are met, with 0.43 ps
+       to spare at ff. The five-seed sigma is still above the plan's 1.2 ps (monitor-sigma)
    * - R23
      - B
      - The sign-off cost about 69,000 CPU-s at three corners (fourteen model fits were 45 % of it),

@@ -18,6 +18,8 @@ Each clock has a replica of stage 0 on vreg carrying the held code, the level sh
 
 The cell keeps the six delay_stage instances of the previous cell on vreg and has no dummy samplers, so its vdd load is lower than before.
 
+On the present delay stage the two extra INVx3 inputs on each late shifter output put the late onset past 15 ps, and they are now one INVx2 input each (monitor-late-onset). The figures below are from the earlier stage and cell.
+
 ## Results
 
 The monitor bench without mismatch, 4 GHz, held code and vreg found by the bench (schematic). The onset is the error at which a sampler starts to flag, between the last clear step and the first flagged one (1 ps steps).

@@ -144,7 +144,7 @@ C {lab_pin.sym} 4480 1180 0 0 {name=l523 lab=vss}
 C {lab_pin.sym} 4480 1200 0 0 {name=l524 lab=vdd}
 C {lab_pin.sym} 4320 1180 0 0 {name=l525 lab=late_shifted_b}
 C {lab_pin.sym} 4480 1220 0 0 {name=l526 lab=late_slow0}
-T {one INVx2 input on each shifter output is the window's vdd share, 9.5 ps to 9.7 ps of late onset at tt: two INVx3 each put it past 15 ps at tt and one INVx3 each at 15.7 ps at ss, where the share grows} 4550 1190 0 0 0.2 0.2 {}
+T {one INVx2 input on each shifter output is the window's vdd share, a late onset of 7.1 ps (ff) to 12.8 ps (ss) without mismatch; one INVx3 put ss at 15.7 ps and none put tt at 4 ps} 4550 1190 0 0 0.2 0.2 {}
 C {asap7/cells/INVx2_ASAP7_75t_R.sym} 4400 1400 0 0 {name=xlate_slow_b0}
 C {lab_pin.sym} 4480 1380 0 0 {name=l527 lab=vss}
 C {lab_pin.sym} 4480 1400 0 0 {name=l528 lab=vdd}

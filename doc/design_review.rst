@@ -293,7 +293,8 @@ signoff/pending hold them open until then.
        one INVx2 input each, not two INVx3, so the vdd share of the window no longer puts the late
        onset past 15 ps. Over seeds 1 to 5 (signoff sim) onset_min_ps is 8.10, 6.89 and 5.43 ps
        and onset_max_ps 11.38, 14.27 and 12.14 ps at tt, ss and ff, so both rows are met, with 0.43 ps
-       to spare at ff. The five-seed sigma is still above the plan's 1.2 ps (monitor-sigma)
+       to spare at ff. Twenty seeds at ff give 4.76 ps, and the five-seed sigma is still above the
+       plan's 1.2 ps at ss and ff (monitor-sigma)
    * - R23
      - B
      - The sign-off cost about 69,000 CPU-s at three corners (fourteen model fits were 45 % of it),

@@ -46,7 +46,7 @@ The monitor bench over seeds 1 to 5 at 4 GHz (schematic, merged cells as the ben
 | ss | 6.89 (early, seed 5) | 14.27 (late, seed 2) | 1.15 ps | 1.54 ps | 291 |
 | ff | 5.43 (late, seed 3) | 12.14 (early, seed 4) | 1.21 ps | 1.28 ps | 439 |
 
-monitor_clear and monitor_flag are met at every corner. No sampler flagged on the wrong sign and no reading reversed. The margins are small at the two ends: at ff seed 3 flags late from 5.43 to 5.67 ps, 0.43 ps inside monitor_clear, and at ss seed 2 flags late from 14.00 to 14.27 ps, 0.73 ps inside monitor_flag. Five seeds give only a rough sigma, and a seed further out at ff can fall below 5 ps in the twenty-seed run of make sweeps, which has not been run. The corner spread would shrink if more of the width came from the line side, which is locked to T/8 at every corner, but that needs more load on the late replica and so changes what the monitor stage draws from vreg. It is not done here.
+Over these five seeds monitor_clear and monitor_flag are met at every corner. No sampler flagged on the wrong sign and no reading reversed. The margins are small at the two ends: at ff seed 3 flags late from 5.43 to 5.67 ps, 0.43 ps inside monitor_clear, and at ss seed 2 flags late from 14.00 to 14.27 ps, 0.73 ps inside monitor_flag. Five seeds give only a rough sigma. The twenty seeds of make sweeps, run at ff only, put seed 8's late onset at 4.76 ps, below monitor_clear, with a late sigma of 1.11 ps and an early one of 0.82 ps over the twenty (onset_max_ps 12.14 ps). The retuned cell therefore meets both rows on the five seeds of the sign-off but not on twenty at ff, and ss has not been run on twenty. The nominal late onset spans 5.7 ps over the corners, which leaves about 2.1 ps at each end of the 5 to 15 ps window, under two sigma of the late onset. Five seeds mostly stay within that and twenty do not. A lighter vdd load narrows the span only as it moves the whole span earlier (one INVx3 each spanned 6.8 ps, from 8.9 to 15.7 ps). The corner spread would shrink if more of the width came from the line side, which is locked to T/8 at every corner, but that needs more load on the late replica and so changes what the monitor stage draws from vreg. It is not done here.
 
 The supply bench at tt and 4 GHz (schematic) gives vreg at the preset under the chip's loads as 0.502307 V both before and after the change, so it moved by less than 1 µV, and the line's current as 0.802678 and 0.802677 mA.
 
@@ -72,4 +72,10 @@ and the same at ss and ff for the INVx3 and INVx2 loads, stopped once the nomina
 ULUTAPS_MEMO=<empty folder> MONITOR_POOL=1 signoff sim signoff/ulutaps.toml monitor --corner tt --at fref=4e9 --out build/signoff/monitor_tt
 ```
 
-and the same at ss (with --out build/signoff/monitor_ss) and at ff. The supply figures come from `signoff sim signoff/ulutaps.toml supply --corner tt --at fref=4e9` on the commit before the change and on the change, 633 and 517 CPU-s.
+and the same at ss (with --out build/signoff/monitor_ss) and at ff. The twenty seeds at ff ran on the same cell with the ff run's memo, so seeds 1 to 5 were taken from it and seeds 6 to 20 cost 886 CPU-s:
+
+```
+ULUTAPS_MEMO=<the ff run's memo> signoff sim sweeps/ulutaps_sweeps.toml monitor --corner ff --at fref=4e9 --out build/signoff/monitor20_ff
+```
+
+The supply figures come from `signoff sim signoff/ulutaps.toml supply --corner tt --at fref=4e9` on the commit before the change and on the change, 633 and 517 CPU-s.

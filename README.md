@@ -32,59 +32,59 @@ Leaf cells are xschem schematics in xschem/, with the reason for each size besid
 
 ## Results
 
-Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). Every figure below comes from one run of .ci/run in a fresh clone of commit 28e2f1c with an empty HOME and an empty memo, started at 23:12 on 2026-12-21 on this machine's 8 cores, with one other ngspice run (the whole loop at ss) sharing the machine for its first 25 minutes (the CI run). Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says model. No figure comes from an extracted layout. "No figure" means the bench stopped at that corner, with the cause in signoff/pending.
+Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). Every figure below comes from one run of .ci/run in a fresh clone of commit e9a1420 with an empty HOME and an empty memo, started at 05:10 on 2026-12-22 on this machine's 8 cores (the CI run). Two single-thread whole-loop runs (loop_whole at ss and ff) shared the machine for its first 40 minutes. Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says model. No figure comes from an extracted layout. "No figure" means the bench gave none at that corner, with the cause in signoff/pending.
 
-The CI run ended SIGNOFF FAIL: the spec check passed 10 of its 31 items, and besides the rows listed in signoff/pending the logic bench had one unlisted failure (ref_lost_2.5g_to_4g, a known fault of the model after a rate change, now listed as a miss), which also left the planted search bug nothing to catch. Commit 1494c71 differs from 28e2f1c in signoff/pending, in a retry for a high-rail code that misses its window in the line bench (the cause of every line row's missing figure at ss), and in the interp bench's lock point step at ff. It was run through .ci/run once more in a fresh clone, with the first run's memo copied in so that unchanged decks were not simulated again (the check run); its verdict is given below the table.
+The CI run took 5,561 s of wall time and about 23,000 CPU-s. It ended SIGNOFF FAIL only because the pending row of spacing_2g5 had nothing left under it: spacing_2g5 was met at every corner, since the lock point now settles at ss and 2.5 GHz. The spec check passed 22 of its 32 items, every other item that failed is in signoff/pending, and the fault check passed. The next commit removes that row and changes nothing else that the benches read. Its check run is described under the table.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.08 GHz | 1.13 GHz (check run) | 0.48 GHz | met |
-| range_high | ≥ 4.0 GHz | 9.64 GHz | 6.56 GHz (check run) | 13.54 GHz | met |
-| range_coverage | 100 % | 100 % | 100 % (check run) | 100 % | met |
-| code_overlap | ≥ 20 % | 83.1 % | 26.2 % (check run) | 96.2 % | met |
-| spacing_4g (5 seeds) | ≤ 4 ps | 2.90 ps | 3.57 ps | 2.31 ps | met |
-| spacing_2g5 (5 seeds) | ≤ 6 ps | 4.11 ps | no figure | 5.62 ps | open at ss |
+| range_low | ≤ 2.5 GHz | 1.08 GHz | 1.13 GHz | 0.48 GHz | met |
+| range_high | ≥ 4.0 GHz | 9.64 GHz | 6.56 GHz | 13.54 GHz | met |
+| range_coverage | 100 % | 100 % | 100 % | 100 % | met |
+| code_overlap | ≥ 20 % | 83.1 % | 26.2 % | 96.2 % | met |
+| spacing_4g (5 seeds) | ≤ 4 ps | 2.90 ps | 3.56 ps | 2.29 ps | met |
+| spacing_2g5 (5 seeds) | ≤ 6 ps | 4.08 ps | 4.65 ps | 5.57 ps | met |
 | lock_tt | locked | 1 (4 GHz) | | | met |
-| lock | locked | 1 at 4 and 2.5 GHz | 1 at 4 GHz; 2.5 GHz no figure | 1 at 4 and 2.5 GHz | open at ss and 2.5 GHz |
-| static_error | ≤ 4 ps | no figure (−0.40 ps, spread 0.50 ps) | no figure (+2.89 ps, spread 0.93 ps) | 1.62 ps | open |
-| power | ≤ 3 mW | 1.50 mW (4 GHz) | | | met |
+| lock | locked | 1 at 4 and 2.5 GHz | 1 at 4 and 2.5 GHz | 1 at 4 and 2.5 GHz | met |
+| static_error (with the worst of 5 detector and pump seeds) | ≤ 4 ps | no figure (nominal −0.41 ps, spread 0.54 ps; seed 4 −4.25 ps, spread 1.04 ps) | no figure (nominal +3.46 ps, spread 0.67 ps) | no figure (nominal −1.65 ps, spread 0.06 ps; seed 4 −4.60 ps, spread 0.51 ps) | open |
+| power | ≤ 3 mW | 1.49 mW (4 GHz) | | | met |
 | drift_error (model) | ≤ 8 ps | 1.39 ps | 1.98 ps | 0.91 ps | met |
 | drift_lock (model) | 0 drops | 0 | 0 | 0 | met |
-| bandwidth_low (model) | ≥ 0.02 | 0.043 | 0.037 | 0.047 | met |
-| bandwidth_high (model) | ≤ 0.05 | 0.068 | 0.061 | 0.074 | open |
-| one_period (model) | 0 | 0 of 132 | 0 of 192 | 0 of 96 | met |
+| bandwidth_low (model) | ≥ 0.02 | 0.042 | 0.037 | 0.047 | met |
+| bandwidth_high (model) | ≤ 0.05 | 0.066 | 0.060 | 0.072 | open |
+| one_period (model) | 0 | 0 | 0 | 0 | met |
 | model_agreement | ≤ 20 % | | | | open: the agree bench runs in make agree, not run |
 | random_jitter | ≤ 2 ps rms | | | | open: bench not built |
-| monitor_clear | ≥ 5 ps | 8.06 ps | 7.00 ps | 9.29 ps | met |
-| monitor_flag | ≤ 15 ps | 20.13 ps | 26.13 ps | 15.86 ps | open |
-| interp_step | ≤ 2 LSB | 1.08 / 1.24 LSB | 1.27 LSB / no figure | 1.19 / 1.58 LSB (check run) | open at ss and 2.5 GHz |
-| interp_forward | ≥ 0 LSB | 0.86 / 0.69 LSB | 0.82 LSB / no figure | 0.75 / 0.51 LSB (check run) | open, as interp_step |
-| interp_inl (stretch) | ≤ 1 LSB | 0.27 / 0.54 LSB | 0.64 LSB / no figure | 0.49 / 0.89 LSB (check run) | printed |
+| monitor_clear (5 seeds) | ≥ 5 ps | 8.10 ps | 6.89 ps | 5.43 ps | met |
+| monitor_flag (5 seeds) | ≤ 15 ps | 11.38 ps | 14.27 ps | 12.14 ps | met |
+| interp_step | ≤ 2 LSB | 1.08 / 1.24 LSB | 1.27 / 1.14 LSB | 1.19 / 1.58 LSB | met |
+| interp_forward | ≥ 0 LSB | 0.86 / 0.69 LSB | 0.81 / 0.80 LSB | 0.75 / 0.51 LSB | met |
+| interp_inl (stretch) | ≤ 1 LSB | 0.27 / 0.55 LSB | 0.65 / 0.36 LSB | 0.49 / 0.89 LSB | printed |
 | supply_ripple (stretch) | ≤ 5 ps | | | | printed unmeasured |
-| logic_bench | 0 | 1 unlisted failure (11 of 14 cases pass); 0 in the check run, where ref_lost_2.5g_to_4g is a listed miss | | | met with three listed misses |
+| logic_bench | 0 | 0 unlisted failures (11 of 14 cases pass, 3 listed misses) | | | met |
 | logic_reset | 0 | 0 unknown outputs | | | met |
 | logic_route, logic_slack_slow, logic_slack_fast | 0, ≥ 0 ns | | | | open: flow not built |
 | rail_flags (project) | 1 | 1 | 1 | 1 | met |
-| search_low (project) | ≤ 238 ps | 169.5 ps | 226.5 ps (check run) | 122.9 ps | met |
-| search_high (project) | ≥ 420 ps | 630.1 ps | 887.6 ps (check run) | 431.3 ps | met |
-| code_steps (project) | ≤ 0.95 | 0.883 | 0.827 (check run) | 1.015 | open at ff |
-| lock_supply (project) | ≤ 0.60 V | 0.552 V | 0.522 V (check run) | 0.606 V | open at ff |
+| search_low (project) | ≤ 238 ps | 169.5 ps | 226.5 ps | 122.9 ps | met |
+| search_high (project) | ≥ 420 ps | 630.1 ps | 887.6 ps | 431.3 ps | met |
+| code_steps (project) | ≤ 0.95 | 0.883 | 0.827 | 1.015 | open at ff |
+| lock_supply (project) | ≤ 0.60 V | 0.552 V | 0.522 V | 0.606 V | open at ff |
 
-The interp figures are at 4 / 2.5 GHz. The check run (.ci/run in a fresh clone of 1494c71, empty HOME, with build/memo copied in from the CI run, started at 00:15 on 2026-12-22) took 717 s of wall time and about 3,390 CPU-s. It simulated again only the line bench's new high-rail retry at ss and the interp bench's replays at ff, besides what the memo does not keep (decks that fail, as the fit's 4 ps attempts at ff do before their 2 ps retries, and signoff's own rail_flags decks). Every figure that both runs printed is the same, except logic_bench, whose failing case is now listed. It ended SIGNOFF OPEN: the spec check passed 17 of its 31 items, every item that failed is in signoff/pending, and the fault check passed (the planted search bug gave 8 unlisted failures of the logic bench). Figures marked check run come from it. The commits after 1494c71 change only signoff/pending (the rows that the check run met at every corner are removed), the README, the design review and the notes. The same check on commit 38715e9 (fresh clone, empty HOME, the check run's memo copied in, started at 00:28) ended SIGNOFF OPEN with the same 17 of 31 spec items, the fault check passed, and it took 790 s and about 3,300 CPU-s. Commit 728e25c then changed the code once more without changing a figure: the memo no longer counts a file that the run itself writes, the interp bench calls the loop bench's lock point and held run instead of a copy of them, and the model takes one regulator curve function. The same check on it (started at 00:43, with the previous check's memo) ended SIGNOFF OPEN with every figure equal to the previous check's, the fault check passed, and it took 1,596 s and about 5,060 CPU-s, since five of the fit's decks at ff ran again under their new keys. Later commits change only the notes and this README.
+The interp figures are at 4 / 2.5 GHz. monitor_flag is met after the monitor stage's late shifter outputs lost their extra load (doc/notes/monitor-late-onset.md), though twenty seeds at ff put one late onset at 4.76 ps, under monitor_clear (monitor-sigma in signoff/pending). At ss and 2.5 GHz the lock point now settles (doc/notes/loop-lock-point-levels.md), so lock, spacing_2g5 and the interp rows have their figures there. static_error at 4 GHz is the larger of the nominal loop's and that of the worst of five detector and pump seeds. At tt and ss it has no figure, because the last three errors before the step spread more than 0.5 ps after vctrl is released (doc/notes/loop-static-error-spread.md, loop-held-run-cost.md).
 
-The delay stage's cross-coupled pair now has lvt units on its pmos half, so the line switches down to vreg 0.25 V at ff and the line bench gives every figure there (doc/notes/delay_stage-low-supply-stall.md). The preset cell's diode went from 16 fins to 13, which gives code 0 at ss its margin to search_low on the chip's loads at the rate (228.8 ps on a two-segment run), but raises vreg at the preset at ff, where code_steps and lock_supply now miss by 7 % and 6 mV (doc/notes/preset-level.md). With that preset and a start code taken from the line bench's own preset sweep, the whole transistor loop from its preset start locks at ss and 4 GHz (doc/notes/loop-whole-ss-start.md), which the design review's R27 found it did not.
+The preset cell's diode of 13 fins gives code 0 at ss its margin to search_low on the chip's loads, but raises vreg at the preset at ff, where code_steps and lock_supply miss by 7 % and 6 mV (doc/notes/preset-level.md). The whole transistor loop from its preset start locks at every corner at 4 GHz (doc/notes/loop-whole-corners.md).
 
-The held transistor loop starts at the transistors' own lock point. Its response to a tenth-of-a-period step gives BW/Fref of 0.039 and 0.151 at tt (2.5 and 4 GHz) and 0.050 and 0.091 at ff, where the response's shape fits the assumed correction (a correction reaching the line over three cycles, with an optional slow return, checked against the waveform's overshoot), against the model's 0.061 to 0.074 and the row's 0.05 (design review, R26).
+The held transistor loop starts at the transistors' own lock point. Its response to a tenth-of-a-period step gives BW/Fref of 0.158 and 0.044 at tt (4 and 2.5 GHz) and 0.097 and 0.051 (4 and 2.5 GHz) at ff in the CI run. These are quoted where the response's shape fits the assumed correction (a correction reaching the line over three cycles, with an optional slow return, checked against the waveform's overshoot), against the model's 0.060 to 0.072 and the row's 0.05 (design review, R26).
 
 ![Lock transient at tt and 4 GHz](doc/lock_transient.png)
 
-The plot is the whole transistor loop at tt and 4 GHz (schematic) from an earlier CI run, on the cells before the Revision 2 repairs, drawn by `python3 -m ulutaps.plots lock` as `make lock` does. It has not been redrawn on the present cells. The search starts at code 10, reads early, steps to code 11, reads late with the guard passing and holds code 11. The pump is enabled at 39.6 ns and pulls tap 8 onto tap 0 within about six reference cycles.
+The plot is the whole transistor loop at tt and 4 GHz from its preset start (schematic, bench loop_whole on commit af9710c, before the monitor stage's late load changed), drawn by `python3 -m ulutaps.plots lock` as `make lock` does. The search starts at code 8, whose reading is early, steps to code 9 at 25.6 ns, reads 19 ps late with the guard passing and holds code 9. The pump is enabled at 39.6 ns and pulls tap 8 to 1.8 ps ahead of a period within about two nanoseconds, and lock rises at 55.6 ns. The same run locked at ss (code 4) and ff (code 13), with static errors of −1.03 and −1.30 ps (doc/notes/loop-whole-corners.md).
 
 | CI run | Figure |
 |---|---|
-| wall time of .ci/run, 8 cores, fresh clone of 28e2f1c, empty memo | 3,549 s (build and pytest about 1 minute, spec check 3,468 s, fault check 34 s) |
-| CPU of every process it waited for, simulators included (bash times) | 24,180 s user and 504 s system, about 24,700 CPU-s |
-| the same with a machine of 2 cores (estimate from the CPU) | about 12,400 s, past CI's 7,200 s |
+| wall time of .ci/run, 8 cores, fresh clone of e9a1420, empty memo | 5,561 s (spec check 5,468 s, fault check 41 s); for its first hour the machine also carried two or three other single-thread ngspice runs |
+| CPU of every process it waited for, simulators included (bash times) | 22,834 s user and 188 s system, about 23,000 CPU-s |
+| the same with a machine of 2 cores (estimate from the CPU) | about 11,500 s, past CI's 7,200 s |
 
 ## Running it
 
@@ -112,20 +112,20 @@ A whole transistor loop from the preset start to lock takes 38 to 47 s of CPU a 
 - the whole deck then holds that code with vctrl started and held at the lock point until 20 ps before the pump starts at 3 ns, runs about 2 ns in lock, and then delays every later reference edge by a tenth of a period for eight cycles (ulutaps/in_lock.py, KLU, 2 ps steps, 1.25 ps at ff, where 2 ps stops inside the kit buffer). It must show the line one period long on every cycle and a correction of the right sign after the step. The static error is the mean of the last three cycles before the step, given only when they lie within 0.5 ps, and power is taken over the same cycles. The step's response gives the transistors' own bandwidth, quoted only where the assumed response (a correction reaching the line over three cycles, with an optional slow return) fits the waveform's shape (doc/notes/loop-bandwidth.md);
 - at 4 GHz, where static_error is judged, the detector and pump run alone at seeds 1 to 5 (ulutaps/pump_offset.py), and the lock point and the held loop run again at the seed whose offset is largest, every unit with its own threshold draw. That held run stops where the step would start. static_error is the larger of the two runs' errors, and it is given only when both have settled (doc/notes/loop-held-run-cost.md).
 
-Benches share their transistor runs through a memo (ulutaps/memo.py): a deck whose text and every file it reads are the same in content as a deck already run in this build folder is not run again, and its outputs are copied back. The model's fit at a corner is thus run once for the model, loop, spacing, interp and logic benches, and the loop bench's lock point and held run once for the loop, spacing and interp benches. The memo lives in build/memo (ULUTAPS_MEMO names another folder, and ULUTAPS_MEMO=off runs every deck), so a fresh clone starts with an empty memo. Every bench prints its CPU seconds, its simulations included, as bench_cpu_s, and a deck taken from the memo counts 0 s there. The CI run's figures follow. A bench's figure includes the shared runs it happened to reach first (the fit at a corner, the lock point and held run at a corner and rate) and counts 0 s for those it took from the memo, so the figures of one corner add up to that corner's cost but a single figure does not stand for its bench alone.
+Benches share their transistor runs through a memo (ulutaps/memo.py): a deck whose text and every file it reads are the same in content as a deck already run in this build folder is not run again, and its outputs are copied back. The model's fit at a corner is thus run once for the model, loop, spacing, interp and logic benches, and the loop bench's lock point and held run once for the loop, spacing and interp benches. The memo lives in build/memo (ULUTAPS_MEMO names another folder, and ULUTAPS_MEMO=off runs every deck), so a fresh clone starts with an empty memo. Every bench prints its CPU seconds, its simulations included, as bench_cpu_s, and a deck taken from the memo counts 0 s there. The CI run's figures follow. A bench's figure includes the shared runs it happened to reach first (the fit at a corner, the lock point and held run at a corner and rate) and counts 0 s for those it took from the memo, so the figures of one corner add up to that corner's cost but a single figure does not stand for its bench alone. The plan has each bench measure what it needs at its own corner, sharing no results with other benches, so the memo stands as an open item (bench-sharing in signoff/pending) until each bench has lean runs of its own.
 
 | Bench | bench_cpu_s a run in the CI run |
 |---|---|
-| line (two transients at the rate on the chip's loads, 4 ps steps, 2 ps at ff) | 808 (tt), 1,292 (ff); ss stopped |
-| model (the fit's remaining temperature-end runs, cold starts at the corner's temperature, six drift ramps, phase steps) | 1,434 (tt), 1,243 (ss), 1,328 (ff) |
-| loop, one rate (lock point 4 ps, 2 ps at ff; held run 2 ps, 1.25 ps at ff) | 426 to 1,474 |
-| spacing, five seeds, one rate (it reached most corners' fits first) | 780 to 2,797 |
-| interp, one rate | 45 to 358 |
-| monitor, five seeds, 4 GHz | 518 (tt), 447 (ss), 843 (ff) |
-| logic (14 cases around the fit at tt from the memo) | 5 |
-| pump offset, five seeds, now run by the loop bench at 4 GHz with 2 ps steps (measured outside CI) | 124 (tt) |
+| line (two transients at the rate on the chip's loads, 4 ps steps, 2 ps at ff) | 680 (tt), 804 (ss), 1,270 (ff) |
+| model (the fit's remaining temperature-end runs, cold starts, drift ramps and phase steps, lclk as an event-driven ring) | 797 (tt), 516 (ss), 488 (ff) |
+| loop at 2.5 GHz (lock point, held run) | 560 (tt), 519 (ss), 1,137 (ff) |
+| loop at 4 GHz (lock point, held run, pump offsets over five seeds, lock point and held run at the worst seed) | 1,675 (tt), 1,730 (ss), 2,567 (ff) |
+| spacing, five seeds, one rate (it reached most corners' fits first) | 879 to 2,026 |
+| interp, one rate | 67 to 113 |
+| monitor, five seeds, 4 GHz | 386 (tt), 364 (ss), 504 (ff) |
+| logic (14 cases around the fit at tt from the memo) | 7 |
 
-The sign-off costs about twice the 12,000 CPU-s that the plan allows for three corners. It fits CI's 120 minutes on 8 cores with about an hour to spare, but not on a machine of 2 cores (ci-cost in signoff/pending). The largest parts left are the spacing bench's seeds, the model's fit and drift runs and the loop's held runs. The agree bench runs in make agree and not in CI, for its cost.
+The sign-off still costs nearly twice the 12,000 CPU-s that the plan allows for three corners (ci-cost in signoff/pending). Every bench is cheaper than in the previous CI run of 28e2f1c (about 24,700 CPU-s), but CI now also runs the ss and 2.5 GHz configurations through to their figures and judges static_error over the mismatch run, whose pump offsets, lock point and held run at the worst seed cost about 1,100 to 1,450 CPU-s at each corner. The largest parts left are the spacing bench's seeds, the model's fit, the held runs and the line bench. The agree bench runs in make agree and not in CI, for its cost.
 
 ## Repository
 

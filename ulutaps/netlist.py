@@ -169,25 +169,7 @@ def merge_instances(text):
     them to first order as merge_drawn does. Only cells of transistors, capacitors and resistors merge;
     others are left as they are. Returns (text, instances removed)."""
     lines = logical_lines(text)
-    cells, order, current, control = {}, [], None, False
-    for index, line in enumerate(lines):
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".control":
-            control = True
-        elif head == ".endc":
-            control = False
-        elif control:
-            continue
-        elif head == ".subckt":
-            current = words[1].lower()
-            if current not in cells:
-                cells[current] = [index, None]
-                order.append(current)
-        elif head.startswith(".ends") and current is not None:
-            if cells[current][1] is None:
-                cells[current][1] = index
-            current = None
+    cells, scopes = _structure(lines)
 
     def body(name):
         start, end = cells[name]
@@ -197,7 +179,7 @@ def merge_instances(text):
         return name in cells and all(not line.split() or line.split()[0][0].lower() in LEAF_ELEMENTS + "*"
                                      for line in body(name))
 
-    groups_of = _instance_groups(lines, cells, mergeable)
+    groups_of = _instance_groups(lines, scopes, mergeable)
     added, replaced, removed = [], {}, 0
     for members in groups_of:
         first = lines[members[0]].split()
@@ -217,9 +199,10 @@ def merge_instances(text):
     return "\n".join(out[:end] + added + out[end:]), removed
 
 
-def _instance_groups(lines, cells, mergeable):
-    """Indices of the instance lines to merge, group by group, within each subcircuit and at the top."""
-    scopes, scope, control = {None: []}, None, False
+def _structure(lines):
+    """Each cell's (first .subckt, its .ends) line indices, and the element lines of each subcircuit
+    definition (keyed by its .subckt line) and of the top level (keyed by None), outside .control blocks."""
+    cells, scopes, scope, current, control = {}, {None: []}, None, None, False
     for index, line in enumerate(lines):
         words = line.split()
         head = words[0].lower() if words else ""
@@ -230,12 +213,20 @@ def _instance_groups(lines, cells, mergeable):
         elif control or not words or head.startswith("*"):
             continue
         elif head == ".subckt":
-            scope = index
+            current, scope = words[1].lower(), index
+            cells.setdefault(current, [index, None])
             scopes[scope] = []
         elif head.startswith(".ends"):
-            scope = None
+            if current is not None and cells[current][1] is None:
+                cells[current][1] = index
+            current, scope = None, None
         elif not head.startswith("."):
             scopes[scope].append(index)
+    return cells, scopes
+
+
+def _instance_groups(lines, scopes, mergeable):
+    """Indices of the instance lines to merge, group by group, within each subcircuit and at the top."""
     groups = []
     for scope, members in scopes.items():
         ports = {node.lower() for node in lines[scope].split()[2:]} if scope is not None else set()

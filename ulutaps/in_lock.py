@@ -6,7 +6,7 @@ import numpy as np
 
 from . import line
 from .bench import LEVELS
-from .loop import OUTPUTS, circuit, net, tap_edges
+from .loop import FAST_STEP, OUTPUTS, circuit, net, tap_edges
 from .mismatch import mismatched
 from .runs import LEDGER, timed_run
 from .waveform import MeasurementError, crossings, phase_error, read
@@ -31,7 +31,6 @@ START_NODES = ["vctrl", *[f"xdut.xfilter.chain{k}" for k in range(4)], "xdut.vct
 # and 1.25 ps gets past it. At tt and 4 GHz every error of the held run at 2 ps was within 0.1 ps of the
 # same deck at 1 ps. KLU gave the same errors to 0.01 ps for 15 % less CPU than the default solver.
 STEP = 2e-12
-FAST_STEP = 1.25e-12
 
 # Step response: the error after the step must follow the fitted loop within SHAPE_RMS of its peak, and
 # its overshoot the fitted loop's within OVERSHOOT_MARGIN of the peak.

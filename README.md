@@ -34,7 +34,7 @@ Leaf cells are xschem schematics in xschem/, with the reason for each size besid
 
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). Every figure below comes from one run of .ci/run in a fresh clone of commit e9a1420 with an empty HOME and an empty memo, started at 05:10 on 2026-12-22 on this machine's 8 cores (the CI run). Two single-thread whole-loop runs (loop_whole at ss and ff) shared the machine for its first 40 minutes. Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says model. No figure comes from an extracted layout. "No figure" means the bench gave none at that corner, with the cause in signoff/pending.
 
-The CI run took 5,561 s of wall time and about 23,000 CPU-s. It ended SIGNOFF FAIL only because the pending row of spacing_2g5 had nothing left under it: spacing_2g5 was met at every corner, since the lock point now settles at ss and 2.5 GHz. The spec check passed 22 of its 32 items, every other item that failed is in signoff/pending, and the fault check passed. The next commit, cdbaaf2, removes that row and changes nothing that the benches read. It was run through .ci/run in a fresh clone with an empty HOME and the CI run's memo copied in, so that unchanged decks were not simulated again (the check run, started at 06:49). The check run ended SIGNOFF OPEN: the spec check passed 22 of its 31 items, every item that failed is in signoff/pending, and the fault check passed. Every figure it printed equals the CI run's. It took 590 s of wall time and about 1,680 CPU-s. This checks pass and fail only, and the cost figures are the CI run's. Later commits change only the design review, this README and the notes.
+The CI run took 5,561 s of wall time and about 23,000 CPU-s. It ended SIGNOFF FAIL only because the pending row of spacing_2g5 had nothing left under it: spacing_2g5 was met at every corner, since the lock point now settles at ss and 2.5 GHz. The spec check passed 22 of its 32 items, every other item that failed is in signoff/pending, and the fault check passed. The next commit, cdbaaf2, removes that row and changes nothing that the benches read. It was run through .ci/run in a fresh clone with an empty HOME and the CI run's memo copied in, so that unchanged decks were not simulated again (the check run, started at 06:49). The check run ended SIGNOFF OPEN: the spec check passed 22 of its 31 items, every item that failed is in signoff/pending, and the fault check passed. Every figure it printed equals the CI run's. It took 590 s of wall time and about 1,680 CPU-s. This checks pass and fail only, and the cost figures are the CI run's. Commits b6de3d7 and f4fb735 then changed code without changing any deck: merge_instances reads a netlist's cells and scopes in one pass, and the held loop takes its ff step from the whole loop's constant. The same check on f4fb735 (started at 07:02, the CI run's memo copied in) ended SIGNOFF OPEN with 22 of 31 spec items, the fault check passed and every figure equal to the CI run's, in 525 s. Later commits change only this README.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|

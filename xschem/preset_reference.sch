@@ -7,7 +7,7 @@ E {}
 C {iopin.sym} -200 -200 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -200 -180 0 1 {name=p2 lab=vss}
 C {opin.sym} -200 -160 0 0 {name=p3 lab=level}
-T {PRESET LEVEL: vctrl for vreg about 0.49 to 0.52 V through the regulator, from a diode, not a share of vdd
+T {PRESET LEVEL: vctrl for vreg about 0.49 V through the regulator at tt, ss and ff, from a diode, not a share of vdd
 (R17). The level leans with temperature, about 25 mV of vreg lower at -40 C than a bare diode, so that a code
 held at the cold preset still reaches one period after the line slows at 125 C. At 125 C it stays put,
 where code 0 at ss must keep search_low} -200 -320 0 0 0.3 0.3 {}

@@ -400,7 +400,11 @@ def measure_pump(corner, temperature):
 # tau = D(code) exp(o(T) + s(code) k(T) P(x)), x = ln(vreg/vref), P(x) = a1 x + a2 x^2, from line bench runs
 # through the regulator. P is carried on as a straight line beyond the measured supplies.
 
-LINE_TARGETS = {"low": 0.45, "high": 0.65, "floor": 0.33}  # vreg of the runs beside the preset
+# vreg of the runs beside the preset. The high runs go to the regulator's top less TOP_MARGIN at every
+# temperature, because a code held from -40 C may need all of it at 125 C, where a tangent carried on from
+# 0.65 V is not measured.
+LINE_TARGETS = {"low": 0.45, "floor": 0.33}
+TOP_MARGIN = 0.015
 LINE_CODES = {"low": (2, 7, 11, 13, 15), "high": (2, 7, 11, 13, 15), "floor": (0, 7),
               "end_preset": (2, 7, 11, 15), "end_high": (7, 13)}
 # The line runs' maximum step. 4 ps halves their cost and lengthens every code by 0.2 to 0.5 ps. With the
@@ -424,7 +428,7 @@ def line_window(delay, vreg_from, vreg_to, margin=1.3):
 def line_plan(preset_delays, preset_vreg, vctrl_for_vreg, preset_vctrl, temperatures, top_vreg):
     """The line runs beside the preset run: (name, temperature, vctrl, codes, windows)."""
     runs = []
-    targets = dict(LINE_TARGETS, high=min(LINE_TARGETS["high"], top_vreg - 0.015))
+    targets = dict(LINE_TARGETS, high=top_vreg - TOP_MARGIN)
     for name in ("low", "high", "floor"):
         vctrl = vctrl_for_vreg(targets[name])
         codes = LINE_CODES[name]

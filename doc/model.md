@@ -18,7 +18,7 @@ The pump and filter integrate
 
     CL(code) · dvctrl/dt = pump_on · (Ich(vreg, T) · e_w / T + q(vctrl, T) / T)
 
-where e_w is e wrapped into ±T/2, so that a line near two periods is pulled to two periods as the detector would pull it. Ich = i0 + i1·(vreg − 0.55) + i2·(vreg − 0.55)² is the average of the up and down currents with the pump held on, and q = q0 + q1·(vctrl − 0.3) is the charge that one locked cycle (equal up and down pulses from kit inverters) leaves on vctrl. While `preset` is high a switch of 1 kΩ ties vctrl to the preset cell, modelled as its level (the line bench's preset run, repeated at each temperature end, since the diode's level moves by about 30 mV over the range) behind the 11 kΩ·res_scale that feeds its diode, with its 1 pF·cap_scale. That resistance is an upper bound, so the model's preset settles more slowly than the circuit's. While `pump_on` is low the pump carries no current.
+where e_w is e wrapped into ±T/2, so that a line near two periods is pulled to two periods as the detector would pull it. Ich = i0 + i1·(vreg − 0.55) + i2·(vreg − 0.55)² is the average of the up and down currents with the pump held on, and q = q0 + q1·(vctrl − 0.3) is the charge that one locked cycle (equal up and down pulses from kit inverters) leaves on vctrl. While `preset` is high a switch of 1 kΩ ties vctrl to the preset cell, modelled as its level (the line bench's preset run, repeated at each temperature end, since the cell's level moves with temperature) behind the 11 kΩ·res_scale that feeds its diode, with its 1 pF·cap_scale. That resistance is an upper bound, so the model's preset settles more slowly than the circuit's. While `pump_on` is low the pump carries no current.
 
 CL(code) is computed from the loop filter's netlist: every node but vctrl floats, each switch gated by code[k] shorts its terminals when bit k is set, and the capacitance seen at vctrl follows from the capacitor network.
 
@@ -42,7 +42,7 @@ Every fit runs at the bench's corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIS
 
 | Block | Runs | Parameters |
 |---|---|---|
-| Line | line bench decks (ulutaps.line.simulate) through the regulator: every code at the preset; five codes at vreg 0.45 and 0.65 V; two at 0.33 V; four at the preset and two at 0.65 V at each temperature end | D(code), s(code), vref, a1, a2, o(T), k(T) |
+| Line | line bench decks (ulutaps.line.simulate) through the regulator: every code at the preset; five codes at vreg 0.45 V and at the regulator's top less 15 mV; two at 0.33 V; four at the preset and two at the top less 15 mV at each temperature end | D(code), s(code), vref, a1, a2, o(T), k(T) |
 | Regulator | the cell under the regulator bench's line load at 2.5 and 4 GHz, vctrl walked over the table's grid, and a 10 mV step at the preset | vreg tables at each temperature (load interpolated to the run's rate), pole from the area of the step response |
 | Pump | the cell with up or down held on at vreg 0.40 to 0.70 V, read from 1 to 2.9 ns; in a second deck, eight locked cycles at vctrl 0.25, 0.30 and 0.35 V after 8 ns | i0, i1, i2, q0, q1 at each temperature |
 | Filter | the netlist | CL(code) |

@@ -98,6 +98,18 @@ def test_window_delays_of_a_known_line():
     assert supplies == pytest.approx([0.55] * 3)
 
 
+def test_window_supply_is_the_mean_over_the_edges_flight():
+    windows = [2e-9, 2e-9]
+    wave = line_wave([180e-12, 400e-12], windows)
+    time, starts = wave["time"], 3e-9 + np.array([0.0, 2e-9])
+    # vreg sags to 0.50 V while each edge flies and is back at 0.55 V for the rest of its window
+    for opened, delay in zip(starts, (180e-12, 400e-12)):
+        flight = (time >= opened + 0.3e-9) & (time <= opened + 0.3e-9 + delay)
+        wave["vreg"][flight] = 0.50
+    _, supplies = window_delays(wave, windows)
+    assert supplies == pytest.approx([0.50, 0.50], abs=0.002)
+
+
 def test_an_edge_that_never_arrives_is_infinite():
     found, _ = window_delays(line_wave([180e-12, math.nan], [2e-9, 2e-9]), [2e-9, 2e-9])
     assert found[0] == pytest.approx(180e-12, abs=0.01e-12)

@@ -241,29 +241,32 @@ def deck_body(vctrl, codes, windows, step=STEP):
 # ANALYSIS
 
 def window_delays(wave, windows, launch=LAUNCH):
-    """Tap 0 to tap 8 delay of the reference edge launched in each window, at half the supply of the moment.
+    """Tap 0 to tap 8 delay of the reference edge launched in each window, at half the supply of the moment,
+    and the mean vreg over the edge's flight from tap 0 to tap 8.
 
     A line keeps its edges in order, so the n-th rising edge of tap 8 after the first launch belongs to the
     n-th launch, whichever window it falls in. An edge that reaches tap 8 only after its window has closed,
-    or never, gives inf: its code was held for window - launch only, which bounds its delay from below."""
+    or never, gives inf: its code was held for window - launch only, which bounds its delay from below, and
+    its supply is the mean over the rest of the window. The supply is taken over the flight because vreg
+    recovers once the edge has passed: over the whole window the long codes at ff read 2 to 5 % high."""
     time, vreg = wave["time"], wave["vreg"]
     half = vreg / 2
     start = crossings(time, wave["xphases.tap_p0"] - half, 0.0, "rise")
     end = crossings(time, wave["xphases.tap_p8"] - half, 0.0, "rise")
-    launches, supplies = [], []
+    launches = []
     for index, (opened, window) in enumerate(zip(window_starts(windows), windows)):
         closed = opened + window
         launched = start[(start > opened + launch - 0.1e-9) & (start < closed)]
         if len(launched) == 0:
             raise MeasurementError(f"window {index}: tap 0 never rose, so the reference did not reach the line")
         launches.append((launched[0], closed))
-        inside = (time >= opened + launch) & (time < closed)
-        supplies.append(float(np.mean(vreg[inside])))
     arrivals = end[end > launches[0][0]]
-    found = []
+    found, supplies = [], []
     for index, (launched, closed) in enumerate(launches):
         arrived = index < len(arrivals) and arrivals[index] <= closed
         found.append(float(arrivals[index] - launched) if arrived else math.inf)
+        inside = (time >= launched) & (time <= (arrivals[index] if arrived else closed))
+        supplies.append(float(np.mean(vreg[inside])))
     return found, supplies
 
 

@@ -327,7 +327,8 @@ def test_drift_runs_ramp_once_over_the_temperature_range_each_way():
         assert levels[0] == levels[1] != levels[-1]
         starts.add((run.fref, levels[0]))
         assert run.temperature[2][0] - run.temperature[1][0] == pytest.approx(165e-6)
-        assert run.stop == pytest.approx(model.SETTLE_BEFORE_RAMP + 165e-6)
+        assert run.stop == pytest.approx(model.SETTLE_BEFORE_RAMP + 165e-6 + model.HOLD_AFTER_RAMP)
+        assert model.HOLD_AFTER_RAMP >= 5e-6
     assert len(starts) == len(runs)
 
 

@@ -954,6 +954,10 @@ def bandwidth(corner, fits, pool, report):
 
 RAMP_RATE = 1e6  # C a second
 SETTLE_BEFORE_RAMP = 2e-6
+# Held at the far end after the ramp. A code that falls just short of one period there leaves a small error
+# that the pump integrates until vctrl reaches the rail flag, about a microsecond later, so a ramp that ends
+# at the far end would end before the lock drops.
+HOLD_AFTER_RAMP = 10e-6
 
 
 def rate_curve(fits, temperature, fref):
@@ -1021,7 +1025,8 @@ def drift_runs(fits, vdd):
         for first, second in ((low, top), (top, low)):
             profile = [(0.0, first), (SETTLE_BEFORE_RAMP, first), (SETTLE_BEFORE_RAMP + ramp, second)]
             runs.append(Run(f"drift_{fref / 1e9:.4f}g_from_{first:g}c", fref, temperature=profile,
-                            stop=SETTLE_BEFORE_RAMP + ramp, sample=2e-9, preset_level=preset_at(fits, first)))
+                            stop=SETTLE_BEFORE_RAMP + ramp + HOLD_AFTER_RAMP, sample=2e-9,
+                            preset_level=preset_at(fits, first)))
     return runs
 
 

@@ -54,7 +54,7 @@ The line runs take a 4 ps maximum step, which lengthens each code's delay by 0.2
 | Figure | Runs |
 |---|---|
 | wrong_period_locks | cold starts from start codes 0, 5, 10 and 15 with vctrl at the ladder's low, mid and high taps, at 2.5 and 4.0 GHz and 0.5 % either side of every code boundary in band, at the corner's own temperature; a start counts unless it ends with lock high, no cal_fail and |e| under T/8 |
-| drift_error_ps, drift_lock_drops | lock at one temperature end, then one ramp to the other at 1 °C/µs, from each end, at both rate ends and at one more rate (below); monitor window 5 ps. A run that is not locked when its ramp starts counts as a drop |
+| drift_error_ps, drift_lock_drops | lock at one temperature end, then one ramp to the other at 1 °C/µs and 10 µs held there, from each end, at both rate ends and at one more rate (below); monitor window 5 ps. A run that is not locked when its ramp starts counts as a drop. The hold lets a code that falls just short of one period at the far end run vctrl into the rail flag, which takes about a microsecond |
 | bw_ratio_min, bw_ratio_max | a 5 ps reference phase step at both ends of each held code's part of the band, 1 % inside it, from a start two codes below and after the time of a whole failed search and restart (an end that is not locked by then is counted in bw_unlocked_ends); the decay rate of e is fitted between 50 % and 5 % of its peak, where the slowest mode dominates, and divided by 2π·fref |
 
 The corners place the temperature ends (ss runs at 125 °C and ff at −40 °C), so the cold starts run at each corner's own temperature, and the ramps carry a held code through the whole range.

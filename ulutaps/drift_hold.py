@@ -16,8 +16,10 @@ SUPPLIES = (0.665, 0.735)
 BAND = (250e-12, 400e-12)  # periods at 4.0 and 2.5 GHz
 HIGH_MARGIN = 5e-3  # vctrl under the high rail tap
 # The slow side is shown at this far below the preset, well inside the low rail flag (0.1 vdd): there the
-# line still passes its edges, where near the low flag vreg is about 0.14 V and nothing switches.
-SLOW_DROP = 50e-3
+# line still passes its edges, where near the low flag vreg is about 0.14 V and nothing switches. At 50 mV
+# some codes outran a window of 1.6 of their period.
+SLOW_DROP = 25e-3
+SLOW_GUESS = 1.5  # the slow side's delay over its period, for its window, or its preset delay if longer
 SETTLE_CYCLES = 2  # after each change of code or rate; 3 gave read spreads of 0.16 ps at most
 READ_CYCLES = 2  # read at the end of each segment
 LEVEL_SETTLE = 4  # extra cycles where vctrl changes
@@ -365,8 +367,9 @@ def measure(corner, report, every=False):
             found = sweeps[other]
             for code, (shortest, longest) in held.items():
                 reading = found.get(code)
+                slow_guess = max(SLOW_GUESS * longest, 1.3 * reading[0][0] if reading else 0.0)
                 if cold_end:
-                    entries[other].append((code, levels[other][0] - SLOW_DROP, longest, 1.6 * longest, "slow", temperature))
+                    entries[other].append((code, levels[other][0] - SLOW_DROP, longest, slow_guess, "slow", temperature))
                     easy = reading and reading[1] <= shortest and reading[0][0] <= shortest
                     if easy:
                         shown[(temperature, vdd, code, "fast")] = reading[0][0]
@@ -378,7 +381,7 @@ def measure(corner, report, every=False):
                     if easy:
                         shown[(temperature, vdd, code, "slow")] = reading[0][0]
                     else:
-                        entries[other].append((code, levels[other][0], longest, 1.2 * longest, "slow", temperature))
+                        entries[other].append((code, levels[other][0], longest, slow_guess, "slow", temperature))
 
         def far_end(key):
             ordered = sorted(entries[key], key=lambda entry: (entry[1], entry[2]))

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The search holds the first code that reads late at the preset, and from there the analog loop can only raise vreg up to the regulator's top (0.725 V at vdd 0.735 V, 0.656 V at 0.665 V). A code held at −40 °C must still reach one period at 125 °C, where the line is about 30 % slower at the same vreg. At ff and 0.735 V, code 15 locks near vreg 0.59 V at −40 °C and would need more than 0.725 V at 125 °C.
+The search holds the first code that reads late at the preset, and from there the analog loop can only raise vreg up to the regulator's top (0.725 V at vdd 0.735 V, 0.656 V at 0.665 V). A code held at −40 °C must still reach one period at 125 °C. At ff the drift hold bench (drift-held-code-reach.md) found that code 15, held from −40 °C for references just above code 14's 345.0 ps (0.735 V) and 370.0 ps (0.665 V), still took 358.6 and 379.1 ps at 125 °C with vctrl at the high rail flag.
 
 ## Cause
 

@@ -358,7 +358,11 @@ def measure(corner, report, every=False):
                 report(f"{name}_held_code{code}_from_ps", shortest * 1e12)
                 report(f"{name}_held_code{code}_to_ps", longest * 1e12)
 
-        # At the other end: the hard side at its rail-flag level, the easy side from the preset sweep when it shows it
+        # At the other end, the fast side at the high rail level and the slow side under the preset. The cold
+        # end always runs its slow side and the hot end its fast side; the other side is taken from the preset
+        # sweep where that already shows it. With the preset lower at cold, a code held at -40 C can be
+        # longer there than the same code at the 125 C preset, so the hot end's slow side is run under the
+        # preset too.
         entries = {key: [] for key in conditions}
         shown = {}
         for (temperature, vdd), held in bands.items():
@@ -381,7 +385,7 @@ def measure(corner, report, every=False):
                     if easy:
                         shown[(temperature, vdd, code, "slow")] = reading[0][0]
                     else:
-                        entries[other].append((code, levels[other][0], longest, slow_guess, "slow", temperature))
+                        entries[other].append((code, levels[other][0] - SLOW_DROP, longest, slow_guess, "slow", temperature))
 
         def far_end(key):
             ordered = sorted(entries[key], key=lambda entry: (entry[1], entry[2]))

@@ -17,6 +17,7 @@ from .waveform import MeasurementError, read
 BELOW = 0.016
 LONGEST = 1.25  # periods, beyond which a level is not used
 LEVEL_SPREAD_PS = 3.0  # the timed launches of a settled level agree within this
+RETRY_STEPS = (2e-12, 1.25e-12)  # for a deck that stops with 'timestep too small'
 LAUNCHES = 3  # launches averaged at the end of each level
 SAVED = ["xphases.tap_p0", "xphases.tap_p1", "xphases.tap_p8", "iclk", "vreg"]  # what the analysis and wrdata read
 
@@ -215,11 +216,20 @@ def find(corner, period, code, vctrl, seed=None, name="lock_point"):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     volts = levels(vctrl)
-    body, ends = deck_body(period, code, volts, timing(corner.name))
+    waits = timing(corner.name)
     path = folder / "interp.sp"
     title = "* lock point" + ("" if seed is None else f", mismatch seed {seed}")
-    path.write_text(deck(corner, title, body, seed))
-    _, cpu = timed_run(path, folder / "interp.log", minutes=60)
+    steps = [waits.step] + [step for step in RETRY_STEPS if step < waits.step]
+    for step in steps:
+        body, ends = deck_body(period, code, volts, waits._replace(step=step))
+        path.write_text(deck(corner, title, body, seed))
+        try:
+            _, cpu = timed_run(path, folder / "interp.log", minutes=60)
+            break
+        except MeasurementError as error:
+            # At ff and 2.5 GHz the 3 ps deck stopped on vctrl 0.4 ns into the power-up
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+                raise
     LEDGER.add(name, cpu)
     lock, delays = analyse(read(folder / "interp.txt"), period, volts, ends)
     return lock, volts, list(np.asarray(delays, float)), cpu

@@ -754,7 +754,16 @@ def measure(corner, report, environment=None):
         start = seed_state(locked, sweep, vctrl, seed_sweep, control)
         launches, stop = (2, three) if seed == seeds[0] else (1, two)
         wave, _ = bench.simulate(f"seed{seed}", seed, code, control, stop, state=start)
-        found = measure_wave(wave, period, vdd, stop, slopes, count=launches, after=lead)
+        try:
+            found = measure_wave(wave, period, vdd, stop, slopes, count=launches, after=lead)
+        except MeasurementError as error:
+            # At ss and 4 GHz the first seed's second and third launches differed by 0.33 ps, so it runs one
+            # launch longer and its last two must agree
+            if seed != seeds[0] or "had not settled" not in str(error):
+                raise
+            stop = state_stop(period, reference, launches=4)
+            wave, _ = bench.simulate(f"seed{seed}_longer", seed, code, control, stop, state=start)
+            found = measure_wave(wave, period, vdd, stop, slopes, count=launches, after=None)
         early = measure_wave(wave, period, vdd, stop, slopes, after=STATE_LEAD)["corrected"]
         print(f"seed {seed}: the first launch's corrected spacings differ from the second's by up to "
               f"{np.max(np.abs(early - found['corrected'])) * 1e12:.2f} ps", flush=True)

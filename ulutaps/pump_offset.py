@@ -193,9 +193,19 @@ class Bench:
         folder.mkdir(parents=True, exist_ok=True)
         body = deck_body(corner.vdd, self.period, self.code, self.vctrl)
         deck = folder / "offset.sp"
-        deck.write_text("\n".join([f"* pump offset, seed {seed} at {corner.name}", f'.include "{corner.header}"',
-                                   f".param wire_scale={corner.wire_scale:g}", self.netlist(body, seed), ".end", ""]))
-        _, cpu = runs.timed_run(deck, folder / "offset.log", minutes=20)
+        text = "\n".join([f"* pump offset, seed {seed} at {corner.name}", f'.include "{corner.header}"',
+                          f".param wire_scale={corner.wire_scale:g}", self.netlist(body, seed), ".end", ""])
+        deck.write_text(text)
+        try:
+            _, cpu = runs.timed_run(deck, folder / "offset.log", minutes=20)
+        except MeasurementError as error:
+            # The operating point at ff, code 11, seed 2 came out nan and stopped the run at its first time
+            # point; 100 Mohm on every node instead of 1 Gohm finds it, and leaks 3 nA from vctrl, under an
+            # attocoulomb a cycle against the femtocoulombs measured
+            if "timestep too small" not in str(error).lower():
+                raise
+            deck.write_text(text.replace("rshunt=1e9", "rshunt=1e8"))
+            _, cpu = runs.timed_run(deck, folder / "offset.log", minutes=20)
         runs.LEDGER.add("pump_offset", cpu)
         return (*measure_wave(read(folder / "offset.txt"), self.period, corner.vdd), cpu)
 

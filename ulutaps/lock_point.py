@@ -208,14 +208,8 @@ def analyse(wave, period, volts, ends):
     return lock_control(points, period), delays
 
 
-def find(corner, period, code, vctrl, seed=None, name="lock_point"):
-    """Run the held code at two levels from vctrl down; returns the lock vctrl, the levels, their delays and
-    the CPU seconds of the run."""
-    if not math.isfinite(vctrl):
-        raise MeasurementError(f"the lock point needs a finite start vctrl, not {vctrl}")
-    folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    volts = levels(vctrl)
+def run_levels(corner, folder, period, code, volts, seed, name):
+    """One lock point deck at the levels; (wave, ends, CPU seconds), with a shorter step after a stop."""
     waits = timing(corner.name)
     path = folder / "interp.sp"
     title = "* lock point" + ("" if seed is None else f", mismatch seed {seed}")
@@ -231,5 +225,31 @@ def find(corner, period, code, vctrl, seed=None, name="lock_point"):
             if "timestep too small" not in str(error).lower() or step == steps[-1]:
                 raise
     LEDGER.add(name, cpu)
-    lock, delays = analyse(read(folder / "interp.txt"), period, volts, ends)
+    return read(folder / "interp.txt"), ends, cpu
+
+
+def find(corner, period, code, vctrl, seed=None, name="lock_point"):
+    """Run the held code at two levels from vctrl down; returns the lock vctrl, the levels, their delays and
+    the CPU seconds of the run. Where one level alone is usable, the two levels move BELOW towards the lock
+    and run again: at ff and 4 GHz mismatch seed 4 put the first level 12.6 ps long and the second past the
+    end of its run."""
+    if not math.isfinite(vctrl):
+        raise MeasurementError(f"the lock point needs a finite start vctrl, not {vctrl}")
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    volts = levels(vctrl)
+    wave, ends, cpu = run_levels(corner, folder, period, code, volts, seed, name)
+    try:
+        lock, delays = analyse(wave, period, volts, ends)
+    except MeasurementError:
+        delays = level_delays(*interp.tap_edges(wave), ends, period)
+        usable = [delay for delay in delays if math.isfinite(delay)]
+        if len(usable) != 1:
+            raise
+        volts = levels(vctrl + BELOW if usable[0] > period else vctrl - BELOW)
+        folder = corner.folder / f"{name}_moved"
+        folder.mkdir(parents=True, exist_ok=True)
+        wave, ends, more = run_levels(corner, folder, period, code, volts, seed, name)
+        cpu += more
+        lock, delays = analyse(wave, period, volts, ends)
     return lock, volts, list(np.asarray(delays, float)), cpu

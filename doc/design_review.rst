@@ -360,3 +360,8 @@ signoff/pending hold them open until then.
        on commit c806a45, locks from its preset start at ss and 4 GHz (loop-whole-ss-start). Open: the
        model's fit on the chip's loads and the whole loop at tt and ff (model-fit-chip-loads,
        sweeps-record)
+   * - R28
+     - B
+     - ff: code 15, held from -40 °C, stays 13.5 ps long at 125 °C with vctrl at the high rail flag.
+     - The preset cell leans with temperature, about 25 mV of vreg lower at -40 °C.
+     - make drift, row drift_codes

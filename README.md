@@ -23,7 +23,8 @@ The loop is an analog-digital dual-loop adaptive-bandwidth DLL. A digital search
    samplers on lclk: rail_low (sampler_pmos), rail_high (sampler), vctrl against rail_ladder
    phase_mux x2 on vreg taps ─> interpolator on vreg ─> level_shifter ─> iclk
    reference_detector: reference edges recharge an RC; ref_lost after about 5 ns without edges
-   preset_reference: an slvt diode of 13 fins from 6.5 kohm, the preset level for the filter (vreg about 0.49 to 0.52 V)
+   preset_reference: an slvt diode of 10 fins from 3.9 kohm beside a triode lvt load, the preset level for the filter
+     (vreg about 0.49 V at the corners, about 25 mV lower at -40 C than at 125 C)
    ulutaps_logic (SystemVerilog): ulutaps_registers (pclk, APB) and ulutaps_control (lclk)
      ─> code, preset, pump_on, selects, weights; status, code and monitor_count back to pclk
 ```
@@ -32,55 +33,67 @@ Leaf cells are xschem schematics in xschem/, with the reason for each size besid
 
 ## Results
 
-Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). Every figure below comes from one run of .ci/run in a fresh clone of commit e9a1420 with an empty HOME and an empty memo, started at 05:10 on 2026-12-22 on this machine's 8 cores (the CI run). Two single-thread whole-loop runs (loop_whole at ss and ff) shared the machine for its first 40 minutes. Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says model. No figure comes from an extracted layout. "No figure" means the bench gave none at that corner, with the cause in signoff/pending.
+Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says model. No figure comes from an extracted layout. "No figure" means the bench gave none at that corner, with the cause in signoff/pending.
 
-The CI run took 5,561 s of wall time and about 23,000 CPU-s. It ended SIGNOFF FAIL only because the pending row of spacing_2g5 had nothing left under it: spacing_2g5 was met at every corner, since the lock point now settles at ss and 2.5 GHz. The spec check passed 22 of its 32 items, every other item that failed is in signoff/pending, and the fault check passed. The next commit, cdbaaf2, removes that row and changes nothing that the benches read. It was run through .ci/run in a fresh clone with an empty HOME and the CI run's memo copied in, so that unchanged decks were not simulated again (the check run, started at 06:49). The check run ended SIGNOFF OPEN: the spec check passed 22 of its 31 items, every item that failed is in signoff/pending, and the fault check passed. Every figure it printed equals the CI run's. It took 590 s of wall time and about 1,680 CPU-s. This checks pass and fail only, and the cost figures are the CI run's. Commits b6de3d7 and f4fb735 then changed code without changing any deck: merge_instances reads a netlist's cells and scopes in one pass, and the held loop takes its ff step from the whole loop's constant. The same check on f4fb735 (started at 07:02, the CI run's memo copied in) ended SIGNOFF OPEN with 22 of 31 spec items, the fault check passed and every figure equal to the CI run's, in 525 s. Later commits change only this README.
+The preset cell changed (it now leans with temperature), so every bench ran again. The figures below come from a chain of .ci/run runs, each in a fresh clone with an empty HOME on this machine's 8 cores (the CI runs):
+
+| Run | Commit | Memo | Wall time | CPU (bash times) | Verdict |
+|---|---|---|---|---|---|
+| 1 | 2454019 | empty | 2,915 s | 11,041 s user, 101 s system | SIGNOFF FAIL: the lock point at ff and 2.5 GHz stopped on 'timestep too small', the first spacing seed at ss and 4 GHz read 0.33 ps unsettled, and a pump offset seed at ff and 4 GHz found no operating point (the runs after it at that rate were not reached) |
+| 2 | 0dc79fb | run 1's | 814 s | 1,921 s user, 34 s system | SIGNOFF FAIL: the pump offset seed at ff and 4 GHz |
+| 3 | f899a07 | run 2's | 304 s | 1,036 s user, 35 s system | SIGNOFF FAIL: the lock point of the worst seed at ff and 4 GHz |
+| 4 | 55d91bc | run 3's | 868 s | 1,659 s user, 35 s system | SIGNOFF FAIL only on the pending rows of code_steps and lock_supply, which the new cell meets; every bench gave its figures |
+
+Each commit after the first mends what stopped the run before it (a shorter step after a stop, one more launch, a retry of the operating point, lock point levels moved towards the lock), and changes no deck that the earlier run completed, so each run took the completed decks from the memo and simulated only the rest. Run 1 shared the machine with `make drift` (six single-thread ngspice runs) for all of its time. The four runs together cost about 15,900 CPU-s, which stands in for a cold run of the last commit; a cold run of that commit alone has not been made.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.08 GHz | 1.13 GHz | 0.48 GHz | met |
-| range_high | ≥ 4.0 GHz | 9.64 GHz | 6.56 GHz | 13.54 GHz | met |
+| range_low | ≤ 2.5 GHz | 1.08 GHz | 1.12 GHz | 0.48 GHz | met |
+| range_high | ≥ 4.0 GHz | 9.67 GHz | 6.56 GHz | 13.54 GHz | met |
 | range_coverage | 100 % | 100 % | 100 % | 100 % | met |
-| code_overlap | ≥ 20 % | 83.1 % | 26.2 % | 96.2 % | met |
-| spacing_4g (5 seeds) | ≤ 4 ps | 2.90 ps | 3.56 ps | 2.29 ps | met |
-| spacing_2g5 (5 seeds) | ≤ 6 ps | 4.08 ps | 4.65 ps | 5.57 ps | met |
+| code_overlap | ≥ 20 % | 83.1 % | 26.9 % | 96.2 % | met |
+| spacing_4g (5 seeds) | ≤ 4 ps | 3.04 ps | 3.27 ps | 3.41 ps | met |
+| spacing_2g5 (5 seeds) | ≤ 6 ps | 4.08 ps | 4.65 ps | 5.58 ps | met |
 | lock_tt | locked | 1 (4 GHz) | | | met |
 | lock | locked | 1 at 4 and 2.5 GHz | 1 at 4 and 2.5 GHz | 1 at 4 and 2.5 GHz | met |
-| static_error (with the worst of 5 detector and pump seeds) | ≤ 4 ps | no figure (nominal −0.41 ps, spread 0.54 ps; seed 4 −4.25 ps, spread 1.04 ps) | no figure (nominal +3.46 ps, spread 0.67 ps) | no figure (nominal −1.65 ps, spread 0.06 ps; seed 4 −4.60 ps, spread 0.51 ps) | open |
-| power | ≤ 3 mW | 1.49 mW (4 GHz) | | | met |
-| drift_error (model) | ≤ 8 ps | 1.39 ps | 1.98 ps | 0.91 ps | met |
-| drift_lock (model) | 0 drops | 0 | 0 | 0 | met |
-| bandwidth_low (model) | ≥ 0.02 | 0.042 | 0.037 | 0.047 | met |
-| bandwidth_high (model) | ≤ 0.05 | 0.066 | 0.060 | 0.072 | open |
+| static_error (with the worst of 5 detector and pump seeds) | ≤ 4 ps | no figure (nominal −0.03 ps, spread 0.76 ps; seed 4 −4.22 ps, spread 1.07 ps) | no figure (nominal +4.42 ps, spread 0.77 ps; seed 4 +2.05 ps, spread 0.50 ps) | −5.37 ps (seed 4, spread 0.29 ps; nominal −1.63 ps, spread 0.10 ps) | open: missed at ff |
+| power | ≤ 3 mW | 1.50 mW (4 GHz) | | | met |
+| drift_error (model) | ≤ 8 ps | 1.52 ps | 1.88 ps | 0.94 ps | met in the model; on transistors every held code reaches one period at the other temperature end (make drift, below), and the model does not reproduce the earlier cell's miss (model-drift-reach) |
+| drift_lock (model) | 0 drops | 0 | 0 | 0 | met in the model, as drift_error |
+| bandwidth_low (model) | ≥ 0.02 | 0.052 | 0.038 | 0.044 | met |
+| bandwidth_high (model) | ≤ 0.05 | 0.079 | 0.067 | 0.085 | open |
 | one_period (model) | 0 | 0 | 0 | 0 | met |
 | model_agreement | ≤ 20 % | | | | open: the agree bench runs in make agree, not run |
 | random_jitter | ≤ 2 ps rms | | | | open: bench not built |
 | monitor_clear (5 seeds) | ≥ 5 ps | 8.10 ps | 6.89 ps | 5.43 ps | met |
 | monitor_flag (5 seeds) | ≤ 15 ps | 11.38 ps | 14.27 ps | 12.14 ps | met |
-| interp_step | ≤ 2 LSB | 1.08 / 1.24 LSB | 1.27 / 1.14 LSB | 1.19 / 1.58 LSB | met |
-| interp_forward | ≥ 0 LSB | 0.86 / 0.69 LSB | 0.81 / 0.80 LSB | 0.75 / 0.51 LSB | met |
-| interp_inl (stretch) | ≤ 1 LSB | 0.27 / 0.55 LSB | 0.65 / 0.36 LSB | 0.49 / 0.89 LSB | printed |
+| interp_step | ≤ 2 LSB | 1.07 / 1.24 LSB | 1.42 / 1.14 LSB | 1.15 / 1.57 LSB | met |
+| interp_forward | ≥ 0 LSB | 0.87 / 0.69 LSB | 0.72 / 0.80 LSB | 0.78 / 0.51 LSB | met |
+| interp_inl (stretch) | ≤ 1 LSB | 0.29 / 0.55 LSB | 0.80 / 0.36 LSB | 0.39 / 0.88 LSB | printed |
 | supply_ripple (stretch) | ≤ 5 ps | | | | printed unmeasured |
 | logic_bench | 0 | 0 unlisted failures (11 of 14 cases pass, 3 listed misses) | | | met |
 | logic_reset | 0 | 0 unknown outputs | | | met |
 | logic_route, logic_slack_slow, logic_slack_fast | 0, ≥ 0 ns | | | | open: flow not built |
+| drift_codes (make drift) | ≥ 0 ps | 10.9 ps | 0.3 ps | 5.0 ps | met (doc/drift.md, commit 2454019) |
 | rail_flags (project) | 1 | 1 | 1 | 1 | met |
-| search_low (project) | ≤ 238 ps | 169.5 ps | 226.5 ps | 122.9 ps | met |
-| search_high (project) | ≥ 420 ps | 630.1 ps | 887.6 ps | 431.3 ps | met |
-| code_steps (project) | ≤ 0.95 | 0.883 | 0.827 | 1.015 | open at ff |
-| lock_supply (project) | ≤ 0.60 V | 0.552 V | 0.522 V | 0.606 V | open at ff |
+| search_low (project) | ≤ 238 ps | 182.4 ps | 227.3 ps | 137.1 ps | met |
+| search_high (project) | ≥ 420 ps | 669.5 ps | 890.0 ps | 472.3 ps | met |
+| code_steps (project) | ≤ 0.95 | 0.828 | 0.825 | 0.923 | met |
+| lock_supply (project) | ≤ 0.60 V | 0.528 V | 0.522 V | 0.564 V | met |
 
-The interp figures are at 4 / 2.5 GHz. monitor_flag is met after the monitor stage's late shifter outputs lost their extra load (doc/notes/monitor-late-onset.md), though twenty seeds at ff put one late onset at 4.76 ps, under monitor_clear (monitor-sigma in signoff/pending). At ss and 2.5 GHz the lock point now settles (doc/notes/loop-lock-point-levels.md), so lock, spacing_2g5 and the interp rows have their figures there. static_error at 4 GHz is the larger of the nominal loop's and that of the worst of five detector and pump seeds. At tt and ss it has no figure, because the last three errors before the step spread more than 0.5 ps after vctrl is released (doc/notes/loop-static-error-spread.md, loop-held-run-cost.md).
+The interp figures are at 4 / 2.5 GHz. monitor_flag is met after the monitor stage's late shifter outputs lost their extra load (doc/notes/monitor-late-onset.md), though twenty seeds at ff put one late onset at 4.76 ps, under monitor_clear (monitor-sigma in signoff/pending). At ss and 2.5 GHz the lock point now settles (doc/notes/loop-lock-point-levels.md), so lock, spacing_2g5 and the interp rows have their figures there. static_error at 4 GHz is the larger of the nominal loop's and that of the worst of five detector and pump seeds. At ff the worst seed (4) settles at −5.37 ps, past the limit. At tt and ss it has no figure, because the last three errors before the step spread 0.5 ps or more after vctrl is released (doc/notes/loop-static-error-spread.md, loop-held-run-cost.md).
 
-The preset cell's diode of 13 fins gives code 0 at ss its margin to search_low on the chip's loads, but raises vreg at the preset at ff, where code_steps and lock_supply miss by 7 % and 6 mV (doc/notes/preset-level.md). The whole transistor loop from its preset start locks at every corner at 4 GHz (doc/notes/loop-whole-corners.md).
+The preset cell leans with temperature: a triode load beside its diode puts vreg at the preset about 25 mV lower at −40 °C than the previous cell and within 2 mV of it at 125 °C (doc/notes/preset-temperature-lean.md). A code held at −40 °C is then held at a lower vreg and keeps the headroom for the line's slowdown to 125 °C. On the previous cell, code 15 held from −40 °C at ff stayed 13.5 ps (0.735 V) and 9.0 ps (0.665 V) longer than the shortest period it was held for, with vctrl at the high rail flag at 125 °C, so lock would drop. `make drift` now shows every code held in band at either temperature end reaching one period at the other, at every process corner and both supply ends (doc/drift.md, doc/notes/drift-held-code-reach.md). The same cell brings code_steps and lock_supply at ff inside their limits. The whole transistor loop from its preset start locks at every corner at 4 GHz (doc/notes/loop-whole-corners.md).
 
-The held transistor loop starts at the transistors' own lock point. Its response to a tenth-of-a-period step gives BW/Fref of 0.158 and 0.044 at tt (4 and 2.5 GHz) and 0.097 and 0.051 (4 and 2.5 GHz) at ff in the CI run. These are quoted where the response's shape fits the assumed correction (a correction reaching the line over three cycles, with an optional slow return, checked against the waveform's overshoot), against the model's 0.060 to 0.072 and the row's 0.05 (design review, R26).
+The held transistor loop starts at the transistors' own lock point. Its response to a tenth-of-a-period step gives BW/Fref of 0.158 and 0.044 at tt (4 and 2.5 GHz) and 0.097 and 0.051 (4 and 2.5 GHz) at ff in the CI run of e9a1420, on the previous preset cell. These are quoted where the response's shape fits the assumed correction (a correction reaching the line over three cycles, with an optional slow return, checked against the waveform's overshoot), against the model's 0.060 to 0.072 and the row's 0.05 (design review, R26).
 
 ![Lock transient at tt and 4 GHz](doc/lock_transient.png)
 
 The plot is the whole transistor loop at tt and 4 GHz from its preset start (schematic, bench loop_whole on commit af9710c, before the monitor stage's late load changed), drawn by `python3 -m ulutaps.plots lock` as `make lock` does. The search starts at code 8, whose reading is early, steps to code 9 at 25.6 ns, reads 19 ps late with the guard passing and holds code 9. The pump is enabled at 39.6 ns and pulls tap 8 to 1.8 ps ahead of a period within about two nanoseconds, and lock rises at 55.6 ns. The same run locked at ss (code 4) and ff (code 13), with static errors of −1.03 and −1.30 ps (doc/notes/loop-whole-corners.md).
 
-| CI run | Figure |
+The cost figures that follow are from the CI run of e9a1420 (fresh clone, empty memo), on the previous preset cell; the runs above were made as a chain and do not give them bench by bench.
+
+| CI run of e9a1420 | Figure |
 |---|---|
 | wall time of .ci/run, 8 cores, fresh clone of e9a1420, empty memo | 5,561 s (spec check 5,468 s, fault check 41 s); for its first hour the machine also carried two or three other single-thread ngspice runs |
 | CPU of every process it waited for, simulators included (bash times) | 22,834 s user and 188 s system, about 23,000 CPU-s |
@@ -98,6 +111,7 @@ python3 -m pip install pytest matplotlib && make test
 
 Longer runs are make targets outside CI:
 - `make sweeps` runs sweeps/ulutaps_sweeps.toml: the spacing, monitor and static-error runs over seeds 1 to 20 at three corners and both rate ends where the row has them, and the whole transistor loop from its preset start at every corner at 4 GHz. It writes doc/sweeps.md (generated by sweeps/report.py), failures included.
+- `make drift` runs sweeps/ulutaps_drift.toml: at each process corner, both supply ends and both temperature ends, each code the search holds at one temperature end is run at the other, on transistors, and must reach one period with vctrl inside the rail flags (row drift_codes). It writes doc/drift.md (generated by sweeps/report.py), failures included.
 - `make agree` runs sweeps/ulutaps_agree.toml: the model against the transistor loop on a reference phase step, at three corners and both rate ends (row model_agreement).
 - `make lock` runs the whole transistor loop at tt and 4 GHz from the preset start (bench loop_whole) and draws the lock transient plot.
 - `make crossings` runs every block bench at the crossings of the ranges (crossings/ulutaps_crossings.toml) and writes doc/crossings.md.
@@ -114,7 +128,7 @@ A whole transistor loop from the preset start to lock takes 38 to 47 s of CPU a 
 
 Benches share their transistor runs through a memo (ulutaps/memo.py): a deck whose text and every file it reads are the same in content as a deck already run in this build folder is not run again, and its outputs are copied back. The model's fit at a corner is thus run once for the model, loop, spacing, interp and logic benches, and the loop bench's lock point and held run once for the loop, spacing and interp benches. The memo lives in build/memo (ULUTAPS_MEMO names another folder, and ULUTAPS_MEMO=off runs every deck), so a fresh clone starts with an empty memo. Every bench prints its CPU seconds, its simulations included, as bench_cpu_s, and a deck taken from the memo counts 0 s there. The CI run's figures follow. A bench's figure includes the shared runs it happened to reach first (the fit at a corner, the lock point and held run at a corner and rate) and counts 0 s for those it took from the memo, so the figures of one corner add up to that corner's cost but a single figure does not stand for its bench alone. The plan has each bench measure what it needs at its own corner, sharing no results with other benches, so the memo stands as an open item (bench-sharing in signoff/pending) until each bench has lean runs of its own.
 
-| Bench | bench_cpu_s a run in the CI run |
+| Bench | bench_cpu_s a run in the CI run of e9a1420 |
 |---|---|
 | line (two transients at the rate on the chip's loads, 4 ps steps, 2 ps at ff) | 680 (tt), 804 (ss), 1,270 (ff) |
 | model (the fit's remaining temperature-end runs, cold starts, drift ramps and phase steps, lclk as an event-driven ring) | 797 (tt), 516 (ss), 488 (ff) |
@@ -125,7 +139,7 @@ Benches share their transistor runs through a memo (ulutaps/memo.py): a deck who
 | monitor, five seeds, 4 GHz | 386 (tt), 364 (ss), 504 (ff) |
 | logic (14 cases around the fit at tt from the memo) | 7 |
 
-The sign-off still costs nearly twice the 12,000 CPU-s that the plan allows for three corners (ci-cost in signoff/pending). Every bench is cheaper than in the previous CI run of 28e2f1c (about 24,700 CPU-s), but CI now also runs the ss and 2.5 GHz configurations through to their figures and judges static_error over the mismatch run, whose pump offsets, lock point and held run at the worst seed cost about 1,100 to 1,450 CPU-s at each corner. The largest parts left are the spacing bench's seeds, the model's fit, the held runs and the line bench. The agree bench runs in make agree and not in CI, for its cost.
+The CI run of e9a1420 cost nearly twice the 12,000 CPU-s that the plan allows for three corners, and the chain of runs above about 15,900 CPU-s together (ci-cost in signoff/pending). Every bench is cheaper than in the previous CI run of 28e2f1c (about 24,700 CPU-s), but CI now also runs the ss and 2.5 GHz configurations through to their figures and judges static_error over the mismatch run, whose pump offsets, lock point and held run at the worst seed cost about 1,100 to 1,450 CPU-s at each corner. The largest parts left are the spacing bench's seeds, the model's fit, the held runs and the line bench. The agree bench runs in make agree and not in CI, for its cost.
 
 ## Repository
 

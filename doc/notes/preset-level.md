@@ -61,3 +61,5 @@ The line bench on the chip's loads at the rate (CI run of 769e451, schematic) pu
 Fewer fins tilt the level slightly towards ss (more positive temperature coefficient above the zero-temperature-coefficient density), but only by about 3 mV between 16 and 12 fins, so the two margins stay near 4 % each. The output resistance at ss is 1.3 kohm (2 µA load step) and the filter settles on the level 3.6 ns after the switch at ss.
 
 Runs: the preset deck of the line bench (ulutaps/line.py, preset_deck_body) with the trial cell ahead of the CI run's ss, tt and ff cells, and two-segment line decks on the chip's loads at the rate (line.preset_segments for code 0 at ss and code 15 at ff, line.rate_deck_body) at the old and new levels, both on the CI run's corner headers (build/preset); `signoff sim signoff/ulutaps.toml preset_reference --corner ss` for the output resistance and settling.
+
+The cell has since changed again, to a level that leans with temperature (preset-temperature-lean.md).

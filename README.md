@@ -43,8 +43,9 @@ The preset cell changed (it now leans with temperature), so every bench ran agai
 | 2 | 0dc79fb | run 1's | 814 s | 1,921 s user, 34 s system | SIGNOFF FAIL: the pump offset seed at ff and 4 GHz |
 | 3 | f899a07 | run 2's | 304 s | 1,036 s user, 35 s system | SIGNOFF FAIL: the lock point of the worst seed at ff and 4 GHz |
 | 4 | 55d91bc | run 3's | 868 s | 1,659 s user, 35 s system | SIGNOFF FAIL only on the pending rows of code_steps and lock_supply, which the new cell meets; every bench gave its figures |
+| 5 | 925c8ee | run 4's | 306 s | 844 s user, 33 s system | SIGNOFF OPEN: 24 of 31 spec items passed, every item that failed is in signoff/pending, and the fault check passed; every figure equals run 4's |
 
-Each commit after the first mends what stopped the run before it (a shorter step after a stop, one more launch, a retry of the operating point, lock point levels moved towards the lock), and changes no deck that the earlier run completed, so each run took the completed decks from the memo and simulated only the rest. Run 1 shared the machine with `make drift` (six single-thread ngspice runs) for all of its time. The four runs together cost about 15,900 CPU-s, which stands in for a cold run of the last commit; a cold run of that commit alone has not been made.
+Each commit after the first mends what stopped the run before it (a shorter step after a stop, one more launch, a retry of the operating point, lock point levels moved towards the lock), and changes no deck that the earlier run completed, so each run took the completed decks from the memo and simulated only the rest. Run 1 shared the machine with `make drift` (six single-thread ngspice runs) for all of its time. Commit 925c8ee removes those two rows and brings this README and the open items up to date, and changes no deck. Runs 1 to 4 together cost about 15,900 CPU-s, which stands in for a cold run of the last commit; a cold run of that commit alone has not been made. Later commits change only documents.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|

@@ -50,4 +50,4 @@ The model's fit now runs its high line points at the regulator's top less 15 mV 
 
 - Before the fix: `DRIFT_ALL_CODES=1 ULUTAPS_RUNS=4 signoff sim signoff/ulutaps.toml drift_hold --corner ff` (the bench was then listed in the signoff configuration), the bench as first written (three settling cycles a segment, every code measured) on the previous cell, before commit 0177714. Its four preset sweeps cost 1,430 to 1,652 CPU-s each at 2 ps. Its cold end's far runs were stopped, so the direction from 125 °C was not run on the previous cell.
 - After the fix: `make drift` on commit 2454019 (doc/drift.md), on a machine shared with a CI run. It reused the decks of two earlier runs of the same bench that were stopped, through the memo, so its bench_cpu_s (3,041, 1,739 and 1,753 CPU-s at tt, ss and ff) counts only the decks it ran itself. Each preset sweep took 245 to 730 CPU-s and each far-end run 217 to 1,296 CPU-s, so a corner costs about 4,000 to 6,000 CPU-s.
-- Model: `signoff sim signoff/ulutaps.toml model --corner ff` on commit 0177714 with the fit and drift changes picked onto it (build/model_ff2 in that branch's work tree).
+- Model: `signoff sim signoff/ulutaps.toml model --corner ff` on commit 0177714 with the fit and drift changes picked onto it, in a work tree that has since been removed.

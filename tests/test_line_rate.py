@@ -297,7 +297,7 @@ class Place:
 
 def ladder(monkeypatch, failures):
     """sweep with ngspice replaced: each run raises the next of failures until they run out."""
-    from ulutaps import line
+    from ulutaps import line, runs
     steps = []
 
     def run(deck, log, minutes):
@@ -306,7 +306,7 @@ def ladder(monkeypatch, failures):
             raise MeasurementError(failures.pop(0))
         return "", 10.0
 
-    monkeypatch.setattr(line, "timed_run", run)
+    monkeypatch.setattr(runs, "timed_run", run)
     monkeypatch.setattr(line, "read", lambda path: path)
     monkeypatch.setattr(line, "segment_delays", lambda wave, segments: ([1.0], [0.5], [1.0]))
     return line, steps

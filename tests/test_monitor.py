@@ -7,7 +7,8 @@ import pytest
 from ulutaps import monitor
 from ulutaps.monitor import (MOVE_AT, SEED_PROBES, SEED_STEP, Plan, centre, corner_steps, cycles,
                              drive_lines, load_cells, monitor_deck, onset, onsets, readings, search, search_lines,
-                             settings, stage_delay, stepped_run, summary, trim, wrong_side)
+                             settings, stage_delay, summary, trim, wrong_side)
+from ulutaps.runs import stepped_run
 from ulutaps.waveform import MeasurementError
 
 PS = 1e-12

@@ -52,14 +52,14 @@ class Corner:
             path.write_text("\n".join(kept))
         return path
 
-    def deck(self, title, body, levels=LEVELS, behavioural=()):
+    def deck(self, title, body, levels=LEVELS, behavioural=(), header=None):
         """A deck with the corner's models and the cells, the levels above them, and the body.
 
         No bench that uses it draws mismatch, so the cells' unit arrays are merged to save time. A block named
         in behavioural is taken from spice/behavioural: it comes first, because ngspice keeps a subcircuit's
-        first definition."""
+        first definition. header, when given, stands in for the corner's own header."""
         includes = [f'.include "{ROOT / "spice" / "behavioural" / (name + ".spice")}"' for name in behavioural]
-        includes += [f'.include "{self.corner_header()}"', f'.include "{self.merged_netlist()}"']
+        includes += [f'.include "{header or self.corner_header()}"', f'.include "{self.merged_netlist()}"']
         includes += [f'.include "{path}"' for path in levels]
         return "\n".join([f"{title} at {self.name}", *includes, f".param wire_scale={self.wire_scale:g}", body, ".end", ""])
 

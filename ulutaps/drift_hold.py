@@ -7,8 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import line, ngspice
-from .bench import LEVELS
-from .runs import LEDGER, runs_at_once, timed_run
+from .runs import LEDGER, runs_at_once, stepped_run, timed_run
 from .waveform import MeasurementError, crossings, read
 
 TEMPERATURES = (-40.0, 125.0)  # cold, hot
@@ -26,7 +25,6 @@ LEVEL_SETTLE = 4  # extra cycles where vctrl changes
 STEP = 4e-12
 STEPS = (4e-12, 2e-12, 1e-12)
 FIRST_STEP = {"ff": 2e-12}
-SPREAD_LIMIT = 1e-12  # of the read launches, beyond which a reading counts as unsettled
 # Guesses of the line's delay at the preset, which pick the codes to measure and set each code's reference
 # period and window; every code that matters is measured, and a band the picked codes miss is measured again.
 # The shape is code c over code 0 at ff, -40 C, 0.735 V (this bench with every code measured), raised to
@@ -83,10 +81,7 @@ class Condition:
         self.header.write_text(condition_header(corner.corner_header().read_text(), temperature, vdd))
 
     def deck(self, title, body):
-        includes = [f'.include "{self.header}"', f'.include "{self.corner.merged_netlist()}"']
-        includes += [f'.include "{path}"' for path in LEVELS]
-        return "\n".join([f"{title} at {self.corner.name}, {self.temperature:g} C, {self.vdd:g} V", *includes,
-                          f".param wire_scale={self.corner.wire_scale:g}", body, ".end", ""])
+        return self.corner.deck(f"{title} ({self.temperature:g} C, {self.vdd:g} V)", body, header=self.header)
 
     @property
     def high(self):
@@ -286,16 +281,9 @@ def sweep(condition, name, segments):
     deck = folder / "drift.sp"
     body = deck_body(segments, line.PRODUCT_LEVEL.read_text())
     first = FIRST_STEP.get(condition.corner.name, STEPS[0])
-    steps = [step for step in STEPS if step <= first]
-    for step in steps:
-        deck.write_text(condition.deck(f"* drift hold bench, {name}", body.replace(f" 0 {STEP:.3g} uic", f" 0 {step:.3g} uic")))
-        try:
-            _, cpu = timed_run(deck, folder / "drift.log", minutes=60)
-            break
-        except MeasurementError as error:
-            # 'timestep too small' at the kit buffer stops some runs at one step and not at a shorter one
-            if "timestep too small" not in str(error).lower() or step == steps[-1]:
-                raise
+    cpu = stepped_run(deck, lambda step: condition.deck(f"* drift hold bench, {name}",
+                                                        body.replace(f" 0 {STEP:.3g} uic", f" 0 {step:.3g} uic")),
+                      [step for step in STEPS if step <= first], minutes=60)
     LEDGER.add(f"{condition.name}_{name}", cpu)
     return segment_readings(read(folder / "drift.txt"), segments)
 

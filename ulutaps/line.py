@@ -7,7 +7,7 @@ import numpy as np
 
 from . import ngspice
 from .bench import ROOT
-from .runs import LEDGER, runs_at_once, timed_run
+from .runs import LEDGER, runs_at_once, stepped_run, timed_run
 from .waveform import MeasurementError, crossings, read
 
 BAND_GHZ = (2.5, 4.0)
@@ -758,17 +758,11 @@ def sweep(corner, name, segments):
     deck = folder / "line.sp"
     body = rate_deck_body(segments, PRODUCT_LEVEL.read_text())
     SIMULATED[name] = float(segment_starts(segments)[-1] + segments[-1].length)
-    steps = rate_steps(corner.name)
-    for step in steps:
-        deck.write_text(corner.deck(f"* line bench, {name} at the rate", body.replace(f" 0 {RATE_STEPS[0]:.3g} uic", f" 0 {step:.3g} uic")))
-        try:
-            _, cpu = timed_run(deck, folder / "line.log", minutes=60)
-            break
-        except MeasurementError as error:
-            # 'timestep too small' at node ref_in stops some runs at one step and not at a shorter one (2 ps at
-            # ss, 5 ps at tt), so such a run is taken again at the next step down.
-            if "timestep too small" not in str(error).lower() or step == steps[-1]:
-                raise
+    # 'timestep too small' at node ref_in stops some runs at one step and not at a shorter one (2 ps at ss,
+    # 5 ps at tt), so such a run is taken again at the next step down.
+    cpu = stepped_run(deck, lambda step: corner.deck(f"* line bench, {name} at the rate",
+                                                     body.replace(f" 0 {RATE_STEPS[0]:.3g} uic", f" 0 {step:.3g} uic")),
+                      rate_steps(corner.name), minutes=60)
     LEDGER.add(f"line_{name}", cpu)
     return segment_delays(read(folder / "line.txt"), segments)
 

@@ -7,7 +7,7 @@ import numpy as np
 
 from . import interp, line
 from .in_lock import control_levels, deck
-from .runs import LEDGER, timed_run
+from .runs import LEDGER, stepped_run
 from .waveform import MeasurementError, read
 
 # Two levels: the model's lock vctrl through the power-up, then BELOW under it. On the fitted model the
@@ -213,17 +213,10 @@ def run_levels(corner, folder, period, code, volts, seed, name):
     waits = timing(corner.name)
     path = folder / "interp.sp"
     title = "* lock point" + ("" if seed is None else f", mismatch seed {seed}")
-    steps = [waits.step] + [step for step in RETRY_STEPS if step < waits.step]
-    for step in steps:
-        body, ends = deck_body(period, code, volts, waits._replace(step=step))
-        path.write_text(deck(corner, title, body, seed))
-        try:
-            _, cpu = timed_run(path, folder / "interp.log", minutes=60)
-            break
-        except MeasurementError as error:
-            # At ff and 2.5 GHz the 3 ps deck stopped on vctrl 0.4 ns into the power-up
-            if "timestep too small" not in str(error).lower() or step == steps[-1]:
-                raise
+    _, ends = deck_body(period, code, volts, waits)
+    # At ff and 2.5 GHz the 3 ps deck stopped on vctrl 0.4 ns into the power-up
+    cpu = stepped_run(path, lambda step: deck(corner, title, deck_body(period, code, volts, waits._replace(step=step))[0], seed),
+                      [waits.step] + [step for step in RETRY_STEPS if step < waits.step], minutes=60)
     LEDGER.add(name, cpu)
     return read(folder / "interp.txt"), ends, cpu
 

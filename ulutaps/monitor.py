@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -480,25 +479,10 @@ def corner_steps(corner, head=False):
     return (FAST_STEP, FAST_RETRY) if fast else (STEP,)
 
 
-def stepped_run(deck, write, steps, minutes):
-    """Write the deck for each step in turn with write(step) and run it, until a run is not stopped by
-    "timestep too small". Returns the CPU seconds of the run that went through."""
-    for number, step in enumerate(steps):
-        deck.write_text(write(step))
-        try:
-            _, cpu = runs.timed_run(deck, deck.with_suffix(".log"), minutes=minutes)
-            return cpu
-        except MeasurementError as error:
-            if "timestep too small" not in str(error).lower() or number == len(steps) - 1:
-                raise
-            print(f"{deck.parent.name}: stopped at a {step * 1e12:g} ps step, run again at "
-                  f"{steps[number + 1] * 1e12:g} ps", file=sys.stderr, flush=True)
-
-
 def head_delay(corner, period, code, vline, name):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    cpu = stepped_run(folder / "head.sp", lambda step: "\n".join([
+    cpu = runs.stepped_run(folder / "head.sp", lambda step: "\n".join([
         f"* monitor bench, line head at {corner.name}", f'.include "{corner.header}"',
         f'.include "{corner.merged_netlist()}"', f".param wire_scale={corner.wire_scale:g}",
         head_body(period, code, vline, step), ".end", ""]), corner_steps(corner, head=True), 20)
@@ -546,7 +530,7 @@ def trim(delay_at, target, start, start_delay, within=TRIM_WITHIN, runs=TRIM_RUN
 def simulate(corner, netlist_text, name, period, code, vline, latency, plan, seed=None):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    cpu = stepped_run(folder / "monitor.sp", lambda step: monitor_deck(
+    cpu = runs.stepped_run(folder / "monitor.sp", lambda step: monitor_deck(
         corner.corner_header(), netlist_text, period, code, vline, latency, plan, corner.vdd, seed, corner.wire_scale,
         f"monitor bench at {corner.name}, {name}", step), corner_steps(corner), 30)
     runs.LEDGER.add("nominal" if seed is None else "seeds", cpu)

@@ -32,6 +32,21 @@ def timed_run(deck, log, minutes=60):
     return memo.cached(deck, log, lambda: _run(deck, log, minutes))
 
 
+def stepped_run(deck, write, steps, minutes):
+    """Write the deck for each step in turn with write(step) and run it, until a run is not stopped by
+    "timestep too small". Returns the CPU seconds of the run that went through."""
+    for number, step in enumerate(steps):
+        deck.write_text(write(step))
+        try:
+            _, cpu = timed_run(deck, deck.with_suffix(".log"), minutes=minutes)
+            return cpu
+        except MeasurementError as error:
+            if "timestep too small" not in str(error).lower() or number == len(steps) - 1:
+                raise
+            print(f"{deck.parent.name}: stopped at a {step * 1e12:g} ps step, run again at "
+                  f"{steps[number + 1] * 1e12:g} ps", file=sys.stderr, flush=True)
+
+
 def _run(deck, log, minutes):
     """Run a deck as ngspice.run does; returns the log's text and the CPU seconds of this ngspice alone."""
     deck, log = Path(deck), Path(log)

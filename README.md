@@ -45,7 +45,7 @@ The preset cell changed (it now leans with temperature), so every bench ran agai
 | 4 | 55d91bc | run 3's | 868 s | 1,659 s user, 35 s system | SIGNOFF FAIL only on the pending rows of code_steps and lock_supply, which the new cell meets; every bench gave its figures |
 | 5 | 925c8ee | run 4's | 306 s | 844 s user, 33 s system | SIGNOFF OPEN: 24 of 31 spec items passed, every item that failed is in signoff/pending, and the fault check passed; every figure equals run 4's |
 
-Each commit after the first mends what stopped the run before it (a shorter step after a stop, one more launch, a retry of the operating point, lock point levels moved towards the lock), and changes no deck that the earlier run completed, so each run took the completed decks from the memo and simulated only the rest. Run 1 shared the machine with `make drift` (six single-thread ngspice runs) for all of its time. Commit 925c8ee removes those two rows and brings this README and the open items up to date, and changes no deck. Runs 1 to 4 together cost about 15,900 CPU-s, which stands in for a cold run of the last commit; a cold run of that commit alone has not been made. Later commits change only documents.
+Each commit after the first mends what stopped the run before it (a shorter step after a stop, one more launch, a retry of the operating point, lock point levels moved towards the lock), and changes no deck that the earlier run completed, so each run took the completed decks from the memo and simulated only the rest. Run 1 shared the machine with `make drift` (six single-thread ngspice runs) for all of its time. Commit 925c8ee removes those two rows and brings this README and the open items up to date, and changes no deck. Runs 1 to 4 together cost about 15,900 CPU-s, which stands in for a cold run of the last commit; a cold run of that commit alone has not been made. Commit 7637b9b moves the benches' retry at a shorter step into one shared function and changes no deck that CI runs: its check from run 5's memo simulated nothing again and ended SIGNOFF OPEN with the same figures, in 308 s. Later commits change only documents.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|

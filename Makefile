@@ -9,7 +9,7 @@ export HOME ?= $(CURDIR)/$(BUILD)/home
 # makes for a fault finds the same folder through this variable.
 export ULUTAPS_MEMO ?= $(CURDIR)/$(BUILD)/memo
 
-.PHONY: all netlists logic model test lock pytest signoff sweeps agree drift clean
+.PHONY: all netlists logic model test lock pytest signoff sweeps monitor agree drift clean
 
 all: netlists logic model
 
@@ -125,6 +125,16 @@ sweeps: all
 	changed=$$(git status --porcelain -- xschem spice rtl va benches ulutaps sweeps 2>/dev/null | cut -c4- | tr '\n' ' '); \
 	signoff run sweeps/ulutaps_sweeps.toml -j $(SWEEPS_CORES) --out $(SWEEPS_OUT); status=$$?; \
 	$(PYTHON) -m sweeps.report $(SWEEPS_OUT) --commit "$$commit" --date "$$day" --changed "$$changed" || exit 1; \
+	exit $$status
+
+# The monitor over mismatch seeds 1 to 20 at every corner, outside CI. The record is written whatever the
+# verdict.
+monitor: all
+	commit=$$(git rev-parse --short HEAD); day=$$(date -u +%F); \
+	changed=$$(git status --porcelain -- xschem spice rtl va benches ulutaps sweeps 2>/dev/null | cut -c4- | tr '\n' ' '); \
+	signoff run sweeps/ulutaps_monitor.toml -j $(SWEEPS_CORES) --out $(BUILD)/monitor; status=$$?; \
+	$(PYTHON) -m sweeps.report $(BUILD)/monitor --config sweeps/ulutaps_monitor.toml --record monitor --commit "$$commit" \
+	    --date "$$day" --changed "$$changed" || exit 1; \
 	exit $$status
 
 # Codes held through the temperature range on transistors, a few thousand CPU-s a corner, outside CI. The

@@ -16,6 +16,11 @@ RECORDS = {
         "so they run outside it, with `signoff run sweeps/ulutaps_sweeps.toml --out build/sweeps`. Every figure",
         "is measured on the schematic netlists, and each row holds the same limit as the specification's row",
         "that it extends."]),
+    "monitor": ("The monitor over twenty mismatch seeds", [
+        "The monitor bench over mismatch seeds 1 to 20 takes too long for CI, which runs seeds 1 to 5, so it runs",
+        "outside it, with `signoff run sweeps/ulutaps_monitor.toml --out build/monitor`. At each corner the held",
+        "code is the one the search holds at the preset cell's level at 4 GHz. Every figure is measured on the",
+        "schematic netlists, and each row holds the same limit as the specification's row that it extends."]),
     "drift": ("Codes held through the temperature range", [
         "The drift hold bench takes about 60 CPU-s a simulated ns at ff and a few thousand CPU-s a corner, too",
         "long for CI, so it runs outside it, with `signoff run sweeps/ulutaps_drift.toml --out build/drift`.",

@@ -6,7 +6,7 @@ import pytest
 
 from ulutaps import monitor
 from ulutaps.monitor import (MOVE_AT, SEED_PROBES, SEED_STEP, Plan, centre, corner_steps, cycles,
-                             drive_lines, load_cells, monitor_deck, onset, onsets, readings, search, search_lines,
+                             drive_lines, load_cells, monitor_deck, onset, onsets, readings, held_point, search_lines,
                              settings, stage_delay, summary, trim, wrong_side)
 from ulutaps.runs import stepped_run
 from ulutaps.waveform import MeasurementError
@@ -342,22 +342,26 @@ def test_other_failures_and_a_stop_at_the_last_step_are_not_retried(tmp_path, mo
 
 # HELD CODE AND LOCK SUPPLY
 
-@pytest.mark.parametrize("target, code", [(31.25 * PS, 7), (20 * PS, 0), (40 * PS, 15), (28.5 * PS, 4)])
-def test_search_finds_the_first_code_that_reaches_the_target(target, code):
-    delays = {c: (25 + c * 1.0) * PS for c in range(16)}
-    asked = []
-
-    def delay_at(c):
-        asked.append(c)
-        return delays[c]
-
-    assert search(delay_at, target) == (code, pytest.approx(delays[code]))
-    assert len(asked) <= 5
+@pytest.mark.parametrize("period, code", [(250 * PS, 7), (200 * PS, 0), (320 * PS, 15), (228 * PS, 4)])
+def test_the_held_point_is_the_first_code_that_reaches_the_period(period, code):
+    delays = [(200 + c * 8.0) * PS for c in range(16)]
+    supplies = [0.49 + c * 0.001 for c in range(16)]
+    assert held_point(delays, supplies, period) == (code, pytest.approx(supplies[code]))
 
 
-def test_search_fails_when_no_code_reaches_the_target():
+def test_the_held_point_fails_when_no_code_reaches_the_period():
     with pytest.raises(MeasurementError):
-        search(lambda c: (20 + c * 0.1) * PS, 31.25 * PS)
+        held_point([(200 + c) * PS for c in range(16)], [0.5] * 16, 250 * PS)
+
+
+@pytest.mark.parametrize("delays, supplies", [
+    ([200 * PS] * 15, [0.5] * 15),                        # a code missing
+    ([float("nan")] + [260 * PS] * 15, [0.5] * 16),        # an unread delay
+    ([260 * PS] * 16, [0.0] * 16),                         # no supply read
+])
+def test_a_garbled_preset_sweep_fails(delays, supplies):
+    with pytest.raises(MeasurementError):
+        held_point(delays, supplies, 250 * PS)
 
 
 def test_trim_finds_the_supply_of_a_known_delay():

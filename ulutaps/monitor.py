@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import mismatch, runs
+from . import line, mismatch, runs
 from .netlist import merge_drawn, merge_instances, merge_parallel
 from .waveform import MeasurementError, crossings, read
 
@@ -28,8 +28,7 @@ TAP_EDGE = 20e-12  # driven tap edges, as a stage gives at lock
 # its clock edge, where its latch still holds the decision.
 READ_AFTER = 0.9
 
-# Held code and lock supply, on the head of the line at the corner
-PRESET_VREG = 0.50  # the preset level of vreg, at which the search reads each code
+# Lock supply of the held code, on the head of the line at the corner
 HEAD_CYCLES = 3  # the second cycle already repeats the third within 0.01 ps
 TRIM_WITHIN = 0.1e-12
 TRIM_RUNS = 6
@@ -491,22 +490,17 @@ def head_delay(corner, period, code, vline, name):
     return stage_delay(read(folder / "head.txt"), period, vline, start)
 
 
-def search(delay_at, target):
-    """The first code whose delay reaches target, by bisection over codes 0 to 15, whose delays rise with
-    the code. Returns (code, its delay)."""
-    low, high, high_delay = -1, 15, None
-    while high - low > 1:
-        middle = (low + high) // 2
-        delay = delay_at(middle)
-        if delay >= target:
-            high, high_delay = middle, delay
-        else:
-            low = middle
-    if high_delay is None:
-        high_delay = delay_at(15)
-        if high_delay < target:
-            raise MeasurementError(f"code 15 gives {high_delay * 1e12:.2f} ps at the preset, short of {target * 1e12:.2f} ps")
-    return high, high_delay
+def held_point(delays, supplies, period):
+    """(code, supply) that the search holds at this period: the first code whose line delay at the preset
+    reaches it, and vreg where that code was read."""
+    if len(delays) != 16 or len(supplies) != 16:
+        raise MeasurementError(f"the preset sweep gave {len(delays)} delays and {len(supplies)} supplies, not 16 each")
+    code = line.search_code(delays, period)
+    if code is None:
+        raise MeasurementError(f"no code reaches {period * 1e12:.2f} ps at the preset: code 15 gives {delays[15] * 1e12:.2f} ps")
+    if not 0.3 < supplies[code] < 0.8:
+        raise MeasurementError(f"code {code} was read at vreg {supplies[code]!r} V")
+    return code, float(supplies[code])
 
 
 def trim(delay_at, target, start, start_delay, within=TRIM_WITHIN, runs=TRIM_RUNS):
@@ -564,10 +558,14 @@ def measure(corner, report, seeds, pool):
     target = period / 8
     netlist_text = corner.netlist.read_text()
 
-    # Held code and lock supply
-    code, delay = search(lambda c: head_delay(corner, period, c, PRESET_VREG, f"monitor_search{c}"), target)
+    # Held code: the one the search holds at the preset cell's level, from the line bench's preset sweep on the
+    # chip's vreg loads at the rate; then the head's supply trimmed so that a stage takes an eighth of a period
+    delays, supplies, _, _ = line.preset_sweep(corner, line.preset_vctrl(corner))
+    code, preset_vreg = held_point(delays, supplies, period)
     report("held_code", code)
-    vline, delay = trim(lambda v: head_delay(corner, period, code, v, f"monitor_trim{v:.4f}"), target, PRESET_VREG,
+    report("preset_vreg_v", preset_vreg)
+    delay = head_delay(corner, period, code, preset_vreg, f"monitor_trim{preset_vreg:.4f}")
+    vline, delay = trim(lambda v: head_delay(corner, period, code, v, f"monitor_trim{v:.4f}"), target, preset_vreg,
                         delay)
     report("vreg_lock_v", vline)
     report("stage_delay_ps", delay * 1e12)

@@ -103,7 +103,7 @@ C {lab_pin.sym} 610 1340 0 0 {name=l453 lab=off[3:0]}
 C {lab_pin.sym} 610 1360 0 0 {name=l454 lab=on[3:0]}
 C {lab_pin.sym} 790 1340 0 0 {name=l455 lab=vreg}
 C {lab_pin.sym} 790 1360 0 0 {name=l456 lab=vss}
-T {one stage input more than tap 0, about half of the line-side lag} 860 1290 0 0 0.2 0.2 {}
+T {one stage input more than tap 0: with xlate_extra2 and C5 and C6 the line side sets the late window, which the loop holds to T/8 at every corner} 860 1290 0 0 0.2 0.2 {}
 C {phase_mux.sym} 700 1500 0 0 {name=xlate_mux}
 C {lab_pin.sym} 600 1500 0 0 {name=l457 lab=late_n,late_p,vss,vss}
 C {lab_pin.sym} 600 1520 0 0 {name=l458 lab=vss,vss,vss,vss}
@@ -112,11 +112,21 @@ C {lab_pin.sym} 800 1520 0 0 {name=l460 lab=vreg}
 C {lab_pin.sym} 800 1540 0 0 {name=l461 lab=vdd}
 C {lab_pin.sym} 800 1560 0 0 {name=l462 lab=vss}
 T {never selected: tap 0's dummy multiplexer input} 870 1490 0 0 0.2 0.2 {}
-C {capa.sym} 1250 1700 0 0 {name=C5 value="\{1.0f*cap_scale\}" m=1}
+C {delay_stage.sym} 700 1900 0 0 {name=xlate_extra2}
+C {lab_pin.sym} 610 1900 0 0 {name=l601 lab=late_p}
+C {lab_pin.sym} 610 1920 0 0 {name=l602 lab=late_n}
+C {lab_pin.sym} 790 1900 0 0 {name=l603 lab=late_extra2_p}
+C {lab_pin.sym} 790 1920 0 0 {name=l604 lab=late_extra2_n}
+C {lab_pin.sym} 610 1940 0 0 {name=l605 lab=off[3:0]}
+C {lab_pin.sym} 610 1960 0 0 {name=l606 lab=on[3:0]}
+C {lab_pin.sym} 790 1940 0 0 {name=l607 lab=vreg}
+C {lab_pin.sym} 790 1960 0 0 {name=l608 lab=vss}
+T {a second stage input more than tap 0, the other half of the gate load in the late window} 860 1890 0 0 0.2 0.2 {}
+C {capa.sym} 1250 1700 0 0 {name=C5 value="\{2.0f*cap_scale\}" m=1}
 C {lab_pin.sym} 1250 1670 0 0 {name=l463 lab=late_p}
 C {lab_pin.sym} 1250 1730 0 0 {name=l464 lab=vss}
-T {1 fF scaled like the stage's own load, the rest of the line-side lag in the mix of tap 0} 1280 1690 0 0 0.2 0.2 {}
-C {capa.sym} 1350 1700 0 0 {name=C6 value="\{1.0f*cap_scale\}" m=1}
+T {2 fF scaled like the stage's own load, the rest of the late window in the mix of tap 0: a late onset of 7.6 ps (ff) to 11.0 ps (ss) without mismatch at the codes held at 4 GHz; the late shifter carries no vdd load beyond the early one's, whose share grew from 4.5 ps at ff to 7.0 ps at ss} 1280 1690 0 0 0.2 0.2 {}
+C {capa.sym} 1350 1700 0 0 {name=C6 value="\{2.0f*cap_scale\}" m=1}
 C {lab_pin.sym} 1350 1670 0 0 {name=l465 lab=late_n}
 C {lab_pin.sym} 1350 1730 0 0 {name=l466 lab=vss}
 C {level_shifter.sym} 3600 1300 0 0 {name=xlate_shift}
@@ -139,18 +149,6 @@ C {lab_pin.sym} 4080 1400 0 0 {name=l520 lab=vdd}
 C {lab_pin.sym} 3920 1380 0 0 {name=l521 lab=late_shifted}
 C {lab_pin.sym} 4080 1420 0 0 {name=l522 lab=late_dummy}
 T {equal load on the shifter's other output} 4150 1390 0 0 0.2 0.2 {}
-C {asap7/cells/INVx2_ASAP7_75t_R.sym} 4400 1200 0 0 {name=xlate_slow0}
-C {lab_pin.sym} 4480 1180 0 0 {name=l523 lab=vss}
-C {lab_pin.sym} 4480 1200 0 0 {name=l524 lab=vdd}
-C {lab_pin.sym} 4320 1180 0 0 {name=l525 lab=late_shifted_b}
-C {lab_pin.sym} 4480 1220 0 0 {name=l526 lab=late_slow0}
-T {one INVx2 input on each shifter output is the window's vdd share, a late onset of 7.1 ps (ff) to 12.8 ps (ss) without mismatch; one INVx3 put ss at 15.7 ps and none put tt at 4 ps} 4550 1190 0 0 0.2 0.2 {}
-C {asap7/cells/INVx2_ASAP7_75t_R.sym} 4400 1400 0 0 {name=xlate_slow_b0}
-C {lab_pin.sym} 4480 1380 0 0 {name=l527 lab=vss}
-C {lab_pin.sym} 4480 1400 0 0 {name=l528 lab=vdd}
-C {lab_pin.sym} 4320 1380 0 0 {name=l529 lab=late_shifted}
-C {lab_pin.sym} 4480 1420 0 0 {name=l530 lab=late_slow_b0}
-T {same as xlate_slow0, on the other output} 4550 1390 0 0 0.2 0.2 {}
 C {capa.sym} 4800 2100 0 0 {name=C13 value="\{0.15f*cap_scale*wire_scale\}" m=1}
 C {lab_pin.sym} 4800 2070 0 0 {name=l539 lab=late_shifted}
 C {lab_pin.sym} 4800 2130 0 0 {name=l540 lab=vss}

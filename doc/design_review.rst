@@ -365,3 +365,8 @@ signoff/pending hold them open until then.
      - ff: code 15, held from -40 °C, stays 13.5 ps long at 125 °C with vctrl at the high rail flag.
      - The preset cell leans with temperature, about 25 mV of vreg lower at -40 °C.
      - make drift, row drift_codes
+   * - R29
+     - R
+     - ff: the search now holds code 11, where seed 8 of twenty flags a held 4.92 ps error.
+     - The late window comes from the replica's stage inputs, not vdd loads.
+     - make monitor

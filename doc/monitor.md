@@ -7,13 +7,13 @@ outside it, with `signoff run sweeps/ulutaps_monitor.toml --out build/monitor`. 
 code is the one the search holds at the preset cell's level at 4 GHz. Every figure is measured on the
 schematic netlists, and each row holds the same limit as the specification's row that it extends.
 
-The run was made on commit ebb9ad2 on 2026-12-23, and its verdict was FAIL.
+The run was made on commit 8677186 on 2026-12-23, and its verdict was PASS.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| monitor_clear_20_seeds | monitor.onset_min_ps | at least 5 ps | 6.342 (fref=4000000000.0) | 5.151 (fref=4000000000.0) | 4.916 (fref=4000000000.0) | fail |
-| monitor_flag_20_seeds | monitor.onset_max_ps | at most 15 ps | 11.64 (fref=4000000000.0) | 14.73 (fref=4000000000.0) | 11.59 (fref=4000000000.0) | pass |
+| monitor_clear_20_seeds | monitor.onset_min_ps | at least 5 ps | 6.983 (fref=4000000000.0) | 5.433 (fref=4000000000.0) | 6.096 (fref=4000000000.0) | pass |
+| monitor_flag_20_seeds | monitor.onset_max_ps | at most 15 ps | 11.67 (fref=4000000000.0) | 13.61 (fref=4000000000.0) | 11.59 (fref=4000000000.0) | pass |
 
 ## Rows not met
 
-- monitor_clear_20_seeds (fail): 4.91614 ps (at least 5) at ff fref=4000000000.0; 3 values from 4.9161 to 6.342, 1 outside
+Every row was met at every corner.

@@ -75,7 +75,7 @@ Each commit after the first mends what stopped the run before it (a shorter step
 | logic_bench | 0 | 0 unlisted failures (11 of 14 cases pass, 3 listed misses) | | | met |
 | logic_reset | 0 | 0 unknown outputs | | | met |
 | logic_route, logic_slack_slow, logic_slack_fast | 0, ≥ 0 ns | | | | open: flow not built |
-| drift_codes (make drift) | ≥ 0 ps | 10.9 ps | 0.3 ps | 5.0 ps | met (doc/drift.md, commit 2454019) |
+| drift_codes (make drift) | ≥ 0 ps | 0.84 ps | 0.09 ps | 7.18 ps | met (doc/drift.md, commit c69668f); the tt and ss figures are the 125 °C preset readings of a code held from −40 °C, which already reach its longest held period, so they bound the slow side from below |
 | rail_flags (project) | 1 | 1 | 1 | 1 | met |
 | search_low (project) | ≤ 238 ps | 182.4 ps | 227.3 ps | 137.1 ps | met |
 | search_high (project) | ≥ 420 ps | 669.5 ps | 890.0 ps | 472.3 ps | met |

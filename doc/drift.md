@@ -7,11 +7,11 @@ long for CI, so it runs outside it, with `signoff run sweeps/ulutaps_drift.toml 
 Each corner's process runs at 0.665 and 0.735 V and at -40 and 125 C, with vctrl held by a source.
 Every figure is measured on the schematic netlists.
 
-The run was made on commit 2454019 on 2026-12-22, and its verdict was PASS.
+The run was made on commit c69668f on 2026-12-23, and its verdict was PASS.
 
 | Row | Figure | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| drift_codes | drift_hold.margin_min_ps | at least 0 ps | 10.92 | 0.2699 | 5.003 | pass |
+| drift_codes | drift_hold.margin_min_ps | at least 0 ps | 0.8362 | 0.09338 | 7.18 | pass |
 
 ## Rows not met
 

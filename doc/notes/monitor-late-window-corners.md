@@ -47,7 +47,7 @@ make monitor (seeds 1 to 20, 4 GHz, schematic, doc/monitor.md), before and after
 
 monitor_clear_20_seeds and monitor_flag_20_seeds are now met at every corner. The smallest room is at ss, 0.43 ps above monitor_clear on the early side (seed 9, on the early replica, which this change did not touch) and 1.39 ps under monitor_flag on the late side. The late sigma at ss, 1.53 ps, is over the plan's 1.2 ps (monitor-sigma in signoff/pending). After the change no sampler flagged on the wrong sign and no reading reversed at any corner.
 
-The monitor stage now draws 279 µA from vreg at tt and 4 GHz against 231 µA (monitor_stage bench, schematic). Under the chip's loads at 4 GHz this lowers vreg at the preset by 0.08, 0.70 and 0.27 mV at tt, ss and ff (the line's preset sweep in the monitor bench), and the held codes stay 8, 3 and 11. make drift on c69668f still meets drift_codes at every corner, with least margins of 0.84, 0.09 and 7.18 ps at tt, ss and ff (doc/drift.md). The tt and ss figures are read at the 125 °C preset, where code 13 (tt) and code 8 (ss), held from −40 °C at 0.735 V, already reach the longest period they are held for, so the bench takes that reading as a lower bound on the slow side and runs nothing under the preset. Before the change they were 10.9 and 0.3 ps (commit 2454019), and the bench had run those codes' slow sides 25 mV under the preset.
+The monitor stage now draws 279 µA from vreg at tt and 4 GHz against 231 µA (monitor_stage bench, schematic). Under the chip's loads at 4 GHz this lowers vreg at the preset by 0.08, 0.70 and 0.27 mV at tt, ss and ff (the line's preset sweep in the monitor bench), and the held codes stay 8, 3 and 11. make drift on c69668f still meets drift_codes at every corner, with least margins of 0.84, 0.09 and 7.18 ps at tt, ss and ff (doc/drift.md). The tt and ss figures are read at the 125 °C preset, where code 13 (tt) and code 8 (ss), held from −40 °C at 0.735 V, already reach the longest period they are held for, so the bench takes that reading as a lower bound on the slow side and runs nothing under the preset. The last run before the change (commit 2454019) gave 10.9 ps (tt, code 12) and 0.3 ps (ss, code 6); its per-code readings were not kept, so which of its figures were preset readings is not known.
 
 ## Runs
 

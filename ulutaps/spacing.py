@@ -378,8 +378,11 @@ def reference_delay(reference_edges, period, first=REFERENCE_AT):
 def regulator_dc_body(vctrl, nodes=()):
     """The regulator alone on the line bench's load, vctrl swept about a nominal value."""
     low, high = vctrl - DC_SPAN, vctrl + DC_SPAN
+    # At ngspice's default reltol vreg is solved only to about 0.5 mV, which is a picosecond of lock, and at
+    # ss a seed's sweep came out with steps that fall, so the sweep is solved to a microvolt.
     return "\n".join(["vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.7g}", "xregulator vctrl vreg vdd 0 regulator",
-                      f"rload vreg 0 {line.REGULATOR_LOAD:g}", f".dc vctrl {low:.7g} {high:.7g} {DC_STEP:.4g}",
+                      f"rload vreg 0 {line.REGULATOR_LOAD:g}", ".options reltol=1e-6 vntol=1e-9",
+                      f".dc vctrl {low:.7g} {high:.7g} {DC_STEP:.4g}",
                       ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
                       f"wrdata regulator.txt {' '.join(['vreg', *(node for node in nodes if node != 'vreg')])}", "quit",
                       ".endc"])

@@ -310,10 +310,10 @@ signoff/pending hold them open until then.
        2 ps steps; the model bench runs cold starts at the corner's own temperature and one ramp a
        drift run; the monitor bench searches each onset within one run and is in CI. The lock point
        takes two levels, the model's lclk is an event-driven ring, and the spacing and monitor seeds
-       run on merged units. .ci/run in a fresh clone of e9a1420, which also runs static_error over
-       the mismatch run at 4 GHz and every ss and 2.5 GHz configuration to its figures, took 5,561 s
-       on 8 cores and about 23,000 CPU-s. Open, about twice the 12,000 CPU-s (ci-cost), and the memo
-       shares runs between benches, which the plan's benches do not (bench-sharing)
+       run on merged units. .ci/run in a fresh clone of fafb007, which also runs static_error over
+       the mismatch run at 4 GHz and every ss and 2.5 GHz configuration to its figures, took 2,389 s
+       on 8 cores and about 11,780 CPU-s, inside the 12,000. Open: the memo shares runs between
+       benches, which the plan's benches do not (bench-sharing)
    * - R24
      - B
      - model_agreement 101 % (2.5 GHz) and 113 % (4 GHz) at tt. The model acts continuously, so it

@@ -35,30 +35,27 @@ Leaf cells are xschem schematics in xschem/, with the reason for each size besid
 
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20 %) and ff (0.735 V, −40 °C, passives −20 %). Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says model. No figure comes from an extracted layout. "No figure" means the bench gave none at that corner, with the cause in signoff/pending.
 
-The preset cell changed (it now leans with temperature), so every bench ran again. The figures below come from a chain of .ci/run runs, each in a fresh clone with an empty HOME on this machine's 8 cores (the CI runs):
+The monitor stage changed (its late window now comes from the replica's line side), and it loads vreg, so every bench ran again. The figures below come from `.ci/run` in a fresh clone of fafb007 with an empty HOME and an empty memo, on this machine's 8 cores (the CI run of fafb007):
 
 | Run | Commit | Memo | Wall time | CPU (bash times) | Verdict |
 |---|---|---|---|---|---|
-| 1 | 2454019 | empty | 2,915 s | 11,041 s user, 101 s system | SIGNOFF FAIL: the lock point at ff and 2.5 GHz stopped on 'timestep too small', the first spacing seed at ss and 4 GHz read 0.33 ps unsettled, and a pump offset seed at ff and 4 GHz found no operating point (the runs after it at that rate were not reached) |
-| 2 | 0dc79fb | run 1's | 814 s | 1,921 s user, 34 s system | SIGNOFF FAIL: the pump offset seed at ff and 4 GHz |
-| 3 | f899a07 | run 2's | 304 s | 1,036 s user, 35 s system | SIGNOFF FAIL: the lock point of the worst seed at ff and 4 GHz |
-| 4 | 55d91bc | run 3's | 868 s | 1,659 s user, 35 s system | SIGNOFF FAIL only on the pending rows of code_steps and lock_supply, which the new cell meets; every bench gave its figures |
-| 5 | 925c8ee | run 4's | 306 s | 844 s user, 33 s system | SIGNOFF OPEN: 24 of 31 spec items passed, every item that failed is in signoff/pending, and the fault check passed; every figure equals run 4's |
+| 1 | 7940ca7 | empty | 2,561 s | 10,637 s user, 54 s system | SIGNOFF FAIL: the spacing bench at ss and 2.5 GHz stopped on a seed's regulator sweep (doc/notes/spacing-regulator-sweep-tolerance.md); `make drift` shared the machine for its first 25 minutes |
+| 2 | fafb007 | empty | 2,389 s | 11,717 s user, 59 s system | SIGNOFF OPEN: 24 of 31 spec items passed, every item that failed is in signoff/pending, and the fault check passed |
 
-Each commit after the first mends what stopped the run before it (a shorter step after a stop, one more launch, a retry of the operating point, lock point levels moved towards the lock), and changes no deck that the earlier run completed, so each run took the completed decks from the memo and simulated only the rest. Run 1 shared the machine with `make drift` (six single-thread ngspice runs) for all of its time. Commit 925c8ee removes those two rows and brings this README and the open items up to date, and changes no deck. Runs 1 to 4 together cost about 15,900 CPU-s, which stands in for a cold run of the last commit; a cold run of that commit alone has not been made. Commit 7637b9b moves the benches' retry at a shorter step into one shared function and changes no deck that CI runs: its check from run 5's memo simulated nothing again and ended SIGNOFF OPEN with the same figures, in 308 s. Later commits change only documents.
+Run 2 is the CI run of fafb007. Later commits change only documents.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| range_low | ≤ 2.5 GHz | 1.08 GHz | 1.12 GHz | 0.48 GHz | met |
-| range_high | ≥ 4.0 GHz | 9.67 GHz | 6.56 GHz | 13.54 GHz | met |
+| range_low | ≤ 2.5 GHz | 1.06 GHz | 1.12 GHz | 0.48 GHz | met |
+| range_high | ≥ 4.0 GHz | 9.67 GHz | 6.55 GHz | 13.53 GHz | met |
 | range_coverage | 100 % | 100 % | 100 % | 100 % | met |
-| code_overlap | ≥ 20 % | 83.1 % | 26.9 % | 96.2 % | met |
-| spacing_4g (5 seeds) | ≤ 4 ps | 3.04 ps | 3.27 ps | 3.41 ps | met |
-| spacing_2g5 (5 seeds) | ≤ 6 ps | 4.08 ps | 4.65 ps | 5.58 ps | met |
+| code_overlap | ≥ 20 % | 83.5 % | 27.4 % | 96.2 % | met |
+| spacing_4g (5 seeds) | ≤ 4 ps | 2.95 ps | 3.22 ps | 3.21 ps | met |
+| spacing_2g5 (5 seeds) | ≤ 6 ps | 3.85 ps | 4.56 ps | 5.23 ps | met |
 | lock_tt | locked | 1 (4 GHz) | | | met |
 | lock | locked | 1 at 4 and 2.5 GHz | 1 at 4 and 2.5 GHz | 1 at 4 and 2.5 GHz | met |
-| static_error (with the worst of 5 detector and pump seeds) | ≤ 4 ps | no figure (nominal −0.03 ps, spread 0.76 ps; seed 4 −4.22 ps, spread 1.07 ps) | no figure (nominal +4.42 ps, spread 0.77 ps; seed 4 +2.05 ps, spread 0.50 ps) | −5.37 ps (seed 4, spread 0.29 ps; nominal −1.63 ps, spread 0.10 ps) | open: missed at ff |
-| power | ≤ 3 mW | 1.50 mW (4 GHz) | | | met |
+| static_error (with the worst of 5 detector and pump seeds) | ≤ 4 ps | no figure (nominal −0.08 ps, spread 0.73 ps; seed 4 −4.24 ps, spread 1.10 ps) | no figure (nominal +4.57 ps, spread 0.76 ps; seed 4 +2.24 ps, spread 0.52 ps) | −5.35 ps (seed 4, spread 0.30 ps; nominal −1.61 ps, spread 0.11 ps) | open: missed at ff |
+| power | ≤ 3 mW | 1.53 mW (4 GHz) | | | met |
 | drift_error (model) | ≤ 8 ps | 1.52 ps | 1.88 ps | 0.94 ps | met in the model; on transistors every held code reaches one period at the other temperature end (make drift, below), and the model does not reproduce the earlier cell's miss (model-drift-reach) |
 | drift_lock (model) | 0 drops | 0 | 0 | 0 | met in the model, as drift_error |
 | bandwidth_low (model) | ≥ 0.02 | 0.052 | 0.038 | 0.044 | met |
@@ -66,23 +63,23 @@ Each commit after the first mends what stopped the run before it (a shorter step
 | one_period (model) | 0 | 0 | 0 | 0 | met |
 | model_agreement | ≤ 20 % | | | | open: the agree bench runs in make agree, not run |
 | random_jitter | ≤ 2 ps rms | | | | open: bench not built |
-| monitor_clear (5 seeds) | ≥ 5 ps | 8.10 ps | 6.89 ps | 5.43 ps | met |
-| monitor_flag (5 seeds) | ≤ 15 ps | 11.38 ps | 14.27 ps | 12.14 ps | met |
-| interp_step | ≤ 2 LSB | 1.07 / 1.24 LSB | 1.42 / 1.14 LSB | 1.15 / 1.57 LSB | met |
-| interp_forward | ≥ 0 LSB | 0.87 / 0.69 LSB | 0.72 / 0.80 LSB | 0.78 / 0.51 LSB | met |
-| interp_inl (stretch) | ≤ 1 LSB | 0.29 / 0.55 LSB | 0.80 / 0.36 LSB | 0.39 / 0.88 LSB | printed |
+| monitor_clear (5 seeds) | ≥ 5 ps | 8.04 ps | 6.42 ps | 6.94 ps | met; over 20 seeds (make monitor) 6.98, 5.43 and 6.10 ps |
+| monitor_flag (5 seeds) | ≤ 15 ps | 11.67 ps | 13.38 ps | 11.59 ps | met; over 20 seeds (make monitor) 11.67, 13.61 and 11.59 ps |
+| interp_step | ≤ 2 LSB | 1.08 / 1.25 LSB | 1.42 / 1.13 LSB | 1.16 / 1.60 LSB | met |
+| interp_forward | ≥ 0 LSB | 0.87 / 0.69 LSB | 0.72 / 0.80 LSB | 0.79 / 0.51 LSB | met |
+| interp_inl (stretch) | ≤ 1 LSB | 0.27 / 0.53 LSB | 0.82 / 0.38 LSB | 0.41 / 0.85 LSB | printed |
 | supply_ripple (stretch) | ≤ 5 ps | | | | printed unmeasured |
 | logic_bench | 0 | 0 unlisted failures (11 of 14 cases pass, 3 listed misses) | | | met |
 | logic_reset | 0 | 0 unknown outputs | | | met |
 | logic_route, logic_slack_slow, logic_slack_fast | 0, ≥ 0 ns | | | | open: flow not built |
 | drift_codes (make drift) | ≥ 0 ps | 0.84 ps | 0.09 ps | 7.18 ps | met (doc/drift.md, commit c69668f); the tt and ss figures are the 125 °C preset readings of a code held from −40 °C, which already reach its longest held period, so they bound the slow side from below |
 | rail_flags (project) | 1 | 1 | 1 | 1 | met |
-| search_low (project) | ≤ 238 ps | 182.4 ps | 227.3 ps | 137.1 ps | met |
-| search_high (project) | ≥ 420 ps | 669.5 ps | 890.0 ps | 472.3 ps | met |
-| code_steps (project) | ≤ 0.95 | 0.828 | 0.825 | 0.923 | met |
-| lock_supply (project) | ≤ 0.60 V | 0.528 V | 0.522 V | 0.564 V | met |
+| search_low (project) | ≤ 238 ps | 182.2 ps | 228.1 ps | 137.1 ps | met |
+| search_high (project) | ≥ 420 ps | 670.2 ps | 892.5 ps | 472.4 ps | met |
+| code_steps (project) | ≤ 0.95 | 0.827 | 0.822 | 0.922 | met |
+| lock_supply (project) | ≤ 0.60 V | 0.528 V | 0.516 V | 0.564 V | met |
 
-The interp figures are at 4 / 2.5 GHz. The monitor's late window comes from its replica's line side: the late replica carries two dummy stage inputs and 2 fF more than tap 0, and its shifter no load beyond the early side's (doc/notes/monitor-late-window-corners.md). Over seeds 1 to 20 at the code the search holds at the preset (`make monitor` on 8677186, doc/monitor.md) the smallest onset is 6.98, 5.43 and 6.10 ps and the largest 11.67, 13.61 and 11.59 ps at tt, ss and ff, so monitor_clear and monitor_flag are met at every corner, though the onset sigma at ss is over the plan's 1.2 ps (monitor-sigma in signoff/pending). At ss and 2.5 GHz the lock point now settles (doc/notes/loop-lock-point-levels.md), so lock, spacing_2g5 and the interp rows have their figures there. static_error at 4 GHz is the larger of the nominal loop's and that of the worst of five detector and pump seeds. At ff the worst seed (4) settles at −5.37 ps, past the limit. At tt and ss it has no figure, because the last three errors before the step spread 0.5 ps or more after vctrl is released (doc/notes/loop-static-error-spread.md, loop-held-run-cost.md).
+The interp figures are at 4 / 2.5 GHz. The monitor's late window comes from its replica's line side: the late replica carries two dummy stage inputs and 2 fF more than tap 0, and its shifter no load beyond the early side's (doc/notes/monitor-late-window-corners.md). Over seeds 1 to 20 at the code the search holds at the preset (`make monitor` on 8677186, doc/monitor.md) the smallest onset is 6.98, 5.43 and 6.10 ps and the largest 11.67, 13.61 and 11.59 ps at tt, ss and ff, so monitor_clear and monitor_flag are met at every corner, though the onset sigma at ss is over the plan's 1.2 ps (monitor-sigma in signoff/pending). At ss and 2.5 GHz the lock point now settles (doc/notes/loop-lock-point-levels.md), so lock, spacing_2g5 and the interp rows have their figures there. static_error at 4 GHz is the larger of the nominal loop's and that of the worst of five detector and pump seeds. At ff the worst seed (4) settles at −5.35 ps, past the limit. At tt and ss it has no figure, because the last three errors before the step spread 0.5 ps or more after vctrl is released (doc/notes/loop-static-error-spread.md, loop-held-run-cost.md).
 
 The preset cell leans with temperature: a triode load beside its diode puts vreg at the preset about 25 mV lower at −40 °C than the previous cell and within 2 mV of it at 125 °C (doc/notes/preset-temperature-lean.md). A code held at −40 °C is then held at a lower vreg and keeps the headroom for the line's slowdown to 125 °C. On the previous cell, code 15 held from −40 °C at ff stayed 13.5 ps (0.735 V) and 9.0 ps (0.665 V) longer than the shortest period it was held for, with vctrl at the high rail flag at 125 °C, so lock would drop. `make drift` now shows every code held in band at either temperature end reaching one period at the other, at every process corner and both supply ends (doc/drift.md, doc/notes/drift-held-code-reach.md). The same cell brings code_steps and lock_supply at ff inside their limits. The whole transistor loop from its preset start locks at every corner at 4 GHz (doc/notes/loop-whole-corners.md).
 
@@ -92,13 +89,11 @@ The held transistor loop starts at the transistors' own lock point. Its response
 
 The plot is the whole transistor loop at tt and 4 GHz from its preset start (schematic, bench loop_whole on commit af9710c, before the monitor stage's late load changed), drawn by `python3 -m ulutaps.plots lock` as `make lock` does. The search starts at code 8, whose reading is early, steps to code 9 at 25.6 ns, reads 19 ps late with the guard passing and holds code 9. The pump is enabled at 39.6 ns and pulls tap 8 to 1.8 ps ahead of a period within about two nanoseconds, and lock rises at 55.6 ns. The same run locked at ss (code 4) and ff (code 13), with static errors of −1.03 and −1.30 ps (doc/notes/loop-whole-corners.md).
 
-The cost figures that follow are from the CI run of e9a1420 (fresh clone, empty memo), on the previous preset cell; the runs above were made as a chain and do not give them bench by bench.
-
-| CI run of e9a1420 | Figure |
+| CI run of fafb007 | Figure |
 |---|---|
-| wall time of .ci/run, 8 cores, fresh clone of e9a1420, empty memo | 5,561 s (spec check 5,468 s, fault check 41 s); for its first hour the machine also carried two or three other single-thread ngspice runs |
-| CPU of every process it waited for, simulators included (bash times) | 22,834 s user and 188 s system, about 23,000 CPU-s |
-| the same with a machine of 2 cores (estimate from the CPU) | about 11,500 s, past CI's 7,200 s |
+| wall time of .ci/run, 8 cores, fresh clone, empty memo | 2,389 s (spec check 2,342 s) |
+| CPU of every process it waited for, simulators included (bash times) | 11,717 s user and 59 s system, about 11,780 CPU-s |
+| the same with a machine of 2 cores (estimate from the CPU, not run) | about 5,900 s, inside CI's 7,200 s |
 
 ## Running it
 
@@ -130,18 +125,18 @@ A whole transistor loop from the preset start to lock takes 38 to 47 s of CPU a 
 
 Benches share their transistor runs through a memo (ulutaps/memo.py): a deck whose text and every file it reads are the same in content as a deck already run in this build folder is not run again, and its outputs are copied back. The model's fit at a corner is thus run once for the model, loop, spacing, interp and logic benches, and the loop bench's lock point and held run once for the loop, spacing and interp benches. The memo lives in build/memo (ULUTAPS_MEMO names another folder, and ULUTAPS_MEMO=off runs every deck), so a fresh clone starts with an empty memo. Every bench prints its CPU seconds, its simulations included, as bench_cpu_s, and a deck taken from the memo counts 0 s there. The CI run's figures follow. A bench's figure includes the shared runs it happened to reach first (the fit at a corner, the lock point and held run at a corner and rate) and counts 0 s for those it took from the memo, so the figures of one corner add up to that corner's cost but a single figure does not stand for its bench alone. The plan has each bench measure what it needs at its own corner, sharing no results with other benches, so the memo stands as an open item (bench-sharing in signoff/pending) until each bench has lean runs of its own.
 
-| Bench | bench_cpu_s a run in the CI run of e9a1420 |
+| Bench | bench_cpu_s a run in the CI run of fafb007 |
 |---|---|
-| line (two transients at the rate on the chip's loads, 4 ps steps, 2 ps at ff) | 680 (tt), 804 (ss), 1,270 (ff) |
-| model (the fit's remaining temperature-end runs, cold starts, drift ramps and phase steps, lclk as an event-driven ring) | 797 (tt), 516 (ss), 488 (ff) |
-| loop at 2.5 GHz (lock point, held run) | 560 (tt), 519 (ss), 1,137 (ff) |
-| loop at 4 GHz (lock point, held run, pump offsets over five seeds, lock point and held run at the worst seed) | 1,675 (tt), 1,730 (ss), 2,567 (ff) |
-| spacing, five seeds, one rate (it reached most corners' fits first) | 879 to 2,026 |
-| interp, one rate | 67 to 113 |
-| monitor, five seeds, 4 GHz | 386 (tt), 364 (ss), 504 (ff) |
-| logic (14 cases around the fit at tt from the memo) | 7 |
+| line (two transients at the rate on the chip's loads, 4 ps steps, 2 ps at ff) | 398 (tt), 445 (ss), 742 (ff) |
+| model (the fit's remaining temperature-end runs, cold starts, drift ramps and phase steps) | 372 (tt), 199 (ss), 180 (ff) |
+| loop at 2.5 GHz (lock point, held run) | 285 (tt), 267 (ss), 508 (ff) |
+| loop at 4 GHz (lock point, held run, pump offsets over five seeds, lock point and held run at the worst seed) | 854 (tt), 873 (ss), 1,495 (ff) |
+| spacing, five seeds, one rate (it reached some corners' fits first) | 255 to 838 |
+| interp, one rate | 26 to 48 |
+| monitor, five seeds, 4 GHz (the line's preset sweep from the memo) | 144 (tt), 139 (ss), 198 (ff) |
+| logic (14 cases around the fit at tt from the memo) | 4 |
 
-The CI run of e9a1420 cost nearly twice the 12,000 CPU-s that the plan allows for three corners, and the chain of runs above about 15,900 CPU-s together (ci-cost in signoff/pending). Every bench is cheaper than in the previous CI run of 28e2f1c (about 24,700 CPU-s), but CI now also runs the ss and 2.5 GHz configurations through to their figures and judges static_error over the mismatch run, whose pump offsets, lock point and held run at the worst seed cost about 1,100 to 1,450 CPU-s at each corner. The largest parts left are the spacing bench's seeds, the model's fit, the held runs and the line bench. The agree bench runs in make agree and not in CI, for its cost.
+The CI run of fafb007 cost about 11,780 CPU-s, inside the 12,000 CPU-s that the plan allows for three corners, with little to spare; no run on a machine of 2 cores has been made. The benches' figures add up to less than the run's CPU, since signoff, the builds, pytest and the fault check count there too. The largest parts are the held loop runs at 4 GHz, the spacing bench's seeds, the model's fit and the line bench. The agree bench runs in make agree and not in CI, for its cost.
 
 ## Repository
 

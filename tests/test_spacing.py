@@ -313,6 +313,13 @@ def test_the_regulator_sweep_writes_each_node_once():
     assert ".dc vctrl 0.21 0.33 0.0005" in body
 
 
+def test_the_regulator_sweep_is_solved_well_inside_its_step():
+    body = spacing.regulator_dc_body(0.27)
+    options = next(line for line in body.splitlines() if line.startswith(".options")).split()[1:]
+    reltol = float(dict(option.split("=") for option in options)["reltol"])
+    assert reltol * 0.6 < 0.01 * spacing.DC_STEP  # vreg to 1 % of a step's rise
+
+
 # SAVED STATE
 
 def test_read_state_takes_the_last_point_of_ngspice_binary_output():

@@ -42,7 +42,7 @@ The monitor stage changed (its late window now comes from the replica's line sid
 | 1 | 7940ca7 | empty | 2,561 s | 10,637 s user, 54 s system | SIGNOFF FAIL: the spacing bench at ss and 2.5 GHz stopped on a seed's regulator sweep (doc/notes/spacing-regulator-sweep-tolerance.md); `make drift` shared the machine for its first 25 minutes |
 | 2 | fafb007 | empty | 2,389 s | 11,717 s user, 59 s system | SIGNOFF OPEN: 24 of 31 spec items passed, every item that failed is in signoff/pending, and the fault check passed |
 
-Run 2 is the CI run of fafb007. Later commits change only documents.
+Run 2 is the CI run of fafb007. The commits after it change documents, a test and the Makefile's recipes for the runs outside CI, and no deck: a check of 182da41 from run 2's memo ended SIGNOFF OPEN with the same figures in 550 s.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|

@@ -125,7 +125,7 @@ T {a second stage input more than tap 0, the other half of the gate load in the 
 C {capa.sym} 1250 1700 0 0 {name=C5 value="\{2.0f*cap_scale\}" m=1}
 C {lab_pin.sym} 1250 1670 0 0 {name=l463 lab=late_p}
 C {lab_pin.sym} 1250 1730 0 0 {name=l464 lab=vss}
-T {2 fF scaled like the stage's own load, the rest of the late window in the mix of tap 0: a late onset of 7.6 ps (ff) to 11.0 ps (ss) without mismatch at the codes held at 4 GHz; the late shifter carries no vdd load beyond the early one's, whose share grew from 4.5 ps at ff to 7.0 ps at ss} 1280 1690 0 0 0.2 0.2 {}
+T {2 fF scaled like the stage's own load, the rest of the late window in the mix of tap 0: a late onset of 7.6 ps (ff) to 11.0 ps (ss) without mismatch at the codes held at 4 GHz. The late shifter carries no more vdd load than the early one, since a vdd share of the window spreads it over corners} 1280 1690 0 0 0.2 0.2 {}
 C {capa.sym} 1350 1700 0 0 {name=C6 value="\{2.0f*cap_scale\}" m=1}
 C {lab_pin.sym} 1350 1670 0 0 {name=l465 lab=late_n}
 C {lab_pin.sym} 1350 1730 0 0 {name=l466 lab=vss}
